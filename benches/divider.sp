@@ -1,0 +1,117 @@
+* divider range: qdiv at full trim, div2 and div8 from a tank-like source
+.include benches/lane_load.sp
+.param fghz=7.8
+.option method=trap
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* tank-like drive, 0.4 V peak a side around vdd
+vdrive_p drive_p vdd sin(0 0.4 {fghz*1e9} 0 0 0)
+vdrive_n drive_n vdd sin(0 0.4 {fghz*1e9} 0 0 180)
+rdrive_p drive_p tank_p 50
+rdrive_n drive_n tank_n 50
+
+* bias
+vcm vb_cm 0 {0.85*vdd}
+iqdiv vdd ib_qdiv 50u
+idiv2 vdd ib_div2 50u
+iobuf_i vdd ib_obuf_i 50u
+iobuf_q vdd ib_obuf_q 50u
+
+* full I bank: the heavier case, because I also clocks div2
+vtrim5 trim5 0 0
+vtrim4 trim4 0 {vdd}
+vtrim3 trim3 0 {vdd}
+vtrim2 trim2 0 {vdd}
+vtrim1 trim1 0 {vdd}
+vtrim0 trim0 0 {vdd}
+
+* dividers and buffers
+xqdiv tank_p tank_n div_i_p div_i_n div_q_p div_q_n trim5 trim4 trim3 trim2 trim1 trim0 vb_cm ib_qdiv vdd vss qdiv
+xdiv2 div_i_p div_i_n div_q_p div_q_n d2 ib_div2 vdd vss div2
+xdiv8 d2 fb vdd vss div8
+xobuf_i div_i_p div_i_n i_p i_n ib_obuf_i vdd vss obuf
+xobuf_q div_q_p div_q_n q_p q_n ib_obuf_q vdd vss obuf
+
+* lane loads
+xlane_i_p i_p far_i_p vss lane_load
+xlane_i_n i_n far_i_n vss lane_load
+xlane_q_p q_p far_q_p vss lane_load
+xlane_q_n q_n far_q_n vss lane_load
+
+* wires of the top level
+cw_tank_p tank_p vss 4.5f
+cw_tank_n tank_n vss 4.5f
+cw_div_i_p div_i_p vss 7.5f
+cw_div_i_n div_i_n vss 7.5f
+cw_div_q_p div_q_p vss 7.5f
+cw_div_q_n div_q_n vss 7.5f
+cw_d2 d2 vss 3f
+cw_fb fb vss 22.5f
+
+* Both CML dividers are symmetric, so a balanced start would never toggle.
+* These start values only tip each latch to one side.
+.ic v(div_i_p)=1.0 v(div_i_n)=0.8 v(xdiv2.master_p)=1.0 v(xdiv2.master_n)=0.8
+
+.control
+set num_threads=1
+
+* A point passes when fb repeats exactly after 32 input cycles over four fb
+* periods and makes exactly four rising edges in them. Start-up gets 48 cycles.
+* The sweep walks up from 7.8 GHz, then down from 7.6 GHz, and stops each
+* direction at its first failing point.
+set fmax = 0
+set fmin = 0
+set up = 1
+set skip = 0
+foreach f 7.8 8.0 8.2 8.4 8.6 8.8 9.0 9.2 9.4 9.6 9.8 7.6 7.4 7.2 7.0 6.8 6.6 6.4 6.2
+  if $f = 7.6
+    set up = 0
+    set skip = 0
+    if $fmax = 0
+      set skip = 1
+    end
+  end
+  if $skip = 1
+    continue
+  end
+
+  alterparam fghz = $f
+  reset
+  let tin = 1e-9/$f
+  let tstep = tin/50
+  let tstop = 208*tin
+  tran $&tstep $&tstop 0 $&tstep
+  linearize v(fb) v(vdd)
+  let high = v(fb) gt (mean(v(vdd))/2)
+  let n = length(high)
+  let period = 1600
+  let start = n - 1 - 5*period
+  let now = high[start, start+4*period-1]
+  let later = high[start+period, start+5*period-1]
+  let mismatch = mean(abs(now-later))
+  let edges = high[start+1, start+4*period] - high[start, start+4*period-1]
+  let rises = mean(edges gt 0.5)*4*period
+
+  if (mismatch < 0.01) & (rises > 3.5) & (rises < 4.5)
+    echo "point $f GHz divides by 32"
+    if $up = 1
+      set fmax = $f
+      if $f = 7.8
+        set fmin = $f
+      end
+    else
+      set fmin = $f
+    end
+  else
+    echo "point $f GHz fails, mismatch $&mismatch, rises $&rises"
+    set skip = 1
+  end
+  destroy all
+end
+
+echo "divider.f_max_ghz = $fmax"
+echo "divider.f_min_ghz = $fmin"
+.endc
+.end

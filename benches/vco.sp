@@ -1,0 +1,112 @@
+* vco tuning range, all bands over the pump's control range
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vss vss 0 0
+iib_vco vdd ib_vco 50u
+iib_qdiv vdd ib_qdiv 50u
+vvb_cm vb_cm 0 {0.85*vdd}
+
+* controls
+vvctrl vctrl 0 0.6
+vband3 band3 0 0
+vband2 band2 0 0
+vband1 band1 0 0
+vband0 band0 0 0
+vvb_var1 vb_var1 0 {0.48*vdd}
+vvb_var2 vb_var2 0 {0.78*vdd}
+vvb_var3 vb_var3 0 {1.0*vdd}
+
+* oscillator, coil and divider load
+xvco vctrl tank_p tank_n band3 band2 band1 band0 vb_var1 vb_var2 vb_var3 ib_vco vdd vss vco
+xcoil tank_p tank_n vdd vss coil
+xqdiv tank_p tank_n i_p i_n q_p q_n vss vss vss vss vss vss vb_cm ib_qdiv vdd vss qdiv
+* tank wire, as in the top netlist
+cw_tank_p tank_p vss 4.5f
+cw_tank_n tank_n vss 4.5f
+
+* kick, close to the steady-state coil current so start-up is short
+.ic v(tank_p)={vdd+0.05} v(tank_n)={vdd-0.05}
+.option method=trap
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+set supply = "$&supply"
+echo "band,vctrl_v,freq_ghz" > vco_tuning.csv
+
+* band loop, code = 8*b3 + 4*b2 + 2*b1 + b0
+set first = 1
+set fmin_all = 1e3
+set fmax_all = 0
+set overlap = 1e3
+foreach b3 0 1
+foreach b2 0 1
+foreach b1 0 1
+foreach b0 0 1
+  let code = 8*$b3 + 4*$b2 + 2*$b1 + $b0
+  set code = "$&code"
+  let level = $b3*$supply
+  alter vband3 dc = $&level
+  let level = $b2*$supply
+  alter vband2 dc = $&level
+  let level = $b1*$supply
+  alter vband1 dc = $&level
+  let level = $b0*$supply
+  alter vband0 dc = $&level
+  set lo = 1e3
+  set hi = 0
+
+* control sweep, 0.3 V to vdd - 0.3 V in eight steps
+  foreach k 0 1 2 3 4 5 6 7 8
+    let control = 0.3 + $k*($supply - 0.6)/8
+    alter vvctrl dc = $&control
+    tran 2.5p 4n 0 2.5p
+    let vd = v(tank_p) - v(tank_n)
+    meas tran tstart when vd=0 rise=8
+    meas tran tstop when vd=0 rise=24
+    let freq = 16/(tstop - tstart)/1e9
+    let control = 0.3 + $k*($supply - 0.6)/8
+    echo "$code,$&control,$&freq" >> vco_tuning.csv
+    let lo = $lo
+    let hi = $hi
+    if freq < lo
+      set lo = "$&freq"
+    end
+    if freq > hi
+      set hi = "$&freq"
+    end
+    if $code = 15
+      if $k = 0
+        set fmin_all = "$&freq"
+      end
+    end
+    if $code = 0
+      if $k = 8
+        set fmax_all = "$&freq"
+      end
+    end
+    destroy all
+  end
+
+* overlap with the band above, as a share of the centre step
+  if $first = 0
+    let share = 100*($hi - $lo_prev)/(($lo_prev + $hi_prev)/2 - ($lo + $hi)/2)
+    if share < $overlap
+      set overlap = "$&share"
+    end
+  end
+  set first = 0
+  set lo_prev = $lo
+  set hi_prev = $hi
+end
+end
+end
+end
+
+echo "vco.f_low_ghz = $fmin_all"
+echo "vco.f_high_ghz = $fmax_all"
+echo "vco.overlap_pct = $overlap"
+.endc
+.end

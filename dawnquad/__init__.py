@@ -1,0 +1,1 @@
+"""Measurements and bench driver of the dawnquad I/Q clock."""

@@ -1,0 +1,321 @@
+"""Closed-loop benches of the transistor PLL: loop and lock_short.
+
+Run by signoff as a command bench (python3 -m dawnquad.bench MODE). Every
+run takes the corner's models from $SIGNOFF_HEADER and the blocks from
+$SIGNOFF_NETLIST, and works in $SIGNOFF_DIR.
+
+Each mode first finds the band and control voltage that put the oscillator
+at 32 times the reference, on the oscillator with its divider load, the way
+the controller's band search would. A short run of the whole loop with the
+reference held low then gives the time of the first feedback edge, and the
+reference is placed so that its edge leads that one by the wanted phase
+error. The long run follows.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dawnquad import waveform as wf
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "dawnquad.sp"
+LANE_LOAD = ROOT / "benches" / "lane_load.sp"
+
+STEP = 2.5e-12
+REFERENCE_EDGE = 80e-12
+REFERENCE_IMPEDANCE = 50.0
+SOURCE_EDGE = 1e-9
+IREF = 50e-6
+LOCK_WINDOW = 40
+LOOP_TIME = 0.55e-6
+LOOP_LATE = 120e-12
+SHORT_LATE = 50e-12
+MAX_START_RUNS = 6
+SHORT_CYCLES = 10
+BANDS = 16
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or gave nothing to measure."""
+
+
+class Corner:
+    def __init__(self, environ):
+        try:
+            self.header = Path(environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = Path(environ["SIGNOFF_NETLIST"]).read_text()
+            self.folder = Path(environ["SIGNOFF_DIR"])
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.fref = float(environ["SIGNOFF_FREF_MHZ"]) * 1e6
+        except KeyError as missing:
+            raise BenchError(f"{missing.args[0]} is not set") from None
+        self.name = environ.get("SIGNOFF_CORNER", "corner")
+
+    def run(self, name, body, columns):
+        """Write header, blocks and body as NAME.sp, run ngspice, read NAME.txt."""
+        deck = self.folder / f"{name}.sp"
+        table = self.folder / f"{name}.txt"
+        log = self.folder / f"{name}.log"
+        if table.exists():
+            table.unlink()
+        deck.write_text(f"* dawnquad {name} at {self.name}\n{self.header}\n{self.netlist}\n"
+                        f".include {TOP}\n.include {LANE_LOAD}\n{body}\n.end\n")
+        with open(log, "w") as handle:
+            status = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder,
+                                    stdout=handle, stderr=subprocess.STDOUT).returncode
+        text = log.read_text(errors="replace")
+        for marker in ("Error", "error:", "Timestep too small", "aborted"):
+            if marker in text:
+                raise BenchError(f"{name}: ngspice says '{marker}', see {log}")
+        if status != 0 or not table.exists():
+            raise BenchError(f"{name}: ngspice exited {status} without {table.name}, see {log}")
+        return wf.read_table(table, columns)
+
+
+def levels(vdd, band, hold=0, trim=0, ofs=16):
+    """Sources for the codes that the controller will drive."""
+    bits = {f"band{k}": (band >> k) & 1 for k in range(4)}
+    bits.update({f"trim{k}": (trim >> k) & 1 for k in range(6)})
+    bits.update({f"ofs{k}": (ofs >> k) & 1 for k in range(5)})
+    bits.update(hold=hold, chop=0, short=0, qed_en=1, pd=0)
+    return "\n".join(f"v{name} {name} 0 {vdd * value:g}" for name, value in bits.items())
+
+
+def supplies(vdd):
+    return (f"vvdd vdd 0 {vdd:g}\nvvss vss 0 0\n"
+            f"iiref vdd iref {IREF:g}\n")
+
+
+def kick(tank, vdd):
+    """A 40 mV difference across the tank at the operating point starts the oscillator."""
+    return f".ic v({tank}tank_p)={vdd + 0.02:g} v({tank}tank_n)={vdd - 0.02:g}\n"
+
+
+OSCILLATOR_LOAD = """
+xbias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q vsearch vb_var1 vb_var2 vb_var3 vb_cm pd vdd vss bias
+xvco vctrl tank_p tank_n band3 band2 band1 band0 vb_var1 vb_var2 vb_var3 ib_vco vdd vss vco
+xcoil tank_p tank_n vdd vss coil
+xqdiv tank_p tank_n div_i_p div_i_n div_q_p div_q_n trim5 trim4 trim3 trim2 trim1 trim0 vb_cm ib_qdiv vdd vss qdiv
+cw_tank_p tank_p vss 4.5f
+cw_tank_n tank_n vss 4.5f
+cw_div_i_p div_i_p vss 20f
+cw_div_i_n div_i_n vss 20f
+cw_div_q_p div_q_p vss 20f
+cw_div_q_n div_q_n vss 20f
+xref_in ref ref_buf clk vdd vss ref_in
+cw_ref_buf ref_buf vss 10f
+cw_clk clk vss 30f
+"""
+
+
+def oscillator_sweep(corner, points, stop=4e-9):
+    """Oscillator frequency at each (band, vctrl), with qdiv as its load.
+
+    The same deck times the reference buffer, from the start of the source's
+    edge to ref_buf, for placing the reference edge. Returns the frequencies
+    and that delay.
+    """
+    vdd = corner.vdd
+    runs = []
+    for k, (band, vctrl) in enumerate(points):
+        alters = [f"alter vband{bit} dc={vdd * ((band >> bit) & 1):g}" for bit in range(4)]
+        alters.append(f"alter vvctrl dc={vctrl:g}")
+        runs.append("\n".join(alters) + f"""
+tran {STEP:g} {stop:g} 0 {STEP:g}
+let tank = v(tank_p) - v(tank_n)
+wrdata point{k}.txt tank v(ref_buf)
+""")
+    body = (supplies(vdd) + levels(vdd, 0) + "\nvvctrl vctrl 0 0.6\n" + OSCILLATOR_LOAD
+            + f"vsource source 0 pulse(0 {vdd:g} {SOURCE_EDGE:g} {REFERENCE_EDGE:g} {REFERENCE_EDGE:g} 1n 2n)\n"
+            + f"rsource source ref {REFERENCE_IMPEDANCE:g}\n"
+            + kick("", vdd)
+            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            + "\n".join(runs) + "\nwrdata sweep.txt v(ref)\n.endc")
+    corner.run("sweep", body, ["time"])
+    frequencies = []
+    delay = None
+    for k in range(len(points)):
+        table = wf.read_table(corner.folder / f"point{k}.txt", ["time", "tank", "v(ref_buf)"])
+        time = table["time"]
+        frequencies.append(wf.frequency(time, table["tank"], 0.0, start=stop / 2))
+        if delay is None:
+            buffered = wf.crossings(time, table["v(ref_buf)"], vdd / 2, "rise")
+            delay = wf.edge_offsets(np.array([SOURCE_EDGE]), buffered)[0]
+    return np.array(frequencies), delay
+
+
+def solve(volts, frequencies, target, vdd):
+    """vctrl at which the quadratic through the points gives target."""
+    fit = np.polyfit(volts, frequencies, 2)
+    roots = np.roots(fit - np.array([0, 0, target]))
+    real = [r.real for r in roots if abs(r.imag) < 1e-9 and 0.2 < r.real < vdd - 0.2]
+    if not real:
+        raise BenchError(f"no vctrl gives {target / 1e9:.4f} GHz in this band")
+    return float(min(real, key=lambda r: abs(r - volts[1])))
+
+
+def preset(corner, target):
+    """Band, vctrl and oscillator gain for the target, and the reference buffer's delay.
+
+    The band is the one whose frequency at vsearch is nearest the target. The
+    whole loop, held at vsearch, then gives the shift between the oscillator
+    with its real loads and the sweep, which the vctrl solution takes out.
+    """
+    vdd = corner.vdd
+    vsearch = vdd / 2
+    centre, delay = oscillator_sweep(corner, [(band, vsearch) for band in range(BANDS)])
+    band = int(np.argmin(np.abs(centre - target)))
+    volts = [vsearch - 0.15, vsearch, vsearch + 0.15]
+    around, _ = oscillator_sweep(corner, [(band, v) for v in volts])
+    gain = float(np.polyfit(volts, around, 1)[0])
+    if gain == 0:
+        raise BenchError("the oscillator does not tune")
+    held = corner.run("hold", loop_body(corner, "hold", band, vsearch, [], 6e-9, hold=1), COLUMNS)
+    shift = wf.frequency(held["time"], held["tank"], 0.0, start=2e-9) - around[1]
+    vctrl = solve(volts, around, target - shift, vdd)
+    return band, vctrl, gain, delay, shift
+
+
+def reference_source(vdd, edges, period, stop, extend):
+    """Reference rising at each of edges, and with extend every period after them until stop, as PWL."""
+    if not edges:
+        return "vsource source 0 0\n"
+    rises = list(edges)
+    while extend and rises[-1] + period < stop:
+        rises.append(rises[-1] + period)
+    points = []
+    for rise in rises:
+        fall = rise + period / 2
+        points += [(rise, 0.0), (rise + REFERENCE_EDGE, vdd), (fall, vdd), (fall + REFERENCE_EDGE, 0.0)]
+    text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    return f"vsource source 0 pwl(0 0 {text})\n"
+
+
+def loop_body(corner, name, band, vctrl, edges, stop, hold=0, extend=False):
+    vdd = corner.vdd
+    lanes = "\n".join(f"xlane_{pin} {pin} far_{pin} vss lane_load" for pin in ("i_p", "i_n", "q_p", "q_n"))
+    return (supplies(vdd) + levels(vdd, band, hold) + "\n"
+            + reference_source(vdd, edges, 1.0 / corner.fref, stop, extend)
+            + f"rsource source ref {REFERENCE_IMPEDANCE:g}\n"
+            + "xdut ref iref i_p i_n q_p q_n clk fb dec low high band3 band2 band1 band0 "
+            + "trim5 trim4 trim3 trim2 trim1 trim0 hold chop short ofs4 ofs3 ofs2 ofs1 ofs0 qed_en pd vdd vss dawnquad\n"
+            + lanes + "\n"
+            + f".ic v(xdut.vctrl)={vctrl:g} v(xdut.xlpf.n1)={vctrl:g}\n"
+            + kick("xdut.", vdd)
+            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            + f"save {SAVED}\n"
+            + f"tran {STEP:g} {stop:g} 0 {STEP:g}\n"
+            + "let tank = v(xdut.tank_p) - v(xdut.tank_n)\n"
+            + "let supply = -i(vvdd)\n"
+            + f"wrdata {name}.txt tank v(xdut.ref_buf) v(fb) v(xdut.vctrl) supply\n"
+            + ".endc")
+
+
+SAVED = "v(xdut.tank_p) v(xdut.tank_n) v(xdut.ref_buf) v(fb) v(xdut.vctrl) vvdd#branch"
+COLUMNS = ["time", "tank", "v(xdut.ref_buf)", "v(fb)", "v(xdut.vctrl)", "supply"]
+
+
+def place_reference(corner, band, vctrl, late, buffer_delay):
+    """Reference edges that lead each feedback edge by late from the start.
+
+    The dividers start from their operating point while the oscillator
+    builds up, so the first feedback periods are irregular. Each short run
+    adds the reference edge for the next feedback edge, until two feedback
+    periods in a row are 32 oscillator cycles long.
+    """
+    regular = 32 / (32 * corner.fref)
+    edges = []
+    feedback = []
+    for attempt in range(MAX_START_RUNS):
+        stop = (feedback[-1] if feedback else 0.0) + 1.6 * regular
+        table = corner.run(f"start{attempt}", loop_body(corner, f"start{attempt}", band, vctrl, edges, stop),
+                           COLUMNS)
+        found = wf.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
+        later = found[found > (feedback[-1] + 0.2 * regular if feedback else 0.0)]
+        if len(later) == 0:
+            raise BenchError(f"no feedback edge before {stop * 1e9:.2f} ns")
+        feedback.append(later[0])
+        edge = later[0] - late - buffer_delay
+        if edge < 0.05e-9:
+            raise BenchError(f"the first feedback edge at {later[0] * 1e12:.0f} ps comes too early to lead")
+        edges.append(edge)
+        intervals = np.diff(feedback)
+        if len(intervals) >= 2 and np.all(np.abs(intervals[-2:] / regular - 1) < 0.01):
+            return edges
+    raise BenchError(f"feedback still irregular after {MAX_START_RUNS} start runs: {np.diff(feedback)}")
+
+
+def closed_loop(corner, late, run_time):
+    """Preset, place the reference, run, and return the measured edges."""
+    target = 32 * corner.fref
+    band, vctrl, gain, buffer_delay, shift = preset(corner, target)
+    edges = place_reference(corner, band, vctrl, late, buffer_delay)
+    stop = edges[-1] + run_time
+    table = corner.run("loop", loop_body(corner, "loop", band, vctrl, edges, stop, extend=True), COLUMNS)
+    time = table["time"]
+    reference = wf.crossings(time, table["v(xdut.ref_buf)"], corner.vdd / 2, "rise")
+    fb = wf.crossings(time, table["v(fb)"], corner.vdd / 2, "rise")
+    tank = wf.crossings(time, table["tank"], 0.0, "rise")
+    offsets = wf.edge_offsets(reference, fb)
+    return dict(band=band, vctrl=vctrl, gain=gain, shift=shift, table=table,
+                reference=reference, fb=fb, tank=tank, offsets=offsets)
+
+
+def loop(corner, late):
+    result = closed_loop(corner, late, run_time=LOOP_TIME)
+    reference = result["reference"]
+    if len(reference) < LOCK_WINDOW + 10:
+        raise BenchError(f"only {len(reference)} reference edges")
+    window = result["offsets"][-LOCK_WINDOW - 1:]
+    print(f"loop.band = {result['band']}")
+    print(f"loop.vctrl_start_v = {result['vctrl']:.4f}")
+    print(f"loop.initial_error_ps = {result['offsets'][0] * 1e12:.2f}")
+    print(f"loop.mean_offset_ps = {np.mean(window) * 1e12:.2f}")
+    print(f"loop.lock_error_ps = {wf.worst_deviation(window) * 1e12:.3f}")
+    print(f"loop.ratio = {wf.ratio(result['tank'], reference, LOCK_WINDOW):.5f}")
+
+
+def lock_short(corner, late):
+    result = closed_loop(corner, late, run_time=(SHORT_CYCLES + 0.5) / corner.fref)
+    table, reference = result["table"], result["reference"]
+    if len(reference) < SHORT_CYCLES + 1:
+        raise BenchError(f"only {len(reference)} reference edges")
+    time = table["time"]
+    first, last = reference[0], reference[SHORT_CYCLES]
+    before = 10e-12
+    vctrl = np.interp([first - before, last - before], time, table["v(xdut.vctrl)"])
+    correction = (vctrl[1] - vctrl[0]) * np.sign(result["gain"])
+    inside = (time >= first) & (time <= last)
+    current, stamps = table["supply"][inside], time[inside]
+    charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(stamps))
+    power = charge / (stamps[-1] - stamps[0]) * corner.vdd
+    print(f"lock_short.band = {result['band']}")
+    print(f"lock_short.initial_error_ps = {result['offsets'][0] * 1e12:.2f}")
+    print(f"lock_short.ratio = {wf.cycles_between(result['tank'], first, last) / SHORT_CYCLES:.5f}")
+    print(f"lock_short.correction_mv = {correction * 1e3:.3f}")
+    print(f"lock_short.power_mw = {power * 1e3:.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("mode", choices=["loop", "lock_short"])
+    arguments = parser.parse_args(argv)
+    try:
+        corner = Corner(os.environ)
+        if arguments.mode == "loop":
+            loop(corner, LOOP_LATE)
+        else:
+            lock_short(corner, SHORT_LATE)
+    except (BenchError, wf.MeasurementError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,215 @@
+"""Edge, period, duty, phase and spur measurements on simulated waveforms."""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A waveform that cannot give the figure asked for."""
+
+
+def read_table(path, names=None):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of column name to array. Every row must have as many
+    numbers as the header has names, and time must rise. Lines that start
+    with # are skipped.
+    """
+    with open(path) as handle:
+        lines = [line for line in handle if line.strip() and not line.startswith("#")]
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: fewer than two data rows")
+    header = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: {error}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: time does not rise")
+    table = {name: data[:, column] for column, name in enumerate(header)}
+    for name in names or ():
+        if name not in table:
+            raise MeasurementError(f"{path}: no column {name}")
+    return table
+
+
+def _check(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise MeasurementError("time and value must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time does not rise")
+    return t, v
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, by linear interpolation.
+
+    edge is "rise", "fall" or "both".
+    """
+    if edge not in ("rise", "fall", "both"):
+        raise MeasurementError(f"unknown edge {edge!r}")
+    t, v = _check(t, v)
+    above = v >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if edge == "rise":
+        index = index[above[index + 1]]
+    elif edge == "fall":
+        index = index[~above[index + 1]]
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+def period(t, v, level, start=None, stop=None):
+    """Mean period between rising crossings inside [start, stop]."""
+    edges = _window(crossings(t, v, level), start, stop)
+    if len(edges) < 2:
+        raise MeasurementError("fewer than two rising edges in the window")
+    return (edges[-1] - edges[0]) / (len(edges) - 1)
+
+
+def frequency(t, v, level, start=None, stop=None):
+    return 1.0 / period(t, v, level, start, stop)
+
+
+def _window(edges, start, stop):
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    return edges
+
+
+def cycles_between(fast_edges, start, stop):
+    """Cycles of a fast clock, with the fractional part, between two times.
+
+    fast_edges are its rising edges; the fraction at each end is taken
+    from the period around that end.
+    """
+    fast_edges = np.asarray(fast_edges, dtype=float)
+    if stop <= start:
+        raise MeasurementError("the window is empty")
+    if len(fast_edges) < 2 or fast_edges[0] > start or fast_edges[-1] < stop:
+        raise MeasurementError("the fast clock does not cover the window")
+    return _phase(fast_edges, stop) - _phase(fast_edges, start)
+
+
+def _phase(edges, time):
+    k = np.searchsorted(edges, time, side="right") - 1
+    k = min(max(k, 0), len(edges) - 2)
+    return k + (time - edges[k]) / (edges[k + 1] - edges[k])
+
+
+def ratio(fast_edges, slow_edges, count):
+    """Fast cycles per slow cycle over the last count cycles of the slow clock."""
+    slow_edges = np.asarray(slow_edges, dtype=float)
+    if count < 1 or len(slow_edges) < count + 1:
+        raise MeasurementError(f"need {count + 1} slow edges, have {len(slow_edges)}")
+    start, stop = slow_edges[-count - 1], slow_edges[-1]
+    return cycles_between(fast_edges, start, stop) / count
+
+
+def edge_offsets(reference_edges, other_edges):
+    """For each reference edge, the time to the nearest edge of the other clock.
+
+    Positive when the other clock's edge comes after the reference edge.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    other_edges = np.asarray(other_edges, dtype=float)
+    if len(reference_edges) == 0 or len(other_edges) == 0:
+        raise MeasurementError("a clock has no edges")
+    k = np.clip(np.searchsorted(other_edges, reference_edges), 1, len(other_edges) - 1)
+    before, after = other_edges[k - 1], other_edges[k]
+    nearest = np.where(reference_edges - before <= after - reference_edges, before, after)
+    if len(other_edges) == 1:
+        nearest = np.full_like(reference_edges, other_edges[0])
+    return nearest - reference_edges
+
+
+def worst_deviation(values):
+    """Largest distance of any value from the mean of all of them."""
+    values = np.asarray(values, dtype=float)
+    if len(values) == 0:
+        raise MeasurementError("no values")
+    return float(np.max(np.abs(values - values.mean())))
+
+
+def duty_cycle(t, v, level=0.0, start=None, stop=None):
+    """Share of each period spent above level, over whole periods in the window.
+
+    Measured from each rising edge to the next falling edge, divided by the
+    period to the next rising edge, and averaged. Returns a fraction.
+    """
+    rise = _window(crossings(t, v, level, "rise"), start, stop)
+    fall = _window(crossings(t, v, level, "fall"), start, stop)
+    if len(rise) < 2:
+        raise MeasurementError("fewer than two rising edges in the window")
+    shares = []
+    for first, second in zip(rise[:-1], rise[1:]):
+        inside = fall[(fall > first) & (fall < second)]
+        if len(inside) != 1:
+            raise MeasurementError("edges do not alternate")
+        shares.append((inside[0] - first) / (second - first))
+    return float(np.mean(shares))
+
+
+def tone(t, v, f, start, cycles):
+    """Complex amplitude of the component at f over a whole number of its cycles.
+
+    The waveform is resampled on a uniform grid of 512 points a cycle
+    before the single-bin Fourier sum, because simulator steps are uneven.
+    """
+    t, v = _check(t, v)
+    if cycles < 1 or f <= 0:
+        raise MeasurementError("need a positive frequency and one cycle or more")
+    stop = start + cycles / f
+    if start < t[0] or stop > t[-1]:
+        raise MeasurementError("the waveform does not cover the window")
+    points = int(512 * cycles)
+    grid = start + np.arange(points) / (512 * f)
+    samples = np.interp(grid, t, v)
+    return 2.0 * np.mean(samples * np.exp(-2j * math.pi * f * grid))
+
+
+def quadrature_lag(t, i_wave, q_wave, f, start, cycles):
+    """How far Q lags I, in degrees, from their fundamentals (90 for ideal quadrature).
+
+    The result lies in (-180, 180].
+    """
+    i_tone = tone(t, i_wave, f, start, cycles)
+    q_tone = tone(t, q_wave, f, start, cycles)
+    if abs(i_tone) == 0 or abs(q_tone) == 0:
+        raise MeasurementError("a clock has no fundamental")
+    lag = math.degrees(np.angle(i_tone / q_tone))
+    return lag if lag > -180.0 else lag + 360.0
+
+
+def spur_dbc(t, v, carrier, offset, start, cycles):
+    """The larger of the two sidebands at carrier +/- offset, in dBc.
+
+    cycles counts periods of the offset frequency; the carrier must fit a
+    whole number of its own cycles in that window too.
+    """
+    span = cycles / offset
+    carrier_cycles = carrier * span
+    if abs(carrier_cycles - round(carrier_cycles)) > 1e-6 * carrier_cycles:
+        raise MeasurementError("the carrier does not fit the window")
+    main = abs(tone(t, v, carrier, start, round(carrier_cycles)))
+    if main == 0:
+        raise MeasurementError("no carrier")
+    sides = []
+    for frequency_hz in (carrier - offset, carrier + offset):
+        sides.append(abs(tone(t, v, frequency_hz, start, round(frequency_hz * span))))
+    return 20.0 * math.log10(max(sides) / main)

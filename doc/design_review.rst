@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it, working concrete cases by hand and by small calculations. A second reading
+of the plan and the specification added four cases (R12 to R15). Each finding
+below names the failing case, how bad it is, what was done, and the test or run
+that covers it. Where that test belongs to a part that is not built yet, the
+table says so, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Lock detect is blind to a railed loop. A band 0.05 to 0.1 step short
+       leaves vctrl at a rail with the oscillator up to 0.9 % off, and a 32-clk
+       window still counts 64 +/- 1, so lock rises and neither retry nor loss of
+       lock fires.
+     - breaks the specification
+     - vmon block: two clocked comparators flag vctrl below 0.35 V or above
+       vdd - 0.35 V. Lock needs vctrl inside the window, and a flag for two
+       windows moves the band one code towards the centre.
+     - vmon is transistors in the ``loop`` and ``lock_short`` benches. The
+       logic bench cases (band 0.07 step short, drift in tracking) and the
+       start-up model case are not built yet.
+   * - R2
+     - Tracking brings back the comparator offset. 8 to 11 mV of offset on a
+       small StrongARM is 2 to 3 degrees, so a drift of 2.5 degrees after
+       calibration stays uncorrected.
+     - breaks quad_error in tracking
+     - 5-bit comparator offset trim searched with the inputs shorted during
+       the band search, and large input devices (sigma at most 1.5 mV).
+     - qed carries the trim in the transistor loop. The logic bench case
+       (3 degree offset and 3 degree drift) and the quad bench printout of the
+       offset before and after trim are not built yet.
+   * - R3
+     - A missing reference stops clk with lock high while DN rails vctrl.
+     - breaks the specification
+     - Watchdog in the fb domain drops lock within 16 fb cycles; lol and
+       LOLCOUNT are set when clk returns.
+     - Logic bench case with clk stopped for 1 us: not built yet (controller).
+   * - R4
+     - Phase margin 54.2 to 55.0 degrees at slow with C1/C2 = 25.
+     - breaks phase_margin
+     - C1/C2 = 40 with the 0.12 pF that vctrl carries counted in C2
+       (R 14 kOhm, C1 24 pF, C2 0.48 pF drawn).
+     - ``model`` bench at every corner and both reference ends: not built
+       yet.
+   * - R5
+     - Band overlap about 23 % at slow with a varactor of 1.5 steps.
+     - breaks vco_band_overlap
+     - Varactor sized for 1.8 steps at typical.
+     - ``vco`` bench at every corner (vco_band_overlap). The slow-cold and
+       fast-hot crossings are not run yet.
+   * - R6
+     - The crossover falls to 2.0 to 2.5 MHz for most lock points, because a
+       smooth varactor loses gain away from its peak.
+     - breaks loop_bandwidth
+     - Three varactor slices with staggered gate biases hold Kvco near
+       220 MHz/V over vsearch +/- 0.2 V, and R is set from the exact crossover.
+     - ``vco`` bench prints the tuning curves. The ``model`` bench and the
+       reference sweep target are not built yet.
+   * - R7
+     - A 1.2 us whole transistor run and a quad search of 14 transients a
+       sample put CI far over 30 minutes.
+     - degrades the CI aim
+     - The whole loop runs about 0.5 us, is listed first with 45 minutes, and
+       the quad bench takes its decisions from a few transistor runs.
+     - Bench times in the README's CI budget table. The quad bench is not
+       built yet.
+   * - R8
+     - A dump node held at a fixed voltage shares about 13 fC a cycle with
+       vctrl 0.26 V away, so lock settles 65 ps late and lock_short corrects
+       the wrong way.
+     - breaks lock_short_correction
+     - A unity-gain buffer drives the dump node to vctrl; the hold switch
+       ties vctrl to vsearch.
+     - ``lock_short`` at every corner (lock_short_correction). The spur
+       bench's static offset and the vsearch +/- 0.25 V target are not built
+       yet.
+   * - R9
+     - The quad and duty benches leave out div2 and its dummy and qed, so
+       qdiv runs 35 to 45 % lighter and duty error reads 1.4 times low.
+     - breaks the bench rule for four rows
+     - Both benches carry div2 with its dummy, div8's first stage, obuf with
+       lane loads and qed.
+     - quad and duty benches: not built yet.
+   * - R10
+     - A trim that saturates on one side raises no error (thresholds +40
+       and +16 give a mean of +23, five steps off).
+     - breaks the saturating-trim requirement
+     - err_trim when either search ends at +/-31 with its last decision
+       pointing outward.
+     - Logic bench case with thresholds +40 and +16: not built yet.
+   * - R11
+     - A 0.4 degree step and a single 5 ns pole leave up to 0.5 degree of
+       residual error and ripple, touching the 1.0 degree stretch row.
+     - degrades a margin
+     - 0.25 degree step and a two-pole average of about 10 ns, 12 clk a
+       decision.
+     - quad bench and the quad_error_stretch row: not built yet.
+   * - R12
+     - Normal acquisition after hold falls can keep vctrl near a rail for
+       two vmon windows at slow, so the retry moves a band that would have
+       locked and err_band is raised.
+     - breaks start-up at slow
+     - Not built yet: the sequencer must ignore vmon for 2 us after hold
+       falls and after the reference returns.
+     - Start-up bench with initial phase errors near plus and minus one
+       reference period: not built yet.
+   * - R13
+     - A band chosen at -40 C runs out of control range at 125 C, because
+       the varactor threshold falls by about 0.115 V while its gate biases
+       come from fixed dividers.
+     - breaks tracking over temperature
+     - Open: gate biases that track the NMOS threshold and a range sized for
+       half a step plus the drift.
+     - A bench holding one band from -40 to 125 C: not built yet.
+   * - R14
+     - The polarity of dec and ofs was undefined between qed and the trim
+       logic, so a reversed reading drives the trim to +/-31.
+     - breaks quad_error
+     - qed defines the polarity (see its datasheet table); the quad bench
+       must feed the transistor comparator's decisions to the RTL.
+     - Quad bench with the RTL in the loop: not built yet.
+   * - R15
+     - The divider bench leaves out the output buffers that load qdiv, so
+       its range reads high.
+     - breaks divider_max in start-up
+     - The ``divider`` bench carries both obuf instances with their lane
+       loads and div2's dummy input on Q.
+     - ``divider`` bench at every corner.

@@ -1,0 +1,151 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. The
+runs named are block benches at the corner given, on the schematic.
+
+div8
+----
+
+Stage 2 stopped dividing above 2.6 GHz at slow.
+  The first stage's output floats while d2 is low, and its 0.6 um pull-up
+  could not swing about 8 fF within d2's high half. The first stage got wide
+  output devices (1.2 um and 1 um) and the later stages small clocked devices,
+  which raised the limit to 3.2 GHz at slow.
+
+Trimming the d2 load cost speed.
+  Narrowing the first stage's clocked PMOS dropped the slow limit below
+  3.0 GHz. The NMOS were trimmed instead, which kept the speed at about 5 fF
+  of load.
+
+ref_in
+------
+
+The controller clock came out at 51.4 % duty.
+  The toggle node of the TSPC stage falls at the clock edge but rises only
+  after an internal node discharges, a skew of about 110 ps. Resizing the
+  stage (small n4 and n5, wide p4, n2 and n3) brought the duty to 49.97 %.
+
+The input loaded the 50 ohm source with 4.6 fF.
+  The first inverter was cut from 1.2u/0.6u to 0.8u/0.4u, giving 3.4 fF for
+  16 ps more delay.
+
+div2
+----
+
+The first sizing never divided.
+  The lv NMOS passes only about 50 uA/um at 0.6 V of gate drive with body
+  effect, so the tails sat in triode and the clock pair had under 0.15 V
+  across it. Wider tails and 12 um data and hold pairs, whose lower gate
+  voltage keeps the clock pair saturated, fixed it.
+
+At slow the divider lost its state at 3.5 GHz with 0.4 mA tails.
+  The clock pair did not steer fully at that current density, so the track
+  pair fought the hold pair. 0.3 mA tails with 1.15 kOhm loads keep the swing
+  at a lower density.
+
+The first CML-to-CMOS converter had about unity gain at 2.2 GHz at slow.
+  It was an AC-coupled inverter whose bias drifted. It became a
+  pseudo-differential pair with a PMOS mirror and a 30 kOhm self-bias.
+
+The dummy input on Q did not match I.
+  A narrow MOS load made Q's input capacitance up to 15 % high and an rppd
+  load 10 % low. A 40 um NMOS diode load matches the drain swing of the real
+  latches, and I and Q now match within 2.3 %.
+
+pfd
+---
+
+The reset pulse was 490 ps.
+  A NAND and three inverters on small flip-flops were far too slow, and
+  scaling every device barely helped because the self-loading scaled with
+  it. The reset is now a NOR of the two hold nodes with larger reset-path
+  devices and 1u/1u output inverters, 148 ps at typical and 109 ps at fast,
+  with no separate delay chain.
+
+vmon
+----
+
+The high comparator never tripped.
+  Its PMOS mirror was too small and pushed the vctrl device into triode. A
+  2u/1u mirror fixed it.
+
+The low threshold sat 27 mV high.
+  The preamp gain is only about 10 and its output rested far from the
+  latch's trip point. The mirrors were resized so that the resting output
+  sits at the trip point, and both thresholds are within 1.5 mV of the
+  divider taps at typical.
+
+The low flag carried 60 mV of clock ripple.
+  Moving the clock transistors to the rail side of the latch cut it to
+  17 mV.
+
+cp
+--
+
+Up and down currents differed by 20 % over the control range.
+  The lv NMOS current rises about 20 % from 0.3 to 0.9 V of drain voltage
+  even at L = 2 um. A cascode on the sink, biased from the PMOS diode, holds
+  its drain near 0.2 V.
+
+The pump moved 3.2 fC a cycle at zero phase error (about 16 ps of static offset).
+  The up path switched later than the down path. A weak 1.4 um pull-down in
+  the upb inverter balances them, leaving +0.8 fC at typical and -1.2 fC at
+  slow at 0.6 V.
+
+Neither half of the dump buffer covers 0.3 to 0.9 V.
+  The buffer is an NMOS-input and a PMOS-input five-transistor half with
+  their outputs tied.
+
+qed
+---
+
+The comparator's offset trim did nothing.
+  With each MOS capacitor's gate on its ofs line, the whole code range moved
+  the threshold by 0.1 mV. The gates now sit on the comparator's inner node.
+
+The comparator had 15 to 25 mV of built-in offset.
+  An off MOS capacitor still has much of its capacitance. Matched on and off
+  dummies on the other inner node balance code 16 at every corner.
+
+The comparator showed 7 mV of hysteresis.
+  Its inner nodes were recharged only partly and unevenly. Reset PMOS on both
+  inner nodes fixed it.
+
+dec floated up to 1.33 V.
+  A keeper was added on dec.
+
+A 0.4 degree error at exactly 90 degrees.
+  A bench artifact: the clock sources started at their low level, so the
+  coupling capacitors started charged. The bench clocks now start at their
+  common mode.
+
+vco
+---
+
+Band 15 barely oscillated at slow with a 12 um pair.
+  The tail went into triode. The pair is now 32 um.
+
+High band codes lost swing.
+  The bank switches at 1.5 to 12 um had about 1 kOhm of resistance and
+  lowered the tank's Q. They are now 7 to 56 um.
+
+An 80:1 tail mirror drew 4.6 mA once oscillating.
+  The mirror is 64:1, which settles near 3.95 mA.
+
+Kvco ran from 124 to 288 MHz/V with slice biases at 0.75, 0.85 and 0.95 of vdd.
+  The tank swing on the varactor gates smears each slice's curve. The biases
+  were spread to 0.48, 0.78 and 1.00 of vdd and the outer slices made larger,
+  which keeps Kvco within 207 to 238 MHz/V near vsearch.
+
+bias
+----
+
+The mirror outputs gave 46.9 uA at slow and 51.7 uA at fast.
+  A PMOS Vsg of 0.79 V at slow left the NMOS copy at 0.35 V of drain voltage
+  against 0.57 V on its diode. 32 um PMOS with 2 um channels brought slow to
+  48 uA. Longer channels at the old widths made it worse (37 uA), because the
+  higher Vsg pushed the NMOS copy into triode.
+
+Four 8 um PMOS fingers against one 32 um diode moved every output by 2 %.
+  Finger counts now match between a diode and its copies.

@@ -1,0 +1,14 @@
+* loop filter
+.subckt lpf vctrl vss
+* 14 kOhm zero resistor: 53.7 squares of rppd, 2u wide for matching and low flicker
+xr1 vctrl n1 vss rppd w=2u l=107.4u
+* C1 24 pF in four 6 pF plates, zero at 474 kHz
+xc1a n1 vss cap_cmim w=63.2u l=63.2u
+xc1b n1 vss cap_cmim w=63.2u l=63.2u
+xc1c n1 vss cap_cmim w=63.2u l=63.2u
+xc1d n1 vss cap_cmim w=63.2u l=63.2u
+* C2 0.48 pF, with the 0.12 pF on vctrl outside gives C1/C2 = 40
+xc2 vctrl vss cap_cmim w=17.9u l=17.9u
+cw_vctrl vctrl vss 1f
+cw_n1 n1 vss 2.5f
+.ends

@@ -1,0 +1,166 @@
+* quadrature-error detector
+.subckt qed li_p li_n lq_p lq_n clk dec chop short ofs4 ofs3 ofs2 ofs1 ofs0 qed_en ib_qed vdd vss
+* dec is high when Q lags I by more than 90 degrees (chop low). A higher ofs code
+* raises the threshold that cmp_p - cmp_n must pass for dec high.
+
+* bias mirror, 50u in, 12x into each XOR tail
+* The diode and both tails share the enable switch source, so the mirror stays exact
+* and nothing conducts with qed_en low.
+xbias ib_qed ib_qed sink vss sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* 36u/0.3u: 0.6 mA, 12 fingers of the diode
+xtail_a tail_a ib_qed sink vss sg13_lv_nmos w=36u l=0.3u ng=12 as=7.74p ad=6.84p ps=47.16u pd=40.56u
+xtail_b tail_b ib_qed sink vss sg13_lv_nmos w=36u l=0.3u ng=12 as=7.74p ad=6.84p ps=47.16u pd=40.56u
+* 32u: about 20 mV at 1.25 mA
+xenable sink qed_en vss vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+
+* upper pair inputs, AC coupled and biased at vdd
+* The lane clocks sit at vdd - 0.2 V, too high for the lower pairs to leave the tails
+* headroom if the upper pairs were driven at the same level, so the upper gates are lifted.
+xcouple_i_p li_p upper_i_p cap_cmim w=9.95u l=9.95u
+xlift_i_p upper_i_p vdd vss rppd w=0.5u l=38.33u
+xcouple_i_n li_n upper_i_n cap_cmim w=9.95u l=9.95u
+xlift_i_n upper_i_n vdd vss rppd w=0.5u l=38.33u
+xcouple_q_p lq_p upper_q_p cap_cmim w=9.95u l=9.95u
+xlift_q_p upper_q_p vdd vss rppd w=0.5u l=38.33u
+xcouple_q_n lq_n upper_q_n cap_cmim w=9.95u l=9.95u
+xlift_q_n upper_q_n vdd vss rppd w=0.5u l=38.33u
+
+* XOR cell A, I on the quad, Q on the lower pair
+* 8u/0.13u: switches fully at 250 mV of the 300 mV input amplitude
+xa_lower_p a_left lq_p tail_a vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xa_lower_n a_right lq_n tail_a vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xa_quad_1 xor_p upper_i_p a_left vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xa_quad_2 xor_n upper_i_n a_left vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xa_quad_3 xor_n upper_i_p a_right vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xa_quad_4 xor_p upper_i_n a_right vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* XOR cell B, Q on the quad, I on the lower pair
+xb_lower_p b_left li_p tail_b vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xb_lower_n b_right li_n tail_b vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xb_quad_1 xor_p upper_q_p b_left vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xb_quad_2 xor_n upper_q_n b_left vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xb_quad_3 xor_n upper_q_p b_right vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xb_quad_4 xor_p upper_q_n b_right vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* shared loads, 350 ohm: 0.4 V full scale, quad stays out of deep triode
+xload_p vdd xor_p vss rppd w=4u l=5.25u
+xload_n vdd xor_n vss rppd w=4u l=5.25u
+
+* two-pole average, 10k and 500 fF a pole
+xfilter_1p xor_p mid_p vss rppd w=0.5u l=19.1u
+xfilter_1n xor_n mid_n vss rppd w=0.5u l=19.1u
+xaverage_1p mid_p vss cap_cmim w=18.2u l=18.2u
+xaverage_1n mid_n vss cap_cmim w=18.2u l=18.2u
+xfilter_2p mid_p avg_p vss rppd w=0.5u l=19.1u
+xfilter_2n mid_n avg_n vss rppd w=0.5u l=19.1u
+xaverage_2p avg_p vss cap_cmim w=18.2u l=18.2u
+xaverage_2n avg_n vss cap_cmim w=18.2u l=18.2u
+
+* chopper
+* PMOS only, because at the 1 V common mode an NMOS half would not conduct.
+xstraight_p avg_p chop cmp_p vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xstraight_n avg_n chop cmp_n vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xswap_p avg_p chop_b cmp_n vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xswap_n avg_n chop_b cmp_p vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 16u: about 150 ohm against 40k of filter, so the residual stays under 0.1 mV
+xshort cmp_p short_b cmp_n vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xchop_inv_n chop_b chop vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xchop_inv_p chop_b chop vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xshort_inv_n short_b short vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xshort_inv_p short_b short vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* comparator clock, evaluates while clk is low
+xclock_inv_n eval clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclock_inv_p eval clk vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* StrongARM comparator
+xcomp_tail comp_tail eval vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* 16u/1u: 3.9 mV.um / 4 um = 1 mV sigma
+xcomp_in_p inner_p cmp_p comp_tail vss sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xcomp_in_n inner_n cmp_n comp_tail vss sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+* 4u/0.26u: keeps the latch share of offset small
+xcross_np out_n out_p inner_p vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xcross_nn out_p out_n inner_n vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xcross_pp out_n out_p vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xcross_pn out_p out_n vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* 4u: recharges the inner nodes and tail through the cross pair
+xreset_p out_p eval vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xreset_n out_n eval vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* The cross pair alone leaves the inner nodes short of vdd - Vt by an amount that
+* depends on the last decision, so they are reset to vdd as well.
+xreset_inner_p inner_p eval vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xreset_inner_n inner_n eval vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* offset trim, MOS caps from inner_n to the ofs lines
+* A unit is on while its bit is low, so a higher code leaves inner_n lighter and
+* raises the threshold. inner_p carries 15 units on and 16 off, as inner_n at code 16.
+xtrim_4 ofs4 inner_n ofs4 vss sg13_lv_nmos w=7.2u l=0.13u as=2.448p ad=2.448p ps=15.08u pd=15.08u
+xtrim_3 ofs3 inner_n ofs3 vss sg13_lv_nmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+xtrim_2 ofs2 inner_n ofs2 vss sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xtrim_1 ofs1 inner_n ofs1 vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xtrim_0 ofs0 inner_n ofs0 vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+* match_on carries 0.75u more for the wire of the three extra gates on inner_n
+xmatch_on vss inner_p vss vss sg13_lv_nmos w=7.5u l=0.13u as=2.55p ad=2.55p ps=15.68u pd=15.68u
+xmatch_off vdd inner_p vdd vss sg13_lv_nmos w=7.2u l=0.13u as=2.448p ad=2.448p ps=15.08u pd=15.08u
+* inner node load, sets the trim step
+xinner_load_p inner_p vss cap_cmim w=11.49u l=11.49u
+xinner_load_n inner_n vss cap_cmim w=11.49u l=11.49u
+* output load, swamps the latch input that changes with dec
+xoutput_load_p out_p vss cap_cmim w=5.11u l=5.11u
+xoutput_load_n out_n vss cap_cmim w=5.11u l=5.11u
+
+* decision latch, set and reset by the falling comparator output
+* dec_b is held only by its charge while clk is high, which is plenty for 4 ns, and
+* dec itself is kept static by a pull-up on the high side.
+xset dec out_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xreset dec_b out_p vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhold_n dec dec_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhold_b dec_b dec vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xkeep dec dec_b vdd vdd sg13_lv_pmos w=0.5u l=0.26u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* wire load estimate, 0.5 fF a pin
+cw_a_left a_left vss 1.5f
+cw_a_right a_right vss 1.5f
+cw_avg_n avg_n vss 2f
+cw_avg_p avg_p vss 2f
+cw_b_left b_left vss 1.5f
+cw_b_right b_right vss 1.5f
+cw_chop chop vss 2f
+cw_chop_b chop_b vss 2f
+cw_clk clk vss 1f
+cw_cmp_n cmp_n vss 2f
+cw_cmp_p cmp_p vss 2f
+cw_comp_tail comp_tail vss 1.5f
+cw_dec dec vss 2f
+cw_dec_b dec_b vss 2f
+cw_eval eval vss 3.5f
+cw_ib_qed ib_qed vss 2f
+cw_inner_n inner_n vss 4.5f
+cw_inner_p inner_p vss 3f
+cw_li_n li_n vss 1f
+cw_li_p li_p vss 1f
+cw_lq_n lq_n vss 1f
+cw_lq_p lq_p vss 1f
+cw_mid_n mid_n vss 1.5f
+cw_mid_p mid_p vss 1.5f
+cw_ofs0 ofs0 vss 1f
+cw_ofs1 ofs1 vss 1f
+cw_ofs2 ofs2 vss 1f
+cw_ofs3 ofs3 vss 1f
+cw_ofs4 ofs4 vss 1f
+cw_out_n out_n vss 3.5f
+cw_out_p out_p vss 3.5f
+cw_qed_en qed_en vss 1f
+cw_short short vss 1f
+cw_short_b short_b vss 1.5f
+cw_sink sink vss 2f
+cw_tail_a tail_a vss 1.5f
+cw_tail_b tail_b vss 1.5f
+cw_upper_i_n upper_i_n vss 2f
+cw_upper_i_p upper_i_p vss 2f
+cw_upper_q_n upper_q_n vss 2f
+cw_upper_q_p upper_q_p vss 2f
+cw_vdd vdd vss 10f
+cw_xor_n xor_n vss 3f
+cw_xor_p xor_p vss 3f
+.ends

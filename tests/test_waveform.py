@@ -1,0 +1,208 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dawnquad import waveform as wf
+
+CASES = Path(__file__).parent / "cases"
+
+
+def square(t, f, duty=0.5, delay=0.0, edge=20e-12, low=0.0, high=1.2):
+    """Trapezoid clock with linear edges, rising at delay."""
+    period = 1.0 / f
+    phase = np.mod(t - delay, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - duty * period) / edge, 0, 1)
+    return low + (high - low) * (rise - fall)
+
+
+def grid(stop, step=1e-12):
+    return np.arange(0, stop, step)
+
+
+# crossings
+
+def test_crossings_of_a_sine():
+    t = grid(4e-9)
+    v = np.cos(2 * math.pi * 1e9 * t)
+    rise = wf.crossings(t, v, 0.0, "rise")
+    fall = wf.crossings(t, v, 0.0, "fall")
+    assert np.allclose(rise, [0.75e-9, 1.75e-9, 2.75e-9, 3.75e-9], atol=1e-15)
+    assert np.allclose(fall, [0.25e-9, 1.25e-9, 2.25e-9, 3.25e-9], atol=1e-15)
+
+
+def test_crossings_interpolate_between_coarse_points():
+    t = np.array([0.0, 10e-12, 20e-12])
+    v = np.array([0.0, 0.4, 1.2])
+    assert wf.crossings(t, v, 0.6)[0] == pytest.approx(12.5e-12, abs=1e-18)
+
+
+def test_crossings_refuse_unequal_arrays():
+    with pytest.raises(wf.MeasurementError):
+        wf.crossings(np.arange(5.0), np.arange(4.0), 0.5)
+
+
+def test_crossings_refuse_time_that_falls():
+    with pytest.raises(wf.MeasurementError):
+        wf.crossings(np.array([0.0, 2.0, 1.0]), np.array([0.0, 1.0, 0.0]), 0.5)
+
+
+def test_crossings_refuse_nan():
+    with pytest.raises(wf.MeasurementError):
+        wf.crossings(np.arange(4.0), np.array([0.0, np.nan, 1.0, 0.0]), 0.5)
+
+
+# period and frequency
+
+def test_frequency_of_a_4ghz_clock():
+    t = grid(5e-9, 0.5e-12)
+    v = square(t, 4e9, delay=13e-12)
+    assert wf.frequency(t, v, 0.6) == pytest.approx(4e9, rel=1e-6)
+    assert wf.period(t, v, 0.6) == pytest.approx(250e-12, rel=1e-6)
+
+
+def test_period_needs_two_edges():
+    t = grid(0.3e-9)
+    with pytest.raises(wf.MeasurementError):
+        wf.period(t, square(t, 4e9, delay=0.1e-9), 0.6)
+
+
+# ratio
+
+def test_ratio_of_32():
+    t = grid(42e-9, 0.5e-12)
+    fast = wf.crossings(t, square(t, 7.84e9, delay=3e-12), 0.6)
+    slow = wf.crossings(t, square(t, 7.84e9 / 32, delay=90e-12), 0.6)
+    assert wf.ratio(fast, slow, 8) == pytest.approx(32.0, abs=1e-4)
+
+
+def test_ratio_sees_a_slow_oscillator():
+    t = grid(42e-9, 0.5e-12)
+    fast = wf.crossings(t, square(t, 7.80e9), 0.6)
+    slow = wf.crossings(t, square(t, 7.84e9 / 32, delay=90e-12), 0.6)
+    assert wf.ratio(fast, slow, 8) == pytest.approx(32 * 7.80 / 7.84, abs=1e-3)
+
+
+def test_ratio_needs_enough_slow_edges():
+    with pytest.raises(wf.MeasurementError):
+        wf.ratio(np.arange(100.0), np.array([1.0, 33.0]), 2)
+
+
+def test_ratio_needs_the_fast_clock_to_cover_the_window():
+    with pytest.raises(wf.MeasurementError):
+        wf.ratio(np.arange(10.0, 40.0), np.array([5.0, 20.0, 35.0]), 2)
+
+
+# edge offsets and worst deviation
+
+def test_edge_offset_sign_and_size():
+    reference = np.arange(10) * 4e-9 + 1e-9
+    late = reference + 50e-12
+    early = reference - 30e-12
+    assert np.allclose(wf.edge_offsets(reference, late), 50e-12)
+    assert np.allclose(wf.edge_offsets(reference, early), -30e-12)
+
+
+def test_edge_offset_picks_the_nearest_edge():
+    reference = np.array([1.0, 2.0, 3.0])
+    other = np.array([0.9, 1.95, 3.2, 3.9])
+    assert np.allclose(wf.edge_offsets(reference, other), [-0.1, -0.05, 0.2])
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0, 3.0, 10.0], [10.0, 3.0, 2.0, 1.0]])
+def test_worst_deviation_in_either_order(values):
+    assert wf.worst_deviation(values) == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("values", [[-7.0, 0.0, 1.0], [1.0, 0.0, -7.0]])
+def test_worst_deviation_below_the_mean(values):
+    assert wf.worst_deviation(values) == pytest.approx(5.0)
+
+
+def test_worst_deviation_of_nothing_fails():
+    with pytest.raises(wf.MeasurementError):
+        wf.worst_deviation([])
+
+
+# duty cycle
+
+@pytest.mark.parametrize("duty", [0.3, 0.5, 0.52])
+def test_duty_cycle(duty):
+    t = grid(3e-9, 0.25e-12)
+    v = square(t, 4e9, duty=duty, delay=7e-12, edge=10e-12) - 0.6
+    assert wf.duty_cycle(t, v) == pytest.approx(duty, abs=2e-4)
+
+
+def test_duty_cycle_refuses_a_flat_line():
+    t = grid(1e-9)
+    with pytest.raises(wf.MeasurementError):
+        wf.duty_cycle(t, np.zeros_like(t))
+
+
+# quadrature
+
+@pytest.mark.parametrize("lag", [92.0, 88.0, -90.0])
+def test_quadrature_lag(lag):
+    f = 4e9
+    t = grid(3e-9, 0.5e-12)
+    i_wave = square(t, f, edge=25e-12) - 0.6
+    q_wave = square(t, f, edge=25e-12, delay=lag / 360 / f) - 0.6
+    assert wf.quadrature_lag(t, i_wave, q_wave, f, 0.2e-9, 8) == pytest.approx(lag, abs=0.01)
+
+
+def test_quadrature_lag_refuses_a_short_record():
+    t = grid(1e-9)
+    v = np.sin(2 * math.pi * 4e9 * t)
+    with pytest.raises(wf.MeasurementError):
+        wf.quadrature_lag(t, v, v, 4e9, 0.2e-9, 8)
+
+
+# spur
+
+@pytest.mark.parametrize("lower,upper", [(1e-3, 3e-3), (3e-3, 1e-3)])
+def test_spur_takes_the_larger_sideband(lower, upper):
+    carrier, offset = 8e9, 250e6
+    t = grid(12.5e-9, 1e-12)
+    v = (np.cos(2 * math.pi * carrier * t)
+         + lower * np.cos(2 * math.pi * (carrier - offset) * t)
+         + upper * np.cos(2 * math.pi * (carrier + offset) * t))
+    expected = 20 * math.log10(3e-3)
+    assert wf.spur_dbc(t, v, carrier, offset, 0.0, 3) == pytest.approx(expected, abs=0.05)
+
+
+def test_spur_refuses_a_window_the_carrier_does_not_fit():
+    t = grid(12.5e-9, 1e-12)
+    v = np.cos(2 * math.pi * 8e9 * t)
+    with pytest.raises(wf.MeasurementError):
+        wf.spur_dbc(t, v, 8.01e9, 245e6, 0.0, 2)
+
+
+# tables written by ngspice
+
+def test_table_reads_the_clean_case():
+    table = wf.read_table(CASES / "clock_table.txt", ["time", "v(ref)", "v(fb)"])
+    assert len(table["time"]) == 401
+    assert wf.frequency(table["time"], table["v(ref)"], 0.6) == pytest.approx(1e9, rel=1e-4)
+    offsets = wf.edge_offsets(wf.crossings(table["time"], table["v(ref)"], 0.6),
+                              wf.crossings(table["time"], table["v(fb)"], 0.6))
+    assert offsets[0] == pytest.approx(50e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("name", ["clock_table_truncated.txt", "clock_table_garbled.txt"])
+def test_table_refuses_damaged_cases(name):
+    with pytest.raises(wf.MeasurementError):
+        wf.read_table(CASES / name)
+
+
+def test_table_refuses_a_missing_column():
+    with pytest.raises(wf.MeasurementError):
+        wf.read_table(CASES / "clock_table.txt", ["time", "v(tank_p)"])
+
+
+def test_table_refuses_an_empty_file(tmp_path):
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(wf.MeasurementError):
+        wf.read_table(empty)
