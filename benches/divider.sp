@@ -51,8 +51,10 @@ cw_d2 d2 vss 3f
 cw_fb fb vss 22.5f
 
 * Both CML dividers are symmetric, so a balanced start would never toggle.
-* These start values only tip each latch to one side.
-.ic v(div_i_p)=1.0 v(div_i_n)=0.8 v(xdiv2.master_p)=1.0 v(xdiv2.master_n)=0.8
+* These start values only tip each latch to one side. Q is set too, because
+* with only I and div2 held the operating point did not converge at fast.
+.ic v(div_i_p)=1.0 v(div_i_n)=0.8 v(div_q_p)=1.0 v(div_q_n)=0.8
++ v(xdiv2.master_p)=1.0 v(xdiv2.master_n)=0.8
 
 .control
 set num_threads=1
@@ -61,8 +63,9 @@ set num_threads=1
 * periods and makes exactly four rising edges in them. Start-up gets 48 cycles.
 * The sweep walks up from 7.8 GHz, then down from 7.6 GHz, and stops each
 * direction at its first failing point.
+* Both start as failing values, so a sweep that never divides fails both rows.
 set fmax = 0
-set fmin = 0
+set fmin = 99
 set up = 1
 set skip = 0
 foreach f 7.8 8.0 8.2 8.4 8.6 8.8 9.0 9.2 9.4 9.6 9.8 7.6 7.4 7.2 7.0 6.8 6.6 6.4 6.2
@@ -111,7 +114,7 @@ foreach f 7.8 8.0 8.2 8.4 8.6 8.8 9.0 9.2 9.4 9.6 9.8 7.6 7.4 7.2 7.0 6.8 6.6 6.
   destroy all
 end
 
-echo "divider.f_max_ghz = $fmax"
-echo "divider.f_min_ghz = $fmin"
+echo "f_max_ghz = $fmax"
+echo "f_min_ghz = $fmin"
 .endc
 .end

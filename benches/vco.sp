@@ -105,8 +105,8 @@ end
 end
 end
 
-echo "vco.f_low_ghz = $fmin_all"
-echo "vco.f_high_ghz = $fmax_all"
-echo "vco.overlap_pct = $overlap"
+echo "f_low_ghz = $fmin_all"
+echo "f_high_ghz = $fmax_all"
+echo "overlap_pct = $overlap"
 .endc
 .end

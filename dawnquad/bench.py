@@ -6,10 +6,10 @@ $SIGNOFF_NETLIST, and works in $SIGNOFF_DIR.
 
 Each mode first finds the band and control voltage that put the oscillator
 at 32 times the reference, on the oscillator with its divider load, the way
-the controller's band search would. A short run of the whole loop with the
-reference held low then gives the time of the first feedback edge, and the
-reference is placed so that its edge leads that one by the wanted phase
-error. The long run follows.
+the controller's band search would. Short runs of the whole loop then place
+reference edges in step with the feedback through the dividers' start-up,
+and the last of them leads the feedback by the wanted phase error. The long
+run follows.
 """
 
 import argparse
@@ -32,12 +32,19 @@ REFERENCE_IMPEDANCE = 50.0
 SOURCE_EDGE = 1e-9
 IREF = 50e-6
 LOCK_WINDOW = 40
-LOOP_TIME = 0.55e-6
-LOOP_LATE = 120e-12
+LOOP_TIME = 0.6e-6
+LOOP_LATE = 110e-12
 SHORT_LATE = 50e-12
 MAX_START_RUNS = 6
+PRESET_TOLERANCE = 2e-4
 SHORT_CYCLES = 10
 BANDS = 16
+
+
+# A 1 GOhm shunt on every node lets the operating point converge past the
+# nodes that only capacitors and off switches reach. Its 1 nA a volt is far
+# below any current that sets a figure.
+OPTIONS = ".option rshunt=1e9 method=trap"
 
 
 class BenchError(RuntimeError):
@@ -64,7 +71,7 @@ class Corner:
         if table.exists():
             table.unlink()
         deck.write_text(f"* dawnquad {name} at {self.name}\n{self.header}\n{self.netlist}\n"
-                        f".include {TOP}\n.include {LANE_LOAD}\n{body}\n.end\n")
+                        f".include {TOP}\n.include {LANE_LOAD}\n{OPTIONS}\n{body}\n.end\n")
         with open(log, "w") as handle:
             status = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder,
                                     stdout=handle, stderr=subprocess.STDOUT).returncode
@@ -197,6 +204,12 @@ def reference_source(vdd, edges, period, stop, extend):
 
 
 def loop_body(corner, name, band, vctrl, edges, stop, hold=0, extend=False):
+    """The whole IP with lane loads, started at vctrl with the detector cleared.
+
+    The detector's reset loop has a balanced operating point with both hold
+    nodes near vdd/2 and both outputs high, which a transient from that
+    point never leaves. Its hold nodes start high, as after a reset.
+    """
     vdd = corner.vdd
     lanes = "\n".join(f"xlane_{pin} {pin} far_{pin} vss lane_load" for pin in ("i_p", "i_n", "q_p", "q_n"))
     return (supplies(vdd) + levels(vdd, band, hold) + "\n"
@@ -206,6 +219,7 @@ def loop_body(corner, name, band, vctrl, edges, stop, hold=0, extend=False):
             + "trim5 trim4 trim3 trim2 trim1 trim0 hold chop short ofs4 ofs3 ofs2 ofs1 ofs0 qed_en pd vdd vss dawnquad\n"
             + lanes + "\n"
             + f".ic v(xdut.vctrl)={vctrl:g} v(xdut.xlpf.n1)={vctrl:g}\n"
+            + f".ic v(xdut.xpfd.up_hold)={vdd:g} v(xdut.xpfd.dn_hold)={vdd:g}\n"
             + kick("xdut.", vdd)
             + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             + f"save {SAVED}\n"
@@ -221,14 +235,17 @@ COLUMNS = ["time", "tank", "v(xdut.ref_buf)", "v(fb)", "v(xdut.vctrl)", "supply"
 
 
 def place_reference(corner, band, vctrl, late, buffer_delay):
-    """Reference edges that lead each feedback edge by late from the start.
+    """Reference edges in step with the feedback through start-up, then one late step.
 
     The dividers start from their operating point while the oscillator
     builds up, so the first feedback periods are irregular. Each short run
-    adds the reference edge for the next feedback edge, until two feedback
-    periods in a row are 32 oscillator cycles long.
+    adds a reference edge aligned with the next feedback edge, until two
+    feedback periods in a row are 32 oscillator cycles long. The last edge
+    then leads the next feedback edge, one regular period on, by late, and
+    the reference runs at its own period from there. Returns the edges and
+    the oscillator frequency that the last regular period gives.
     """
-    regular = 32 / (32 * corner.fref)
+    regular = 1.0 / corner.fref
     edges = []
     feedback = []
     for attempt in range(MAX_START_RUNS):
@@ -240,21 +257,30 @@ def place_reference(corner, band, vctrl, late, buffer_delay):
         if len(later) == 0:
             raise BenchError(f"no feedback edge before {stop * 1e9:.2f} ns")
         feedback.append(later[0])
-        edge = later[0] - late - buffer_delay
+        edge = later[0] - buffer_delay
         if edge < 0.05e-9:
             raise BenchError(f"the first feedback edge at {later[0] * 1e12:.0f} ps comes too early to lead")
         edges.append(edge)
         intervals = np.diff(feedback)
         if len(intervals) >= 2 and np.all(np.abs(intervals[-2:] / regular - 1) < 0.01):
-            return edges
+            edges.append(feedback[-1] + intervals[-1] - late - buffer_delay)
+            return edges, 32 / intervals[-1]
     raise BenchError(f"feedback still irregular after {MAX_START_RUNS} start runs: {np.diff(feedback)}")
 
 
 def closed_loop(corner, late, run_time):
-    """Preset, place the reference, run, and return the measured edges."""
+    """Preset, place the reference, run, and return the measured edges.
+
+    Where the regular feedback period of the start runs shows the oscillator
+    more than PRESET_TOLERANCE off, vctrl is corrected by the measured gain
+    and the reference placed again, once.
+    """
     target = 32 * corner.fref
     band, vctrl, gain, buffer_delay, shift = preset(corner, target)
-    edges = place_reference(corner, band, vctrl, late, buffer_delay)
+    edges, running = place_reference(corner, band, vctrl, late, buffer_delay)
+    if abs(running / target - 1) > PRESET_TOLERANCE:
+        vctrl += (target - running) / gain
+        edges, running = place_reference(corner, band, vctrl, late, buffer_delay)
     stop = edges[-1] + run_time
     table = corner.run("loop", loop_body(corner, "loop", band, vctrl, edges, stop, extend=True), COLUMNS)
     time = table["time"]
@@ -262,8 +288,8 @@ def closed_loop(corner, late, run_time):
     fb = wf.crossings(time, table["v(fb)"], corner.vdd / 2, "rise")
     tank = wf.crossings(time, table["tank"], 0.0, "rise")
     offsets = wf.edge_offsets(reference, fb)
-    return dict(band=band, vctrl=vctrl, gain=gain, shift=shift, table=table,
-                reference=reference, fb=fb, tank=tank, offsets=offsets)
+    return dict(band=band, vctrl=vctrl, gain=gain, shift=shift, table=table, placed=len(edges),
+                running=running, reference=reference, fb=fb, tank=tank, offsets=offsets)
 
 
 def loop(corner, late):
@@ -272,21 +298,27 @@ def loop(corner, late):
     if len(reference) < LOCK_WINDOW + 10:
         raise BenchError(f"only {len(reference)} reference edges")
     window = result["offsets"][-LOCK_WINDOW - 1:]
-    print(f"loop.band = {result['band']}")
-    print(f"loop.vctrl_start_v = {result['vctrl']:.4f}")
-    print(f"loop.initial_error_ps = {result['offsets'][0] * 1e12:.2f}")
-    print(f"loop.mean_offset_ps = {np.mean(window) * 1e12:.2f}")
-    print(f"loop.lock_error_ps = {wf.worst_deviation(window) * 1e12:.3f}")
-    print(f"loop.ratio = {wf.ratio(result['tank'], reference, LOCK_WINDOW):.5f}")
+    print(f"band = {result['band']}")
+    print(f"vctrl_start_v = {result['vctrl']:.4f}")
+    print(f"initial_error_ps = {result['offsets'][result['placed'] - 1] * 1e12:.2f}")
+    print(f"mean_offset_ps = {np.mean(window) * 1e12:.2f}")
+    print(f"lock_error_ps = {wf.worst_deviation(window) * 1e12:.3f}")
+    print(f"ratio = {wf.ratio(result['tank'], reference, LOCK_WINDOW):.5f}")
 
 
 def lock_short(corner, late):
+    """Ten reference cycles from the first regular reference edge.
+
+    The edges placed before it follow the dividers' start-up, so the ten
+    cycles begin where the reference becomes periodic.
+    """
     result = closed_loop(corner, late, run_time=(SHORT_CYCLES + 0.5) / corner.fref)
     table, reference = result["table"], result["reference"]
-    if len(reference) < SHORT_CYCLES + 1:
+    start = result["placed"] - 1
+    if len(reference) < start + SHORT_CYCLES + 1:
         raise BenchError(f"only {len(reference)} reference edges")
     time = table["time"]
-    first, last = reference[0], reference[SHORT_CYCLES]
+    first, last = reference[start], reference[start + SHORT_CYCLES]
     before = 10e-12
     vctrl = np.interp([first - before, last - before], time, table["v(xdut.vctrl)"])
     correction = (vctrl[1] - vctrl[0]) * np.sign(result["gain"])
@@ -294,11 +326,11 @@ def lock_short(corner, late):
     current, stamps = table["supply"][inside], time[inside]
     charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(stamps))
     power = charge / (stamps[-1] - stamps[0]) * corner.vdd
-    print(f"lock_short.band = {result['band']}")
-    print(f"lock_short.initial_error_ps = {result['offsets'][0] * 1e12:.2f}")
-    print(f"lock_short.ratio = {wf.cycles_between(result['tank'], first, last) / SHORT_CYCLES:.5f}")
-    print(f"lock_short.correction_mv = {correction * 1e3:.3f}")
-    print(f"lock_short.power_mw = {power * 1e3:.3f}")
+    print(f"band = {result['band']}")
+    print(f"initial_error_ps = {result['offsets'][start] * 1e12:.2f}")
+    print(f"ratio = {wf.cycles_between(result['tank'], first, last) / SHORT_CYCLES:.5f}")
+    print(f"correction_mv = {correction * 1e3:.3f}")
+    print(f"power_mw = {power * 1e3:.3f}")
 
 
 def main(argv=None):

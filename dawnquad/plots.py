@@ -22,7 +22,8 @@ def tuning(source, target):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for band, points in sorted(curves.items()):
         points.sort()
-        axes.plot([p[0] for p in points], [p[1] for p in points], marker=".", label=str(band))
+        axes.plot([p[0] for p in points], [p[1] for p in points], marker=".", label=str(band),
+                  color=plt.cm.viridis(band / max(curves)))
     axes.axhspan(7.68, 8.00, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")

@@ -119,16 +119,25 @@ table says so, and the part stands in ``signoff/pending``.
        the varactor threshold falls by about 0.115 V while its gate biases
        come from fixed dividers.
      - breaks tracking over temperature
-     - Open: gate biases that track the NMOS threshold and a range sized for
-       half a step plus the drift.
-     - A bench holding one band from -40 to 125 C: not built yet.
+     - Not seen in the design as built. With vco, coil and qdiv at typical
+       process and 1.20 V, a target half a step above band 7's centre needs
+       vctrl 0.776 V at -40 C and 0.763 V at 125 C, and half a step below
+       0.434 V and 0.420 V. The varactor alone would push vctrl up by 12 to
+       28 mV, but the rest of the tank rises in frequency with temperature
+       and more than cancels it.
+     - A one-off run of band 6 to 8 at -40, 27 and 125 C (typical process
+       only). The bench that holds one band over temperature at every
+       corner is not built yet.
    * - R14
      - The polarity of dec and ofs was undefined between qed and the trim
        logic, so a reversed reading drives the trim to +/-31.
      - breaks quad_error
-     - qed defines the polarity (see its datasheet table); the quad bench
-       must feed the transistor comparator's decisions to the RTL.
-     - Quad bench with the RTL in the loop: not built yet.
+     - qed defines it: with chop and short low, dec is high when Q lags I
+       by more than 90 degrees, chop high inverts it, and a higher ofs code
+       raises the comparator's threshold (code 16 adds nothing). The quad
+       bench must feed the transistor comparator's decisions to the RTL.
+     - qed block runs (Q late and early, chop 0 and 1). The quad bench with
+       the RTL in the loop is not built yet.
    * - R15
      - The divider bench leaves out the output buffers that load qdiv, so
        its range reads high.

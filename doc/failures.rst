@@ -63,6 +63,26 @@ The reset pulse was 490 ps.
   devices and 1u/1u output inverters, 148 ps at typical and 109 ps at fast,
   with no separate delay chain.
 
+pfd and cp together
+-------------------
+
+In the whole loop the pump moved -6 to -8 fC a cycle at zero phase error, a static offset of about 40 ps.
+  The pfd's 1u/1u output inverters could not charge the pump's inputs (about
+  29 fF on up and 21 fF on dn) before the reset ended the pulse. The pulses
+  were runts (up peaked at 0.84 V), and the pump's upb inverter, whose
+  pull-down is deliberately weak, never switched. Each pfd output now has a
+  chain of three inverters (1u/0.5u, 2u/1u, 4u/2u), and the weak pull-down
+  went from 1.4 um to 0.975 um. At typical the charge at zero phase error is
+  now -0.93 to +0.65 fC from vctrl 0.35 to 0.85 V. At slow and 0.85 V it is
+  still -4.65 fC, because the up source runs out of headroom.
+
+A run from the operating point started with the pump driving vctrl to the rail.
+  The detector's reset loop has a balanced operating point with both hold
+  nodes near vdd/2, where the three-inverter drivers put both up and dn
+  high, and a transient from that point never leaves it. A chip leaves it
+  on noise within picoseconds. The loop benches start the hold nodes high,
+  as after a reset.
+
 vmon
 ----
 
@@ -137,6 +157,55 @@ Kvco ran from 124 to 288 MHz/V with slice biases at 0.75, 0.85 and 0.95 of vdd.
   The tank swing on the varactor gates smears each slice's curve. The biases
   were spread to 0.48, 0.78 and 1.00 of vdd and the outer slices made larger,
   which keeps Kvco within 207 to 238 MHz/V near vsearch.
+
+qdiv
+----
+
+The dividers never started in simulation.
+  Both CML dividers are symmetric, so a balanced operating point never
+  toggles. The divider bench starts each latch tipped to one side by .ic.
+
+Two series cmims for trim bit 0 left a node with no DC path.
+  The operating point went singular. Bit 0 is now a minimum cmim with a
+  second one from its lower plate to vss.
+
+A weak cross pair let division die below 7 GHz, a strong one made the loop free-run.
+  The cross pair is 20 um against a 28 um tracking pair and a 14 um clock
+  pair, which divides from 6.2 to 9.8 GHz at typical.
+
+The divider reached only 8.4 GHz at slow in the divider bench.
+  Each output carries about 44 fF of obuf and div2 input plus 7.5 fF of
+  wire, not the 20 fF first assumed, and the three-high stack is short of
+  headroom at 1.14 V and 125 C. See the pending list for the attempts.
+
+The skew trim reaches only about +/-0.4 degree with the real loads, against +/-7.75 degrees planned.
+  Capacitors on the outputs delay I, but the slave latch follows the late I
+  edge, so Q moves with it and the skew saturates (ideal capacitors on I
+  peak near 5 degrees at 80 fF and then fall back). A bank large enough for
+  +/-1.8 degrees stopped the divider at slow. The trim method has to change
+  before the quadrature loop is built, and this is on the pending list.
+
+Whole loop
+----------
+
+The operating point of the whole loop, and of the oscillator with qdiv at -40 C, did not converge.
+  The plates of the trim and band capacitors behind off switches reach DC
+  only through junction leakage, which is tiny when cold. Every deck now sets
+  ``.option rshunt=1e9``, a 1 GOhm shunt on every node, which is far below
+  any current that sets a figure.
+
+A start from the operating point with the reference running gave long up or down pulses.
+  The dividers start from their operating point while the oscillator builds
+  up, so the first feedback periods are irregular, and the first feedback
+  edge came 5.8 ns before the second. The loop bench now places each early
+  reference edge from a short run that finds the next feedback edge, until
+  the feedback period is regular, and then runs the reference at its period.
+
+A kick on the varactor gates disturbed the bias for 150 ns.
+  The first kick held the gates of one varactor slice apart at the operating
+  point, which pulled vb_var1 through the 21 kOhm gate resistors, and the
+  4.9 pF on vb_var1 then took about 150 ns to recover, moving the frequency
+  and vctrl. The kick is now a 40 mV difference across the tank.
 
 bias
 ----

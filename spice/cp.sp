@@ -17,9 +17,11 @@ xncas yn bp xn vss sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68
 xpsource xp bp vdd vdd sg13_lv_pmos w=115u l=0.5u ng=23 as=22.6p ad=22.6p ps=129.04u pd=129.04u
 
 * input complements
-* The weak 1.4u pull-down delays the up switch turn-on. This trims the net
-* charge at zero phase error to within about 1 fC over the corners.
-xnupb upb up vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+* The weak 0.975u pull-down delays the up switch turn-on, which trims the
+* net charge at zero phase error. It was set with the pfd driving the pump
+* and vctrl on the loop filter, since the trim depends on the edge rate at
+* up and on the vctrl ripple.
+xnupb upb up vss vss sg13_lv_nmos w=0.975u l=0.13u ng=1 as=0.3315p ad=0.3315p ps=2.63u pd=2.63u
 xpupb upb up vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 xndnb dnb dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpdnb dnb dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -2,40 +2,41 @@
 .subckt qdiv tank_p tank_n i_p i_n q_p q_n trim5 trim4 trim3 trim2 trim1 trim0 vb_cm ib_qdiv vdd vss
 
 * clock coupling from the tank
-* 5.5u square: 26 fF on each tank node, 0.47 of the tank swing at the gates
+* 5.5u square: 25.6 fF on each tank node, 0.47 of the tank swing at the gates
 xcclock_p tank_p clock_p cap_cmim w=5.5u l=5.5u
 xcclock_n tank_n clock_n cap_cmim w=5.5u l=5.5u
-* 5.3k to vb_cm: high-pass corner near 0.3 GHz
-xrbias_p clock_p vb_cm vss rppd w=0.5u l=10u
-xrbias_n clock_n vb_cm vss rppd w=0.5u l=10u
+* The clock devices are the latch tails, so their gates are biased from the
+* mirror diode and not from vb_cm, which is left unused. Dropping the separate
+* tail gives the two-high stack its headroom at 1.14 V.
+* 5.3k rppd: high-pass corner near 0.3 GHz
+xrbias_p clock_p ib_qdiv vss rppd w=0.5u l=10u
+xrbias_n clock_n ib_qdiv vss rppd w=0.5u l=10u
 
-* tail mirror, 1:44 from ib_qdiv
-* The tails sit at 0.15 to 0.2 V, below saturation, so the ratio is 44 and
-* not 40 to land near 2 mA a latch. L=0.13u keeps their Vdsat low.
-xdiode ib_qdiv ib_qdiv vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtail_master tail_master ib_qdiv vss vss sg13_lv_nmos w=88u l=0.13u ng=16 as=18.37p ad=16.72p ps=105.7u pd=94.08u
-xtail_slave tail_slave ib_qdiv vss vss sg13_lv_nmos w=88u l=0.13u ng=16 as=18.37p ad=16.72p ps=105.7u pd=94.08u
+* mirror diode
+* 0.7u: each 14u clock device carries 1 mA at rest, about 4 mA in all
+* while switching at slow
+xdiode ib_qdiv ib_qdiv vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 
 * master latch, tracks while tank_p is high, gives I
 * 14u clock, 28u tracking, 20u cross pair: the tracking pair is the stronger so
 * the divider still locks at 8.8 GHz at slow, and the cross pair holds at 6.2 GHz
-xmaster_track master_track clock_p tail_master vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
-xmaster_hold master_hold clock_n tail_master vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
-xmaster_in_p i_n q_n master_track vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
-xmaster_in_n i_p q_p master_track vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
-xmaster_cross_p i_n i_p master_hold vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xmaster_cross_n i_p i_n master_hold vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-* 250 ohm loads: common mode near vdd - 0.25 V
+xmaster_track master_track clock_p vss vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
+xmaster_hold master_hold clock_n vss vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
+xmaster_in_p i_n q_n master_track vss sg13_lv_nmos w=28u l=0.13u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
+xmaster_in_n i_p q_p master_track vss sg13_lv_nmos w=28u l=0.13u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
+xmaster_cross_p i_n i_p master_hold vss sg13_lv_nmos w=20u l=0.13u ng=6 as=4.8p ad=3.8p ps=29.55u pd=22.28u
+xmaster_cross_n i_p i_n master_hold vss sg13_lv_nmos w=20u l=0.13u ng=6 as=4.8p ad=3.8p ps=29.55u pd=22.28u
+* 250 ohm loads: common mode near vdd - 0.3 V
 xrload_i_p vdd i_p vss rppd w=2u l=1.8u
 xrload_i_n vdd i_n vss rppd w=2u l=1.8u
 
 * slave latch, tracks while tank_n is high, gives Q
-xslave_track slave_track clock_n tail_slave vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
-xslave_hold slave_hold clock_p tail_slave vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
-xslave_in_p q_n i_p slave_track vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
-xslave_in_n q_p i_n slave_track vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
-xslave_cross_p q_n q_p slave_hold vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xslave_cross_n q_p q_n slave_hold vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xslave_track slave_track clock_n vss vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
+xslave_hold slave_hold clock_p vss vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
+xslave_in_p q_n i_p slave_track vss sg13_lv_nmos w=28u l=0.13u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
+xslave_in_n q_p i_n slave_track vss sg13_lv_nmos w=28u l=0.13u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
+xslave_cross_p q_n q_p slave_hold vss sg13_lv_nmos w=20u l=0.13u ng=6 as=4.8p ad=3.8p ps=29.55u pd=22.28u
+xslave_cross_n q_p q_n slave_hold vss sg13_lv_nmos w=20u l=0.13u ng=6 as=4.8p ad=3.8p ps=29.55u pd=22.28u
 xrload_q_p vdd q_p vss rppd w=2u l=1.8u
 xrload_q_n vdd q_n vss rppd w=2u l=1.8u
 
@@ -107,8 +108,6 @@ cw_tank_n tank_n vss 1f
 cw_clock_n clock_n vss 2f
 cw_vb_cm vb_cm vss 1f
 cw_ib_qdiv ib_qdiv vss 2f
-cw_tail_master tail_master vss 1.5f
-cw_tail_slave tail_slave vss 1.5f
 cw_master_track master_track vss 1.5f
 cw_master_hold master_hold vss 1.5f
 cw_i_n i_n vss 5f
