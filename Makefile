@@ -1,9 +1,10 @@
 # dawnquad: benches, tests and sign-off
 
 CONFIG := signoff/dawnquad.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all loop check test signoff plots crossings clean
+.PHONY: all loop check test signoff plots clean
 
 all: loop
 
@@ -16,14 +17,15 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration, whole; the first failure stops make only after all have run
 signoff:
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# tuning curve and lock transient for the docs
-plots:
+# tuning curve and lock transient for the docs, after a fresh loop run
+plots: loop
 	signoff sim $(CONFIG) vco --corner typ
 	$(PYTHON) -m dawnquad.plots tuning build/signoff/dawnquad.sim.vco/spec/vco/typ/vco_tuning.csv doc/vco_tuning.png
-	$(PYTHON) -m dawnquad.plots lock build/signoff/dawnquad.sim.loop/spec/loop/typ/loop.txt doc/lock_transient.png
+	$(PYTHON) -m dawnquad.plots lock build/signoff/dawnquad.sim.loop/spec/loop/typ_fref_mhz_245/loop.txt doc/lock_transient.png
 
 clean:
 	rm -rf build

@@ -175,8 +175,15 @@ A weak cross pair let division die below 7 GHz, a strong one made the loop free-
 
 The divider reached only 8.4 GHz at slow in the divider bench.
   Each output carries about 44 fF of obuf and div2 input plus 7.5 fF of
-  wire, not the 20 fF first assumed, and the three-high stack is short of
-  headroom at 1.14 V and 125 C. See the pending list for the attempts.
+  wire, not the 20 fF first assumed, and the three-high stack (mirror tail,
+  clock pair, latch pair) had no headroom at 1.14 V and 125 C. One and a half
+  times the tail current made it worse (8.8 GHz failed with 0.05 Vppd of
+  swing), because the tails were already in triode. The clock devices now
+  serve as the latch tails, biased from the ib_qdiv diode through the clock
+  coupling, so the stack is two high. 20 um clock devices reached 8.8 GHz
+  but loaded each tank node with 29 fF; 14 um devices with a 0.7 um diode
+  divide from 6.2 to 9.0 GHz at slow with 25.6 fF on each tank node. The
+  bias block's vb_cm line is no longer used by qdiv.
 
 The skew trim reaches only about +/-0.4 degree with the real loads, against +/-7.75 degrees planned.
   Capacitors on the outputs delay I, but the slave latch follows the late I

@@ -23,7 +23,79 @@ the PDK's sg13_lv devices, rppd and rsil resistors and cap_cmim capacitors.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistor blocks with
+estimated wiring), from the `signoff run` of `.ci/run` on this revision,
+with the bench and corner named. Nothing is extracted or modelled yet.
+
+| Row | Limit | typ | slow | fast | Bench |
+|---|---|---|---|---|---|
+| lowest VCO frequency (GHz) | at most 7.68 | 7.236 | 6.987 | 7.502 | vco |
+| highest VCO frequency (GHz) | at least 8.00 | 8.437 | 8.193 | 8.694 | vco |
+| smallest band overlap (% of step) | at least 30 | 66.8 | 41.3 | 95.8 | vco |
+| divider, highest input (GHz) | at least 8.8 | 9.8 | 9.0 | 9.8 | divider |
+| divider, lowest input (GHz) | at most 7.0 | 6.2 | 6.2 | 6.2 | divider |
+| lock error, last 40 cycles (ps) | at most 3 | 1.24 | | | loop, 245 MHz |
+| oscillator cycles per reference cycle | 31.99 to 32.01 | 31.9996 | | | loop, 245 MHz |
+| ten cycles from lock, ratio, 240 / 250 MHz | 31.95 to 32.05 | 32.027 / 32.026 | 32.028 / 32.029 | 32.029 / 32.031 | lock_short |
+| ten cycles from lock, vctrl correction (mV), 240 / 250 MHz | at least 1.0 | 13.6 / 32.2 | 3.2 / 29.4 | 33.2 / 9.0 | lock_short |
+| power (mW), 250 MHz | at most 40 | 27.5 | 22.9 | 32.6 | lock_short |
+
+The divider grid runs from 6.2 to 9.8 GHz in 0.2 GHz steps, so 6.2 and 9.8
+are the ends of the grid, not limits found. The lock_short ratio sits above
+32 because the loop is catching up the 50 ps step within the ten cycles.
+Phase margin, bandwidth, jitter, spur, quadrature error, duty cycle, lock
+time and the logic are not built yet and stand in `signoff/pending`.
+
+The whole loop starts from the band and vctrl that a search on the
+oscillator finds for 32 times the reference, with the feedback about 110 ps
+late (108.5 ps measured at the detector), and runs 0.6 us. It settles to a
+static offset of about 16 ps with the feedback early. The lock transient of
+that run is in `doc/lock_transient.png`, and the typical tuning curves in
+`doc/vco_tuning.png`.
+
+## Blocks
+
+| Block | What it is | MOS | Current at typ |
+|---|---|---|---|
+| ref_in | input buffer for a 50 ohm source and a TSPC divide-by-2 for clk | 15 | 20 uA |
+| pfd | two TSPC flip-flops with D high, reset by a NOR of their hold nodes, tapered output drivers | 28 | 54 uA |
+| cp | 200 uA current-steering pump, dump node buffered to vctrl, hold switch to vsearch | 30 | 0.53 mA |
+| lpf | 14 kOhm rppd, 24 pF and 0.48 pF cap_cmim | 0 | 0 |
+| vmon | two clocked comparators on vctrl at 0.35 V and vdd - 0.35 V | 30 | 0.11 mA |
+| vco | NMOS cross-coupled pair, 4-bit cap_cmim bank, three varactor slices | 22 | 4.0 mA |
+| coil | 1.0 nH centre-tapped pi model, Q = 10 at 8 GHz | 0 | 0 |
+| qdiv | CML master-slave divide-by-2 with clock-device tails, trim banks on I and Q | 37 | 4.7 mA |
+| div2 | CML divide-by-2 clocked by I, matched dummy input on Q, CML-to-CMOS | 28 | 1.7 mA |
+| div8 | three TSPC divide-by-2 stages | 29 | 0.06 mA |
+| qed | symmetric Gilbert XOR pair, two-pole RC, chopper, StrongARM with 5-bit offset trim | 50 | 1.2 mA |
+| obuf | two-stage CML buffer, 1 mA and 4 mA, one each for I and Q | 7 | 4.9 mA |
+| bias | mirrors from iref, rppd dividers for vsearch and the varactor biases | 14 | 0.47 mA |
+
+The currents come from each block's own testbench at typical, not from the
+whole loop, whose supply figure is in the power row above.
+
+## Ports
+
+| Port | Direction | What it is |
+|---|---|---|
+| ref | in | reference clock, CMOS, 240 to 250 MHz |
+| iref | in | 50 uA bias current, sunk by the IP |
+| i_p, i_n, q_p, q_n | out | CML I and Q to the lane loads |
+| clk | out | ref/2, the controller clock |
+| fb | out | feedback clock, to the controller's counter |
+| dec | out | quadrature detector decision, made on the falling edge of clk |
+| low, high | out | vctrl below 0.35 V or above vdd - 0.35 V |
+| band[3:0] | in | oscillator band, a higher code is a lower frequency |
+| trim[5:0] | in | trim[5] picks the Q bank (1) or the I bank (0), trim[4:0] its size |
+| hold | in | steers the pump currents away from vctrl and ties vctrl to vsearch |
+| chop, short | in | swap or short the comparator inputs |
+| ofs[4:0] | in | comparator offset, code 16 adds none, a higher code raises the threshold |
+| qed_en | in | enables the quadrature detector |
+| pd | in | turns every bias current off |
+| vdd, vss | | 1.2 V +/- 5 % |
+
+With chop and short low, dec is high when Q lags I by more than 90 degrees.
+The codes are ports until the controller exists, and the benches tie them.
 
 ## Building and testing
 
@@ -52,7 +124,19 @@ block loses these and is simulated from its extraction.
 
 ## CI budget
 
-BUDGET_TABLE
+Times are wall-clock seconds of one run (one corner, one sample) in the
+`signoff run` of `.ci/run` on an 8-core machine, where signoff ran eight
+simulations at once. The whole spec check took 1393 s.
+
+| Bench | Runs | Seconds a run | What sets it |
+|---|---|---|---|
+| loop | 1 (typ, 245 MHz) | 1392 | 0.6 us of the whole loop at 2.5 ps steps, about 300 MOS |
+| lock_short | 6 (3 corners, 240 and 250 MHz) | 264 to 398 | oscillator sweep, three to four start-up runs, ten cycles |
+| vco | 3 | 268 to 296 | 16 bands by 9 control voltages, 4 ns each |
+| divider | 3 | 279 to 331 | up to 19 input frequencies, 208 input cycles each |
+
+The loop is listed first in the configuration so that it starts first, and
+its time-out is 45 minutes.
 
 ## Layout of the repository
 
