@@ -42,7 +42,7 @@ def lock(source, target):
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
     upper.plot(reference * 1e9, offsets * 1e12, marker=".", markersize=3)
     upper.set_ylabel("fb after ref (ps)")
-    upper.set_title("loop bench, whole transistor loop, typical corner, 245 MHz, schematic")
+    upper.set_title("loop bench, whole transistor loop, typical corner, 245 MHz, schematic", fontsize=9)
     lower.plot(time * 1e9, table["v(xdut.vctrl)"])
     lower.set_ylabel("vctrl (V)")
     lower.set_xlabel("time (ns)")

@@ -117,6 +117,20 @@ Neither half of the dump buffer covers 0.3 to 0.9 V.
   The buffer is an NMOS-input and a PMOS-input five-transistor half with
   their outputs tied.
 
+lpf
+---
+
+vctrl carried 0.26 pF outside the filter, not the 0.12 pF the plan counted in C2.
+  An .ac of cp, vmon, the vco with coil and qdiv, and the top's vctrl wire at
+  typical and 0.6 V (the filter left out) gave 0.257 pF: 0.115 pF from the
+  pump's output and hold devices, 0.124 pF from the varactor slices, 15 fF of
+  wire and 4 fF from vmon (0.185 to 0.272 pF from 0.9 to 0.3 V). With the
+  0.48 pF drawn, C2 was 0.74 pF and C1/C2 fell from 40 to 33. The drawn C2 is
+  now 0.34 pF (15 um by 15 um), for 0.6 pF in all. The .ac is at the
+  operating point with the oscillator not swinging, so the varactor's share
+  is an estimate until the model bench fits the filter from an .ac of lpf
+  with the pump and the vco's vctrl port.
+
 qed
 ---
 

@@ -32,6 +32,9 @@ xpholdb holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 * 24u each: 50 mV across the pair at vctrl = 0.9 V. The dump switch is half
 * as wide, so xp sits at the same voltage in either state.
 xpup mp upb xp vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+* The hold devices open the output path. In hold a pump pulse leaves its
+* current parked on mp or mn for the pulse's length instead of steering it
+* to the dump node; between pulses both currents run into the dump node.
 xpuphold vctrl hold mp vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 xpupdump dump up xp vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 

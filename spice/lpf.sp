@@ -7,8 +7,10 @@ xc1a n1 vss cap_cmim w=63.2u l=63.2u
 xc1b n1 vss cap_cmim w=63.2u l=63.2u
 xc1c n1 vss cap_cmim w=63.2u l=63.2u
 xc1d n1 vss cap_cmim w=63.2u l=63.2u
-* C2 0.48 pF, with the 0.12 pF on vctrl outside gives C1/C2 = 40
-xc2 vctrl vss cap_cmim w=17.9u l=17.9u
+* C2 0.34 pF drawn. vctrl carries 0.26 pF outside the filter at 0.6 V (an .ac
+* of cp, vmon, vco and the top's wire at typical), so C2 is 0.6 pF in all
+* and C1/C2 = 40
+xc2 vctrl vss cap_cmim w=15u l=15u
 cw_vctrl vctrl vss 1f
 cw_n1 n1 vss 2.5f
 .ends

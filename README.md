@@ -60,7 +60,7 @@ that run is in `doc/lock_transient.png`, and the typical tuning curves in
 | ref_in | input buffer for a 50 ohm source and a TSPC divide-by-2 for clk | 15 | 20 uA |
 | pfd | two TSPC flip-flops with D high, reset by a NOR of their hold nodes, tapered output drivers | 28 | 54 uA |
 | cp | 200 uA current-steering pump, dump node buffered to vctrl, hold switch to vsearch | 30 | 0.53 mA |
-| lpf | 14 kOhm rppd, 24 pF and 0.48 pF cap_cmim | 0 | 0 |
+| lpf | 14 kOhm rppd, 24 pF and 0.34 pF cap_cmim | 0 | 0 |
 | vmon | two clocked comparators on vctrl at 0.35 V and vdd - 0.35 V | 30 | 0.11 mA |
 | vco | NMOS cross-coupled pair, 4-bit cap_cmim bank, three varactor slices | 22 | 4.0 mA |
 | coil | 1.0 nH centre-tapped pi model, Q = 10 at 8 GHz | 0 | 0 |
@@ -108,7 +108,7 @@ failed is on the pending list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the whole transistor loop at the typical corner and prints its lock figures |
+| `make` | runs the whole transistor loop at the typical corner and prints its lock figures; it exits non-zero while model_agreement, a row of the same bench, is not built |
 | `make check` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs the Python packages and calls `make check`, then prints
