@@ -319,8 +319,12 @@ def lock_short(corner, late):
         raise BenchError(f"only {len(reference)} reference edges")
     time = table["time"]
     first, last = reference[start], reference[start + SHORT_CYCLES]
+    # vctrl carries ripple at twice the oscillator frequency from the
+    # varactor channels, so each sample is its mean over the last whole
+    # oscillator cycle that ends before the reference edge.
     before = 10e-12
-    vctrl = np.interp([first - before, last - before], time, table["v(xdut.vctrl)"])
+    vctrl = [wf.mean_over_cycles(time, table["v(xdut.vctrl)"], result["tank"], edge - before)
+             for edge in (first, last)]
     correction = (vctrl[1] - vctrl[0]) * np.sign(result["gain"])
     inside = (time >= first) & (time <= last)
     current, stamps = table["supply"][inside], time[inside]

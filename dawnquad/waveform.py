@@ -106,6 +106,30 @@ def cycles_between(fast_edges, start, stop):
     return _phase(fast_edges, stop) - _phase(fast_edges, start)
 
 
+def mean_over_cycles(t, v, edges, end, cycles=1):
+    """Mean of v over the last whole cycles of a clock that end by a time.
+
+    edges are the clock's rising edges. The window runs from the edge
+    cycles periods before the last edge at or before end, to that edge, so
+    a ripple at the clock's frequency or its harmonics averages out.
+    """
+    t, v = _check(t, v)
+    edges = np.asarray(edges, dtype=float)
+    if cycles < 1:
+        raise MeasurementError("need one cycle or more")
+    done = edges[edges <= end]
+    if len(done) < cycles + 1:
+        raise MeasurementError(f"need {cycles + 1} edges before {end:g}, have {len(done)}")
+    start, stop = done[-cycles - 1], done[-1]
+    if start < t[0] or stop > t[-1]:
+        raise MeasurementError("the waveform does not cover the window")
+    inside = (t > start) & (t < stop)
+    stamps = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(stamps))
+    return area / (stop - start)
+
+
 def _phase(edges, time):
     k = np.searchsorted(edges, time, side="right") - 1
     k = min(max(k, 0), len(edges) - 2)

@@ -131,6 +131,22 @@ vctrl carried 0.26 pF outside the filter, not the 0.12 pF the plan counted in C2
   is an estimate until the model bench fits the filter from an .ac of lpf
   with the pump and the vco's vctrl port.
 
+lock_short bench
+----------------
+
+With C2 at 0.34 pF, lock_short's correction read -2.93 mV at slow and 240 MHz.
+  The phase error fell from 48 to 11 ps over the ten cycles, so the loop
+  corrected. The figure took vctrl at one instant 10 ps before a reference
+  edge, and vctrl carries 20 to 35 mV peak to peak of ripple at twice the
+  oscillator frequency, from the varactor channels that sit on it. One
+  instant read anywhere in that ripple: the six runs of the .ci/run before
+  the fix gave -2.9 to 36 mV, and 3.2 mV at slow and 240 MHz with the old
+  C2 had been luck. Each sample is now the mean of vctrl over the last whole
+  oscillator cycle that ends 10 ps before the edge. Taken from the same
+  waveforms by that rule, the six runs give 14.8 to 19.9 mV. The ripple
+  itself stays: an RC between the filter and the varactor channels would
+  keep it off the pump and vmon, and is left for the vco's next revision.
+
 qed
 ---
 

@@ -95,6 +95,52 @@ def test_ratio_needs_the_fast_clock_to_cover_the_window():
         wf.ratio(np.arange(10.0, 40.0), np.array([5.0, 20.0, 35.0]), 2)
 
 
+# mean over whole clock cycles
+
+def _rippled_ramp():
+    """0.7 V rising 2 mV/ns, with 15 mV of ripple at twice an 8 GHz clock."""
+    t = np.arange(0.0, 4e-9, 1e-13)
+    v = 0.7 + 2e6 * t + 0.015 * np.sin(2 * math.pi * 16e9 * t + 0.4)
+    edges = np.arange(0.0, 4e-9, 125e-12) + 20e-12
+    return t, v, edges
+
+
+def test_mean_over_cycles_removes_the_ripple():
+    t, v, edges = _rippled_ramp()
+    end = 3.0e-9
+    # last edge by 3.0 ns is 2.895 ns; one cycle back is 2.770 ns
+    expected = 0.7 + 2e6 * (2.770e-9 + 2.895e-9) / 2
+    assert wf.mean_over_cycles(t, v, edges, end) == pytest.approx(expected, abs=2e-6)
+    assert abs(np.interp(end, t, v) - expected) > 5e-3
+
+
+def test_mean_over_cycles_takes_the_cycles_before_the_end():
+    t, v, edges = _rippled_ramp()
+    one = wf.mean_over_cycles(t, v, edges, 3.0e-9, cycles=1)
+    four = wf.mean_over_cycles(t, v, edges, 3.0e-9, cycles=4)
+    # four cycles reach back further on a rising ramp, so their mean is lower
+    assert one - four == pytest.approx(2e6 * 1.5 * 125e-12, abs=2e-6)
+
+
+def test_mean_over_cycles_needs_enough_edges():
+    t, v, edges = _rippled_ramp()
+    with pytest.raises(wf.MeasurementError):
+        wf.mean_over_cycles(t, v, edges, 100e-12)
+
+
+def test_mean_over_cycles_refuses_a_short_record():
+    t, v, edges = _rippled_ramp()
+    with pytest.raises(wf.MeasurementError):
+        wf.mean_over_cycles(t[t > 1e-9], v[t > 1e-9], edges, 1.1e-9, cycles=2)
+
+
+def test_mean_over_cycles_refuses_nan():
+    t, v, edges = _rippled_ramp()
+    v[500] = np.nan
+    with pytest.raises(wf.MeasurementError):
+        wf.mean_over_cycles(t, v, edges, 3.0e-9)
+
+
 # edge offsets and worst deviation
 
 def test_edge_offset_sign_and_size():
