@@ -142,10 +142,10 @@ With C2 at 0.34 pF, lock_short's correction read -2.93 mV at slow and 240 MHz.
   instant read anywhere in that ripple: the six runs of the .ci/run before
   the fix gave -2.9 to 36 mV, and 3.2 mV at slow and 240 MHz with the old
   C2 had been luck. Each sample is now the mean of vctrl over the last whole
-  oscillator cycle that ends 10 ps before the edge. Taken from the same
-  waveforms by that rule, the six runs give 14.8 to 19.9 mV. The ripple
-  itself stays: an RC between the filter and the varactor channels would
-  keep it off the pump and vmon, and is left for the vco's next revision.
+  oscillator cycle that ends 10 ps before the edge, and the six runs of the
+  next .ci/run gave 14.9 to 19.9 mV. The ripple itself stays: an RC
+  between the filter and the varactor channels would keep it off the pump
+  and vmon, and is left for the vco's next revision.
 
 qed
 ---

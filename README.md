@@ -34,21 +34,24 @@ with the bench and corner named. Nothing is extracted or modelled yet.
 | smallest band overlap (% of step) | at least 30 | 66.8 | 41.3 | 95.8 | vco |
 | divider, highest input (GHz) | at least 8.8 | 9.8 | 9.0 | 9.8 | divider |
 | divider, lowest input (GHz) | at most 7.0 | 6.2 | 6.2 | 6.2 | divider |
-| lock error, last 40 cycles (ps) | at most 3 | 1.24 | | | loop, 245 MHz |
+| lock error, last 40 cycles (ps) | at most 3 | 1.20 | | | loop, 245 MHz |
 | oscillator cycles per reference cycle | 31.99 to 32.01 | 31.9996 | | | loop, 245 MHz |
-| ten cycles from lock, ratio, 240 / 250 MHz | 31.95 to 32.05 | 32.027 / 32.026 | 32.028 / 32.029 | 32.029 / 32.031 | lock_short |
-| ten cycles from lock, vctrl correction (mV), 240 / 250 MHz | at least 1.0 | 13.6 / 32.2 | 3.2 / 29.4 | 33.2 / 9.0 | lock_short |
+| ten cycles from lock, ratio, 240 / 250 MHz | 31.95 to 32.05 | 32.027 / 32.026 | 32.029 / 32.026 | 32.029 / 32.032 | lock_short |
+| ten cycles from lock, vctrl correction (mV), 240 / 250 MHz | at least 1.0 | 19.8 / 18.3 | 16.7 / 19.9 | 15.4 / 14.9 | lock_short |
 | power (mW), 250 MHz | at most 40 | 27.5 | 22.9 | 32.6 | lock_short |
 
 The divider grid runs from 6.2 to 9.8 GHz in 0.2 GHz steps, so 6.2 and 9.8
 are the ends of the grid, not limits found. The lock_short ratio sits above
 32 because the loop is catching up the 50 ps step within the ten cycles.
+The correction takes vctrl as its mean over the last oscillator cycle before
+each reference edge, because vctrl carries 20 to 35 mV of ripple at twice
+the oscillator frequency from the varactor channels.
 Phase margin, bandwidth, jitter, spur, quadrature error, duty cycle, lock
 time and the logic are not built yet and stand in `signoff/pending`.
 
 The whole loop starts from the band and vctrl that a search on the
 oscillator finds for 32 times the reference, with the feedback about 110 ps
-late (108.5 ps measured at the detector), and runs 0.6 us. It settles to a
+late (108.6 ps measured at the detector), and runs 0.6 us. It settles to a
 static offset of about 16 ps with the feedback early. The lock transient of
 that run is in `doc/lock_transient.png`, and the typical tuning curves in
 `doc/vco_tuning.png`.
@@ -126,14 +129,15 @@ block loses these and is simulated from its extraction.
 
 Times are wall-clock seconds of one run (one corner, one sample) in the
 `signoff run` of `.ci/run` on an 8-core machine, where signoff ran eight
-simulations at once. The whole spec check took 1393 s.
+simulations at once, read from the times of each run folder's first and
+last files. The whole spec check took 1481 s.
 
 | Bench | Runs | Seconds a run | What sets it |
 |---|---|---|---|
-| loop | 1 (typ, 245 MHz) | 1392 | 0.6 us of the whole loop at 2.5 ps steps, about 300 MOS |
-| lock_short | 6 (3 corners, 240 and 250 MHz) | 264 to 398 | oscillator sweep, three to four start-up runs, ten cycles |
-| vco | 3 | 268 to 296 | 16 bands by 9 control voltages, 4 ns each |
-| divider | 3 | 279 to 331 | up to 19 input frequencies, 208 input cycles each |
+| loop | 1 (typ, 245 MHz) | 1481 | 0.6 us of the whole loop at 2.5 ps steps, about 300 MOS |
+| lock_short | 6 (3 corners, 240 and 250 MHz) | 280 to 352 | oscillator sweep, three to four start-up runs, ten cycles |
+| vco | 3 | 269 to 300 | 16 bands by 9 control voltages, 4 ns each |
+| divider | 3 | 284 to 331 | up to 19 input frequencies, 208 input cycles each |
 
 The loop is listed first in the configuration so that it starts first, and
 its time-out is 45 minutes.
