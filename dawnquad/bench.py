@@ -41,10 +41,9 @@ SHORT_CYCLES = 10
 BANDS = 16
 
 
-# A 1 GOhm shunt on every node lets the operating point converge past the
-# nodes that only capacitors and off switches reach. Its 1 nA a volt is far
-# below any current that sets a figure.
-OPTIONS = ".option rshunt=1e9 method=trap"
+# The 1 GOhm shunt that the operating point needs comes in $SIGNOFF_HEADER,
+# from [spice] options in the configuration.
+OPTIONS = ".option method=trap"
 
 
 class BenchError(RuntimeError):
