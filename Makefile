@@ -21,11 +21,18 @@ test:
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# tuning curve and lock transient for the docs, after a fresh loop run
-plots: loop
+LOOP_TABLE := build/signoff/dawnquad.sim.loop/spec/loop/typ_fref_mhz_245/loop.txt
+
+# tuning curve and lock transient for the docs, after a fresh loop run.
+# The loop run exits non-zero while model_agreement, a row of its bench,
+# prints no figure, so its status is not taken; the old table is removed
+# first, and the plot fails if the run left none.
+plots:
+	rm -f $(LOOP_TABLE)
+	-signoff sim $(CONFIG) loop --corner typ
 	signoff sim $(CONFIG) vco --corner typ
 	$(PYTHON) -m dawnquad.plots tuning build/signoff/dawnquad.sim.vco/spec/vco/typ/vco_tuning.csv doc/vco_tuning.png
-	$(PYTHON) -m dawnquad.plots lock build/signoff/dawnquad.sim.loop/spec/loop/typ_fref_mhz_245/loop.txt doc/lock_transient.png
+	$(PYTHON) -m dawnquad.plots lock $(LOOP_TABLE) doc/lock_transient.png
 
 clean:
 	rm -rf build
