@@ -49,8 +49,9 @@ table says so, and the part stands in ``signoff/pending``.
      - Phase margin 54.2 to 55.0 degrees at slow with C1/C2 = 25.
      - breaks phase_margin
      - C1/C2 = 40 with the load that vctrl carries counted in C2 (R
-       14 kOhm, C1 24 pF). The plan counted 0.12 pF; an .ac at typical
-       found 0.26 pF, so C2 is drawn at 0.34 pF instead of 0.48 pF.
+       14 kOhm, C1 24 pF). The plan counted 0.12 pF; an .ac of the
+       schematic at typical found 0.26 pF, so C2 is drawn at 0.34 pF
+       instead of 0.48 pF.
      - ``model`` bench at every corner and both reference ends: not built
        yet.
    * - R5
