@@ -1,6 +1,6 @@
-* divider range: qdiv at full trim, div2 and div8 from a tank-like source
+* divider range with the I bank full, and swing with either bank full
 .include benches/lane_load.sp
-.param fghz=7.8
+.param fghz=7.8 qbank=0
 .option method=trap
 
 vdd vdd 0 {vdd}
@@ -20,7 +20,7 @@ iobuf_i vdd ib_obuf_i 50u
 iobuf_q vdd ib_obuf_q 50u
 
 * full I bank: the heavier case, because I also clocks div2
-vtrim5 trim5 0 0
+vtrim5 trim5 0 {qbank*vdd}
 vtrim4 trim4 0 {vdd}
 vtrim3 trim3 0 {vdd}
 vtrim2 trim2 0 {vdd}
@@ -53,7 +53,7 @@ cw_fb fb vss 22.5f
 * Both CML dividers are symmetric, so a balanced start would never toggle.
 * These start values only tip each latch to one side. Q is set too, because
 * with only I and div2 held the operating point did not converge at fast.
-.ic v(div_i_p)=1.0 v(div_i_n)=0.8 v(div_q_p)=1.0 v(div_q_n)=0.8
+.ic v(xqdiv.latch_i_p)=1.0 v(xqdiv.latch_i_n)=0.8 v(xqdiv.latch_q_p)=1.0 v(xqdiv.latch_q_n)=0.8
 + v(xdiv2.master_p)=1.0 v(xdiv2.master_n)=0.8
 
 .control
@@ -116,5 +116,43 @@ end
 
 echo "f_max_ghz = $fmax"
 echo "f_min_ghz = $fmin"
+
+* swing at the top of the lock range, I bank full, then Q bank full
+* Each run settles for 48 input cycles and takes the swing over the next 32.
+alterparam fghz = 8.0
+reset
+let tin = 1e-9/8.0
+let tstep = tin/50
+let tstop = 80*tin
+let tsettle = 48*tin
+tran $&tstep $&tstop 0 $&tstep
+let far_i_d = v(far_i_p) - v(far_i_n)
+let far_q_d = v(far_q_p) - v(far_q_n)
+meas tran far_i pp far_i_d from=$&tsettle to=$&tstop
+meas tran far_q pp far_q_d from=$&tsettle to=$&tstop
+let smallest = 1e3*far_i
+if far_q < far_i
+  let smallest = 1e3*far_q
+end
+echo "swing_i_full_mvppd = $&smallest"
+destroy all
+
+alterparam qbank = 1
+reset
+let tin = 1e-9/8.0
+let tstep = tin/50
+let tstop = 80*tin
+let tsettle = 48*tin
+tran $&tstep $&tstop 0 $&tstep
+let far_i_d = v(far_i_p) - v(far_i_n)
+let far_q_d = v(far_q_p) - v(far_q_n)
+meas tran far_i pp far_i_d from=$&tsettle to=$&tstop
+meas tran far_q pp far_q_d from=$&tsettle to=$&tstop
+let smallest = 1e3*far_i
+if far_q < far_i
+  let smallest = 1e3*far_q
+end
+echo "swing_q_full_mvppd = $&smallest"
+destroy all
 .endc
 .end

@@ -1,4 +1,4 @@
-* CML quadrature divide-by-2 with skew trim
+* CML quadrature divide-by-2, pre-drivers and skew trim
 .subckt qdiv tank_p tank_n i_p i_n q_p q_n trim5 trim4 trim3 trim2 trim1 trim0 vb_cm ib_qdiv vdd vss
 
 * clock coupling from the tank
@@ -22,84 +22,148 @@ xdiode ib_qdiv ib_qdiv vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p p
 * the divider still locks at 8.8 GHz at slow, and the cross pair holds at 6.2 GHz
 xmaster_track master_track clock_p vss vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
 xmaster_hold master_hold clock_n vss vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
-xmaster_in_p i_n q_n master_track vss sg13_lv_nmos w=28u l=0.13u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
-xmaster_in_n i_p q_p master_track vss sg13_lv_nmos w=28u l=0.13u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
-xmaster_cross_p i_n i_p master_hold vss sg13_lv_nmos w=20u l=0.13u ng=6 as=4.8p ad=3.8p ps=29.55u pd=22.28u
-xmaster_cross_n i_p i_n master_hold vss sg13_lv_nmos w=20u l=0.13u ng=6 as=4.8p ad=3.8p ps=29.55u pd=22.28u
+xmaster_in_p latch_i_n latch_q_n master_track vss sg13_lv_nmos w=28u l=0.13u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
+xmaster_in_n latch_i_p latch_q_p master_track vss sg13_lv_nmos w=28u l=0.13u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
+xmaster_cross_p latch_i_n latch_i_p master_hold vss sg13_lv_nmos w=20u l=0.13u ng=6 as=4.8p ad=3.8p ps=29.55u pd=22.28u
+xmaster_cross_n latch_i_p latch_i_n master_hold vss sg13_lv_nmos w=20u l=0.13u ng=6 as=4.8p ad=3.8p ps=29.55u pd=22.28u
 * 250 ohm loads: common mode near vdd - 0.3 V
-xrload_i_p vdd i_p vss rppd w=2u l=1.8u
-xrload_i_n vdd i_n vss rppd w=2u l=1.8u
+xrload_i_p vdd latch_i_p vss rppd w=2u l=1.8u
+xrload_i_n vdd latch_i_n vss rppd w=2u l=1.8u
 
 * slave latch, tracks while tank_n is high, gives Q
 xslave_track slave_track clock_n vss vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
 xslave_hold slave_hold clock_p vss vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
-xslave_in_p q_n i_p slave_track vss sg13_lv_nmos w=28u l=0.13u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
-xslave_in_n q_p i_n slave_track vss sg13_lv_nmos w=28u l=0.13u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
-xslave_cross_p q_n q_p slave_hold vss sg13_lv_nmos w=20u l=0.13u ng=6 as=4.8p ad=3.8p ps=29.55u pd=22.28u
-xslave_cross_n q_p q_n slave_hold vss sg13_lv_nmos w=20u l=0.13u ng=6 as=4.8p ad=3.8p ps=29.55u pd=22.28u
-xrload_q_p vdd q_p vss rppd w=2u l=1.8u
-xrload_q_n vdd q_n vss rppd w=2u l=1.8u
+xslave_in_p latch_q_n latch_i_p slave_track vss sg13_lv_nmos w=28u l=0.13u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
+xslave_in_n latch_q_p latch_i_n slave_track vss sg13_lv_nmos w=28u l=0.13u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
+xslave_cross_p latch_q_n latch_q_p slave_hold vss sg13_lv_nmos w=20u l=0.13u ng=6 as=4.8p ad=3.8p ps=29.55u pd=22.28u
+xslave_cross_n latch_q_p latch_q_n slave_hold vss sg13_lv_nmos w=20u l=0.13u ng=6 as=4.8p ad=3.8p ps=29.55u pd=22.28u
+xrload_q_p vdd latch_q_p vss rppd w=2u l=1.8u
+xrload_q_n vdd latch_q_n vss rppd w=2u l=1.8u
+
+* pre-drivers
+* A delay added after the latches is not followed by the slave, so the trim
+* banks load these outputs and not the latch nodes.
+* 24u tails: about 1.75 mA each from the mirror diode
+xpre_tail_i pre_tail_i ib_qdiv vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xpre_tail_q pre_tail_q ib_qdiv vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+* 16u pairs: 8u ones needed so much Vgs at slow that the tail fell into
+* triode and the node swung only 0.6 Vppd
+xpre_i_p i_n latch_i_p pre_tail_i vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xpre_i_n i_p latch_i_n pre_tail_i vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xpre_q_p q_n latch_q_p pre_tail_q vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xpre_q_n q_p latch_q_n pre_tail_q vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* 250 ohm loads: 0.45 V a side, and the node's pole stays above 4.4 GHz
+* with the whole bank on (about 140 fF a side with obuf, div2 and wire)
+xrpre_i_p vdd i_p vss rppd w=2u l=1.8u
+xrpre_i_n vdd i_n vss rppd w=2u l=1.8u
+xrpre_q_p vdd q_p vss rppd w=2u l=1.8u
+xrpre_q_n vdd q_n vss rppd w=2u l=1.8u
 
 * bank select
-* The bank switches return to these lines instead of vss. A low line
-* enables its bank and a high one holds every switch of it off. The p and
-* n bank currents cancel on a line, so 1u/2u inverters drive it.
-xselect_q_n return_q trim5 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xselect_q_p return_q trim5 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xselect_i_n return_i return_q vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xselect_i_p return_i return_q vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Each bit reaches the switches of the chosen bank through a transmission
+* gate, and a pull-down holds the other bank's switches off. Both banks'
+* switches then return to vss and sit alike when off. Raising the return
+* line of the unused bank instead let its switch drains float up, which
+* lowered that bank's junction capacitance and shifted the skew by 0.1
+* degree whenever trim5 changed.
+* 0.5u/1u devices: they only charge switch gates, which are static
+xselect_n select_b trim5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xselect_p select_b trim5 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpass_i_n4 trim4 select_b drive_i4 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpass_i_p4 trim4 trim5 drive_i4 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_i4 drive_i4 trim5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpass_q_n4 trim4 trim5 drive_q4 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpass_q_p4 trim4 select_b drive_q4 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_q4 drive_q4 select_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpass_i_n3 trim3 select_b drive_i3 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpass_i_p3 trim3 trim5 drive_i3 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_i3 drive_i3 trim5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpass_q_n3 trim3 trim5 drive_q3 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpass_q_p3 trim3 select_b drive_q3 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_q3 drive_q3 select_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpass_i_n2 trim2 select_b drive_i2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpass_i_p2 trim2 trim5 drive_i2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_i2 drive_i2 trim5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpass_q_n2 trim2 trim5 drive_q2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpass_q_p2 trim2 select_b drive_q2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_q2 drive_q2 select_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpass_i_n1 trim1 select_b drive_i1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpass_i_p1 trim1 trim5 drive_i1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_i1 drive_i1 trim5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpass_q_n1 trim1 trim5 drive_q1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpass_q_p1 trim1 select_b drive_q1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_q1 drive_q1 select_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpass_i_n0 trim0 select_b drive_i0 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpass_i_p0 trim0 trim5 drive_i0 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_i0 drive_i0 trim5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpass_q_n0 trim0 trim5 drive_q0 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpass_q_p0 trim0 select_b drive_q0 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_q0 drive_q0 select_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * trim bank, I side
-* binary from about 1 fF. The least bit is a minimum cmim whose lower plate
-* also has a minimum cmim to vss, which halves its step.
-* More capacitance slows the divider at slow and buys little skew, because
-* the slave then follows the late I edge.
-xcbank_i_p4 i_p bank_i_p4 cap_cmim w=1.14u l=9.12u
-xswitch_i_p4 bank_i_p4 trim4 return_i vss sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u
-xcbank_i_n4 i_n bank_i_n4 cap_cmim w=1.14u l=9.12u
-xswitch_i_n4 bank_i_n4 trim4 return_i vss sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u
-xcbank_i_p3 i_p bank_i_p3 cap_cmim w=1.14u l=4.56u
-xswitch_i_p3 bank_i_p3 trim3 return_i vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xcbank_i_n3 i_n bank_i_n3 cap_cmim w=1.14u l=4.56u
-xswitch_i_n3 bank_i_n3 trim3 return_i vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xcbank_i_p2 i_p bank_i_p2 cap_cmim w=1.14u l=2.28u
-xswitch_i_p2 bank_i_p2 trim2 return_i vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xcbank_i_n2 i_n bank_i_n2 cap_cmim w=1.14u l=2.28u
-xswitch_i_n2 bank_i_n2 trim2 return_i vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xcbank_i_p1 i_p bank_i_p1 cap_cmim w=1.14u l=1.14u
-xswitch_i_p1 bank_i_p1 trim1 return_i vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xcbank_i_n1 i_n bank_i_n1 cap_cmim w=1.14u l=1.14u
-xswitch_i_n1 bank_i_n1 trim1 return_i vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xcbank_i_p0 i_p bank_i_p0 cap_cmim w=1.14u l=1.14u
+* Bit 0 is a 2.9 fF cmim whose lower plate also has a minimum cmim to vss,
+* which leaves an on-minus-off step of about 1.15 fF at 4 GHz, and bit 1 is
+* two such units. Bits 2 to 4 are single cmims sized from the measured steps
+* for 4.6, 9.1 and 18.2 fF, with switches scaled with them, so that the
+* carries from code 7 to 8 and 15 to 16 stay near one step.
+xcbank_i_p4 i_p bank_i_p4 cap_cmim w=1.14u l=13.5u
+xswitch_i_p4 bank_i_p4 drive_i4 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xcbank_i_n4 i_n bank_i_n4 cap_cmim w=1.14u l=13.5u
+xswitch_i_n4 bank_i_n4 drive_i4 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xcbank_i_p3 i_p bank_i_p3 cap_cmim w=1.14u l=6.9u
+xswitch_i_p3 bank_i_p3 drive_i3 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
+xcbank_i_n3 i_n bank_i_n3 cap_cmim w=1.14u l=6.9u
+xswitch_i_n3 bank_i_n3 drive_i3 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
+xcbank_i_p2 i_p bank_i_p2 cap_cmim w=1.14u l=3.85u
+xswitch_i_p2 bank_i_p2 drive_i2 vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xcbank_i_n2 i_n bank_i_n2 cap_cmim w=1.14u l=3.85u
+xswitch_i_n2 bank_i_n2 drive_i2 vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xcbank_i_p1a i_p bank_i_p1 cap_cmim w=1.14u l=1.6u
+xcbank_i_p1b i_p bank_i_p1 cap_cmim w=1.14u l=1.6u
+xcshunt_i_p1a bank_i_p1 vss cap_cmim w=1.14u l=1.14u
+xcshunt_i_p1b bank_i_p1 vss cap_cmim w=1.14u l=1.14u
+xswitch_i_p1 bank_i_p1 drive_i1 vss vss sg13_lv_nmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xcbank_i_n1a i_n bank_i_n1 cap_cmim w=1.14u l=1.6u
+xcbank_i_n1b i_n bank_i_n1 cap_cmim w=1.14u l=1.6u
+xcshunt_i_n1a bank_i_n1 vss cap_cmim w=1.14u l=1.14u
+xcshunt_i_n1b bank_i_n1 vss cap_cmim w=1.14u l=1.14u
+xswitch_i_n1 bank_i_n1 drive_i1 vss vss sg13_lv_nmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xcbank_i_p0 i_p bank_i_p0 cap_cmim w=1.14u l=1.6u
 xcshunt_i_p0 bank_i_p0 vss cap_cmim w=1.14u l=1.14u
-xswitch_i_p0 bank_i_p0 trim0 return_i vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcbank_i_n0 i_n bank_i_n0 cap_cmim w=1.14u l=1.14u
+xswitch_i_p0 bank_i_p0 drive_i0 vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+xcbank_i_n0 i_n bank_i_n0 cap_cmim w=1.14u l=1.6u
 xcshunt_i_n0 bank_i_n0 vss cap_cmim w=1.14u l=1.14u
-xswitch_i_n0 bank_i_n0 trim0 return_i vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xswitch_i_n0 bank_i_n0 drive_i0 vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 
 * trim bank, Q side
-xcbank_q_p4 q_p bank_q_p4 cap_cmim w=1.14u l=9.12u
-xswitch_q_p4 bank_q_p4 trim4 return_q vss sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u
-xcbank_q_n4 q_n bank_q_n4 cap_cmim w=1.14u l=9.12u
-xswitch_q_n4 bank_q_n4 trim4 return_q vss sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u
-xcbank_q_p3 q_p bank_q_p3 cap_cmim w=1.14u l=4.56u
-xswitch_q_p3 bank_q_p3 trim3 return_q vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xcbank_q_n3 q_n bank_q_n3 cap_cmim w=1.14u l=4.56u
-xswitch_q_n3 bank_q_n3 trim3 return_q vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xcbank_q_p2 q_p bank_q_p2 cap_cmim w=1.14u l=2.28u
-xswitch_q_p2 bank_q_p2 trim2 return_q vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xcbank_q_n2 q_n bank_q_n2 cap_cmim w=1.14u l=2.28u
-xswitch_q_n2 bank_q_n2 trim2 return_q vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xcbank_q_p1 q_p bank_q_p1 cap_cmim w=1.14u l=1.14u
-xswitch_q_p1 bank_q_p1 trim1 return_q vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xcbank_q_n1 q_n bank_q_n1 cap_cmim w=1.14u l=1.14u
-xswitch_q_n1 bank_q_n1 trim1 return_q vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xcbank_q_p0 q_p bank_q_p0 cap_cmim w=1.14u l=1.14u
+xcbank_q_p4 q_p bank_q_p4 cap_cmim w=1.14u l=13.5u
+xswitch_q_p4 bank_q_p4 drive_q4 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xcbank_q_n4 q_n bank_q_n4 cap_cmim w=1.14u l=13.5u
+xswitch_q_n4 bank_q_n4 drive_q4 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xcbank_q_p3 q_p bank_q_p3 cap_cmim w=1.14u l=6.9u
+xswitch_q_p3 bank_q_p3 drive_q3 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
+xcbank_q_n3 q_n bank_q_n3 cap_cmim w=1.14u l=6.9u
+xswitch_q_n3 bank_q_n3 drive_q3 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
+xcbank_q_p2 q_p bank_q_p2 cap_cmim w=1.14u l=3.85u
+xswitch_q_p2 bank_q_p2 drive_q2 vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xcbank_q_n2 q_n bank_q_n2 cap_cmim w=1.14u l=3.85u
+xswitch_q_n2 bank_q_n2 drive_q2 vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xcbank_q_p1a q_p bank_q_p1 cap_cmim w=1.14u l=1.6u
+xcbank_q_p1b q_p bank_q_p1 cap_cmim w=1.14u l=1.6u
+xcshunt_q_p1a bank_q_p1 vss cap_cmim w=1.14u l=1.14u
+xcshunt_q_p1b bank_q_p1 vss cap_cmim w=1.14u l=1.14u
+xswitch_q_p1 bank_q_p1 drive_q1 vss vss sg13_lv_nmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xcbank_q_n1a q_n bank_q_n1 cap_cmim w=1.14u l=1.6u
+xcbank_q_n1b q_n bank_q_n1 cap_cmim w=1.14u l=1.6u
+xcshunt_q_n1a bank_q_n1 vss cap_cmim w=1.14u l=1.14u
+xcshunt_q_n1b bank_q_n1 vss cap_cmim w=1.14u l=1.14u
+xswitch_q_n1 bank_q_n1 drive_q1 vss vss sg13_lv_nmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xcbank_q_p0 q_p bank_q_p0 cap_cmim w=1.14u l=1.6u
 xcshunt_q_p0 bank_q_p0 vss cap_cmim w=1.14u l=1.14u
-xswitch_q_p0 bank_q_p0 trim0 return_q vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcbank_q_n0 q_n bank_q_n0 cap_cmim w=1.14u l=1.14u
+xswitch_q_p0 bank_q_p0 drive_q0 vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+xcbank_q_n0 q_n bank_q_n0 cap_cmim w=1.14u l=1.6u
 xcshunt_q_n0 bank_q_n0 vss cap_cmim w=1.14u l=1.14u
-xswitch_q_n0 bank_q_n0 trim0 return_q vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xswitch_q_n0 bank_q_n0 drive_q0 vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 
 * wire estimate, 0.5 fF a pin
 cw_tank_p tank_p vss 1f
@@ -107,19 +171,34 @@ cw_clock_p clock_p vss 2f
 cw_tank_n tank_n vss 1f
 cw_clock_n clock_n vss 2f
 cw_vb_cm vb_cm vss 1f
-cw_ib_qdiv ib_qdiv vss 2f
+cw_ib_qdiv ib_qdiv vss 3f
 cw_master_track master_track vss 1.5f
 cw_master_hold master_hold vss 1.5f
-cw_i_n i_n vss 5f
-cw_q_n q_n vss 5f
-cw_i_p i_p vss 5f
-cw_q_p q_p vss 5f
-cw_vdd vdd vss 3f
+cw_latch_i_p latch_i_p vss 3f
+cw_latch_i_n latch_i_n vss 3f
+cw_latch_q_p latch_q_p vss 3f
+cw_latch_q_n latch_q_n vss 3f
+cw_pre_tail_i pre_tail_i vss 1.5f
+cw_pre_tail_q pre_tail_q vss 1.5f
+cw_i_n i_n vss 4f
+cw_q_n q_n vss 4f
+cw_i_p i_p vss 4f
+cw_q_p q_p vss 4f
+cw_vdd vdd vss 6f
 cw_slave_track slave_track vss 1.5f
 cw_slave_hold slave_hold vss 1.5f
-cw_return_q return_q vss 7f
-cw_trim5 trim5 vss 1f
-cw_return_i return_i vss 6f
+cw_select_b select_b vss 8.5f
+cw_trim5 trim5 vss 8.5f
+cw_drive_i4 drive_i4 vss 2.5f
+cw_drive_q4 drive_q4 vss 2.5f
+cw_drive_i3 drive_i3 vss 2.5f
+cw_drive_q3 drive_q3 vss 2.5f
+cw_drive_i2 drive_i2 vss 2.5f
+cw_drive_q2 drive_q2 vss 2.5f
+cw_drive_i1 drive_i1 vss 2.5f
+cw_drive_q1 drive_q1 vss 2.5f
+cw_drive_i0 drive_i0 vss 2.5f
+cw_drive_q0 drive_q0 vss 2.5f
 cw_bank_i_p4 bank_i_p4 vss 1f
 cw_trim4 trim4 vss 2f
 cw_bank_i_n4 bank_i_n4 vss 1f
@@ -129,9 +208,9 @@ cw_bank_i_n3 bank_i_n3 vss 1f
 cw_bank_i_p2 bank_i_p2 vss 1f
 cw_trim2 trim2 vss 2f
 cw_bank_i_n2 bank_i_n2 vss 1f
-cw_bank_i_p1 bank_i_p1 vss 1f
+cw_bank_i_p1 bank_i_p1 vss 2.5f
 cw_trim1 trim1 vss 2f
-cw_bank_i_n1 bank_i_n1 vss 1f
+cw_bank_i_n1 bank_i_n1 vss 2.5f
 cw_bank_i_p0 bank_i_p0 vss 1.5f
 cw_trim0 trim0 vss 2f
 cw_bank_i_n0 bank_i_n0 vss 1.5f
@@ -141,8 +220,8 @@ cw_bank_q_p3 bank_q_p3 vss 1f
 cw_bank_q_n3 bank_q_n3 vss 1f
 cw_bank_q_p2 bank_q_p2 vss 1f
 cw_bank_q_n2 bank_q_n2 vss 1f
-cw_bank_q_p1 bank_q_p1 vss 1f
-cw_bank_q_n1 bank_q_n1 vss 1f
+cw_bank_q_p1 bank_q_p1 vss 2.5f
+cw_bank_q_n1 bank_q_n1 vss 2.5f
 cw_bank_q_p0 bank_q_p0 vss 1.5f
 cw_bank_q_n0 bank_q_n0 vss 1.5f
 .ends

@@ -1,0 +1,98 @@
+* I-to-Q skew against the trim code, at the lane load far ends
+.include benches/lane_load.sp
+.param fghz=7.84 b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
+.option method=trap
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* tank-like drive, 0.4 V peak a side around vdd
+vdrive_p drive_p vdd sin(0 0.4 {fghz*1e9} 0 0 0)
+vdrive_n drive_n vdd sin(0 0.4 {fghz*1e9} 0 0 180)
+rdrive_p drive_p tank_p 50
+rdrive_n drive_n tank_n 50
+
+* bias
+vcm vb_cm 0 {0.85*vdd}
+iqdiv vdd ib_qdiv 50u
+idiv2 vdd ib_div2 50u
+iobuf_i vdd ib_obuf_i 50u
+iobuf_q vdd ib_obuf_q 50u
+
+* trim code
+vtrim5 trim5 0 {b5*vdd}
+vtrim4 trim4 0 {b4*vdd}
+vtrim3 trim3 0 {b3*vdd}
+vtrim2 trim2 0 {b2*vdd}
+vtrim1 trim1 0 {b1*vdd}
+vtrim0 trim0 0 {b0*vdd}
+
+* dividers and buffers
+xqdiv tank_p tank_n div_i_p div_i_n div_q_p div_q_n trim5 trim4 trim3 trim2 trim1 trim0 vb_cm ib_qdiv vdd vss qdiv
+xdiv2 div_i_p div_i_n div_q_p div_q_n d2 ib_div2 vdd vss div2
+xdiv8 d2 fb vdd vss div8
+xobuf_i div_i_p div_i_n i_p i_n ib_obuf_i vdd vss obuf
+xobuf_q div_q_p div_q_n q_p q_n ib_obuf_q vdd vss obuf
+
+* lane loads
+xlane_i_p i_p far_i_p vss lane_load
+xlane_i_n i_n far_i_n vss lane_load
+xlane_q_p q_p far_q_p vss lane_load
+xlane_q_n q_n far_q_n vss lane_load
+
+* wires of the top level
+cw_tank_p tank_p vss 4.5f
+cw_tank_n tank_n vss 4.5f
+cw_div_i_p div_i_p vss 7.5f
+cw_div_i_n div_i_n vss 7.5f
+cw_div_q_p div_q_p vss 7.5f
+cw_div_q_n div_q_n vss 7.5f
+cw_i_p i_p vss 4.5f
+cw_i_n i_n vss 4.5f
+cw_q_p q_p vss 4.5f
+cw_q_n q_n vss 4.5f
+cw_d2 d2 vss 3f
+cw_fb fb vss 22.5f
+
+* Both CML dividers are symmetric, so a balanced start would never toggle.
+.ic v(xqdiv.latch_i_p)=1.0 v(xqdiv.latch_i_n)=0.8 v(xqdiv.latch_q_p)=1.0 v(xqdiv.latch_q_n)=0.8
++ v(xdiv2.master_p)=1.0 v(xdiv2.master_n)=0.8
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save far_i_p far_i_n far_q_p far_q_n
+
+* A positive code loads Q (trim5 high) and so delays it, which makes the
+* skew more positive. Code -k loads I with size k.
+* Each run is 28 output cycles at 200 steps a cycle. The skew settles to
+* 0.002 degree within 12 cycles, and the post script measures over cycles
+* 15 to 27.
+foreach code -31 -16 -8 -4 -1 0 1 4 8 16 31
+  let magnitude = abs($code)
+  let bit5 = $code gt 0
+  let bit4 = floor(magnitude/16)
+  let bit3 = floor(magnitude/8) - 2*bit4
+  let bit2 = floor(magnitude/4) - 2*floor(magnitude/8)
+  let bit1 = floor(magnitude/2) - 2*floor(magnitude/4)
+  let bit0 = magnitude - 2*floor(magnitude/2)
+  alterparam b5 = $&bit5
+  alterparam b4 = $&bit4
+  alterparam b3 = $&bit3
+  alterparam b2 = $&bit2
+  alterparam b1 = $&bit1
+  alterparam b0 = $&bit0
+  reset
+  let tin = 1e-9/7.84
+  let tstep = tin/100
+  let tstop = 56*tin
+  tran $&tstep $&tstop 0 $&tstep
+  let far_i = v(far_i_p) - v(far_i_n)
+  let far_q = v(far_q_p) - v(far_q_n)
+  wrdata trim_{$code}.txt far_i far_q
+  echo "code $code ran"
+  destroy all
+end
+.endc
+.end
