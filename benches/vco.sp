@@ -3,9 +3,9 @@
 * supplies and bias
 vdd vdd 0 {vdd}
 vss vss 0 0
-iib_vco vdd ib_vco 50u
-iib_qdiv vdd ib_qdiv 50u
-vvb_cm vb_cm 0 {0.85*vdd}
+iiref vdd iref 50u
+vpd pd 0 0
+xbias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q vsearch vb_var1 vb_var2 vb_var3 vb_cm pd vdd vss bias
 
 * controls
 vvctrl vctrl 0 0.6
@@ -13,9 +13,6 @@ vband3 band3 0 0
 vband2 band2 0 0
 vband1 band1 0 0
 vband0 band0 0 0
-vvb_var1 vb_var1 0 {0.48*vdd}
-vvb_var2 vb_var2 0 {0.78*vdd}
-vvb_var3 vb_var3 0 {1.0*vdd}
 
 * oscillator, coil and divider load
 xvco vctrl tank_p tank_n band3 band2 band1 band0 vb_var1 vb_var2 vb_var3 ib_vco vdd vss vco
@@ -41,6 +38,7 @@ set first = 1
 set fmin_all = 1e3
 set fmax_all = 0
 set overlap = 1e3
+set coverage = 1e3
 foreach b3 0 1
 foreach b2 0 1
 foreach b1 0 1
@@ -90,11 +88,20 @@ foreach b0 0 1
     destroy all
   end
 
-* overlap with the band above, as a share of the centre step
+* overlap with the band above, and each band's span, as shares of the centre step
   if $first = 0
-    let share = 100*($hi - $lo_prev)/(($lo_prev + $hi_prev)/2 - ($lo + $hi)/2)
+    let step = ($lo_prev + $hi_prev)/2 - ($lo + $hi)/2
+    let share = 100*($hi - $lo_prev)/step
     if share < $overlap
       set overlap = "$&share"
+    end
+    let span = ($hi - $lo)/step
+    if span < $coverage
+      set coverage = "$&span"
+    end
+    let span = ($hi_prev - $lo_prev)/step
+    if span < $coverage
+      set coverage = "$&span"
     end
   end
   set first = 0
@@ -108,5 +115,6 @@ end
 echo "f_low_ghz = $fmin_all"
 echo "f_high_ghz = $fmax_all"
 echo "overlap_pct = $overlap"
+echo "coverage_steps = $coverage"
 .endc
 .end

@@ -63,35 +63,45 @@ xrbank_n0 bank_n0 off0 vss rppd w=0.5u l=40u
 
 * varactor
 * Each slice is a pair of inversion-mode NMOS with gates AC-coupled to the
-* tank and channels at vctrl. The slice biases are staggered and the outer
+* tank and channels at tune. The slice biases are staggered and the outer
 * slices are larger, because the top bias cannot exceed vdd and Kvco would
-* otherwise fall off on both sides of vsearch.
+* otherwise fall off on both sides of vsearch. Together they tune about 1.7
+* band steps at slow, where lock over temperature needs 1.6.
+
+* varactor filter
+* The channels put a ripple at twice the oscillator frequency on tune, so
+* they reach vctrl through an RC that keeps it off the pump and vmon.
+* 2 kOhm, 7.4 squares of rppd: pole above 250 MHz at slow with the channels
+xrtune vctrl tune vss rppd w=1u l=7.4u
+* 7u square, 75 fF: shunts the ripple, small beside C2
+xctune tune vss cap_cmim w=7u l=7u
 
 * varactor slice 1
-* 8u square, about twice the slice at full inversion
-xccouple_p1 tank_p gate_p1 cap_cmim w=8u l=8u
+* 8.76u square, about twice the slice at full inversion
+xccouple_p1 tank_p gate_p1 cap_cmim w=8.76u l=8.76u
 * 21k, settles the gate bias in about 3 ns
 xrgate_p1 gate_p1 vb_var1 vss rppd w=0.5u l=40u
-xvaractor_p1 vctrl gate_p1 vctrl vss sg13_lv_nmos w=4.4u l=0.5u rfmode=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
-xccouple_n1 tank_n gate_n1 cap_cmim w=8u l=8u
+* 5.28u, 3.48u and 6.72u set the slices' shares of the range
+xvaractor_p1 tune gate_p1 tune vss sg13_lv_nmos w=5.28u l=0.5u rfmode=1 as=1.7952p ad=1.7952p ps=11.24u pd=11.24u
+xccouple_n1 tank_n gate_n1 cap_cmim w=8.76u l=8.76u
 xrgate_n1 gate_n1 vb_var1 vss rppd w=0.5u l=40u
-xvaractor_n1 vctrl gate_n1 vctrl vss sg13_lv_nmos w=4.4u l=0.5u rfmode=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
+xvaractor_n1 tune gate_n1 tune vss sg13_lv_nmos w=5.28u l=0.5u rfmode=1 as=1.7952p ad=1.7952p ps=11.24u pd=11.24u
 
 * varactor slice 2
-xccouple_p2 tank_p gate_p2 cap_cmim w=8u l=8u
+xccouple_p2 tank_p gate_p2 cap_cmim w=8.76u l=8.76u
 xrgate_p2 gate_p2 vb_var2 vss rppd w=0.5u l=40u
-xvaractor_p2 vctrl gate_p2 vctrl vss sg13_lv_nmos w=2.9u l=0.5u rfmode=1 as=0.986p ad=0.986p ps=6.48u pd=6.48u
-xccouple_n2 tank_n gate_n2 cap_cmim w=8u l=8u
+xvaractor_p2 tune gate_p2 tune vss sg13_lv_nmos w=3.48u l=0.5u rfmode=1 as=1.1832p ad=1.1832p ps=7.64u pd=7.64u
+xccouple_n2 tank_n gate_n2 cap_cmim w=8.76u l=8.76u
 xrgate_n2 gate_n2 vb_var2 vss rppd w=0.5u l=40u
-xvaractor_n2 vctrl gate_n2 vctrl vss sg13_lv_nmos w=2.9u l=0.5u rfmode=1 as=0.986p ad=0.986p ps=6.48u pd=6.48u
+xvaractor_n2 tune gate_n2 tune vss sg13_lv_nmos w=3.48u l=0.5u rfmode=1 as=1.1832p ad=1.1832p ps=7.64u pd=7.64u
 
 * varactor slice 3
-xccouple_p3 tank_p gate_p3 cap_cmim w=8u l=8u
+xccouple_p3 tank_p gate_p3 cap_cmim w=8.76u l=8.76u
 xrgate_p3 gate_p3 vb_var3 vss rppd w=0.5u l=40u
-xvaractor_p3 vctrl gate_p3 vctrl vss sg13_lv_nmos w=5.6u l=0.5u rfmode=1 as=1.904p ad=1.904p ps=11.88u pd=11.88u
-xccouple_n3 tank_n gate_n3 cap_cmim w=8u l=8u
+xvaractor_p3 tune gate_p3 tune vss sg13_lv_nmos w=6.72u l=0.5u rfmode=1 as=2.2848p ad=2.2848p ps=14.12u pd=14.12u
+xccouple_n3 tank_n gate_n3 cap_cmim w=8.76u l=8.76u
 xrgate_n3 gate_n3 vb_var3 vss rppd w=0.5u l=40u
-xvaractor_n3 vctrl gate_n3 vctrl vss sg13_lv_nmos w=5.6u l=0.5u rfmode=1 as=1.904p ad=1.904p ps=11.88u pd=11.88u
+xvaractor_n3 tune gate_n3 tune vss sg13_lv_nmos w=6.72u l=0.5u rfmode=1 as=2.2848p ad=2.2848p ps=14.12u pd=14.12u
 
 * estimated wiring
 cw_band0 band0 vss 1.5f
@@ -121,9 +131,10 @@ cw_off3 off3 vss 2f
 cw_tail_gate tail_gate vss 1.5f
 cw_tank_n tank_n vss 5f
 cw_tank_p tank_p vss 5f
+cw_tune tune vss 7f
 cw_vb_var1 vb_var1 vss 1f
 cw_vb_var2 vb_var2 vss 1f
 cw_vb_var3 vb_var3 vss 1f
-cw_vctrl vctrl vss 6f
+cw_vctrl vctrl vss 1f
 cw_vdd vdd vss 2f
 .ends
