@@ -3,14 +3,14 @@
 * floor plan (length in each name's comment). They stand in for extraction.
 .subckt dawnquad ref iref i_p i_n q_p q_n clk fb dec low high
 + band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
-+ hold chop short ofs4 ofs3 ofs2 ofs1 ofs0 qed_en pd vdd vss
++ hold chop short ofs4 ofs3 ofs2 ofs1 ofs0 qed_en pd narrow vdd vss
 
 * reference and detector
 xref_in ref ref_buf clk vdd vss ref_in
 xpfd ref_buf fb up dn vdd vss pfd
 xcp up dn vctrl hold vsearch ib_cp vdd vss cp
 xlpf vctrl vss lpf
-xvmon vctrl clk low high vdd vss vmon
+xvmon vctrl clk low high narrow vdd vss vmon
 
 * oscillator
 xvco vctrl tank_p tank_n band3 band2 band1 band0 vb_var1 vb_var2 vb_var3 ib_vco vdd vss vco

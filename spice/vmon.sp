@@ -1,11 +1,28 @@
 * vctrl window monitor
-.subckt vmon vctrl clk low high vdd vss
+.subckt vmon vctrl clk low high narrow vdd vss
 
 * threshold divider
-* 3.5k, 5k, 3.5k: 0.29 and 0.71 of vdd at 100 uA
-xr_top vdd ref_high vss rppd w=1u l=13.33u
-xr_mid ref_high ref_low vss rppd w=1u l=19.1u
-xr_bottom ref_low vss vss rppd w=1u l=13.33u
+* 3.5k, 0.45k, 4.05k, 0.45k, 3.5k: 0.29 and 0.71 of vdd at 100 uA, and
+* 0.0375 of vdd (45 mV at 1.2 V) further in at the inner taps. The step is
+* the hysteresis that temperature drift may use after lock, and the slow
+* corner's drift from 125 to -40 C needs more than 30 mV of it.
+xr_top vdd ref_high_wide vss rppd w=1u l=13.33u
+xr_high_step ref_high_wide ref_high_narrow vss rppd w=1u l=1.6u
+xr_mid ref_high_narrow ref_low_narrow vss rppd w=1u l=15.4u
+xr_low_step ref_low_narrow ref_low_wide vss rppd w=1u l=1.6u
+xr_bottom ref_low_wide vss vss rppd w=1u l=13.33u
+
+* threshold select
+* narrow picks the inner taps. The switches only feed the preamp gates, so
+* PMOS alone passes the high reference (about 0.85 V) and NMOS alone the low.
+* 1u/0.5u: drives only the two switch gates
+xp_narrow_b narrow_b narrow vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_narrow_b narrow_b narrow vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 0.5u: a few kohm beside the divider's 2.6k, no DC current through them
+xp_high_wide ref_high narrow ref_high_wide vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp_high_narrow ref_high narrow_b ref_high_narrow vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xn_low_wide ref_low narrow_b ref_low_wide vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xn_low_narrow ref_low narrow ref_low_narrow vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * high comparator, preamp
 * vctrl drives the diode side of each pair, away from the node the latch
@@ -68,6 +85,12 @@ cw_low low vss 3f
 cw_high high vss 2f
 cw_ref_high ref_high vss 1.5f
 cw_ref_low ref_low vss 1.5f
+cw_ref_high_wide ref_high_wide vss 1.5f
+cw_ref_high_narrow ref_high_narrow vss 1.5f
+cw_ref_low_wide ref_low_wide vss 1.5f
+cw_ref_low_narrow ref_low_narrow vss 1.5f
+cw_narrow narrow vss 2f
+cw_narrow_b narrow_b vss 2f
 cw_clock_b clock_b vss 3f
 cw_high_tail high_tail vss 1.5f
 cw_high_mirror high_mirror vss 2f
