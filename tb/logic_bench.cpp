@@ -1,0 +1,734 @@
+// Self-checking bench of dq_ctrl closed around the plant model
+#include <cstdio>
+#include <cstdlib>
+#include <deque>
+#include <functional>
+#include <memory>
+#include <string>
+
+#include "Vdq_ctrl.h"
+#include "plant.h"
+#include "verilated.h"
+
+namespace {
+
+constexpr int SUBSTEPS = 64;
+constexpr double LOCK_LIMIT = 25e-6;
+
+enum State { POWER_DOWN, BIAS, SEARCH, CLOSE, ACCEPT, RETRY, TRIM, TRACKING, FROZEN, FAILED };
+
+enum Register { CTRL, STATUS, BAND, TRIM_REG, COUNT_LO, COUNT_HI, LOLCOUNT };
+
+constexpr int MODE_TRACKING = 0;
+constexpr int MODE_FROZEN = 1;
+constexpr int MODE_POWER_DOWN = 2;
+constexpr int CTRL_START = 4;
+constexpr int CTRL_AUTO_RELOCK = 8;
+constexpr int CTRL_TRIM_TRACK = 16;
+
+int failures = 0;
+int cases = 0;
+
+// What the bench sees since its last mark
+struct Record {
+  unsigned states = 0;
+  double lock_fall = -1;
+  int close_band = -1;
+  double rail_longest = 0;
+  double vmin = 10;
+  double vmax = -10;
+  int trim_moves = 0;
+};
+
+struct Sim {
+  std::unique_ptr<VerilatedContext> context;
+  std::unique_ptr<Vdq_ctrl> dut;
+  Plant plant;
+  Record rec;
+
+  double t = 0;
+  double dt = 0;
+  int sub = 0;
+  long ref_edges = 0;
+  double slip = 0;
+  double theta = 0;
+  bool ref_running = true;
+  bool ref_resumed = false;
+  bool hold_seen = true;
+  bool lock_seen = false;
+  bool watch_vctrl = false;
+  double last_clk_rise = 0;
+  int trim_seen = 0;
+  double rail_start = -1;
+  std::deque<std::pair<int, int>> writes;
+
+  Sim() : context(new VerilatedContext), dut(new Vdq_ctrl(context.get())) {
+    dut->clk = 0;
+    dut->rst_n = 0;
+    dut->fb = 0;
+    dut->dec = 0;
+    dut->low = 0;
+    dut->high = 0;
+    dut->reg_addr = STATUS;
+    dut->reg_we = 0;
+    dut->reg_wdata = 0;
+    dut->eval();
+    dt = 1.0 / plant.f_ref / SUBSTEPS;
+  }
+
+  int state() {
+    dut->reg_addr = STATUS;
+    dut->eval();
+    return dut->reg_rdata >> 4;
+  }
+
+  int read(int address) {
+    dut->reg_addr = address;
+    dut->eval();
+    int value = dut->reg_rdata;
+    dut->reg_addr = STATUS;
+    dut->eval();
+    return value;
+  }
+
+  void write(int address, int value) {
+    writes.emplace_back(address, value);
+    while (!writes.empty())
+      step();
+  }
+
+  void set_reference(double f) {
+    plant.f_ref = f;
+    dt = 1.0 / f / SUBSTEPS;
+  }
+
+  void reference_edge() {
+    ref_edges++;
+    bool rising = !dut->clk;
+
+    // Phase detector, wrapped to within one period
+    bool hold = dut->hold || dut->pd;
+    if (hold_seen && !hold)
+      slip = plant.phase_fb - ref_edges - plant.theta_close;
+    if (ref_resumed) {
+      double lead = plant.phase_fb - ref_edges - slip;
+      slip += std::floor(lead);
+      ref_resumed = false;
+    }
+    hold_seen = hold;
+    theta = plant.phase_fb - ref_edges - slip;
+    while (theta >= 1.0) {
+      slip += 1.0;
+      theta -= 1.0;
+    }
+    while (theta <= -1.0) {
+      slip -= 1.0;
+      theta += 1.0;
+    }
+
+    if (rising) {
+      if (!writes.empty()) {
+        dut->reg_we = 1;
+        dut->reg_addr = writes.front().first;
+        dut->reg_wdata = writes.front().second;
+        writes.pop_front();
+      }
+      dut->clk = 1;
+      dut->eval();
+      dut->reg_we = 0;
+      dut->reg_addr = STATUS;
+      dut->eval();
+      last_clk_rise = t;
+
+      // vmon decides on this edge, seen on the next
+      bool on = !dut->pd;
+      dut->low = on && plant.low(dut->narrow);
+      dut->high = on && plant.high(dut->narrow);
+      dut->eval();
+      observe();
+    } else {
+      dut->clk = 0;
+      dut->eval();
+      dut->dec = dut->qed_en && plant.dec(dut->chop, dut->__SYM__short, dut->ofs);
+      dut->eval();
+    }
+  }
+
+  void observe() {
+    int s = dut->reg_rdata >> 4;
+    rec.states |= 1u << s;
+    if (s == CLOSE && rec.close_band < 0)
+      rec.close_band = dut->band;
+    if (dut->trim != trim_seen) {
+      rec.trim_moves++;
+      trim_seen = dut->trim;
+    }
+    if (watch_vctrl) {
+      rec.vmin = std::min(rec.vmin, plant.vc2);
+      rec.vmax = std::max(rec.vmax, plant.vc2);
+    }
+
+    // Time vctrl spends outside vmon's window with the loop closed
+    bool out = !dut->hold && !dut->pd && (plant.vc2 < plant.vmon_low || plant.vc2 > plant.vmon_high);
+    if (out && rail_start < 0)
+      rail_start = t;
+    if (!out && rail_start >= 0) {
+      rec.rail_longest = std::max(rec.rail_longest, t - rail_start);
+      rail_start = -1;
+    }
+  }
+
+  void step() {
+    if (sub == 0 && ref_running)
+      reference_edge();
+
+    // Pump current, a pulse of |theta| of a period after each reference
+    // edge, or down all the time while the reference is missing
+    double current = 0;
+    if (!ref_running) {
+      current = -plant.icp;
+    } else {
+      double width = std::fabs(theta) * SUBSTEPS - sub;
+      double share = std::clamp(width, 0.0, 1.0);
+      current = (theta > 0 ? -plant.icp : plant.icp) * share;
+    }
+    plant.filter(dut->pd, dut->hold, current, dt);
+    plant.average(dut->trim, dt);
+
+    // Oscillator and feedback edges
+    if (!dut->pd) {
+      plant.phase_fb += plant.f_vco(dut->band, plant.vc2) / 32.0 * dt;
+      bool fb = plant.phase_fb - std::floor(plant.phase_fb) < 0.5;
+      if (fb != static_cast<bool>(dut->fb)) {
+        dut->fb = fb;
+        dut->eval();
+      }
+    }
+
+    if (!dut->lock && lock_seen)
+      rec.lock_fall = t;
+    lock_seen = dut->lock;
+
+    t += dt;
+    sub = (sub + 1) % SUBSTEPS;
+  }
+
+  void run(double seconds) {
+    double end = t + seconds;
+    while (t < end)
+      step();
+  }
+
+  // Time taken until the condition holds, or -1
+  double run_until(const std::function<bool()> &done, double limit) {
+    double begin = t;
+    while (t - begin < limit) {
+      step();
+      if (done())
+        return t - begin;
+    }
+    return -1;
+  }
+
+  void reset(double seconds = 0.2e-6) {
+    dut->rst_n = 0;
+    dut->eval();
+    run(seconds);
+    dut->rst_n = 1;
+    dut->eval();
+  }
+
+  void stop_reference() { ref_running = false; }
+
+  void start_reference() {
+    ref_running = true;
+    ref_resumed = true;
+  }
+
+  void mark() {
+    rec = Record();
+    trim_seen = dut->trim;
+  }
+
+  double quad_error() { return plant.skew(Plant::signed_trim(dut->trim)); }
+
+  double residual_offset() {
+    return plant.comp_offset - plant.ofs_lsb * (static_cast<int>(dut->ofs) - 16);
+  }
+
+  bool tracking_locked() { return state() == TRACKING && dut->lock; }
+
+  // Writes CTRL with start and waits for tracking again
+  double restart(int ctrl) {
+    double begin = t;
+    write(CTRL, ctrl);
+    if (run_until([&] { return state() != TRACKING; }, 1e-6) < 0)
+      return -1;
+    double took = run_until([&] { return tracking_locked(); }, 30e-6);
+    return took < 0 ? -1 : t - begin;
+  }
+};
+
+struct Case {
+  std::string name;
+  int failed = 0;
+
+  explicit Case(std::string n) : name(std::move(n)) { std::printf("case %s\n", name.c_str()); }
+
+  void check(bool ok, const char *what, double value = NAN) {
+    if (!ok) {
+      failed++;
+      failures++;
+    }
+    std::printf("  %-4s %s", ok ? "ok" : "FAIL", what);
+    if (!std::isnan(value))
+      std::printf(" (%.4g)", value);
+    std::printf("\n");
+  }
+
+  void done() {
+    cases++;
+    std::printf("  end of %s: %d failed\n", name.c_str(), failed);
+  }
+};
+
+// Reset, then time to tracking with lock and the trim done
+double start(Sim &sim, Case &c) {
+  sim.reset();
+  sim.mark();
+  double took = sim.run_until([&] { return sim.tracking_locked(); }, 40e-6);
+  c.check(took > 0 && took <= LOCK_LIMIT, "start to lock with trim done within 25 us, us", took * 1e6);
+  return took;
+}
+
+// Band nearest to the target at vsearch
+int nearest_band(const Plant &p) {
+  int best = 0;
+  for (int b = 1; b < 16; b++)
+    if (std::fabs(p.vctrl_for(b, p.f_ref) - p.vsearch) < std::fabs(p.vctrl_for(best, p.f_ref) - p.vsearch))
+      best = b;
+  return best;
+}
+
+void check_trimmed(Sim &sim, Case &c, double limit) {
+  c.check(std::fabs(sim.quad_error()) <= limit, "quadrature error after trim, degrees", sim.quad_error());
+  c.check(std::fabs(sim.residual_offset()) < sim.plant.ofs_lsb,
+          "comparator offset after its trim, degrees", sim.residual_offset());
+}
+
+void normal_start(double fref, double skew, double offset) {
+  Case c("start_" + std::to_string(static_cast<int>(fref / 1e6)) + "mhz");
+  Sim sim;
+  sim.set_reference(fref);
+  sim.plant.skew0 = skew;
+  sim.plant.comp_offset = offset;
+  start(sim, c);
+  int target = nearest_band(sim.plant);
+  c.check(sim.dut->band == target, "band is the nearest at vsearch", sim.dut->band);
+  c.check(!(sim.rec.states & (1u << RETRY)), "no retry");
+  check_trimmed(sim, c, 0.5);
+  c.check(!sim.dut->err, "err low");
+  int count = sim.read(COUNT_LO) | sim.read(COUNT_HI) << 8;
+  c.check(std::abs(count - 512) <= 6, "COUNT holds the last search window", count);
+
+  sim.mark();
+  sim.watch_vctrl = true;
+  sim.run(10e-6);
+  c.check(sim.dut->lock && sim.rec.lock_fall < 0, "lock held over 10 us of tracking");
+  std::printf("  tracker moved the code %d times in 10 us\n", sim.rec.trim_moves);
+  c.check((sim.read(STATUS) & 2) == 0 && sim.read(LOLCOUNT) == 0, "no loss of lock recorded");
+  c.check(sim.rec.vmin > 0.38 && sim.rec.vmax < 0.82, "vctrl inside the acceptance window, V", sim.plant.vc2);
+  c.done();
+}
+
+// A band whose weak varactor stops 0.07 step short of the target
+void band_short(bool low_side) {
+  Case c(low_side ? "band_short_low" : "band_short_high");
+  Sim sim;
+  Plant &p = sim.plant;
+  int band = 7;
+  p.gain[band] = 0.38 * p.step_hz(band) / 0.3;
+  double position = low_side ? 0.45 : -0.45;
+  sim.set_reference(p.centre(band) * std::pow(p.ratio, -position) / 32.0);
+  double reach = low_side ? p.f_vco(band, 0.0) : p.f_vco(band, 1.2);
+  double shortfall = (32.0 * p.f_ref - reach) / p.step_hz(band);
+  std::printf("  target %.4f MHz, band %d falls %.3f step short\n", p.f_ref / 1e6, band, std::fabs(shortfall));
+
+  start(sim, c);
+  c.check(sim.rec.close_band == band, "the search closed on the short band", sim.rec.close_band);
+  c.check(sim.rec.states & (1u << RETRY), "retry taken");
+  int expected = low_side ? band + 1 : band - 1;
+  c.check(sim.dut->band == expected, "band moved one code towards the centre", sim.dut->band);
+  c.check(!sim.dut->err, "err low");
+  c.check(p.vc2 > 0.38 && p.vc2 < 0.82, "vctrl inside the acceptance window at lock, V", p.vc2);
+  c.done();
+}
+
+// A band 0.7 step off at one end of the temperature range, then drift to the other
+void band_temperature(bool cold_start) {
+  Case c(cold_start ? "band_temperature_cold" : "band_temperature_hot");
+  Sim sim;
+  Plant &p = sim.plant;
+  p.temp = cold_start ? -40.0 : 125.0;
+  int band = 7;
+  double offset = cold_start ? -0.7 : 0.7;
+  sim.set_reference(p.centre(band) * std::pow(p.ratio, offset) / 32.0);
+  double v_off = p.vctrl_for(band, p.f_ref);
+  std::printf("  band %d is 0.7 step off, vctrl would lock at %.3f V\n", band, v_off);
+  c.check(v_off > p.vmon_low && v_off < p.vmon_high, "the far band sits inside vmon's window", v_off);
+
+  start(sim, c);
+  sim.write(BAND, 0x80 | band);
+  sim.mark();
+  double took = sim.restart(CTRL_START | CTRL_AUTO_RELOCK | CTRL_TRIM_TRACK);
+  c.check(took > 0, "locked again after the start with the band forced", took * 1e6);
+  c.check(sim.rec.close_band == band, "closed first on the far band", sim.rec.close_band);
+  c.check(sim.rec.states & (1u << RETRY), "acceptance window sent it through the retry");
+  int expected = cold_start ? band + 1 : band - 1;
+  c.check(sim.dut->band == expected, "band moved towards the centre", sim.dut->band);
+  double v_lock = p.vc2;
+
+  sim.mark();
+  sim.watch_vctrl = true;
+  int settled_band = sim.dut->band;
+  double t_end = 20e-6;
+  double t0 = sim.t;
+  double from = p.temp;
+  double to = cold_start ? 125.0 : -40.0;
+  while (sim.t - t0 < t_end) {
+    sim.run(0.1e-6);
+    p.temp = from + (to - from) * std::min(1.0, (sim.t - t0) / (0.8 * t_end));
+  }
+  std::printf("  vctrl %.3f V at lock, %.3f to %.3f V over the drift\n", v_lock, sim.rec.vmin, sim.rec.vmax);
+  c.check(sim.dut->lock && sim.rec.lock_fall < 0, "lock held over the drift");
+  c.check(sim.read(LOLCOUNT) == 0, "LOLCOUNT zero");
+  c.check(sim.dut->band == settled_band, "band held");
+  c.check(sim.rec.vmin > p.vmon_low + 0.01 && sim.rec.vmax < p.vmon_high - 0.01,
+          "vctrl inside vmon's window with 10 mV to spare");
+  c.done();
+}
+
+// Reference stopped for 1 us in tracking
+void reference_stop() {
+  Case c("reference_stop");
+  Sim sim;
+  sim.set_reference(245e6);
+  start(sim, c);
+  int band = sim.dut->band;
+  sim.run(5e-6);
+
+  sim.mark();
+  sim.stop_reference();
+  double stopped = sim.last_clk_rise + 2.0 / sim.plant.f_ref;
+  sim.run(1e-6);
+  double fb_period = 32.0 / sim.plant.f_vco(sim.dut->band, sim.plant.vc2);
+  double drop = sim.rec.lock_fall - stopped;
+  c.check(sim.rec.lock_fall > 0 && drop <= 16 * fb_period, "lock dropped within 16 fb cycles, fb cycles",
+          drop / fb_period);
+  c.check(!sim.dut->lock, "lock low while the reference is missing");
+
+  sim.start_reference();
+  sim.run(0.2e-6);
+  c.check((sim.read(STATUS) & 2) != 0, "lol set once the reference returned");
+  c.check(sim.read(LOLCOUNT) == 1, "LOLCOUNT counted one event", sim.read(LOLCOUNT));
+  double took = sim.run_until([&] { return sim.tracking_locked(); }, 10e-6);
+  c.check(took > 0 && took < 6e-6, "lock again after the reference returned, us", took * 1e6);
+  c.check(sim.dut->band == band, "band kept");
+  c.check(!(sim.rec.states & (1u << RETRY)), "no retry");
+  std::printf("  vctrl outside vmon's window for %.2f us after the return\n", sim.rec.rail_longest * 1e6);
+  c.done();
+}
+
+// Phase error near one reference period when hold falls
+void phase_error(double theta) {
+  Case c(theta > 0 ? "phase_error_plus" : "phase_error_minus");
+  Sim sim;
+  sim.set_reference(245e6);
+  sim.plant.theta_close = theta;
+  start(sim, c);
+  std::printf("  vctrl outside vmon's window for %.2f us in the longest stretch\n", sim.rec.rail_longest * 1e6);
+  c.check(sim.rec.rail_longest > 0.2e-6, "vctrl went to a rail, us", sim.rec.rail_longest * 1e6);
+  c.check(!(sim.rec.states & (1u << RETRY)), "blanking kept the retry out");
+  c.check(sim.dut->band == sim.rec.close_band, "band kept");
+  c.check(!sim.dut->err, "err low");
+  c.done();
+}
+
+// Comparator offset of 3 degrees, then 3 degrees of skew drift in tracking
+void offset_drift() {
+  Case c("offset_drift");
+  Sim sim;
+  sim.set_reference(247e6);
+  sim.plant.comp_offset = 3.0;
+  sim.plant.skew0 = 4.0;
+  start(sim, c);
+  check_trimmed(sim, c, 0.5);
+
+  sim.mark();
+  double t0 = sim.t;
+  while (sim.t - t0 < 20e-6) {
+    sim.run(0.1e-6);
+    sim.plant.skew0 = 4.0 + 3.0 * std::min(1.0, (sim.t - t0) / 15e-6);
+  }
+  std::printf("  tracker moved the code %d times\n", sim.rec.trim_moves);
+  c.check(std::fabs(sim.quad_error()) <= 1.0, "quadrature error after the drift, degrees", sim.quad_error());
+  c.check(sim.rec.trim_moves >= 5, "tracker followed the drift", sim.rec.trim_moves);
+  c.check(!sim.dut->err, "err low");
+  c.done();
+}
+
+// Thresholds at +40 and +16 saturate the straight search
+void trim_saturates() {
+  Case c("trim_saturates");
+  Sim sim;
+  sim.set_reference(243e6);
+  sim.plant.skew0 = -8.85;
+  sim.plant.cm_offset = -3.925;
+  std::printf("  thresholds at %+.1f straight and %+.1f swapped\n", sim.plant.threshold(false),
+              sim.plant.threshold(true));
+  start(sim, c);
+  c.check(sim.dut->err, "err raised");
+  c.check((sim.read(STATUS) & 0x0c) == 0x08, "STATUS shows err_trim alone");
+  c.check(sim.dut->lock, "lock kept");
+  std::printf("  trim %+d\n", Plant::signed_trim(sim.dut->trim));
+  c.done();
+}
+
+// The tracker reaches +31 and raises err_trim
+void tracker_saturates() {
+  Case c("tracker_saturates");
+  Sim sim;
+  sim.set_reference(243e6);
+  sim.plant.skew0 = -7.0;
+  start(sim, c);
+  c.check(!sim.dut->err, "err low after the search");
+  double t0 = sim.t;
+  while (sim.t - t0 < 15e-6) {
+    sim.run(0.1e-6);
+    sim.plant.skew0 = -7.0 - 4.0 * std::min(1.0, (sim.t - t0) / 8e-6);
+  }
+  c.check(Plant::signed_trim(sim.dut->trim) == 31, "code at +31", Plant::signed_trim(sim.dut->trim));
+  c.check(sim.dut->err && (sim.read(STATUS) & 0x08), "err_trim raised by the tracker");
+  c.done();
+}
+
+// Every mode change, with band and trim kept
+void modes() {
+  Case c("modes");
+  Sim sim;
+  sim.set_reference(245e6);
+  sim.plant.skew0 = 3.0;
+  start(sim, c);
+  int band = sim.dut->band;
+  int trim = sim.dut->trim;
+
+  // Tracking to frozen
+  sim.write(CTRL, MODE_FROZEN | CTRL_AUTO_RELOCK | CTRL_TRIM_TRACK);
+  sim.run(0.1e-6);
+  c.check(sim.state() == FROZEN, "tracking to frozen");
+  sim.plant.skew0 = 4.5;
+  sim.run(5e-6);
+  c.check(sim.dut->trim == trim && sim.dut->band == band && sim.dut->lock, "frozen holds codes and lock");
+  c.check(!sim.dut->qed_en, "detector off in frozen");
+
+  // Frozen to tracking
+  sim.write(CTRL, MODE_TRACKING | CTRL_AUTO_RELOCK | CTRL_TRIM_TRACK);
+  sim.run(6e-6);
+  c.check(sim.state() == TRACKING, "frozen to tracking");
+  c.check(std::fabs(sim.quad_error()) <= 0.6, "tracker took up the drift, degrees", sim.quad_error());
+  band = sim.dut->band;
+  trim = sim.dut->trim;
+
+  // Tracking to power-down and back
+  sim.write(CTRL, MODE_POWER_DOWN | CTRL_AUTO_RELOCK | CTRL_TRIM_TRACK);
+  sim.run(0.5e-6);
+  c.check(sim.state() == POWER_DOWN && sim.dut->pd && sim.dut->hold && !sim.dut->lock && !sim.dut->qed_en,
+          "tracking to power-down: pd and hold high, lock low");
+  c.check(sim.dut->band == band && sim.dut->trim == trim, "power-down keeps codes");
+  sim.run(3e-6);
+  sim.mark();
+  sim.write(CTRL, MODE_TRACKING | CTRL_AUTO_RELOCK | CTRL_TRIM_TRACK);
+  double took = sim.run_until([&] { return sim.tracking_locked(); }, 10e-6);
+  c.check(took > 0 && took < 5e-6, "wake-up to tracking, us", took * 1e6);
+  c.check(!(sim.rec.states & (1u << SEARCH)) && !(sim.rec.states & (1u << TRIM)),
+          "wake-up skipped the band search and the trim search");
+  c.check(sim.dut->band == band, "band kept over the wake-up");
+  c.check(std::abs(Plant::signed_trim(sim.dut->trim) - Plant::signed_trim(trim)) <= 1, "trim kept over the wake-up");
+
+  // Power-down to frozen
+  sim.write(CTRL, MODE_POWER_DOWN | CTRL_AUTO_RELOCK | CTRL_TRIM_TRACK);
+  sim.run(2e-6);
+  trim = sim.dut->trim;
+  sim.write(CTRL, MODE_FROZEN | CTRL_AUTO_RELOCK | CTRL_TRIM_TRACK);
+  took = sim.run_until([&] { return sim.state() == FROZEN && sim.dut->lock; }, 10e-6);
+  c.check(took > 0 && took < 5e-6, "wake-up to frozen, us", took * 1e6);
+  c.check(sim.dut->band == band && sim.dut->trim == trim, "codes kept into frozen");
+
+  // Frozen still reports loss of lock
+  sim.stop_reference();
+  sim.run(0.5e-6);
+  sim.start_reference();
+  took = sim.run_until([&] { return sim.dut->lock; }, 10e-6);
+  c.check(sim.read(LOLCOUNT) == 1 && (sim.read(STATUS) & 2), "frozen reported the loss of lock");
+  c.check(took > 0 && sim.state() == FROZEN && sim.dut->band == band, "frozen relocked on its own band");
+
+  // Frozen to power-down to tracking
+  sim.write(CTRL, MODE_POWER_DOWN | CTRL_AUTO_RELOCK | CTRL_TRIM_TRACK);
+  sim.run(1e-6);
+  c.check(sim.state() == POWER_DOWN, "frozen to power-down");
+  sim.write(CTRL, MODE_TRACKING | CTRL_AUTO_RELOCK | CTRL_TRIM_TRACK);
+  took = sim.run_until([&] { return sim.tracking_locked(); }, 10e-6);
+  c.check(took > 0, "power-down to tracking", took * 1e6);
+  c.check(sim.read(LOLCOUNT) == 1, "power-down counted no loss of lock");
+
+  // Clearing lol and LOLCOUNT
+  sim.write(STATUS, 2);
+  sim.write(LOLCOUNT, 0);
+  c.check((sim.read(STATUS) & 2) == 0 && sim.read(LOLCOUNT) == 0, "lol and LOLCOUNT cleared by writes");
+  c.done();
+}
+
+// The reference moves while powered down, so the kept band is one code off
+void wake_band_off() {
+  Case c("wake_band_off");
+  Sim sim;
+  sim.set_reference(245e6);
+  start(sim, c);
+  int band = sim.dut->band;
+  sim.write(CTRL, MODE_POWER_DOWN | CTRL_AUTO_RELOCK | CTRL_TRIM_TRACK);
+  sim.run(1e-6);
+  sim.set_reference(sim.plant.centre(band) * std::pow(sim.plant.ratio, -0.95) / 32.0);
+  std::printf("  reference now %.3f MHz, kept band %d would need vctrl %.3f V\n", sim.plant.f_ref / 1e6, band,
+              sim.plant.vctrl_for(band, sim.plant.f_ref));
+  sim.mark();
+  sim.write(CTRL, MODE_TRACKING | CTRL_AUTO_RELOCK | CTRL_TRIM_TRACK);
+  double took = sim.run_until([&] { return sim.tracking_locked(); }, 15e-6);
+  c.check(took > 0, "locked after the wake-up, us", took * 1e6);
+  c.check(sim.rec.states & (1u << RETRY), "the wake-up went through the retry");
+  c.check(sim.dut->band == band + 1, "band moved one code", sim.dut->band);
+  c.check(!sim.dut->err, "err low");
+  c.done();
+}
+
+// A reference step in tracking, with and without auto_relock
+void relock() {
+  Case c("relock");
+  Sim sim;
+  sim.set_reference(245e6);
+  start(sim, c);
+  int band = sim.dut->band;
+  sim.mark();
+  sim.set_reference(sim.plant.centre(band) * std::pow(sim.plant.ratio, 0.95) / 32.0);
+  double took = sim.run_until([&] { return sim.tracking_locked() && sim.dut->band != band; }, 15e-6);
+  c.check(took > 0, "auto_relock locked again, us", took * 1e6);
+  c.check(sim.dut->band == band - 1, "band moved one code", sim.dut->band);
+  c.check(sim.read(LOLCOUNT) == 1, "loss of lock counted", sim.read(LOLCOUNT));
+  c.check(!sim.dut->err, "err low");
+
+  band = sim.dut->band;
+  sim.write(CTRL, MODE_TRACKING | CTRL_TRIM_TRACK);
+  sim.set_reference(sim.plant.centre(band) * std::pow(sim.plant.ratio, -0.95) / 32.0);
+  sim.run(10e-6);
+  c.check(sim.dut->band == band && !sim.dut->lock, "without auto_relock the band stays and lock stays low");
+  c.check(sim.read(LOLCOUNT) == 2, "second loss of lock counted", sim.read(LOLCOUNT));
+  c.done();
+}
+
+// Reference beyond the slowest band, so calibration cannot succeed
+void out_of_range() {
+  Case c("out_of_range");
+  Sim sim;
+  sim.set_reference(sim.plant.centre(15) * std::pow(sim.plant.ratio, -2.5) / 32.0);
+  std::printf("  reference %.3f MHz, 2.5 steps below band 15\n", sim.plant.f_ref / 1e6);
+  sim.reset();
+  sim.run(40e-6);
+  c.check(sim.state() == FAILED, "start-up failed");
+  c.check(sim.dut->err && (sim.read(STATUS) & 0x04), "err_band raised");
+  c.check(!sim.dut->lock, "lock low");
+  c.check(sim.dut->band == 15, "band at the slow end", sim.dut->band);
+  c.done();
+}
+
+// Register writes in the middle of start-up take effect when it ends
+void register_write() {
+  Case c("register_write");
+  Sim sim;
+  sim.set_reference(245e6);
+  sim.reset();
+  sim.mark();
+  sim.run(4e-6);
+  c.check(sim.state() == SEARCH, "in the band search");
+  sim.write(CTRL, MODE_FROZEN | CTRL_AUTO_RELOCK | CTRL_TRIM_TRACK);
+  c.check(sim.read(CTRL) == (MODE_FROZEN | CTRL_AUTO_RELOCK | CTRL_TRIM_TRACK), "CTRL reads back");
+  c.check(sim.state() == SEARCH, "search went on");
+  double took = sim.run_until([&] { return sim.state() == FROZEN && sim.dut->lock; }, 30e-6);
+  c.check(took > 0 && sim.t < LOCK_LIMIT + 0.2e-6, "start-up ended in frozen", sim.t * 1e6);
+  c.check(sim.rec.states & (1u << TRIM), "trim search ran before frozen");
+  c.check(!(sim.rec.states & (1u << TRACKING)), "never in tracking");
+  c.check((sim.read(BAND) & 15) == sim.dut->band, "BAND reads the band");
+  c.check((sim.read(TRIM_REG) & 63) == sim.dut->trim, "TRIM reads the trim");
+
+  // A trim override takes effect at the next start
+  sim.write(TRIM_REG, 0x80 | 32 | 5);
+  c.check(sim.read(TRIM_REG) == (0x80 | sim.dut->trim), "TRIM reads the override bit and the running code");
+  took = sim.restart(CTRL_START | MODE_TRACKING | CTRL_AUTO_RELOCK | CTRL_TRIM_TRACK);
+  c.check(took > 0, "restart locked", took * 1e6);
+  sim.run(3e-6);
+  c.check(sim.dut->trim == (32 | 5), "trim override applied and held", sim.dut->trim);
+  c.done();
+}
+
+// Reset in the middle of start-up
+void reset_startup() {
+  Case c("reset_startup");
+  Sim sim;
+  sim.set_reference(250e6);
+  sim.reset();
+  sim.run(13e-6);
+  int s = sim.state();
+  c.check(s == CLOSE || s == ACCEPT, "reset lands in close and lock", s);
+  sim.dut->rst_n = 0;
+  sim.dut->eval();
+  sim.run(0.1e-6);
+  c.check(sim.dut->pd && sim.dut->hold && !sim.dut->lock && !sim.dut->err && sim.dut->band == 8 &&
+              sim.dut->trim == 0 && sim.dut->ofs == 16 && !sim.dut->chop && !sim.dut->__SYM__short &&
+              !sim.dut->narrow && !sim.dut->qed_en,
+          "outputs at their reset values");
+  c.check(sim.read(STATUS) == 0 && sim.read(LOLCOUNT) == 0, "STATUS and LOLCOUNT cleared");
+  sim.dut->rst_n = 1;
+  sim.dut->eval();
+  sim.mark();
+  double took = sim.run_until([&] { return sim.tracking_locked(); }, 40e-6);
+  c.check(took > 0 && took <= LOCK_LIMIT, "start to lock after the second reset, us", took * 1e6);
+  c.check(sim.dut->band == nearest_band(sim.plant), "band is the nearest", sim.dut->band);
+  c.done();
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+  Verilated::commandArgs(argc, argv);
+
+  normal_start(240e6, 5.0, 0.5);
+  normal_start(250e6, -6.0, -1.0);
+  band_short(true);
+  band_short(false);
+  band_temperature(true);
+  band_temperature(false);
+  reference_stop();
+  phase_error(0.95);
+  phase_error(-0.95);
+  offset_drift();
+  trim_saturates();
+  tracker_saturates();
+  modes();
+  wake_band_off();
+  relock();
+  out_of_range();
+  register_write();
+  reset_startup();
+
+  std::printf("failures = %d\n", failures);
+  std::printf("cases = %d\n", cases);
+  return 0;
+}
