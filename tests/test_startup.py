@@ -1,0 +1,198 @@
+import numpy as np
+import pytest
+
+from dawnquad import startup as su
+from dawnquad.deck import BenchError
+
+
+def log_file(tmp_path, text):
+    path = tmp_path / "startup.log"
+    path.write_text(text)
+    return path
+
+
+def table(stop=5e-6, step=1e-6):
+    time = np.arange(0.0, stop + step / 2, step)
+    return {"time": time, "vctrl": 0.6 + 0.01 * time / step}
+
+
+# stop time and lock time
+
+def test_lock_time_runs_from_reset_release():
+    assert su.lock_time(16.002e-6, 1.0, release=2e-9) == pytest.approx(16.0e-6)
+    assert su.lock_time(8.502e-6, 0.7, release=2e-9) == pytest.approx(8.5e-6)
+
+
+def test_a_run_that_never_locks_fails():
+    with pytest.raises(BenchError, match="no lock"):
+        su.lock_time(25.002e-6, 0.0, release=2e-9)
+    with pytest.raises(BenchError, match="no lock"):
+        su.lock_time(3e-6, float("nan"), release=2e-9)
+
+
+def test_a_stop_before_release_or_past_the_limit_fails():
+    with pytest.raises(BenchError, match="stopped"):
+        su.lock_time(1e-9, 1.0, release=2e-9)
+    with pytest.raises(BenchError, match="stopped"):
+        su.lock_time(30e-6, 1.0, release=2e-9, limit=25e-6)
+
+
+def test_finish_reads_the_stop_and_cuts_the_table(tmp_path):
+    log = log_file(tmp_path, "Note: start\nstopped 3.5E-06 0.8\nNote: end\n")
+    stop, done, cut = su.finish(log, table())
+    assert stop == pytest.approx(3.5e-6)
+    assert done == pytest.approx(0.8)
+    assert cut["time"][-1] == pytest.approx(3e-6)
+    assert len(cut["vctrl"]) == len(cut["time"]) == 4
+
+
+def test_finish_drops_the_sample_at_the_stop(tmp_path):
+    stop, _, cut = su.finish(log_file(tmp_path, "stopped 3E-06 1\n"), table())
+    assert stop == pytest.approx(3e-6)
+    assert cut["time"][-1] == pytest.approx(2e-6)
+
+
+def test_finish_fails_without_a_stop_line(tmp_path):
+    with pytest.raises(BenchError, match="no stop time"):
+        su.finish(log_file(tmp_path, "tran simulation interrupted\n"), table())
+
+
+def test_finish_fails_on_a_garbled_stop_line(tmp_path):
+    with pytest.raises(BenchError, match="not a number"):
+        su.finish(log_file(tmp_path, "stopped 3.5E-0x6 1\n"), table())
+
+
+def test_finish_fails_on_two_stop_lines(tmp_path):
+    with pytest.raises(BenchError, match="no stop time"):
+        su.finish(log_file(tmp_path, "stopped 1e-6 1\nstopped 2e-6 1\n"), table())
+
+
+# codes
+
+def codes(band, code):
+    bits = {f"a_band{bit}": np.array([0.0, float((band >> bit) & 1)]) for bit in range(4)}
+    bits["code"] = np.array([0.0, code + 0.02])
+    return bits
+
+
+def test_final_codes_keep_the_bit_order():
+    assert su.final_codes(codes(3, -10)) == (3, -10)
+    assert su.final_codes(codes(12, 7)) == (12, 7)
+    assert su.final_codes(codes(12, 7), 0) == (0, 0)
+
+
+# tuning
+
+def test_curve_recovers_gain_and_bow():
+    volts = np.array([0.45, 0.6, 0.75])
+    frequencies = 7.84e9 + 220e6 * (volts - 0.6) - 90e6 * (volts - 0.6) ** 2
+    gain, bow = su.curve(volts, frequencies, 0.6)
+    assert gain == pytest.approx(220e6, rel=1e-6)
+    assert bow == pytest.approx(-90e6, rel=1e-6)
+
+
+def test_curve_keeps_the_sign_of_a_falling_band():
+    volts = np.array([0.45, 0.6, 0.75])
+    gain, _ = su.curve(volts, 7.84e9 - 440e6 * (volts - 0.6), 0.6)
+    assert gain == pytest.approx(-440e6, rel=1e-6)
+
+
+def test_curve_fails_on_missing_or_garbled_points():
+    with pytest.raises(BenchError):
+        su.curve([0.45, 0.6], [7.8e9, 7.84e9], 0.6)
+    with pytest.raises(BenchError):
+        su.curve([0.45, 0.6, 0.6], [7.8e9, 7.84e9, 7.85e9], 0.6)
+    with pytest.raises(BenchError):
+        su.curve([0.45, 0.6, 0.75], [7.8e9, float("nan"), 7.9e9], 0.6)
+
+
+def test_reachable_centres_on_the_nearest_band_in_either_order():
+    falling = np.array([8.4e9, 8.3e9, 8.2e9, 8.1e9, 8.0e9, 7.9e9, 7.8e9])
+    assert su.reachable(falling, 8.19e9, reach=1) == (1, 2, 3)
+    assert su.reachable(falling[::-1], 8.19e9, reach=1) == (3, 4, 5)
+
+
+def test_reachable_stops_at_the_ends():
+    centres = np.array([8.4e9, 8.3e9, 8.2e9, 8.1e9])
+    assert su.reachable(centres, 8.5e9, reach=2) == (0, 1, 2)
+    assert su.reachable(centres, 7.0e9, reach=2) == (1, 2, 3)
+
+
+def test_reachable_fails_without_centres():
+    with pytest.raises(BenchError):
+        su.reachable([], 8e9)
+    with pytest.raises(BenchError):
+        su.reachable([8e9, float("nan")], 8e9)
+
+
+def test_lock_point_solves_the_band_curve():
+    centres = np.array([8.1e9, 7.9e9])
+    tuning = su.Tuning(0.6, centres, np.array([2e8, 2e8]), np.zeros(2), (0, 1))
+    band, vctrl = su.lock_point(tuning, 7.94e9, 1.2)
+    assert band == 1
+    assert vctrl == pytest.approx(0.8, abs=0.003)
+
+
+# deck tables
+
+def test_table_expression_scales_each_value():
+    text = su.table_expression("index", [0, 1], [8e9, 7.9e9], 1e9)
+    assert text == "pwl(v(index), 0, 8, 1, 7.9)"
+
+
+def test_table_expression_needs_rising_x():
+    with pytest.raises(BenchError):
+        su.table_expression("vctrl", [0.2, 0.2, 0.3], [1, 2, 3])
+    with pytest.raises(BenchError):
+        su.table_expression("vctrl", [0.2], [1])
+
+
+# start-up cases
+
+def test_shifted_moves_every_centre_by_half_a_step():
+    centres = 8.4e9 / 1.01 ** np.arange(4)
+    tuning = su.Tuning(0.6, centres, np.full(4, 2e8), np.zeros(4), (1, 2))
+    assert su.shifted(tuning, 0.5).centres == pytest.approx(centres * 1.01 ** 0.5, rel=1e-9)
+    assert su.shifted(tuning, -0.5).centres == pytest.approx(centres / 1.01 ** 0.5, rel=1e-9)
+    assert su.shifted(tuning, 0.5).gains == pytest.approx(tuning.gains)
+
+
+def test_close_edges_reads_two_times(tmp_path):
+    log = log_file(tmp_path, "close 1.28E-05 1.2796E-05\n")
+    assert su.close_edges(log) == pytest.approx((12.8e-6, 12.796e-6))
+
+
+def test_close_edges_fail_when_missing_or_garbled(tmp_path):
+    with pytest.raises(BenchError):
+        su.close_edges(log_file(tmp_path, "stopped 1e-6 1\n"))
+    with pytest.raises(BenchError):
+        su.close_edges(log_file(tmp_path, "close 1e-6 x\n"))
+
+
+def test_fb_offset_counts_from_the_reference_edge_before():
+    period = 4e-9
+    first = 1e-9
+    crossing = first + su.REFERENCE_EDGE / 2
+    # fb 0.5 ns before the reference edge at 101 periods: the next one lands 3.5 ns after it
+    assert su.fb_offset(crossing + 101 * period - 0.5e-9, period, first, period) == pytest.approx(3.5e-9)
+    assert su.fb_offset(crossing + 101 * period + 0.5e-9, period, first, period) == pytest.approx(0.5e-9)
+    assert su.fb_offset(crossing + 101 * period + 0.5e-9, 1.01 * period, first, period) == pytest.approx(0.54e-9)
+
+
+def test_fb_offset_needs_positive_periods():
+    with pytest.raises(BenchError):
+        su.fb_offset(1e-6, 0.0, 1e-9, 4e-9)
+
+
+def test_delay_for_moves_fb_later_or_earlier_within_a_period():
+    period = 4e-9
+    assert su.delay_for(1e-9, 3.8e-9, period, 1.0) == pytest.approx(1.2e-9)
+    assert su.delay_for(3.8e-9, 0.2e-9, period, 1.0) == pytest.approx(3.6e-9)
+    assert su.delay_for(1e-9, 3.8e-9, period, 2.0) == pytest.approx(0.6e-9)
+
+
+def test_delay_for_needs_an_offset_inside_the_period():
+    with pytest.raises(BenchError):
+        su.delay_for(1e-9, 4e-9, 4e-9, 1.0)
+    with pytest.raises(BenchError):
+        su.delay_for(1e-9, 1e-9, 4e-9, 0.0)
