@@ -14,6 +14,11 @@ loop:
 
 check: test signoff
 
+# controller bench and reset test, built in build/logic
+.PHONY: logic
+logic:
+	$(PYTHON) -m dawnquad.logic all
+
 test:
 	$(PYTHON) -m pytest -q tests
 

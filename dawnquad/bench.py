@@ -145,7 +145,7 @@ def loop_body(corner, name, band, vctrl, edges, stop, hold=0, extend=False):
             + reference_source(vdd, edges, 1.0 / corner.fref, stop, extend)
             + f"rsource source ref {REFERENCE_IMPEDANCE:g}\n"
             + "xdut ref iref i_p i_n q_p q_n clk fb dec low high band3 band2 band1 band0 "
-            + "trim5 trim4 trim3 trim2 trim1 trim0 hold chop short ofs4 ofs3 ofs2 ofs1 ofs0 qed_en pd vdd vss dawnquad\n"
+            + "trim5 trim4 trim3 trim2 trim1 trim0 hold chop short ofs4 ofs3 ofs2 ofs1 ofs0 qed_en pd vss vdd vss dawnquad\n"
             + lanes + "\n"
             + f".ic v(xdut.vctrl)={vctrl:g} v(xdut.xlpf.n1)={vctrl:g}\n"
             + f".ic v(xdut.xpfd.up_hold)={vdd:g} v(xdut.xpfd.dn_hold)={vdd:g}\n"
@@ -218,7 +218,7 @@ def closed_loop(corner, late, run_time):
     tank = wf.crossings(time, table["tank"], 0.0, "rise")
     offsets = wf.edge_offsets(reference, fb)
     return dict(band=band, vctrl=vctrl, gain=gain, shift=shift, table=table, placed=len(edges),
-                running=running, reference=reference, fb=fb, tank=tank, offsets=offsets)
+                edges=edges, running=running, reference=reference, fb=fb, tank=tank, offsets=offsets)
 
 
 def loop(corner, late):
@@ -233,6 +233,7 @@ def loop(corner, late):
     print(f"mean_offset_ps = {np.mean(window) * 1e12:.2f}")
     print(f"lock_error_ps = {wf.worst_deviation(window) * 1e12:.3f}")
     print(f"ratio = {wf.ratio(result['tank'], reference, LOCK_WINDOW):.5f}")
+    return result
 
 
 def lock_short(corner, late):
@@ -248,13 +249,15 @@ def lock_short(corner, late):
         raise BenchError(f"only {len(reference)} reference edges")
     time = table["time"]
     first, last = reference[start], reference[start + SHORT_CYCLES]
-    # vctrl carries ripple at twice the oscillator frequency from the
-    # varactor channels, so each sample is its mean over the last whole
-    # oscillator cycle that ends before the reference edge.
+    # What is left of the varactor channels' ripple at twice the oscillator
+    # frequency still reaches vctrl, so each sample is its mean over the
+    # last whole oscillator cycle that ends before the reference edge.
     before = 10e-12
     vctrl = [wf.mean_over_cycles(time, table["v(xdut.vctrl)"], result["tank"], edge - before)
              for edge in (first, last)]
     correction = (vctrl[1] - vctrl[0]) * np.sign(result["gain"])
+    closing = reference[start + 1:start + SHORT_CYCLES + 1] - before
+    ripple = wf.ripple(time, table["v(xdut.vctrl)"], result["tank"], closing)
     inside = (time >= first) & (time <= last)
     current, stamps = table["supply"][inside], time[inside]
     charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(stamps))
@@ -263,6 +266,7 @@ def lock_short(corner, late):
     print(f"initial_error_ps = {result['offsets'][start] * 1e12:.2f}")
     print(f"ratio = {wf.cycles_between(result['tank'], first, last) / SHORT_CYCLES:.5f}")
     print(f"correction_mv = {correction * 1e3:.3f}")
+    print(f"ripple_mv = {ripple * 1e3:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
 
 

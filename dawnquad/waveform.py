@@ -130,6 +130,44 @@ def mean_over_cycles(t, v, edges, end, cycles=1):
     return area / (stop - start)
 
 
+def ripple(t, v, edges, ends, cycles=8, points=64):
+    """Largest peak-to-peak ripple that repeats every clock cycle, over windows ending by each of ends.
+
+    Each window holds the last whole cycles of the clock (rising edges in
+    edges) before its end. v is resampled at the same phases in every
+    cycle, the straight line through its values at the window's two ends is
+    taken out, and the cycles are averaged point by point, which keeps the
+    clock's frequency and its harmonics and cancels what runs at its
+    sub-multiples. The line goes through the ends rather than being fitted,
+    because a least-squares line takes up part of a slow tone, while the
+    ends sit at the same phase of the ripple and of every sub-multiple that
+    fits the window whole.
+    """
+    t, v = _check(t, v)
+    edges = np.asarray(edges, dtype=float)
+    if cycles < 1 or points < 4:
+        raise MeasurementError("need one cycle or more and four points a cycle or more")
+    ends = np.atleast_1d(np.asarray(ends, dtype=float))
+    if len(ends) == 0:
+        raise MeasurementError("no windows")
+    worst = 0.0
+    for end in ends:
+        done = edges[edges <= end]
+        if len(done) < cycles + 1:
+            raise MeasurementError(f"need {cycles + 1} edges before {end:g}, have {len(done)}")
+        window = done[-cycles - 1:]
+        if window[0] < t[0] or window[-1] > t[-1]:
+            raise MeasurementError("the waveform does not cover the window")
+        phase = np.arange(points) / points
+        stamps = window[:-1, None] + phase[None, :] * np.diff(window)[:, None]
+        values = np.interp(stamps, t, v)
+        ends_of_window = np.interp(window[[0, -1]], t, v)
+        slope = (ends_of_window[1] - ends_of_window[0]) / (window[-1] - window[0])
+        average = np.mean(values - slope * stamps, axis=0)
+        worst = max(worst, float(np.max(average) - np.min(average)))
+    return worst
+
+
 def _phase(edges, time):
     k = np.searchsorted(edges, time, side="right") - 1
     k = min(max(k, 0), len(edges) - 2)
@@ -220,6 +258,36 @@ def quadrature_lag(t, i_wave, q_wave, f, start, cycles):
     return lag if lag > -180.0 else lag + 360.0
 
 
+def quadrature_skew(t, i_wave, q_wave, f, start, cycles):
+    """Q's lag behind I less 90 degrees: positive when Q is late."""
+    return quadrature_lag(t, i_wave, q_wave, f, start, cycles) - 90.0
+
+
+def trim_figures(codes, skews):
+    """Range each way, largest step and reversals of a skew against a trim code.
+
+    codes rise, hold 0 and run from a negative to a positive code, and a
+    higher code should move the skew up. Returns the skew at the highest
+    code less that at 0, the skew at 0 less that at the lowest code, the
+    largest change between neighbouring codes over their code difference,
+    and how many neighbouring pairs move the skew down.
+    """
+    codes = np.asarray(codes)
+    skews = np.asarray(skews, dtype=float)
+    if codes.ndim != 1 or codes.shape != skews.shape or len(codes) < 3:
+        raise MeasurementError("codes and skews must be equal 1-D lists of three or more")
+    if not np.all(np.isfinite(skews)):
+        raise MeasurementError("a skew is not finite")
+    if not np.issubdtype(codes.dtype, np.integer) or np.any(np.diff(codes) <= 0):
+        raise MeasurementError("codes must be rising integers")
+    if not (codes[0] < 0 < codes[-1]) or 0 not in codes:
+        raise MeasurementError("codes must run from below 0 through 0 to above it")
+    middle = skews[np.flatnonzero(codes == 0)[0]]
+    slopes = np.diff(skews) / np.diff(codes)
+    return (float(skews[-1] - middle), float(middle - skews[0]),
+            float(np.max(np.abs(slopes))), int(np.sum(slopes < 0)))
+
+
 def spur_dbc(t, v, carrier, offset, start, cycles):
     """The larger of the two sidebands at carrier +/- offset, in dBc.
 
@@ -237,3 +305,101 @@ def spur_dbc(t, v, carrier, offset, start, cycles):
     for frequency_hz in (carrier - offset, carrier + offset):
         sides.append(abs(tone(t, v, frequency_hz, start, round(frequency_hz * span))))
     return 20.0 * math.log10(max(sides) / main)
+
+
+def integral(t, v, start, stop):
+    """Trapezoidal integral of v from start to stop, with the ends interpolated."""
+    t, v = _check(t, v)
+    if stop <= start:
+        raise MeasurementError("the window is empty")
+    if start < t[0] or stop > t[-1]:
+        raise MeasurementError("the waveform does not cover the window")
+    inside = (t > start) & (t < stop)
+    stamps = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(stamps)))
+
+
+def charge_per_cycle(t, current, edges, first, count):
+    """Mean charge of a current over count cycles of a clock, from its edge first on.
+
+    Each cycle runs from half a period before one edge to half a period
+    before the next, so that a pulse that follows the edge falls wholly
+    inside its own cycle.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if count < 1 or first < 1 or len(edges) < first + count + 1:
+        raise MeasurementError(f"need {first + count + 1} edges, have {len(edges)}")
+    start = 0.5 * (edges[first - 1] + edges[first])
+    stop = 0.5 * (edges[first + count - 1] + edges[first + count])
+    return integral(t, current, start, stop) / count
+
+
+def smallest_gain_share(errors, charges, current):
+    """Smallest charge step between neighbouring phase errors, as a share of current times the error step.
+
+    errors in seconds, charges in coulombs a cycle, current in amperes. The
+    points are taken in order of error, whatever order they come in.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or errors.ndim != 1 or len(errors) < 2:
+        raise MeasurementError("need two or more errors with a charge each")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("an error or charge is not finite")
+    if not current > 0:
+        raise MeasurementError("the pump current must be positive")
+    order = np.argsort(errors)
+    steps = np.diff(errors[order])
+    if np.any(steps <= 0):
+        raise MeasurementError("two points share an error")
+    return float(np.min(np.diff(charges[order]) / (steps * current)))
+
+
+def zero_crossing(x, y):
+    """x at which y, linear between the points, crosses zero nearest to x = 0.
+
+    The points are sorted by x first. Fails when y never changes sign.
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.ndim != 1 or len(x) < 2:
+        raise MeasurementError("need two or more points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError("a point is not finite")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    found = list(x[y == 0])
+    for k in np.nonzero(y[:-1] * y[1:] < 0)[0]:
+        found.append(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+    if not found:
+        raise MeasurementError("y does not cross zero")
+    return float(min(found, key=abs))
+
+
+def level_for(levels, values, target, degree=3):
+    """Level at which a polynomial fit of values against levels reaches target.
+
+    Only a root inside the sampled levels counts, and the fit must be
+    monotonic there, so a target outside the samples fails rather than
+    being extrapolated.
+    """
+    levels = np.asarray(levels, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if levels.shape != values.shape or levels.ndim != 1 or len(levels) < degree + 1:
+        raise MeasurementError(f"need {degree + 1} or more levels with a value each")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(values)) and np.isfinite(target)):
+        raise MeasurementError("a level or value is not finite")
+    low, high = levels.min(), levels.max()
+    centre, scale = 0.5 * (low + high), 0.5 * (high - low)
+    if scale <= 0:
+        raise MeasurementError("the levels do not span a range")
+    fit = np.polynomial.Polynomial.fit(levels, values, degree)
+    slope = fit.deriv()(np.linspace(low, high, 101))
+    if not (np.all(slope > 0) or np.all(slope < 0)):
+        raise MeasurementError("the fit is not monotonic over the levels")
+    roots = (fit - target).roots()
+    inside = [r.real for r in roots if abs(r.imag) < 1e-9 * scale and low - 1e-12 <= r.real <= high + 1e-12]
+    if not inside:
+        raise MeasurementError(f"{target:g} lies outside the values from {low:g} to {high:g}")
+    return float(min(inside, key=lambda r: abs(r - centre)))

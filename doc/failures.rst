@@ -215,12 +215,42 @@ The divider reached only 8.4 GHz at slow in the divider bench.
   divide from 6.2 to 9.0 GHz at slow with 25.6 fF on each tank node. The
   bias block's vb_cm line is no longer used by qdiv.
 
-The skew trim reaches only about +/-0.4 degree with the real loads, against +/-7.75 degrees planned.
+The skew trim reached only about +/-0.4 degree with the real loads, against +/-7.75 degrees planned.
   Capacitors on the outputs delay I, but the slave latch follows the late I
   edge, so Q moves with it and the skew saturates (ideal capacitors on I
   peak near 5 degrees at 80 fF and then fall back). A bank large enough for
-  +/-1.8 degrees stopped the divider at slow. The trim method has to change
-  before the quadrature loop is built, and this is on the pending list.
+  +/-1.8 degrees stopped the divider at slow. qdiv now has a CML pre-driver
+  per phase, and the banks load the pre-driver outputs, whose delay nothing
+  follows. The qdiv_trim bench moves the skew by 6.5 to 8.3 degrees each way
+  at every corner.
+
+An 8 um pre-driver pair left only 508 mVppd at the lane load's far end at slow.
+  Its tail fell into triode at 0.12 V and the node swung 0.6 Vppd. The pairs
+  are now 16 um.
+
+A one-stage 20 um obuf gave 575 mVppd at slow.
+  That pair needs about +/-0.8 V to steer its 4 mA. It is now a 24 um pair
+  driven by a 0.9 Vppd pre-driver (250 ohm, 1.75 mA).
+
+The trimmed node carried about 105 fF a side, not the 50 fF planned.
+  obuf's input with its Miller capacitance is about 35 fF and div2's clock
+  gates 17 fF, so a 400 ohm pre-driver put the node's pole at 3.8 GHz with
+  the whole bank on. The load is now 250 ohm and the bank 35 fF in all,
+  which keeps the pole at 4.47 GHz at typical and still gives +/-6.5 degrees
+  at fast.
+
+A single-ended .ac understated the bank's steps by about 1.5 times.
+  The p and n bank currents cancel on the return line only when they are
+  driven differentially. The bits are sized from a differential .ac (about
+  1.15, 2.41, 4.66, 9.10 and 18.2 fF at typical), which removed a 3-step jump
+  between codes 15 and 16.
+
+Every change of trim5 moved the skew by 0.1 degree.
+  The unused bank's return line was raised to hold its switches off, and
+  their drains floated up with it. The step from code 0 to 1 read 0.367
+  degree at slow. The banks are now selected by transmission gates with
+  pull-downs and switches to vss, and the largest step at slow is 0.320
+  degree.
 
 Whole loop
 ----------

@@ -141,6 +141,75 @@ def test_mean_over_cycles_refuses_nan():
         wf.mean_over_cycles(t, v, edges, 3.0e-9)
 
 
+# ripple at twice the clock
+
+def _rippled_control(first=0.010, second=0.010):
+    """0.6 V falling 3 mV/ns, ripple at twice an 8 GHz clock (amplitude first, then second
+    after 2 ns), and 4 mV at a quarter of the clock as from a divider."""
+    t = np.arange(0.0, 4e-9, 1e-13)
+    amplitude = np.where(t < 2e-9, first, second)
+    v = (0.6 - 3e6 * t + amplitude * np.sin(2 * math.pi * 16e9 * t + 0.3)
+         + 0.004 * np.sin(2 * math.pi * 2e9 * t + 1.1))
+    edges = np.arange(0.0, 4e-9, 125e-12) + 20e-12
+    return t, v, edges
+
+
+def test_ripple_is_the_peak_to_peak():
+    t, v, edges = _rippled_control()
+    assert wf.ripple(t, v, edges, 3.0e-9) == pytest.approx(0.020, abs=2e-4)
+
+
+def test_ripple_is_not_the_amplitude_or_the_slope():
+    t = np.arange(0.0, 4e-9, 1e-13)
+    edges = np.arange(0.0, 4e-9, 125e-12) + 20e-12
+    flat = wf.ripple(t, 0.6 - 3e6 * t, edges, 3.0e-9)
+    assert flat == pytest.approx(0.0, abs=1e-6)
+    t, v, edges = _rippled_control(first=0.005, second=0.005)
+    assert wf.ripple(t, v, edges, 3.0e-9) == pytest.approx(0.010, abs=2e-4)
+
+
+def test_ripple_follows_uneven_cycles():
+    t = np.arange(0.0, 4e-9, 1e-13)
+    edges = np.cumsum(np.where(np.arange(32) % 2, 124e-12, 126e-12))
+    phase = np.interp(t, edges, np.arange(len(edges)))
+    v = 0.7 + 0.006 * np.cos(4 * math.pi * phase)
+    assert wf.ripple(t, v, edges, 3.5e-9, cycles=4) == pytest.approx(0.012, abs=2e-4)
+
+
+@pytest.mark.parametrize("ends", [[1.8e-9, 3.8e-9], [3.8e-9, 1.8e-9]])
+def test_ripple_takes_the_worst_window_in_either_order(ends):
+    t, v, edges = _rippled_control(first=0.003, second=0.010)
+    assert wf.ripple(t, v, edges, ends) == pytest.approx(0.020, abs=2e-4)
+    t, v, edges = _rippled_control(first=0.010, second=0.003)
+    assert wf.ripple(t, v, edges, ends) == pytest.approx(0.020, abs=2e-4)
+
+
+def test_ripple_needs_enough_edges():
+    t, v, edges = _rippled_control()
+    with pytest.raises(wf.MeasurementError):
+        wf.ripple(t, v, edges, 0.5e-9)
+
+
+def test_ripple_refuses_a_truncated_record():
+    t, v, edges = _rippled_control()
+    keep = t < 2.5e-9
+    with pytest.raises(wf.MeasurementError):
+        wf.ripple(t[keep], v[keep], edges, 3.0e-9)
+
+
+def test_ripple_refuses_garbled_values():
+    t, v, edges = _rippled_control()
+    v[20000] = np.nan
+    with pytest.raises(wf.MeasurementError):
+        wf.ripple(t, v, edges, 3.0e-9)
+
+
+def test_ripple_refuses_no_windows():
+    t, v, edges = _rippled_control()
+    with pytest.raises(wf.MeasurementError):
+        wf.ripple(t, v, edges, [])
+
+
 # edge offsets and worst deviation
 
 def test_edge_offset_sign_and_size():
@@ -203,6 +272,73 @@ def test_quadrature_lag_refuses_a_short_record():
     v = np.sin(2 * math.pi * 4e9 * t)
     with pytest.raises(wf.MeasurementError):
         wf.quadrature_lag(t, v, v, 4e9, 0.2e-9, 8)
+
+
+@pytest.mark.parametrize("lag,skew", [(93.0, 3.0), (86.0, -4.0)])
+def test_quadrature_skew_is_positive_when_q_is_late(lag, skew):
+    f = 3.92e9
+    t = grid(4e-9, 0.5e-12)
+    i_wave = square(t, f, edge=30e-12) - 0.6
+    q_wave = square(t, f, edge=30e-12, delay=lag / 360 / f) - 0.6
+    assert wf.quadrature_skew(t, i_wave, q_wave, f, 0.3e-9, 12) == pytest.approx(skew, abs=0.01)
+
+
+def test_quadrature_skew_swaps_sign_with_i_and_q():
+    f = 3.92e9
+    t = grid(4e-9, 0.5e-12)
+    i_wave = square(t, f, edge=30e-12) - 0.6
+    q_wave = square(t, f, edge=30e-12, delay=92.0 / 360 / f) - 0.6
+    assert wf.quadrature_skew(t, q_wave, i_wave, f, 0.3e-9, 12) == pytest.approx(-182.0, abs=0.01)
+
+
+# trim curve
+
+TRIM_CODES = [-31, -16, -8, -4, -1, 0, 1, 4, 8, 16, 31]
+
+
+def test_trim_figures_of_an_even_trim():
+    skews = [0.5 + 0.25 * code for code in TRIM_CODES]
+    up, down, step, reversals = wf.trim_figures(TRIM_CODES, skews)
+    assert up == pytest.approx(7.75)
+    assert down == pytest.approx(7.75)
+    assert step == pytest.approx(0.25)
+    assert reversals == 0
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_trim_figures_take_the_steepest_step_in_either_order(flip):
+    # 0.2 a code everywhere, but 0.4 a code between two neighbours at one end
+    skews = [0.2 * code for code in TRIM_CODES]
+    if flip:
+        skews[0] -= 3.0
+    else:
+        skews[-1] += 3.0
+    up, down, step, reversals = wf.trim_figures(TRIM_CODES, skews)
+    assert step == pytest.approx(0.4)
+    assert (up, down) == pytest.approx((6.2, 9.2) if flip else (9.2, 6.2))
+    assert reversals == 0
+
+
+def test_trim_figures_count_reversals_and_a_wrong_direction():
+    skews = [0.2 * code for code in TRIM_CODES]
+    skews[6] = -0.1
+    assert wf.trim_figures(TRIM_CODES, skews)[3] == 1
+    up, down, _, reversals = wf.trim_figures(TRIM_CODES, [-s for s in skews])
+    assert up < 0 and down < 0
+    assert reversals == 9
+
+
+@pytest.mark.parametrize("codes,skews", [
+    ([-31, 0, 31], [0.0, 1.0]),
+    ([-31, 31, 0], [0.0, 1.0, 2.0]),
+    ([1, 4, 31], [0.0, 1.0, 2.0]),
+    ([-31, -1, 31], [0.0, 1.0, 2.0]),
+    ([-31.0, 0.0, 31.0], [0.0, 1.0, 2.0]),
+    ([-31, 0, 31], [0.0, float("nan"), 2.0]),
+])
+def test_trim_figures_refuse_a_damaged_curve(codes, skews):
+    with pytest.raises(wf.MeasurementError):
+        wf.trim_figures(codes, skews)
 
 
 # spur
