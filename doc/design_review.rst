@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in
 it, working concrete cases by hand and by small calculations. A second reading
-of the plan and the specification added four cases (R12 to R15). Each finding
+of the plan and the specification added four cases (R12 to R15), and the
+review of the first closed loop on transistors added R16 to R25. Each finding
 below names the failing case, how bad it is, what was done, and the test or run
 that covers it. Where that test belongs to a part that is not built yet, the
 table says so, and the part stands in ``signoff/pending``.
@@ -27,8 +28,11 @@ table says so, and the part stands in ``signoff/pending``.
        vdd - 0.35 V. Lock needs vctrl inside the window, and a flag for two
        windows moves the band one code towards the centre.
      - vmon is transistors in the ``loop`` and ``lock_short`` benches. The
-       logic bench cases (band 0.07 step short, drift in tracking) and the
-       start-up model case are not built yet.
+       ``logic`` bench runs a band 0.071 and 0.073 step short on either side
+       and a drift in tracking (logic_bench). The start-up model case with
+       the curve shifted half a step ran outside CI (``python3 -m
+       dawnquad.startup cases``, slow, 240 MHz) and is not a recorded target
+       yet.
    * - R2
      - Tracking brings back the comparator offset. 8 to 11 mV of offset on a
        small StrongARM is 2 to 3 degrees, so a drift of 2.5 degrees after
@@ -36,15 +40,16 @@ table says so, and the part stands in ``signoff/pending``.
      - breaks quad_error in tracking
      - 5-bit comparator offset trim searched with the inputs shorted during
        the band search, and large input devices (sigma at most 1.5 mV).
-     - qed carries the trim in the transistor loop. The logic bench case
-       (3 degree offset and 3 degree drift) and the quad bench printout of the
-       offset before and after trim are not built yet.
+     - qed carries the trim in the transistor loop. The ``logic`` bench case
+       with a 3 degree offset and 3 degree drift ends at 0.08 degree. The quad
+       bench printout of the offset before and after trim is not built yet.
    * - R3
      - A missing reference stops clk with lock high while DN rails vctrl.
      - breaks the specification
      - Watchdog in the fb domain drops lock within 16 fb cycles; lol and
        LOLCOUNT are set when clk returns.
-     - Logic bench case with clk stopped for 1 us: not built yet (controller).
+     - ``logic`` bench case with clk stopped for 1 us: lock falls within 11 fb
+       cycles and LOLCOUNT counts one.
    * - R4
      - Phase margin 54.2 to 55.0 degrees at slow with C1/C2 = 25.
      - breaks phase_margin
@@ -52,8 +57,8 @@ table says so, and the part stands in ``signoff/pending``.
        14 kOhm, C1 24 pF). The plan counted 0.12 pF; an .ac of the
        schematic at typical found 0.26 pF, so C2 is drawn at 0.34 pF
        instead of 0.48 pF.
-     - ``model`` bench at every corner and both reference ends: not built
-       yet.
+     - ``model`` bench at every corner and both reference ends
+       (phase_margin), with the filter fitted from an .ac at vctrl.
    * - R5
      - Band overlap about 23 % at slow with a varactor of 1.5 steps.
      - breaks vco_band_overlap
@@ -66,8 +71,10 @@ table says so, and the part stands in ``signoff/pending``.
      - breaks loop_bandwidth
      - Three varactor slices with staggered gate biases hold Kvco near
        220 MHz/V over vsearch +/- 0.2 V, and R is set from the exact crossover.
-     - ``vco`` bench prints the tuning curves. The ``model`` bench and the
-       reference sweep target are not built yet.
+     - ``model`` bench at typical and 245 MHz (loop_bandwidth). The
+       varactor gives 230 to 300 MHz/V at the lock points, not 220 +/- 10 %,
+       so R was redrawn from the fitted gain (see Design failures). The
+       reference sweep target is not built yet.
    * - R7
      - A 1.2 us whole transistor run and a quad search of 14 transients a
        sample put CI far over 30 minutes.
@@ -99,7 +106,8 @@ table says so, and the part stands in ``signoff/pending``.
      - breaks the saturating-trim requirement
      - err_trim when either search ends at +/-31 with its last decision
        pointing outward.
-     - Logic bench case with thresholds +40 and +16: not built yet.
+     - ``logic`` bench case with thresholds +40 and +16 raises err_trim, and
+       so does the tracker at +31.
    * - R11
      - A 0.4 degree step and a single 5 ns pole leave up to 0.5 degree of
        residual error and ripple, touching the 1.0 degree stretch row.
@@ -112,10 +120,11 @@ table says so, and the part stands in ``signoff/pending``.
        two vmon windows at slow, so the retry moves a band that would have
        locked and err_band is raised.
      - breaks start-up at slow
-     - Not built yet: the sequencer must ignore vmon for 2 us after hold
-       falls and after the reference returns.
-     - Start-up bench with initial phase errors near plus and minus one
-       reference period: not built yet.
+     - dq_ctrl ignores vmon for 2 us after hold falls and after the
+       reference returns.
+     - ``logic`` bench cases with phase errors of +/-0.95 period and a
+       stopped reference. The start-up model cases near +/-1 period ran
+       outside CI and are not a recorded target yet (case_vmon_blanking).
    * - R13
      - A band chosen at -40 C runs out of control range at 125 C, because
        the varactor threshold falls by about 0.115 V while its gate biases
@@ -127,9 +136,7 @@ table says so, and the part stands in ``signoff/pending``.
        0.434 V and 0.420 V. The varactor alone would push vctrl up by 12 to
        28 mV, but the rest of the tank rises in frequency with temperature
        and more than cancels it.
-     - A one-off run of band 6 to 8 at -40, 27 and 125 C (typical process
-       only). The bench that holds one band over temperature at every
-       corner is not built yet.
+     - ``band_temperature`` bench at every corner (see R20 and R22).
    * - R14
      - The polarity of dec and ofs was undefined between qed and the trim
        logic, so a reversed reading drives the trim to +/-31.
@@ -147,3 +154,74 @@ table says so, and the part stands in ``signoff/pending``.
      - The ``divider`` bench carries both obuf instances with their lane
        loads and div2's dummy input on Q.
      - ``divider`` bench at every corner.
+   * - R16
+     - The trim banks on the latch outputs move the skew by only +/-0.4
+       degree, because the slave follows a late master edge.
+     - breaks quad_error
+     - A CML pre-driver per phase inside qdiv carries the banks. obuf is one
+       4 mA stage driven by it.
+     - ``qdiv_trim`` at every corner (qdiv_trim_up, qdiv_trim_down).
+   * - R17
+     - vctrl carries 20 to 35 mV of ripple at twice the oscillator frequency
+       from the varactor channels.
+     - costs margin on lock detect and spur
+     - A 2 kOhm rppd and 75 fF cap_cmim filter between vctrl and the
+       varactor channels.
+     - ``lock_short`` prints the ripple at every corner (project row ripple,
+       at most 5 mV).
+   * - R18
+     - The loop settles 16 ps early from the pfd's reset pulses, and nothing
+       shows the pump's charge against phase error near zero.
+     - risks a dead zone at fast
+     - None to the circuit. The charge is measured.
+     - ``dead_zone`` at every corner (project row dead_zone, smallest
+       incremental gain at least 0.5 of the pump current). The spur bench's
+       static offset is not built yet.
+   * - R19
+     - The vco bench fed the tail and varactor biases from ideal sources.
+     - costs margin on vco rows
+     - The vco bench takes them from the bias block and the 50 uA reference.
+     - ``vco`` bench at every corner.
+   * - R20
+     - A band held over temperature was run at typical process only.
+     - leaves a mode unverified
+     - See R22.
+     - ``band_temperature`` at every corner.
+   * - R21
+     - A varactor filter pole at 60 MHz costs 7 degrees at twice the loop
+       gain, and an uncounted filter shunt lets C2 grow to 0.74 pF.
+     - breaks phase_margin
+     - The pole sits above 280 MHz at slow, the filter's shunt is counted
+       in the 0.6 pF, and the model carries the pole.
+     - ``model`` bench at every corner and both reference ends, with the
+       pole fitted.
+   * - R22
+     - A band accepted at -40 C can be lost at 125 C in tracking, and at
+       slow vmon's window leaves little room.
+     - breaks tracking over temperature
+     - Lock is accepted only inside a window 45 mV inside vmon's thresholds
+       (narrow), else the retry. The varactor covers 1.68 steps at slow.
+       The plan's 30 mV window left 0.65 mV at slow (see Design failures).
+     - ``band_temperature`` at every corner (project row, at least 10 mV),
+       and the ``logic`` bench case with a band 0.7 step off.
+   * - R23
+     - A 1 fF bank step cannot be drawn, and the plan's node pole fell below
+       the clock.
+     - breaks the trim range or costs swing
+     - Bank bits sized from a differential .ac of drawable units, a 250 ohm
+       pre-driver, the pole at 4.47 GHz with the whole bank on.
+     - ``qdiv_trim`` (qdiv_trim_step, qdiv_trim_monotonic) and ``divider``
+       at trim 31 and 63, which prints the swing.
+   * - R24
+     - adc_bridge places a model edge up to one step late, and a three-point
+       fit gives one gain for a varying Kvco.
+     - costs margin on settle and agreement
+     - Steps of 2.5 ps, reruns at half the step, a five-point fit, and the
+       model aligned to the transistor run's first feedback edge.
+     - ``settle`` and ``loop`` print the half-step difference.
+   * - R25
+     - Fits repeated in every mode put CI past its aim.
+     - misses the 30-minute aim
+     - Each fit measures only the points its row needs, and the loop runs
+       its transistor loop before its fits.
+     - The README's CI budget table.

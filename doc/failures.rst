@@ -100,6 +100,17 @@ The low flag carried 60 mV of clock ripple.
   Moving the clock transistors to the rail side of the latch cut it to
   17 mV.
 
+A band held from 125 to -40 C at slow left vctrl 0.65 mV inside vmon's low threshold.
+  With the plan's 30 mV acceptance window, the band_temperature bench at
+  slow took vctrl from the window's edge at 0.361 V to 0.333 V. At slow the
+  filtered and enlarged varactor moves the oscillator by about 8 MHz from
+  125 to -40 C at a fixed vctrl, against about 2 MHz before the filter,
+  because the ripple on the varactor channels (81 to 113 mV peak to peak)
+  follows the tank's swing. The narrow step of vmon's divider is now 45 mV,
+  which gives 16.5 mV of margin at slow, 41.0 mV at typical and 38.6 mV at
+  fast. A larger filter capacitor would cut the ripple too, but it would
+  either lower the filter's pole below 250 MHz or take from C2.
+
 cp
 --
 
@@ -117,6 +128,14 @@ Neither half of the dump buffer covers 0.3 to 0.9 V.
   The buffer is an NMOS-input and a PMOS-input five-transistor half with
   their outputs tied.
 
+The dead_zone bench first read both pump currents as negative.
+  ngspice's branch current is positive into a source's plus node. Up is now
+  taken as the meter's current and down as its negative.
+
+The dead_zone charge alternated by 0.15 fC from one reference cycle to the next.
+  clk toggles at half the reference rate and moves every other ref_buf edge
+  by 0.3 ps. The bench averages over an even number of cycles.
+
 lpf
 ---
 
@@ -130,6 +149,22 @@ vctrl carried 0.26 pF outside the filter, not the 0.12 pF the plan counted in C2
   operating point with the oscillator not swinging, so the varactor's share
   is an estimate until the model bench fits the filter from an .ac of lpf
   with the pump and the vco's vctrl port.
+
+With the varactor filter, vctrl carried 0.36 pF outside the filter.
+  The varactor channels now reach vctrl through the filter's 2 kOhm and
+  75 fF, which adds to the load at the loop's frequencies. An .ac of cp,
+  vmon, the vco with coil, qdiv and bias, and the 15 fF wire at typical
+  and 0.6 V gave 0.358 pF (0.224 pF from the vco). C2 is now drawn at
+  0.24 pF. An .ac of the whole top read 0.44 pF instead, because at the
+  operating point the pfd holds up high and the pump sources into the probe,
+  so the load is taken with up and dn tied low.
+
+The loop bandwidth came out at 3.73 MHz at typical and 245 MHz.
+  R had been set for 220 MHz/V, but the enlarged varactor gives 282 MHz/V at
+  that lock point (232 to 301 MHz/V over the corners and reference ends).
+  R is now 84.8 um of rppd (10.9 kOhm fitted), which gives 3.01 MHz and
+  67.7 degrees in the model bench. At typical and 240 MHz the same R gives
+  2.51 MHz, because the lock point there sits where Kvco is 232 MHz/V.
 
 lock_short bench
 ----------------
@@ -187,6 +222,17 @@ Kvco ran from 124 to 288 MHz/V with slice biases at 0.75, 0.85 and 0.95 of vdd.
   The tank swing on the varactor gates smears each slice's curve. The biases
   were spread to 0.48, 0.78 and 1.00 of vdd and the outer slices made larger,
   which keeps Kvco within 207 to 238 MHz/V near vsearch.
+
+vctrl carried 34 mV peak to peak at twice the oscillator frequency from the varactor channels.
+  The channels now sit on a node of their own, fed from vctrl through
+  2 kOhm of rppd and shunted by 75 fF of cap_cmim. Its pole, with the
+  channels' own capacitance, is 282 to 465 MHz at slow over the control
+  range. lock_short reads 0.9 to 1.6 mV of ripple at every corner.
+
+The varactor covered only 1.41 band steps at slow (42.1 % overlap).
+  Lock over temperature needs 1.6. The three slices are 1.2 times larger,
+  which gives 1.68 steps and 70.1 % overlap at slow. Kvco rose to about
+  275 MHz/V at the typical lock point, and R was redrawn for it.
 
 qdiv
 ----
@@ -285,3 +331,43 @@ The mirror outputs gave 46.9 uA at slow and 51.7 uA at fast.
 
 Four 8 um PMOS fingers against one 32 um diode moved every output by 2 %.
   Finger counts now match between a diode and its copies.
+
+Controller
+----------
+
+Lock glitched high for 2 to 3 clk after the reference returned.
+  It was gated by the watchdog's missing flag, which clears before the clk
+  domain sees the loss. It is now gated by a sticky ref_lost that clears only
+  after the clk domain acknowledges it.
+
+Lock was set again at once when the reference returned.
+  Lock detect's judgement was one clk stale after a restart. The sequencer
+  ignores lock detect while a restart is in flight.
+
+The trim tracker toggled between the two codes around the null.
+  At 250 MHz it moved 52 times in 10 us. It now steps after four agreeing
+  pairs of decisions in a row, which cut that to 12.
+
+Behavioural model
+-----------------
+
+The model's phase jumped by a quarter period at the first step.
+  OpenVAF applies idt's initial value at the operating point, but the
+  transient restarts the integral at zero, which moved the first feedback
+  edge by 31 ps. The phase is now its start value plus idt of the frequency
+  from zero.
+
+The model settled 13 ps late where the transistors settled 12 to 20 ps early.
+  The model's fb had a 40 ps edge against div8's real 110 ps edge, which
+  changes when the pump switches. The model's edge now takes div8's measured
+  edge time at the corner, and the agreement with the transistor loop went
+  from about 26 % to 4.8 % of the step.
+
+The filter fit missed by 5.9 % up to 60 MHz.
+  The varactor filter's branch adds conductance at vctrl above about
+  20 MHz. The fit now stops at 30 MHz, ten times the crossover.
+
+The settle run misses at fast and 240 MHz with 4.24 ps.
+  The offset still drifts from -12 to -3 ps over the last 40 cycles, the
+  slow tail of the filter's zero, so 0.5 us does not settle there. Open and
+  listed in ``signoff/pending``.

@@ -337,7 +337,8 @@ void normal_start(double fref, double skew, double offset) {
   c.check(sim.dut->lock && sim.rec.lock_fall < 0, "lock held over 10 us of tracking");
   std::printf("  tracker moved the code %d times in 10 us\n", sim.rec.trim_moves);
   c.check((sim.read(STATUS) & 2) == 0 && sim.read(LOLCOUNT) == 0, "no loss of lock recorded");
-  c.check(sim.rec.vmin > 0.38 && sim.rec.vmax < 0.82, "vctrl inside the acceptance window, V", sim.plant.vc2);
+  c.check(sim.rec.vmin > sim.plant.accept_low() && sim.rec.vmax < sim.plant.accept_high(),
+          "vctrl inside the acceptance window, V", sim.plant.vc2);
   c.done();
 }
 
@@ -360,7 +361,7 @@ void band_short(bool low_side) {
   int expected = low_side ? band + 1 : band - 1;
   c.check(sim.dut->band == expected, "band moved one code towards the centre", sim.dut->band);
   c.check(!sim.dut->err, "err low");
-  c.check(p.vc2 > 0.38 && p.vc2 < 0.82, "vctrl inside the acceptance window at lock, V", p.vc2);
+  c.check(p.vc2 > p.accept_low() && p.vc2 < p.accept_high(), "vctrl inside the acceptance window at lock, V", p.vc2);
   c.done();
 }
 

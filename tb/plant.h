@@ -22,7 +22,7 @@ struct Plant {
 
   // Pump and filter
   double icp = 200e-6;
-  double r = 14e3;
+  double r = 11e3;
   double c1 = 24e-12;
   double c2 = 0.6e-12;
   double hold_tau = 0.25e-6;
@@ -32,7 +32,7 @@ struct Plant {
   // vmon
   double vmon_low = 0.35;
   double vmon_high = 0.85;
-  double narrow_shift = 0.03;
+  double narrow_shift = 0.045;
 
   // Quadrature path, in degrees of quadrature error
   double skew0 = 0.0;
@@ -55,9 +55,10 @@ struct Plant {
   std::mt19937 rng{12345};
   std::normal_distribution<double> gauss{0.0, 1.0};
 
+  // The varactor covers about 1.97 band steps over 0.3 to 0.9 V at typical.
   Plant() {
     for (int b = 0; b < 16; b++)
-      gain[b] = 1.8 * step_hz(b) / 0.6 * (1.0 + 0.12 * std::sin(1.3 * b + 0.4));
+      gain[b] = 1.97 * step_hz(b) / 0.6 * (1.0 + 0.12 * std::sin(1.3 * b + 0.4));
   }
 
   double centre(int band) const {
@@ -94,6 +95,8 @@ struct Plant {
 
   static int signed_trim(int trim) { return (trim & 32) ? (trim & 31) : -(trim & 31); }
 
+  double accept_low() const { return vmon_low + narrow_shift; }
+  double accept_high() const { return vmon_high - narrow_shift; }
   bool low(bool narrow) const { return vc2 < vmon_low + (narrow ? narrow_shift : 0.0); }
   bool high(bool narrow) const { return vc2 > vmon_high - (narrow ? narrow_shift : 0.0); }
 
