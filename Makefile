@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 all: loop
 
-# whole transistor loop at the typical corner
+# whole transistor loop and the model's comparison at the typical corner
 loop:
 	signoff sim $(CONFIG) loop --corner typ
 
@@ -28,13 +28,10 @@ signoff:
 
 LOOP_TABLE := build/signoff/dawnquad.sim.loop/spec/loop/typ_fref_mhz_245/loop.txt
 
-# tuning curve and lock transient for the docs, after a fresh loop run.
-# The loop run exits non-zero while model_agreement, a row of its bench,
-# prints no figure, so its status is not taken; the old table is removed
-# first, and the plot fails if the run left none.
+# tuning curve and lock transient for the docs, after a fresh loop run
 plots:
 	rm -f $(LOOP_TABLE)
-	-signoff sim $(CONFIG) loop --corner typ
+	signoff sim $(CONFIG) loop --corner typ
 	signoff sim $(CONFIG) vco --corner typ
 	$(PYTHON) -m dawnquad.plots tuning build/signoff/dawnquad.sim.vco/spec/vco/typ/vco_tuning.csv doc/vco_tuning.png
 	$(PYTHON) -m dawnquad.plots lock $(LOOP_TABLE) doc/lock_transient.png

@@ -1,12 +1,11 @@
 """A band held from one end of the temperature range to the other: the band_temperature bench."""
 
-import os
 import sys
 
 import numpy as np
 
 from dawnquad import waveform as wf
-from dawnquad.deck import STEP, BenchError, Corner, kick, levels, supplies
+from dawnquad.deck import OSCILLATOR, STEP, BenchError, kick, levels, run, supplies
 
 BANDS = 16
 COLD, HOT = -40, 125
@@ -19,19 +18,6 @@ SEARCH_STOP = 2.5e-9
 LOW_SIDE = [0.25, 0.28, 0.31, 0.34, 0.37]
 HIGH_SIDE = [0.63, 0.66, 0.69, 0.72, 0.75]
 
-
-OSCILLATOR = """
-xbias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q vsearch vb_var1 vb_var2 vb_var3 vb_cm pd vdd vss bias
-xvco vctrl tank_p tank_n band3 band2 band1 band0 vb_var1 vb_var2 vb_var3 ib_vco vdd vss vco
-xcoil tank_p tank_n vdd vss coil
-xqdiv tank_p tank_n div_i_p div_i_n div_q_p div_q_n trim5 trim4 trim3 trim2 trim1 trim0 vb_cm ib_qdiv vdd vss qdiv
-cw_tank_p tank_p vss 4.5f
-cw_tank_n tank_n vss 4.5f
-cw_div_i_p div_i_p vss 20f
-cw_div_i_n div_i_n vss 20f
-cw_div_q_p div_q_p vss 20f
-cw_div_q_n div_q_n vss 20f
-"""
 
 DIVIDER = ["v(xvmon.ref_low_wide)", "v(xvmon.ref_low_narrow)", "v(xvmon.ref_high_narrow)", "v(xvmon.ref_high_wide)"]
 
@@ -122,12 +108,7 @@ def band_temperature(corner):
 
 
 def main():
-    try:
-        band_temperature(Corner(os.environ))
-    except (BenchError, wf.MeasurementError) as error:
-        print(f"bench failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run(band_temperature)
 
 
 if __name__ == "__main__":

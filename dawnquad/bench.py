@@ -19,7 +19,7 @@ import sys
 import numpy as np
 
 from dawnquad import waveform as wf
-from dawnquad.deck import (REFERENCE_EDGE, REFERENCE_IMPEDANCE, SOURCE_EDGE, STEP, BenchError, Corner, kick,
+from dawnquad.deck import (OSCILLATOR, REFERENCE_EDGE, REFERENCE_IMPEDANCE, SOURCE_EDGE, STEP, BenchError, Corner, kick,
                            levels, supplies)
 
 LOCK_WINDOW = 40
@@ -32,18 +32,7 @@ SHORT_CYCLES = 10
 BANDS = 16
 
 
-OSCILLATOR_LOAD = """
-xbias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q vsearch vb_var1 vb_var2 vb_var3 vb_cm pd vdd vss bias
-xvco vctrl tank_p tank_n band3 band2 band1 band0 vb_var1 vb_var2 vb_var3 ib_vco vdd vss vco
-xcoil tank_p tank_n vdd vss coil
-xqdiv tank_p tank_n div_i_p div_i_n div_q_p div_q_n trim5 trim4 trim3 trim2 trim1 trim0 vb_cm ib_qdiv vdd vss qdiv
-cw_tank_p tank_p vss 4.5f
-cw_tank_n tank_n vss 4.5f
-cw_div_i_p div_i_p vss 20f
-cw_div_i_n div_i_n vss 20f
-cw_div_q_p div_q_p vss 20f
-cw_div_q_n div_q_n vss 20f
-xref_in ref ref_buf clk vdd vss ref_in
+OSCILLATOR_LOAD = OSCILLATOR + """xref_in ref ref_buf clk vdd vss ref_in
 cw_ref_buf ref_buf vss 10f
 cw_clk clk vss 30f
 """

@@ -1,12 +1,11 @@
 """Pump charge against phase error near zero: the dead_zone bench."""
 
-import os
 import sys
 
 import numpy as np
 
 from dawnquad import waveform as wf
-from dawnquad.deck import REFERENCE_EDGE, REFERENCE_IMPEDANCE, BenchError, Corner, levels, supplies
+from dawnquad.deck import REFERENCE_EDGE, REFERENCE_IMPEDANCE, BenchError, levels, run, supplies
 
 ERRORS_PS = [-20, -10, -5, -2, 0, 2, 5, 10, 20]
 CYCLES = 6
@@ -153,12 +152,7 @@ def dead_zone(corner):
 
 
 def main():
-    try:
-        dead_zone(Corner(os.environ))
-    except (BenchError, wf.MeasurementError) as error:
-        print(f"bench failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run(dead_zone)
 
 
 if __name__ == "__main__":

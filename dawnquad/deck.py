@@ -1,6 +1,8 @@
 """Deck running for the command benches: the corner's header and blocks, ngspice, its table."""
 
+import os
 import subprocess
+import sys
 from pathlib import Path
 
 from dawnquad import waveform as wf
@@ -75,3 +77,28 @@ def supplies(vdd):
 def kick(tank, vdd):
     """A 40 mV difference across the tank at the operating point starts the oscillator."""
     return f".ic v({tank}tank_p)={vdd + 0.02:g} v({tank}tank_n)={vdd - 0.02:g}\n"
+
+
+
+def run(bench):
+    """Run bench on the corner that signoff sets, and exit non-zero if a simulation fails."""
+    try:
+        bench(Corner(os.environ))
+    except (BenchError, wf.MeasurementError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+# oscillator with its divider load and bias
+OSCILLATOR = """
+xbias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q vsearch vb_var1 vb_var2 vb_var3 vb_cm pd vdd vss bias
+xvco vctrl tank_p tank_n band3 band2 band1 band0 vb_var1 vb_var2 vb_var3 ib_vco vdd vss vco
+xcoil tank_p tank_n vdd vss coil
+xqdiv tank_p tank_n div_i_p div_i_n div_q_p div_q_n trim5 trim4 trim3 trim2 trim1 trim0 vb_cm ib_qdiv vdd vss qdiv
+cw_tank_p tank_p vss 4.5f
+cw_tank_n tank_n vss 4.5f
+cw_div_i_p div_i_p vss 20f
+cw_div_i_n div_i_n vss 20f
+cw_div_q_p div_q_p vss 20f
+cw_div_q_n div_q_n vss 20f
+"""
