@@ -79,8 +79,8 @@ table says so, and the part stands in ``signoff/pending``.
      - A 1.2 us whole transistor run and a quad search of 14 transients a
        sample put CI far over 30 minutes.
      - degrades the CI aim
-     - The whole loop runs about 0.5 us, is listed first with 45 minutes, and
-       the quad bench takes its decisions from a few transistor runs.
+     - The whole loop runs 0.6 us with a 60-minute time-out, and the quad
+       bench takes its decisions from a few transistor runs.
      - Bench times in the README's CI budget table. The quad bench is not
        built yet.
    * - R8
