@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from dawnquad import waveform as wf
-from dawnquad.deck import OSCILLATOR, STEP, BenchError, kick, levels, run, supplies
+from dawnquad.deck import CONTROL, OSCILLATOR, STEP, BenchError, kick, levels, run, supplies
 
 BANDS = 16
 COLD, HOT = -40, 125
@@ -31,7 +31,7 @@ def thresholds(corner):
     vdd = corner.vdd
     body = (supplies(vdd) + f"vvctrl vctrl 0 {vdd / 2:g}\n"
             + "xvmon vctrl vss low high vss vdd vss vmon\n"
-            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            + CONTROL
             + f"dc temp {COLD} {HOT} {HOT - COLD}\n"
             + f"wrdata window.txt {' '.join(DIVIDER)}\n.endc")
     table = corner.run("window", body, ["temp-sweep"] + DIVIDER)
@@ -57,7 +57,7 @@ def oscillator_runs(corner, name, points, stop=STOP):
         lines.append(f"wrdata {name}{k}.txt tank")
         runs.append("\n".join(lines))
     body = (supplies(vdd) + levels(vdd, 0) + f"\nvvctrl vctrl 0 {vdd / 2:g}\n" + OSCILLATOR + kick("", vdd)
-            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            + CONTROL
             + "\n".join(runs) + f"\nwrdata {name}.txt tank\n.endc")
     # The last point is written again as NAME.txt, which marks a finished run.
     corner.run(name, body, ["tank"])

@@ -10,7 +10,7 @@ import numpy as np
 from dawnquad import fits
 from dawnquad import waveform as wf
 from dawnquad.bench import reference_source
-from dawnquad.deck import REFERENCE_IMPEDANCE, ROOT, STEP, BenchError, levels, supplies
+from dawnquad.deck import CONTROL, REFERENCE_IMPEDANCE, ROOT, STEP, BenchError, levels, supplies
 
 OSCILLATOR_SOURCE = ROOT / "model" / "oscillator.va"
 DECK = ROOT / "model" / "settle.sp"
@@ -168,7 +168,7 @@ def body(corner, model, osdi, vctrl, edges, step, stop, name):
             + f"rsource source ref {REFERENCE_IMPEDANCE:g}\n"
             + model_netlist(corner, model, vctrl)
             + fits.top_wires(*WIRES)
-            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            + CONTROL
             + f"pre_osdi {osdi}\n"
             + f"save {' '.join(COLUMNS[1:])}\n"
             + f"tran {step:g} {stop:g} 0 {step:g}\n"

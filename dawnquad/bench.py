@@ -19,8 +19,8 @@ import sys
 import numpy as np
 
 from dawnquad import waveform as wf
-from dawnquad.deck import (OSCILLATOR, REFERENCE_EDGE, REFERENCE_IMPEDANCE, SOURCE_EDGE, STEP, BenchError, Corner, kick,
-                           levels, supplies)
+from dawnquad.deck import (CONTROL, OSCILLATOR, REFERENCE_EDGE, REFERENCE_IMPEDANCE, SOURCE_EDGE, STEP, BenchError,
+                           Corner, kick, levels, supplies)
 
 LOCK_WINDOW = 40
 LOOP_TIME = 0.6e-6
@@ -59,7 +59,7 @@ wrdata point{k}.txt tank v(ref_buf)
             + f"vsource source 0 pulse(0 {vdd:g} {SOURCE_EDGE:g} {REFERENCE_EDGE:g} {REFERENCE_EDGE:g} 1n 2n)\n"
             + f"rsource source ref {REFERENCE_IMPEDANCE:g}\n"
             + kick("", vdd)
-            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            + CONTROL
             + "\n".join(runs) + "\nwrdata sweep.txt v(ref)\n.endc")
     corner.run("sweep", body, ["time"])
     frequencies = []
@@ -139,7 +139,7 @@ def loop_body(corner, name, band, vctrl, edges, stop, hold=0, extend=False):
             + f".ic v(xdut.vctrl)={vctrl:g} v(xdut.xlpf.n1)={vctrl:g}\n"
             + f".ic v(xdut.xpfd.up_hold)={vdd:g} v(xdut.xpfd.dn_hold)={vdd:g}\n"
             + kick("xdut.", vdd)
-            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            + CONTROL
             + f"save {SAVED}\n"
             + f"tran {STEP:g} {stop:g} 0 {STEP:g}\n"
             + "let tank = v(xdut.tank_p) - v(xdut.tank_n)\n"

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from dawnquad import waveform as wf
-from dawnquad.deck import REFERENCE_EDGE, REFERENCE_IMPEDANCE, BenchError, levels, run, supplies
+from dawnquad.deck import CONTROL, REFERENCE_EDGE, REFERENCE_IMPEDANCE, BenchError, levels, run, supplies
 
 ERRORS_PS = [-20, -10, -5, -2, 0, 2, 5, 10, 20]
 CYCLES = 6
@@ -80,7 +80,7 @@ def sweep_body(corner, shifts, name):
     return (supplies(vdd) + levels(vdd, 0) + "\n" + sources(corner, shifts[0]) + CIRCUIT
             + f".ic v(vctrl)={vsearch:g} v(xlpf.n1)={vsearch:g}\n"
             + f".ic v(xpfd.up_hold)={vdd:g} v(xpfd.dn_hold)={vdd:g}\n"
-            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            + CONTROL
             + "".join(runs) + f"wrdata {name}.txt v(vctrl)\n.endc")
 
 
@@ -110,7 +110,7 @@ def pump_current(corner, vctrl):
             + "xbias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q vsearch vb_var1 vb_var2 vb_var3 "
             + "vb_cm pd vdd vss bias\n"
             + f"vup up 0 {vdd:g}\nvdn dn 0 0\nxcp up dn vctrl hold vsearch ib_cp vdd vss cp\nvvctrl vctrl 0 {vctrl:g}\n"
-            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            + CONTROL
             + f"dc vvctrl {low:g} {high:g} {step:g}\nlet current = i(vvctrl)\nwrdata pump_up.txt current\n"
             + f"alter vup dc = 0\nalter vdn dc = {vdd:g}\n"
             + f"dc vvctrl {low:g} {high:g} {step:g}\nlet current = -i(vvctrl)\nwrdata pump.txt current\n.endc")

@@ -18,6 +18,11 @@ SOURCE_EDGE = 1e-9
 IREF = 50e-6
 
 
+# Fifteen digits in wrdata tables. With 8, time points far below a
+# femtosecond apart after an edge late in a long run print the same, and the
+# time no longer rises.
+CONTROL = ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
+
 # The 1 GOhm shunt that the operating point needs comes in $SIGNOFF_HEADER,
 # from [spice] options in the configuration.
 OPTIONS = ".option method=trap"

@@ -9,7 +9,7 @@ from scipy import optimize
 
 from dawnquad import waveform as wf
 from dawnquad.bench import COLUMNS, SAVED, loop_body, oscillator_sweep, preset
-from dawnquad.deck import REFERENCE_EDGE, REFERENCE_IMPEDANCE, STEP, TOP, BenchError, levels, supplies
+from dawnquad.deck import CONTROL, REFERENCE_EDGE, REFERENCE_IMPEDANCE, STEP, TOP, BenchError, levels, supplies
 
 RATIO = 32
 LOCK_OFFSETS = (-0.1, -0.05, 0.0, 0.05, 0.1)
@@ -142,7 +142,7 @@ def clock_source(name, node, vdd, rises, period):
 
 
 def control(*lines):
-    return ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" + "\n".join(lines) + "\n.endc"
+    return CONTROL + "\n".join(lines) + "\n.endc"
 
 
 # pump

@@ -14,7 +14,7 @@ from dawnquad import fits, trim
 from dawnquad import waveform as wf
 from dawnquad.behavioural import compile_oscillator
 from dawnquad.bench import BANDS, oscillator_sweep
-from dawnquad.deck import REFERENCE_EDGE, REFERENCE_IMPEDANCE, ROOT, BenchError, Corner
+from dawnquad.deck import CONTROL, REFERENCE_EDGE, REFERENCE_IMPEDANCE, ROOT, BenchError, Corner
 
 DECK = ROOT / "model" / "startup.sp"
 TRIM_DECK = ROOT / "benches" / "qdiv_trim.sp"
@@ -293,7 +293,7 @@ def run(corner, fitted, name, tuning=None, delay=0.0, until="done", close=False)
                   "meas tran fb_close when v(a_fb)=0.5 rise=1 td=$&before",
                   "echo close $&close_at $&fb_close"]
     body = (netlist(corner, fitted, tuning, delay)
-            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            + CONTROL
             + f"pre_osdi {osdi}\n"
             + f"save {saved_close if close else saved}\n"
             + f"stop when v({until}) > 0.5\n"
