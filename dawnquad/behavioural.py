@@ -2,7 +2,6 @@
 
 import math
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -191,10 +190,13 @@ def first_feedback(corner, model, osdi, vctrl):
 
 
 def run_pair(corner, jobs):
-    """Two decks at once, one ngspice each; their tables in the order given."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(corner.run, name, text, COLUMNS) for name, text in jobs]
-        return [future.result() for future in futures]
+    """The decks one after the other, their tables in the order given.
+
+    signoff already runs eight benches at once, so a bench that started a
+    second ngspice would load the machine past its cores and slow the whole
+    loop, the longest run, past its time-out.
+    """
+    return [corner.run(name, text, COLUMNS) for name, text in jobs]
 
 
 def phase_errors(corner, table):

@@ -4,57 +4,87 @@ dawnquad is a 4 GHz I/Q clock IP on IHP SG13G2 at 1.2 V for a four-lane
 half-rate receiver at 7.68 to 8.00 Gb/s. An integer-N charge-pump PLL locks an
 LC oscillator at 7.68 to 8.00 GHz to a 240 to 250 MHz reference with a
 feedback ratio of 32. A CML master-slave divide-by-2 makes I and Q at 3.84 to
-4.00 GHz, CML buffers drive them to the lanes, and a quadrature-error detector
-reads them at the buffer outputs through a symmetric XOR so that a controller
-can trim their skew. Every analog block is a hand-written SPICE subcircuit on
+4.00 GHz, a CML pre-driver per phase carries the skew trim, CML buffers drive
+I and Q to the lanes, and a quadrature-error detector reads them at the buffer
+outputs through a symmetric XOR. The controller dq_ctrl, in SystemVerilog,
+brings the loop up from reset through band search, lock and quadrature trim,
+and then keeps watch. Every analog block is a hand-written SPICE subcircuit on
 the PDK's sg13_lv devices, rppd and rsil resistors and cap_cmim capacitors.
 
 ```
  ref ─► ref_in ─► pfd ─► cp ─► lpf ─► vctrl ─► vco ◄─ coil
           │ clk    ▲ fb   ▲ hold       │          │ band[3:0]
-          │        │      │         vmon ─► low, high
+          │        │      │         vmon ─► low, high (narrow: acceptance window)
           │        │      │                     ▼
-          │        │      │           qdiv (÷2, I/Q, trim[5:0]) ─► obuf I ─► i_p, i_n ─► lane load
-          │        │      │            │ I          │ Q          ─► obuf Q ─► q_p, q_n ─► lane load
-          │      div8 ◄── div2 ◄───────┘  dummy ◄──┘                    │
-          ▼                                                            qed ─► dec
-      controller (not built yet): band, trim, hold, chop, short, ofs, pd
+          │        │      │           qdiv (÷2, pre-drivers, trim[5:0]) ─► obuf I ─► i_p, i_n ─► lane load
+          │        │      │            │ I          │ Q                ─► obuf Q ─► q_p, q_n ─► lane load
+          │      div8 ◄── div2 ◄───────┘  dummy ◄──┘                          │
+          ▼                                                                  qed ─► dec
+      dq_ctrl (rtl/): band, trim, hold, narrow, chop, short, ofs, qed_en, pd, registers, lock, err
 ```
+
+The analog top (`spice/dawnquad.sp`) brings every code out as a port, and
+dq_ctrl drives them in the chip. The transistor benches tie the codes, and the
+behavioural start-up bench runs dq_ctrl itself through ngspice's d_cosim.
 
 ## Results
 
-Every figure below comes from the schematic (transistor blocks with
-estimated wiring), from the `signoff run` of `.ci/run` on this revision,
-with the bench and corner named. Nothing is extracted or modelled yet.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean
+clone, with the bench and corner named. "schematic" figures are transistor
+blocks with estimated wiring, "model" figures come from the behavioural loop
+fitted to schematic block runs at the same corner, and "RTL" figures from the
+controller's benches. Nothing is extracted yet. Where two figures share a
+cell they are at 240 and 250 MHz.
 
-| Row | Limit | typ | slow | fast | Bench |
+| Row | Limit | typ | slow | fast | Bench, source |
 |---|---|---|---|---|---|
-| lowest VCO frequency (GHz) | at most 7.68 | 7.236 | 6.987 | 7.502 | vco |
-| highest VCO frequency (GHz) | at least 8.00 | 8.437 | 8.193 | 8.694 | vco |
-| smallest band overlap (% of step) | at least 30 | 66.8 | 41.3 | 95.8 | vco |
-| divider, highest input (GHz) | at least 8.8 | 9.8 | 9.0 | 9.8 | divider |
-| divider, lowest input (GHz) | at most 7.0 | 6.2 | 6.2 | 6.2 | divider |
-| lock error, last 40 cycles (ps) | at most 3 | 1.20 | | | loop, 245 MHz |
-| oscillator cycles per reference cycle | 31.99 to 32.01 | 31.9996 | | | loop, 245 MHz |
-| ten cycles from lock, ratio, 240 / 250 MHz | 31.95 to 32.05 | 32.027 / 32.026 | 32.029 / 32.026 | 32.029 / 32.032 | lock_short |
-| ten cycles from lock, vctrl correction (mV), 240 / 250 MHz | at least 1.0 | 19.8 / 18.3 | 16.7 / 19.9 | 15.4 / 14.9 | lock_short |
-| power (mW), 250 MHz | at most 40 | 27.5 | 22.9 | 32.6 | lock_short |
+| lowest VCO frequency (GHz) | at most 7.68 | 7.212 | 6.963 | 7.464 | vco, schematic |
+| highest VCO frequency (GHz) | at least 8.00 | 8.422 | 8.179 | 8.674 | vco, schematic |
+| smallest band overlap (% of step) | at least 30 | 99.6 | 70.1 | 131.9 | vco, schematic |
+| smallest varactor coverage (band steps) | | 1.97 | 1.68 | 2.30 | vco, schematic |
+| divider, highest input (GHz) | at least 8.8 | 9.8 | 9.4 | 9.8 | divider, schematic |
+| divider, lowest input (GHz) | at most 7.0 | 6.2 | 6.2 | 6.2 | divider, schematic |
+| swing at the lane load with the I / Q bank full (mVppd) | | 780 / 781 | 613 / 614 | 804 / 805 | divider, schematic |
+| trim range up / down (deg) | at least 6 | 7.63 / 7.55 | 8.32 / 8.25 | 6.60 / 6.52 | qdiv_trim, schematic |
+| largest trim step (deg) | at most 0.35 | 0.279 | 0.320 | 0.234 | qdiv_trim, schematic |
+| trim reversals | at most 0 | 0 | 0 | 0 | qdiv_trim, schematic |
+| phase margin (deg) | at least 55 | 67.6 / 67.8 | 68.1 / 67.8 | 65.6 / 66.3 | model, model |
+| loop bandwidth at 245 MHz (MHz) | 2.7 to 3.3 | 3.01 | | | model, model |
+| start to lock with trim done (us) | at most 25 | 16.63 / 15.97 | 16.63 / 15.97 | 16.63 / 15.97 | startup, model |
+| settling error, last 40 cycles (ps) | at most 3 | 3.49 / failed | 2.67 / 2.09 | 4.24 / 3.34 | settle, model |
+| lock error, last 40 cycles, 245 MHz (ps) | at most 3 | LOOP_ERROR | | | loop, schematic |
+| oscillator cycles per reference cycle, 245 MHz | 31.99 to 32.01 | LOOP_RATIO | | | loop, schematic |
+| model against transistors, 245 MHz (% of step) | at most 20 | LOOP_AGREEMENT | | | loop, model against schematic |
+| ten cycles from lock, ratio | 31.95 to 32.05 | 32.024 / 32.029 | 32.030 / 32.032 | 32.025 / 32.027 | lock_short, schematic |
+| ten cycles from lock, vctrl correction (mV) | at least 1.0 | 15.0 / 15.4 | 16.3 / 16.8 | 12.7 / 12.8 | lock_short, schematic |
+| vctrl ripple at twice the oscillator frequency (mV) | at most 5 | 1.43 / 1.19 | 0.98 / 0.94 | 1.61 / 1.49 | lock_short, schematic |
+| power (mW) | at most 40 at typ | 29.3 / 29.5 | 24.6 / 24.6 | 34.6 / 34.7 | lock_short, schematic |
+| dead zone, smallest incremental gain (share of pump current) | at least 0.5 | 1.24 | 1.25 | 1.32 | dead_zone, schematic |
+| band held from -40 to 125 C, margin inside vmon (mV) | at least 10 | 41.0 | 16.5 | 38.6 | band_temperature, schematic |
+| logic bench failures / cases / unknowns after reset | 0 / at least 6 / 0 | 0 / 18 / 0 | | | logic, RTL |
 
-The divider grid runs from 6.2 to 9.8 GHz in 0.2 GHz steps, so 6.2 and 9.8
-are the ends of the grid, not limits found. The lock_short ratio sits above
-32 because the loop is catching up the 50 ps step within the ten cycles.
-The correction takes vctrl as its mean over the last oscillator cycle before
-each reference edge, because vctrl carries 20 to 35 mV of ripple at twice
-the oscillator frequency from the varactor channels.
-Phase margin, bandwidth, jitter, spur, quadrature error, duty cycle, lock
-time and the logic are not built yet and stand in `signoff/pending`.
+The settle run at typical and 250 MHz stopped on a table whose time did not
+rise (wrdata's default 8 digits could not tell apart two time points less
+than a femtosecond apart), so it gave no figure there. The tables are now
+written with 15 digits. The settling error misses at typical and 240 MHz and
+at fast, because 0.5 us does not reach the end of the slow tail that the
+filter's zero leaves, and the row stays in `signoff/pending`. The lock_short
+ratio sits above 32 because the loop is catching up the 50 ps step within
+the ten cycles. The correction takes vctrl as its mean over the last
+oscillator cycle before each reference edge.
 
-The whole loop starts from the band and vctrl that a search on the
-oscillator finds for 32 times the reference, with the feedback about 110 ps
-late (108.6 ps measured at the detector), and runs 0.6 us. It settles to a
-static offset of about 16 ps with the feedback early. The lock transient of
-that run is in `doc/lock_transient.png`, and the typical tuning curves in
-`doc/vco_tuning.png`.
+At zero phase error the pump moves a net 1.88 fC a cycle at typical, 2.97 fC
+at slow and -0.88 fC at fast (dead_zone), which the loop nulls with a static
+offset of -7.0, -12.0 and +2.8 ps. qdiv's untrimmed skew is -0.30, -0.21 and
+-0.34 degree, with 50.00 % duty on I and Q (qdiv_trim). The band search and
+start-up figures in the Controller section come from the logic bench's plant
+model, and the start-up model locks after about 1996 controller clocks at
+every corner, since the loop settles inside the 2 us vmon blanking.
+Jitter, reference spur, quadrature error and duty on the extracted divider,
+and the controller's flow are not built yet and stand in `signoff/pending`.
+
+The typical tuning curves are in `doc/vco_tuning.png` and the lock transient
+of the loop bench in `doc/lock_transient.png`.
 
 ## Blocks
 
@@ -63,21 +93,22 @@ that run is in `doc/lock_transient.png`, and the typical tuning curves in
 | ref_in | input buffer for a 50 ohm source and a TSPC divide-by-2 for clk | 15 | 20 uA |
 | pfd | two TSPC flip-flops with D high, reset by a NOR of their hold nodes, tapered output drivers | 28 | 54 uA |
 | cp | 200 uA current-steering pump, dump node buffered to vctrl, hold switch to vsearch | 30 | 0.53 mA |
-| lpf | 14 kOhm rppd, 24 pF and 0.34 pF cap_cmim | 0 | 0 |
-| vmon | two clocked comparators on vctrl at 0.35 V and vdd - 0.35 V | 30 | 0.11 mA |
-| vco | NMOS cross-coupled pair, 4-bit cap_cmim bank, three varactor slices | 22 | 4.0 mA |
+| lpf | 11 kOhm rppd, 24 pF and 0.24 pF cap_cmim | 0 | 0 |
+| vmon | two clocked comparators on vctrl at 0.29 and 0.71 of vdd, moved 0.0375 of vdd inwards by narrow | 36 | 0.11 mA |
+| vco | NMOS cross-coupled pair, 4-bit cap_cmim bank, three varactor slices fed from vctrl through a 2 kOhm and 75 fF filter | 22 | 4.0 mA |
 | coil | 1.0 nH centre-tapped pi model, Q = 10 at 8 GHz | 0 | 0 |
-| qdiv | CML master-slave divide-by-2 with clock-device tails, trim banks on I and Q | 37 | 4.7 mA |
-| div2 | CML divide-by-2 clocked by I, matched dummy input on Q, CML-to-CMOS | 28 | 1.7 mA |
+| qdiv | CML master-slave divide-by-2 with clock-device tails, a CML pre-driver per phase, 5-bit trim banks on the pre-driver outputs selected by transmission gates | 71 | 8.35 mA |
+| div2 | CML divide-by-2 clocked by I, matched dummy input on Q, CML-to-CMOS | 28 | 1.6 mA |
 | div8 | three TSPC divide-by-2 stages | 29 | 0.06 mA |
 | qed | symmetric Gilbert XOR pair, two-pole RC, chopper, StrongARM with 5-bit offset trim | 50 | 1.2 mA |
-| obuf | two-stage CML buffer, 1 mA and 4 mA, one each for I and Q | 7 | 4.9 mA |
+| obuf | one-stage 4 mA CML buffer driven by qdiv's pre-driver, one each for I and Q | 4 | 4.05 mA |
 | bias | mirrors from iref, rppd dividers for vsearch and the varactor biases | 14 | 0.47 mA |
 
 The currents come from each block's own testbench at typical, not from the
-whole loop, whose supply figure is in the power row above.
+whole loop, whose supply figure is in the power row above. A positive trim
+code (trim[5] high) loads Q and moves the skew positive.
 
-## Ports
+## Ports of the analog top
 
 | Port | Direction | What it is |
 |---|---|---|
@@ -87,7 +118,7 @@ whole loop, whose supply figure is in the power row above.
 | clk | out | ref/2, the controller clock |
 | fb | out | feedback clock, to the controller's counter |
 | dec | out | quadrature detector decision, made on the falling edge of clk |
-| low, high | out | vctrl below 0.35 V or above vdd - 0.35 V |
+| low, high | out | vctrl below 0.29 or above 0.71 of vdd, or inside the narrow thresholds while narrow is high |
 | band[3:0] | in | oscillator band, a higher code is a lower frequency |
 | trim[5:0] | in | trim[5] picks the Q bank (1) or the I bank (0), trim[4:0] its size |
 | hold | in | steers the pump currents away from vctrl and ties vctrl to vsearch |
@@ -95,24 +126,98 @@ whole loop, whose supply figure is in the power row above.
 | ofs[4:0] | in | comparator offset, code 16 adds none, a higher code raises the threshold |
 | qed_en | in | enables the quadrature detector |
 | pd | in | turns every bias current off |
+| narrow | in | moves both vmon thresholds 45 mV inwards at 1.2 V, for the acceptance window |
 | vdd, vss | | 1.2 V +/- 5 % |
 
 With chop and short low, dec is high when Q lags I by more than 90 degrees.
-The codes are ports until the controller exists, and the benches tie them.
+
+## Controller
+
+dq_ctrl runs on clk, except for the fb counter and the reference watchdog,
+which run on fb and cross into clk as a Gray code and a handshake. After
+reset it starts on its own in tracking mode, because CTRL.start resets to 1.
+While rst_n is low, pd and hold are high and every other output is at its
+reset value.
+
+| Port | Direction | What it is |
+|---|---|---|
+| clk, rst_n | in | ref/2, and the asynchronous reset, low active, released through a synchroniser in each domain |
+| fb | in | div8 output, 240 to 275 MHz, counted in its own domain |
+| dec, low, high | in | qed decision (read on the rising edge after it is made), vmon flags |
+| reg_addr[2:0], reg_wdata[7:0], reg_we | in | register interface, sampled on the rising edge of clk |
+| band[3:0], trim[5:0], ofs[4:0] | out | codes, reset values 8, 0 and 16 |
+| hold, pd, chop, short, narrow, qed_en | out | analog controls |
+| lock, err | out | lock (dropped by the watchdog), err_band or err_trim |
+| reg_rdata[7:0] | out | read data |
+
+| Address | Register | Fields (reset value) |
+|---|---|---|
+| 0 | CTRL | [1:0] mode: 0 tracking, 1 frozen, 2 or 3 power-down; [2] start, reads 1 until taken; [3] auto_relock; [4] trim_track (0x1C) |
+| 1 | STATUS | [0] locked, [1] lol (write 1 to clear), [2] err_band, [3] err_trim, [7:4] state (0x00) |
+| 2 | BAND | [3:0] running band, written as the override value; [7] override, used at the next start in place of the search (0x08) |
+| 3 | TRIM | [5:0] running code, written as the override value; [7] override, stops the tracker and is loaded at the next start (0x00) |
+| 4, 5 | COUNT | last band-search count, [7:0] and [9:8], 512 expected |
+| 6 | LOLCOUNT | loss-of-lock events, saturating at 255, cleared by a write |
+
+The state codes are 0 power-down, 1 bias, 2 band search, 3 close, 4 accept,
+5 retry, 6 trim, 7 tracking, 8 frozen and 9 failed.
+
+| Start-up step | Length at 122.5 MHz |
+|---|---|
+| bias, with hold while C1 settles | 200 clk, 1.63 us |
+| band search, with the comparator's offset trim | 5 x (16 + 256) clk, 11.10 us |
+| close, 2 us of vmon blanking, acceptance window with narrow | about 285 clk, 2.33 us |
+| retry, when vmon flags two windows in a row | about 485 clk, 3.96 us |
+| quadrature trim | 12 x 12 clk, 1.18 us |
+| total | 16.3 us, 20.3 us with one retry (logic bench, 245 MHz) |
+
+Close and lock time out after 16 windows past the blanking and take the
+retry. Tracking to frozen stops the trim tracker and auto_relock, and lock is
+still reported. Power-down raises pd and hold and keeps every code, and it
+does not count as a loss of lock. Waking up runs bias and then close and lock,
+with a retry if vmon flags, and no band search. A request made during start-up
+takes effect when start-up ends, and a start request wins over a power-down
+request.
+
+For d_cosim, `rtl/dq_ctrl_cosim.sv` gathers the ports into one input vector,
+{reg_wdata, reg_addr, reg_we, high, low, dec, fb, rst_n, clk}, and one output
+vector, {reg_rdata, err, lock, pd, qed_en, narrow, ofs, short, chop, hold,
+trim, band}.
+
+## Behavioural model
+
+The model benches fit the blocks afresh at their corner, through the same
+netlists that the transistor benches use, and measure only the points their
+rows need. The `model` bench takes the lock band and vctrl for 32 times the
+reference, Kvco from five control voltages, the pump's up and down currents
+and its net charge a cycle at zero phase error, R, C1 and C2 from an .ac at
+vctrl, the varactor filter's pole and the loop delay, and evaluates the linear
+loop in `dawnquad/linear.py`. The `settle` bench runs transistor ref_in, pfd,
+cp, lpf and bias with the Verilog-A oscillator (`model/oscillator.va`,
+compiled by OpenVAF in each run) and XSPICE dividers, from a 100 ps phase
+error, and again at half the time step. The `loop` bench runs the whole
+transistor loop and then the settle deck from the same band, vctrl and phase
+error, aligned to the first feedback edge, and compares the two. The
+`startup` bench runs the whole behavioural loop with a behavioural pump,
+vmon and quadrature detector around dq_ctrl through d_cosim (Icarus), from
+reset release to lock with the trim done.
 
 ## Building and testing
 
-The project needs ngspice 45 with the PDK's OSDI models, the PDK under
-`$PDK_ROOT` (ihp-sg13g2), Python 3 with the packages in `requirements.txt`,
-and `signoff`, the sign-off command installed on the machine. `signoff`
-compares every figure with the specification's limits. Only a run whose last
-line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list, `signoff/pending`.
+The project needs ngspice 45 with the PDK's OSDI models, OpenVAF, Verilator
+and Icarus Verilog, the PDK under `$PDK_ROOT` (ihp-sg13g2), Python 3 with the
+packages in `requirements.txt`, and `signoff`, the sign-off command installed
+on the machine. `signoff` compares every figure with the specification's
+limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is on the pending list,
+`signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the whole transistor loop at the typical corner and prints its lock figures; it exits non-zero while model_agreement, a row of the same bench, is not built |
+| `make` | runs the loop bench at the typical corner (the whole transistor loop, then the model's comparison) and prints its figures |
+| `make logic` | builds and runs the controller's Verilator bench and its Icarus reset test |
 | `make check` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
+| `make plots` | redraws the tuning curves and the lock transient from fresh runs |
 
 `.ci/run` installs the Python packages and calls `make check`, then prints
 `signoff/pending`.
@@ -128,19 +233,33 @@ block loses these and is simulated from its extraction.
 ## CI budget
 
 Times are wall-clock seconds of one run (one corner, one sample) in the
-`signoff run` of `.ci/run` on an 8-core machine, where signoff ran eight
-simulations at once, read from the times of each run folder's first and
-last files. The whole spec check took 1481 s.
+`signoff run` of `.ci/run` on an 8-core machine, read from the times of each
+run folder's first and last files. signoff ran eight runs at once, and the
+settle and startup runs each start two ngspice processes, so the machine was
+loaded past its cores for much of the run. The whole spec check took
+CHECK_SECONDS s, over the 60 minutes aimed at. signoff starts the benches in
+the order of the specification's rows, so the loop, the longest run, started
+only after the vco, divider, model, startup and settle runs had started, about
+31 minutes in. The vco and divider runs also grew about three times, because
+qdiv with its pre-drivers, the oscillator's load in both, is twice the
+devices it was.
 
 | Bench | Runs | Seconds a run | What sets it |
 |---|---|---|---|
-| loop | 1 (typ, 245 MHz) | 1481 | 0.6 us of the whole loop at 2.5 ps steps, about 300 MOS |
-| lock_short | 6 (3 corners, 240 and 250 MHz) | 280 to 352 | oscillator sweep, three to four start-up runs, ten cycles |
-| vco | 3 | 269 to 300 | 16 bands by 9 control voltages, 4 ns each |
-| divider | 3 | 284 to 331 | up to 19 input frequencies, 208 input cycles each |
+| loop | 1 (typ, 245 MHz) | LOOP_SECONDS | 0.6 us of the whole loop at 2.5 ps steps, about 350 MOS, then the block fits and two 0.25 us model runs |
+| settle | 6 | 1599 to 1632 | block fits, then two 0.5 us runs of about 90 MOS at 2.5 and 1.25 ps steps side by side |
+| lock_short | 6 | 835 to 1357 | oscillator sweep, three to four start-up runs, ten cycles |
+| vco | 3 | 904 to 1006 | 16 bands by 9 control voltages, 4 ns each, with qdiv and bias |
+| divider | 3 | 845 to 947 | up to 19 input frequencies at trim 31, then trim 63, 208 input cycles each |
+| startup | 6 | 395 to 474 | fits of 26 oscillator points, pump, filter, vmon and two trim codes, then 16.6 us of model at 20 ps steps |
+| model | 7 (240 and 250 MHz at each corner, 245 MHz at typ) | 299 to 417 | the 16-band oscillator search, a 12 ns whole-IP run for the divider delay, detector runs |
+| qdiv_trim | 3 | 238 to 324 | 11 codes of 28 output cycles at 200 steps a cycle |
+| band_temperature | 3 | 239 to 302 | 16 bands at 2.5 ns, then 20 points of 4 ns at -40 and 125 C |
+| dead_zone | 3 | 116 to 139 | nine phase errors, 6.5 reference cycles each at 10 ps steps |
+| logic | 1 | 14 | Verilator build and bench, Icarus reset test |
 
-The loop is listed first in the configuration so that it starts first, and
-its time-out is 45 minutes.
+The two [[fault]] entries rerun the model bench at every corner and both
+reference ends, and the logic bench, after the rows.
 
 ## Layout of the repository
 
@@ -148,7 +267,10 @@ its time-out is 45 minutes.
 |---|---|
 | `spice/` | one block a file, and the top `dawnquad.sp`, which decks include |
 | `benches/` | ngspice decks and the lane load model |
-| `dawnquad/` | measurements, the closed-loop bench driver and the plots |
+| `model/` | the Verilog-A oscillator and the settle and start-up deck templates |
+| `rtl/` | the controller dq_ctrl and its d_cosim wrapper |
+| `tb/` | the controller's Verilator bench with its plant model, and the Icarus reset test |
+| `dawnquad/` | measurements, deck running, block fits, the linear loop, the model decks and the bench entry points |
 | `signoff/` | the configuration, the specification's limits and the pending list |
-| `tests/` | pytest cases, with the project's own inputs in `tests/cases/` |
+| `tests/` | pytest cases, with the project's own inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design review, design failures and plots |
