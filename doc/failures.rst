@@ -320,6 +320,14 @@ A kick on the varactor gates disturbed the bias for 150 ns.
   4.9 pF on vb_var1 then took about 150 ns to recover, moving the frequency
   and vctrl. The kick is now a 40 mV difference across the tank.
 
+The loop bench did not finish within its 60-minute time-out in CI.
+  signoff starts the benches in the order of the specification's rows, so
+  the loop started about 26 minutes into the check, while the settle bench
+  ran its full-step and half-step decks side by side in each of its six
+  runs and the machine carried up to eighteen ngspice processes on eight
+  cores. The model benches now run their two decks one after the other, so
+  no bench holds more than one core, and the loop has 90 minutes.
+
 bias
 ----
 

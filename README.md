@@ -29,8 +29,9 @@ behavioural start-up bench runs dq_ctrl itself through ngspice's d_cosim.
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean
-clone, with the bench and corner named. "schematic" figures are transistor
+Every figure below comes from one `signoff run` of `.ci/run` on a clean
+clone, with the bench and corner named, except the loop bench's three rows,
+which come from a `signoff sim` of that bench alone (see the CI budget). "schematic" figures are transistor
 blocks with estimated wiring, "model" figures come from the behavioural loop
 fitted to schematic block runs at the same corner, and "RTL" figures from the
 controller's benches. Nothing is extracted yet. Where two figures share a
@@ -235,18 +236,23 @@ block loses these and is simulated from its extraction.
 Times are wall-clock seconds of one run (one corner, one sample) in the
 `signoff run` of `.ci/run` on an 8-core machine, read from the times of each
 run folder's first and last files. signoff ran eight runs at once, and the
-settle and startup runs each start two ngspice processes, so the machine was
-loaded past its cores for much of the run. The whole spec check took
-CHECK_SECONDS s, over the 60 minutes aimed at. signoff starts the benches in
-the order of the specification's rows, so the loop, the longest run, started
-only after the vco, divider, model, startup and settle runs had started, about
-31 minutes in. The vco and divider runs also grew about three times, because
-qdiv with its pre-drivers, the oscillator's load in both, is twice the
-devices it was.
+settle bench then ran its two step runs side by side, so the machine was
+loaded past its cores for much of the run. The whole spec check took 5015 s,
+over the 60 minutes aimed at, and it ended SIGNOFF FAIL because the loop
+bench had not finished after its 60-minute time-out (and a planted fault's
+patch no longer applied, since mended). signoff starts the benches in the
+order of the specification's rows, so the loop, the longest run, started only
+after the vco, divider, model, startup and settle runs, about 26 minutes in,
+and then shared the cores with up to eighteen ngspice processes. The settle
+and loop benches now run their two model decks one after the other, the loop
+has 90 minutes and settle 60, and the times below are from the run before
+that change. The vco and divider runs grew about three times over the first
+loop's, because qdiv with its pre-drivers, the oscillator's load in both, is
+twice the devices it was.
 
 | Bench | Runs | Seconds a run | What sets it |
 |---|---|---|---|
-| loop | 1 (typ, 245 MHz) | LOOP_SECONDS | 0.6 us of the whole loop at 2.5 ps steps, about 350 MOS, then the block fits and two 0.25 us model runs |
+| loop | 1 (typ, 245 MHz) | over 3600, stopped at the time-out; LOOP_SECONDS alone | 0.6 us of the whole loop at 2.5 ps steps, about 350 MOS, then the block fits and two 0.25 us model runs |
 | settle | 6 | 1599 to 1632 | block fits, then two 0.5 us runs of about 90 MOS at 2.5 and 1.25 ps steps side by side |
 | lock_short | 6 | 835 to 1357 | oscillator sweep, three to four start-up runs, ten cycles |
 | vco | 3 | 904 to 1006 | 16 bands by 9 control voltages, 4 ns each, with qdiv and bias |
