@@ -53,9 +53,9 @@ cell they are at 240 and 250 MHz.
 | loop bandwidth at 245 MHz (MHz) | 2.7 to 3.3 | 3.01 | | | model, model |
 | start to lock with trim done (us) | at most 25 | 16.63 / 15.97 | 16.63 / 15.97 | 16.63 / 15.97 | startup, model |
 | settling error, last 40 cycles (ps) | at most 3 | 3.49 / failed | 2.67 / 2.09 | 4.24 / 3.34 | settle, model |
-| lock error, last 40 cycles, 245 MHz (ps) | at most 3 | LOOP_ERROR | | | loop, schematic |
-| oscillator cycles per reference cycle, 245 MHz | 31.99 to 32.01 | LOOP_RATIO | | | loop, schematic |
-| model against transistors, 245 MHz (% of step) | at most 20 | LOOP_AGREEMENT | | | loop, model against schematic |
+| lock error, last 40 cycles, 245 MHz (ps) | at most 3 | 1.212 | | | loop, schematic |
+| oscillator cycles per reference cycle, 245 MHz | 31.99 to 32.01 | 31.9996 | | | loop, schematic |
+| model against transistors, 245 MHz (% of step) | at most 20 | 4.12 | | | loop, model against schematic |
 | ten cycles from lock, ratio | 31.95 to 32.05 | 32.024 / 32.029 | 32.030 / 32.032 | 32.025 / 32.027 | lock_short, schematic |
 | ten cycles from lock, vctrl correction (mV) | at least 1.0 | 15.0 / 15.4 | 16.3 / 16.8 | 12.7 / 12.8 | lock_short, schematic |
 | vctrl ripple at twice the oscillator frequency (mV) | at most 5 | 1.43 / 1.19 | 0.98 / 0.94 | 1.61 / 1.49 | lock_short, schematic |
@@ -252,7 +252,7 @@ twice the devices it was.
 
 | Bench | Runs | Seconds a run | What sets it |
 |---|---|---|---|
-| loop | 1 (typ, 245 MHz) | over 3600, stopped at the time-out; LOOP_SECONDS alone | 0.6 us of the whole loop at 2.5 ps steps, about 350 MOS, then the block fits and two 0.25 us model runs |
+| loop | 1 (typ, 245 MHz) | over 3600, stopped at the time-out; 3291 alone on an idle machine | 0.6 us of the whole loop at 2.5 ps steps, about 350 MOS, then the block fits and two 0.25 us model runs |
 | settle | 6 | 1599 to 1632 | block fits, then two 0.5 us runs of about 90 MOS at 2.5 and 1.25 ps steps side by side |
 | lock_short | 6 | 835 to 1357 | oscillator sweep, three to four start-up runs, ten cycles |
 | vco | 3 | 904 to 1006 | 16 bands by 9 control voltages, 4 ns each, with qdiv and bias |
