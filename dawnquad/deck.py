@@ -84,7 +84,6 @@ def kick(tank, vdd):
     return f".ic v({tank}tank_p)={vdd + 0.02:g} v({tank}tank_n)={vdd - 0.02:g}\n"
 
 
-
 def run(bench):
     """Run bench on the corner that signoff sets, and exit non-zero if a simulation fails."""
     try:
@@ -93,6 +92,7 @@ def run(bench):
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
     return 0
+
 
 # oscillator with its divider load and bias
 OSCILLATOR = """
