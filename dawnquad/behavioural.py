@@ -1,4 +1,4 @@
-"""Behavioural oscillator and dividers around the transistor detector, pump and filter."""
+"""Behavioural oscillator and divider chain around the transistor detector, pump and filter."""
 
 import math
 import subprocess
@@ -9,9 +9,10 @@ import numpy as np
 from dawnquad import fits
 from dawnquad import waveform as wf
 from dawnquad.bench import reference_source
-from dawnquad.deck import CONTROL, REFERENCE_IMPEDANCE, ROOT, STEP, BenchError, levels, supplies
+from dawnquad.deck import CONTROL, REFERENCE_IMPEDANCE, ROOT, BenchError, levels, supplies
 
 OSCILLATOR_SOURCE = ROOT / "model" / "oscillator.va"
+DIVIDED_SOURCE = ROOT / "model" / "oscillator_divider.va"
 DECK = ROOT / "model" / "settle.sp"
 COLUMNS = ["time", "v(ref_buf)", "v(fb)", "v(vctrl)"]
 WIRES = ("ref", "ref_buf", "clk", "up", "dn", "vctrl", "fb", "ib_cp", "vsearch")
@@ -23,10 +24,17 @@ DEFAULT_POLE = 250e6
 CHAIN_TABLE = "chain_nodes.txt"
 FIRST_EDGE = 13
 PHASE0 = 0.75
-SWING = 0.6
+# atanh(0.6): where fb's tanh edge passes 20 and 80 % of vdd
+EDGE_ARGUMENT = 0.6931
+
+# The model's fb edge is a smooth wave, so the step only bounds the time
+# between edges. At 40 ps the mean offset came out 4 ps from the 20 ps run's
+# while the lock error did not move, so each run is checked against its
+# rerun at half the step on both the lock error and the mean.
+STEP = 20e-12
 
 LOCK_WINDOW = 40
-SETTLE_TIME = 0.5e-6
+SETTLE_TIME = 0.8e-6
 LATE = 110e-12
 SMALLEST_ERROR = 100e-12
 COMPARE_TIME = 0.25e-6
@@ -130,12 +138,12 @@ def varactor_pole(corner, band, vctrl):
     return fits.fit_pole(table["frequency"], table["hr"] + 1j * table["hi"])
 
 
-def compile_oscillator(folder):
-    """OpenVAF's build of the oscillator in folder, so each run uses the source it was given."""
-    target = folder / "oscillator.osdi"
-    log = folder / "openvaf.log"
+def compile_oscillator(folder, source=OSCILLATOR_SOURCE):
+    """OpenVAF's build of a Verilog-A model in folder, so each run uses the source it was given."""
+    target = folder / f"{source.stem}.osdi"
+    log = folder / f"openvaf_{source.stem}.log"
     with open(log, "w") as handle:
-        status = subprocess.run(["openvaf", str(OSCILLATOR_SOURCE), "-o", str(target)],
+        status = subprocess.run(["openvaf", str(source), "-o", str(target)],
                                 stdout=handle, stderr=subprocess.STDOUT).returncode
     if status != 0 or not target.exists():
         raise BenchError(f"openvaf exited {status}, see {log}")
@@ -143,17 +151,23 @@ def compile_oscillator(folder):
 
 
 def model_netlist(corner, model, vctrl):
-    """The template deck with this corner's fitted values."""
+    """The template deck with this corner's fitted values.
+
+    fb's sharpness gives its tanh edge the 20 to 80 % time of a linear
+    ramp fb_edge long, at the frequency that the model starts at.
+    """
     vdd = corner.vdd
     capacitor = 1.0 / (2 * math.pi * FILTER_RESISTOR * model.pole)
-    stage = (model.divider_delay - model.fb_edge / 2) / 3
-    if stage <= 0:
-        raise BenchError(f"a divider delay of {model.divider_delay * 1e12:.1f} ps leaves no stage delay")
-    values = dict(vdd=f"{vdd:g}", half_vdd=f"{vdd / 2:g}", vctrl=f"{vctrl:.6g}",
+    rise = 0.6 * model.fb_edge
+    if rise <= 0:
+        raise BenchError(f"an fb edge of {model.fb_edge * 1e12:.1f} ps cannot be drawn")
+    period = fits.RATIO / model.tuning(vctrl)
+    sharpness = 2 * EDGE_ARGUMENT * period / (2 * math.pi * rise)
+    values = dict(vdd=f"{vdd:g}", vctrl=f"{vctrl:.6g}",
                   tuning=model.tuning.parameters(), phase0=f"{PHASE0:g}",
-                  vcm=f"{vdd - SWING / 2:g}", swing=f"{SWING:g}",
-                  resistor=f"{FILTER_RESISTOR:g}", capacitor=f"{capacitor:.6g}",
-                  stage=f"{stage:.6g}", fb_edge=f"{model.fb_edge:.6g}")
+                  ratio=f"{fits.RATIO:d}", delay=f"{model.divider_delay:.6g}", first=f"{FIRST_EDGE:d}",
+                  sharpness=f"{sharpness:.6g}",
+                  resistor=f"{FILTER_RESISTOR:g}", capacitor=f"{capacitor:.6g}")
     try:
         return DECK.read_text().format(**values)
     except (KeyError, IndexError, ValueError) as error:
@@ -213,7 +227,7 @@ def phase_errors(corner, table):
 
 
 def step_pair(corner, model, osdi, vctrl, edges, stop, name):
-    """The run at STEP and its rerun at half that step, in parallel; their phase errors."""
+    """The run at STEP and its rerun at half that step, one after the other; their phase errors."""
     jobs = [(name, body(corner, model, osdi, vctrl, edges, STEP, stop, name)),
             (f"{name}_half", body(corner, model, osdi, vctrl, edges, STEP / 2, stop, f"{name}_half"))]
     return [phase_errors(corner, table) for table in run_pair(corner, jobs)]
@@ -240,7 +254,7 @@ def settle(corner):
     oscillator = fits.oscillator_fit(corner, corner.fref)
     model = fitted_model(corner, oscillator.band, oscillator.vctrl, oscillator.volts,
                          oscillator.frequencies, oscillator.shift)
-    osdi = compile_oscillator(corner.folder)
+    osdi = compile_oscillator(corner.folder, DIVIDED_SOURCE)
     vctrl = oscillator.vctrl
     fb = first_feedback(corner, model, osdi, vctrl)
     first = fb - LATE - oscillator.buffer_delay
@@ -255,8 +269,9 @@ def settle(corner):
                              f"less than {SMALLEST_ERROR * 1e12:g} ps")
         window = offsets[-LOCK_WINDOW - 1:]
         figures.append((offsets[0], np.mean(window), wf.worst_deviation(window)))
-    (initial, mean, error), (initial_half, _, error_half) = figures
+    (initial, mean, error), (initial_half, mean_half, error_half) = figures
     difference = abs(error - error_half)
+    drift = abs(mean - mean_half)
     print_model(model, vctrl)
     print(f"initial_error_ps = {initial * 1e12:.2f}")
     print(f"initial_error_half_step_ps = {initial_half * 1e12:.2f}")
@@ -264,7 +279,10 @@ def settle(corner):
     print(f"lock_error_ps = {error * 1e12:.3f}")
     print(f"lock_error_half_step_ps = {error_half * 1e12:.3f}")
     print(f"half_step_diff_ps = {difference * 1e12:.3f}")
+    print(f"mean_offset_half_step_ps = {mean_half * 1e12:.2f}")
+    print(f"mean_half_step_diff_ps = {drift * 1e12:.3f}")
     check_half_step(difference)
+    check_half_step(drift)
 
 
 def compare(corner, result):
@@ -287,7 +305,7 @@ def compare(corner, result):
     volts = result["vctrl"] + np.asarray(fits.LOCK_OFFSETS)
     frequencies = fits.band_frequencies(corner, result["band"], volts)
     model = fitted_model(corner, result["band"], result["vctrl"], volts, frequencies, result["shift"])
-    osdi = compile_oscillator(corner.folder)
+    osdi = compile_oscillator(corner.folder, DIVIDED_SOURCE)
     lead = reference + transistor[0] - result["edges"][-1]
     first = first_feedback(corner, model, osdi, vctrl) - lead
     errors = step_pair(corner, model, osdi, vctrl, [first], first + COMPARE_TIME, "compare")

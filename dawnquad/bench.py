@@ -23,13 +23,18 @@ from dawnquad.deck import (CONTROL, OSCILLATOR, REFERENCE_EDGE, REFERENCE_IMPEDA
                            Corner, kick, levels, supplies)
 
 LOCK_WINDOW = 40
-LOOP_TIME = 0.6e-6
+LOOP_TIME = 0.5e-6
 LOOP_LATE = 110e-12
 SHORT_LATE = 50e-12
 MAX_START_RUNS = 6
 PRESET_TOLERANCE = 2e-4
+# the sweep's window starts here too, once the tank's amplitude has built up
+EARLY_START = 2e-9
+EARLY_WINDOW = 1e-9
 SHORT_CYCLES = 10
 BANDS = 16
+# bands swept first at vsearch, for the search's first estimate
+FIRST_BANDS = (0, 5, 10, 15)
 
 
 OSCILLATOR_LOAD = OSCILLATOR + """xref_in ref ref_buf clk vdd vss ref_in
@@ -84,6 +89,44 @@ def solve(volts, frequencies, target, vdd):
     return float(min(real, key=lambda r: abs(r - volts[1])))
 
 
+def nearest_band(corner, target, vsearch):
+    """Band whose frequency at vsearch is nearest the target, and the reference buffer's delay.
+
+    The bands' capacitors are binary-weighted, so 1/f^2 runs near a straight
+    line in the code. A first sweep of FIRST_BANDS gives that line and the
+    code that it puts at the target; the bands around it follow, and the
+    search goes on a band at a time until two neighbouring bands bracket the
+    target, or the end band nearest it is known to be the end of the range.
+    Frequency falls as the code rises.
+    """
+    found, delay = oscillator_sweep(corner, [(band, vsearch) for band in FIRST_BANDS])
+    known = dict(zip(FIRST_BANDS, found))
+    slope, offset = np.polyfit(FIRST_BANDS, 1 / np.asarray(found) ** 2, 1)
+    estimate = int(np.clip(round((1 / target ** 2 - offset) / slope), 0, BANDS - 1))
+    wanted = [band for band in range(estimate - 1, estimate + 2) if 0 <= band < BANDS]
+    for _ in range(BANDS):
+        wanted = [band for band in wanted if band not in known]
+        if wanted:
+            frequencies, _ = oscillator_sweep(corner, [(band, vsearch) for band in wanted])
+            known.update(zip(wanted, frequencies))
+        bands = sorted(known)
+        values = [known[band] for band in bands]
+        if np.any(np.diff(values) >= 0):
+            raise BenchError(f"the band frequencies do not fall with the code: {values}")
+        if target >= known.get(0, -np.inf):
+            return 0, delay
+        if target <= known.get(BANDS - 1, np.inf):
+            return BANDS - 1, delay
+        for band in bands:
+            if band + 1 in known and known[band] >= target >= known[band + 1]:
+                nearer = band if known[band] - target <= target - known[band + 1] else band + 1
+                return nearer, delay
+        above = [band for band in bands if known[band] > target]
+        below = [band for band in bands if known[band] < target]
+        wanted = [max(above) + 1] if above else [min(below) - 1]
+    raise BenchError("the band search did not end")
+
+
 def preset(corner, target):
     """Band, vctrl and oscillator gain for the target, and the reference buffer's delay.
 
@@ -93,8 +136,7 @@ def preset(corner, target):
     """
     vdd = corner.vdd
     vsearch = vdd / 2
-    centre, delay = oscillator_sweep(corner, [(band, vsearch) for band in range(BANDS)])
-    band = int(np.argmin(np.abs(centre - target)))
+    band, delay = nearest_band(corner, target, vsearch)
     volts = [vsearch - 0.15, vsearch, vsearch + 0.15]
     around, _ = oscillator_sweep(corner, [(band, v) for v in volts])
     gain = float(np.polyfit(volts, around, 1)[0])
@@ -152,7 +194,30 @@ SAVED = "v(xdut.tank_p) v(xdut.tank_n) v(xdut.ref_buf) v(fb) v(xdut.vctrl) vvdd#
 COLUMNS = ["time", "tank", "v(xdut.ref_buf)", "v(fb)", "v(xdut.vctrl)", "supply"]
 
 
-def place_reference(corner, band, vctrl, late, buffer_delay):
+def start_run(corner, band, vctrl, target, gain):
+    """The first start run, with no reference, and vctrl corrected by what it shows.
+
+    Until the first feedback edge the pump is idle, so the tank runs at the
+    whole loop's own frequency at vctrl. Where that is more than
+    PRESET_TOLERANCE off the target, vctrl is corrected by the gain and the
+    run made again, once. Returns vctrl and the run's table.
+    """
+    stop = 1.6 / corner.fref
+    for correction in range(2):
+        table = corner.run("start0", loop_body(corner, "start0", band, vctrl, [], stop), COLUMNS)
+        found = wf.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
+        if len(found) == 0:
+            raise BenchError(f"no feedback edge before {stop * 1e9:.2f} ns")
+        if found[0] < EARLY_START + EARLY_WINDOW or correction:
+            return vctrl, table
+        early = wf.frequency(table["time"], table["tank"], 0.0, start=EARLY_START, stop=found[0])
+        if abs(early / target - 1) <= PRESET_TOLERANCE:
+            return vctrl, table
+        vctrl += (target - early) / gain
+    raise BenchError("the start run was not made")
+
+
+def place_reference(corner, band, vctrl, late, buffer_delay, first=None):
     """Reference edges in step with the feedback through start-up, then one late step.
 
     The dividers start from their operating point while the oscillator
@@ -161,15 +226,19 @@ def place_reference(corner, band, vctrl, late, buffer_delay):
     feedback periods in a row are 32 oscillator cycles long. The last edge
     then leads the next feedback edge, one regular period on, by late, and
     the reference runs at its own period from there. Returns the edges and
-    the oscillator frequency that the last regular period gives.
+    the oscillator frequency that the last regular period gives. first,
+    when given, is the table of the first run, which has no reference.
     """
     regular = 1.0 / corner.fref
     edges = []
     feedback = []
     for attempt in range(MAX_START_RUNS):
         stop = (feedback[-1] if feedback else 0.0) + 1.6 * regular
-        table = corner.run(f"start{attempt}", loop_body(corner, f"start{attempt}", band, vctrl, edges, stop),
-                           COLUMNS)
+        if attempt == 0 and first is not None:
+            table = first
+        else:
+            table = corner.run(f"start{attempt}", loop_body(corner, f"start{attempt}", band, vctrl, edges, stop),
+                               COLUMNS)
         found = wf.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
         later = found[found > (feedback[-1] + 0.2 * regular if feedback else 0.0)]
         if len(later) == 0:
@@ -189,13 +258,15 @@ def place_reference(corner, band, vctrl, late, buffer_delay):
 def closed_loop(corner, late, run_time):
     """Preset, place the reference, run, and return the measured edges.
 
-    Where the regular feedback period of the start runs shows the oscillator
-    more than PRESET_TOLERANCE off, vctrl is corrected by the measured gain
-    and the reference placed again, once.
+    vctrl is first corrected from the start run with no reference. Where
+    the regular feedback period of the start runs still shows the
+    oscillator more than PRESET_TOLERANCE off, vctrl is corrected by the
+    measured gain and the reference placed again, once.
     """
     target = 32 * corner.fref
     band, vctrl, gain, buffer_delay, shift = preset(corner, target)
-    edges, running = place_reference(corner, band, vctrl, late, buffer_delay)
+    vctrl, first = start_run(corner, band, vctrl, target, gain)
+    edges, running = place_reference(corner, band, vctrl, late, buffer_delay, first)
     if abs(running / target - 1) > PRESET_TOLERANCE:
         vctrl += (target - running) / gain
         edges, running = place_reference(corner, band, vctrl, late, buffer_delay)

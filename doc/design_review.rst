@@ -79,8 +79,12 @@ table says so, and the part stands in ``signoff/pending``.
      - A 1.2 us whole transistor run and a quad search of 14 transients a
        sample put CI far over 30 minutes.
      - degrades the CI aim
-     - The whole loop runs 0.6 us with a 60-minute time-out, and the quad
-       bench takes its decisions from a few transistor runs.
+     - The whole loop runs 0.5 us after its step with a 90-minute time-out,
+       and the quad bench takes its decisions from a few transistor runs.
+       signoff starts the benches in the order of the specification's rows,
+       so the loop cannot start first as the plan has it, and starts once the
+       vco, divider, model, startup and settle runs ahead of it have freed
+       the cores.
      - Bench times in the README's CI budget table. The quad bench is not
        built yet.
    * - R8
@@ -216,12 +220,17 @@ table says so, and the part stands in ``signoff/pending``.
      - adc_bridge places a model edge up to one step late, and a three-point
        fit gives one gain for a varying Kvco.
      - costs margin on settle and agreement
-     - Steps of 2.5 ps, reruns at half the step, a five-point fit, and the
-       model aligned to the transistor run's first feedback edge.
+     - The model's fb is drawn from the oscillator's phase over 32, so no
+       edge waits for a time point (adc_bridge and XSPICE dividers gave
+       about 1 ps of jitter at 2.5 ps steps). Reruns at half the step, a
+       five-point fit, and the model aligned to the transistor run's first
+       feedback edge.
      - ``settle`` and ``loop`` print the half-step difference.
    * - R25
      - Fits repeated in every mode put CI past its aim.
      - misses the 30-minute aim
-     - Each fit measures only the points its row needs, and the loop runs
-       its transistor loop before its fits.
+     - Each fit measures only the points its row needs, the band search
+       sweeps four bands and then the few around its estimate, the start runs
+       correct vctrl before the first reference edge, and the loop runs its
+       transistor loop before its fits.
      - The README's CI budget table.

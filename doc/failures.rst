@@ -328,6 +328,20 @@ The loop bench did not finish within its 60-minute time-out in CI.
   cores. The model benches now run their two decks one after the other, so
   no bench holds more than one core, and the loop has 90 minutes.
 
+Half the whole-loop benches placed their reference twice.
+  The preset's vctrl took the loop's frequency shift at vsearch, and at the
+  lock vctrl it was often more than 2e-4 off, so four of six lock_short runs
+  found it only after their start runs and ran them all again, about three
+  minutes each. Until the first feedback edge the pump is idle, so the
+  first start run now measures the loop's own frequency at vctrl, corrects
+  it, and is run once more before any reference edge is placed.
+
+The 16-band sweep was half of every model bench's time.
+  The band search now sweeps four bands, puts the target on the straight
+  line that 1/f^2 makes in the code, and sweeps the bands around that
+  estimate until two neighbours bracket the target (seven points in the
+  usual case).
+
 bias
 ----
 
@@ -375,7 +389,12 @@ The filter fit missed by 5.9 % up to 60 MHz.
   The varactor filter's branch adds conductance at vctrl above about
   20 MHz. The fit now stops at 30 MHz, ten times the crossover.
 
-The settle run misses at fast and 240 MHz with 4.24 ps.
-  The offset still drifts from -12 to -3 ps over the last 40 cycles, the
-  slow tail of the filter's zero, so 0.5 us does not settle there. Open and
-  listed in ``signoff/pending``.
+The settle run missed at fast and 240 MHz with 4.24 ps.
+  Two causes. The offset still drifted over the last 40 cycles, the slow
+  tail that the filter's zero leaves, so 0.5 us did not settle there. And
+  the XSPICE dividers counted tank edges that adc_bridge places on the first
+  time point past each crossing, which put about 1 ps of jitter on every fb
+  edge at 2.5 ps steps. Each settle run also took about 27 minutes. The
+  oscillator's model now carries the divider chain: fb is a smooth wave of
+  the phase over 32, delayed by the fitted divider delay, so the time step
+  is free of the 8 GHz cycle. The run is 0.8 us long.

@@ -15,25 +15,15 @@ vpd pd 0 0
 rtune vctrl tune {resistor}
 ctune tune vss {capacitor}
 
-* oscillator
-noscillator tune tank_p tank_n vss oscillator_fit
-.model oscillator_fit oscillator {tuning} phase0={phase0} vcm={vcm} swing={swing}
-
-* feedback divider
-* The bridge's delay is near zero, so an edge lands on the first time point
-* past the crossing. The divide-by-8 stage starts at count 5, so the first fb edge
-* follows the oscillator's 13th rising edge and leaves room for a reference
-* edge ahead of it.
-atank [%vd(tank_p tank_n)] [tank] tank_bridge
-.model tank_bridge adc_bridge(in_low=0 in_high=0 rise_delay=1e-15 fall_delay=1e-15)
-aqdiv tank div_i half
-adiv2 div_i d2 half
-adiv8 d2 fb_logic eighth
-.model half d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay={stage} fall_delay={stage})
-.model eighth d_fdiv(div_factor=8 high_cycles=4 i_count=5 rise_delay={stage} fall_delay={stage})
-* fb's ramp has the 20 to 80 % time of div8's own edge in the divider delay run
-afb [fb_logic] [fb] fb_bridge
-.model fb_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={half_vdd} input_load=1e-15 t_rise={fb_edge} t_fall={fb_edge})
+* oscillator and feedback divider
+* The divider chain is the oscillator's phase over the ratio, delayed by the
+* fitted divider delay, so fb's edge is a smooth wave and not an event that
+* waits for a time point. fb's 20 to 80 % time is that of div8's own edge in
+* the divider delay run. The first fb edge follows the oscillator's 13th
+* rising edge and leaves room for a reference edge ahead of it.
+noscillator tune fb vss oscillator_fit
+.model oscillator_fit oscillator_divider {tuning} phase0={phase0} ratio={ratio} delay={delay} first={first}
++ vdd={vdd} sharpness={sharpness}
 
 * start
 .ic v(vctrl)={vctrl} v(xlpf.n1)={vctrl} v(tune)={vctrl}

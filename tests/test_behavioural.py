@@ -135,12 +135,26 @@ def test_template_fills_every_field():
     assert not re.search(r"[{}]", text)
     assert "f0=7840000000" in text
     assert "phase0=0.75" in text
-    assert "i_count=5" in text
+    assert "ratio=32" in text
+    assert "delay=9e-10" in text
+    assert "first=13" in text
 
 
-def test_template_refuses_a_divider_faster_than_its_bridge():
+def test_template_sharpness_gives_the_fb_edge():
     volts = np.linspace(0.4, 0.8, 5)
-    model = bh.Model(5, bh.Tuning.fit(volts, cubic(volts), 0.6, 1.2), 300e6, 10e-12, 110e-12)
+    model = bh.Model(5, bh.Tuning.fit(volts, cubic(volts), 0.6, 1.2), 300e6, 0.9e-9, 110e-12)
+    text = bh.model_netlist(FakeCorner(), model, 0.61)
+    sharpness = float(re.search(r"sharpness=(\S+)", text).group(1))
+    period = 32 / cubic(0.61)
+    time = np.linspace(-0.1 * period, 0.1 * period, 200001)
+    wave = 0.5 * (1 + np.tanh(sharpness * np.sin(2 * np.pi * time / period)))
+    rise = np.interp(0.8, wave, time) - np.interp(0.2, wave, time)
+    assert rise == pytest.approx(0.6 * 110e-12, rel=1e-3)
+
+
+def test_template_refuses_an_edge_of_no_length():
+    volts = np.linspace(0.4, 0.8, 5)
+    model = bh.Model(5, bh.Tuning.fit(volts, cubic(volts), 0.6, 1.2), 300e6, 0.9e-9, 0.0)
     with pytest.raises(BenchError):
         bh.model_netlist(FakeCorner(), model, 0.61)
 

@@ -194,14 +194,20 @@ reference, Kvco from five control voltages, the pump's up and down currents
 and its net charge a cycle at zero phase error, R, C1 and C2 from an .ac at
 vctrl, the varactor filter's pole and the loop delay, and evaluates the linear
 loop in `dawnquad/linear.py`. The `settle` bench runs transistor ref_in, pfd,
-cp, lpf and bias with the Verilog-A oscillator (`model/oscillator.va`,
-compiled by OpenVAF in each run) and XSPICE dividers, from a 100 ps phase
-error, and again at half the time step. The `loop` bench runs the whole
+cp, lpf and bias around a Verilog-A oscillator that carries its divider chain
+(`model/oscillator_divider.va`, compiled by OpenVAF in each run), from a
+110 ps phase error for 0.8 us, and again at half the time step. Its fb is a
+smooth wave of the oscillator's phase over 32, delayed by the fitted divider
+delay and with div8's fitted edge time, so no fb edge waits for a time point
+and the steps can be 20 ps between the detector's edges. The `loop` bench runs the whole
 transistor loop and then the settle deck from the same band, vctrl and phase
 error, aligned to the first feedback edge, and compares the two. The
 `startup` bench runs the whole behavioural loop with a behavioural pump,
 vmon and quadrature detector around dq_ctrl through d_cosim (Icarus), from
-reset release to lock with the trim done.
+reset release to lock with the trim done. There the oscillator
+(`model/oscillator.va`) runs at an eighth of its frequency into XSPICE
+dividers, since the controller counts fb and lock time is read in
+microseconds.
 
 ## Building and testing
 
