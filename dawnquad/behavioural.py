@@ -28,10 +28,13 @@ PHASE0 = 0.75
 EDGE_ARGUMENT = 0.6931
 
 # The model's fb edge is a smooth wave, so the step only bounds the time
-# between edges. At 40 ps the mean offset came out 4 ps from the 20 ps run's
-# while the lock error did not move, so each run is checked against its
-# rerun at half the step on both the lock error and the mean.
-STEP = 20e-12
+# between edges. The mean offset is the slower to converge: at fast, 20 ps
+# left it 1.7 ps from the rerun at 10 ps while the lock error agreed within
+# 0.03 ps. Each run is checked against its rerun at half the step on both.
+STEP = 10e-12
+# The comparison runs at typical only, where 20 ps held the mean within
+# 0.4 ps of its rerun, and it lies on the loop bench, the check's longest path.
+COMPARE_STEP = 20e-12
 
 LOCK_WINDOW = 40
 SETTLE_TIME = 0.8e-6
@@ -189,14 +192,14 @@ def body(corner, model, osdi, vctrl, edges, step, stop, name):
             + ".endc")
 
 
-def first_feedback(corner, model, osdi, vctrl):
+def first_feedback(corner, model, osdi, vctrl, step):
     """Time of the model's first fb edge at the detector, from a run that stops just past it.
 
     No reference edge comes before it, so vctrl holds still and the main
     runs, which share the start, see the same edge.
     """
     stop = (FIRST_EDGE + 1) / model.tuning(vctrl) + model.divider_delay + 0.3e-9
-    table = corner.run("first", body(corner, model, osdi, vctrl, [], STEP, stop, "first"), COLUMNS)
+    table = corner.run("first", body(corner, model, osdi, vctrl, [], step, stop, "first"), COLUMNS)
     edges = wf.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
     if len(edges) != 1:
         raise BenchError(f"{len(edges)} fb edges before {stop * 1e9:.2f} ns, expected one")
@@ -226,10 +229,10 @@ def phase_errors(corner, table):
     return wf.edge_offsets(reference, fb)
 
 
-def step_pair(corner, model, osdi, vctrl, edges, stop, name):
-    """The run at STEP and its rerun at half that step, one after the other; their phase errors."""
-    jobs = [(name, body(corner, model, osdi, vctrl, edges, STEP, stop, name)),
-            (f"{name}_half", body(corner, model, osdi, vctrl, edges, STEP / 2, stop, f"{name}_half"))]
+def step_pair(corner, model, osdi, vctrl, edges, step, stop, name):
+    """The run at step and its rerun at half that step, one after the other; their phase errors."""
+    jobs = [(name, body(corner, model, osdi, vctrl, edges, step, stop, name)),
+            (f"{name}_half", body(corner, model, osdi, vctrl, edges, step / 2, stop, f"{name}_half"))]
     return [phase_errors(corner, table) for table in run_pair(corner, jobs)]
 
 
@@ -256,9 +259,9 @@ def settle(corner):
                          oscillator.frequencies, oscillator.shift)
     osdi = compile_oscillator(corner.folder, DIVIDED_SOURCE)
     vctrl = oscillator.vctrl
-    fb = first_feedback(corner, model, osdi, vctrl)
+    fb = first_feedback(corner, model, osdi, vctrl, STEP)
     first = fb - LATE - oscillator.buffer_delay
-    errors = step_pair(corner, model, osdi, vctrl, [first], first + SETTLE_TIME, "settle")
+    errors = step_pair(corner, model, osdi, vctrl, [first], STEP, first + SETTLE_TIME, "settle")
 
     figures = []
     for offsets in errors:
@@ -292,7 +295,7 @@ def compare(corner, result):
     run's preset vctrl and the vctrl that run held just before its step.
     Its reference source runs as far ahead of its own first fb edge as the
     transistor run's did, so both steps reach the detector alike. The model
-    runs COMPARE_TIME, through the settling, at the step and at half of it.
+    runs COMPARE_TIME, through the settling, at COMPARE_STEP and at half of it.
     """
     table = result["table"]
     step = result["placed"] - 1
@@ -307,8 +310,8 @@ def compare(corner, result):
     model = fitted_model(corner, result["band"], result["vctrl"], volts, frequencies, result["shift"])
     osdi = compile_oscillator(corner.folder, DIVIDED_SOURCE)
     lead = reference + transistor[0] - result["edges"][-1]
-    first = first_feedback(corner, model, osdi, vctrl) - lead
-    errors = step_pair(corner, model, osdi, vctrl, [first], first + COMPARE_TIME, "compare")
+    first = first_feedback(corner, model, osdi, vctrl, COMPARE_STEP) - lead
+    errors = step_pair(corner, model, osdi, vctrl, [first], COMPARE_STEP, first + COMPARE_TIME, "compare")
 
     full, half = (agreement(offsets, transistor) for offsets in errors)
     print_model(model, vctrl)

@@ -398,3 +398,9 @@ The settle run missed at fast and 240 MHz with 4.24 ps.
   oscillator's model now carries the divider chain: fb is a smooth wave of
   the phase over 32, delayed by the fitted divider delay, so the time step
   is free of the 8 GHz cycle. The run is 0.8 us long.
+
+The settle run's mean offset at fast moved 1.7 ps between 20 and 10 ps steps.
+  The lock error agreed within 0.03 ps, and typical and slow agreed within
+  0.4 ps on both, but the half-step check now covers the mean too, and it
+  stopped both fast runs in CI. The model runs at 10 ps steps, with 5 ps for
+  the rerun.

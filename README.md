@@ -199,7 +199,7 @@ cp, lpf and bias around a Verilog-A oscillator that carries its divider chain
 110 ps phase error for 0.8 us, and again at half the time step. Its fb is a
 smooth wave of the oscillator's phase over 32, delayed by the fitted divider
 delay and with div8's fitted edge time, so no fb edge waits for a time point
-and the steps can be 20 ps between the detector's edges. The `loop` bench runs the whole
+and the steps can be 10 ps between the detector's edges. The `loop` bench runs the whole
 transistor loop and then the settle deck from the same band, vctrl and phase
 error, aligned to the first feedback edge, and compares the two. The
 `startup` bench runs the whole behavioural loop with a behavioural pump,
