@@ -30,8 +30,8 @@ behavioural start-up bench runs dq_ctrl itself through ngspice's d_cosim.
 ## Results
 
 Every figure below comes from one `signoff run` of `.ci/run` on a clean
-clone, with the bench and corner named, except the loop bench's three rows,
-which come from a `signoff sim` of that bench alone (see the CI budget). "schematic" figures are transistor
+clone of the commit that added the model's phase-drawn feedback (see the CI
+budget), with the bench and corner named. "schematic" figures are transistor
 blocks with estimated wiring, "model" figures come from the behavioural loop
 fitted to schematic block runs at the same corner, and "RTL" figures from the
 controller's benches. Nothing is extracted yet. Where two figures share a
@@ -39,12 +39,12 @@ cell they are at 240 and 250 MHz.
 
 | Row | Limit | typ | slow | fast | Bench, source |
 |---|---|---|---|---|---|
-| lowest VCO frequency (GHz) | at most 7.68 | 7.212 | 6.963 | 7.464 | vco, schematic |
-| highest VCO frequency (GHz) | at least 8.00 | 8.422 | 8.179 | 8.674 | vco, schematic |
-| smallest band overlap (% of step) | at least 30 | 99.6 | 70.1 | 131.9 | vco, schematic |
+| lowest VCO frequency (GHz) | at most 7.68 | 7.211 | 6.964 | 7.464 | vco, schematic |
+| highest VCO frequency (GHz) | at least 8.00 | 8.422 | 8.179 | 8.675 | vco, schematic |
+| smallest band overlap (% of step) | at least 30 | 99.6 | 69.9 | 131.9 | vco, schematic |
 | smallest varactor coverage (band steps) | | 1.97 | 1.68 | 2.30 | vco, schematic |
-| divider, highest input (GHz) | at least 8.8 | 9.8 | 9.4 | 9.8 | divider, schematic |
-| divider, lowest input (GHz) | at most 7.0 | 6.2 | 6.2 | 6.2 | divider, schematic |
+| divider, highest input passed (GHz) | at least 8.8 | 9.6 | 9.2 | 9.6 | divider, schematic |
+| divider, lowest input passed (GHz) | at most 7.0 | 6.2 | 6.2 | 6.2 | divider, schematic |
 | swing at the lane load with the I / Q bank full (mVppd) | | 780 / 781 | 613 / 614 | 804 / 805 | divider, schematic |
 | trim range up / down (deg) | at least 6 | 7.63 / 7.55 | 8.32 / 8.25 | 6.60 / 6.52 | qdiv_trim, schematic |
 | largest trim step (deg) | at most 0.35 | 0.279 | 0.320 | 0.234 | qdiv_trim, schematic |
@@ -52,27 +52,28 @@ cell they are at 240 and 250 MHz.
 | phase margin (deg) | at least 55 | 67.6 / 67.8 | 68.1 / 67.8 | 65.6 / 66.3 | model, model |
 | loop bandwidth at 245 MHz (MHz) | 2.7 to 3.3 | 3.01 | | | model, model |
 | start to lock with trim done (us) | at most 25 | 16.63 / 15.97 | 16.63 / 15.97 | 16.63 / 15.97 | startup, model |
-| settling error, last 40 cycles (ps) | at most 3 | 3.49 / failed | 2.67 / 2.09 | 4.24 / 3.34 | settle, model |
-| lock error, last 40 cycles, 245 MHz (ps) | at most 3 | 1.212 | | | loop, schematic |
-| oscillator cycles per reference cycle, 245 MHz | 31.99 to 32.01 | 31.9996 | | | loop, schematic |
-| model against transistors, 245 MHz (% of step) | at most 20 | 4.12 | | | loop, model against schematic |
-| ten cycles from lock, ratio | 31.95 to 32.05 | 32.024 / 32.029 | 32.030 / 32.032 | 32.025 / 32.027 | lock_short, schematic |
-| ten cycles from lock, vctrl correction (mV) | at least 1.0 | 15.0 / 15.4 | 16.3 / 16.8 | 12.7 / 12.8 | lock_short, schematic |
-| vctrl ripple at twice the oscillator frequency (mV) | at most 5 | 1.43 / 1.19 | 0.98 / 0.94 | 1.61 / 1.49 | lock_short, schematic |
+| settling error, last 40 cycles (ps) | at most 3 | 0.913 / 0.529 | 0.641 / 0.599 | 0.674 / 0.583 | settle, model |
+| lock error, last 40 cycles, 245 MHz (ps) | at most 3 | 1.807 | | | loop, schematic |
+| oscillator cycles per reference cycle, 245 MHz | 31.99 to 32.01 | 31.9994 | | | loop, schematic |
+| model against transistors, 245 MHz (% of step) | at most 20 | 7.35 | | | loop, model against schematic |
+| ten cycles from lock, ratio | 31.95 to 32.05 | 32.023 / 32.029 | 32.030 / 32.032 | 32.018 / 32.019 | lock_short, schematic |
+| ten cycles from lock, vctrl correction (mV) | at least 1.0 | 15.3 / 15.4 | 16.3 / 16.8 | 16.1 / 16.8 | lock_short, schematic |
+| vctrl ripple at twice the oscillator frequency (mV) | at most 5 | 1.43 / 1.19 | 0.98 / 0.94 | 1.59 / 1.47 | lock_short, schematic |
 | power (mW) | at most 40 at typ | 29.3 / 29.5 | 24.6 / 24.6 | 34.6 / 34.7 | lock_short, schematic |
 | dead zone, smallest incremental gain (share of pump current) | at least 0.5 | 1.24 | 1.25 | 1.32 | dead_zone, schematic |
 | band held from -40 to 125 C, margin inside vmon (mV) | at least 10 | 41.0 | 16.5 | 38.6 | band_temperature, schematic |
 | logic bench failures / cases / unknowns after reset | 0 / at least 6 / 0 | 0 / 18 / 0 | | | logic, RTL |
 
-The settle run at typical and 250 MHz stopped on a table whose time did not
-rise (wrdata's default 8 digits could not tell apart two time points less
-than a femtosecond apart), so it gave no figure there. The tables are now
-written with 15 digits. The settling error misses at typical and 240 MHz and
-at fast, because 0.5 us does not reach the end of the slow tail that the
-filter's zero leaves, and the row stays in `signoff/pending`. The lock_short
-ratio sits above 32 because the loop is catching up the 50 ps step within
-the ten cycles. The correction takes vctrl as its mean over the last
-oscillator cycle before each reference edge.
+The divider figures are the last passing points of a 0.4 GHz grid that ends
+at 9.6 and 6.2 GHz. The settle runs are 0.8 us long, and each agrees with its
+rerun at half the step within 0.13 ps on the lock error and the mean
+offset. The loop runs 0.5 us after its 108.7 ps step. The model there starts
+at 7.8414 GHz, 184 ppm above 32 times the reference, and settles faster over
+the first 14 cycles than the transistors, by up to 8 ps (7.35 % of the step).
+The model with XSPICE dividers that it replaced agreed to 4.12 % with the
+same start, in a run of the loop bench alone before the change. The lock_short ratio sits above 32 because the loop is catching
+up the 50 ps step within the ten cycles. The correction takes vctrl as its
+mean over the last oscillator cycle before each reference edge.
 
 At zero phase error the pump moves a net 1.88 fC a cycle at typical, 2.97 fC
 at slow and -0.88 fC at fast (dead_zone), which the loop nulls with a static
@@ -240,38 +241,33 @@ block loses these and is simulated from its extraction.
 ## CI budget
 
 Times are wall-clock seconds of one run (one corner, one sample) in the
-`signoff run` of `.ci/run` on an 8-core machine, read from the times of each
-run folder's first and last files. signoff ran eight runs at once, and the
-settle bench then ran its two step runs side by side, so the machine was
-loaded past its cores for much of the run. The whole spec check took 5015 s,
-over the 60 minutes aimed at, and it ended SIGNOFF FAIL because the loop
-bench had not finished after its 60-minute time-out (and a planted fault's
-patch no longer applied, since mended). signoff starts the benches in the
-order of the specification's rows, so the loop, the longest run, started only
-after the vco, divider, model, startup and settle runs, about 26 minutes in,
-and then shared the cores with up to eighteen ngspice processes. The settle
-and loop benches now run their two model decks one after the other, the loop
-has 90 minutes and settle 60, and the times below are from the run before
-that change. The vco and divider runs grew about three times over the first
-loop's, because qdiv with its pre-drivers, the oscillator's load in both, is
-twice the devices it was.
+`signoff run` of `.ci/run` on an 8-core machine with an empty HOME, read from
+the times of each run folder's first and last files. signoff runs eight runs
+at once and starts the benches in the order of the specification's rows, so
+the loop, the longest run, starts once the vco, divider, model and startup
+runs ahead of it have freed the cores (1032 s in). The whole `.ci/run`
+took 4769 s (79.5 minutes), of which the spec check took 4496 s and the two
+planted faults 265 s after it. That is over the hour aimed at. An earlier
+run of the same benches with the settle model at 20 ps steps took 3474 s
+(57.9 minutes), with the loop starting 786 s in, and the 10 ps settle runs,
+about 1000 s each, now hold the cores longer ahead of the loop.
 
 | Bench | Runs | Seconds a run | What sets it |
 |---|---|---|---|
-| loop | 1 (typ, 245 MHz) | over 3600, stopped at the time-out; 3291 alone on an idle machine | 0.6 us of the whole loop at 2.5 ps steps, about 350 MOS, then the block fits and two 0.25 us model runs |
-| settle | 6 | 1599 to 1632 | block fits, then two 0.5 us runs of about 90 MOS at 2.5 and 1.25 ps steps side by side |
-| lock_short | 6 | 835 to 1357 | oscillator sweep, three to four start-up runs, ten cycles |
-| vco | 3 | 904 to 1006 | 16 bands by 9 control voltages, 4 ns each, with qdiv and bias |
-| divider | 3 | 845 to 947 | up to 19 input frequencies at trim 31, then trim 63, 208 input cycles each |
-| startup | 6 | 395 to 474 | fits of 26 oscillator points, pump, filter, vmon and two trim codes, then 16.6 us of model at 20 ps steps |
-| model | 7 (240 and 250 MHz at each corner, 245 MHz at typ) | 299 to 417 | the 16-band oscillator search, a 12 ns whole-IP run for the divider delay, detector runs |
-| qdiv_trim | 3 | 238 to 324 | 11 codes of 28 output cycles at 200 steps a cycle |
-| band_temperature | 3 | 239 to 302 | 16 bands at 2.5 ns, then 20 points of 4 ns at -40 and 125 C |
-| dead_zone | 3 | 116 to 139 | nine phase errors, 6.5 reference cycles each at 10 ps steps |
-| logic | 1 | 14 | Verilator build and bench, Icarus reset test |
+| loop | 1 (typ, 245 MHz) | 3472 | 0.5 us of the whole loop at 2.5 ps steps, about 320 MOS, after a seven-point band search and three start runs, then the block fits and two 0.25 us model runs at 20 and 10 ps steps |
+| lock_short | 6 | 897 to 1148 | band search, three to four start runs, ten cycles of the whole loop |
+| settle | 6 | 982 to 1032 | block fits, then two 0.8 us model runs at 10 and 5 ps steps |
+| vco | 3 | 331 to 368 | 16 bands by 5 control voltages, 3 ns each, with qdiv and bias |
+| divider | 3 | 350 to 367 | up to 8 input frequencies at trim 31, then trim 63, 208 input cycles each |
+| startup | 6 | 472 to 573 | fits of 26 oscillator points, pump, filter, vmon and two trim codes, then 16.6 us of model at 20 ps steps |
+| model | 7 (240 and 250 MHz at each corner, 245 MHz at typ) | 217 to 300 | the band search, a 12 ns whole-IP run for the divider delay, detector runs |
+| qdiv_trim | 3 | 349 to 383 | 11 codes of 28 output cycles at 200 steps a cycle |
+| band_temperature | 3 | 312 to 327 | 16 bands at 2.5 ns, then 20 points of 4 ns at -40 and 125 C |
+| dead_zone | 3 | 204 to 221 | nine phase errors, 6.5 reference cycles each at 10 ps steps |
+| logic | 1 | 19 | Verilator build and bench, Icarus reset test |
 
-The two [[fault]] entries rerun the model bench at every corner and both
-reference ends, and the logic bench, after the rows.
+The two [[fault]] entries rerun the model bench at typical and 245 MHz (the
+loop_bandwidth row) and the logic bench, after the rows.
 
 ## Layout of the repository
 
