@@ -203,18 +203,16 @@ def start_run(corner, band, vctrl, target, gain):
     run made again, once. Returns vctrl and the run's table.
     """
     stop = 1.6 / corner.fref
-    for correction in range(2):
-        table = corner.run("start0", loop_body(corner, "start0", band, vctrl, [], stop), COLUMNS)
-        found = wf.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
-        if len(found) == 0:
-            raise BenchError(f"no feedback edge before {stop * 1e9:.2f} ns")
-        if found[0] < EARLY_START + EARLY_WINDOW or correction:
-            return vctrl, table
+    table = corner.run("start0", loop_body(corner, "start0", band, vctrl, [], stop), COLUMNS)
+    found = wf.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
+    if len(found) == 0:
+        raise BenchError(f"no feedback edge before {stop * 1e9:.2f} ns")
+    if found[0] >= EARLY_START + EARLY_WINDOW:
         early = wf.frequency(table["time"], table["tank"], 0.0, start=EARLY_START, stop=found[0])
-        if abs(early / target - 1) <= PRESET_TOLERANCE:
-            return vctrl, table
-        vctrl += (target - early) / gain
-    raise BenchError("the start run was not made")
+        if abs(early / target - 1) > PRESET_TOLERANCE:
+            vctrl += (target - early) / gain
+            table = corner.run("start0", loop_body(corner, "start0", band, vctrl, [], stop), COLUMNS)
+    return vctrl, table
 
 
 def place_reference(corner, band, vctrl, late, buffer_delay, first=None):
