@@ -30,8 +30,8 @@ behavioural start-up bench runs dq_ctrl itself through ngspice's d_cosim.
 ## Results
 
 Every figure below comes from one `signoff run` of `.ci/run` on a clean
-clone of the commit that added the model's phase-drawn feedback (see the CI
-budget), with the bench and corner named. "schematic" figures are transistor
+clone of commit c9a63ae (see the CI budget), with the bench and corner
+named. "schematic" figures are transistor
 blocks with estimated wiring, "model" figures come from the behavioural loop
 fitted to schematic block runs at the same corner, and "RTL" figures from the
 controller's benches. Nothing is extracted yet. Where two figures share a
@@ -86,7 +86,9 @@ Jitter, reference spur, quadrature error and duty on the extracted divider,
 and the controller's flow are not built yet and stand in `signoff/pending`.
 
 The typical tuning curves are in `doc/vco_tuning.png` and the lock transient
-of the loop bench in `doc/lock_transient.png`.
+of the loop bench in `doc/lock_transient.png`. Both still come from the runs
+before c9a63ae (nine control voltages a band, and 0.6 us of loop), and
+have not been redrawn.
 
 ## Blocks
 
