@@ -13,7 +13,6 @@ rdrive_p drive_p tank_p 50
 rdrive_n drive_n tank_n 50
 
 * bias
-vcm vb_cm 0 {0.85*vdd}
 iqdiv vdd ib_qdiv 50u
 idiv2 vdd ib_div2 50u
 iobuf_i vdd ib_obuf_i 50u
@@ -28,7 +27,7 @@ vtrim1 trim1 0 {vdd}
 vtrim0 trim0 0 {vdd}
 
 * dividers and buffers
-xqdiv tank_p tank_n div_i_p div_i_n div_q_p div_q_n trim5 trim4 trim3 trim2 trim1 trim0 vb_cm ib_qdiv vdd vss qdiv
+xqdiv tank_p tank_n div_i_p div_i_n div_q_p div_q_n trim5 trim4 trim3 trim2 trim1 trim0 ib_qdiv vdd vss qdiv
 xdiv2 div_i_p div_i_n div_q_p div_q_n d2 ib_div2 vdd vss div2
 xdiv8 d2 fb vdd vss div8
 xobuf_i div_i_p div_i_n i_p i_n ib_obuf_i vdd vss obuf

@@ -259,7 +259,8 @@ The divider reached only 8.4 GHz at slow in the divider bench.
   coupling, so the stack is two high. 20 um clock devices reached 8.8 GHz
   but loaded each tank node with 29 fF; 14 um devices with a 0.7 um diode
   divide from 6.2 to 9.0 GHz at slow with 25.6 fF on each tank node. The
-  bias block's vb_cm line is no longer used by qdiv.
+  clock common-mode line vb_cm that the plan gave qdiv has been taken out of
+  qdiv and bias.
 
 The skew trim reached only about +/-0.4 degree with the real loads, against +/-7.75 degrees planned.
   Capacitors on the outputs delay I, but the slave latch follows the late I

@@ -1,6 +1,6 @@
 * bias currents and reference voltages
 .subckt bias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q
-+ vsearch vb_var1 vb_var2 vb_var3 vb_cm pd vdd vss
++ vsearch vb_var1 vb_var2 vb_var3 pd vdd vss
 
 * reference diode and its copy to the PMOS side
 * 8u/2u: long channel, since the copy sees 0.05 V less to 0.25 V more Vds than
@@ -44,10 +44,6 @@ xcvar2 vb_var2 vss cap_cmim w=57u l=57u
 xrvar3 vdd vb_var3 vss rppd w=0.5u l=57.6u
 xcvar3 vb_var3 vss cap_cmim w=57u l=57u
 
-* clock common mode for qdiv, 0.85 vdd
-xrcm_top vdd vb_cm vss rppd w=0.5u l=34.5u
-xrcm_bottom vb_cm vss vss rppd w=0.5u l=196u
-xccm vb_cm vss cap_cmim w=57u l=57u
 
 * wire estimate
 cw_iref iref vss 2f
@@ -65,6 +61,5 @@ cw_vsearch vsearch vss 1.5f
 cw_vb_var1 vb_var1 vss 1.5f
 cw_vb_var2 vb_var2 vss 1.5f
 cw_vb_var3 vb_var3 vss 1f
-cw_vb_cm vb_cm vss 1.5f
 cw_vdd vdd vss 7.5f
 .ends

@@ -17,7 +17,7 @@ xvco vctrl tank_p tank_n band3 band2 band1 band0 vb_var1 vb_var2 vb_var3 ib_vco 
 xcoil tank_p tank_n vdd vss coil
 
 * dividers
-xqdiv tank_p tank_n div_i_p div_i_n div_q_p div_q_n trim5 trim4 trim3 trim2 trim1 trim0 vb_cm ib_qdiv vdd vss qdiv
+xqdiv tank_p tank_n div_i_p div_i_n div_q_p div_q_n trim5 trim4 trim3 trim2 trim1 trim0 ib_qdiv vdd vss qdiv
 xdiv2 div_i_p div_i_n div_q_p div_q_n d2 ib_div2 vdd vss div2
 xdiv8 d2 fb vdd vss div8
 
@@ -27,7 +27,7 @@ xobuf_q div_q_p div_q_n q_p q_n ib_obuf_q vdd vss obuf
 xqed i_p i_n q_p q_n clk dec chop short ofs4 ofs3 ofs2 ofs1 ofs0 qed_en ib_qed vdd vss qed
 
 * bias
-xbias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q vsearch vb_var1 vb_var2 vb_var3 vb_cm pd vdd vss bias
+xbias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q vsearch vb_var1 vb_var2 vb_var3 pd vdd vss bias
 
 * tank, 30 um
 cw_tank_p tank_p vss 4.5f
@@ -66,5 +66,4 @@ cw_vsearch vsearch vss 15f
 cw_vb_var1 vb_var1 vss 15f
 cw_vb_var2 vb_var2 vss 15f
 cw_vb_var3 vb_var3 vss 15f
-cw_vb_cm vb_cm vss 15f
 .ends

@@ -1,13 +1,13 @@
 * CML quadrature divide-by-2, pre-drivers and skew trim
-.subckt qdiv tank_p tank_n i_p i_n q_p q_n trim5 trim4 trim3 trim2 trim1 trim0 vb_cm ib_qdiv vdd vss
+.subckt qdiv tank_p tank_n i_p i_n q_p q_n trim5 trim4 trim3 trim2 trim1 trim0 ib_qdiv vdd vss
 
 * clock coupling from the tank
 * 5.5u square: 25.6 fF on each tank node, 0.47 of the tank swing at the gates
 xcclock_p tank_p clock_p cap_cmim w=5.5u l=5.5u
 xcclock_n tank_n clock_n cap_cmim w=5.5u l=5.5u
 * The clock devices are the latch tails, so their gates are biased from the
-* mirror diode and not from vb_cm, which is left unused. Dropping the separate
-* tail gives the two-high stack its headroom at 1.14 V.
+* mirror diode. Dropping a separate tail gives the two-high stack its
+* headroom at 1.14 V.
 * 5.3k rppd: high-pass corner near 0.3 GHz
 xrbias_p clock_p ib_qdiv vss rppd w=0.5u l=10u
 xrbias_n clock_n ib_qdiv vss rppd w=0.5u l=10u
@@ -170,7 +170,6 @@ cw_tank_p tank_p vss 1f
 cw_clock_p clock_p vss 2f
 cw_tank_n tank_n vss 1f
 cw_clock_n clock_n vss 2f
-cw_vb_cm vb_cm vss 1f
 cw_ib_qdiv ib_qdiv vss 3f
 cw_master_track master_track vss 1.5f
 cw_master_hold master_hold vss 1.5f
