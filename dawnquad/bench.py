@@ -43,7 +43,7 @@ cw_clk clk vss 30f
 """
 
 
-def oscillator_sweep(corner, points, stop=4e-9):
+def oscillator_sweep(corner, points, stop=3e-9):
     """Oscillator frequency at each (band, vctrl), with qdiv as its load.
 
     The same deck times the reference buffer, from the start of the source's
