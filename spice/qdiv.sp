@@ -101,11 +101,13 @@ xpass_q_p0 trim0 select_b drive_q0 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.3
 xhold_q0 drive_q0 select_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * trim bank, I side
-* Bit 0 is a 2.9 fF cmim whose lower plate also has a minimum cmim to vss,
-* which leaves an on-minus-off step of about 1.15 fF at 4 GHz, and bit 1 is
-* two such units. Bits 2 to 4 are single cmims sized from the measured steps
-* for 4.6, 9.1 and 18.2 fF, with switches scaled with them, so that the
+* Bit 0 is a 2.9 fF cmim whose lower plate also has a near-minimum cmim to
+* vss, which leaves an on-minus-off step of about 1.15 fF at 4 GHz, and bit 1
+* is two such units. Bits 2 to 4 are single cmims sized from the measured
+* steps for 4.6, 9.1 and 18.2 fF, with switches scaled with them, so that the
 * carries from code 7 to 8 and 15 to 16 stay near one step.
+* The shunts are 1.15u long, not 1.14u, because a 1.14u square is under the
+* kit's least MIM area of 1.3 um2 (MIM.f) and cannot be drawn.
 xcbank_i_p4 i_p bank_i_p4 cap_cmim w=1.14u l=13.5u
 xswitch_i_p4 bank_i_p4 drive_i4 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
 xcbank_i_n4 i_n bank_i_n4 cap_cmim w=1.14u l=13.5u
@@ -120,22 +122,23 @@ xcbank_i_n2 i_n bank_i_n2 cap_cmim w=1.14u l=3.85u
 xswitch_i_n2 bank_i_n2 drive_i2 vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xcbank_i_p1a i_p bank_i_p1 cap_cmim w=1.14u l=1.6u
 xcbank_i_p1b i_p bank_i_p1 cap_cmim w=1.14u l=1.6u
-xcshunt_i_p1a bank_i_p1 vss cap_cmim w=1.14u l=1.14u
-xcshunt_i_p1b bank_i_p1 vss cap_cmim w=1.14u l=1.14u
+xcshunt_i_p1a bank_i_p1 vss cap_cmim w=1.14u l=1.15u
+xcshunt_i_p1b bank_i_p1 vss cap_cmim w=1.14u l=1.15u
 xswitch_i_p1 bank_i_p1 drive_i1 vss vss sg13_lv_nmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
 xcbank_i_n1a i_n bank_i_n1 cap_cmim w=1.14u l=1.6u
 xcbank_i_n1b i_n bank_i_n1 cap_cmim w=1.14u l=1.6u
-xcshunt_i_n1a bank_i_n1 vss cap_cmim w=1.14u l=1.14u
-xcshunt_i_n1b bank_i_n1 vss cap_cmim w=1.14u l=1.14u
+xcshunt_i_n1a bank_i_n1 vss cap_cmim w=1.14u l=1.15u
+xcshunt_i_n1b bank_i_n1 vss cap_cmim w=1.14u l=1.15u
 xswitch_i_n1 bank_i_n1 drive_i1 vss vss sg13_lv_nmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
 xcbank_i_p0 i_p bank_i_p0 cap_cmim w=1.14u l=1.6u
-xcshunt_i_p0 bank_i_p0 vss cap_cmim w=1.14u l=1.14u
+xcshunt_i_p0 bank_i_p0 vss cap_cmim w=1.14u l=1.15u
 xswitch_i_p0 bank_i_p0 drive_i0 vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 xcbank_i_n0 i_n bank_i_n0 cap_cmim w=1.14u l=1.6u
-xcshunt_i_n0 bank_i_n0 vss cap_cmim w=1.14u l=1.14u
+xcshunt_i_n0 bank_i_n0 vss cap_cmim w=1.14u l=1.15u
 xswitch_i_n0 bank_i_n0 drive_i0 vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 
 * trim bank, Q side
+* shunts 1.15u long, as on the I side
 xcbank_q_p4 q_p bank_q_p4 cap_cmim w=1.14u l=13.5u
 xswitch_q_p4 bank_q_p4 drive_q4 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
 xcbank_q_n4 q_n bank_q_n4 cap_cmim w=1.14u l=13.5u
@@ -150,77 +153,18 @@ xcbank_q_n2 q_n bank_q_n2 cap_cmim w=1.14u l=3.85u
 xswitch_q_n2 bank_q_n2 drive_q2 vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xcbank_q_p1a q_p bank_q_p1 cap_cmim w=1.14u l=1.6u
 xcbank_q_p1b q_p bank_q_p1 cap_cmim w=1.14u l=1.6u
-xcshunt_q_p1a bank_q_p1 vss cap_cmim w=1.14u l=1.14u
-xcshunt_q_p1b bank_q_p1 vss cap_cmim w=1.14u l=1.14u
+xcshunt_q_p1a bank_q_p1 vss cap_cmim w=1.14u l=1.15u
+xcshunt_q_p1b bank_q_p1 vss cap_cmim w=1.14u l=1.15u
 xswitch_q_p1 bank_q_p1 drive_q1 vss vss sg13_lv_nmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
 xcbank_q_n1a q_n bank_q_n1 cap_cmim w=1.14u l=1.6u
 xcbank_q_n1b q_n bank_q_n1 cap_cmim w=1.14u l=1.6u
-xcshunt_q_n1a bank_q_n1 vss cap_cmim w=1.14u l=1.14u
-xcshunt_q_n1b bank_q_n1 vss cap_cmim w=1.14u l=1.14u
+xcshunt_q_n1a bank_q_n1 vss cap_cmim w=1.14u l=1.15u
+xcshunt_q_n1b bank_q_n1 vss cap_cmim w=1.14u l=1.15u
 xswitch_q_n1 bank_q_n1 drive_q1 vss vss sg13_lv_nmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
 xcbank_q_p0 q_p bank_q_p0 cap_cmim w=1.14u l=1.6u
-xcshunt_q_p0 bank_q_p0 vss cap_cmim w=1.14u l=1.14u
+xcshunt_q_p0 bank_q_p0 vss cap_cmim w=1.14u l=1.15u
 xswitch_q_p0 bank_q_p0 drive_q0 vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 xcbank_q_n0 q_n bank_q_n0 cap_cmim w=1.14u l=1.6u
-xcshunt_q_n0 bank_q_n0 vss cap_cmim w=1.14u l=1.14u
+xcshunt_q_n0 bank_q_n0 vss cap_cmim w=1.14u l=1.15u
 xswitch_q_n0 bank_q_n0 drive_q0 vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
-
-* wire estimate, 0.5 fF a pin
-cw_tank_p tank_p vss 1f
-cw_clock_p clock_p vss 2f
-cw_tank_n tank_n vss 1f
-cw_clock_n clock_n vss 2f
-cw_ib_qdiv ib_qdiv vss 3f
-cw_master_track master_track vss 1.5f
-cw_master_hold master_hold vss 1.5f
-cw_latch_i_p latch_i_p vss 3f
-cw_latch_i_n latch_i_n vss 3f
-cw_latch_q_p latch_q_p vss 3f
-cw_latch_q_n latch_q_n vss 3f
-cw_pre_tail_i pre_tail_i vss 1.5f
-cw_pre_tail_q pre_tail_q vss 1.5f
-cw_i_n i_n vss 4f
-cw_q_n q_n vss 4f
-cw_i_p i_p vss 4f
-cw_q_p q_p vss 4f
-cw_vdd vdd vss 6f
-cw_slave_track slave_track vss 1.5f
-cw_slave_hold slave_hold vss 1.5f
-cw_select_b select_b vss 8.5f
-cw_trim5 trim5 vss 8.5f
-cw_drive_i4 drive_i4 vss 2.5f
-cw_drive_q4 drive_q4 vss 2.5f
-cw_drive_i3 drive_i3 vss 2.5f
-cw_drive_q3 drive_q3 vss 2.5f
-cw_drive_i2 drive_i2 vss 2.5f
-cw_drive_q2 drive_q2 vss 2.5f
-cw_drive_i1 drive_i1 vss 2.5f
-cw_drive_q1 drive_q1 vss 2.5f
-cw_drive_i0 drive_i0 vss 2.5f
-cw_drive_q0 drive_q0 vss 2.5f
-cw_bank_i_p4 bank_i_p4 vss 1f
-cw_trim4 trim4 vss 2f
-cw_bank_i_n4 bank_i_n4 vss 1f
-cw_bank_i_p3 bank_i_p3 vss 1f
-cw_trim3 trim3 vss 2f
-cw_bank_i_n3 bank_i_n3 vss 1f
-cw_bank_i_p2 bank_i_p2 vss 1f
-cw_trim2 trim2 vss 2f
-cw_bank_i_n2 bank_i_n2 vss 1f
-cw_bank_i_p1 bank_i_p1 vss 2.5f
-cw_trim1 trim1 vss 2f
-cw_bank_i_n1 bank_i_n1 vss 2.5f
-cw_bank_i_p0 bank_i_p0 vss 1.5f
-cw_trim0 trim0 vss 2f
-cw_bank_i_n0 bank_i_n0 vss 1.5f
-cw_bank_q_p4 bank_q_p4 vss 1f
-cw_bank_q_n4 bank_q_n4 vss 1f
-cw_bank_q_p3 bank_q_p3 vss 1f
-cw_bank_q_n3 bank_q_n3 vss 1f
-cw_bank_q_p2 bank_q_p2 vss 1f
-cw_bank_q_n2 bank_q_n2 vss 1f
-cw_bank_q_p1 bank_q_p1 vss 2.5f
-cw_bank_q_n1 bank_q_n1 vss 2.5f
-cw_bank_q_p0 bank_q_p0 vss 1.5f
-cw_bank_q_n0 bank_q_n0 vss 1.5f
 .ends

@@ -268,8 +268,9 @@ about 1000 s each, now hold the cores longer ahead of the loop.
 | dead_zone | 3 | 204 to 221 | nine phase errors, 6.5 reference cycles each at 10 ps steps |
 | logic | 1 | 19 | Verilator build and bench, Icarus reset test |
 
-The two [[fault]] entries rerun the model bench at typical and 245 MHz (the
-loop_bandwidth row) and the logic bench, after the rows.
+The three [[fault]] entries rerun the model bench at typical and 245 MHz (the
+loop_bandwidth row), the logic bench, and the vco bench at every corner (the
+band overlap row), after the rows.
 
 ## Layout of the repository
 
