@@ -403,3 +403,95 @@ def level_for(levels, values, target, degree=3):
     if not inside:
         raise MeasurementError(f"{target:g} lies outside the values from {low:g} to {high:g}")
     return float(min(inside, key=lambda r: abs(r - centre)))
+
+
+def smallest_swing(t, v, start, stop, level=0.0):
+    """Smallest peak-to-peak of v over the whole cycles between start and stop.
+
+    A cycle runs from one rising crossing of level to the next.
+    """
+    t, v = _check(t, v)
+    edges = _window(crossings(t, v, level, "rise"), start, stop)
+    if len(edges) < 2:
+        raise MeasurementError("fewer than two rising edges in the window")
+    swings = []
+    for first, second in zip(edges[:-1], edges[1:]):
+        inside = v[(t > first) & (t < second)]
+        if len(inside) < 2:
+            raise MeasurementError("a cycle holds fewer than two points")
+        swings.append(float(np.max(inside) - np.min(inside)))
+    return min(swings)
+
+
+def edge_skews(t, i_wave, q_wave, f, start, stop, level=0.0):
+    """Rising-edge and falling-edge skews of Q behind I, in degrees less 90.
+
+    Each I edge in the window is paired with the next Q edge of the same
+    direction, and the delays are averaged. Positive when Q is late.
+    """
+    if f <= 0:
+        raise MeasurementError("need a positive frequency")
+    skews = []
+    for edge in ("rise", "fall"):
+        i_edges = _window(crossings(t, i_wave, level, edge), start, stop)
+        q_edges = crossings(t, q_wave, level, edge)
+        if len(i_edges) == 0:
+            raise MeasurementError(f"no {edge} of I in the window")
+        k = np.searchsorted(q_edges, i_edges, side="right")
+        if np.any(k >= len(q_edges)):
+            raise MeasurementError(f"an I {edge} has no Q {edge} after it")
+        delays = q_edges[k] - i_edges
+        if np.any(delays * f >= 1.0):
+            raise MeasurementError(f"Q has a gap of a whole period after an I {edge}")
+        skews.append(float(np.mean(delays)) * f * 360.0 - 90.0)
+    return skews[0], skews[1]
+
+
+def clock_figures(t, clocks, f, start, stop, tolerance=1e-3):
+    """Lowest and highest duty cycle and smallest swing over several differential clocks.
+
+    clocks is a sequence of waveforms on the time points t, each crossing 0
+    at its edges. Each must run at f within tolerance over the window, so a
+    divider that stopped or runs free fails rather than giving a duty.
+    Returns (lowest duty, highest duty, smallest swing, duties, swings), the
+    duties as fractions.
+    """
+    if len(clocks) == 0:
+        raise MeasurementError("no clocks")
+    duties, swings = [], []
+    for number, wave in enumerate(clocks):
+        running = frequency(t, wave, 0.0, start, stop)
+        if abs(running / f - 1) > tolerance:
+            raise MeasurementError(f"clock {number} runs at {running / 1e9:.4f} GHz, not {f / 1e9:.4f} GHz")
+        duties.append(duty_cycle(t, wave, 0.0, start, stop))
+        swings.append(smallest_swing(t, wave, start, stop))
+    return min(duties), max(duties), min(swings), duties, swings
+
+
+def decision_threshold(levels, decisions):
+    """Input level at which a comparator's decision flips, the side on which it is high, and the width of its dither.
+
+    levels are the inputs at each decision and decisions the results (true
+    for high). The side is the one on which the high decisions lie on
+    average, +1 above the low ones and -1 below. The threshold is the
+    midpoint between the innermost high and low levels, and the width is
+    how far those two overlap (0 when they are cleanly apart), which is
+    what a comparator that dithers near its threshold leaves. Fails when
+    every decision went one way.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if levels.ndim != 1 or levels.shape != decisions.shape:
+        raise MeasurementError("need one decision for each level")
+    if not np.all(np.isfinite(levels)):
+        raise MeasurementError("a level is not finite")
+    high, low = levels[decisions], levels[~decisions]
+    if len(high) == 0 or len(low) == 0:
+        raise MeasurementError("every decision went the same way, so the threshold lies outside the levels")
+    if high.mean() == low.mean():
+        raise MeasurementError("high and low decisions lie at the same mean level")
+    if high.mean() > low.mean():
+        inner_high, inner_low, side = high.min(), low.max(), 1
+    else:
+        inner_high, inner_low, side = high.max(), low.min(), -1
+    return 0.5 * (inner_high + inner_low), side, max(0.0, side * (inner_low - inner_high))

@@ -1,0 +1,189 @@
+"""Quadrature path of the duty and quad benches: qdiv from a tank-like source to the lane loads and qed."""
+
+import os
+import sys
+
+from dawnquad import deck
+from dawnquad import waveform as wf
+from dawnquad.deck import CONTROL, REFERENCE_EDGE, BenchError
+
+INPUT = 7.84e9
+OUTPUT = INPUT / 2
+AMPLITUDE = 0.4
+SOURCE_IMPEDANCE = 50.0
+BIAS = 50e-6
+STEPS = 50
+FREQUENCY_TOLERANCE = 1e-3
+
+# The quadrature rows name no reference frequency. The comparator clock then
+# runs at the top of its range, half of a 250 MHz reference.
+REFERENCE_MHZ = 250
+
+# The XOR's two tails carry 1.2 mA into its two 350 ohm loads, so its
+# outputs and the average sit about 0.21 V below vdd.
+DETECTOR_DROP = 0.21
+
+CLOCKS = ("far_i", "far_q")
+
+
+class Corner(deck.Corner):
+    def __init__(self, environ):
+        super().__init__({"SIGNOFF_FREF_MHZ": str(REFERENCE_MHZ), **environ})
+
+    @property
+    def clock_period(self):
+        return 2.0 / self.fref
+
+
+def run(bench):
+    """Run bench on the corner that signoff sets, and exit non-zero if a simulation fails."""
+    try:
+        bench(Corner(os.environ))
+    except (BenchError, wf.MeasurementError, OSError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def trim_levels(code):
+    """trim5 to trim0 for a signed code: trim5 picks the Q bank, the rest its size."""
+    if not -31 <= code <= 31 or int(code) != code:
+        raise BenchError(f"trim code {code} is not an integer from -31 to +31")
+    word = (32 if code > 0 else 0) | abs(int(code))
+    return {f"trim{k}": (word >> k) & 1 for k in range(6)}
+
+
+def ofs_levels(code):
+    if not 0 <= code <= 31 or int(code) != code:
+        raise BenchError(f"ofs code {code} is not an integer from 0 to 31")
+    return {f"ofs{k}": (int(code) >> k) & 1 for k in range(5)}
+
+
+def set_codes(vdd, levels):
+    """Control lines that set code sources, each level 0 or 1."""
+    return "".join(f"alter v{name} dc = {vdd * value:g}\n" for name, value in levels.items())
+
+
+def circuit(corner, divider=True, detector=True):
+    """The bench circuit with its sources, the trim at 0 and ofs at its reset value 16.
+
+    divider=False leaves out div2 with its dummy and div8's first stage, and
+    detector=False leaves out qed, for comparisons with lighter loads.
+    """
+    vdd = corner.vdd
+    period = corner.clock_period
+    codes = {**trim_levels(0), **ofs_levels(16), "chop": 0, "short": 0, "qed_en": 1}
+    bias_lines = ["qdiv", "div2", "obuf_i", "obuf_q", "qed"]
+    if not divider:
+        bias_lines.remove("div2")
+    if not detector:
+        bias_lines.remove("qed")
+    lines = [
+        f"vvdd vdd 0 {vdd:g}",
+        "vvss vss 0 0",
+        "",
+        "* tank-like drive around vdd",
+        f"vdrive_p drive_p vdd sin(0 {AMPLITUDE:g} {INPUT:g} 0 0 0)",
+        f"vdrive_n drive_n vdd sin(0 {AMPLITUDE:g} {INPUT:g} 0 0 180)",
+        f"rdrive_p drive_p tank_p {SOURCE_IMPEDANCE:g}",
+        f"rdrive_n drive_n tank_n {SOURCE_IMPEDANCE:g}",
+        "",
+        "* bias",
+        *(f"i{line} vdd ib_{line} {BIAS:g}" for line in bias_lines),
+        "",
+        "* codes",
+        *(f"v{name} {name} 0 {vdd * value:g}" for name, value in codes.items()),
+        "",
+        "* comparator clock, high (reset) first, falls 2 ns in",
+        f"vclock clock_source 0 pulse({vdd:g} 0 2n {REFERENCE_EDGE:g} {REFERENCE_EDGE:g} "
+        f"{period / 2 - REFERENCE_EDGE:g} {period:g})",
+        f"rclock clock_source clk {SOURCE_IMPEDANCE:g}",
+        "",
+        "* dividers, buffers and detector",
+        "xqdiv tank_p tank_n div_i_p div_i_n div_q_p div_q_n trim5 trim4 trim3 trim2 trim1 trim0 ib_qdiv vdd vss qdiv",
+    ]
+    if divider:
+        lines += [
+            "xdiv2 div_i_p div_i_n div_q_p div_q_n d2 ib_div2 vdd vss div2",
+            "xdiv8_first d2 q1 vdd vss div8_first",
+        ]
+    lines += [
+        "xobuf_i div_i_p div_i_n i_p i_n ib_obuf_i vdd vss obuf",
+        "xobuf_q div_q_p div_q_n q_p q_n ib_obuf_q vdd vss obuf",
+    ]
+    if detector:
+        lines.append("xqed i_p i_n q_p q_n clk dec chop short ofs4 ofs3 ofs2 ofs1 ofs0 qed_en ib_qed vdd vss qed")
+    lines += [
+        "",
+        "* lane loads",
+        *(f"xlane_{net} {net} far_{net} vss lane_load" for net in ("i_p", "i_n", "q_p", "q_n")),
+        "",
+        "* wires of the top level",
+        "cw_tank_p tank_p vss 4.5f",
+        "cw_tank_n tank_n vss 4.5f",
+        *(f"cw_div_{net} div_{net} vss 7.5f" for net in ("i_p", "i_n", "q_p", "q_n")),
+        *(f"cw_{net} {net} vss 4.5f" for net in ("i_p", "i_n", "q_p", "q_n")),
+        *(f"cw_ib_{line} ib_{line} vss 15f" for line in bias_lines),
+        "cw_clk clk vss 30f",
+    ]
+    if divider:
+        lines += [
+            "cw_d2 d2 vss 3f",
+            "* div8's own wires on d2 and q1, which its first stage drives alone here",
+            "cw_d2_div8 d2 vss 2f",
+            "cw_q1 q1 vss 4f",
+        ]
+
+    # Both CML dividers are symmetric, so a balanced start would never
+    # toggle. The detector's filter starts at its common mode, because
+    # from the XOR's static output at the operating point it would take 50 ns
+    # to come back.
+    start = ["v(xqdiv.latch_i_p)=1.0 v(xqdiv.latch_i_n)=0.8 v(xqdiv.latch_q_p)=1.0 v(xqdiv.latch_q_n)=0.8"]
+    if divider:
+        start.append("v(xdiv2.master_p)=1.0 v(xdiv2.master_n)=0.8")
+    if detector:
+        common = vdd - DETECTOR_DROP
+        start.append(" ".join(f"v(xqed.{node})={common:g}" for node in ("mid_p", "mid_n", "avg_p", "avg_n")))
+    lines += ["", ".ic " + "\n+ ".join(start), ""]
+    return "\n".join(lines)
+
+
+DERIVED = {
+    "far_i": "v(far_i_p) - v(far_i_n)",
+    "far_q": "v(far_q_p) - v(far_q_n)",
+    "xor": "v(xqed.xor_p) - v(xqed.xor_n)",
+    "common": "(v(xqed.xor_p) + v(xqed.xor_n)) / 2",
+}
+
+
+def transient(name, cycles, vectors):
+    """Control lines for a run of a whole number of output cycles, written to NAME.txt."""
+    step = 1.0 / INPUT / STEPS
+    stop = cycles / OUTPUT
+    lines = [f"tran {step:g} {stop:g} 0 {step:g}"]
+    lines += [f"let {vector} = {DERIVED[vector]}" for vector in vectors if vector in DERIVED]
+    lines.append(f"wrdata {name}.txt {' '.join(vectors)}")
+    return "\n".join(lines) + "\n"
+
+
+def window(settle, measured):
+    """Start and stop of the measured output cycles."""
+    return settle / OUTPUT, (settle + measured) / OUTPUT
+
+
+def lane_clocks(table, settle, measured):
+    """Duty cycles, smallest swings and the quadrature skew at the lane loads' far ends."""
+    time = table["time"]
+    start, stop = window(settle, measured)
+    lowest, highest, smallest, duties, swings = wf.clock_figures(
+        time, [table[name] for name in CLOCKS], OUTPUT, start, stop, FREQUENCY_TOLERANCE)
+    skew = wf.quadrature_skew(time, table["far_i"], table["far_q"], OUTPUT, start, measured)
+    rise, fall = wf.edge_skews(time, table["far_i"], table["far_q"], OUTPUT, start, stop)
+    return {"lowest": lowest, "highest": highest, "smallest": smallest, "duty": duties, "swing": swings,
+            "skew": skew, "skew_rise": rise, "skew_fall": fall}
+
+
+def detector_average(table, settle, measured):
+    """Mean of the XOR's differential output over the measured cycles."""
+    start, stop = window(settle, measured)
+    return wf.integral(table["time"], table["xor"], start, stop) / (stop - start)
