@@ -9,7 +9,7 @@ PYTHON ?= python3
 all: loop
 
 # whole transistor loop and the model's comparison at the typical corner
-loop:
+loop: extract
 	signoff sim $(CONFIG) loop --corner typ
 
 check: test signoff
@@ -56,7 +56,7 @@ signoff: extract
 LOOP_TABLE := build/signoff/dawnquad.sim.loop/spec/loop/typ_fref_mhz_245/loop.txt
 
 # tuning curve and lock transient for the docs, after a fresh loop run
-plots:
+plots: extract
 	rm -f $(LOOP_TABLE)
 	signoff sim $(CONFIG) loop --corner typ
 	signoff sim $(CONFIG) vco --corner typ

@@ -41,8 +41,11 @@ table says so, and the part stands in ``signoff/pending``.
      - 5-bit comparator offset trim searched with the inputs shorted during
        the band search, and large input devices (sigma at most 1.5 mV).
      - qed carries the trim in the transistor loop. The ``logic`` bench case
-       with a 3 degree offset and 3 degree drift ends at 0.08 degree. The quad
-       bench printout of the offset before and after trim is not built yet.
+       with a 3 degree offset and 3 degree drift ends at 0.08 degree. The
+       ``quad`` bench prints the comparator's offset before and after the
+       offset search that dq_ctrl picks on each mismatch sample (typ sample 1
+       on the schematic: 1.14 mV before, 0.39 mV after). quad_error is still
+       missed at slow and fast and stands in ``signoff/pending``.
    * - R3
      - A missing reference stops clk with lock high while DN rails vctrl.
      - breaks the specification
@@ -103,7 +106,9 @@ table says so, and the part stands in ``signoff/pending``.
      - breaks the bench rule for four rows
      - Both benches carry div2 with its dummy, div8's first stage, obuf with
        lane loads and qed.
-     - quad and duty benches: not built yet.
+     - ``duty`` and ``quad`` carry these loads at every corner. duty at
+       slow on the extracted qdiv, once with them and once without, is not
+       run yet.
    * - R10
      - A trim that saturates on one side raises no error (thresholds +40
        and +16 give a mean of +23, five steps off).
@@ -164,7 +169,9 @@ table says so, and the part stands in ``signoff/pending``.
      - breaks quad_error
      - A CML pre-driver per phase inside qdiv carries the banks. obuf is one
        4 mA stage driven by it.
-     - ``qdiv_trim`` at every corner (qdiv_trim_up, qdiv_trim_down).
+     - ``qdiv_trim`` at every corner (qdiv_trim_up, qdiv_trim_down), on the
+       extracted qdiv, and the ``quad`` bench, whose code search moves the
+       skew through the banks on each mismatch sample.
    * - R17
      - vctrl carries 20 to 35 mV of ripple at twice the oscillator frequency
        from the varactor channels.
@@ -215,7 +222,9 @@ table says so, and the part stands in ``signoff/pending``.
      - Bank bits sized from a differential .ac of drawable units, a 250 ohm
        pre-driver, the pole at 4.47 GHz with the whole bank on.
      - ``qdiv_trim`` (qdiv_trim_step, qdiv_trim_monotonic) and ``divider``
-       at trim 31 and 63, which prints the swing.
+       at trim 31 and 63, which prints the swing, both on the extracted
+       qdiv, whose bank units are drawn at the schematic's sizes, and the
+       ``duty`` bench's output_swing row at trim 0.
    * - R24
      - adc_bridge places a model edge up to one step late, and a three-point
        fit gives one gain for a varying Kvco.

@@ -405,3 +405,37 @@ The settle run's mean offset at fast moved 1.7 ps between 20 and 10 ps steps.
   0.4 ps on both, but the half-step check now covers the mean too, and it
   stopped both fast runs in CI. The model runs at 10 ps steps, with 5 ps for
   the rerun.
+
+The bank's smallest shunt capacitor failed DRC once drawn.
+  A 1.14 um square cap_cmim is 1.2996 um2, under the kit's least MIM area of
+  1.3 um2 (MIM.f). The twelve shunts are now 1.14 by 1.15 um, and the
+  schematic follows.
+
+The drawn qdiv carries several times the wiring that its schematic estimated.
+  Extraction gives about 22 fF on each latch node (3 fF estimated), 12.9 fF
+  on each pre-driver output (4 fF), 11.2 fF on each clock line (2 fF) and
+  2.9 to 5 fF on the bank nodes. On the extracted block the divider still
+  passes 9.2 GHz at slow, but the swing at the lane load with the I bank
+  full falls from 613 to 546 mVppd there, and the trim range at typical from
+  7.63 / 7.55 to 7.56 / 7.48 degrees. qdiv alone with its loads divides up
+  to 10.4 GHz at slow.
+
+Magic's extraction more than doubled qdiv's transistor count.
+  Each gate finger of a PCell comes out as a device of its own, 157 in place
+  of the schematic's 71, which took the qdiv_trim run at typical from about
+  270 to 470 s and would have slowed the whole-loop run by about a quarter.
+  The benches now simulate the same extraction with the fingers of each
+  device merged back into one instance with ng, its junction areas summed
+  (layout/fingers.py, set as qdiv's extracted netlist). Every wiring
+  capacitor is kept. qdiv_trim at typical gives 7.56 / 7.48 degrees of range
+  on the merged netlist and 7.27 / 7.20 on Magic's own, a difference we have
+  not traced.
+
+The quad bench missed and stopped on some samples at every corner.
+  With 8 mismatch samples at each corner, 2 slow and 4 fast samples stopped
+  in a first signoff sim (2 typ, 2 slow and 4 fast in CI),
+  either because the comparator's threshold search saw every decision go one
+  way (the threshold lay outside the levels tried) or because ngspice
+  stopped the fit run with 'Timestep too small'. The trimmed error reached
+  3.51 degrees at slow, 2.31 at fast and 2.26 at typical (CI) against the
+  2.0 limit, with 0.01 to 1.96 degrees in the other samples. Open.

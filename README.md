@@ -29,13 +29,16 @@ behavioural start-up bench runs dq_ctrl itself through ngspice's d_cosim.
 
 ## Results
 
-Every figure below comes from one `signoff run` of `.ci/run` on a clean
-clone of commit c9a63ae (see the CI budget), with the bench and corner
-named. "schematic" figures are transistor
-blocks with estimated wiring, "model" figures come from the behavioural loop
-fitted to schematic block runs at the same corner, and "RTL" figures from the
-controller's benches. Nothing is extracted yet. Where two figures share a
-cell they are at 240 and 250 MHz.
+The first table comes from one `signoff run` of `.ci/run` on a clean clone
+of commit c9a63ae, before qdiv was drawn, with the bench and corner named.
+"schematic" figures are transistor blocks with estimated wiring, "model"
+figures come from the behavioural loop fitted to block runs at the same
+corner, and "RTL" figures from the controller's benches. Where two figures
+share a cell they are at 240 and 250 MHz. The second table gives the rows
+that the drawn qdiv bears on, from the `.ci/run` of commit cb6482d, where
+every bench that holds qdiv simulates its extraction ("extracted": qdiv from
+its layout, the other blocks as schematic). The duty and quadrature rows
+take the worst of 8 mismatch samples at each corner.
 
 | Row | Limit | typ | slow | fast | Bench, source |
 |---|---|---|---|---|---|
@@ -64,6 +67,21 @@ cell they are at 240 and 250 MHz.
 | band held from -40 to 125 C, margin inside vmon (mV) | at least 10 | 41.0 | 16.5 | 38.6 | band_temperature, schematic |
 | logic bench failures / cases / unknowns after reset | 0 / at least 6 / 0 | 0 / 18 / 0 | | | logic, RTL |
 
+| Row (drawn qdiv, run of cb6482d) | Limit | typ | slow | fast | Bench, source |
+|---|---|---|---|---|---|
+| qdiv alone, highest input divided by 2 at trim 31 (GHz) | at least 8.8 | 11.2 | 10.4 | 11.2 | qdiv_range, extracted |
+| divider, highest input passed (GHz) | at least 8.8 | 9.6 | 9.2 | 9.6 | divider, extracted |
+| swing at the lane load with the I bank full (mVppd) | | 801 | 618 | 778 | divider, extracted |
+| lowest duty cycle of I and Q (%) | at least 48 | 49.22 | 49.14 | 49.27 | duty, extracted |
+| highest duty cycle of I and Q (%) | at most 52 | 50.57 | 50.79 | 50.50 | duty, extracted |
+| smallest swing at the lane loads, trim at zero (mVppd) | at least 600 | 766.9 | 643.6 | 766.6 | duty, extracted |
+| quadrature error after trim, samples that ended (deg) | at most 2.0 | 2.26 (6 of 8) | 3.51 (6 of 8) | 2.31 (4 of 8) | quad, extracted |
+
+The quad bench is not yet sound. In 8 of its 24 runs the comparator's
+threshold search saw every decision go one way, or ngspice stopped a run at
+'Timestep too small', and three of the samples that ended are above the
+limit. The row stands in `signoff/pending`.
+
 The divider figures are the last passing points of a 0.4 GHz grid that ends
 at 9.6 and 6.2 GHz. The settle runs are 0.8 us long, and each agrees with its
 rerun at half the step within 0.13 ps on the lock error and the mean
@@ -82,8 +100,9 @@ offset of -7.0, -12.0 and +2.8 ps. qdiv's untrimmed skew is -0.30, -0.21 and
 start-up figures in the Controller section come from the logic bench's plant
 model, and the start-up model locks after about 1996 controller clocks at
 every corner, since the loop settles inside the 2 us vmon blanking.
-Jitter, reference spur, quadrature error and duty on the extracted divider,
-and the controller's flow are not built yet and stand in `signoff/pending`.
+Jitter, reference spur and the controller's flow are not built yet, and the
+quadrature error after trim is still missed at slow and fast. All stand in
+`signoff/pending`.
 
 The typical tuning curves are in `doc/vco_tuning.png` and the lock transient
 of the loop bench in `doc/lock_transient.png`. Both still come from the runs
@@ -109,7 +128,18 @@ have not been redrawn.
 | bias | mirrors from iref, rppd dividers for vsearch and the varactor biases | 14 | 0.47 mA |
 
 The currents come from each block's own testbench at typical, not from the
-whole loop, whose supply figure is in the power row above. A positive trim
+whole loop, whose supply figure is in the power row above.
+
+qdiv is the one drawn block (`layout/qdiv.py`, 63.2 by 94.9 um, 5993 um2).
+Its master latch, I pre-driver and I bank are the mirror image of the slave
+latch, Q pre-driver and Q bank about the block's vertical axis, and the two
+clock lines swap tracks at that axis, so both extract at 11.2 fF. signoff
+finds it DRC-clean and LVS-matched in `signoff/qdiv.toml`. The benches take
+Magic's extraction (capacitance only) with each device's fingers merged back
+into one multi-finger instance (`layout/fingers.py`), which keeps every
+wiring capacitor and halves the transistor count that the benches simulate.
+
+![qdiv layout](doc/qdiv_layout.png) A positive trim
 code (trim[5] high) loads Q and moves the skew positive.
 
 ## Ports of the analog top
@@ -216,7 +246,8 @@ microseconds.
 
 The project needs ngspice 45 with the PDK's OSDI models, OpenVAF, Verilator
 and Icarus Verilog, the PDK under `$PDK_ROOT` (ihp-sg13g2), Python 3 with the
-packages in `requirements.txt`, and `signoff`, the sign-off command installed
+packages in `requirements.txt`, a Python with KLayout's module in
+`$PYTHON_EXE` for the PDK's PCells, and `signoff`, the sign-off command installed
 on the machine. `signoff` compares every figure with the specification's
 limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list,
@@ -225,6 +256,8 @@ OPEN means that everything that failed is on the pending list,
 | Command | What it does |
 |---|---|
 | `make` | runs the loop bench at the typical corner (the whole transistor loop, then the model's comparison) and prints its figures |
+| `make layout`, `make extract` | draw qdiv into `build/gds/qdiv.gds`, then extract it and merge its fingers for the benches (every signoff target does both first) |
+| `make layout-picture` | redraws `doc/qdiv_layout.png` from the GDS |
 | `make logic` | builds and runs the controller's Verilator bench and its Icarus reset test |
 | `make check` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
 | `make plots` | redraws the tuning curves and the lock transient from fresh runs |
@@ -238,7 +271,10 @@ Until a block is drawn, every net inside it carries a capacitor to vss of
 0.5 fF for each device terminal on the net, and at least 1 fF (the `cw_*`
 capacitors in each block). Nets between blocks carry 0.15 fF per um of the
 route length estimated from the floor plan, in `spice/dawnquad.sp`. A drawn
-block loses these and is simulated from its extraction.
+block loses these and is simulated from its extraction. qdiv, the one
+drawn so far, shows how far the rule falls short on fast nets: its latch
+nodes extract at about 22 fF against 3 fF estimated, and its outputs at
+12.9 fF against 4 fF (`doc/failures.rst`).
 
 ## CI budget
 
@@ -278,6 +314,7 @@ band overlap row), after the rows.
 |---|---|
 | `spice/` | one block a file, and the top `dawnquad.sp`, which decks include |
 | `benches/` | ngspice decks and the lane load model |
+| `layout/` | the script that draws qdiv, the finger merge of its extraction, and the layout picture |
 | `model/` | the Verilog-A oscillator and the settle and start-up deck templates |
 | `rtl/` | the controller dq_ctrl and its d_cosim wrapper |
 | `tb/` | the controller's Verilator bench with its plant model, and the Icarus reset test |
