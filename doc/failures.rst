@@ -439,3 +439,11 @@ The quad bench missed and stopped on some samples at every corner.
   stopped the fit run with 'Timestep too small'. The trimmed error reached
   3.51 degrees at slow, 2.31 at fast and 2.26 at typical (CI) against the
   2.0 limit, with 0.01 to 1.96 degrees in the other samples. Open.
+
+lock_short stopped at slow and 240 MHz once qdiv was extracted.
+  In its first start run (6.67 ns, no reference) the tank swung 1.79 Vppd
+  but fb never moved, so the bench found no feedback edge. The loop decks
+  kick the tank but set no initial condition on the CML dividers, and the
+  extracted qdiv is balanced enough to sit in its symmetric state. The
+  divider bench gives its latches an initial condition for this reason. Not
+  yet mended, and the three lock_short rows stand in ``signoff/pending``.
