@@ -282,30 +282,32 @@ nodes extract at about 22 fF against 3 fF estimated, and its outputs at
 ## CI budget
 
 Times are wall-clock seconds of one run (one corner, one sample) in the
-`signoff run` of `.ci/run` on an 8-core machine with an empty HOME, read from
-the times of each run folder's first and last files. signoff runs eight runs
-at once and starts the benches in the order of the specification's rows, so
-the loop, the longest run, starts once the vco, divider, model and startup
-runs ahead of it have freed the cores (1032 s in). The whole `.ci/run`
-took 4769 s (79.5 minutes), of which the spec check took 4496 s and the two
-planted faults 265 s after it. That is over the hour aimed at. An earlier
-run of the same benches with the settle model at 20 ps steps took 3474 s
-(57.9 minutes), with the loop starting 786 s in, and the 10 ps settle runs,
-about 1000 s each, now hold the cores longer ahead of the loop.
+`signoff run` of `.ci/run` on a clean clone of cb6482d on an 8-core machine
+with an empty HOME, read from the times of each run folder's first and last
+files. signoff runs eight runs at once and starts the benches in the order
+of the specification's rows, so the loop, the longest run, starts once the
+vco, divider, model and startup runs ahead of it have freed the cores (1018 s
+in). `signoff/qdiv.toml` runs beside it and took about 3 minutes. The whole
+`.ci/run` of the run before, on c9a63ae, took 4769 s here, and the project's
+own CI ran main at 2031b07 in 3248 s. Part of the cb6482d run shared the
+machine with other simulations, so its times are upper bounds.
 
 | Bench | Runs | Seconds a run | What sets it |
 |---|---|---|---|
-| loop | 1 (typ, 245 MHz) | 3472 | 0.5 us of the whole loop at 2.5 ps steps, about 320 MOS, after a seven-point band search and three start runs, then the block fits and two 0.25 us model runs at 20 and 10 ps steps |
-| lock_short | 6 | 897 to 1148 | band search, three to four start runs, ten cycles of the whole loop |
-| settle | 6 | 982 to 1032 | block fits, then two 0.8 us model runs at 10 and 5 ps steps |
-| vco | 3 | 331 to 368 | 16 bands by 5 control voltages, 3 ns each, with qdiv and bias |
-| divider | 3 | 350 to 367 | up to 8 input frequencies at trim 31, then trim 63, 208 input cycles each |
-| startup | 6 | 472 to 573 | fits of 26 oscillator points, pump, filter, vmon and two trim codes, then 16.6 us of model at 20 ps steps |
-| model | 7 (240 and 250 MHz at each corner, 245 MHz at typ) | 217 to 300 | the band search, a 12 ns whole-IP run for the divider delay, detector runs |
-| qdiv_trim | 3 | 349 to 383 | 11 codes of 28 output cycles at 200 steps a cycle |
-| band_temperature | 3 | 312 to 327 | 16 bands at 2.5 ns, then 20 points of 4 ns at -40 and 125 C |
-| dead_zone | 3 | 204 to 221 | nine phase errors, 6.5 reference cycles each at 10 ps steps |
-| logic | 1 | 19 | Verilator build and bench, Icarus reset test |
+| loop | 1 (typ, 245 MHz) | 3472 (c9a63ae run) | 0.5 us of the whole loop at 2.5 ps steps, about 320 MOS, after a seven-point band search and three start runs, then the block fits and two 0.25 us model runs at 20 and 10 ps steps |
+| lock_short | 6 | up to 1215 | band search, three to four start runs, ten cycles of the whole loop |
+| settle | 6 | 661 to 764 | block fits, then two 0.8 us model runs at 10 and 5 ps steps |
+| vco | 3 | 492 to 560 | 16 bands by 5 control voltages, 3 ns each, with qdiv and bias |
+| divider | 3 | 494 to 504 | up to 8 input frequencies at trim 31, then trim 63, 208 input cycles each |
+| startup | 6 | 371 to 459 | fits of 26 oscillator points at 3 ns, pump, filter, vmon and two trim codes, then 16.6 us of model at 20 ps steps |
+| model | 7 (240 and 250 MHz at each corner, 245 MHz at typ) | 294 to 321 | the band search, a 12 ns whole-IP run for the divider delay, detector runs |
+| quad | 24 (8 samples a corner) | 120 to 311 | XOR averages at three codes, the comparator's thresholds, dq_ctrl's searches in Verilator, a final run |
+| duty | 24 (8 samples a corner) | 24 to 31 | 41 input cycles at 50 steps a cycle |
+| qdiv_trim | 3 | 274 to 281 | 11 codes of 28 output cycles at 200 steps a cycle |
+| band_temperature | 3 | 194 to 208 | 16 bands at 2.5 ns, then 20 points of 4 ns at -40 and 125 C |
+| dead_zone | 3 | 117 to 127 | nine phase errors, 6.5 reference cycles each at 10 ps steps |
+| logic | 1 | 13 | Verilator build and bench, Icarus reset test |
+| qdiv_range (qdiv.toml) | 3 | about 65 to 76 | five input frequencies, 46 cycles each, qdiv alone with its loads |
 
 The three [[fault]] entries rerun the model bench at typical and 245 MHz (the
 loop_bandwidth row), the logic bench, and the vco bench at every corner (the
