@@ -81,7 +81,8 @@ def supplies(vdd):
 
 def kick(tank, vdd):
     """A 40 mV difference across the tank at the operating point starts the oscillator."""
-    return f".ic v({tank}tank_p)={vdd + 0.02:g} v({tank}tank_n)={vdd - 0.02:g}\n"
+    return (f".ic v({tank}tank_p)={vdd + 0.02:g} v({tank}tank_n)={vdd - 0.02:g}\n"
+            f".ic v({tank}xqdiv.latch_i_p)={vdd - 0.2:g} v({tank}xqdiv.latch_i_n)={vdd - 0.4:g}\n")
 
 
 def run(bench):

@@ -445,5 +445,8 @@ lock_short stopped at slow and 240 MHz once qdiv was extracted.
   but fb never moved, so the bench found no feedback edge. The loop decks
   kick the tank but set no initial condition on the CML dividers, and the
   extracted qdiv is balanced enough to sit in its symmetric state. The
-  divider bench gives its latches an initial condition for this reason. Not
-  yet mended, and the three lock_short rows stand in ``signoff/pending``.
+  divider bench gives its latches an initial condition for this reason. The
+  kick that starts the tank now also sets qdiv's latch_i_p and latch_i_n
+  apart, and lock_short at slow and 240 MHz then met its rows in a single
+  bench run (ratio 32.029, correction 16.67 mV, ripple 0.99 mV). No whole CI
+  has run with it yet.

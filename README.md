@@ -80,10 +80,12 @@ take the worst of 8 mismatch samples at each corner.
 The quad bench is not yet sound. In 8 of its 24 runs the comparator's
 threshold search saw every decision go one way, or ngspice stopped a run at
 'Timestep too small', and three of the samples that ended are above the
-limit. The row stands in `signoff/pending`. In the same run lock_short
-stopped at slow and 240 MHz, where fb never moved in the first start run
-with the extracted qdiv (`doc/failures.rst`), so its three rows stand there
-too. The first table's lock_short figures come from the earlier run.
+limit. Its crashes cannot stand as pending misses, so the bench is out of
+the configuration until they are mended, and the row stands in
+`signoff/pending`. In the same run lock_short stopped at slow and 240 MHz,
+where fb never moved in the first start run with the extracted qdiv
+(`doc/failures.rst`). The deck's kick now sets qdiv's latches apart. The
+first table's lock_short figures come from the earlier run.
 
 The divider figures are the last passing points of a 0.4 GHz grid that ends
 at 9.6 and 6.2 GHz. The settle runs are 0.8 us long, and each agrees with its
