@@ -80,7 +80,11 @@ def supplies(vdd):
 
 
 def kick(tank, vdd):
-    """A 40 mV difference across the tank at the operating point starts the oscillator."""
+    """A 40 mV difference across the tank starts the oscillator, and qdiv's master latch set apart starts the divider.
+
+    The extracted qdiv is balanced enough to sit in its symmetric state for
+    the whole start run without it.
+    """
     return (f".ic v({tank}tank_p)={vdd + 0.02:g} v({tank}tank_n)={vdd - 0.02:g}\n"
             f".ic v({tank}xqdiv.latch_i_p)={vdd - 0.2:g} v({tank}xqdiv.latch_i_n)={vdd - 0.4:g}\n")
 
