@@ -176,7 +176,8 @@ def loop_body(corner, name, band, vctrl, edges, stop, hold=0, extend=False):
             + reference_source(vdd, edges, 1.0 / corner.fref, stop, extend)
             + f"rsource source ref {REFERENCE_IMPEDANCE:g}\n"
             + "xdut ref iref i_p i_n q_p q_n clk fb dec low high band3 band2 band1 band0 "
-            + "trim5 trim4 trim3 trim2 trim1 trim0 hold chop short ofs4 ofs3 ofs2 ofs1 ofs0 qed_en pd vss vdd vss dawnquad\n"
+            + "trim5 trim4 trim3 trim2 trim1 trim0 hold chop swap short ofs4 ofs3 ofs2 ofs1 ofs0 "
+            + "xofs4 xofs3 xofs2 xofs1 xofs0 qed_en pd vss vdd vss dawnquad\n"
             + lanes + "\n"
             + f".ic v(xdut.vctrl)={vctrl:g} v(xdut.xlpf.n1)={vctrl:g}\n"
             + f".ic v(xdut.xpfd.up_hold)={vdd:g} v(xdut.xpfd.dn_hold)={vdd:g}\n"

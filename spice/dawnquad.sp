@@ -3,7 +3,7 @@
 * floor plan (length in each name's comment). They stand in for extraction.
 .subckt dawnquad ref iref i_p i_n q_p q_n clk fb dec low high
 + band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
-+ hold chop short ofs4 ofs3 ofs2 ofs1 ofs0 qed_en pd narrow vdd vss
++ hold chop swap short ofs4 ofs3 ofs2 ofs1 ofs0 xofs4 xofs3 xofs2 xofs1 xofs0 qed_en pd narrow vdd vss
 
 * reference and detector
 xref_in ref ref_buf clk vdd vss ref_in
@@ -24,7 +24,7 @@ xdiv8 d2 fb vdd vss div8
 * outputs and quadrature detector
 xobuf_i div_i_p div_i_n i_p i_n ib_obuf_i vdd vss obuf
 xobuf_q div_q_p div_q_n q_p q_n ib_obuf_q vdd vss obuf
-xqed i_p i_n q_p q_n clk dec chop short ofs4 ofs3 ofs2 ofs1 ofs0 qed_en ib_qed vdd vss qed
+xqed i_p i_n q_p q_n clk dec chop swap short ofs4 ofs3 ofs2 ofs1 ofs0 xofs4 xofs3 xofs2 xofs1 xofs0 qed_en ib_qed vdd vss qed
 
 * bias
 xbias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q vsearch vb_var1 vb_var2 vb_var3 pd vdd vss bias
