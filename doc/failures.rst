@@ -205,6 +205,32 @@ A 0.4 degree error at exactly 90 degrees.
   coupling capacitors started charged. The bench clocks now start at their
   common mode.
 
+The XOR-side offset DAC's step moved from 0.71 to 0.91 mV over the corners.
+  Its reference was vdd less a Vgs over an rppd, so vdd itself set the
+  current. A half-and-half mix with a mirror copy still spread 0.64 to
+  0.76 mV. The bank now copies ib_qed through a PMOS mirror, whose
+  channel-length modulation offsets the rppd loads' spread: 0.739, 0.745
+  and 0.749 mV a step at typ, slow and fast (schematic, DC, nominal).
+
+The DAC's step at code 15 to 16 was 0.53 mV against 0.74 elsewhere.
+  With 2 um long units and one 1 um steering switch a bit, the units sat at
+  different drain voltages. The units are now 4 um long, the switches are
+  0.5 um a unit, and the fixed unit has its own cascode.
+
+The preamplifier's outputs fell 0.38 V at every clk edge.
+  The comparator's gates take about 100 fC at each edge, which the old
+  detector drew from the average's 500 fF capacitors. Without capacitors of
+  its own the preamplifier could not supply it and +0.7 mV was decided as
+  negative. 500 fF cap_cmim now hold each output and settle in about 2.6 ns.
+
+The input swap's switches left up to 0.31 degree at slow.
+  With 8 um switches the mean of the two swap states' zeros lay up to
+  0.31 degree from the lane skew's at slow (5 mismatch samples), against
+  0.09 degree with the swap made by wiring. The kit draws a length error for
+  each switch, about 1.5 % of its on-resistance on a 5 to 10 degree lag. At
+  12 um the worst is 0.25 degree for about 25 fF on each lane line (19 fF at
+  8 um). 16 um gained only 0.03 degree more.
+
 vco
 ---
 
@@ -406,6 +432,9 @@ The settle run's mean offset at fast moved 1.7 ps between 20 and 10 ps steps.
   stopped both fast runs in CI. The model runs at 10 ps steps, with 5 ps for
   the rerun.
 
+Drawn qdiv and the quad bench
+-----------------------------
+
 The bank's smallest shunt capacitor failed DRC once drawn.
   A 1.14 um square cap_cmim is 1.2996 um2, under the kit's least MIM area of
   1.3 um2 (MIM.f). The twelve shunts are now 1.14 by 1.15 um, and the
@@ -439,6 +468,26 @@ The quad bench missed and stopped on some samples at every corner.
   stopped the fit run with 'Timestep too small'. The trimmed error reached
   3.51 degrees at slow, 2.31 at fast and 2.26 at typical (CI) against the
   2.0 limit, with 0.01 to 1.96 degrees in the other samples. Open.
+
+The trim search landed on the detector's own offsets, not on quadrature.
+  The quad bench, rerun on the extracted qdiv at slow with the comparator's
+  swap as the only chop, printed each sample's parts: the XOR average at
+  code 0 minus what the lane skew gives through the XOR's slope (2.32 to
+  2.64 mV a degree), and the mean of the comparator's straight and swapped
+  thresholds. The first was -4.0 to +3.2 mV (-1.5 to +1.3 degrees), the
+  XOR cells' own offset, which the switching quads' Vt mismatch makes by
+  shifting the mean of their switching function under the tail's DC
+  current. The second was -4.2 to +2.8 mV (-1.6 to +1.1 degrees), the
+  StrongARM's kick through the chopper onto the filter, which is ahead of
+  the swap. The two-state search settles where the XOR average equals the
+  threshold mean, so the trimmed skew is their difference over the slope.
+  That prediction matched every sample's trimmed skew to within 0.26 degree.
+  Samples 1 and 4 missed with 2.61 and 2.34 degrees, where the two offsets
+  had opposite signs, and every sample ended worse than untrimmed (1.06
+  degrees at most). Sample 5 stopped with 'Timestep too small' in its
+  swapped threshold run. The detector now has a second swap at the quads'
+  inputs, nested around the comparator's, a buffer that keeps the kick off
+  the filter, and an offset trim between the two swaps (see qed below).
 
 lock_short stopped at slow and 240 MHz once qdiv was extracted.
   In its first start run (6.67 ns, no reference) the tank swung 1.79 Vppd
