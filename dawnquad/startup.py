@@ -1,12 +1,14 @@
 """Start-up of the behavioural loop with dq_ctrl through d_cosim, fitted to block runs at the corner."""
 
 import argparse
+import csv
 import math
 import os
 import re
 import subprocess
 import sys
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -42,7 +44,9 @@ RAIL_MARGIN = 0.3
 UNTRIMMED = 3.0
 TRIM_CODES = (-31, 31)
 COMPARATOR_OFFSET = 0.5
+XOR_OFFSET = -1.2
 OFS_STEP = 0.27
+XOFS_STEP = 0.27
 AVERAGE_RESISTOR = 1e3
 AVERAGE_CAPACITOR = 5e-12
 
@@ -58,12 +62,25 @@ PHASE0 = 0.75
 SWING = 0.6
 
 # start-up cases, run outside CI
-CASE_SHIFTS = (0.5, -0.5)
-CASE_OFFSETS = (0.95, 0.05)
+# The detector loses a reference edge that comes within its flop and reset
+# delays of the reset before it, about 0.15 period, so the largest error it
+# can hold at the close is about 0.85 period. fb is placed 0.8 and 0.2 period
+# after the reference. While fb drifts later against the reference the first
+# gives about +0.8 period, and while it drifts earlier the second gives about
+# -0.8.
+CASE_SHIFTS = (0.0, 0.5, -0.5)
+CASE_OFFSETS = (0.8, 0.2)
 AFTER_CLOSE = 0.1e-6
 RESET_BAND = 8
+RETRY_STATE = 5
+DETECTOR_WINDOW = 3
+CASES_CSV = ROOT / "runs" / "startup_cases.csv"
+CASE_FIELDS = ["case", "curve_shift_steps", "wanted_fb_offset_period", "band_at_close", "fb_offset_period",
+               "detector_at_close", "detector_error_period", "locked", "lock_time_us", "retry", "final_band",
+               "trim_code", "xofs_code", "vctrl_min_v", "vctrl_max_v", "vctrl_lock_v"]
 
-COLUMNS = ["time", "vctrl", "done", "a_lock", "a_hold", "a_band3", "a_band2", "a_band1", "a_band0", "code"]
+COLUMNS = ["time", "vctrl", "done", "a_lock", "a_hold", "a_band3", "a_band2", "a_band1", "a_band0", "code",
+           "xofs_code", "a_state3", "a_state2", "a_state1", "a_state0"]
 
 
 @dataclass(frozen=True)
@@ -267,7 +284,8 @@ def netlist(corner, fitted, tuning=None, delay=0.0):
         high_narrow=f"{high_narrow:.5g}", high_wide=f"{high_wide:.5g}", untrimmed=f"{UNTRIMMED:g}",
         trim_step=f"{fitted.trim_step:.5g}", average_resistor=f"{AVERAGE_RESISTOR:g}",
         average_capacitor=f"{AVERAGE_CAPACITOR:g}", comparator_offset=f"{COMPARATOR_OFFSET:g}",
-        ofs_step=f"{OFS_STEP:g}")
+        ofs_step=f"{OFS_STEP:g}", xor_offset=f"{XOR_OFFSET:g}", xofs_step=f"{XOFS_STEP:g}",
+        xor_start=f"{UNTRIMMED + XOR_OFFSET:g}")
     try:
         return DECK.read_text().format(**values)
     except (KeyError, IndexError, ValueError) as error:
@@ -279,8 +297,10 @@ def run(corner, fitted, name, tuning=None, delay=0.0, until="done", close=False)
 
     until is done (lock with the trim done) or closed (hold's first fall).
     With close, the log also gives the time hold falls and an fb edge in the
-    reference period before it. Returns the stop time, the value of
-    until there, and the table sampled every OUTPUT_STEP up to the stop.
+    reference period before it, and a run to done gives the detector's
+    flops at that time and their edges on either side. Returns the stop
+    time, the value of until there, and the table sampled every OUTPUT_STEP
+    up to the stop.
     """
     osdi = compile_oscillator(corner.folder)
     compile_controller(corner.folder)
@@ -292,6 +312,15 @@ def run(corner, fitted, name, tuning=None, delay=0.0, until="done", close=False)
                   f"let before = close_at - {1 / corner.fref:.6g}",
                   "meas tran fb_close when v(a_fb)=0.5 rise=1 td=$&before",
                   "echo close $&close_at $&fb_close"]
+    if close and until == "done":
+        saved_close += " a_up a_dn"
+        probes += [f"let window = close_at - {DETECTOR_WINDOW / corner.fref:.6g}"]
+        for flop in ("up", "dn"):
+            probes += [f"meas tran {flop}_at find v(a_{flop}) at=$&close_at",
+                       f"meas tran {flop}_min min v(a_{flop}) from=$&window to=$&close_at",
+                       f"meas tran {flop}_low min_at v(a_{flop}) from=$&window to=$&close_at",
+                       f"meas tran {flop}_next when v(a_{flop})=0.5 rise=1 td=$&close_at"]
+        probes += ["echo detector $&up_at $&dn_at $&up_min $&dn_min $&up_low $&dn_low $&up_next $&dn_next"]
     body = (netlist(corner, fitted, tuning, delay)
             + CONTROL
             + f"pre_osdi {osdi}\n"
@@ -362,6 +391,8 @@ def startup(corner):
     print(f"trim_step_deg = {fitted.trim_step:.4f}")
     print(f"band = {band}")
     print(f"trim_code = {code}")
+    print(f"trim_null_code = {-UNTRIMMED / fitted.trim_step:.2f}")
+    print(f"xofs_code = {int(round(table['xofs_code'][-1]))}")
     print(f"lock_time_us = {lock_time(stop, done) * 1e6:.3f}")
 
 
@@ -406,51 +437,172 @@ def delay_for(offset, wanted, period, ratio):
     return ((offset - wanted) % period) / ratio
 
 
-def cases(corner):
-    """Start-up with the curves shifted half a step either way and fb near one period from the reference at close."""
+def detector_error(period, up_at, dn_at, up_min, dn_min, up_low, dn_low, up_next, dn_next):
+    """The detector's state when hold falls, and the phase error of that cycle in reference periods.
+
+    A flop set at the close rose just after the last time it was low within
+    the window before it, and the cycle ends when the other flop rises. With
+    neither or both set, the next cycle counts. The error is positive when
+    the reference edge comes first, so the pump runs up.
+    """
+    values = (period, up_at, dn_at, up_min, dn_min, up_low, dn_low, up_next, dn_next)
+    if not all(math.isfinite(value) for value in values) or period <= 0:
+        raise BenchError("a detector edge is missing or not finite")
+    up = up_at > 0.5
+    down = dn_at > 0.5
+    if up and not down:
+        if up_min > 0.5:
+            raise BenchError(f"up was set for {DETECTOR_WINDOW} reference periods or more at the close")
+        return "up", (dn_next - up_low) / period
+    if down and not up:
+        if dn_min > 0.5:
+            raise BenchError(f"dn was set for {DETECTOR_WINDOW} reference periods or more at the close")
+        return "down", -(up_next - dn_low) / period
+    return "reset" if up else "idle", (dn_next - up_next) / period
+
+
+def detector_values(log):
+    """The eight detector figures that a case run echoes."""
+    found = re.findall(r"(?m)^detector((?:[ \t]+\S+){8})[ \t]*$", log.read_text(errors="replace"))
+    if len(found) != 1:
+        raise BenchError(f"{log.name}: no detector line in the log")
+    try:
+        return [float(value) for value in found[0].split()]
+    except ValueError:
+        raise BenchError(f"{log.name}: a detector figure is not a number") from None
+
+
+def state_codes(table):
+    """Sequencer state on every sample."""
+    return sum(np.rint(table[f"a_state{bit}"]).astype(int) << bit for bit in range(4))
+
+
+def case_row(name, steps, wanted, offset, band, detector, stop, done, delay, closed, table):
+    """One line of the cases' table, from a run to lock or to its end."""
+    state, error = detector
+    after = table["time"] > closed
+    locked = done > 0.5
+    final_band, code = final_codes(table)
+    return {
+        "case": name, "curve_shift_steps": f"{steps:g}", "wanted_fb_offset_period": f"{wanted:g}",
+        "band_at_close": band, "fb_offset_period": f"{offset:.3f}", "detector_at_close": state,
+        "detector_error_period": f"{error:+.3f}", "locked": int(locked),
+        "lock_time_us": f"{(stop - RELEASE - delay) * 1e6:.3f}" if locked else "",
+        "retry": int(bool(np.any(state_codes(table) == RETRY_STATE))), "final_band": final_band,
+        "trim_code": code, "xofs_code": int(round(table["xofs_code"][-1])),
+        "vctrl_min_v": f"{np.min(table['vctrl'][after]):.3f}", "vctrl_max_v": f"{np.max(table['vctrl'][after]):.3f}",
+        "vctrl_lock_v": f"{table['vctrl'][-1]:.3f}" if locked else "",
+    }
+
+
+def write_cases(path, rows, corner):
+    """The cases' table, its first line naming the target and the run that made it."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# make startup-cases (python3 -m dawnquad.startup cases): behavioural model fitted at "
+                     f"{corner.name}, {corner.fref / 1e6:g} MHz\n")
+        writer = csv.DictWriter(handle, fieldnames=CASE_FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def cases(corner, table_path=CASES_CSV):
+    """Start-up with the fitted curves, and shifted half a step either way, with fb near one period from the reference at close.
+
+    Returns the number of cases that did not lock within RUN_TIME.
+    """
     fitted = fit(corner)
     period = 1.0 / corner.fref
     target = fits.RATIO * corner.fref
+    rows = []
     for steps in CASE_SHIFTS:
         tuning = shifted(fitted.tuning, steps)
-        label = f"{'up' if steps > 0 else 'down'}_{abs(steps):g}".replace(".", "p")
+        label = "fitted" if steps == 0 else f"{'up' if steps > 0 else 'down'}_{abs(steps):g}".replace(".", "p")
+        # The table's last sample before the close can still hold the band
+        # that the search's last step replaces, so the delay below is only
+        # near the wanted one. Each case reads its own offset and band.
         _, _, table = run(corner, fitted, f"close_{label}", tuning, until="closed", close=True)
         _, feedback = close_edges(corner.folder / f"close_{label}.log")
         band = final_codes(table)[0]
         ratio = tuning.centres[RESET_BAND] / tuning.centres[band]
         following = fits.RATIO / tuning.centres[band]
         offset = fb_offset(feedback, following, FIRST_EDGE, period)
-        print(f"{label}: band {band} at close, {(tuning.centres[band] / target - 1) * 100:+.3f} % from the target, "
-              f"fb {offset / period:.3f} period after the reference")
+        print(f"{label}: fb about {offset / period:.3f} period after the reference at the close")
         for wanted in CASE_OFFSETS:
             delay = delay_for(offset, wanted * period, period, ratio)
             name = f"case_{label}_{int(round(wanted * 100))}"
             stop, done, table = run(corner, fitted, name, tuning, delay, close=True)
-            closed, feedback_case = close_edges(corner.folder / f"{name}.log")
+            log = corner.folder / f"{name}.log"
+            closed, feedback_case = close_edges(log)
             after = np.nonzero(table["time"] > closed + AFTER_CLOSE)[0]
             if len(after) == 0:
                 raise BenchError(f"{name} stops before the loop has run after the close")
             band_case = final_codes(table, after[0])[0]
             following = fits.RATIO / tuning.centres[band_case]
             offset_case = fb_offset(feedback_case, following, FIRST_EDGE + delay, period) / period
-
-            # The detector runs up while the oscillator is slow and down while it is fast
-            error = offset_case if tuning.centres[band_case] < target else offset_case - 1
-            final_band, code = final_codes(table)
-            result = (f"lock_time_us = {(stop - RELEASE - delay) * 1e6:.3f}" if done > 0.5
+            detector = detector_error(period, *detector_values(log))
+            row = case_row(name, steps, wanted, offset_case, band_case, detector, stop, done, delay, closed, table)
+            rows.append(row)
+            result = (f"lock_time_us = {row['lock_time_us']}" if row["locked"]
                       else f"no lock within {RUN_TIME * 1e6:g} us")
-            print(f"{name}: band {band_case} at close, fb {offset_case:.3f} period after the reference, "
-                  f"detector error about {error:+.2f} period, {result}, band {final_band}, trim {code}")
+            print(f"{name}: band {band_case} at close, "
+                  f"{(tuning.centres[band_case] / target - 1) * 100:+.3f} % from the target, "
+                  f"fb {offset_case:.3f} period after the reference, "
+                  f"detector {detector[0]} with {detector[1]:+.3f} period, {result}, retry {row['retry']}, "
+                  f"band {row['final_band']}, trim {row['trim_code']}, xofs {row['xofs_code']}")
+    write_cases(table_path, rows, corner)
+    return sum(1 for row in rows if not row["locked"])
+
+
+def environment(run_folder, folder):
+    """The variables that signoff gives a run, from its run folder OUT/spec/BENCH/RUN, working in folder.
+
+    ngspice loads the kit's compiled models through the .spiceinit that
+    signoff leaves in OUT/spice.
+    """
+    run_folder = Path(run_folder).resolve()
+    header = run_folder / "header.spice"
+    netlist = run_folder / "cells.spice"
+    if not header.exists() or not netlist.exists():
+        raise BenchError(f"{run_folder} holds no header.spice and cells.spice")
+    init = run_folder.parents[2] / "spice"
+    if not (init / ".spiceinit").exists():
+        raise BenchError(f"no .spiceinit in {init}")
+    text = header.read_text(errors="replace")
+    found = {}
+    for name in ("vdd", "fref_mhz"):
+        values = re.findall(rf"(?m)^\.param\s+{name}\s*=\s*(\S+)\s*$", text)
+        if len(values) != 1:
+            raise BenchError(f"{header}: no single .param {name}")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise BenchError(f"{header}: .param {name} is not a number") from None
+    title = re.match(r"\*\s*(\S+)", text)
+    if not title:
+        raise BenchError(f"{header}: no corner name on its first line")
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
+            "SIGNOFF_VDD": f"{found['vdd']:g}", "SIGNOFF_FREF_MHZ": f"{found['fref_mhz']:g}",
+            "SIGNOFF_CORNER": title.group(1), "SPICE_USERINIT_DIR": str(init)}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="start-up cases of the behavioural loop, outside CI")
     parser.add_argument("mode", choices=["cases"])
-    parser.parse_args(argv)
+    parser.add_argument("--run", help="signoff run folder whose header and blocks to take, in place of $SIGNOFF_*")
+    parser.add_argument("--folder", default=str(ROOT / "build" / "startup_cases"), help="working folder with --run")
+    parser.add_argument("--csv", default=str(CASES_CSV), help="table of the cases")
+    arguments = parser.parse_args(argv)
     try:
-        cases(Corner(os.environ))
+        if arguments.run:
+            Path(arguments.folder).mkdir(parents=True, exist_ok=True)
+            os.environ.update(environment(arguments.run, Path(arguments.folder).resolve()))
+        missed = cases(Corner(os.environ), Path(arguments.csv))
     except (BenchError, wf.MeasurementError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
+        return 1
+    if missed:
+        print(f"{missed} cases did not lock", file=sys.stderr)
         return 1
     return 0
 

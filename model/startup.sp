@@ -23,17 +23,19 @@ atie_low zero low_tie
 
 * controller
 * The input vector's nodes run from inputs[17] down to inputs[0], and the
-* output vector's from outputs[30] down to outputs[0].
+* output word's from bit 36 down to bit 0.
 actrl [zero zero zero zero zero zero zero zero zero zero one zero high low dec fb rst_n clk]
-+ [state3 state2 state1 state0 err_trim err_band lol locked err lock pd qed_en narrow ofs4 ofs3 ofs2 ofs1 ofs0
++ [xofs4 xofs3 xofs2 xofs1 xofs0 swap
++ state3 state2 state1 state0 err_trim err_band lol locked err lock pd qed_en narrow ofs4 ofs3 ofs2 ofs1 ofs0
 + short chop hold trim5 trim4 trim3 trim2 trim1 trim0 band3 band2 band1 band0] controller
 .model controller d_cosim simulation="ivlng" sim_args=["{controller}"] delay={gate}
 
 * codes to the analog side, 0 to 1 V
-abits [band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0 ofs4 ofs3 ofs2 ofs1 ofs0 hold short chop narrow
-+ lock state3 state2 state1 state0]
+abits [band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0 ofs4 ofs3 ofs2 ofs1 ofs0
++ xofs4 xofs3 xofs2 xofs1 xofs0 hold short chop swap narrow lock state3 state2 state1 state0]
 + [a_band3 a_band2 a_band1 a_band0 a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0 a_ofs4 a_ofs3 a_ofs2 a_ofs1 a_ofs0
-+ a_hold a_short a_chop a_narrow a_lock a_state3 a_state2 a_state1 a_state0] code_bridge
++ a_xofs4 a_xofs3 a_xofs2 a_xofs1 a_xofs0 a_hold a_short a_chop a_swap a_narrow a_lock a_state3 a_state2 a_state1
++ a_state0] code_bridge
 .model code_bridge dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise={code_edge} t_fall={code_edge})
 
 * stop conditions
@@ -93,10 +95,15 @@ ahigh above clk_b NULL NULL high NULL flop_plain
 .model flop_plain d_dff(clk_delay={gate} set_delay={gate} reset_delay={gate} rise_delay={gate} fall_delay={gate})
 
 * quadrature path
-* Nodes here are in degrees of quadrature error, 1 V a degree.
+* Nodes here are in degrees of quadrature error, 1 V a degree. The input
+* swap inverts the XOR's signal and leaves its own offset, so the offset and
+* the XOR-side trim come in after it, and the comparator's offset and trim
+* after the chop.
 bcode code 0 v = (2 * v(a_trim5) - 1) * (16 * v(a_trim4) + 8 * v(a_trim3) + 4 * v(a_trim2) + 2 * v(a_trim1) + v(a_trim0))
+bxofs xofs_code 0 v = 16 * v(a_xofs4) + 8 * v(a_xofs3) + 4 * v(a_xofs2) + 2 * v(a_xofs1) + v(a_xofs0)
 bskew skew 0 v = {untrimmed} + {trim_step} * v(code)
-raverage1 skew average1 {average_resistor}
+bxor xor 0 v = (1 - 2 * v(a_swap)) * v(skew) + {xor_offset} - {xofs_step} * (v(xofs_code) - 16)
+raverage1 xor average1 {average_resistor}
 caverage1 average1 0 {average_capacitor}
 raverage2 average1 average2 {average_resistor}
 caverage2 average2 0 {average_capacitor}
@@ -105,4 +112,4 @@ adecide [compare] [decision] clock_bridge
 adec decision clk_b NULL NULL dec NULL flop_plain
 
 * start
-.ic v(vctrl)={vsearch} v(n1)={vsearch} v(tune)={vsearch} v(average1)={untrimmed} v(average2)={untrimmed}
+.ic v(vctrl)={vsearch} v(n1)={vsearch} v(tune)={vsearch} v(average1)={xor_start} v(average2)={xor_start}

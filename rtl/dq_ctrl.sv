@@ -2,7 +2,7 @@
 //
 // dq_ctrl brings the PLL up and keeps it locked: band search by counting fb,
 // loop close with lock detect and the vmon window, and the quadrature trim
-// through the detector's comparator. It runs on clk (ref/2) except for the fb
+// with the detector's two offset trims. It runs on clk (ref/2) except for the fb
 // counter and the reference watchdog, which run on fb and cross into clk as a
 // Gray code and a handshake. After reset the controller starts on its own in
 // tracking mode.
@@ -32,10 +32,12 @@ module dq_ctrl #(
   output logic [5:0] trim,
   output logic       hold,
   output logic       chop,
+  output logic       swap,
   /* verilator lint_off SYMRSVDWORD */
   output logic       short,
   /* verilator lint_on SYMRSVDWORD */
   output logic [4:0] ofs,
+  output logic [4:0] xofs,
   output logic       narrow,
   output logic       qed_en,
   output logic       pd,
@@ -65,6 +67,8 @@ module dq_ctrl #(
   logic [3:0]       override_band;
   logic             trim_override;
   logic [5:0]       override_trim;
+  logic             xofs_override;
+  logic [4:0]       override_xofs;
 
   logic             window_end;
   logic             count_ok;
@@ -146,6 +150,7 @@ module dq_ctrl #(
     .state,
     .band,
     .trim,
+    .xofs,
     .count(search_count),
     .mode,
     .start,
@@ -155,6 +160,8 @@ module dq_ctrl #(
     .override_band,
     .trim_override,
     .override_trim,
+    .xofs_override,
+    .override_xofs,
     .reg_rdata
   );
 
@@ -240,10 +247,14 @@ module dq_ctrl #(
     .track,
     .override(trim_override),
     .override_trim,
+    .xofs_override,
+    .override_xofs,
     .dec,
     .trim,
     .ofs,
+    .xofs,
     .chop,
+    .swap,
     .short,
     .busy(trim_busy),
     .detector_on(qed_en),

@@ -1,9 +1,19 @@
-// dq_ctrl with one input vector and one output vector, for d_cosim
+// dq_ctrl with its ports gathered into vectors, for d_cosim
+//
+// Icarus's d_cosim shim carries at most 32 bits a port, so the output word is
+// split in two. Together outputs_high and outputs form one 37-bit word, and
+// because Verilator lists a port of up to 8 bits ahead of a wider one and
+// Icarus keeps the order below, both simulators see outputs_high first. A
+// d_cosim instance therefore lists its output nodes from bit 36 down to bit 0.
 `timescale 1ns / 1ps
 
 module dq_ctrl_cosim (
-  input  logic [17:0] inputs,
-  output logic [30:0] outputs
+  // {reg_wdata, reg_addr, reg_we, high, low, dec, fb, rst_n, clk}
+  input  logic [17:0]  inputs,
+  // {xofs}
+  output logic [36:32] outputs_high,
+  // {swap, reg_rdata, err, lock, pd, qed_en, narrow, ofs, short, chop, hold, trim, band}
+  output logic [31:0]  outputs
 );
 
   dq_ctrl controller (
@@ -27,7 +37,9 @@ module dq_ctrl_cosim (
     .pd       (outputs[20]),
     .lock     (outputs[21]),
     .err      (outputs[22]),
-    .reg_rdata(outputs[30:23])
+    .reg_rdata(outputs[30:23]),
+    .swap     (outputs[31]),
+    .xofs     (outputs_high)
   );
 
 endmodule

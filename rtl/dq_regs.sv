@@ -17,6 +17,7 @@ module dq_regs (
   input  logic [3:0] state,
   input  logic [3:0] band,
   input  logic [5:0] trim,
+  input  logic [4:0] xofs,
   input  logic [9:0] count,
   output logic [1:0] mode,
   output logic       start,
@@ -26,6 +27,8 @@ module dq_regs (
   output logic [3:0] override_band,
   output logic       trim_override,
   output logic [5:0] override_trim,
+  output logic       xofs_override,
+  output logic [4:0] override_xofs,
   output logic [7:0] reg_rdata
 );
 
@@ -36,6 +39,7 @@ module dq_regs (
   localparam logic [2:0] COUNT_LO = 3'd4;
   localparam logic [2:0] COUNT_HI = 3'd5;
   localparam logic [2:0] LOLCOUNT = 3'd6;
+  localparam logic [2:0] XOFS     = 3'd7;
 
   logic       lol;
   logic [7:0] lol_count;
@@ -51,6 +55,8 @@ module dq_regs (
       override_band <= 4'd8;
       trim_override <= 1'b0;
       override_trim <= 6'd0;
+      xofs_override <= 1'b0;
+      override_xofs <= 5'd16;
       lol           <= 1'b0;
       lol_count     <= 8'd0;
     end else begin
@@ -84,6 +90,10 @@ module dq_regs (
           LOLCOUNT:
             if (!lol_event)
               lol_count <= 8'd0;
+          XOFS: begin
+            override_xofs <= reg_wdata[4:0];
+            xofs_override <= reg_wdata[7];
+          end
           default: ;
         endcase
     end
@@ -98,7 +108,7 @@ module dq_regs (
       COUNT_LO: reg_rdata = count[7:0];
       COUNT_HI: reg_rdata = {6'd0, count[9:8]};
       LOLCOUNT: reg_rdata = lol_count;
-      default:  reg_rdata = 8'd0;
+      XOFS:     reg_rdata = {xofs_override, 2'd0, xofs};
     endcase
 
 endmodule

@@ -1,12 +1,13 @@
-// Comparator offset trim, quadrature trim search and tracker.
+// Detector offset trims, quadrature trim search and tracker.
 //
-// The offset search sets ofs by successive approximation with the comparator
-// inputs shorted. The quadrature search then runs two successive-approximation
-// searches of the signed trim code, one with the inputs straight and one
-// swapped, interleaved one decision at a time, and applies the mean of their
-// results. The tracker steps the code once TRACK_RUN pairs in a row, each a
-// straight and a swapped decision at the same code, agree on the direction.
-// Every decision waits DECIDE_CLK for the detector's average to settle.
+// The comparator's offset (ofs) is searched with its inputs shorted while the
+// band search runs. The quadrature search then runs four successive-
+// approximation searches of the signed trim code, one in each state of the
+// comparator swap (chop) and the input swap (swap), one decision at a time,
+// and applies the rounded mean of the four, which cancels the detector's static
+// offsets. The XOR-side offset (xofs) is then searched at that code with the
+// input swap toggled, and the tracker steps the code on the summed vote of the
+// four states over TRACK_RUN groups of decisions.
 `timescale 1ns / 1ps
 
 module dq_trim #(
@@ -20,10 +21,14 @@ module dq_trim #(
   input  logic       track,
   input  logic       override,
   input  logic [5:0] override_trim,
+  input  logic       xofs_override,
+  input  logic [4:0] override_xofs,
   input  logic       dec,
   output logic [5:0] trim,
   output logic [4:0] ofs,
+  output logic [4:0] xofs,
   output logic       chop,
+  output logic       swap,
   /* verilator lint_off SYMRSVDWORD */
   output logic       short,
   /* verilator lint_on SYMRSVDWORD */
@@ -34,87 +39,107 @@ module dq_trim #(
 
   localparam int TIMER_WIDTH = $clog2(DECIDE_CLK);
   localparam int RUN_WIDTH   = $clog2(TRACK_RUN + 1);
+  localparam int VOTE_WIDTH  = $clog2(4 * TRACK_RUN + 1) + 1;
+  localparam int LAST_STEP   = 4 * 6 - 1;
 
-  typedef enum logic [1:0] {
+  localparam logic signed [VOTE_WIDTH-1:0] ONE_VOTE = 1;
+
+  typedef enum logic [2:0] {
     IDLE,
     OFFSET,
     SEARCH,
+    XOR_OFFSET,
     TRACK
   } phase_t;
 
-  phase_t                 phase;
-  logic [TIMER_WIDTH-1:0] timer;
-  logic [3:0]             step;
-  logic [4:0]             ofs_code;
-  logic [5:0]             straight;
-  logic [5:0]             swapped;
-  logic signed [6:0]      code;
-  logic signed [6:0]      trial;
-  logic signed [6:0]      mean;
-  logic signed [6:0]      straight_code;
-  logic signed [6:0]      swapped_code;
-  logic [2:0]             bit_index;
-  logic [5:0]             bit_mask;
-  logic                   decide;
-  logic                   vote_up;
-  logic                   first_up;
-  logic [RUN_WIDTH-1:0]   run;
-  logic                   run_up;
-  logic                   finish;
-
-  // Codes are held as offset binary 0 to 63 during a search, signed -31 to +31
-  // on the banks.
-  function automatic logic signed [6:0] signed_code(input logic [5:0] offset_code);
-    signed_code = offset_code == 6'd0 ? -7'sd31 : $signed({1'b0, offset_code}) - 7'sd32;
-  endfunction
+  phase_t                        phase;
+  logic [TIMER_WIDTH-1:0]        timer;
+  logic [4:0]                    step;
+  logic [1:0]                    state;
+  logic [4:0]                    ofs_code;
+  logic [4:0]                    xofs_code;
+  logic [4:0]                    dac_bit;
+  logic [3:0][5:0]               result;
+  logic [3:0][5:0]               updated;
+  logic [5:0]                    trial;
+  logic [2:0]                    bit_index;
+  logic [5:0]                    quarter;
+  logic signed [6:0]             mean;
+  logic                          saturated;
+  logic signed [6:0]             code;
+  logic signed [6:0]             applied;
+  logic                          decide;
+  logic                          vote_up;
+  logic [RUN_WIDTH-1:0]          run;
+  logic signed [VOTE_WIDTH-1:0]  votes;
+  logic signed [VOTE_WIDTH-1:0]  tally;
 
   assign decide    = timer == TIMER_WIDTH'(DECIDE_CLK - 1);
-  assign bit_index = 3'd5 - 3'(step >> 1);
-  assign bit_mask  = 6'd1 << bit_index;
+  assign state     = step[1:0];
+  assign bit_index = 3'd5 - 3'(step[4:2]);
+  assign dac_bit   = 5'd16 >> step;
 
-  assign straight_code = signed_code(straight);
-  assign swapped_code  = signed_code(swapped);
-  assign mean          = (straight_code + swapped_code + 7'sd1) >>> 1;
+  // Search codes are offset binary, 0 to 63. A trial always has a bit set, so
+  // the bank sees trial - 32, from -31 to +31.
+  assign trial = result[state] | (6'd1 << bit_index);
 
   // Bank code
   always_comb begin
-    trial = code;
+    applied = code;
     if (phase == SEARCH)
-      trial = step[0] ? signed_code(swapped | bit_mask) : signed_code(straight | bit_mask);
+      applied = $signed({1'b0, trial}) - 7'sd32;
   end
 
-  assign trim = trial < 0 ? {1'b0, 5'(-trial)} : {trial > 0, 5'(trial)};
+  assign trim = applied < 0 ? {1'b0, 5'(-applied)} : {applied > 0, 5'(applied)};
 
-  // Comparator controls
-  assign ofs         = phase == OFFSET ? ofs_code | (5'd16 >> step) : ofs_code;
+  // Detector controls
+  assign ofs         = phase == OFFSET ? ofs_code | dac_bit : ofs_code;
+  assign xofs        = phase == XOR_OFFSET ? xofs_code | dac_bit : xofs_code;
   assign short       = phase == OFFSET;
-  assign busy        = phase == OFFSET || phase == SEARCH || finish;
+  assign chop        = (phase == SEARCH || phase == TRACK) && state[0];
+  assign swap        = phase == SEARCH || phase == TRACK ? state[1] : phase == XOR_OFFSET && step[0];
+  assign busy        = phase == OFFSET || phase == SEARCH || phase == XOR_OFFSET;
   assign detector_on = phase != IDLE;
 
+  // With both swaps low a high decision means Q lags too far, so the code
+  // must fall. Either swap alone inverts that.
+  assign vote_up = chop ^ swap ? dec : !dec;
+
+  // Results with this decision taken in, for the end of the search
   always_comb begin
-    chop = 1'b0;
-    if (phase == SEARCH || phase == TRACK)
-      chop = step[0];
+    updated = result;
+    if (vote_up)
+      updated[state] = trial;
   end
 
-  // A straight decision high means Q lags too far, so the code must fall. A
-  // swapped decision high means the opposite.
-  assign vote_up = step[0] ? dec : !dec;
+  // Each threshold lies between a search's result and the next code up, so
+  // the mean of the four is rounded from half a step above their mean. All
+  // four at 63 would give +32.
+  assign quarter = 6'((8'(updated[0]) + 8'(updated[1]) + 8'(updated[2]) + 8'(updated[3])) >> 2);
+  assign mean    = quarter == 6'd63 ? 7'sd31 : $signed({1'b0, quarter}) - 7'sd31;
+
+  // A result at 0 or 63 took every decision outwards, the last one included
+  always_comb begin
+    saturated = 1'b0;
+    for (int k = 0; k < 4; k++)
+      if (updated[k] == 6'd0 || updated[k] == 6'd63)
+        saturated = 1'b1;
+  end
+
+  assign tally = vote_up ? votes + ONE_VOTE : votes - ONE_VOTE;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      phase    <= IDLE;
-      timer    <= '0;
-      step     <= '0;
-      ofs_code <= 5'd16;
-      straight <= '0;
-      swapped  <= '0;
-      code     <= '0;
-      first_up <= 1'b0;
-      run      <= '0;
-      run_up   <= 1'b0;
-      finish   <= 1'b0;
-      err_trim <= 1'b0;
+      phase     <= IDLE;
+      timer     <= '0;
+      step      <= '0;
+      ofs_code  <= 5'd16;
+      xofs_code <= 5'd16;
+      result    <= '0;
+      code      <= '0;
+      run       <= '0;
+      votes     <= '0;
+      err_trim  <= 1'b0;
     end else begin
       timer <= decide ? '0 : timer + 1'b1;
 
@@ -122,79 +147,86 @@ module dq_trim #(
         IDLE: begin
           timer <= '0;
           step  <= '0;
+          run   <= '0;
+          votes <= '0;
           if (track && !override)
             phase <= TRACK;
         end
 
-        // Offset search, inputs shorted
+        // Comparator offset, inputs shorted
         OFFSET:
           if (decide) begin
             if (dec)
-              ofs_code <= ofs_code | (5'd16 >> step);
+              ofs_code <= ofs_code | dac_bit;
             step <= step + 1'b1;
-            if (step == 4'd4) begin
+            if (step == 5'd4) begin
               step  <= '0;
               phase <= IDLE;
             end
           end
 
-        // Interleaved straight and swapped searches
+        // Four searches, one decision each in turn
         SEARCH:
           if (decide) begin
-            if (vote_up) begin
-              if (step[0])
-                swapped <= swapped | bit_mask;
-              else
-                straight <= straight | bit_mask;
+            result <= updated;
+            step   <= step + 1'b1;
+            if (step == 5'(LAST_STEP)) begin
+              step <= '0;
+              code <= mean;
+              if (saturated)
+                err_trim <= 1'b1;
+              if (xofs_override) begin
+                phase <= IDLE;
+              end else begin
+                phase     <= XOR_OFFSET;
+                xofs_code <= '0;
+              end
             end
+          end
+
+        // XOR-side offset at the chosen code
+        XOR_OFFSET:
+          if (decide) begin
+            if (dec)
+              xofs_code <= xofs_code | dac_bit;
             step <= step + 1'b1;
-            if (step == 4'd11) begin
+            if (step == 5'd4) begin
               step  <= '0;
               phase <= IDLE;
             end
           end
 
-        // Tracking. A pair agrees when both swap states point the same way,
-        // and the code steps after TRACK_RUN agreeing pairs in a row. Near the
-        // null the two codes either side both agree towards each other, so
-        // the run slows that limit cycle down rather than stepping each pair.
+        // Tracking, one vote a decision summed over TRACK_RUN groups of the
+        // four states. A tie holds the code.
         TRACK:
           if (!track || override) begin
             phase <= IDLE;
-            run   <= '0;
           end else if (decide) begin
-            step[0] <= !step[0];
-            if (!step[0]) begin
-              first_up <= vote_up;
-            end else if (first_up != vote_up) begin
-              run <= '0;
-            end else if (run != '0 && run_up != vote_up) begin
-              run    <= RUN_WIDTH'(1);
-              run_up <= vote_up;
-            end else if (run != RUN_WIDTH'(TRACK_RUN - 1)) begin
-              run    <= run + 1'b1;
-              run_up <= vote_up;
-            end else begin
-              run <= '0;
-              if (vote_up && code == 7'sd31 || !vote_up && code == -7'sd31)
-                err_trim <= 1'b1;
-              else
-                code <= vote_up ? code + 7'sd1 : code - 7'sd1;
+            step  <= {3'd0, state + 2'd1};
+            votes <= tally;
+            if (state == 2'd3) begin
+              run <= run + 1'b1;
+              if (run == RUN_WIDTH'(TRACK_RUN - 1)) begin
+                run   <= '0;
+                votes <= '0;
+                if (tally > 0) begin
+                  if (code == 7'sd31)
+                    err_trim <= 1'b1;
+                  else
+                    code <= code + 7'sd1;
+                end else if (tally < 0) begin
+                  if (code == -7'sd31)
+                    err_trim <= 1'b1;
+                  else
+                    code <= code - 7'sd1;
+                end
+              end
             end
           end
 
         default:
           phase <= IDLE;
       endcase
-
-      // Mean of both searches, one clk after the last decision
-      finish <= phase == SEARCH && decide && step == 4'd11;
-      if (finish) begin
-        code <= mean;
-        // A result at 0 or 63 means every decision pointed outwards
-        if (straight == 6'd0 || straight == 6'd63 || swapped == 6'd0 || swapped == 6'd63)
-          err_trim <= 1'b1;
-      end
 
       if (offset_start) begin
         phase    <= OFFSET;
@@ -207,14 +239,15 @@ module dq_trim #(
         timer    <= '0;
         step     <= '0;
         err_trim <= 1'b0;
+        if (xofs_override)
+          xofs_code <= override_xofs;
         if (override) begin
           code  <= override_trim[5] ? $signed({2'b00, override_trim[4:0]})
                                     : -$signed({2'b00, override_trim[4:0]});
           phase <= IDLE;
         end else begin
-          straight <= '0;
-          swapped  <= '0;
-          phase    <= SEARCH;
+          result <= '0;
+          phase  <= SEARCH;
         end
       end
     end

@@ -17,7 +17,7 @@ constexpr double LOCK_LIMIT = 25e-6;
 
 enum State { POWER_DOWN, BIAS, SEARCH, CLOSE, ACCEPT, RETRY, TRIM, TRACKING, FROZEN, FAILED };
 
-enum Register { CTRL, STATUS, BAND, TRIM_REG, COUNT_LO, COUNT_HI, LOLCOUNT };
+enum Register { CTRL, STATUS, BAND, TRIM_REG, COUNT_LO, COUNT_HI, LOLCOUNT, XOFS };
 
 constexpr int MODE_TRACKING = 0;
 constexpr int MODE_FROZEN = 1;
@@ -38,6 +38,7 @@ struct Record {
   double vmin = 10;
   double vmax = -10;
   int trim_moves = 0;
+  int trim_clocks[4] = {0, 0, 0, 0};
 };
 
 struct Sim {
@@ -157,6 +158,8 @@ struct Sim {
   void observe() {
     int s = dut->reg_rdata >> 4;
     rec.states |= 1u << s;
+    if (s == TRIM)
+      rec.trim_clocks[dut->chop + 2 * dut->swap]++;
     if (s == CLOSE && rec.close_band < 0)
       rec.close_band = dut->band;
     if (dut->trim != trim_seen) {
@@ -193,7 +196,7 @@ struct Sim {
       current = (theta > 0 ? -plant.icp : plant.icp) * share;
     }
     plant.filter(dut->pd, dut->hold, current, dt);
-    plant.average(dut->trim, dt);
+    plant.average(dut->trim, dut->swap, dut->xofs, dt);
 
     // Oscillator and feedback edges
     if (!dut->pd) {
@@ -252,8 +255,19 @@ struct Sim {
 
   double quad_error() { return plant.skew(Plant::signed_trim(dut->trim)); }
 
-  double residual_offset() {
-    return plant.comp_offset - plant.ofs_lsb * (static_cast<int>(dut->ofs) - 16);
+  int code() { return Plant::signed_trim(dut->trim); }
+
+  double comp_residual() { return plant.comp_residual(dut->ofs); }
+
+  // Both detector offsets as the XOR-side trim sees them, with chop low
+  double detector_residual() { return plant.xor_residual(dut->xofs) + plant.comp_residual(dut->ofs); }
+
+  // Codes at which each state's decision flips, in the order of the search
+  void print_thresholds(const char *when, int ofs, int xofs) {
+    std::printf("  thresholds %s, codes:", when);
+    for (int k = 0; k < 4; k++)
+      std::printf(" %+.1f", plant.threshold(k & 1, k & 2, ofs, xofs));
+    std::printf(" (null %+.1f)\n", plant.null_code());
   }
 
   bool tracking_locked() { return state() == TRACKING && dut->lock; }
@@ -310,23 +324,39 @@ int nearest_band(const Plant &p) {
   return best;
 }
 
+// Right after the searches, before the tracker's first step
 void check_trimmed(Sim &sim, Case &c, double limit) {
+  c.check(std::fabs(sim.code() - sim.plant.null_code()) <= 1.0, "trim search within one step of the null, code",
+          sim.code());
   c.check(std::fabs(sim.quad_error()) <= limit, "quadrature error after trim, degrees", sim.quad_error());
-  c.check(std::fabs(sim.residual_offset()) < sim.plant.ofs_lsb,
-          "comparator offset after its trim, degrees", sim.residual_offset());
+  c.check(std::fabs(sim.comp_residual()) < sim.plant.ofs_lsb, "comparator offset after its trim, degrees",
+          sim.comp_residual());
+  c.check(std::fabs(sim.detector_residual()) < sim.plant.xofs_lsb + std::fabs(sim.quad_error()),
+          "detector offset after the XOR-side trim, degrees", sim.detector_residual());
+  sim.print_thresholds("after the trims", sim.dut->ofs, sim.dut->xofs);
 }
 
-void normal_start(double fref, double skew, double offset) {
+void normal_start(double fref, double skew, double comp_offset, double xor_offset) {
   Case c("start_" + std::to_string(static_cast<int>(fref / 1e6)) + "mhz");
   Sim sim;
   sim.set_reference(fref);
   sim.plant.skew0 = skew;
-  sim.plant.comp_offset = offset;
+  sim.plant.comp_offset = comp_offset;
+  sim.plant.xor_offset = xor_offset;
   start(sim, c);
   int target = nearest_band(sim.plant);
   c.check(sim.dut->band == target, "band is the nearest at vsearch", sim.dut->band);
   c.check(!(sim.rec.states & (1u << RETRY)), "no retry");
   check_trimmed(sim, c, 0.5);
+
+  // 24 decisions in the four states in turn, then five XOR-side ones with
+  // chop low and swap alternating, plus the clk on either side
+  const int *clocks = sim.rec.trim_clocks;
+  std::printf("  clk in the trim by state: %d %d %d %d\n", clocks[0], clocks[1], clocks[2], clocks[3]);
+  c.check(clocks[1] == 72 && clocks[3] == 72, "chop alone and both swaps, 6 decisions each");
+  c.check(clocks[2] == 6 * 12 + 2 * 12, "input swap alone, 6 search and 2 XOR-side decisions");
+  c.check(clocks[0] >= 6 * 12 + 3 * 12 && clocks[0] <= 6 * 12 + 3 * 12 + 3,
+          "both swaps low, 6 search and 3 XOR-side decisions", clocks[0]);
   c.check(!sim.dut->err, "err low");
   int count = sim.read(COUNT_LO) | sim.read(COUNT_HI) << 8;
   c.check(std::abs(count - 512) <= 6, "COUNT holds the last search window", count);
@@ -336,6 +366,8 @@ void normal_start(double fref, double skew, double offset) {
   sim.run(10e-6);
   c.check(sim.dut->lock && sim.rec.lock_fall < 0, "lock held over 10 us of tracking");
   std::printf("  tracker moved the code %d times in 10 us\n", sim.rec.trim_moves);
+  c.check(std::fabs(sim.quad_error()) <= 1.0, "quadrature error after 10 us of tracking, degrees",
+          sim.quad_error());
   c.check((sim.read(STATUS) & 2) == 0 && sim.read(LOLCOUNT) == 0, "no loss of lock recorded");
   c.check(sim.rec.vmin > sim.plant.accept_low() && sim.rec.vmax < sim.plant.accept_high(),
           "vctrl inside the acceptance window, V", sim.plant.vc2);
@@ -455,38 +487,43 @@ void phase_error(double theta) {
   c.done();
 }
 
-// Comparator offset of 3 degrees, then 3 degrees of skew drift in tracking
-void offset_drift() {
-  Case c("offset_drift");
+// Detector offsets on both sides of the comparator's swap, then a skew drift in tracking
+void offset_drift(const std::string &name, double xor_offset, double comp_offset, double skew, double drift) {
+  Case c(name);
   Sim sim;
+  Plant &p = sim.plant;
   sim.set_reference(247e6);
-  sim.plant.comp_offset = 3.0;
-  sim.plant.skew0 = 4.0;
+  p.xor_offset = xor_offset;
+  p.comp_offset = comp_offset;
+  p.skew0 = skew;
+  std::printf("  XOR-side offset %+.1f, comparator offset %+.1f, skew %+.1f, drift %+.1f degrees\n", xor_offset,
+              comp_offset, skew, drift);
+  sim.print_thresholds("untrimmed", 16, 16);
   start(sim, c);
   check_trimmed(sim, c, 0.5);
+  c.check(!sim.dut->err, "err low after the searches");
 
   sim.mark();
   double t0 = sim.t;
-  while (sim.t - t0 < 20e-6) {
+  while (sim.t - t0 < 30e-6) {
     sim.run(0.1e-6);
-    sim.plant.skew0 = 4.0 + 3.0 * std::min(1.0, (sim.t - t0) / 15e-6);
+    p.skew0 = skew + drift * std::min(1.0, (sim.t - t0) / 20e-6);
   }
-  std::printf("  tracker moved the code %d times\n", sim.rec.trim_moves);
+  std::printf("  tracker moved the code %d times, to %+d\n", sim.rec.trim_moves, sim.code());
   c.check(std::fabs(sim.quad_error()) <= 1.0, "quadrature error after the drift, degrees", sim.quad_error());
   c.check(sim.rec.trim_moves >= 5, "tracker followed the drift", sim.rec.trim_moves);
   c.check(!sim.dut->err, "err low");
   c.done();
 }
 
-// Thresholds at +40 and +16 saturate the straight search
+// Thresholds at +40 and +16 saturate the searches in two states
 void trim_saturates() {
   Case c("trim_saturates");
   Sim sim;
   sim.set_reference(243e6);
   sim.plant.skew0 = -8.85;
-  sim.plant.cm_offset = -3.925;
-  std::printf("  thresholds at %+.1f straight and %+.1f swapped\n", sim.plant.threshold(false),
-              sim.plant.threshold(true));
+  sim.plant.xor_offset = -3.925;
+  sim.print_thresholds("untrimmed", 16, 16);
   start(sim, c);
   c.check(sim.dut->err, "err raised");
   c.check((sim.read(STATUS) & 0x0c) == 0x08, "STATUS shows err_trim alone");
@@ -534,7 +571,7 @@ void modes() {
 
   // Frozen to tracking
   sim.write(CTRL, MODE_TRACKING | CTRL_AUTO_RELOCK | CTRL_TRIM_TRACK);
-  sim.run(6e-6);
+  sim.run(12e-6);
   c.check(sim.state() == TRACKING, "frozen to tracking");
   c.check(std::fabs(sim.quad_error()) <= 0.6, "tracker took up the drift, degrees", sim.quad_error());
   band = sim.dut->band;
@@ -668,6 +705,18 @@ void register_write() {
   c.check(!(sim.rec.states & (1u << TRACKING)), "never in tracking");
   c.check((sim.read(BAND) & 15) == sim.dut->band, "BAND reads the band");
   c.check((sim.read(TRIM_REG) & 63) == sim.dut->trim, "TRIM reads the trim");
+  c.check(sim.read(XOFS) == sim.dut->xofs, "XOFS reads the XOR-side trim", sim.read(XOFS));
+
+  // An XOR-side override replaces that search at the next start, and the
+  // skew moves so that the trim search has to move the code
+  sim.plant.skew0 = 2.0;
+  sim.write(XOFS, 0x80 | 9);
+  c.check(sim.read(XOFS) == (0x80 | sim.dut->xofs), "XOFS reads the override bit and the running code");
+  took = sim.restart(CTRL_START | MODE_TRACKING | CTRL_AUTO_RELOCK | CTRL_TRIM_TRACK);
+  c.check(took > 0, "restart locked", took * 1e6);
+  c.check(sim.dut->xofs == 9, "XOR-side override applied", sim.dut->xofs);
+  c.check(std::fabs(sim.code() - sim.plant.null_code()) <= 1.0, "trim search still ran", sim.code());
+  sim.write(XOFS, 16);
 
   // A trim override takes effect at the next start
   sim.write(TRIM_REG, 0x80 | 32 | 5);
@@ -692,7 +741,8 @@ void reset_startup() {
   sim.dut->eval();
   sim.run(0.1e-6);
   c.check(sim.dut->pd && sim.dut->hold && !sim.dut->lock && !sim.dut->err && sim.dut->band == 8 &&
-              sim.dut->trim == 0 && sim.dut->ofs == 16 && !sim.dut->chop && !sim.dut->__SYM__short &&
+              sim.dut->trim == 0 && sim.dut->ofs == 16 && sim.dut->xofs == 16 && !sim.dut->chop &&
+              !sim.dut->swap && !sim.dut->__SYM__short &&
               !sim.dut->narrow && !sim.dut->qed_en,
           "outputs at their reset values");
   c.check(sim.read(STATUS) == 0 && sim.read(LOLCOUNT) == 0, "STATUS and LOLCOUNT cleared");
@@ -710,8 +760,8 @@ void reset_startup() {
 int main(int argc, char **argv) {
   Verilated::commandArgs(argc, argv);
 
-  normal_start(240e6, 5.0, 0.5);
-  normal_start(250e6, -6.0, -1.0);
+  normal_start(240e6, 5.0, 0.5, -1.2);
+  normal_start(250e6, -6.0, -1.0, 1.5);
   band_short(true);
   band_short(false);
   band_temperature(true);
@@ -719,7 +769,10 @@ int main(int argc, char **argv) {
   reference_stop();
   phase_error(0.95);
   phase_error(-0.95);
-  offset_drift();
+  offset_drift("offsets_plus_plus", 3.0, 2.6, 4.0, 3.0);
+  offset_drift("offsets_minus_minus", -2.6, -3.0, -4.0, -3.0);
+  offset_drift("offsets_plus_minus", 2.6, -3.0, 2.0, -3.0);
+  offset_drift("offsets_minus_plus", -3.0, 2.6, -2.0, 3.0);
   trim_saturates();
   tracker_saturates();
   modes();

@@ -34,12 +34,14 @@ struct Plant {
   double vmon_high = 0.85;
   double narrow_shift = 0.045;
 
-  // Quadrature path, in degrees of quadrature error
+  // Quadrature path, in degrees of quadrature error. xor_offset sits between
+  // the input swap and the comparator's swap and comp_offset behind both.
   double skew0 = 0.0;
   double trim_step = 0.3;
   double comp_offset = 0.0;
-  double cm_offset = 0.0;
+  double xor_offset = 0.0;
   double ofs_lsb = 0.27;
+  double xofs_lsb = 0.27;
   double noise = 0.03;
   double rc_tau = 5e-9;
 
@@ -83,14 +85,24 @@ struct Plant {
   // Skew against the signed trim code, slightly bowed but monotonic
   double skew(int code) const { return skew0 + trim_step * code * (1.0 + 0.05 * code / 31.0); }
 
-  // Trim code where one swap state's decision flips, for reports
-  double threshold(bool swapped) const {
-    double residual = comp_offset + cm_offset;
-    double target = swapped ? residual : -residual;
-    for (int code = -60; code < 60; code++)
+  // Offsets left after the trims
+  double xor_residual(int xofs) const { return xor_offset - xofs_lsb * (xofs - 16); }
+  double comp_residual(int ofs) const { return comp_offset - ofs_lsb * (ofs - 16); }
+
+  // Fractional trim code at which the skew reaches a target
+  double code_at(double target) const {
+    for (int code = -80; code < 80; code++)
       if (skew(code + 1) > target && skew(code) <= target)
         return code + (target - skew(code)) / (skew(code + 1) - skew(code));
     return NAN;
+  }
+
+  double null_code() const { return code_at(0.0); }
+
+  // Trim code where the decision flips in one state of the two swaps
+  double threshold(bool chop, bool swap, int ofs = 16, int xofs = 16) const {
+    double inner = xor_residual(xofs) + (chop ? -1.0 : 1.0) * comp_residual(ofs);
+    return code_at(swap ? inner : -inner);
   }
 
   static int signed_trim(int trim) { return (trim & 32) ? (trim & 31) : -(trim & 31); }
@@ -103,13 +115,14 @@ struct Plant {
   // Comparator decision from the averaged detector output
   bool dec(bool chop, bool shorted, int ofs) {
     double in = shorted ? 0.0 : (chop ? -x2 : x2);
-    double v = in + comp_offset + (shorted ? 0.0 : cm_offset) - ofs_lsb * (ofs - 16) + noise * gauss(rng);
-    return v > 0.0;
+    return in + comp_residual(ofs) + noise * gauss(rng) > 0.0;
   }
 
-  void average(int trim, double dt) {
-    double e = skew(signed_trim(trim));
-    x1 += (e - x1) * dt / rc_tau;
+  // XOR output through the input swap, with its own offset and the DAC's
+  void average(int trim, bool swap, int xofs, double dt) {
+    double s = skew(signed_trim(trim));
+    double x = (swap ? -s : s) + xor_residual(xofs);
+    x1 += (x - x1) * dt / rc_tau;
     x2 += (x1 - x2) * dt / rc_tau;
   }
 

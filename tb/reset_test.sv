@@ -20,8 +20,10 @@ module reset_test;
   logic [5:0] trim;
   logic       hold;
   logic       chop;
+  logic       swap;
   logic       short;
   logic [4:0] ofs;
+  logic [4:0] xofs;
   logic       narrow;
   logic       qed_en;
   logic       pd;
@@ -35,7 +37,7 @@ module reset_test;
   always #(FB_PERIOD / 2) fb = !fb;
 
   // One bit a port, set when any bit of it was ever X or Z
-  logic [11:0] unknown = '0;
+  logic [13:0] unknown = '0;
   integer      count;
   integer      i;
   integer      cycle;
@@ -89,6 +91,14 @@ module reset_test;
       unknown[11] = 1'b1;
       $display("unknown: reg_rdata at %0t", $time);
     end
+    if ($isunknown(swap) && !unknown[12]) begin
+      unknown[12] = 1'b1;
+      $display("unknown: swap at %0t", $time);
+    end
+    if ($isunknown(xofs) && !unknown[13]) begin
+      unknown[13] = 1'b1;
+      $display("unknown: xofs at %0t", $time);
+    end
   endtask
 
   initial begin
@@ -107,7 +117,7 @@ module reset_test;
     end
 
     count = 0;
-    for (i = 0; i < 12; i++)
+    for (i = 0; i < 14; i++)
       if (unknown[i])
         count++;
     $display("reset_unknowns = %0d", count);

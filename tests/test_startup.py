@@ -196,3 +196,129 @@ def test_delay_for_needs_an_offset_inside_the_period():
         su.delay_for(1e-9, 4e-9, 4e-9, 1.0)
     with pytest.raises(BenchError):
         su.delay_for(1e-9, 1e-9, 4e-9, 0.0)
+
+
+# detector at the close
+
+PERIOD = 4e-9
+
+
+def test_detector_up_at_the_close_counts_from_its_rise():
+    # up rose 3.8 ns before the close at 10 us, fb's edge 0.1 ns after it
+    state, error = su.detector_error(PERIOD, 1.0, 0.0, 0.0, 0.0, 10e-6 - 3.8e-9, 10e-6 - 7e-9, 10e-6 + 0.2e-9,
+                                     10e-6 + 0.1e-9)
+    assert state == "up"
+    assert error == pytest.approx(0.975)
+
+
+def test_detector_down_at_the_close_is_negative():
+    state, error = su.detector_error(PERIOD, 0.0, 1.0, 0.0, 0.0, 10e-6 - 7e-9, 10e-6 - 3.8e-9, 10e-6 + 0.1e-9,
+                                     10e-6 + 0.2e-9)
+    assert state == "down"
+    assert error == pytest.approx(-0.975)
+
+
+def test_detector_idle_takes_the_next_cycle_in_either_order():
+    close = 10e-6
+    assert su.detector_error(PERIOD, 0.0, 0.0, 0.0, 0.0, close - 1e-9, close - 1e-9, close + 1e-9,
+                             close + 1.2e-9) == ("idle", pytest.approx(0.05))
+    assert su.detector_error(PERIOD, 0.0, 0.0, 0.0, 0.0, close - 1e-9, close - 1e-9, close + 1.2e-9,
+                             close + 1e-9) == ("idle", pytest.approx(-0.05))
+    assert su.detector_error(PERIOD, 1.0, 1.0, 0.0, 0.0, close - 1e-9, close - 1e-9, close + 1e-9,
+                             close + 1.2e-9)[0] == "reset"
+
+
+def test_detector_set_for_the_whole_window_fails():
+    with pytest.raises(BenchError, match="up was set"):
+        su.detector_error(PERIOD, 1.0, 0.0, 1.0, 0.0, 0.0, 0.0, 1e-6, 1e-6)
+    with pytest.raises(BenchError, match="dn was set"):
+        su.detector_error(PERIOD, 0.0, 1.0, 0.0, 1.0, 0.0, 0.0, 1e-6, 1e-6)
+
+
+def test_detector_missing_edge_fails():
+    with pytest.raises(BenchError, match="missing"):
+        su.detector_error(PERIOD, 1.0, 0.0, 0.0, 0.0, 1e-6, 1e-6, float("nan"), 1e-6)
+
+
+def test_detector_values_read_eight_numbers(tmp_path):
+    log = log_file(tmp_path, "close 1e-5 9.99e-6\ndetector 1 0 0 0 9.9962e-06 9.993e-06 1.00002e-05 1.00001e-05\n")
+    assert su.detector_values(log) == pytest.approx([1, 0, 0, 0, 9.9962e-6, 9.993e-6, 1.00002e-5, 1.00001e-5])
+
+
+def test_detector_values_fail_when_truncated_or_garbled(tmp_path):
+    with pytest.raises(BenchError, match="no detector"):
+        su.detector_values(log_file(tmp_path, "detector 1 0 0 0 9.9962e-06 9.993e-06 1.00002e-05\n"))
+    with pytest.raises(BenchError, match="not a number"):
+        su.detector_values(log_file(tmp_path, "detector 1 0 0 0 9.9962e-06 9.993e-06 $&up_next 1e-05\n"))
+
+
+def test_state_codes_keep_the_bit_order():
+    table = {f"a_state{bit}": np.array([float((5 >> bit) & 1), float((7 >> bit) & 1)]) for bit in range(4)}
+    assert list(su.state_codes(table)) == [5, 7]
+
+
+# run folder
+
+def header(tmp_path, text, init=True):
+    run = tmp_path / "out" / "spec" / "startup" / "slow_fref_mhz_240.0"
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "header.spice").write_text(text)
+    (run / "cells.spice").write_text("* cells\n")
+    if init:
+        (tmp_path / "out" / "spice").mkdir(exist_ok=True)
+        (tmp_path / "out" / "spice" / ".spiceinit").write_text("set num_threads=1\n")
+    return run
+
+
+def test_environment_reads_the_corner_from_the_header(tmp_path):
+    run = header(tmp_path, "* slow fref_mhz=240\n.lib models mos_ss\n.param vdd=1.14\n.param fref_mhz=240\n")
+    environ = su.environment(run, tmp_path / "work")
+    assert environ["SIGNOFF_VDD"] == "1.14"
+    assert environ["SIGNOFF_FREF_MHZ"] == "240"
+    assert environ["SIGNOFF_CORNER"] == "slow"
+    assert environ["SIGNOFF_DIR"] == str(tmp_path / "work")
+    assert environ["SPICE_USERINIT_DIR"] == str((tmp_path / "out" / "spice").resolve())
+
+
+def test_environment_fails_without_files_init_or_params(tmp_path):
+    with pytest.raises(BenchError, match="header"):
+        su.environment(tmp_path, tmp_path)
+    with pytest.raises(BenchError, match="spiceinit"):
+        su.environment(header(tmp_path / "a", "* slow\n.param vdd=1.14\n.param fref_mhz=240\n", init=False),
+                       tmp_path)
+    with pytest.raises(BenchError, match="fref_mhz"):
+        su.environment(header(tmp_path, "* slow\n.param vdd=1.14\n"), tmp_path)
+    with pytest.raises(BenchError, match="not a number"):
+        su.environment(header(tmp_path, "* slow\n.param vdd=1.1x\n.param fref_mhz=240\n"), tmp_path)
+
+
+def test_case_row_reads_retry_and_vctrl_after_the_close():
+    time = np.arange(10) * 1e-6
+    states = [1, 2, 3, 5, 3, 4, 6, 7, 7, 7]
+    table = {"time": time, "vctrl": np.linspace(0.6, 0.2, 10), "code": np.full(10, -3.0),
+             "xofs_code": np.full(10, 14.0)}
+    table.update({f"a_state{bit}": np.array([float((s >> bit) & 1) for s in states]) for bit in range(4)})
+    table.update({f"a_band{bit}": np.full(10, float((9 >> bit) & 1)) for bit in range(4)})
+    row = su.case_row("case_x", -0.5, 0.95, 0.951, 9, ("up", 0.97), 10.002e-6, 1.0, 0.0, 2.5e-6, table)
+    assert row["retry"] == 1
+    assert row["locked"] == 1
+    assert row["lock_time_us"] == "10.000"
+    assert row["detector_error_period"] == "+0.970"
+    assert (row["final_band"], row["trim_code"], row["xofs_code"]) == (9, -3, 14)
+    assert row["vctrl_max_v"] == "0.467"
+    assert row["vctrl_min_v"] == "0.200"
+
+
+def test_write_cases_names_its_generator_first(tmp_path):
+    class Fixed:
+        name = "slow"
+        fref = 240e6
+
+    row = {field: "1" for field in su.CASE_FIELDS}
+    path = tmp_path / "cases.csv"
+    su.write_cases(path, [row], Fixed())
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# make startup-cases")
+    assert "slow, 240 MHz" in lines[0]
+    assert lines[1].split(",") == su.CASE_FIELDS
+    assert len(lines) == 3
