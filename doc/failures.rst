@@ -397,6 +397,25 @@ The trim tracker toggled between the two codes around the null.
   At 250 MHz it moved 52 times in 10 us. It now steps after four agreeing
   pairs of decisions in a row, which cut that to 12.
 
+A 37-bit d_cosim output word hung the start-up model.
+  Once xofs and swap joined dq_ctrl's outputs, the startup bench's model run
+  (about 60 s before) was stopped after 21 minutes. ngspice's Icarus shim
+  takes only the first 32-bit word of a port's value and builds its bit mask
+  from the port's width, so a wider port loses its upper bits and the shim's
+  change loop never ends. The wrapper now has two output ports,
+  outputs_high[36:32] with xofs and outputs[31:0], the first declared first,
+  so Icarus and Verilator both list the nodes from xofs4 down to band0.
+
+The start-up cases never reached a phase error of one period at the close.
+  The earlier cases placed fb 0.95 and 0.05 period after the reference and
+  inferred about +/-0.96 period of detector error from the band's frequency
+  error. Read from the run, the error at the close was under 0.08 period.
+  The pfd loses a reference edge that comes within its flop and reset
+  delays of its reset (about 0.15 period at slow), so its error grows to
+  about 0.85 period and then slips to a small error of the other sign. The
+  cases (``make startup-cases``) now place fb 0.8 and 0.2 period after the
+  reference and reach +0.79 and -0.79 period, the most the detector holds.
+
 Behavioural model
 -----------------
 

@@ -20,7 +20,7 @@ the PDK's sg13_lv devices, rppd and rsil resistors and cap_cmim capacitors.
           │        │      │            │ I          │ Q                ─► obuf Q ─► q_p, q_n ─► lane load
           │      div8 ◄── div2 ◄───────┘  dummy ◄──┘                          │
           ▼                                                                  qed ─► dec
-      dq_ctrl (rtl/): band, trim, hold, narrow, chop, short, ofs, qed_en, pd, registers, lock, err
+      dq_ctrl (rtl/): band, trim, hold, narrow, chop, swap, short, ofs, xofs, qed_en, pd, registers, lock, err
 ```
 
 The analog top (`spice/dawnquad.sp`) brings every code out as a port, and
@@ -128,7 +128,7 @@ have not been redrawn.
 | qdiv | CML master-slave divide-by-2 with clock-device tails, a CML pre-driver per phase, 5-bit trim banks on the pre-driver outputs selected by transmission gates | 71 | 8.35 mA |
 | div2 | CML divide-by-2 clocked by I, matched dummy input on Q, CML-to-CMOS | 28 | 1.6 mA |
 | div8 | three TSPC divide-by-2 stages | 29 | 0.06 mA |
-| qed | symmetric Gilbert XOR pair, two-pole RC, chopper, StrongARM with 5-bit offset trim | 50 | 1.2 mA |
+| qed | symmetric Gilbert XOR pair with an input swap at the quads' gates and a 5-bit offset DAC into its loads, two-pole RC, preamplifier, chopper, StrongARM with 5-bit offset trim | 95 | 1.32 mA |
 | obuf | one-stage 4 mA CML buffer driven by qdiv's pre-driver, one each for I and Q | 4 | 4.05 mA |
 | bias | mirrors from iref, rppd dividers for vsearch and the varactor biases | 14 | 0.47 mA |
 
@@ -161,14 +161,17 @@ code (trim[5] high) loads Q and moves the skew positive.
 | band[3:0] | in | oscillator band, a higher code is a lower frequency |
 | trim[5:0] | in | trim[5] picks the Q bank (1) or the I bank (0), trim[4:0] its size |
 | hold | in | steers the pump currents away from vctrl and ties vctrl to vsearch |
-| chop, short | in | swap or short the comparator inputs |
+| chop, short | in | swap or short the comparator inputs (short also ties the preamplifier's inputs) |
+| swap | in | exchanges the inputs of both XOR cells' switching quads, which inverts the XOR's signal and keeps its offset |
 | ofs[4:0] | in | comparator offset, code 16 adds none, a higher code raises the threshold |
+| xofs[4:0] | in | XOR-side offset, a current DAC into the XOR loads, code 16 adds none, a higher code lowers the average by about 0.75 mV a step |
 | qed_en | in | enables the quadrature detector |
 | pd | in | turns every bias current off |
 | narrow | in | moves both vmon thresholds 45 mV inwards at 1.2 V, for the acceptance window |
 | vdd, vss | | 1.2 V +/- 5 % |
 
-With chop and short low, dec is high when Q lags I by more than 90 degrees.
+With chop, swap and short low, dec is high when Q lags I by more than 90
+degrees. Either of chop and swap alone inverts that.
 
 ## Controller
 
@@ -184,8 +187,8 @@ reset value.
 | fb | in | div8 output, 240 to 275 MHz, counted in its own domain |
 | dec, low, high | in | qed decision (read on the rising edge after it is made), vmon flags |
 | reg_addr[2:0], reg_wdata[7:0], reg_we | in | register interface, sampled on the rising edge of clk |
-| band[3:0], trim[5:0], ofs[4:0] | out | codes, reset values 8, 0 and 16 |
-| hold, pd, chop, short, narrow, qed_en | out | analog controls |
+| band[3:0], trim[5:0], ofs[4:0], xofs[4:0] | out | codes, reset values 8, 0, 16 and 16 |
+| hold, pd, chop, swap, short, narrow, qed_en | out | analog controls |
 | lock, err | out | lock (dropped by the watchdog), err_band or err_trim |
 | reg_rdata[7:0] | out | read data |
 
@@ -197,6 +200,7 @@ reset value.
 | 3 | TRIM | [5:0] running code, written as the override value; [7] override, stops the tracker and is loaded at the next start (0x00) |
 | 4, 5 | COUNT | last band-search count, [7:0] and [9:8], 512 expected |
 | 6 | LOLCOUNT | loss-of-lock events, saturating at 255, cleared by a write |
+| 7 | XOFS | [4:0] running XOR-side offset trim, written as the override value; [7] override, loaded at the next start in place of the XOR-side search (0x10) |
 
 The state codes are 0 power-down, 1 bias, 2 band search, 3 close, 4 accept,
 5 retry, 6 trim, 7 tracking, 8 frozen and 9 failed.
@@ -207,8 +211,25 @@ The state codes are 0 power-down, 1 bias, 2 band search, 3 close, 4 accept,
 | band search, with the comparator's offset trim | 5 x (16 + 256) clk, 11.10 us |
 | close, 2 us of vmon blanking, acceptance window with narrow | about 285 clk, 2.33 us |
 | retry, when vmon flags two windows in a row | about 485 clk, 3.96 us |
-| quadrature trim | 12 x 12 clk, 1.18 us |
-| total | 16.3 us, 20.3 us with one retry (logic bench, 245 MHz) |
+| quadrature trim, four interleaved searches | 24 x 12 clk, 2.35 us |
+| XOR-side offset trim | 5 x 12 clk, 0.49 us |
+| total | 17.6 to 18.3 us, 22.0 us with one retry (logic bench) |
+
+The detector has two swaps, and the trim search uses both. swap exchanges
+the quads' inputs ahead of everything that can hold an offset, so the XOR's
+signal changes sign while its own offset, the preamplifier's and the
+comparator's kick keep theirs. chop exchanges the comparator's inputs behind
+them. The trim search runs four successive-approximation searches of the
+signed code, one decision each in turn, in the four states (chop, swap) =
+(0, 0), (1, 0), (0, 1), (1, 1), and inverts its vote where exactly one of
+the two is high. With e the offsets between the swaps and c the comparator's,
+the four thresholds lie at -e - c, e - c, e + c and c - e about the null, so
+their mean, which is the code applied, is the null to within a step. A
+search that ends at -31 or +31 raises err_trim. The comparator's own offset
+(ofs) is searched with its inputs shorted during the band search, and the
+XOR-side offset (xofs) after the trim search, at the chosen code with swap
+toggling. The tracker then steps the code on the summed vote of the four
+states over 16 decisions and holds on a tie.
 
 Close and lock time out after 16 windows past the blanking and take the
 retry. Tracking to frozen stops the trim tracker and auto_relock, and lock is
@@ -220,8 +241,11 @@ request.
 
 For d_cosim, `rtl/dq_ctrl_cosim.sv` gathers the ports into one input vector,
 {reg_wdata, reg_addr, reg_we, high, low, dec, fb, rst_n, clk}, and one output
-vector, {reg_rdata, err, lock, pd, qed_en, narrow, ofs, short, chop, hold,
-trim, band}.
+word of 37 bits in two ports, outputs_high[36:32] = {xofs} and
+outputs[31:0] = {swap, reg_rdata, err, lock, pd, qed_en, narrow, ofs, short,
+chop, hold, trim, band}. ngspice's Icarus shim carries at most 32 bits a
+port, and outputs_high is declared first, so in Icarus and in Verilator an
+instance lists its output nodes from xofs4 down to band0.
 
 ## Behavioural model
 
