@@ -16,37 +16,60 @@ from dawnquad.logic import TB, run as build_step, sources
 SETTLE = 16
 MEASURED = 8
 CODES = (-16, 0, 16)
+SWAPS = (0, 1)
+XOFS_MIDDLE = 16
+XOFS_ENDS = (0, 31)
 
 # Comparator searches. The test level goes in at the XOR's outputs through
-# 1 Ohm, so the comparator sees the average through the real filter and its
-# own kickback builds up there as it does in the loop. The dividers are
-# stopped by taking their bias, because a CML latch pair without its clock
-# runs free. Each level of a search is held for WAITS[k] clk cycles and only
-# the last decision counts. The filter's slow pole is 13 ns, and the waits
-# leave about 0.1 mV of each halving step. The two end levels only tell the
-# side on which dec is high, so they are held for less.
-RANGE = 8e-3
-WAITS = (3, 4, 7, 6, 5, 4, 3, 3)
+# 1 Ohm, so the comparator sees it through the real filter and preamplifier.
+# Each level of a search is held for WAITS[k] clk cycles and only the last
+# decision counts. The filter's slow pole is 13 ns, and the waits leave under
+# 0.2 mV of each step. The search starts at -RANGE and then +RANGE, and while
+# every decision has gone one way it doubles the level on the side that the
+# comparator's known sense points to, then halves the bracket. The first
+# reads only tell a side, so they are held for less.
+#
+# The dividers are stopped by cutting their bias to STOPPED_BIAS, because a
+# CML latch pair without its clock runs free. With no bias at all their
+# mirror nodes float. Each new level ramps in over RAMP.
+RANGE = 10e-3
+WAITS = (3, 4, 8, 8, 7, 7, 6, 6, 5, 5, 4, 4, 3, 3)
+STOPPED_BIAS = 1e-6
 FIRST_FALL = 2e-9
 READ_DELAY = 3.5e-9
 SAMPLE_AHEAD = 0.1e-9
-COMPARATOR_STEP = 0.5e-9
+RAMP = 0.5e-9
+
+# A decision taken with the level within microvolts of the threshold
+# regenerates late in the evaluation phase. At a 0.2 ns step ceiling trap put
+# that regeneration into one step and then failed every smaller step, so the
+# comparator runs take a 50 ps ceiling.
+COMPARATOR_STEP = 50e-12
 
 # one pole of the detector's average (10 kOhm and 500 fF), for the plant
 POLE = 5e-9
 
-VECTORS = "far_i_p far_i_n far_q_p far_q_n xqed.xor_p xqed.xor_n xqed.avg_p xqed.avg_n clk dec"
+# tracker runs of 4 x 4 decisions that the harness lets pass after the search
+TRACK_RUNS = 8
+
+VECTORS = "far_i_p far_i_n far_q_p far_q_n xqed.xor_p xqed.xor_n clk dec"
 COMPARATOR_COLUMNS = ["time", "xor", "v(dec)", "v(clk)"]
+CLOCK_COLUMNS = ["time", "far_i", "far_q", "xor"]
 
 
 def label(code):
     return f"m{-code}" if code < 0 else f"p{code}" if code > 0 else "0"
 
 
+def run_name(swap, code, xofs=XOFS_MIDDLE):
+    name = f"xor_s{swap}_{label(code)}"
+    return name if xofs == XOFS_MIDDLE else f"{name}_x{xofs}"
+
+
 def injection(corner):
     common = corner.vdd - qd.DETECTOR_DROP
     return (f"vinject_common inject_common 0 {common:g}\n"
-            "vinject_p inject_p inject_common 0\nvinject_n inject_n inject_common 0\n"
+            "vinject_p inject_p inject_common pwl(0 0 1 0)\nvinject_n inject_n inject_common pwl(0 0 1 0)\n"
             "rinject_p inject_p xqed.xor_p 1e12\nrinject_n inject_n xqed.xor_n 1e12\n")
 
 
@@ -54,13 +77,17 @@ def stop_dividers(divider, common):
     """Control lines that stop the dividers and connect the test level at a common mode (a number or $common)."""
     lines = [f"alter @vdrive_p[sin] = [ 0 0 {qd.INPUT:g} 0 0 0 ]",
              f"alter @vdrive_n[sin] = [ 0 0 {qd.INPUT:g} 0 0 180 ]",
-             "alter @iqdiv[dc] = 0",
+             f"alter @iqdiv[dc] = {STOPPED_BIAS:g}",
              "alter @rinject_p[resistance] = 1",
              "alter @rinject_n[resistance] = 1",
              f"alter vinject_common dc = {common}"]
     if divider:
-        lines.append("alter @idiv2[dc] = 0")
+        lines.append(f"alter @idiv2[dc] = {STOPPED_BIAS:g}")
     return "\n".join(lines) + "\n"
+
+
+def hold_level(volts, side="p"):
+    return f"alter @vinject_{side}[pwl] = [ 0 {volts:g} 1 {volts:g} ]"
 
 
 def read_time(corner, cycle):
@@ -79,14 +106,13 @@ def comparator_start(corner, cycles, first_read):
 
 def write_comparator(name):
     return ("let xor = v(xqed.xor_p) - v(xqed.xor_n)\n"
-            "let avg = v(xqed.avg_p) - v(xqed.avg_n)\n"
-            f"wrdata {name}.txt xor avg v(dec) v(clk)\n")
+            f"wrdata {name}.txt xor v(dec) v(clk)\n")
 
 
 def shorted_run(corner, name):
     """One decision at each ofs code with the comparator inputs shorted, the code moved after each read."""
     vdd = corner.vdd
-    lines = ["alter vchop dc = 0", f"alter vshort dc = {vdd:g}", "alter vinject_p dc = 0", "alter vinject_n dc = 0",
+    lines = ["alter vchop dc = 0", f"alter vshort dc = {vdd:g}", hold_level(0.0), hold_level(0.0, "n"),
              qd.set_codes(vdd, qd.ofs_levels(0)).rstrip(), comparator_start(corner, 32, 0).rstrip()]
     for code in range(1, 32):
         lines += ["delete all", qd.set_codes(vdd, qd.ofs_levels(code)).rstrip(),
@@ -95,29 +121,53 @@ def shorted_run(corner, name):
     return "\n".join(lines) + "\n"
 
 
+def sense(chop):
+    """The side of the threshold on which dec is high: above with chop low, below with it high."""
+    return -1 if chop else 1
+
+
 def threshold_run(corner, name, chop):
-    """Bisection of the test level for the decision's flip: both ends of RANGE, then halving steps."""
+    """Search of the test level at which the decision flips: widen until bracketed, then halve.
+
+    bracketed is 0 while every decision has gone the way of the first, and
+    up says on which side the threshold then lies. lower and upper hold the
+    bracket, low_high the decision at its lower end.
+    """
     vdd = corner.vdd
     reads = np.cumsum(WAITS) - 1
-    lines = [f"alter vchop dc = {vdd * chop:g}",
-             f"alter vinject_p dc = {-RANGE / 2:g}",
-             f"alter vinject_n dc = {RANGE / 2:g}",
+    up_when = 1 if chop else 0
+    lines = [f"alter vchop dc = {vdd * chop:g}", hold_level(-RANGE / 2), hold_level(RANGE / 2, "n"),
              comparator_start(corner, int(reads[-1]) + 1, int(reads[0])).rstrip()]
-    for level, read in enumerate(reads):
+    for step in range(len(reads)):
         lines += ["delete all", f"let high = v(dec)[length(v(dec)) - 1] gt {vdd / 2:g}"]
-        if level == len(reads) - 1:
+        if step == len(reads) - 1:
             lines.append("resume")
             break
-        if level == 0:
-            lines += ["let first = high", f"let level = {RANGE:g}"]
-        elif level == 1:
-            lines += [f"let lower = {-RANGE:g}", f"let upper = {RANGE:g}", "let level = 0"]
+        if step == 0:
+            # a low first decision with chop low puts the threshold above -RANGE
+            lines += ["let first = high", "let bracketed = 0", f"let new_p = {-RANGE / 2:g}",
+                      f"if first eq {up_when}", "let up = 1", f"let lower = {-RANGE:g}", f"let level = {RANGE:g}",
+                      "else", "let up = 0", f"let upper = {-RANGE:g}", f"let level = {-2 * RANGE:g}", "end"]
         else:
-            lines += ["if high eq first", "let lower = level", "else", "let upper = level", "end",
-                      "let level = (lower + upper) / 2"]
-        lines += ["let half = level / 2", "let minus = -half",
-                  "alter vinject_p dc = $&half", "alter vinject_n dc = $&minus",
-                  f"stop when time > {read_time(corner, int(reads[level + 1])):g}", "resume"]
+            lines += ["if bracketed eq 1",
+                      "if high eq low_high", "let lower = level", "else", "let upper = level", "end",
+                      "let level = (lower + upper) / 2",
+                      "else",
+                      "if high eq first",
+                      "if up eq 1", "let lower = level", "else", "let upper = level", "end",
+                      "let level = 2 * level",
+                      "else",
+                      "let bracketed = 1",
+                      "if up eq 1", "let upper = level", "let low_high = first",
+                      "else", "let lower = level", "let low_high = high", "end",
+                      "let level = (lower + upper) / 2",
+                      "end",
+                      "end"]
+        lines += ["let old_p = new_p", "let old_n = -old_p", "let new_p = level / 2", "let new_n = -new_p",
+                  "let ramp_start = time[length(time) - 1]", f"let ramp_stop = ramp_start + {RAMP:g}",
+                  "alter @vinject_p[pwl] = [ 0 $&old_p $&ramp_start $&old_p $&ramp_stop $&new_p 1 $&new_p ]",
+                  "alter @vinject_n[pwl] = [ 0 $&old_n $&ramp_start $&old_n $&ramp_stop $&new_n 1 $&new_n ]",
+                  f"stop when time > {read_time(corner, int(reads[step + 1])):g}", "resume"]
     return "\n".join(lines) + "\n" + write_comparator(name)
 
 
@@ -133,8 +183,18 @@ def decisions(corner, table, cycles):
     return levels, highs
 
 
-def threshold(corner, table):
-    return wf.decision_threshold(*decisions(corner, table, np.cumsum(WAITS) - 1))
+def threshold(corner, table, chop):
+    """Threshold, sense and dither of one search; fails when the search never bracketed or the sense is wrong."""
+    levels, highs = decisions(corner, table, np.cumsum(WAITS) - 1)
+    if np.all(highs) or not np.any(highs):
+        raise BenchError(f"the comparator's threshold with chop {chop} lies beyond the levels searched, "
+                         f"{levels.min() * 1e3:.1f} to {levels.max() * 1e3:.1f} mV: every decision was "
+                         f"{'high' if highs[0] else 'low'}")
+    found = wf.decision_threshold(levels, highs)
+    if found[1] != sense(chop):
+        raise BenchError(f"dec with chop {chop} is high {'above' if found[1] > 0 else 'below'} its threshold, "
+                         f"the other way from the comparator's sense")
+    return found
 
 
 def code_at(codes, averages, level):
@@ -159,41 +219,108 @@ def average_at(codes, averages, code):
     return averages[k - 1] + slope * (code - codes[k - 1])
 
 
+def detector_offsets(skews, averages, swapped, straight_threshold, swapped_threshold):
+    """The detector's offsets at the XOR's output and the null code of each swap state.
+
+    skews and averages are the lane skew and the XOR average (swap low) at
+    each of CODES, swapped the averages with the input swap high. The slope
+    is the XOR average's change a degree of lane skew. The lane offset is the
+    XOR average at code 0 less what the lane skew there gives through the
+    slope, and the swap offset is the part of the average that the input
+    swap leaves in place, the mean of the two states at code 0. The mean of
+    the comparator's thresholds is where a search with the comparator's swap
+    alone lands. State k (chop = k & 1, swap = k >> 1) is null at the code
+    where its input-swap state's average meets its chop state's threshold.
+    """
+    skews, averages, swapped = (np.asarray(values, dtype=float) for values in (skews, averages, swapped))
+    for values in (skews, averages, swapped):
+        if values.shape != (len(CODES),):
+            raise BenchError(f"{len(CODES)} skews and averages expected in each state")
+        if not np.all(np.isfinite(values)):
+            raise BenchError("a skew or an average is not finite")
+    if skews[-1] == skews[0]:
+        raise BenchError("the lane skew does not move with the code")
+    slope = (averages[-1] - averages[0]) / (skews[-1] - skews[0])
+    if slope == 0:
+        raise BenchError("the XOR average does not move with the lane skew")
+    middle = CODES.index(0)
+    thresholds = (straight_threshold, swapped_threshold)
+    states = [code_at(CODES, (averages, swapped)[k >> 1], thresholds[k & 1]) for k in range(4)]
+    return {
+        "slope": slope,
+        "lane_offset": averages[middle] - slope * skews[middle],
+        "swap_offset": 0.5 * (averages[middle] + swapped[middle]),
+        "threshold_mean": 0.5 * (straight_threshold + swapped_threshold),
+        "states": states,
+        "null": float(np.mean(states)),
+    }
+
+
+def largest(values):
+    """The value of largest magnitude, sign kept."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) == 0 or not np.all(np.isfinite(values)):
+        raise BenchError("need one or more finite values to pick the largest from")
+    return float(values[np.argmax(np.abs(values))])
+
+
 def deck_body(corner, divider, runs):
     """The shared circuit with every code at its start value and the runs, each set by alter."""
     body = qd.circuit(corner, divider=divider) + injection(corner) + CONTROL + f"save {VECTORS}\n"
     return body + "destroy all\n".join(runs) + ".endc"
 
 
+def clock_run(vdd, name, code, swap, xofs, ofs=16, vectors=("far_i", "far_q", "xor")):
+    codes = {**qd.trim_levels(code), **qd.ofs_levels(ofs), **qd.xofs_levels(xofs), "swap": swap}
+    return qd.set_codes(vdd, codes) + qd.transient(name, SETTLE + MEASURED + 1, list(vectors))
+
+
 def fit(corner, divider):
-    """Lane clocks and XOR average at CODES, then the comparator at ofs 16 with its inputs shorted and straight
-    and swapped."""
+    """Lane clocks and XOR average at CODES in both input-swap states and at the ends of xofs, then the comparator
+    at ofs 16 with its inputs shorted, straight and swapped."""
     vdd = corner.vdd
-    runs = []
-    for code in CODES:
-        runs.append(qd.set_codes(vdd, qd.trim_levels(code))
-                    + qd.transient(f"xor_{label(code)}", SETTLE + MEASURED + 1, ["far_i", "far_q", "xor", "common"]))
-    runs[-1] += "let common = mean(common)\nset common = \"$&common\"\necho common_mode = $common\n"
-    runs.append(qd.set_codes(vdd, qd.trim_levels(0)) + stop_dividers(divider, "$common") + shorted_run(corner, "shorted"))
+    runs = [clock_run(vdd, run_name(swap, code), code, swap, XOFS_MIDDLE) for swap in SWAPS for code in CODES]
+    runs += [clock_run(vdd, run_name(0, 0, xofs), 0, 0, xofs) for xofs in XOFS_ENDS]
+    runs[CODES.index(0)] = (clock_run(vdd, run_name(0, 0), 0, 0, XOFS_MIDDLE, vectors=("far_i", "far_q", "xor", "common"))
+                            + "let common = mean(common)\nset common = \"$&common\"\necho common_mode = $common\n")
+    runs.append(qd.set_codes(vdd, {**qd.trim_levels(0), **qd.xofs_levels(XOFS_MIDDLE), "swap": 0})
+                + stop_dividers(divider, "$common") + shorted_run(corner, "shorted"))
     runs.append(qd.set_codes(vdd, qd.ofs_levels(16)) + threshold_run(corner, "straight_16", 0))
     runs.append(threshold_run(corner, "fit", 1))
-    corner.run("fit", deck_body(corner, divider, runs), COMPARATOR_COLUMNS)
-    tables = {code: wf.read_table(corner.folder / f"xor_{label(code)}.txt", ["time", "far_i", "far_q", "xor"])
-              for code in CODES}
+    swapped = corner.run("fit", deck_body(corner, divider, runs), COMPARATOR_COLUMNS)
+
+    tables = {(swap, code): wf.read_table(corner.folder / f"{run_name(swap, code)}.txt", CLOCK_COLUMNS)
+              for swap in SWAPS for code in CODES}
+    ends = [wf.read_table(corner.folder / f"{run_name(0, 0, xofs)}.txt", CLOCK_COLUMNS) for xofs in XOFS_ENDS]
     shorted = wf.read_table(corner.folder / "shorted.txt", COMPARATOR_COLUMNS)
     straight = wf.read_table(corner.folder / "straight_16.txt", COMPARATOR_COLUMNS)
-    swapped = wf.read_table(corner.folder / "fit.txt", COMPARATOR_COLUMNS)
     found = re.findall(r"(?m)^common_mode = (\S+)$", (corner.folder / "fit.log").read_text(errors="replace"))
     if len(found) != 1:
         raise BenchError("fit.log does not give the detector's common mode once")
+
+    averages = {swap: [qd.detector_average(tables[swap, code], SETTLE, MEASURED) for code in CODES]
+                for swap in SWAPS}
+    middle = averages[0][CODES.index(0)]
+    xofs_points = [(xofs, qd.detector_average(table, SETTLE, MEASURED) - middle)
+                   for xofs, table in zip(XOFS_ENDS, ends)]
     return {
-        "clocks": qd.lane_clocks(tables[0], SETTLE, MEASURED),
-        "averages": [qd.detector_average(tables[code], SETTLE, MEASURED) for code in CODES],
+        "clocks": {swap: qd.lane_clocks(tables[swap, 0], SETTLE, MEASURED) for swap in SWAPS},
+        "skews": [qd.lane_clocks(tables[0, code], SETTLE, MEASURED)["skew"] for code in CODES],
+        "averages": averages,
+        "xofs": sorted(xofs_points + [(XOFS_MIDDLE, 0.0)]),
         "shorted": decisions(corner, shorted, range(32))[1],
-        "straight": threshold(corner, straight),
-        "swapped": threshold(corner, swapped),
+        "straight": threshold(corner, straight, 0),
+        "swapped": threshold(corner, swapped, 1),
         "common": float(found[0]),
     }
+
+
+def ofs_saturated(shorted):
+    """Whether the shorted-input decisions went one way at every ofs code, so the offset lies beyond the trim."""
+    shorted = np.asarray(shorted, dtype=bool)
+    if shorted.shape != (32,):
+        raise BenchError(f"{shorted.size} shorted-input decisions, not 32")
+    return bool(np.all(shorted) or not np.any(shorted))
 
 
 def thresholds(corner, divider, ofs, common):
@@ -204,15 +331,20 @@ def thresholds(corner, divider, ofs, common):
             threshold_run(corner, "thresholds", 1)]
     swapped = corner.run("thresholds", deck_body(corner, divider, runs), COMPARATOR_COLUMNS)
     straight = wf.read_table(corner.folder / "straight_ofs.txt", COMPARATOR_COLUMNS)
-    return threshold(corner, straight), threshold(corner, swapped)
+    return threshold(corner, straight, 0), threshold(corner, swapped, 1)
 
 
-def final(corner, divider, code, ofs):
+def final(corner, divider, code, ofs, xofs):
+    """Lane clocks and XOR average at the picked codes in both input-swap states."""
     vdd = corner.vdd
-    runs = [qd.set_codes(vdd, {**qd.trim_levels(code), **qd.ofs_levels(ofs)})
-            + qd.transient("final", SETTLE + MEASURED + 1, ["far_i", "far_q", "xor"])]
-    table = corner.run("final", deck_body(corner, divider, runs), ["time", "far_i", "far_q", "xor"])
-    return qd.lane_clocks(table, SETTLE, MEASURED), qd.detector_average(table, SETTLE, MEASURED)
+    names = [f"final_s{swap}" for swap in SWAPS[:-1]] + ["final"]
+    runs = [clock_run(vdd, name, code, swap, xofs, ofs) for name, swap in zip(names, SWAPS)]
+    corner.run("final", deck_body(corner, divider, runs), CLOCK_COLUMNS)
+    found = {}
+    for name, swap in zip(names, SWAPS):
+        table = wf.read_table(corner.folder / f"{name}.txt", CLOCK_COLUMNS)
+        found[swap] = (qd.lane_clocks(table, SETTLE, MEASURED), qd.detector_average(table, SETTLE, MEASURED))
+    return found
 
 
 def build(folder):
@@ -227,24 +359,37 @@ def build(folder):
 def write_plant(corner, path, measured, thresholds_at=None):
     lines = [f"f_ref {corner.fref:g}", f"tau {POLE:g}",
              "short " + " ".join(str(int(high)) for high in measured["shorted"])]
-    lines += [f"average {code} {average:.9g}" for code, average in zip(CODES, measured["averages"])]
+    for swap, averages in sorted(measured["averages"].items()):
+        lines += [f"average {swap} {code} {average:.9g}" for code, average in zip(CODES, averages)]
+    lines += [f"xofs {code} {change:.9g}" for code, change in measured["xofs"]]
     if thresholds_at is not None:
         ofs, (straight, swapped) = thresholds_at
         lines += [f"straight {straight[0]:.9g} {straight[1]}", f"swapped {swapped[0]:.9g} {swapped[1]}", f"ofs {ofs}"]
+    lines.append(f"track_runs {TRACK_RUNS}")
     path.write_text("\n".join(lines) + "\n")
+
+
+HARNESS_FIGURES = {"offset": ("ofs",), "trim": ("ofs", "trim", "xofs", "err_trim", "tracked", "tracked_low",
+                                                "tracked_high")}
 
 
 def harness(harness_path, folder, mode, plant):
     text = build_step([str(harness_path), mode, str(plant)], folder, f"harness_{mode}.log")
+    return harness_figures(text, mode, folder / f"harness_{mode}.log")
+
+
+def harness_figures(text, mode, log):
+    """The integer figures that the harness printed, each exactly once."""
     found = {}
     for line in text.splitlines():
         match = re.fullmatch(r"(\w+) = (-?\d+)", line.strip())
         if match:
+            if match[1] in found:
+                raise BenchError(f"the harness printed {match[1]} twice, see {log}")
             found[match[1]] = int(match[2])
-    wanted = ("ofs", "trim", "err_trim") if mode == "trim" else ("ofs",)
-    missing = [name for name in wanted if name not in found]
+    missing = [name for name in HARNESS_FIGURES[mode] if name not in found]
     if missing:
-        raise BenchError(f"the harness printed no {', '.join(missing)}, see {folder / f'harness_{mode}.log'}")
+        raise BenchError(f"the harness printed no {', '.join(missing)}, see {log}")
     return found
 
 
@@ -261,46 +406,70 @@ def quad(corner, divider=True):
     picked = harness(harness_path, folder, "trim", folder / "plant.txt")
     if picked["ofs"] != ofs:
         raise BenchError(f"the offset search picked {picked['ofs']} in the trim run and {ofs} before")
-    code = picked["trim"]
+    code, xofs = picked["trim"], picked["xofs"]
 
-    clocks, average = final(corner, divider, code, ofs)
+    confirmed = final(corner, divider, code, ofs, xofs)
 
-    untrimmed = measured["clocks"]
+    untrimmed = measured["clocks"][0]
+    averages, swapped_averages = measured["averages"][0], measured["averages"][1]
     straight_16, swapped_16 = measured["straight"][0], measured["swapped"][0]
     (straight, _, straight_dither), (swapped, _, swapped_dither) = trimmed
-    averages = measured["averages"]
-    slope = (averages[-1] - averages[0]) / (CODES[-1] - CODES[0])
-    null = code_at(CODES, averages, 0.5 * (straight + swapped))
+    offsets = detector_offsets(measured["skews"], averages, swapped_averages, straight, swapped)
+    slope = offsets["slope"]
+    xofs_codes, xofs_changes = zip(*measured["xofs"])
+    xofs_step = (xofs_changes[-1] - xofs_changes[0]) / (xofs_codes[-1] - xofs_codes[0])
+    worst = largest([confirmed[swap][0]["skew"] for swap in SWAPS])
 
-    # The comparator's offset is its threshold with the inputs straight,
-    # referred to the XOR's output. The part of the thresholds common to both
-    # chop states is the residual that chopping leaves.
-    print(f"error_trimmed_deg = {abs(clocks['skew']):.4f}")
+    # The row's figure is the worse of the two input-swap states, since the
+    # tracker keeps toggling the swap after lock.
+    print(f"error_trimmed_deg = {abs(worst):.4f}")
     print(f"error_untrimmed_deg = {abs(untrimmed['skew']):.4f}")
-    print(f"offset_untrimmed_mv = {straight_16 * 1e3:.4f}")
-    print(f"offset_trimmed_mv = {straight * 1e3:.4f}")
-    print(f"skew_trimmed_deg = {clocks['skew']:.4f}")
-    print(f"skew_untrimmed_deg = {untrimmed['skew']:.4f}")
-    print(f"skew_rise_trimmed_deg = {clocks['skew_rise']:.4f}")
-    print(f"skew_fall_trimmed_deg = {clocks['skew_fall']:.4f}")
+    for swap in SWAPS:
+        clocks = confirmed[swap][0]
+        print(f"skew_trimmed_s{swap}_deg = {clocks['skew']:.4f}")
+        print(f"skew_rise_trimmed_s{swap}_deg = {clocks['skew_rise']:.4f}")
+        print(f"skew_fall_trimmed_s{swap}_deg = {clocks['skew_fall']:.4f}")
+        print(f"skew_untrimmed_s{swap}_deg = {measured['clocks'][swap]['skew']:.4f}")
     print(f"code = {code}")
-    print(f"ofs = {ofs}")
+    print(f"code_tracked = {picked['tracked']}")
+    print(f"code_tracked_low = {picked['tracked_low']}")
+    print(f"code_tracked_high = {picked['tracked_high']}")
+    print(f"null_code = {offsets['null']:.3f}")
+    for k, state in enumerate(offsets["states"]):
+        print(f"state{k}_code = {state:.3f}")
+    print(f"state_code_worst = {abs(largest(offsets['states'])):.3f}")
     print(f"err_trim = {picked['err_trim']}")
-    print(f"null_code = {null:.3f}")
-    print(f"chop_residual_mv = {0.5 * (straight + swapped) * 1e3:.4f}")
+
+    # comparator: its own offset flips with chop, the mean does not
+    print(f"ofs = {ofs}")
+    print(f"ofs_saturated = {int(ofs_saturated(measured['shorted']))}")
+    print(f"offset_untrimmed_mv = {0.5 * (straight_16 - swapped_16) * 1e3:.4f}")
+    print(f"offset_trimmed_mv = {0.5 * (straight - swapped) * 1e3:.4f}")
     print(f"threshold_straight_untrimmed_mv = {straight_16 * 1e3:.4f}")
     print(f"threshold_swapped_untrimmed_mv = {swapped_16 * 1e3:.4f}")
     print(f"threshold_straight_mv = {straight * 1e3:.4f}")
     print(f"threshold_swapped_mv = {swapped * 1e3:.4f}")
     print(f"dither_straight_mv = {straight_dither * 1e3:.4f}")
     print(f"dither_swapped_mv = {swapped_dither * 1e3:.4f}")
-    print(f"polarity_straight = {trimmed[0][1]}")
-    print(f"polarity_swapped = {trimmed[1][1]}")
-    for code_point, value in zip(CODES, averages):
-        print(f"xor_{label(code_point)}_mv = {value * 1e3:.4f}")
-    print(f"xor_slope_mv = {slope * 1e3:.4f}")
-    print(f"xor_final_mv = {average * 1e3:.4f}")
-    print(f"xor_predicted_mv = {average_at(CODES, averages, code) * 1e3:.4f}")
+
+    # detector offsets, in mV at the XOR's output and in degrees
+    print(f"xor_slope_mv_per_deg = {slope * 1e3:.4f}")
+    for name in ("lane_offset", "swap_offset", "threshold_mean"):
+        print(f"{name}_mv = {offsets[name] * 1e3:.4f}")
+        print(f"{name}_deg = {offsets[name] / slope:.4f}")
+    print(f"threshold_mean_untrimmed_mv = {0.5 * (straight_16 + swapped_16) * 1e3:.4f}")
+
+    # XOR-side trim
+    print(f"xofs = {xofs}")
+    print(f"xofs_step_mv = {xofs_step * 1e3:.4f}")
+    for xofs_code, change in measured["xofs"]:
+        print(f"xofs_{xofs_code}_change_mv = {change * 1e3:.4f}")
+    for swap in SWAPS:
+        for code_point, value in zip(CODES, measured["averages"][swap]):
+            print(f"xor_s{swap}_{label(code_point)}_mv = {value * 1e3:.4f}")
+        print(f"xor_final_s{swap}_mv = {confirmed[swap][1] * 1e3:.4f}")
+        predicted = average_at(CODES, measured["averages"][swap], code) + np.interp(xofs, xofs_codes, xofs_changes)
+        print(f"xor_predicted_s{swap}_mv = {predicted * 1e3:.4f}")
 
 
 def main(argv=None):

@@ -59,20 +59,26 @@ def ofs_levels(code):
     return {f"ofs{k}": (int(code) >> k) & 1 for k in range(5)}
 
 
+def xofs_levels(code):
+    if not 0 <= code <= 31 or int(code) != code:
+        raise BenchError(f"xofs code {code} is not an integer from 0 to 31")
+    return {f"xofs{k}": (int(code) >> k) & 1 for k in range(5)}
+
+
 def set_codes(vdd, levels):
     """Control lines that set code sources, each level 0 or 1."""
     return "".join(f"alter v{name} dc = {vdd * value:g}\n" for name, value in levels.items())
 
 
 def circuit(corner, divider=True, detector=True):
-    """The bench circuit with its sources, the trim at 0 and ofs at its reset value 16.
+    """The bench circuit with its sources, the trim at 0, both swaps low and ofs and xofs at their reset value 16.
 
     divider=False leaves out div2 with its dummy and div8's first stage, and
     detector=False leaves out qed, for comparisons with lighter loads.
     """
     vdd = corner.vdd
     period = corner.clock_period
-    codes = {**trim_levels(0), **ofs_levels(16), "chop": 0, "short": 0, "qed_en": 1}
+    codes = {**trim_levels(0), **ofs_levels(16), **xofs_levels(16), "chop": 0, "swap": 0, "short": 0, "qed_en": 1}
     bias_lines = ["qdiv", "div2", "obuf_i", "obuf_q", "qed"]
     if not divider:
         bias_lines.remove("div2")
@@ -101,18 +107,20 @@ def circuit(corner, divider=True, detector=True):
         "",
         "* dividers, buffers and detector",
         "xqdiv tank_p tank_n div_i_p div_i_n div_q_p div_q_n trim5 trim4 trim3 trim2 trim1 trim0 ib_qdiv vdd vss qdiv",
+        "xobuf_i div_i_p div_i_n i_p i_n ib_obuf_i vdd vss obuf",
+        "xobuf_q div_q_p div_q_n q_p q_n ib_obuf_q vdd vss obuf",
     ]
+    # The kit draws mismatch in the order of the instances, so the blocks
+    # that a lighter run leaves out come last. qdiv, obuf and qed then keep
+    # the same draws with and without them.
+    if detector:
+        lines.append("xqed i_p i_n q_p q_n clk dec chop swap short ofs4 ofs3 ofs2 ofs1 ofs0 "
+                     "xofs4 xofs3 xofs2 xofs1 xofs0 qed_en ib_qed vdd vss qed")
     if divider:
         lines += [
             "xdiv2 div_i_p div_i_n div_q_p div_q_n d2 ib_div2 vdd vss div2",
             "xdiv8_first d2 q1 vdd vss div8_first",
         ]
-    lines += [
-        "xobuf_i div_i_p div_i_n i_p i_n ib_obuf_i vdd vss obuf",
-        "xobuf_q div_q_p div_q_n q_p q_n ib_obuf_q vdd vss obuf",
-    ]
-    if detector:
-        lines.append("xqed i_p i_n q_p q_n clk dec chop short ofs4 ofs3 ofs2 ofs1 ofs0 qed_en ib_qed vdd vss qed")
     lines += [
         "",
         "* lane loads",

@@ -1,4 +1,5 @@
 // dq_ctrl's offset and quadrature trim searches around a plant fitted to transistor runs
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -15,39 +16,60 @@ namespace {
 constexpr int SUBSTEPS = 8;
 constexpr int STATUS = 1;
 constexpr int TRIM = 6;
+constexpr int TRACKING = 7;
 constexpr double TIME_LIMIT = 40e-6;
+
+// clk cycles of one tracker run: 4 groups of 4 decisions of 12 clk
+constexpr int TRACK_RUN_CLK = 4 * 4 * 12;
+
+// Straight line through measured points, extended along the end segments
+struct Curve {
+  std::vector<double> x;
+  std::vector<double> y;
+
+  double at(double where) const {
+    size_t k = 1;
+    while (k + 1 < x.size() && where > x[k])
+      k++;
+    double slope = (y[k] - y[k - 1]) / (x[k] - x[k - 1]);
+    return y[k - 1] + slope * (where - x[k - 1]);
+  }
+
+  bool rising() const {
+    for (size_t k = 1; k < x.size(); k++)
+      if (x[k] <= x[k - 1])
+        return false;
+    return true;
+  }
+};
 
 struct Plant {
   double f_ref = 250e6;
   double tau = 5e-9;
   std::vector<int> shorted;
-  std::vector<double> codes;
-  std::vector<double> averages;
+  Curve average[2];
+  Curve xofs;
   double threshold[2] = {NAN, NAN};
   int polarity[2] = {0, 0};
   int ofs = -1;
+  int track_runs = 0;
   double x1 = 0;
   double x2 = 0;
 
-  // XOR average at a code, straight between the measured codes and
-  // extended along the end segments beyond them
-  double average(int code) const {
-    size_t k = 1;
-    while (k + 1 < codes.size() && code > codes[k])
-      k++;
-    double slope = (averages[k] - averages[k - 1]) / (codes[k] - codes[k - 1]);
-    return averages[k - 1] + slope * (code - codes[k - 1]);
+  // XOR average in an input-swap state, the XOR-side trim added
+  double level(int code, bool swap, int xofs_code) const {
+    return average[swap ? 1 : 0].at(code) + xofs.at(xofs_code);
   }
 
   // two-pole RC average of the detector
-  void settle(int code, double dt) {
-    x1 += (average(code) - x1) * dt / tau;
+  void settle(double target, double dt) {
+    x1 += (target - x1) * dt / tau;
     x2 += (x1 - x2) * dt / tau;
   }
 
-  bool dec(bool chop, bool shorted_inputs, int code) const {
+  bool dec(bool chop, bool shorted_inputs, int ofs_code) const {
     if (shorted_inputs)
-      return shorted[code] != 0;
+      return shorted[ofs_code] != 0;
     int side = chop ? 1 : 0;
     return polarity[side] * (x2 - threshold[side]) > 0;
   }
@@ -76,20 +98,32 @@ bool read_plant(const char *path, Plant &plant) {
       int value;
       while (words >> value)
         plant.shorted.push_back(value);
+      ok = words.eof();
     } else if (key == "average") {
+      int swap;
+      double code, volts;
+      ok = static_cast<bool>(words >> swap >> code >> volts) && (swap == 0 || swap == 1);
+      if (ok) {
+        plant.average[swap].x.push_back(code);
+        plant.average[swap].y.push_back(volts);
+      }
+    } else if (key == "xofs") {
       double code, volts;
       ok = static_cast<bool>(words >> code >> volts);
-      plant.codes.push_back(code);
-      plant.averages.push_back(volts);
+      plant.xofs.x.push_back(code);
+      plant.xofs.y.push_back(volts);
     } else if (key == "straight" || key == "swapped") {
       int side = key == "swapped";
       ok = static_cast<bool>(words >> plant.threshold[side] >> plant.polarity[side]);
     } else if (key == "ofs") {
       ok = static_cast<bool>(words >> plant.ofs);
+    } else if (key == "track_runs") {
+      ok = static_cast<bool>(words >> plant.track_runs) && plant.track_runs > 0;
     } else {
       ok = false;
     }
-    if (!ok) {
+    std::string rest;
+    if (!ok || (words >> rest)) {
       std::fprintf(stderr, "%s: cannot read '%s'\n", path, line.c_str());
       return false;
     }
@@ -98,15 +132,25 @@ bool read_plant(const char *path, Plant &plant) {
     std::fprintf(stderr, "%s: %zu decisions with the inputs shorted, not 32\n", path, plant.shorted.size());
     return false;
   }
-  if (plant.codes.size() < 2) {
-    std::fprintf(stderr, "%s: %zu XOR averages, two or more needed\n", path, plant.codes.size());
-    return false;
-  }
-  for (size_t k = 1; k < plant.codes.size(); k++)
-    if (plant.codes[k] <= plant.codes[k - 1]) {
+  for (int swap = 0; swap < 2; swap++) {
+    if (plant.average[swap].x.size() < 2) {
+      std::fprintf(stderr, "%s: %zu XOR averages with swap %d, two or more needed\n", path,
+                   plant.average[swap].x.size(), swap);
+      return false;
+    }
+    if (!plant.average[swap].rising()) {
       std::fprintf(stderr, "%s: average codes must rise\n", path);
       return false;
     }
+  }
+  if (plant.xofs.x.size() < 2 || !plant.xofs.rising()) {
+    std::fprintf(stderr, "%s: two or more xofs points with rising codes needed\n", path);
+    return false;
+  }
+  if (plant.track_runs <= 0) {
+    std::fprintf(stderr, "%s: no track_runs\n", path);
+    return false;
+  }
   return true;
 }
 
@@ -144,7 +188,7 @@ struct Harness {
         dut->fb = sub == SUBSTEPS / 4;
         dut->eval();
       }
-      plant.settle(signed_trim(dut->trim), dt);
+      plant.settle(plant.level(signed_trim(dut->trim), dut->swap, dut->xofs), dt);
       t += dt;
     }
   }
@@ -188,11 +232,14 @@ int main(int argc, char **argv) {
   std::printf("offset_done_us = %.3f\n", harness.t * 1e6);
   if (!trim_mode)
     return 0;
+  if (ofs != plant.ofs) {
+    std::fprintf(stderr, "the offset search picked %d here, the thresholds were measured at %d\n", ofs, plant.ofs);
+    return 1;
+  }
 
-  // quadrature search, each of its twelve decisions logged as the code moves on
+  // quadrature and XOR-side searches, each decision logged as the controls move on
   bool trim_seen = false;
-  int last_chop = -1;
-  int last_trim = -1;
+  int last_controls = -1;
   int decision = 0;
   while (harness.t < TIME_LIMIT && !(trim_seen && harness.state() != TRIM)) {
     harness.period();
@@ -203,24 +250,46 @@ int main(int argc, char **argv) {
     if (harness.state() != TRIM)
       continue;
     trim_seen = true;
-    if (harness.dut->clk && (harness.dut->chop != last_chop || harness.dut->trim != last_trim)) {
-      if (last_chop >= 0 && decision < 12)
-        std::printf("decision %d: chop %d, code %+d, average %.4f mV, dec %d\n", ++decision, last_chop,
-                    signed_trim(last_trim), harness.decided_on * 1e3, harness.dut->dec);
-      last_chop = harness.dut->chop;
-      last_trim = harness.dut->trim;
+    int controls = harness.dut->chop | harness.dut->swap << 1 | harness.dut->trim << 2 | harness.dut->xofs << 8;
+    if (harness.dut->clk && controls != last_controls) {
+      if (last_controls >= 0)
+        std::printf("decision %d: chop %d, swap %d, code %+d, xofs %d, average %.4f mV, dec %d\n", ++decision,
+                    last_controls & 1, last_controls >> 1 & 1, signed_trim(last_controls >> 2 & 63),
+                    last_controls >> 8, harness.decided_on * 1e3, harness.dut->dec);
+      last_controls = controls;
     }
   }
   if (!trim_seen || harness.state() == TRIM) {
     std::fprintf(stderr, "the trim search did not run to its end within %.0f us\n", TIME_LIMIT * 1e6);
     return 1;
   }
-  if (ofs != plant.ofs) {
-    std::fprintf(stderr, "the offset search picked %d here, the thresholds were measured at %d\n", ofs, plant.ofs);
-    return 1;
-  }
-  std::printf("trim = %d\n", signed_trim(harness.dut->trim));
+  int trim = signed_trim(harness.dut->trim);
+  std::printf("trim = %d\n", trim);
+  std::printf("xofs = %d\n", static_cast<int>(harness.dut->xofs));
   std::printf("err_trim = %d\n", harness.err_trim() ? 1 : 0);
   std::printf("trim_done_us = %.3f\n", harness.t * 1e6);
+
+  // tracker at lock, over whole runs
+  if (harness.state() != TRACKING) {
+    std::fprintf(stderr, "the controller went to state %d after the trim, not to tracking\n", harness.state());
+    return 1;
+  }
+  int low = trim;
+  int high = trim;
+  double track_end = harness.t + plant.track_runs * TRACK_RUN_CLK * 2.0 / plant.f_ref;
+  while (harness.t < track_end) {
+    harness.period();
+    int code = signed_trim(harness.dut->trim);
+    low = std::min(low, code);
+    high = std::max(high, code);
+    if (harness.state() != TRACKING) {
+      std::fprintf(stderr, "the controller left tracking for state %d\n", harness.state());
+      return 1;
+    }
+  }
+  std::printf("tracked = %d\n", signed_trim(harness.dut->trim));
+  std::printf("tracked_low = %d\n", low);
+  std::printf("tracked_high = %d\n", high);
+  std::printf("err_trim_tracked = %d\n", harness.err_trim() ? 1 : 0);
   return 0;
 }

@@ -120,6 +120,156 @@ def test_average_at_matches_the_segments():
     assert quad.average_at(CODES, averages, -20) == pytest.approx(-12e-3 - 4 * 13.5e-3 / 16)
 
 
+# the comparator's threshold and its sense
+
+def staircase(levels, highs):
+    return comparator_table(levels, highs)
+
+
+def search_table(threshold, chop):
+    """Decisions at the levels that the widening search would visit, for a comparator with the given threshold."""
+    reads = np.cumsum(quad.WAITS) - 1
+    up = threshold > -quad.RANGE
+    levels, highs = [], []
+    level = -quad.RANGE
+    lower = upper = None
+    for _ in reads:
+        high = level > threshold if chop == 0 else level < threshold
+        levels.append(level)
+        highs.append(high)
+        if lower is not None and upper is not None:
+            if (level > threshold) == (lower > threshold):
+                lower = level
+            else:
+                upper = level
+            level = 0.5 * (lower + upper)
+        elif up:
+            lower = level
+            if level >= threshold:
+                upper, lower = level, levels[-2] if len(levels) > 1 else -quad.RANGE
+                level = 0.5 * (lower + upper)
+            else:
+                level = quad.RANGE if level < 0 else 2 * level
+        else:
+            upper = level
+            if level <= threshold:
+                lower, upper = level, levels[-2]
+                level = 0.5 * (lower + upper)
+            else:
+                level = 2 * level
+    cycle_levels, cycle_highs = [], []
+    for k, read in enumerate(reads):
+        while len(cycle_levels) <= read:
+            cycle_levels.append(levels[k])
+            cycle_highs.append(highs[k])
+    return comparator_table(cycle_levels, cycle_highs)
+
+
+@pytest.mark.parametrize("chop, value", [(0, 1.3e-3), (0, -4.1e-3), (1, 2.2e-3), (1, -6.5e-3)])
+def test_threshold_inside_the_first_range(chop, value):
+    found, side, width = quad.threshold(Corner(), search_table(value, chop), chop)
+    assert found == pytest.approx(value, abs=0.05e-3)
+    assert side == quad.sense(chop)
+    assert width == 0
+
+
+@pytest.mark.parametrize("chop, value", [(0, 23e-3), (0, -31e-3), (1, 17e-3), (1, -27e-3)])
+def test_threshold_found_after_widening(chop, value):
+    found, side, _ = quad.threshold(Corner(), search_table(value, chop), chop)
+    assert found == pytest.approx(value, abs=0.1e-3)
+    assert side == quad.sense(chop)
+
+
+def test_threshold_refuses_one_way_decisions():
+    reads = int(np.cumsum(quad.WAITS)[-1])
+    table = comparator_table([1e-3 * k for k in range(reads)], [False] * reads)
+    with pytest.raises(BenchError, match="beyond the levels searched"):
+        quad.threshold(Corner(), table, 0)
+
+
+def test_threshold_refuses_the_wrong_sense():
+    # dec high below the threshold with chop low
+    table = search_table(2e-3, 1)
+    with pytest.raises(BenchError, match="other way"):
+        quad.threshold(Corner(), table, 0)
+
+
+def test_threshold_run_widens_towards_the_sense():
+    deck = quad.threshold_run(Corner(), "straight", 0)
+    assert deck.count("let level = 2 * level") == len(quad.WAITS) - 2
+    assert "if first eq 0" in deck
+    assert "if first eq 1" in quad.threshold_run(Corner(), "swapped", 1)
+
+
+# the detector's offsets from the fitted averages and thresholds
+
+SKEWS = (-4.8, 0.2, 5.2)
+
+
+def fitted(offset=1.5e-3, slope=2.5e-3, swap_offset=None):
+    """Averages in both input-swap states for a lane skew of SKEWS and a detector whose XOR offset is offset."""
+    swap_offset = offset if swap_offset is None else swap_offset
+    averages = [offset + slope * skew for skew in SKEWS]
+    swapped = [2 * swap_offset - average for average in averages]
+    return averages, swapped
+
+
+def test_detector_offsets_known_answer():
+    averages, swapped = fitted()
+    offsets = quad.detector_offsets(SKEWS, averages, swapped, 1.0e-3, -2.0e-3)
+    assert offsets["slope"] == pytest.approx(2.5e-3)
+    assert offsets["lane_offset"] == pytest.approx(1.5e-3)
+    assert offsets["swap_offset"] == pytest.approx(1.5e-3)
+    assert offsets["threshold_mean"] == pytest.approx(-0.5e-3)
+    # 2.5 mV a degree over 5 degrees a 16 codes: 0.78125 mV a code
+    per_code = 2.5e-3 * 5 / 16
+    zero = 1.5e-3 + 0.2 * 2.5e-3
+    assert offsets["states"][0] == pytest.approx((1.0e-3 - zero) / per_code)
+    assert offsets["states"][1] == pytest.approx((-2.0e-3 - zero) / per_code)
+    assert offsets["states"][2] == pytest.approx(-(1.0e-3 - 2 * 1.5e-3 + zero) / per_code)
+    assert offsets["null"] == pytest.approx(-0.2 * 16 / 5)
+
+
+def test_detector_offsets_mean_cancels_every_offset():
+    for offset, straight, swapped in ((4e-3, 3e-3, -1e-3), (-3e-3, -5e-3, 2e-3)):
+        averages, swapped_averages = fitted(offset)
+        offsets = quad.detector_offsets(SKEWS, averages, swapped_averages, straight, swapped)
+        assert offsets["null"] == pytest.approx(-0.2 * 16 / 5)
+
+
+def test_detector_offsets_refuse_a_flat_skew():
+    averages, swapped = fitted()
+    with pytest.raises(BenchError):
+        quad.detector_offsets((0.2, 0.2, 0.2), averages, swapped, 0.0, 0.0)
+
+
+def test_detector_offsets_refuse_missing_points():
+    averages, swapped = fitted()
+    with pytest.raises(BenchError):
+        quad.detector_offsets(SKEWS[:2], averages[:2], swapped[:2], 0.0, 0.0)
+    with pytest.raises(BenchError):
+        quad.detector_offsets(SKEWS, averages, swapped[:2] + [float("nan")], 0.0, 0.0)
+
+
+# the harness's printed figures
+
+def test_harness_figures_read_every_name():
+    text = "ofs = 14\ntrim = -3\nxofs = 17\nerr_trim = 0\ntracked = -2\ntracked_low = -3\ntracked_high = -2\n"
+    found = quad.harness_figures(text, "trim", "log")
+    assert found["trim"] == -3
+    assert found["xofs"] == 17
+
+
+def test_harness_figures_refuse_a_missing_or_repeated_name():
+    with pytest.raises(BenchError, match="no xofs"):
+        quad.harness_figures("ofs = 14\ntrim = 1\nerr_trim = 0\ntracked = 1\ntracked_low = 1\ntracked_high = 1\n",
+                             "trim", "log")
+    with pytest.raises(BenchError, match="twice"):
+        quad.harness_figures("ofs = 14\nofs = 15\n", "offset", "log")
+    with pytest.raises(BenchError):
+        quad.harness_figures("ofs = fourteen\n", "offset", "log")
+
+
 # dq_ctrl's searches around a plant with known crossings
 
 @pytest.fixture(scope="module")
@@ -128,8 +278,15 @@ def harness(tmp_path_factory):
     return quad.build(folder), folder
 
 
-def plant(folder, shorted_high, averages, straight, swapped, ofs):
-    measured = {"shorted": [code <= shorted_high for code in range(32)], "averages": averages}
+PER_CODE = 0.75e-3
+
+
+def plant(folder, shorted_high, offset, straight, swapped, ofs, xofs_step=0.75e-3, per_code=PER_CODE, null=0.0):
+    """A detector whose XOR average is offset + per_code * (code - null), inverted about offset with the swap."""
+    averages = {0: [offset + per_code * (code - null) for code in CODES],
+                1: [offset - per_code * (code - null) for code in CODES]}
+    measured = {"shorted": [code <= shorted_high for code in range(32)], "averages": averages,
+                "xofs": [(0, 16 * xofs_step), (16, 0.0), (31, -15 * xofs_step)]}
     path = folder / "plant.txt"
     quad.write_plant(Corner(), path, measured, (ofs, (straight, swapped)))
     return path
@@ -141,59 +298,92 @@ def run_harness(harness, mode, path):
 
 
 def test_offset_search_keeps_the_last_high_code(harness):
-    path = plant(harness[1], 12, (-14e-3, 0.0, 14e-3), (0.0, 1), (0.0, -1), 12)
+    path = plant(harness[1], 12, 0.0, (0.0, 1), (0.0, -1), 12)
     assert run_harness(harness, "offset", path)["ofs"] == 12
-    path = plant(harness[1], 21, (-14e-3, 0.0, 14e-3), (0.0, 1), (0.0, -1), 21)
+    path = plant(harness[1], 21, 0.0, (0.0, 1), (0.0, -1), 21)
     assert run_harness(harness, "offset", path)["ofs"] == 21
 
 
-def test_trim_search_lands_on_the_mean_crossing(harness):
-    # 0.875 mV a code: straight crosses at code 5, swapped at code 3
-    averages = (-14e-3 + 1.5e-3, 1.5e-3, 15.5e-3)
-    straight = (1.5e-3 + 5 * 0.875e-3 + 0.1e-3, 1)
-    swapped = (1.5e-3 + 3 * 0.875e-3 + 0.1e-3, -1)
-    found = run_harness(harness, "trim", plant(harness[1], 15, averages, straight, swapped, 15))
+@pytest.mark.parametrize("null", [4.0, -9.0])
+def test_trim_search_lands_on_the_null_through_both_offsets(harness, null):
+    # XOR offset +2 mV, comparator thresholds +1.1 and -1.9 mV: four states 1.2 to 5.2 codes apart
+    found = run_harness(harness, "trim", plant(harness[1], 15, 2e-3, (1.1e-3, 1), (-1.9e-3, -1), 15, null=null))
     assert found["ofs"] == 15
-    assert abs(found["trim"] - 4) <= 1
+    assert abs(found["trim"] - null) <= 1
     assert found["err_trim"] == 0
+    # the DAC takes the XOR offset to the straight threshold: (2 - 1.1) / 0.75 codes up from 16
+    assert found["xofs"] == 17
+    assert found["tracked_low"] >= null - 1 and found["tracked_high"] <= null + 1
 
 
-def test_trim_search_on_the_other_side(harness):
-    averages = (-14e-3, 0.0, 14e-3)
-    level = -9 * 0.875e-3
-    found = run_harness(harness, "trim", plant(harness[1], 15, averages, (level, 1), (level, -1), 15))
-    assert abs(found["trim"] + 9) <= 1
-    assert found["err_trim"] == 0
+def test_xofs_search_goes_down_for_a_negative_offset(harness):
+    found = run_harness(harness, "trim", plant(harness[1], 15, -3e-3, (0.0, 1), (0.0, -1), 15))
+    assert found["xofs"] == 12
+    assert abs(found["trim"]) <= 1
 
 
 def test_trim_search_saturates_with_err(harness):
-    averages = (-14e-3, 0.0, 14e-3)
-    found = run_harness(harness, "trim", plant(harness[1], 15, averages, (40e-3, 1), (40e-3, -1), 15))
+    found = run_harness(harness, "trim", plant(harness[1], 15, 0.0, (0.0, 1), (0.0, -1), 15, null=40.0))
     assert found["trim"] == 31
     assert found["err_trim"] == 1
 
 
 def test_decision_polarity_against_the_code_raises_err(harness):
-    # An XOR average that falls as the code rises turns both searches outwards.
-    averages = (14e-3, 0.0, -14e-3)
-    found = run_harness(harness, "trim", plant(harness[1], 15, averages, (1e-3, 1), (1e-3, -1), 15))
+    # An XOR average that falls as the code rises turns every search outwards.
+    found = run_harness(harness, "trim", plant(harness[1], 15, 0.0, (1e-3, 1), (1e-3, -1), 15, per_code=-PER_CODE,
+                                               null=3.0))
     assert found["err_trim"] == 1
 
 
 def test_harness_refuses_the_wrong_ofs(harness):
-    path = plant(harness[1], 12, (-14e-3, 0.0, 14e-3), (0.0, 1), (0.0, -1), 20)
+    path = plant(harness[1], 12, 0.0, (0.0, 1), (0.0, -1), 20)
     with pytest.raises(BenchError):
         run_harness(harness, "trim", path)
 
 
 def test_harness_refuses_a_garbled_plant(harness):
     path = harness[1] / "garbled.txt"
-    path.write_text("short " + " ".join(["1"] * 31) + "\naverage 0 0.001\n")
+    good = plant(harness[1], 12, 0.0, (0.0, 1), (0.0, -1), 12).read_text()
+    cases = [
+        good.replace("short 1 1 1", "short 1 1", 1),
+        good.replace("average 0 0 ", "average 0 zero ", 1),
+        good.replace("average 1 0 ", "average 2 0 ", 1),
+        "\n".join(line for line in good.splitlines() if not line.startswith("average 1")),
+        "\n".join(line for line in good.splitlines() if not line.startswith("xofs")),
+        good.replace("xofs 16 0", "xofs 16 0 0", 1),
+        good.replace("track_runs", "track_run", 1),
+        good[:len(good) // 3],
+    ]
+    for text in cases:
+        path.write_text(text)
+        with pytest.raises(BenchError):
+            run_harness(harness, "offset", path)
+
+
+# the comparator's offset against the range of its trim
+
+def test_ofs_saturated_only_when_every_decision_goes_one_way():
+    assert not quad.ofs_saturated([code <= 12 for code in range(32)])
+    assert not quad.ofs_saturated([code == 0 for code in range(32)])
+    assert quad.ofs_saturated([True] * 32)
+    assert quad.ofs_saturated([False] * 32)
+
+
+def test_ofs_saturated_refuses_a_short_list():
     with pytest.raises(BenchError):
-        run_harness(harness, "offset", path)
-    path.write_text("short " + " ".join(["1"] * 32) + "\naverage zero 0.001\n")
-    with pytest.raises(BenchError):
-        run_harness(harness, "offset", path)
-    path.write_text("short " + " ".join(["1"] * 32) + "\naverage 0 0.001\n")
-    with pytest.raises(BenchError):
-        run_harness(harness, "offset", path)
+        quad.ofs_saturated([True] * 31)
+
+
+# the worse of the two swap states, and of the four states' codes
+
+@pytest.mark.parametrize("values, expected", [((0.3, -0.8), -0.8), ((-0.8, 0.3), -0.8), ((0.8, -0.3), 0.8),
+                                              ((-0.3, 0.8), 0.8), ((2.1, -16.9, 13.0, 9.5), -16.9),
+                                              ((9.5, 13.0, -16.9, 2.1), -16.9)])
+def test_largest_in_every_order(values, expected):
+    assert quad.largest(values) == expected
+
+
+def test_largest_refuses_empty_or_garbled_input():
+    for values in ((), (0.2, float("nan")), ((0.1, 0.2),)):
+        with pytest.raises(BenchError):
+            quad.largest(values)
