@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in
 it, working concrete cases by hand and by small calculations. A second reading
 of the plan and the specification added four cases (R12 to R15), and the
-review of the first closed loop on transistors added R16 to R25. Each finding
+review of the first closed loop on transistors added R16 to R25, and the
+review of the controller, the model and the drawn divider added R26 to R34. Each finding
 below names the failing case, how bad it is, what was done, and the test or run
 that covers it. Where that test belongs to a part that is not built yet, the
 table says so, and the part stands in ``signoff/pending``.
@@ -43,9 +44,10 @@ table says so, and the part stands in ``signoff/pending``.
      - qed carries the trim in the transistor loop. The ``logic`` bench case
        with a 3 degree offset and 3 degree drift ends at 0.08 degree. The
        ``quad`` bench prints the comparator's offset before and after the
-       offset search that dq_ctrl picks on each mismatch sample (typ sample 1
-       on the schematic: 1.14 mV before, 0.39 mV after). quad_error is still
-       missed at slow and fast and stands in ``signoff/pending``.
+       offset search that dq_ctrl picks on each mismatch sample. With the
+       preamplifier ahead of the chopper the figure after the search is the
+       preamplifier's own offset (-2.3 to +2.3 mV over 24 samples, extracted
+       qdiv), which the four-state search cancels (R26, R31).
    * - R3
      - A missing reference stops clk with lock high while DN rails vctrl.
      - breaks the specification
@@ -106,15 +108,20 @@ table says so, and the part stands in ``signoff/pending``.
      - breaks the bench rule for four rows
      - Both benches carry div2 with its dummy, div8's first stage, obuf with
        lane loads and qed.
-     - ``duty`` and ``quad`` carry these loads at every corner. duty at
-       slow on the extracted qdiv, once with them and once without, is not
-       run yet.
+     - ``duty`` and ``quad`` carry these loads at every corner. Run once
+       at slow with ``--unloaded`` on the extracted qdiv (signoff sim, 8
+       samples): the unloaded duty bench reads the worst duty error 1.1 to
+       1.2 times low (0.63 against 0.76 %) and the smallest swing 61 mV high
+       (699.7 against 638.9 mVppd), and the loads move the untrimmed skew by
+       -0.14 to -0.26 degree and take 7 to 8 % off the XOR's slope. The
+       trimmed error follows the detector in both (0.79 unloaded, 0.82
+       degree loaded).
    * - R10
      - A trim that saturates on one side raises no error (thresholds +40
        and +16 give a mean of +23, five steps off).
      - breaks the saturating-trim requirement
-     - err_trim when either search ends at +/-31 with its last decision
-       pointing outward.
+     - err_trim when any of the four searches ends at +/-31 with its last
+       decision pointing outward.
      - ``logic`` bench case with thresholds +40 and +16 raises err_trim, and
        so does the tracker at +31.
    * - R11
@@ -243,3 +250,87 @@ table says so, and the part stands in ``signoff/pending``.
        correct vctrl before the first reference edge, and the loop runs its
        transistor loop before its fits.
      - The README's CI budget table.
+   * - R26
+     - The detector's two largest offsets lay outside its only swap: the XOR
+       cells' own offset (-4.0 to +3.2 mV at slow) and the comparator's kick
+       onto the filter (-4.2 to +2.8 mV). The two-state search landed on
+       their difference, 2.61 degrees at slow sample 1.
+     - breaks quad_error
+     - An input swap at both XOR cells' quad gates, nested around the
+       comparator's swap, four interleaved searches whose mean cancels every
+       static offset, and a preamplifier that keeps the kick off the filter.
+     - ``quad`` at every corner, 8 samples, extracted qdiv, printing both
+       offsets per sample (worst trimmed 0.29, 0.82 and 0.22 degree at typ,
+       slow and fast, signoff sim of each corner). The ``logic`` bench's four
+       offset cases. The closed trim on transistors (``make quad-cosim``) is
+       recorded in ``runs/quad_cosim.csv`` as far as it ran.
+   * - R27
+     - The quad bench stopped on a third of its runs: thresholds beyond the
+       +/-8 mV searched, and 'Timestep too small' in the threshold runs.
+     - hides a binding row
+     - The threshold search widens on the side the comparator's sense points
+       to until it brackets, and fails with the levels tried if it never
+       does. The stop was a late regeneration near threshold at a 0.2 ns
+       step ceiling. The comparator runs now take 50 ps.
+     - ``quad`` in ``signoff/dawnquad.toml``, 24 runs ending.
+   * - R28
+     - vctrl dips about 50 mV for about 150 ps at every reference edge.
+     - costs spur margin and pump noise
+     - The spur bench will take the whole vctrl waveform at lock through the
+       varactor filter and Kvco. Not built yet.
+     - The lock transient's zoom of three reference cycles
+       (``doc/lock_transient.png``). The spur bench stands in
+       ``signoff/pending``.
+   * - R29
+     - The whole loop started 12 minutes into the check, and the vco fault
+       reran three long runs after the rows.
+     - risks the landing itself
+     - The locked rows list the longest runs first. The circuit fault is a
+       slip in vmon's step resistor, caught by ``band_temperature`` (three
+       runs of about 100 CPU-s) in place of the vco bench.
+     - The README's CI budget table.
+   * - R30
+     - The README's plots predated the circuits they showed.
+     - misleads the reader
+     - ``make plots`` draws from the tables of the whole ``signoff run``
+       when they exist and prints what it read. The lock transient shows the
+       offset and vctrl averaged over each reference cycle and a zoom of the
+       pump's glitch.
+     - ``make plots``, the run named beside each plot in the README.
+   * - R31
+     - With only the comparator's trim, the tracker's four thresholds sit
+       +/-(e + c) and +/-(e - c) about the null, so a drift after lock is
+       left inside a dead band as wide as the XOR's offset.
+     - breaks quad_error in tracking
+     - xofs, a current DAC into the XOR loads between the two swaps, is
+       searched after the trim search. The tracker steps on the summed vote
+       of the four states and holds on a tie.
+     - ``logic`` bench offset cases (+/-3 degrees on each side, +/-3 degree
+       drift): the tracker ends within 0.21 degree. ``quad`` runs eight
+       tracker steps on each sample's plant and holds within a step.
+   * - R32
+     - Each state's search must reach its own threshold, |e| + |c| from the
+       null, within the bank's range.
+     - breaks the trim's range and err_trim
+     - The comparator's trim stays in the band search. The bank covers
+       +/-31 codes.
+     - ``quad`` prints each state's code. The largest was 16.9 codes (slow
+       sample 1), and err_trim stayed low in all 24 samples.
+   * - R33
+     - Steering the lower pairs' currents between two quads would cancel only
+       about a third of the XOR's offset.
+     - breaks the error budget
+     - The swap is made by PMOS switches on the AC-coupled side of one
+       quad's gates, with the same structure for I and Q. It adds about
+       25 fF to each lane line, against the 20 fF planned.
+     - ``duty`` at every corner with the new detector (smallest swing
+       638.9 mVppd at slow, duty 49.34 to 50.76 %), and ``quad``. What the
+       switches' own mismatch leaves is the largest part of the trimmed
+       error (-0.50 to +0.76 degree at slow).
+   * - R34
+     - The check could not stay within 60 minutes on the slower machine.
+     - misses the CI aim
+     - Budget by total CPU over 8 cores plus the fault tail. lock_short
+       starts from its own fit of the oscillator with one start run, about
+       half its CPU time before.
+     - The README's CI budget table and the whole check's time.
