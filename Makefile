@@ -22,6 +22,25 @@ logic:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# start-up model cases with fb near one reference period from the reference
+# at the close, at slow and 240 MHz, outside CI; the startup bench's run at
+# that corner gives the cases their models and blocks (its folder is named
+# slow_fref_mhz_240.0 under --at)
+STARTUP_CASES := build/startup_cases
+
+.PHONY: startup-cases
+startup-cases:
+	signoff sim $(CONFIG) startup --corner slow --at fref_mhz=240 -j 1 --out $(STARTUP_CASES)/bench
+	$(PYTHON) -m dawnquad.startup cases --run $(STARTUP_CASES)/bench/spec/startup/slow_fref_mhz_240* \
+		--folder $(STARTUP_CASES)/cases --csv runs/startup_cases.csv
+
+# quadrature trim closed on transistors at typ, mismatch sample 1, outside
+# CI: dq_ctrl in Icarus through d_cosim around the extracted qdiv, obuf and
+# qed, then a skew sweep around the final code
+.PHONY: quad-cosim
+quad-cosim: extract
+	$(PYTHON) -m dawnquad.quad_cosim all --folder build/work_cosim --csv runs/quad_cosim.csv
+
 # klayout's Python: PYTHON_EXE, else python3 only where it imports klayout
 KLAYOUT_PYTHON = $(or $(PYTHON_EXE),$(shell python3 -c 'import klayout.db' >/dev/null 2>&1 && echo python3))
 
@@ -53,15 +72,28 @@ signoff: extract
 	for config in $(OTHER_CONFIGS); do echo; cat build/$$(basename $$config .toml).signoff.log; done; \
 	exit $$status
 
-LOOP_TABLE := build/signoff/dawnquad.sim.loop/spec/loop/typ_fref_mhz_245/loop.txt
+# tables of the whole run and of signoff sim
+RUN_LOOP_TABLE := build/signoff/dawnquad/spec/loop/typ_fref_mhz_245/loop.txt
+RUN_TUNING_TABLE := build/signoff/dawnquad/spec/vco/typ/vco_tuning.csv
+SIM_LOOP_TABLE := build/signoff/dawnquad.sim.loop/spec/loop/typ_fref_mhz_245/loop.txt
+SIM_TUNING_TABLE := build/signoff/dawnquad.sim.vco/spec/vco/typ/vco_tuning.csv
+PLOTS := doc
 
-# tuning curve and lock transient for the docs, after a fresh loop run
-plots: extract
-	rm -f $(LOOP_TABLE)
-	signoff sim $(CONFIG) loop --corner typ
-	signoff sim $(CONFIG) vco --corner typ
-	$(PYTHON) -m dawnquad.plots tuning build/signoff/dawnquad.sim.vco/spec/vco/typ/vco_tuning.csv doc/vco_tuning.png
-	$(PYTHON) -m dawnquad.plots lock $(LOOP_TABLE) doc/lock_transient.png
+# tuning curve and lock transient for the docs, from the whole run's tables
+# where it has left both, else from a signoff sim of each bench; a bench
+# whose rows fail still gives its waveforms
+plots:
+	@if [ -f $(RUN_LOOP_TABLE) ] && [ -f $(RUN_TUNING_TABLE) ]; then \
+		loop=$(RUN_LOOP_TABLE); tuning=$(RUN_TUNING_TABLE); run="signoff run"; \
+	else \
+		$(MAKE) extract || exit 1; \
+		rm -f $(SIM_LOOP_TABLE) $(SIM_TUNING_TABLE); \
+		signoff sim $(CONFIG) loop --corner typ; \
+		signoff sim $(CONFIG) vco --corner typ; \
+		loop=$(SIM_LOOP_TABLE); tuning=$(SIM_TUNING_TABLE); run="signoff sim"; \
+	fi; \
+	$(PYTHON) -m dawnquad.plots tuning $$tuning $(PLOTS)/vco_tuning.png --run "$$run" && \
+	$(PYTHON) -m dawnquad.plots lock $$loop $(PLOTS)/lock_transient.png --run "$$run"
 
 clean:
 	rm -rf build

@@ -6,10 +6,12 @@ $SIGNOFF_NETLIST, and works in $SIGNOFF_DIR.
 
 Each mode first finds the band and control voltage that put the oscillator
 at 32 times the reference, on the oscillator with its divider load, the way
-the controller's band search would. Short runs of the whole loop then place
-reference edges in step with the feedback through the dividers' start-up,
-and the last of them leads the feedback by the wanted phase error. The long
-run follows.
+the controller's band search would. In the loop mode, short runs of the
+whole loop then place reference edges in step with the feedback through the
+dividers' start-up, and the last of them leads the feedback by the wanted
+phase error. lock_short takes its two edges from a single start run and
+checks them in its own run, and falls back to the start runs where they
+miss. The long run follows.
 """
 
 import argparse
@@ -31,10 +33,19 @@ PRESET_TOLERANCE = 2e-4
 # the sweep's window starts here too, once the tank's amplitude has built up
 EARLY_START = 2e-9
 EARLY_WINDOW = 1e-9
+# lock_short's start run measures from 1.5 ns, as the sweep does, since its
+# first feedback edge can come before 3 ns
+SHORT_EARLY_START = 1.5e-9
+SHORT_EARLY_WINDOW = 0.5e-9
+PLACE_TOLERANCE = 10e-12
 SHORT_CYCLES = 10
 BANDS = 16
 # bands swept first at vsearch, for the search's first estimate
 FIRST_BANDS = (0, 5, 10, 15)
+
+
+class StartMissed(BenchError):
+    """A start that cannot be predicted from one start run."""
 
 
 OSCILLATOR_LOAD = OSCILLATOR + """xref_in ref ref_buf clk vdd vss ref_in
@@ -127,6 +138,21 @@ def nearest_band(corner, target, vsearch):
     raise BenchError("the band search did not end")
 
 
+def band_fit(corner, target):
+    """Band nearest the target at vsearch, its frequencies around vsearch, its gain, and the reference buffer's delay.
+
+    Only the oscillator with its divider load and bias is simulated.
+    """
+    vsearch = corner.vdd / 2
+    band, delay = nearest_band(corner, target, vsearch)
+    volts = [vsearch - 0.15, vsearch, vsearch + 0.15]
+    around, _ = oscillator_sweep(corner, [(band, v) for v in volts])
+    gain = float(np.polyfit(volts, around, 1)[0])
+    if gain == 0:
+        raise BenchError("the oscillator does not tune")
+    return band, volts, around, gain, delay
+
+
 def preset(corner, target):
     """Band, vctrl and oscillator gain for the target, and the reference buffer's delay.
 
@@ -135,14 +161,8 @@ def preset(corner, target):
     with its real loads and the sweep, which the vctrl solution takes out.
     """
     vdd = corner.vdd
-    vsearch = vdd / 2
-    band, delay = nearest_band(corner, target, vsearch)
-    volts = [vsearch - 0.15, vsearch, vsearch + 0.15]
-    around, _ = oscillator_sweep(corner, [(band, v) for v in volts])
-    gain = float(np.polyfit(volts, around, 1)[0])
-    if gain == 0:
-        raise BenchError("the oscillator does not tune")
-    held = corner.run("hold", loop_body(corner, "hold", band, vsearch, [], 6e-9, hold=1), COLUMNS)
+    band, volts, around, gain, delay = band_fit(corner, target)
+    held = corner.run("hold", loop_body(corner, "hold", band, vdd / 2, [], 6e-9, hold=1), COLUMNS)
     shift = wf.frequency(held["time"], held["tank"], 0.0, start=2e-9) - around[1]
     vctrl = solve(volts, around, target - shift, vdd)
     return band, vctrl, gain, delay, shift
@@ -269,6 +289,13 @@ def closed_loop(corner, late, run_time):
     if abs(running / target - 1) > PRESET_TOLERANCE:
         vctrl += (target - running) / gain
         edges, running = place_reference(corner, band, vctrl, late, buffer_delay)
+    result = placed_run(corner, band, vctrl, edges, run_time)
+    result.update(gain=gain, shift=shift, running=running)
+    return result
+
+
+def placed_run(corner, band, vctrl, edges, run_time):
+    """The whole loop from vctrl with the reference at edges, then at its own period for run_time."""
     stop = edges[-1] + run_time
     table = corner.run("loop", loop_body(corner, "loop", band, vctrl, edges, stop, extend=True), COLUMNS)
     time = table["time"]
@@ -276,8 +303,74 @@ def closed_loop(corner, late, run_time):
     fb = wf.crossings(time, table["v(fb)"], corner.vdd / 2, "rise")
     tank = wf.crossings(time, table["tank"], 0.0, "rise")
     offsets = wf.edge_offsets(reference, fb)
-    return dict(band=band, vctrl=vctrl, gain=gain, shift=shift, table=table, placed=len(edges),
-                edges=edges, running=running, reference=reference, fb=fb, tank=tank, offsets=offsets)
+    return dict(band=band, vctrl=vctrl, table=table, placed=len(edges), edges=edges, reference=reference, fb=fb,
+                tank=tank, offsets=offsets)
+
+
+def predicted_start(corner, late):
+    """Band, vctrl, gain and two reference edges for a short run that starts in lock, from one start run.
+
+    vctrl comes from the oscillator fit alone. The start run, with no
+    reference, shows the whole loop's own frequency there before its first
+    feedback edge, and that edge's time. vctrl is corrected by the gain,
+    and the edge moved by the change of period, taking the phase as
+    growing from time zero. The reference then rises once in step with
+    that edge, and once a reference period on, late ahead of the next.
+    """
+    target = 32 * corner.fref
+    band, volts, around, gain, buffer_delay = band_fit(corner, target)
+    vctrl = solve(volts, around, target, corner.vdd)
+    stop = 1.6 / corner.fref
+    table = corner.run("start0", loop_body(corner, "start0", band, vctrl, [], stop), COLUMNS)
+    found = wf.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
+    if len(found) == 0:
+        raise BenchError(f"no feedback edge before {stop * 1e9:.2f} ns")
+    first = found[0]
+    if first < SHORT_EARLY_START + SHORT_EARLY_WINDOW:
+        raise StartMissed(f"the first feedback edge at {first * 1e12:.0f} ps leaves too little time to measure "
+                          "the oscillator before it")
+    early = wf.frequency(table["time"], table["tank"], 0.0, start=SHORT_EARLY_START, stop=first)
+    vctrl += (target - early) / gain
+    first *= early / target
+    edges = [first - buffer_delay, first + 1 / corner.fref - late - buffer_delay]
+    return band, vctrl, gain, edges
+
+
+def start_check(result, late, target):
+    """Why a predicted start missed, or None where it holds.
+
+    The edge in step must meet its feedback edge within PLACE_TOLERANCE,
+    the late edge must lead its own by late within PLACE_TOLERANCE, and the
+    oscillator must run within PRESET_TOLERANCE of the target before the
+    first reference edge.
+    """
+    offsets, edges = result["offsets"], result["edges"]
+    if len(offsets) < 2:
+        return f"only {len(offsets)} reference edges"
+    if abs(offsets[0]) > PLACE_TOLERANCE:
+        return f"the feedback follows the first reference edge by {offsets[0] * 1e12:.1f} ps"
+    if abs(offsets[1] - late) > PLACE_TOLERANCE:
+        return f"the feedback follows the late reference edge by {offsets[1] * 1e12:.1f} ps"
+    table = result["table"]
+    early = wf.frequency(table["time"], table["tank"], 0.0, start=SHORT_EARLY_START, stop=edges[0])
+    if abs(early / target - 1) > PRESET_TOLERANCE:
+        return f"the oscillator starts at {early / 1e9:.5f} GHz"
+    return None
+
+
+def short_loop(corner, late, run_time):
+    """The whole loop started in lock from a predicted start, else from placed start runs."""
+    try:
+        band, vctrl, gain, edges = predicted_start(corner, late)
+        result = placed_run(corner, band, vctrl, edges, run_time)
+        missed = start_check(result, late, 32 * corner.fref)
+    except StartMissed as error:
+        missed = str(error)
+    if missed is None:
+        result.update(gain=gain)
+        return result
+    print(f"The predicted start missed ({missed}), so the reference is placed by start runs.")
+    return closed_loop(corner, late, run_time)
 
 
 def loop(corner, late):
@@ -301,7 +394,7 @@ def lock_short(corner, late):
     The edges placed before it follow the dividers' start-up, so the ten
     cycles begin where the reference becomes periodic.
     """
-    result = closed_loop(corner, late, run_time=(SHORT_CYCLES + 0.5) / corner.fref)
+    result = short_loop(corner, late, run_time=(SHORT_CYCLES + 0.5) / corner.fref)
     table, reference = result["table"], result["reference"]
     start = result["placed"] - 1
     if len(reference) < start + SHORT_CYCLES + 1:

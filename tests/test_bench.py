@@ -40,3 +40,102 @@ def test_band_search_refuses_bands_out_of_order(monkeypatch):
     monkeypatch.setattr(bench, "oscillator_sweep", Sweeps(frequencies))
     with pytest.raises(BenchError):
         bench.nearest_band(None, frequencies[6], 0.6)
+
+
+# lock_short's predicted start
+
+FREF = 245e6
+TARGET = 32 * FREF
+
+
+class Corner:
+    """Stands in for a corner whose start run shows a tank at early and one feedback edge at first."""
+
+    vdd = 1.2
+    fref = FREF
+
+    def __init__(self, early, first):
+        self.early, self.first, self.decks = early, first, []
+
+    def run(self, name, body, columns):
+        self.decks.append(name)
+        return start_table(self.early, self.first, 1.6 / FREF)
+
+
+def start_table(early, first, stop):
+    time = np.arange(0, stop, 2.5e-12)
+    fb = 1.2 * np.clip((time - first) / 20e-12 + 0.5, 0, 1)
+    return {"time": time, "tank": np.sin(2 * np.pi * early * time), "v(fb)": fb}
+
+
+def fitted(monkeypatch, gain=250e6, delay=60e-12):
+    volts = [0.45, 0.6, 0.75]
+    around = [TARGET + gain * (v - 0.62) for v in volts]
+    monkeypatch.setattr(bench, "band_fit", lambda corner, target: (7, volts, around, gain, delay))
+
+
+@pytest.mark.parametrize("error", [5e-4, -5e-4])
+def test_predicted_start_corrects_vctrl_and_moves_the_first_edge(monkeypatch, error):
+    fitted(monkeypatch)
+    first = 3.2e-9
+    corner = Corner(TARGET * (1 + error), first)
+    band, vctrl, gain, edges = bench.predicted_start(corner, 50e-12)
+    assert corner.decks == ["start0"]
+    assert band == 7
+    # a fast start lowers vctrl and makes the slower loop's first edge later
+    assert vctrl == pytest.approx(0.62 - TARGET * error / 250e6, abs=2e-5)
+    moved = first * (1 + error)
+    assert edges[0] == pytest.approx(moved - 60e-12, abs=0.1e-12)
+    assert edges[1] == pytest.approx(moved + 1 / FREF - 50e-12 - 60e-12, abs=0.1e-12)
+
+
+def test_predicted_start_needs_time_before_the_first_edge(monkeypatch):
+    fitted(monkeypatch)
+    with pytest.raises(bench.StartMissed):
+        bench.predicted_start(Corner(TARGET, 1.8e-9), 50e-12)
+
+
+def test_predicted_start_needs_a_feedback_edge(monkeypatch):
+    fitted(monkeypatch)
+    with pytest.raises(BenchError):
+        bench.predicted_start(Corner(TARGET, 1e-6), 50e-12)
+
+
+def placed(offsets, early=TARGET):
+    table = start_table(early, 1e-6, 5e-9)
+    return dict(offsets=np.array(offsets), edges=[4e-9, 4e-9 + 1 / FREF], table=table)
+
+
+def test_start_check_passes_a_start_in_lock():
+    assert bench.start_check(placed([2e-12, 52e-12, 40e-12]), 50e-12, TARGET) is None
+
+
+@pytest.mark.parametrize("offsets", [[12e-12, 50e-12], [-12e-12, 50e-12], [0.0, 38e-12], [0.0, 62e-12], [0.0]])
+def test_start_check_refuses_misplaced_edges(offsets):
+    assert bench.start_check(placed(offsets), 50e-12, TARGET) is not None
+
+
+@pytest.mark.parametrize("error", [3e-4, -3e-4])
+def test_start_check_refuses_an_oscillator_off_target(error):
+    assert "GHz" in bench.start_check(placed([0.0, 50e-12], TARGET * (1 + error)), 50e-12, TARGET)
+
+
+@pytest.mark.parametrize("missed", [None, "off"])
+def test_short_loop_falls_back_to_start_runs_only_on_a_miss(monkeypatch, missed):
+    calls = []
+    monkeypatch.setattr(bench, "predicted_start", lambda corner, late: (3, 0.6, 2.5e8, [1e-9, 5e-9]))
+    monkeypatch.setattr(bench, "placed_run", lambda *arguments: calls.append("placed") or {"placed": 2})
+    monkeypatch.setattr(bench, "start_check", lambda result, late, target: missed)
+    monkeypatch.setattr(bench, "closed_loop", lambda *arguments: calls.append("start runs") or {"placed": 4})
+    result = bench.short_loop(Corner(TARGET, 3e-9), 50e-12, 40e-9)
+    assert calls == (["placed"] if missed is None else ["placed", "start runs"])
+    assert result["placed"] == (2 if missed is None else 4)
+
+
+def test_short_loop_falls_back_when_the_first_edge_comes_too_early(monkeypatch):
+    fitted(monkeypatch)
+    calls = []
+    monkeypatch.setattr(bench, "placed_run", lambda *arguments: calls.append("placed") or {"placed": 2})
+    monkeypatch.setattr(bench, "closed_loop", lambda *arguments: calls.append("start runs") or {"placed": 4})
+    assert bench.short_loop(Corner(TARGET, 1.8e-9), 50e-12, 40e-9)["placed"] == 4
+    assert calls == ["start runs"]
