@@ -486,7 +486,15 @@ The quad bench missed and stopped on some samples at every corner.
   way (the threshold lay outside the levels tried) or because ngspice
   stopped the fit run with 'Timestep too small'. The trimmed error reached
   3.51 degrees at slow, 2.31 at fast and 2.26 at typical (CI) against the
-  2.0 limit, with 0.01 to 1.96 degrees in the other samples. Open.
+  2.0 limit, with 0.01 to 1.96 degrees in the other samples. The threshold
+  search now starts at +/-10 mV and widens on the side that the comparator's
+  sense points to until it brackets, and fails with the levels it tried if
+  it never does (one threshold reached -9.97 mV at slow). The time-step stop
+  came from a decision taken with the level within microvolts of the
+  threshold. The StrongARM sat near its metastable point for 2.3 ns and
+  then regenerated within one 0.2 ns step, and trap could not follow. The
+  comparator runs now take a 50 ps step ceiling, and none of the 40 runs
+  since has stopped.
 
 The trim search landed on the detector's own offsets, not on quadrature.
   The quad bench, rerun on the extracted qdiv at slow with the comparator's
@@ -508,6 +516,16 @@ The trim search landed on the detector's own offsets, not on quadrature.
   inputs, nested around the comparator's, a buffer that keeps the kick off
   the filter, and an offset trim between the two swaps (see qed below).
 
+The comparator's offset search runs off its range in 4 of 24 samples.
+  With the preamplifier ahead of the chopper, the shorted-input search picks
+  ofs 19 to 28 in most samples, about 5 codes above the middle, and ends at
+  0 or 31 in slow samples 7 and 8, typ sample 8 and fast sample 8 (quad,
+  signoff sim of each corner, extracted qdiv). The four-state mean cancels
+  what ofs leaves, and those samples trimmed to 0.04 to 0.31 degree, so no
+  row moves, but err_trim does not flag it. The quad bench prints
+  ofs_saturated. Open: the systematic part has not been traced, and a wider
+  ofs range is the likely fix.
+
 lock_short stopped at slow and 240 MHz once qdiv was extracted.
   In its first start run (6.67 ns, no reference) the tank swung 1.79 Vppd
   but fb never moved, so the bench found no feedback edge. The loop decks
@@ -518,3 +536,21 @@ lock_short stopped at slow and 240 MHz once qdiv was extracted.
   apart, and lock_short at slow and 240 MHz then met its rows in a single
   bench run (ratio 32.029, correction 16.67 mV, ripple 0.99 mV). No whole CI
   has run with it yet.
+
+lock_short spent 60 % of its run on finding where to start.
+  A whole-IP band search, a hold run and three to six start runs came before
+  the ten cycles. It now starts from its own fit of the oscillator with qdiv
+  and bias, one start run with no reference that gives the whole loop's own
+  frequency and first feedback edge, and a check on the final run that the
+  edges landed where they were placed. A miss falls back to the start runs.
+  At slow the CPU time fell from about 316 to 170 s a run (signoff sim of
+  the bench before and after, side by side).
+
+Circuit slips aimed at dead_zone stopped the bench instead of failing its row.
+  A pfd output stage wired past its tapering and a pump up switch drawn ten
+  times long each moved the pump's balance by more than the +/-20 ps sweep
+  can show, so the bench found no zero crossing and stopped, which the fault
+  check does not count as a catch. The circuit fault is now an extra zero in
+  the width of vmon's low step resistor, which band_temperature catches at
+  every corner (2.9, -21.1 and -12.4 mV against at least 10).
+
