@@ -261,9 +261,14 @@ table says so, and the part stands in ``signoff/pending``.
        static offset, and a preamplifier that keeps the kick off the filter.
      - ``quad`` at every corner, 8 samples, extracted qdiv, printing both
        offsets per sample (worst trimmed 0.29, 0.82 and 0.22 degree at typ,
-       slow and fast, signoff sim of each corner). The ``logic`` bench's four
-       offset cases. The closed trim on transistors (``make quad-cosim``) is
-       recorded in ``runs/quad_cosim.csv`` as far as it ran.
+       slow and fast in the ``.ci/run`` of 75d224e). The ``logic`` bench's
+       four offset cases. The closed trim on transistors (``make
+       quad-cosim``, typ sample 1, from +3.0 degrees) was stopped after 2 h
+       at 6.17 of the 8.96 us it needs, 17 of the 29 trim decisions: every
+       state voted the code down from +3 degrees, and the four searches'
+       brackets then held a mean of -16 to -10 around the sweep's crossing
+       at -11.31 (``runs/quad_cosim.csv``). It has not closed, so
+       case_dec_polarity stays in ``signoff/pending``.
    * - R27
      - The quad bench stopped on a third of its runs: thresholds beyond the
        +/-8 mV searched, and 'Timestep too small' in the threshold runs.
@@ -333,4 +338,6 @@ table says so, and the part stands in ``signoff/pending``.
      - Budget by total CPU over 8 cores plus the fault tail. lock_short
        starts from its own fit of the oscillator with one start run, about
        half its CPU time before.
-     - The README's CI budget table and the whole check's time.
+     - The README's CI budget table. The ``.ci/run`` of 75d224e took
+       3025 s here, lock_short 269 to 315 s a run. On a machine twice as
+       slow that is about 100 minutes, still over the aim.

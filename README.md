@@ -29,90 +29,93 @@ behavioural start-up bench runs dq_ctrl itself through ngspice's d_cosim.
 
 ## Results
 
-The first table comes from one `signoff run` of `.ci/run` on a clean clone
-of commit c9a63ae, before qdiv was drawn, with the bench and corner named.
+Every figure below comes from one `signoff run` of `.ci/run` on a clean
+clone of commit 75d224e (8-core machine, empty HOME), with the bench and
+corner named. qdiv is simulated from its extraction in every bench that
+holds it ("extracted": qdiv from its layout, the other blocks as schematic),
 "schematic" figures are transistor blocks with estimated wiring, "model"
 figures come from the behavioural loop fitted to block runs at the same
 corner, and "RTL" figures from the controller's benches. Where two figures
-share a cell they are at 240 and 250 MHz. The second table gives the rows
-that the drawn qdiv bears on, from the `.ci/run` of commit cb6482d, where
-every bench that holds qdiv simulates its extraction ("extracted": qdiv from
-its layout, the other blocks as schematic). The duty and quadrature rows
-take the worst of 8 mismatch samples at each corner.
+share a cell they are at 240 and 250 MHz. The duty and quadrature rows take
+the worst of 8 mismatch samples at each corner. The run ended SIGNOFF OPEN
+for `signoff/dawnquad.toml` (29 of 36 spec items passed, the seven open
+items being the noise, spur and flow rows that are not built yet, and all
+three faults caught) and SIGNOFF PASS for `signoff/qdiv.toml`.
 
 | Row | Limit | typ | slow | fast | Bench, source |
 |---|---|---|---|---|---|
-| lowest VCO frequency (GHz) | at most 7.68 | 7.211 | 6.964 | 7.464 | vco, schematic |
-| highest VCO frequency (GHz) | at least 8.00 | 8.422 | 8.179 | 8.675 | vco, schematic |
-| smallest band overlap (% of step) | at least 30 | 99.6 | 69.9 | 131.9 | vco, schematic |
-| smallest varactor coverage (band steps) | | 1.97 | 1.68 | 2.30 | vco, schematic |
-| divider, highest input passed (GHz) | at least 8.8 | 9.6 | 9.2 | 9.6 | divider, schematic |
-| divider, lowest input passed (GHz) | at most 7.0 | 6.2 | 6.2 | 6.2 | divider, schematic |
-| swing at the lane load with the I / Q bank full (mVppd) | | 780 / 781 | 613 / 614 | 804 / 805 | divider, schematic |
-| trim range up / down (deg) | at least 6 | 7.63 / 7.55 | 8.32 / 8.25 | 6.60 / 6.52 | qdiv_trim, schematic |
-| largest trim step (deg) | at most 0.35 | 0.279 | 0.320 | 0.234 | qdiv_trim, schematic |
-| trim reversals | at most 0 | 0 | 0 | 0 | qdiv_trim, schematic |
-| phase margin (deg) | at least 55 | 67.6 / 67.8 | 68.1 / 67.8 | 65.6 / 66.3 | model, model |
-| loop bandwidth at 245 MHz (MHz) | 2.7 to 3.3 | 3.01 | | | model, model |
-| start to lock with trim done (us) | at most 25 | 16.63 / 15.97 | 16.63 / 15.97 | 16.63 / 15.97 | startup, model |
-| settling error, last 40 cycles (ps) | at most 3 | 0.913 / 0.529 | 0.641 / 0.599 | 0.674 / 0.583 | settle, model |
-| lock error, last 40 cycles, 245 MHz (ps) | at most 3 | 1.807 | | | loop, schematic |
-| oscillator cycles per reference cycle, 245 MHz | 31.99 to 32.01 | 31.9994 | | | loop, schematic |
-| model against transistors, 245 MHz (% of step) | at most 20 | 7.35 | | | loop, model against schematic |
-| ten cycles from lock, ratio | 31.95 to 32.05 | 32.023 / 32.029 | 32.030 / 32.032 | 32.018 / 32.019 | lock_short, schematic |
-| ten cycles from lock, vctrl correction (mV) | at least 1.0 | 15.3 / 15.4 | 16.3 / 16.8 | 16.1 / 16.8 | lock_short, schematic |
-| vctrl ripple at twice the oscillator frequency (mV) | at most 5 | 1.43 / 1.19 | 0.98 / 0.94 | 1.59 / 1.47 | lock_short, schematic |
-| power (mW) | at most 40 at typ | 29.3 / 29.5 | 24.6 / 24.6 | 34.6 / 34.7 | lock_short, schematic |
-| dead zone, smallest incremental gain (share of pump current) | at least 0.5 | 1.24 | 1.25 | 1.32 | dead_zone, schematic |
-| band held from -40 to 125 C, margin inside vmon (mV) | at least 10 | 41.0 | 16.5 | 38.6 | band_temperature, schematic |
-| logic bench failures / cases / unknowns after reset | 0 / at least 6 / 0 | 0 / 18 / 0 | | | logic, RTL |
-
-| Row (drawn qdiv, run of cb6482d) | Limit | typ | slow | fast | Bench, source |
-|---|---|---|---|---|---|
-| qdiv alone, highest input divided by 2 at trim 31 (GHz) | at least 8.8 | 11.2 | 10.4 | 11.2 | qdiv_range, extracted |
+| lowest VCO frequency (GHz) | at most 7.68 | 7.217 | 6.967 | 7.468 | vco, extracted |
+| highest VCO frequency (GHz) | at least 8.00 | 8.428 | 8.185 | 8.681 | vco, extracted |
+| smallest band overlap (% of step) | at least 30 | 99.3 | 69.9 | 131.7 | vco, extracted |
+| smallest varactor coverage (band steps) | | 1.97 | 1.68 | 2.30 | vco, extracted |
+| qdiv alone, highest input divided by 2 at trim 31 (GHz) | at least 8.8 | | 10.4 (worst corner) | | qdiv_range, extracted |
 | divider, highest input passed (GHz) | at least 8.8 | 9.6 | 9.2 | 9.6 | divider, extracted |
-| swing at the lane load with the I bank full (mVppd) | | 801 | 618 | 778 | divider, extracted |
-| lowest duty cycle of I and Q (%) | at least 48 | 49.22 | 49.14 | 49.27 | duty, extracted |
-| highest duty cycle of I and Q (%) | at most 52 | 50.57 | 50.79 | 50.50 | duty, extracted |
-| smallest swing at the lane loads, trim at zero (mVppd) | at least 600 | 766.9 | 643.6 | 766.6 | duty, extracted |
-| quadrature error after trim, samples that ended (deg) | at most 2.0 | 2.26 (6 of 8) | 3.51 (6 of 8) | 2.31 (4 of 8) | quad, extracted |
+| divider, lowest input passed (GHz) | at most 7.0 | 6.2 | 6.2 | 6.2 | divider, extracted |
+| swing at the lane load with the I / Q bank full (mVppd) | | 778 / 779 | 618 / 619 | 801 / 802 | divider, extracted |
+| trim range up / down (deg) | at least 6 | 7.56 / 7.48 | 8.10 / 8.03 | 6.64 / 6.56 | qdiv_trim, extracted |
+| largest trim step (deg) | at most 0.35 | 0.291 | 0.321 | 0.265 | qdiv_trim, extracted |
+| trim reversals | at most 0 | 0 | 0 | 0 | qdiv_trim, extracted |
+| quadrature error after trim (deg) | at most 2.0 (stretch 1.0) | 0.292 | 0.824 | 0.219 | quad, extracted |
+| quadrature error before trim (deg) | reported | 1.235 | 1.154 | 1.364 | quad, extracted |
+| lowest duty cycle of I and Q (%) | at least 48 | 49.40 | 49.34 | 49.46 | duty, extracted |
+| highest duty cycle of I and Q (%) | at most 52 | 50.57 | 50.76 | 50.52 | duty, extracted |
+| smallest swing at the lane loads, trim at zero (mVppd) | at least 600 | 773.5 | 638.9 | 781.8 | duty, extracted |
+| phase margin (deg) | at least 55 | 67.6 / 67.8 | 68.1 / 67.8 | 65.7 / 66.4 | model, model |
+| loop bandwidth at 245 MHz (MHz) | 2.7 to 3.3 | 3.00 | | | model, model |
+| start to lock with trim done (us) | at most 25 | 18.32 / 17.59 | 18.32 / 17.59 | 18.32 / 17.59 | startup, model |
+| settling error, last 40 cycles (ps) | at most 3 | 0.876 / 0.507 | 0.713 / 0.594 | 0.605 / 0.560 | settle, model |
+| lock error, last 40 cycles, 245 MHz (ps) | at most 3 | 1.855 | | | loop, extracted |
+| oscillator cycles per reference cycle, 245 MHz | 31.99 to 32.01 | 31.99938 | | | loop, extracted |
+| model against transistors, 245 MHz (% of step) | at most 20 | 7.85 | | | loop, model against extracted |
+| ten cycles from lock, ratio | 31.95 to 32.05 | 32.020 / 32.026 | 32.032 / 32.034 | 32.017 / 32.017 | lock_short, extracted |
+| ten cycles from lock, vctrl correction (mV) | at least 1.0 | 13.1 / 13.6 | 15.3 / 16.1 | 12.0 / 12.6 | lock_short, extracted |
+| vctrl ripple at twice the oscillator frequency (mV) | at most 5 | 1.46 / 1.21 | 0.99 / 0.96 | 1.60 / 1.50 | lock_short, extracted |
+| power (mW) | at most 40 at typ | 29.7 / 29.9 | 24.8 / 24.9 | 35.0 / 35.2 | lock_short, extracted |
+| dead zone, smallest incremental gain (share of pump current) | at least 0.5 | 1.24 | 1.25 | 1.32 | dead_zone, schematic |
+| band held from -40 to 125 C, margin inside vmon (mV) | at least 10 | 40.8 | 16.9 | 34.8 | band_temperature, extracted |
+| logic bench failures / cases / unknowns after reset | 0 / at least 6 / 0 | 0 / 21 / 0 | | | logic, RTL |
 
-The quad bench is not yet sound. In 8 of its 24 runs the comparator's
-threshold search saw every decision go one way, or ngspice stopped a run at
-'Timestep too small', and three of the samples that ended are above the
-limit. Its crashes cannot stand as pending misses, so the bench is out of
-the configuration until they are mended, and the row stands in
-`signoff/pending`. In the same run lock_short stopped at slow and 240 MHz,
-where fb never moved in the first start run with the extracted qdiv
-(`doc/failures.rst`). The deck's kick now sets qdiv's latches apart. The
-first table's lock_short figures come from the earlier run.
+The quad bench measures each sample's detector in its four swap states on
+transistors, lets dq_ctrl's own searches pick the codes in Verilator on a
+plant fitted to those runs, and confirms the skew at the lane loads at the
+picked code in both input-swap states (the worse one is the figure). Every
+one of its 24 runs ended, and err_trim stayed low in all of them. The
+four-state mean cancels the XOR cells' own offset (-6.0 to +7.9 mV, up to
+2.7 degrees at slow sample 6) and the comparator's. What is left is where the detector's
+zero sits against quadrature at the lane loads, set mostly by the mismatch
+of the input swap's switches, up to 0.82 degree at slow. Each state's search
+ended at most 16.9 codes from zero, inside the bank's 31. The comparator's
+offset search ran off its range in 4 of the 24 samples, which moves no row
+(`doc/failures.rst`).
 
 The divider figures are the last passing points of a 0.4 GHz grid that ends
-at 9.6 and 6.2 GHz. The settle runs are 0.8 us long, and each agrees with its
-rerun at half the step within 0.13 ps on the lock error and the mean
-offset. The loop runs 0.5 us after its 108.7 ps step. The model there starts
-at 7.8414 GHz, 184 ppm above 32 times the reference, and settles faster over
-the first 14 cycles than the transistors, by up to 8 ps (7.35 % of the step).
-The model with XSPICE dividers that it replaced agreed to 4.12 % with the
-same start, in a run of the loop bench alone before the change. The lock_short ratio sits above 32 because the loop is catching
-up the 50 ps step within the ten cycles. The correction takes vctrl as its
-mean over the last oscillator cycle before each reference edge.
+at 9.6 and 6.2 GHz. The settle runs are 0.8 us long, and each agrees with
+its rerun at half the step. The loop runs 0.5 us after its 108.8 ps step.
+The model there starts about 190 ppm above 32 times the reference and settles
+faster over the first cycles than the transistors, by 7.85 % of the step at
+most. The lock_short ratio sits above 32 because the loop is catching up
+the 50 ps step within the ten cycles. The correction takes vctrl as its mean
+over the last oscillator cycle before each reference edge.
 
-At zero phase error the pump moves a net 1.88 fC a cycle at typical, 2.97 fC
-at slow and -0.88 fC at fast (dead_zone), which the loop nulls with a static
-offset of -7.0, -12.0 and +2.8 ps. qdiv's untrimmed skew is -0.30, -0.21 and
--0.34 degree, with 50.00 % duty on I and Q (qdiv_trim). The band search and
-start-up figures in the Controller section come from the logic bench's plant
-model, and the start-up model locks after about 1996 controller clocks at
-every corner, since the loop settles inside the 2 us vmon blanking.
-Jitter, reference spur and the controller's flow are not built yet, and the
-quadrature error after trim is still missed at slow and fast. All stand in
-`signoff/pending`.
+At zero phase error the pump moves a net charge that the loop nulls with a
+static offset of about -15 ps at typical (loop bench). The start-up model
+locks in the same number of controller clocks at every corner, because the
+loop settles inside the 2 us vmon blanking. Its cases with fb 0.2 and 0.8
+period from the reference at the close (`make startup-cases`,
+`runs/startup_cases.csv`, model, slow, 240 MHz) all locked in 18.32 us
+without a retry, with vctrl driven outside vmon's window after the close.
+Jitter, the reference spur and the controller's flow are not built yet and
+stand in `signoff/pending`.
 
-The typical tuning curves are in `doc/vco_tuning.png` and the lock transient
-of the loop bench in `doc/lock_transient.png`. Both still come from the runs
-before c9a63ae (nine control voltages a band, and 0.6 us of loop), and
-have not been redrawn.
+The tuning curves and the lock transient come from the same run (`make
+plots`, which read `spec/vco/typ/vco_tuning.csv` and
+`spec/loop/typ_fref_mhz_245/loop.txt` of its `build/signoff/dawnquad`).
+At lock vctrl dips by about 50 mV at every reference edge and recovers
+within about 150 ps, 63 mV peak to peak, which the zoom shows.
+
+![Tuning curves at typical](doc/vco_tuning.png)
+
+![Lock transient at typical](doc/lock_transient.png)
 
 ## Blocks
 
@@ -309,37 +312,44 @@ nodes extract at about 22 fF against 3 fF estimated, and its outputs at
 
 ## CI budget
 
-Times are wall-clock seconds of one run (one corner, one sample) in the
-`signoff run` of `.ci/run` on a clean clone of cb6482d on an 8-core machine
-with an empty HOME, read from the times of each run folder's first and last
-files. signoff runs eight runs at once and starts the benches in the order
-of the specification's rows, so the loop, the longest run, starts once the
-vco, divider, model and startup runs ahead of it have freed the cores (1018 s
-in). `signoff/qdiv.toml` runs beside it and took about 3 minutes. The whole
-`.ci/run` of the run before, on c9a63ae, took 4769 s here, and the project's
-own CI ran main at 2031b07 in 3248 s. Part of the cb6482d run shared the
-machine with other simulations, so its times are upper bounds.
+The `.ci/run` of commit 75d224e on a clean clone (8-core machine, empty
+HOME) took 3025 s in all: the Python tests, layout and extraction about
+25 s, the spec rows of `signoff/dawnquad.toml` 2785 s and its faults 217 s
+after them, with `signoff/qdiv.toml` beside it (about 2 minutes). signoff
+starts the benches in the order of the locked rows, which list the longest
+first, so the whole loop started at once and ended 2406 s in, while the
+other benches filled the remaining seven cores. Times are wall-clock
+seconds of one run (one corner, one sample), read from the times of each
+run folder's first and last files. Every run is one ngspice at a time on
+one thread with eight runs on eight cores, so a run's wall time is its CPU
+time, and the CPU column adds up the runs of each bench.
 
-| Bench | Runs | Seconds a run | What sets it |
-|---|---|---|---|
-| loop | 1 (typ, 245 MHz) | 3472 (c9a63ae run) | 0.5 us of the whole loop at 2.5 ps steps, about 320 MOS, after a seven-point band search and three start runs, then the block fits and two 0.25 us model runs at 20 and 10 ps steps |
-| lock_short | 6 | up to 1215 | band search, three to four start runs, ten cycles of the whole loop |
-| settle | 6 | 661 to 764 | block fits, then two 0.8 us model runs at 10 and 5 ps steps |
-| vco | 3 | 492 to 560 | 16 bands by 5 control voltages, 3 ns each, with qdiv and bias |
-| divider | 3 | 494 to 504 | up to 8 input frequencies at trim 31, then trim 63, 208 input cycles each |
-| startup | 6 | 371 to 459 | fits of 26 oscillator points at 3 ns, pump, filter, vmon and two trim codes, then 16.6 us of model at 20 ps steps |
-| model | 7 (240 and 250 MHz at each corner, 245 MHz at typ) | 294 to 321 | the band search, a 12 ns whole-IP run for the divider delay, detector runs |
-| quad | 24 (8 samples a corner) | 120 to 311 | XOR averages at three codes, the comparator's thresholds, dq_ctrl's searches in Verilator, a final run |
-| duty | 24 (8 samples a corner) | 24 to 31 | 41 input cycles at 50 steps a cycle |
-| qdiv_trim | 3 | 274 to 281 | 11 codes of 28 output cycles at 200 steps a cycle |
-| band_temperature | 3 | 194 to 208 | 16 bands at 2.5 ns, then 20 points of 4 ns at -40 and 125 C |
-| dead_zone | 3 | 117 to 127 | nine phase errors, 6.5 reference cycles each at 10 ps steps |
-| logic | 1 | 13 | Verilator build and bench, Icarus reset test |
-| qdiv_range (qdiv.toml) | 3 | about 65 to 76 | five input frequencies, 46 cycles each, qdiv alone with its loads |
+| Bench | Runs | Seconds a run | CPU-s, all runs | What sets it |
+|---|---|---|---|---|
+| quad | 24 (8 samples a corner) | 306 to 477 | 9187 | XOR averages at three codes in both swap states and at two xofs codes, the shorted-input decisions, the comparator's thresholds at ofs 16 and at the picked ofs, dq_ctrl's searches and tracker in Verilator, a final run in both swap states |
+| settle | 6 | 414 to 459 | 2634 | block fits, then two 0.8 us model runs at 10 and 5 ps steps |
+| loop | 1 (typ, 245 MHz) | 2406 | 2406 | 0.5 us of the whole loop at 2.5 ps steps, about 365 MOS, after a band search and three start runs, then the block fits and two 0.25 us model runs at 20 and 10 ps steps |
+| lock_short | 6 | 269 to 315 | 1786 | an oscillator fit with qdiv and bias, one start run, ten cycles of the whole loop |
+| startup | 6 | 219 to 267 | 1472 | fits of the oscillator, pump, filter, vmon and two trim codes, then 18.3 us of model at 20 ps steps |
+| model | 7 (240 and 250 MHz at each corner, 245 MHz at typ) | 162 to 180 | 1215 | the band search, a 12 ns whole-IP run for the divider delay, detector runs |
+| divider | 3 | 263 to 322 | 888 | up to 8 input frequencies at trim 31, then trim 63, 208 input cycles each |
+| vco | 3 | 244 to 317 | about 810 | 16 bands by 5 control voltages, 3 ns each, with qdiv and bias |
+| duty | 24 (8 samples a corner) | 15 to 22 | 413 | 41 input cycles at 50 steps a cycle |
+| qdiv_trim | 3 | 123 to 128 | 380 | 11 codes of 28 output cycles at 200 steps a cycle |
+| band_temperature | 3 | 104 to 113 | 330 | 16 bands at 2.5 ns, then 20 points of 4 ns at -40 and 125 C |
+| dead_zone | 3 | 73 to 79 | 226 | nine phase errors, 6.5 reference cycles each at 10 ps steps |
+| logic | 1 | 12 | 12 | Verilator build and bench, Icarus reset test |
+| qdiv_range (qdiv.toml) | 3 | at most 86, side by side | at most 258 | five input frequencies, 46 cycles each, qdiv alone with its loads |
 
-The three [[fault]] entries rerun the model bench at typical and 245 MHz (the
-loop_bandwidth row), the logic bench, and the vco bench at every corner (the
-band overlap row), after the rows.
+The rows add up to about 21,800 CPU-s, 2720 s over eight cores, against the
+2785 s that the rows took. The three [[fault]] entries then ran side by
+side: the logic bench (8 s), the model bench at typical and 245 MHz for the
+loop_bandwidth row (121 s), and band_temperature at every corner for vmon's
+step resistor (216 s). The same check on a machine twice as slow would take
+about 100 minutes, over the 75 that we aim at. The quad bench is now the
+largest aggregate. Its two threshold runs at ofs 16, which only give the
+comparator's untrimmed offset, are about a quarter of it, and the loop is
+the longest single run.
 
 ## Layout of the repository
 
