@@ -29,12 +29,10 @@ XOFS_ENDS = (0, 31)
 # comparator's known sense points to, then halves the bracket. The first
 # reads only tell a side, so they are held for less.
 #
-# The dividers are stopped by cutting their bias to STOPPED_BIAS, because a
-# CML latch pair without its clock runs free. With no bias at all their
-# mirror nodes float. Each new level ramps in over RAMP.
+# The dividers are stopped by cutting their bias to qd.STOPPED_BIAS. Each new
+# level ramps in over RAMP.
 RANGE = 10e-3
 WAITS = (3, 4, 8, 8, 7, 7, 6, 6, 5, 5, 4, 4, 3, 3)
-STOPPED_BIAS = 1e-6
 FIRST_FALL = 2e-9
 READ_DELAY = 3.5e-9
 SAMPLE_AHEAD = 0.1e-9
@@ -77,12 +75,12 @@ def stop_dividers(divider, common):
     """Control lines that stop the dividers and connect the test level at a common mode (a number or $common)."""
     lines = [f"alter @vdrive_p[sin] = [ 0 0 {qd.INPUT:g} 0 0 0 ]",
              f"alter @vdrive_n[sin] = [ 0 0 {qd.INPUT:g} 0 0 180 ]",
-             f"alter @iqdiv[dc] = {STOPPED_BIAS:g}",
+             f"alter @iqdiv[dc] = {qd.STOPPED_BIAS:g}",
              "alter @rinject_p[resistance] = 1",
              "alter @rinject_n[resistance] = 1",
              f"alter vinject_common dc = {common}"]
     if divider:
-        lines.append(f"alter @idiv2[dc] = {STOPPED_BIAS:g}")
+        lines.append(f"alter @idiv2[dc] = {qd.STOPPED_BIAS:g}")
     return "\n".join(lines) + "\n"
 
 

@@ -50,10 +50,9 @@ FB_DELAY = 1e-9
 BAND_WRITE = 0x88
 WRITE_CLOCK = 12
 
-# The drive stays at zero and the dividers' bias at STOPPED_BIAS until
-# DRIVE_LEAD clk cycles before the trim search. A CML divider left biased
-# without its clock runs free, which would cost as many steps as running.
-STOPPED_BIAS = 1e-6
+# The drive stays at zero and the dividers' bias at qd.STOPPED_BIAS until
+# DRIVE_LEAD clk cycles before the trim search, since running dividers would
+# cost as many steps as the search itself.
 BIAS_RAMP = 2e-9
 DRIVE_LEAD = 8
 
@@ -178,7 +177,7 @@ def analog(corner, start=0.0):
             rise = start - 2 * BIAS_RAMP
             text = replace_once(
                 text, rf"^i{line} vdd ib_{line} \S+$",
-                f"i{line} vdd ib_{line} pwl(0 {STOPPED_BIAS:g} {rise:.12g} {STOPPED_BIAS:g} "
+                f"i{line} vdd ib_{line} pwl(0 {qd.STOPPED_BIAS:g} {rise:.12g} {qd.STOPPED_BIAS:g} "
                 f"{rise + BIAS_RAMP:.12g} {qd.BIAS:g})")
     for name in CODE_NAMES:
         text = replace_once(text, rf"^v{name} {name} 0 \S+\n", "")

@@ -12,6 +12,10 @@ OUTPUT = INPUT / 2
 AMPLITUDE = 0.4
 SOURCE_IMPEDANCE = 50.0
 BIAS = 50e-6
+# Divider bias while the dividers are held still. A CML latch pair left
+# biased without its clock runs free, and with no bias at all its mirror
+# nodes float.
+STOPPED_BIAS = 1e-6
 STEPS = 50
 FREQUENCY_TOLERANCE = 1e-3
 
