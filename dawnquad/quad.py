@@ -32,7 +32,7 @@ XOFS_ENDS = (0, 31)
 # The dividers are stopped by cutting their bias to qd.STOPPED_BIAS. Each new
 # level ramps in over RAMP.
 RANGE = 10e-3
-WAITS = (3, 4, 8, 8, 7, 7, 6, 6, 5, 5, 4, 4, 3, 3)
+WAITS = (3, 4, 8, 8, 7, 7, 6, 6, 5, 5, 4, 4)
 FIRST_FALL = 2e-9
 READ_DELAY = 3.5e-9
 SAMPLE_AHEAD = 0.1e-9

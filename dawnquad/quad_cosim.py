@@ -57,11 +57,17 @@ BIAS_RAMP = 2e-9
 DRIVE_LEAD = 8
 
 # ngspice keeps one maximum step for a whole run, so the quiet phases run
-# with QUIET_STEP and an isolated triangle source, whose corners the
-# simulator must land on, holds the step to 50 a drive cycle once the drive
-# starts.
-STEP = 1 / qd.INPUT / qd.STEPS
+# with QUIET_STEP, and once the drive starts an isolated pair of sines in
+# quadrature on two capacitors holds the step through the truncation error
+# that they leave, with no breakpoints. A triangle source whose corners the
+# simulator had to land on did the same at twice the iterations, since every
+# corner is a breakpoint followed by a short step. At PACE the running
+# circuit steps 6.2 ps (median, about 20 a drive cycle), and its lane skew
+# and XOR average lay 0.017 deg and 0.002 mV from a run at fixed steps of
+# STEP (doc/failures.rst).
+STEP = 1 / qd.INPUT / 50
 QUIET_STEP = 0.5e-9
+PACE = 20e9
 
 # sequencer states and trim timing in clk cycles
 STATE_TRIM = 6
@@ -257,13 +263,13 @@ def code_bridges():
 
 
 def pacer(start):
-    """An isolated triangle whose corners hold the step to STEP from start on."""
-    return "\n".join([
-        f"vpace pace_control 0 pwl(0 0 {start - 1e-9:.12g} 0 {start - 1e-9 + 1e-12:.12g} 1)",
-        "apace pace_control pace pace_source",
-        f".model pace_source triangle(cntl_array=[0 1] freq_array=[1e8 {1 / STEP:.9g}] out_low=0 out_high=1)",
-        "rpace pace 0 1k",
-        ""])
+    """Two isolated sines in quadrature from start on, whose truncation error holds the step near 6 ps."""
+    lines = []
+    for k, phase in enumerate((0, 90)):
+        lines += [f"vpace{k} pace{k} 0 sin(0 1 {PACE:g} {start - 1e-9:.12g} 0 {phase})",
+                  f"rpace{k} pace{k} pace_cap{k} 1",
+                  f"cpace{k} pace_cap{k} 0 1p"]
+    return "\n".join(lines) + "\n"
 
 
 # The monitor writes every change of the controller's outputs as it happens,

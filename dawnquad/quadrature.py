@@ -16,7 +16,10 @@ BIAS = 50e-6
 # biased without its clock runs free, and with no bias at all its mirror
 # nodes float.
 STOPPED_BIAS = 1e-6
-STEPS = 50
+# Steps a drive cycle, fixed. At 25 (5.1 ps, 50 an output cycle) a typical
+# mismatch run's skew, duty, swing and XOR average lay 0.010 deg, 0.01 %,
+# 1.1 mV and 0.001 mV from a run at 50, in half the time (doc/failures.rst).
+STEPS = 25
 FREQUENCY_TOLERANCE = 1e-3
 
 # The quadrature rows name no reference frequency. The comparator clock then

@@ -263,12 +263,16 @@ table says so, and the part stands in ``signoff/pending``.
        offsets per sample (worst trimmed 0.29, 0.82 and 0.22 degree at typ,
        slow and fast in the ``.ci/run`` of 75d224e). The ``logic`` bench's
        four offset cases. The closed trim on transistors (``make
-       quad-cosim``, typ sample 1, from +3.0 degrees) was stopped after 2 h
-       at 6.17 of the 8.96 us it needs, 17 of the 29 trim decisions: every
-       state voted the code down from +3 degrees, and the four searches'
-       brackets then held a mean of -16 to -10 around the sweep's crossing
-       at -11.31 (``runs/quad_cosim.csv``). It has not closed, so
-       case_dec_polarity stays in ``signoff/pending``.
+       quad-cosim``, typ sample 1, extracted qdiv, from +3.0 degrees at code
+       0): dq_ctrl through d_cosim ran the offset search (ofs 20), the four
+       interleaved searches, the xofs search (xofs 25) and one tracker step
+       in 8.96 us of transistors, and ended at code -11. The four states
+       ended near -21, -19, -1 and -3, each at its own threshold, and their
+       mean at -11. A sweep of the same sample crosses quadrature at -11.31
+       (the run's own sweep at 50 steps a drive cycle; -11.26 at the 25 that
+       the quad bench now takes), and the worse of the two swap states is
+       0.076 degree at -11. The run took 3830 s of one core
+       (``runs/quad_cosim.csv``, doc/failures.rst).
    * - R27
      - The quad bench stopped on a third of its runs: thresholds beyond the
        +/-8 mV searched, and 'Timestep too small' in the threshold runs.

@@ -516,6 +516,41 @@ The trim search landed on the detector's own offsets, not on quadrature.
   inputs, nested around the comparator's, a buffer that keeps the kick off
   the filter, and an offset trim between the two swaps (see qed below).
 
+The quad bench was the largest aggregate of the check.
+  Its 24 runs took 9187 CPU-s in the ``.ci/run`` of 75d224e, 42 % of all the
+  rows' CPU. Each sample's ten clock runs ran at 50 fixed steps a drive
+  cycle, and its four comparator threshold searches took 14 decisions.
+  A typical mismatch run (sample 1, code 0, 25 output cycles) at 25 steps a
+  drive cycle put the lane skew 0.0095 degree, the falling-edge skew 0.018
+  degree, the duty 0.01 %, the swing 1.1 mV and the XOR average 0.001 mV
+  from the run at 50, in 0.55 of the time (20 steps a cycle moved the skew
+  0.018 degree and 17 steps 0.026). The clock runs of quad and duty now take
+  25, and the searches stop after 12 decisions, which still leaves a
+  bracket of 80 uV or less where the first reads bracket the threshold.
+  ``signoff sim`` of quad and duty at typ, with 7 cores busy as in CI, then
+  gave 214 to 296 s a quad run (371 to 429 s in CI) and 8 to 12 s a duty run
+  (15 to 22 s). Sample by sample against that CI run, the trimmed error
+  moved 0.003 degree at most (worst 0.294 against 0.292), the untrimmed
+  0.003, the duty 0.014 % and the swing -1.2 to -1.7 mV, and every sample
+  picked the same code, ofs and xofs. The four threshold searches are now about two thirds
+  of a quad run; the two at ofs 16 give only the comparator's offset before
+  its trim (finding 2) and stay.
+
+quad-cosim's one run did not close in 2 h.
+  Its first run reached 6.17 of the 8.96 us it needs (17 of 29 trim
+  decisions) in 2 h. The drive's phase held the step with an isolated
+  triangle source, whose every corner is a breakpoint that ngspice follows
+  with a short step, so each drive cycle was solved about twice as often as
+  at fixed steps (a 3 ns run: 13,897 iterations against 7,590). Two
+  isolated sines in quadrature, each on an RC, now hold the step through the
+  truncation error that they leave, with no breakpoints: at 20 GHz the
+  running circuit steps 6.2 ps (median), and a 25-cycle run of the same
+  sample put the lane skew 0.017 degree and the XOR average 0.002 mV from a
+  run at fixed 2.55 ps steps, in 0.55 to 0.65 of its time. The decisions of the
+  first 6.17 us came out the same, and the whole run took 3830 s of one core
+  beside other runs. It ended at code -11 against the sweep's -11.31, 0.076
+  degree (runs/quad_cosim.csv; the review table, finding 26).
+
 The comparator's offset search runs off its range in 4 of 24 samples.
   With the preamplifier ahead of the chopper, the shorted-input search picks
   ofs 19 to 28 in most samples, about 5 codes above the middle, and ends at
@@ -525,6 +560,16 @@ The comparator's offset search runs off its range in 4 of 24 samples.
   row moves, but err_trim does not flag it. The quad bench prints
   ofs_saturated. Open: the systematic part has not been traced, and a wider
   ofs range is the likely fix.
+  A later ``signoff sim`` of quad at typ (8 samples, extracted qdiv) shows
+  that the shorted-input search does not aim at the offset that flips with
+  chop: the comparator's offset from its straight and swapped thresholds
+  (at the XOR's outputs) went from -0.04 to -2.10 mV in sample 7 (ofs 0)
+  and from 0.96 to 2.06 mV in sample 2 (ofs 25), and shrank in the other six
+  (ofs 1 to 31, 0.08 to 0.13 mV a code). With its inputs shorted the
+  comparator sees an offset that it does not have when it reads the filter
+  through the chopper, most likely its kick into the two different source
+  impedances. Not traced further; the four-state search cancels what ofs
+  leaves, so the ofs trim at present does nothing that the rows need.
 
 lock_short stopped at slow and 240 MHz once qdiv was extracted.
   In its first start run (6.67 ns, no reference) the tank swung 1.79 Vppd

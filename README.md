@@ -294,7 +294,7 @@ OPEN means that everything that failed is on the pending list,
 | `make check` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
 | `make plots` | redraws the tuning curves and the lock transient from the whole `signoff run`'s tables where they exist, else from fresh runs, and prints what it read |
 | `make startup-cases` | start-up model cases at slow and 240 MHz with fb 0.2 and 0.8 period from the reference at the close, into `runs/startup_cases.csv` (outside CI) |
-| `make quad-cosim` | dq_ctrl through d_cosim around the extracted qdiv, div2, obuf and the transistor qed at typ, one mismatch sample, then a skew sweep around its final code, into `runs/quad_cosim.csv` (outside CI, several hours) |
+| `make quad-cosim` | dq_ctrl through d_cosim around the extracted qdiv, div2, obuf and the transistor qed at typ, one mismatch sample, then a skew sweep around its final code, into `runs/quad_cosim.csv` (outside CI, about 65 minutes of one core) |
 
 `.ci/run` installs the Python packages and calls `make check`, then prints
 `signoff/pending`.
