@@ -261,7 +261,7 @@ table says so, and the part stands in ``signoff/pending``.
        static offset, and a preamplifier that keeps the kick off the filter.
      - ``quad`` at every corner, 8 samples, extracted qdiv, printing both
        offsets per sample (worst trimmed 0.29, 0.82 and 0.22 degree at typ,
-       slow and fast in the ``.ci/run`` of 75d224e). The ``logic`` bench's
+       slow and fast in the ``.ci/run`` of bbd368b). The ``logic`` bench's
        four offset cases. The closed trim on transistors (``make
        quad-cosim``, typ sample 1, extracted qdiv, from +3.0 degrees at code
        0): dq_ctrl through d_cosim ran the offset search (ofs 20), the four
@@ -343,5 +343,9 @@ table says so, and the part stands in ``signoff/pending``.
        starts from its own fit of the oscillator with one start run, about
        half its CPU time before.
      - The README's CI budget table. The ``.ci/run`` of 75d224e took
-       3025 s here, lock_short 269 to 315 s a run. On a machine twice as
-       slow that is about 100 minutes, still over the aim.
+       3025 s here, lock_short 269 to 315 s a run. With the quad bench's
+       clock runs at 25 steps a drive cycle the ``.ci/run`` of bbd368b took
+       2881 s, the whole loop's one run 2524 s of it. Scaled by that run's
+       58 minutes on the slower machine before the detector grew, the check
+       there is about 66 to 77 minutes, at the 75-minute aim with no
+       margin; the loop's run is its floor.

@@ -30,7 +30,7 @@ behavioural start-up bench runs dq_ctrl itself through ngspice's d_cosim.
 ## Results
 
 Every figure below comes from one `signoff run` of `.ci/run` on a clean
-clone of commit 75d224e (8-core machine, empty HOME), with the bench and
+clone of commit bbd368b (8-core machine, empty HOME), with the bench and
 corner named. qdiv is simulated from its extraction in every bench that
 holds it ("extracted": qdiv from its layout, the other blocks as schematic),
 "schematic" figures are transistor blocks with estimated wiring, "model"
@@ -55,11 +55,12 @@ three faults caught) and SIGNOFF PASS for `signoff/qdiv.toml`.
 | trim range up / down (deg) | at least 6 | 7.56 / 7.48 | 8.10 / 8.03 | 6.64 / 6.56 | qdiv_trim, extracted |
 | largest trim step (deg) | at most 0.35 | 0.291 | 0.321 | 0.265 | qdiv_trim, extracted |
 | trim reversals | at most 0 | 0 | 0 | 0 | qdiv_trim, extracted |
-| quadrature error after trim (deg) | at most 2.0 (stretch 1.0) | 0.292 | 0.824 | 0.219 | quad, extracted |
-| quadrature error before trim (deg) | reported | 1.235 | 1.154 | 1.364 | quad, extracted |
-| lowest duty cycle of I and Q (%) | at least 48 | 49.40 | 49.34 | 49.46 | duty, extracted |
-| highest duty cycle of I and Q (%) | at most 52 | 50.57 | 50.76 | 50.52 | duty, extracted |
-| smallest swing at the lane loads, trim at zero (mVppd) | at least 600 | 773.5 | 638.9 | 781.8 | duty, extracted |
+| quadrature error after trim (deg) | at most 2.0 (stretch 1.0) | 0.294 | 0.825 | 0.218 | quad, extracted |
+| quadrature error before trim (deg) | reported | 1.239 | 1.155 | 1.367 | quad, extracted |
+| trim closed on transistors: final code against the sweep's quadrature code | within one step | -11 against -11.31 (0.076 deg) | | | quad-cosim (`make quad-cosim`, outside CI, sample 1), extracted |
+| lowest duty cycle of I and Q (%) | at least 48 | 49.41 | 49.35 | 49.46 | duty, extracted |
+| highest duty cycle of I and Q (%) | at most 52 | 50.58 | 50.77 | 50.53 | duty, extracted |
+| smallest swing at the lane loads, trim at zero (mVppd) | at least 600 | 771.9 | 637.4 | 781.0 | duty, extracted |
 | phase margin (deg) | at least 55 | 67.6 / 67.8 | 68.1 / 67.8 | 65.7 / 66.4 | model, model |
 | loop bandwidth at 245 MHz (MHz) | 2.7 to 3.3 | 3.00 | | | model, model |
 | start to lock with trim done (us) | at most 25 | 18.32 / 17.59 | 18.32 / 17.59 | 18.32 / 17.59 | startup, model |
@@ -312,44 +313,50 @@ nodes extract at about 22 fF against 3 fF estimated, and its outputs at
 
 ## CI budget
 
-The `.ci/run` of commit 75d224e on a clean clone (8-core machine, empty
-HOME) took 3025 s in all: the Python tests, layout and extraction about
-25 s, the spec rows of `signoff/dawnquad.toml` 2785 s and its faults 217 s
-after them, with `signoff/qdiv.toml` beside it (about 2 minutes). signoff
+The `.ci/run` of commit bbd368b on a clean clone (8-core machine, empty
+HOME, nothing else simulating) took 2881 s in all: the Python tests, layout
+and extraction about 20 s, the spec rows of `signoff/dawnquad.toml` 2672 s
+and its faults 190 s after them, then `signoff/qdiv.toml` (spec 72 s, faults 4 s). signoff
 starts the benches in the order of the locked rows, which list the longest
-first, so the whole loop started at once and ended 2406 s in, while the
-other benches filled the remaining seven cores. Times are wall-clock
-seconds of one run (one corner, one sample), read from the times of each
-run folder's first and last files. Every run is one ngspice at a time on
-one thread with eight runs on eight cores, so a run's wall time is its CPU
-time, and the CPU column adds up the runs of each bench.
+first, so the whole loop started at once and ended 2524 s in, while the
+other benches filled the remaining seven cores; the last rows (qdiv_trim)
+started only as the loop ended. Times are wall-clock seconds of one run
+(one corner, one sample), read from the times of each run folder's first
+and last files. Every run is one ngspice at a time on one thread with eight
+runs on eight cores, so a run's wall time is its CPU time, and the CPU
+column adds up the runs of each bench.
 
 | Bench | Runs | Seconds a run | CPU-s, all runs | What sets it |
 |---|---|---|---|---|
-| quad | 24 (8 samples a corner) | 306 to 477 | 9187 | XOR averages at three codes in both swap states and at two xofs codes, the shorted-input decisions, the comparator's thresholds at ofs 16 and at the picked ofs, dq_ctrl's searches and tracker in Verilator, a final run in both swap states |
-| settle | 6 | 414 to 459 | 2634 | block fits, then two 0.8 us model runs at 10 and 5 ps steps |
-| loop | 1 (typ, 245 MHz) | 2406 | 2406 | 0.5 us of the whole loop at 2.5 ps steps, about 365 MOS, after a band search and three start runs, then the block fits and two 0.25 us model runs at 20 and 10 ps steps |
-| lock_short | 6 | 269 to 315 | 1786 | an oscillator fit with qdiv and bias, one start run, ten cycles of the whole loop |
-| startup | 6 | 219 to 267 | 1472 | fits of the oscillator, pump, filter, vmon and two trim codes, then 18.3 us of model at 20 ps steps |
-| model | 7 (240 and 250 MHz at each corner, 245 MHz at typ) | 162 to 180 | 1215 | the band search, a 12 ns whole-IP run for the divider delay, detector runs |
-| divider | 3 | 263 to 322 | 888 | up to 8 input frequencies at trim 31, then trim 63, 208 input cycles each |
-| vco | 3 | 244 to 317 | about 810 | 16 bands by 5 control voltages, 3 ns each, with qdiv and bias |
-| duty | 24 (8 samples a corner) | 15 to 22 | 413 | 41 input cycles at 50 steps a cycle |
-| qdiv_trim | 3 | 123 to 128 | 380 | 11 codes of 28 output cycles at 200 steps a cycle |
-| band_temperature | 3 | 104 to 113 | 330 | 16 bands at 2.5 ns, then 20 points of 4 ns at -40 and 125 C |
-| dead_zone | 3 | 73 to 79 | 226 | nine phase errors, 6.5 reference cycles each at 10 ps steps |
-| logic | 1 | 12 | 12 | Verilator build and bench, Icarus reset test |
-| qdiv_range (qdiv.toml) | 3 | at most 86, side by side | at most 258 | five input frequencies, 46 cycles each, qdiv alone with its loads |
+| quad | 24 (8 samples a corner) | 233 to 381 | 7386 | XOR averages at three codes in both swap states and at two xofs codes (25 steps a drive cycle), the shorted-input decisions, the comparator's thresholds at ofs 16 and at the picked ofs (12 decisions each, about two thirds of a run), dq_ctrl's searches and tracker in Verilator, a final run in both swap states |
+| settle | 6 | 500 to 552 | 3175 | block fits, then two 0.8 us model runs at 10 and 5 ps steps |
+| loop | 1 (typ, 245 MHz) | 2524 | 2524 | 0.5 us of the whole loop at 2.5 ps steps, about 365 MOS, after a band search and three start runs, then the block fits and two 0.25 us model runs at 20 and 10 ps steps |
+| lock_short | 6 | 304 to 329 | 1908 | an oscillator fit with qdiv and bias, one start run, ten cycles of the whole loop |
+| startup | 6 | 239 to 273 | 1530 | fits of the oscillator, pump, filter, vmon and two trim codes, then 18.3 us of model at 20 ps steps |
+| model | 7 (240 and 250 MHz at each corner, 245 MHz at typ) | 166 to 198 | 1292 | the band search, a 12 ns whole-IP run for the divider delay, detector runs |
+| vco | 3 | 293 to 342 | 962 | 16 bands by 5 control voltages, 3 ns each, with qdiv and bias |
+| divider | 3 | 305 to 318 | 933 | up to 8 input frequencies at trim 31, then trim 63, 208 input cycles each |
+| qdiv_trim | 3 | 147 | 441 | 11 codes of 28 output cycles at 200 steps a cycle |
+| band_temperature | 3 | 108 to 116 | 339 | 16 bands at 2.5 ns, then 20 points of 4 ns at -40 and 125 C |
+| duty | 24 (8 samples a corner) | 7 to 10 | 209 | 41 input cycles at 25 steps a cycle |
+| dead_zone | 3 | 61 to 64 | 187 | nine phase errors, 6.5 reference cycles each at 10 ps steps |
+| logic | 1 | 7 | 7 | Verilator build and bench, Icarus reset test |
+| qdiv_range (qdiv.toml) | 3 | 65 to 70, side by side | 205 | five input frequencies, 46 cycles each, qdiv alone with its loads |
 
-The rows add up to about 21,800 CPU-s, 2720 s over eight cores, against the
-2785 s that the rows took. The three [[fault]] entries then ran side by
-side: the logic bench (8 s), the model bench at typical and 245 MHz for the
-loop_bandwidth row (121 s), and band_temperature at every corner for vmon's
-step resistor (216 s). The same check on a machine twice as slow would take
-about 100 minutes, over the 75 that we aim at. The quad bench is now the
-largest aggregate. Its two threshold runs at ofs 16, which only give the
-comparator's untrimmed offset, are about a quarter of it, and the loop is
-the longest single run.
+The rows add up to about 20,840 CPU-s, 2605 s over eight cores, against the
+2672 s that the rows took, and the loop's one run is 2524 s of that. The
+three [[fault]] entries then ran side by side in 190 s: the logic bench, the
+model bench at typical and 245 MHz for the loop_bandwidth row, and
+band_temperature at every corner for vmon's step resistor. The quad bench's
+clock runs at 25 steps a drive cycle and its 12-decision threshold searches
+took its CPU from 9187 to 7386 s against the `.ci/run` of 75d224e
+(doc/failures.rst), and the whole check from 3025 to 2881 s. The check
+cannot end before the loop's run, so its time is now that run plus about
+six minutes. That run took 58 minutes on the slower machine before the
+detector grew, and 42 minutes here, so this machine is about 1.4 to 1.6
+times as fast, and the whole check would take about 66 to 77 minutes
+there: at the 75-minute aim, with no margin. A machine half as fast as this
+one would take about 96 minutes.
 
 ## Layout of the repository
 
