@@ -535,8 +535,8 @@ The quad bench was the largest aggregate of the check.
   picked the same code, ofs and xofs. The four threshold searches are now about two thirds
   of a quad run; the two at ofs 16 give only the comparator's offset before
   its trim (finding 2) and stay. In the ``.ci/run`` of bbd368b the bench
-  took 7386 CPU-s (233 to 381 s a run), with the same worst figures to
-  0.001 degree, and the whole check 2881 s against 3025; the whole loop's
+  took 7386 CPU-s (233 to 381 s a run), with each corner's worst figures
+  within 0.002 degree, and the whole check 2881 s against 3025; the whole loop's
   one run (2524 s) now sets the check's length.
 
 quad-cosim's one run did not close in 2 h.
