@@ -544,11 +544,12 @@ quad-cosim's one run did not close in 2 h.
   decisions) in 2 h. The drive's phase held the step with an isolated
   triangle source, whose every corner is a breakpoint that ngspice follows
   with a short step, so each drive cycle was solved about twice as often as
-  at fixed steps (a 3 ns run: 13,897 iterations against 7,590). Two
-  isolated sines in quadrature, each on an RC, now hold the step through the
-  truncation error that they leave, with no breakpoints: at 20 GHz the
-  running circuit steps 6.2 ps (median), and a 25-cycle run of the same
-  sample put the lane skew 0.017 degree and the XOR average 0.002 mV from a
+  at fixed steps (a 6.4 ns run of the same circuit: 13,897 iterations
+  against 7,590). Two isolated sines in quadrature, each on an RC, now hold
+  the step through the truncation error that they leave, with no
+  breakpoints: at 20 GHz the running circuit steps 6.2 ps (median), and a
+  25-cycle run of the same sample (extracted qdiv, schematic div2, obuf and
+  qed) put the lane skew 0.017 degree and the XOR average 0.002 mV from a
   run at fixed 2.55 ps steps, in 0.55 to 0.65 of its time. The decisions of the
   first 6.17 us came out the same, and the whole run took 3830 s of one core
   beside other runs. It ended at code -11 against the sweep's -11.31, 0.076
