@@ -60,10 +60,10 @@ module dq_trim #(
   logic [4:0]                    xofs_code;
   logic [4:0]                    dac_bit;
   logic [3:0][5:0]               result;
+  logic [3:0][5:0]               taken;
   logic [3:0][5:0]               updated;
   logic [5:0]                    trial;
   logic [2:0]                    bit_index;
-  logic [5:0]                    quarter;
   logic signed [6:0]             mean;
   logic                          saturated;
   logic signed [6:0]             code;
@@ -72,7 +72,11 @@ module dq_trim #(
   logic                          vote_up;
   logic [RUN_WIDTH-1:0]          run;
   logic signed [VOTE_WIDTH-1:0]  votes;
+  logic signed [VOTE_WIDTH-1:0]  tally_up;
+  logic signed [VOTE_WIDTH-1:0]  tally_down;
   logic signed [VOTE_WIDTH-1:0]  tally;
+  logic                          step_up;
+  logic                          step_down;
 
   assign decide    = timer == TIMER_WIDTH'(DECIDE_CLK - 1);
   assign state     = step[1:0];
@@ -105,28 +109,45 @@ module dq_trim #(
   // must fall. Either swap alone inverts that.
   assign vote_up = chop ^ swap ? dec : !dec;
 
+  // dec settles only after clk falls, so every sum and test that it enters is
+  // made for both votes and dec just picks between the two results.
+
   // Results with this decision taken in, for the end of the search
   always_comb begin
-    updated = result;
-    if (vote_up)
-      updated[state] = trial;
+    taken = result;
+    taken[state] = trial;
   end
+
+  assign updated = vote_up ? taken : result;
 
   // Each threshold lies between a search's result and the next code up, so
   // the mean of the four is rounded from half a step above their mean. All
   // four at 63 would give +32.
-  assign quarter = 6'((8'(updated[0]) + 8'(updated[1]) + 8'(updated[2]) + 8'(updated[3])) >> 2);
-  assign mean    = quarter == 6'd63 ? 7'sd31 : $signed({1'b0, quarter}) - 7'sd31;
+  function automatic logic signed [6:0] mean_of(logic [3:0][5:0] codes);
+    logic [5:0] quarter;
+    quarter = 6'((8'(codes[0]) + 8'(codes[1]) + 8'(codes[2]) + 8'(codes[3])) >> 2);
+    return quarter == 6'd63 ? 7'sd31 : $signed({1'b0, quarter}) - 7'sd31;
+  endfunction
 
   // A result at 0 or 63 took every decision outwards, the last one included
-  always_comb begin
-    saturated = 1'b0;
+  function automatic logic saturated_of(logic [3:0][5:0] codes);
+    logic any;
+    any = 1'b0;
     for (int k = 0; k < 4; k++)
-      if (updated[k] == 6'd0 || updated[k] == 6'd63)
-        saturated = 1'b1;
-  end
+      if (codes[k] == 6'd0 || codes[k] == 6'd63)
+        any = 1'b1;
+    return any;
+  endfunction
 
-  assign tally = vote_up ? votes + ONE_VOTE : votes - ONE_VOTE;
+  assign mean      = vote_up ? mean_of(taken) : mean_of(result);
+  assign saturated = vote_up ? saturated_of(taken) : saturated_of(result);
+
+  // Tracker tally
+  assign tally_up   = votes + ONE_VOTE;
+  assign tally_down = votes - ONE_VOTE;
+  assign tally      = vote_up ? tally_up : tally_down;
+  assign step_up    = vote_up ? tally_up > 0 : tally_down > 0;
+  assign step_down  = vote_up ? tally_up < 0 : tally_down < 0;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -209,12 +230,12 @@ module dq_trim #(
               if (run == RUN_WIDTH'(TRACK_RUN - 1)) begin
                 run   <= '0;
                 votes <= '0;
-                if (tally > 0) begin
+                if (step_up) begin
                   if (code == 7'sd31)
                     err_trim <= 1'b1;
                   else
                     code <= code + 7'sd1;
-                end else if (tally < 0) begin
+                end else if (step_down) begin
                   if (code == -7'sd31)
                     err_trim <= 1'b1;
                   else
