@@ -11,10 +11,28 @@ xpbias bp bp vdd vdd sg13_lv_pmos w=35u l=0.5u ng=7 as=7.4p ad=7.4p ps=42.96u pd
 * 18 and 23 fingers: set for equal up and down current at vctrl = 0.6 V
 xnsink xn ib_cp vss vss sg13_lv_nmos w=72u l=0.5u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
 * The lv NMOS has a poor output resistance even at long L, so the sink gets
-* a cascode. Its gate sits on bp, which holds xn near 0.2 V and leaves
-* vctrl room down to 0.3 V.
-xncas yn bp xn vss sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+* a cascode, which holds xn near 0.2 V and leaves vctrl room down to 0.3 V.
+xncas yn vb_cas xn vss sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 xpsource xp bp vdd vdd sg13_lv_pmos w=115u l=0.5u ng=23 as=22.6p ad=22.6p ps=129.04u pd=129.04u
+
+* sink cascode bias
+* A gate taken from bp (vdd less a PMOS vsg) left xn at 48 mV at ss, -40 C
+* and 1.14 V. Instead a replica of sink and cascode carries a share of the
+* up current, and its diode sets the cascode gate. The sink's drain then
+* settles where its current density equals the replica's, which keeps the
+* down current tracking the up current. The sink still changes about 9 %
+* per 100 mV of drain voltage, so xn moves over corners (0.18 to 0.30 V).
+* Eight source fingers (about 70 uA). With two, the replica's own mismatch
+* doubled the spread of the down current.
+xpreplica vb_cas bp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+* 2.2u fingers: a little denser than the cascode's, for slightly more down current at typ and slow
+xncasreplica vb_cas vb_cas xr vss sg13_lv_nmos w=17.6u l=0.13u ng=8 as=4.004p ad=3.344p ps=25.64u pd=20.64u
+* 3.27u fingers against the sink's 4u: near the sink's density, set for the net charge at zero phase error
+xnsinkreplica xr ib_cp vss vss sg13_lv_nmos w=26.16u l=0.5u ng=8 as=5.9514p ad=4.9704p ps=36.34u pd=29.2u
+* An up pulse kicks bp through xpsource's drain capacitance. The 0.5 pF to
+* bp makes the cascode's gate follow that kick, as it did when it sat on
+* bp, so the net charge at zero phase error stays where xnupb trims it.
+xcvb_cas vb_cas bp cap_cmim w=18u l=18u
 
 * input complements
 * The weak 0.975u pull-down delays the up switch turn-on, which trims the
@@ -81,6 +99,8 @@ cw_holdb holdb vss 2f
 cw_bp bp vss 3f
 cw_xp xp vss 1.5f
 cw_xn xn vss 1f
+cw_vb_cas vb_cas vss 2f
+cw_xr xr vss 1f
 cw_yn yn vss 1.5f
 cw_mp mp vss 1f
 cw_mn mn vss 1f

@@ -55,9 +55,12 @@ xamp_n amp_mirror amp_gate_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=
 xamp_p amp_out amp_gate_p vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xmirror_n amp_mirror amp_mirror vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xmirror_p amp_out amp_mirror vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-* 1u/1.5u: trips at the amplifier's mean output, for 50 % duty
-xdrive_n d2 amp_out vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdrive_p d2 amp_out vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* 2:3 ratio: trips at the amplifier's mean output, for 50 % duty
+* 4u/6u: at ss, -40 C and 1.14 V the amplifier runs on a fifth of its typical
+* current and amp_out swings only 0.6 V, so the driver's own width has to keep
+* d2's edges short into div8's 9 fF.
+xdrive_n d2 amp_out vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdrive_p d2 amp_out vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * wire estimate
 cw_i_p i_p vss 1f
