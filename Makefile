@@ -41,6 +41,26 @@ startup-cases:
 quad-cosim: extract
 	$(PYTHON) -m dawnquad.quad_cosim all --folder build/work_cosim --csv runs/quad_cosim.csv
 
+# each block's shortest bench once at the crossings of supply, temperature
+# and passives (crossings/crossings.toml), outside CI, into runs/crossings.csv
+.PHONY: crossings
+crossings: extract
+	$(PYTHON) -m dawnquad.crossings run --folder build/crossings --csv runs/crossings.csv
+
+# the noise budget's one check, outside CI: a free-running oscillator with
+# seeded noise sources sized from .noise, its edge jitter against the
+# impulse sensitivity's prediction, into runs/noise_check.csv. The check takes
+# only the header and blocks that signoff sim writes for the noise bench, so
+# that run's own verdict is not its concern; the check fails by itself where
+# they are missing.
+NOISE_CHECK := build/noise_check
+
+.PHONY: noise-check
+noise-check: extract
+	-signoff sim $(CONFIG) noise --corner typ --at fref_mhz=240 -j 1 --out $(NOISE_CHECK)/bench
+	$(PYTHON) -m dawnquad.oscillator_noise check --run $(NOISE_CHECK)/bench/spec/noise/typ_fref_mhz_240* \
+		--folder $(NOISE_CHECK)/check --csv runs/noise_check.csv
+
 # klayout's Python: PYTHON_EXE, else python3 only where it imports klayout
 KLAYOUT_PYTHON = $(or $(PYTHON_EXE),$(shell python3 -c 'import klayout.db' >/dev/null 2>&1 && echo python3))
 
@@ -75,25 +95,29 @@ signoff: extract
 # tables of the whole run and of signoff sim
 RUN_LOOP_TABLE := build/signoff/dawnquad/spec/loop/typ_fref_mhz_245/loop.txt
 RUN_TUNING_TABLE := build/signoff/dawnquad/spec/vco/typ/vco_tuning.csv
+RUN_NOISE_TABLE := build/signoff/dawnquad/spec/noise/typ_fref_mhz_240/noise_spectra.txt
 SIM_LOOP_TABLE := build/signoff/dawnquad.sim.loop/spec/loop/typ_fref_mhz_245/loop.txt
 SIM_TUNING_TABLE := build/signoff/dawnquad.sim.vco/spec/vco/typ/vco_tuning.csv
+SIM_NOISE_TABLE := build/signoff/dawnquad.sim.noise/spec/noise/typ_fref_mhz_240.0/noise_spectra.txt
 PLOTS := doc
 
-# tuning curve and lock transient for the docs, from the whole run's tables
-# where it has left both, else from a signoff sim of each bench; a bench
-# whose rows fail still gives its waveforms
+# tuning curve, lock transient and phase noise for the docs, from the whole
+# run's tables where it has left all three, else from a signoff sim of each
+# bench; a bench whose rows fail still gives its waveforms
 plots:
-	@if [ -f $(RUN_LOOP_TABLE) ] && [ -f $(RUN_TUNING_TABLE) ]; then \
-		loop=$(RUN_LOOP_TABLE); tuning=$(RUN_TUNING_TABLE); run="signoff run"; \
+	@if [ -f $(RUN_LOOP_TABLE) ] && [ -f $(RUN_TUNING_TABLE) ] && [ -f $(RUN_NOISE_TABLE) ]; then \
+		loop=$(RUN_LOOP_TABLE); tuning=$(RUN_TUNING_TABLE); noise=$(RUN_NOISE_TABLE); run="signoff run"; \
 	else \
 		$(MAKE) extract || exit 1; \
-		rm -f $(SIM_LOOP_TABLE) $(SIM_TUNING_TABLE); \
+		rm -f $(SIM_LOOP_TABLE) $(SIM_TUNING_TABLE) $(SIM_NOISE_TABLE); \
 		signoff sim $(CONFIG) loop --corner typ; \
 		signoff sim $(CONFIG) vco --corner typ; \
-		loop=$(SIM_LOOP_TABLE); tuning=$(SIM_TUNING_TABLE); run="signoff sim"; \
+		signoff sim $(CONFIG) noise --corner typ --at fref_mhz=240; \
+		loop=$(SIM_LOOP_TABLE); tuning=$(SIM_TUNING_TABLE); noise=$(SIM_NOISE_TABLE); run="signoff sim"; \
 	fi; \
 	$(PYTHON) -m dawnquad.plots tuning $$tuning $(PLOTS)/vco_tuning.png --run "$$run" && \
-	$(PYTHON) -m dawnquad.plots lock $$loop $(PLOTS)/lock_transient.png --run "$$run"
+	$(PYTHON) -m dawnquad.plots lock $$loop $(PLOTS)/lock_transient.png --run "$$run" && \
+	$(PYTHON) -m dawnquad.plots phase_noise $$noise $(PLOTS)/phase_noise.png --run "$$run"
 
 clean:
 	rm -rf build

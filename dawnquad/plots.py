@@ -1,4 +1,4 @@
-"""PNG plots for the docs: oscillator tuning curves and the lock transient."""
+"""PNG plots for the docs: oscillator tuning curves, the lock transient and the phase noise by source."""
 
 import argparse
 import csv
@@ -102,15 +102,49 @@ def lock(source, target, run):
           f"vctrl {(np.max(zoom_vctrl) - np.min(zoom_vctrl)) * 1e3:.1f} mV peak to peak in the zoom, wrote {target}")
 
 
+def read_spectra(source):
+    """The noise bench's table of L(f) in dBc/Hz by source, with frequency, total and free_running among them."""
+    table = wf.read_table(source, ["frequency", "total", "free_running"])
+    if len(table) < 4:
+        raise wf.MeasurementError(f"{source}: no source besides the total and the free-running oscillator")
+    if np.any(table["frequency"] <= 0):
+        raise wf.MeasurementError(f"{source}: a frequency is not positive")
+    return table
+
+
+def phase_noise(source, target, run):
+    table = read_spectra(source)
+    frequency = table["frequency"]
+    figure, axes = plt.subplots(figsize=(7, 4.5), dpi=100)
+    sources = [name for name in table if name not in ("frequency", "total", "free_running")]
+    for k, name in enumerate(sources):
+        axes.semilogx(frequency, table[name], label=name, color=plt.cm.tab10(k % 10), linewidth=1)
+    axes.semilogx(frequency, table["free_running"], label="oscillator, free-running", color="0.5",
+                  linestyle="--", linewidth=1)
+    axes.semilogx(frequency, table["total"], label="total", color="black", linewidth=2)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) at I and Q (dBc/Hz)")
+    axes.set_title(f"noise bench, estimate from .noise and the oscillator's ISF,\n{run}", fontsize=9)
+    axes.grid(True, which="both", color="0.9", linewidth=0.5)
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+    at_one = {name: float(np.interp(6.0, np.log10(frequency), table[name])) for name in ["total"] + sources}
+    print(f"phase noise: read {source}, {len(sources)} sources, total {at_one['total']:.1f} dBc/Hz at 1 MHz, "
+          f"largest there {max(sources, key=at_one.get)}, wrote {target}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["tuning", "lock"])
+    parser.add_argument("kind", choices=["tuning", "lock", "phase_noise"])
     parser.add_argument("source")
     parser.add_argument("target")
     parser.add_argument("--run", default="signoff sim", help="the run that wrote source, for the title")
     arguments = parser.parse_args(argv)
     try:
-        {"tuning": tuning, "lock": lock}[arguments.kind](arguments.source, arguments.target, arguments.run)
+        modes = {"tuning": tuning, "lock": lock, "phase_noise": phase_noise}
+        modes[arguments.kind](arguments.source, arguments.target, arguments.run)
     except (OSError, wf.MeasurementError) as error:
         parser.exit(1, f"plots: {error}\n")
 

@@ -495,3 +495,40 @@ def decision_threshold(levels, decisions):
     else:
         inner_high, inner_low, side = high.max(), low.min(), -1
     return 0.5 * (inner_high + inner_low), side, max(0.0, side * (inner_low - inner_high))
+
+
+def _edge_times(edges, least):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or len(edges) < least:
+        raise MeasurementError(f"need {least} edges or more in a 1-D list")
+    if not np.all(np.isfinite(edges)):
+        raise MeasurementError("an edge time is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError("edge times do not rise")
+    return edges
+
+
+def clock_fit(edges):
+    """Start and period of the clock fitted to the edges by least squares of time against index."""
+    edges = _edge_times(edges, 2)
+    index = np.arange(len(edges)) - (len(edges) - 1) / 2
+    period = float(np.sum(index * (edges - edges.mean())) / np.sum(index ** 2))
+    return float(edges.mean() - period * (len(edges) - 1) / 2), period
+
+
+def edge_jitter(edges):
+    """RMS of each edge's deviation from the clock fitted to all of them.
+
+    A clean clock at any period gives zero, so a frequency error does not
+    count. Needs three edges or more.
+    """
+    edges = _edge_times(edges, 3)
+    start, period = clock_fit(edges)
+    deviation = edges - (start + period * np.arange(len(edges)))
+    return float(np.sqrt(np.mean(deviation ** 2)))
+
+
+def period_jitter(edges):
+    """RMS of each period's deviation from the mean period. Needs three edges or more."""
+    periods = np.diff(_edge_times(edges, 3))
+    return float(np.sqrt(np.mean((periods - periods.mean()) ** 2)))

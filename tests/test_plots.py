@@ -124,3 +124,59 @@ def test_main_fails_on_a_missing_file(tmp_path):
     with pytest.raises(SystemExit) as stopped:
         plots.main(["lock", str(tmp_path / "none.txt"), str(tmp_path / "lock.png")])
     assert stopped.value.code == 1
+
+
+# phase noise by source
+
+def spectra_table(path, columns=("frequency", "total", "vco", "pump", "free_running"), rows=None, pump_level=-120.0):
+    frequency = np.logspace(5, 8, 31)
+    vco = -100 - 20 * np.log10(frequency / 1e5)
+    pump = np.full(frequency.shape, pump_level)
+    values = {"frequency": frequency, "vco": vco, "pump": pump, "free_running": vco + 3,
+              "total": 10 * np.log10(10 ** (vco / 10) + 10 ** (pump / 10))}
+    lines = [" ".join(columns)] + [" ".join(f"{values[name][k]:.9e}" for name in columns)
+                                   for k in range(len(frequency))]
+    path.write_text("\n".join(lines[:rows]) + "\n")
+
+
+def test_phase_noise_plot_names_the_largest_source_at_one_megahertz(tmp_path, capsys):
+    source = tmp_path / "noise_spectra.txt"
+    spectra_table(source)
+    target = tmp_path / "phase_noise.png"
+    plots.phase_noise(source, target, "test")
+    assert target.stat().st_size > 0
+    said = capsys.readouterr().out
+    assert "2 sources" in said
+    # the vco at 1 MHz is -120 dBc/Hz like the pump, so the total is 3 dB above
+    assert "total -117.0 dBc/Hz at 1 MHz" in said
+
+
+@pytest.mark.parametrize("pump_level, largest", [(-130.0, "vco"), (-110.0, "pump")])
+@pytest.mark.parametrize("columns", [("frequency", "total", "vco", "pump", "free_running"),
+                                     ("frequency", "pump", "free_running", "vco", "total")])
+def test_phase_noise_plot_picks_the_larger_source_in_either_column_order(tmp_path, capsys, columns, pump_level,
+                                                                         largest):
+    source = tmp_path / "noise_spectra.txt"
+    spectra_table(source, columns, pump_level=pump_level)
+    plots.phase_noise(source, tmp_path / "phase_noise.png", "test")
+    assert f"largest there {largest}" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("columns", [("frequency", "vco", "pump", "free_running"),
+                                     ("frequency", "total", "free_running"),
+                                     ("frequency", "total", "vco", "pump")])
+def test_phase_noise_plot_refuses_missing_columns(tmp_path, columns):
+    source = tmp_path / "noise_spectra.txt"
+    spectra_table(source, columns)
+    with pytest.raises(wf.MeasurementError):
+        plots.phase_noise(source, tmp_path / "phase_noise.png", "test")
+
+
+@pytest.mark.parametrize("tail", ["1.1e8 -1.2e2\n", "1.1e8 -120 -121 -122 x\n", "1.1e8 -120 -121 -122 nan\n"])
+def test_phase_noise_plot_refuses_a_garbled_last_row(tmp_path, tail):
+    source = tmp_path / "noise_spectra.txt"
+    spectra_table(source)
+    with open(source, "a") as handle:
+        handle.write(tail)
+    with pytest.raises(wf.MeasurementError):
+        plots.phase_noise(source, tmp_path / "phase_noise.png", "test")
