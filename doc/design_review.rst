@@ -68,8 +68,8 @@ table says so, and the part stands in ``signoff/pending``.
      - Band overlap about 23 % at slow with a varactor of 1.5 steps.
      - breaks vco_band_overlap
      - Varactor sized for 1.8 steps at typical.
-     - ``vco`` bench at every corner (vco_band_overlap). The slow-cold and
-       fast-hot crossings are not run yet.
+     - ``vco`` bench at every corner (vco_band_overlap), and once at the
+       four crossings of ``make crossings`` (``doc/crossings.rst``).
    * - R6
      - The crossover falls to 2.0 to 2.5 MHz for most lock points, because a
        smooth varactor loses gain away from its peak.
@@ -78,8 +78,9 @@ table says so, and the part stands in ``signoff/pending``.
        220 MHz/V over vsearch +/- 0.2 V, and R is set from the exact crossover.
      - ``model`` bench at typical and 245 MHz (loop_bandwidth). The
        varactor gives 230 to 300 MHz/V at the lock points, not 220 +/- 10 %,
-       so R was redrawn from the fitted gain (see Design failures). The
-       reference sweep target is not built yet.
+       so R was redrawn from the fitted gain (see Design failures). No
+       reference sweep target is built; the model bench runs at both
+       reference ends at every corner.
    * - R7
      - A 1.2 us whole transistor run and a quad search of 14 transients a
        sample put CI far over 30 minutes.
@@ -90,8 +91,7 @@ table says so, and the part stands in ``signoff/pending``.
        so the loop cannot start first as the plan has it, and starts once the
        vco, divider, model, startup and settle runs ahead of it have freed
        the cores.
-     - Bench times in the README's CI budget table. The quad bench is not
-       built yet.
+     - Bench times in the README's CI budget table.
    * - R8
      - A dump node held at a fixed voltage shares about 13 fC a cycle with
        vctrl 0.26 V away, so lock settles 65 ps late and lock_short corrects
@@ -99,9 +99,9 @@ table says so, and the part stands in ``signoff/pending``.
      - breaks lock_short_correction
      - A unity-gain buffer drives the dump node to vctrl; the hold switch
        ties vctrl to vsearch.
-     - ``lock_short`` at every corner (lock_short_correction). The spur
-       bench's static offset and the vsearch +/- 0.25 V target are not built
-       yet.
+     - ``lock_short`` at every corner (lock_short_correction), and the
+       ``spur`` bench's static offset at every corner and both reference
+       ends. The vsearch +/- 0.25 V target is not built.
    * - R9
      - The quad and duty benches leave out div2 and its dummy and qed, so
        qdiv runs 35 to 45 % lighter and duty error reads 1.4 times low.
@@ -130,7 +130,7 @@ table says so, and the part stands in ``signoff/pending``.
      - degrades a margin
      - 0.25 degree step and a two-pole average of about 10 ns, 12 clk a
        decision.
-     - quad bench and the quad_error_stretch row: not built yet.
+     - ``quad`` bench and the quad_error_stretch row at every corner.
    * - R12
      - Normal acquisition after hold falls can keep vctrl near a rail for
        two vmon windows at slow, so the retry moves a band that would have
@@ -161,8 +161,9 @@ table says so, and the part stands in ``signoff/pending``.
        by more than 90 degrees, chop high inverts it, and a higher ofs code
        raises the comparator's threshold (code 16 adds nothing). The quad
        bench must feed the transistor comparator's decisions to the RTL.
-     - qed block runs (Q late and early, chop 0 and 1). The quad bench with
-       the RTL in the loop is not built yet.
+     - qed block runs (Q late and early, chop 0 and 1), the ``quad`` bench
+       with the RTL's searches in Verilator on the transistor detector's
+       decisions, and ``make quad-cosim`` with the RTL through d_cosim.
    * - R15
      - The divider bench leaves out the output buffers that load qdiv, so
        its range reads high.
@@ -193,8 +194,9 @@ table says so, and the part stands in ``signoff/pending``.
      - risks a dead zone at fast
      - None to the circuit. The charge is measured.
      - ``dead_zone`` at every corner (project row dead_zone, smallest
-       incremental gain at least 0.5 of the pump current). The spur bench's
-       static offset is not built yet.
+       incremental gain at least 0.5 of the pump current), and the
+       ``spur`` bench's static offset and net charge at every corner and
+       both reference ends.
    * - R19
      - The vco bench fed the tail and varactor biases from ideal sources.
      - costs margin on vco rows
@@ -285,11 +287,13 @@ table says so, and the part stands in ``signoff/pending``.
    * - R28
      - vctrl dips about 50 mV for about 150 ps at every reference edge.
      - costs spur margin and pump noise
-     - The spur bench will take the whole vctrl waveform at lock through the
-       varactor filter and Kvco. Not built yet.
-     - The lock transient's zoom of three reference cycles
-       (``doc/lock_transient.png``). The spur bench stands in
-       ``signoff/pending``.
+     - The spur bench takes the varactor node's whole waveform at lock over
+       whole reference cycles, its harmonics through Kvco at the lock
+       point. The noise bench weighs the pump's .noise by its measured
+       on-time. Equal switch timing is not built.
+     - ``spur`` and ``noise`` at every corner and both reference ends
+       (reference_spur, jitter), and the lock transient's zoom of three
+       reference cycles (``doc/lock_transient.png``).
    * - R29
      - The whole loop started 12 minutes into the check, and the vco fault
        reran three long runs after the rows.

@@ -18,6 +18,23 @@ Trimming the d2 load cost speed.
   3.0 GHz. The NMOS were trimmed instead, which kept the speed at about 5 fF
   of load.
 
+div8 stopped dividing by 32 at ss, -40 C and 1.14 V.
+  The crossings run found that no point of the divider bench divided there.
+  div2's self-biased CML-to-CMOS amplifier runs on 38 uA at that crossing
+  (203 uA at typ), so its 1u/1.5u output inverter gave d2 only 0.28 to
+  1.08 V at 58.7 % duty, and the first TSPC stage could not precharge or
+  discharge its n2 node within half a 4 GHz period even from an ideal clock
+  (good to 3.0 GHz there). Widening div8 alone loaded d2 more and failed at
+  7.8 GHz. div8_first now has 5.0 um of clocked width in place of 1.9, div2's
+  output inverter is 4u/6u, and the later stages' precharge and evaluate
+  devices are wider because q1 is high for only about 40 % of its period.
+  The divider bench then divides at slow_cold from 6.2 to 7.8 GHz (a deck of
+  the same chain divides to 8.4 GHz, above the oscillator's 8.19 GHz there,
+  but 8.8 GHz still slips, so divider_max stays missed at that crossing),
+  and reaches 9.6 GHz at typ, slow and fast. div2 and div8 draw 67 uA more at
+  typ, and the model's divider delay fell from 0.713 to 0.666 ns with the
+  loop's bandwidth and margin unchanged (signoff sim of divider and model).
+
 ref_in
 ------
 
@@ -82,6 +99,28 @@ A run from the operating point started with the pump driving vctrl to the rail.
   high, and a transient from that point never leaves it. A chip leaves it
   on noise within picoseconds. The loop benches start the hold nodes high,
   as after a reset.
+
+The dead_zone bench stopped at ss, -40 C and 1.14 V.
+  The sink's cascode took its gate from bp, which left the sink's drain at
+  vdd less a PMOS and an NMOS gate voltage, 49 mV there. In triode the sink
+  gave 120 uA against 168 uA up, +11.35 fC a cycle at zero phase error, and
+  the zero crossing lay near -57 ps, outside the sweep. The lv NMOS sink
+  moves about 9 % per 100 mV of drain voltage, so no fixed drain voltage
+  matches the currents over every corner. The cascode's gate now comes from
+  a replica of the sink and cascode fed from bp like the up source, so the
+  sink runs at the replica's current density. dead_zone at that crossing
+  then gave a gain share of 1.23, 2.20 fC and -9.7 ps, and the typ, slow
+  and fast figures moved by under 0.01 (signoff sim, schematic).
+
+Moving the cascode's gate off bp raised the net charge at zero error by about 1 fC.
+  An up pulse lifts bp by 12 mV, and the old cascode gate rode that kick. The
+  new gate's 0.5 pF decoupling goes to bp instead of vss, which brought the
+  charge back within 0.15 fC of the old figure.
+
+The first replica, two source fingers, doubled the down current's random spread.
+  Its small sink became the down current's reference. Four times the area at
+  the same density took the spread of up less down from 3.3 % to 1.9 %
+  (1.7 % before the change), over 40 DC mismatch samples at typ.
 
 vmon
 ----
@@ -416,6 +455,17 @@ The start-up cases never reached a phase error of one period at the close.
   cases (``make startup-cases``) now place fb 0.8 and 0.2 period after the
   reference and reach +0.79 and -0.79 period, the most the detector holds.
 
+The flow's first run missed setup by 1.411 ns at the slow corner.
+  dec settles 1.5 ns after clk falls, and in dq_trim it went through the
+  sum of the four searches' results, the rounding and the tracker's tally
+  before the code's register, about 4.2 ns of logic at slow against 2.5 ns.
+  Giving ABC a clock period changed nothing, since the flow's speed script
+  has no delay target. dq_trim now computes the mean, the saturation test
+  and the tracker's steps for both votes and lets dec pick at the end
+  (+0.129 ns), and the flow repairs setup to a 0.3 ns margin (+0.254 ns).
+  yosys proved the new module equal to the old one (147 equivalence points),
+  and the logic bench still gives 0 failures in 21 cases.
+
 Behavioural model
 -----------------
 
@@ -602,4 +652,50 @@ Circuit slips aimed at dead_zone stopped the bench instead of failing its row.
   check does not count as a catch. The circuit fault is now an extra zero in
   the width of vmon's low step resistor, which band_temperature catches at
   every corner (2.9, -21.1 and -12.4 mV against at least 10).
+
+Noise budget
+------------
+
+The oscillator's noise check first read one window of eight at 264 fs against 87 to 145 fs.
+  The seeded noise started at time zero, so it moved the oscillator's own
+  start-up, which the noise-free run of the same deck cannot take off. The
+  noise now starts at 10 ns, where the windows begin.
+
+The check's second run gave a ratio of 3e-10.
+  trrandom with a delay gives no output at all in ngspice 45, so the noisy
+  run was identical to the quiet one. The source now runs from time zero
+  behind a gate that steps to one at 10 ns, and the check fails when the
+  noise moves no edge.
+
+The .noise decks read the wrong plot after two .ac runs.
+  ngspice numbers its noise plots across the .ac plots before them, so a
+  fixed plot name picked the wrong one or none. Every deck now sets the plot
+  right after its noise analysis.
+
+div2's slave latch came out with a 1.8 ns edge window.
+  At the clock crossing the latch's cross pair cancels most of its load
+  conductance, so a window taken as C/G was far too long. A CML stage's
+  window now uses the level that the released output settles to.
+
+Spur bench
+----------
+
+The spur bench stopped at once in its oscillator fit.
+  The fit's hold run is the whole IP, so it needs div2, div8, qed and obuf
+  in the bench's cell list, which first named only the blocks that the spur
+  deck holds. The list is now the same as the model bench's.
+
+Crossings
+---------
+
+The CML swing falls below 600 mVppd where the resistors are fast and the supply is low.
+  The crossings run (make crossings, doc/crossings.rst) gave 549.3 mVppd at
+  ff, 125 C and 1.14 V with bcs passives and 421.3 mVppd at ss, 125 C and
+  1.14 V with bcs passives. Every CML tail is a fixed current mirrored from
+  iref while every load is rppd, about 10 % lower at bcs, and the loss
+  compounds through qdiv, its pre-driver and obuf. At the second crossing
+  the XOR's gain fell to 0.96 mV a degree and one of two quad samples raised
+  err_trim. Not mended: tail currents that track the rppd loads (a bias of
+  V over an rppd resistor) or a replica swing loop in bias would hold the
+  swing. The cases stand in signoff/pending.
 

@@ -1,0 +1,407 @@
+dawnquad datasheet
+==================
+
+dawnquad is a 4 GHz I/Q clock for a four-lane half-rate receiver at 7.68 to
+8.00 Gb/s, on IHP SG13G2 at 1.2 V. An integer-N charge-pump PLL locks an LC
+oscillator at 7.68 to 8.00 GHz to a 240 to 250 MHz reference with a feedback
+ratio of 32. A CML master-slave divide-by-2 makes I and Q at 3.84 to
+4.00 GHz, and a capacitive trim on its pre-drivers, closed by a
+quadrature-error detector at the lane loads, sets their skew. CML buffers
+drive I and Q to the lanes. The controller dq_ctrl, in synthesisable
+SystemVerilog, brings the loop up from reset by itself and then keeps watch
+on lock and quadrature.
+
+The IP is delivered as SPICE subcircuits (one block a file in ``spice/``,
+the top in ``spice/dawnquad.sp``), the drawn quadrature divider
+(``layout/qdiv.py`` draws it), the controller RTL (``rtl/``), a behavioural
+model of the loop (``model/`` with ``dawnquad/``), and this datasheet.
+
+Block diagram
+-------------
+
+::
+
+    ref ─► ref_in ─► pfd ─► cp ─► lpf ─► vctrl ─► vco ◄─ coil (off-block)
+             │ clk    ▲ fb   ▲ hold       │          │ band[3:0]
+             │        │      │         vmon ─► low, high
+             │        │      │                     ▼
+             │        │      │           qdiv (÷2, trim[5:0]) ─► obuf I ─► i_p, i_n
+             │        │      │            │ I        │ Q      ─► obuf Q ─► q_p, q_n
+             │      div8 ◄── div2 ◄───────┘  dummy ◄─┘                 │
+             ▼                                                        qed ─► dec
+         dq_ctrl: band, trim, hold, narrow, chop, swap, short, ofs, xofs, qed_en, pd
+
+The reference input buffer also divides the reference by 2 for the
+controller clock (clk, 120 to 125 MHz). The feedback path is qdiv (÷2),
+div2 (CML ÷2) and div8 (three TSPC stages), 32 in all. The detector's two
+XOR cells read I and Q at the buffer outputs, so the skew that the lanes see
+is the one that is trimmed.
+
+Operation
+---------
+
+After reset is released the controller runs the start-up sequence on its
+own, because CTRL.start resets to 1. Each step is a state of dq_ctrl, which
+STATUS reports.
+
+.. list-table:: Start-up sequence at 122.5 MHz clk (245 MHz reference)
+   :header-rows: 1
+
+   * - Step
+     - What happens
+     - Length
+   * - bias
+     - pd falls, hold ties vctrl to vsearch while C1 settles
+     - 200 clk, 1.63 us
+   * - band search
+     - fb counted over 256 clk against 512 in each window, a binary search
+       of the 16 bands in four windows and a fifth for the nearer
+       neighbour, with the comparator's offset (ofs) searched on shorted
+       inputs alongside
+     - 5 x (16 + 256) clk, 11.10 us
+   * - close and accept
+     - hold falls, 2 us of vmon blanking, then vctrl must stay inside the
+       narrow window
+     - about 285 clk, 2.33 us
+   * - retry
+     - taken when vmon flags two windows in a row: the neighbouring band
+     - about 485 clk, 3.96 us
+   * - quadrature trim
+     - four interleaved searches of the signed trim code, one in each
+       (chop, swap) state, their mean applied
+     - 24 x 12 clk, 2.35 us
+   * - XOR-side offset
+     - a 5-step search of xofs at the chosen code
+     - 5 x 12 clk, 0.49 us
+   * - tracking
+     - lock is asserted, the watchdog and the trim tracker run
+     -
+
+Start to lock with the trim done took 17.6 to 18.3 us in the logic bench
+and 22.0 us in its case with one retry, against the specification's 25 us.
+The start-up model with every block fitted at its corner locked in
+18.32 us at 240 MHz and 17.59 us at 250 MHz at every corner (startup bench,
+model, `.ci/run` of commit bbd368b).
+
+Modes
+-----
+
+CTRL.mode selects the running mode. A request made during start-up takes
+effect when start-up ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Behaviour
+     - Timing (logic bench, RTL at 122.5 MHz)
+   * - tracking (0)
+     - lock watched, trim tracker steps the code on the summed vote of the
+       four detector states over 16 decisions and holds on a tie
+     - frozen to tracking at the next clk
+   * - frozen (1)
+     - band and trim held, detector off (qed_en low), lock still reported
+     - tracking to frozen at the next clk
+   * - power-down (2, 3)
+     - pd and hold high, every code kept, lock low, not counted as a loss
+       of lock
+     - wake-up to tracking 3.98 us (bias and close, no band or trim search)
+
+A loss of lock with CTRL.auto_relock set restarts close and lock from the
+held band and moves one band if vmon flags; the logic bench relocked in
+4.45 us. A reference that stops is caught by the watchdog in the fb
+domain, and lock returned 1.88 us after the reference came back. A
+reference outside the bands' range ends the search at an end band with
+err_band raised, and a trim search that ends at ±31 raises err_trim.
+
+Ports of the analog top
+-----------------------
+
+The subcircuit ``dawnquad`` in ``spice/dawnquad.sp`` has its pins in this
+order::
+
+    ref iref i_p i_n q_p q_n clk fb dec low high
+    band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
+    hold chop swap short ofs4 ofs3 ofs2 ofs1 ofs0 xofs4 xofs3 xofs2 xofs1 xofs0 qed_en pd narrow vdd vss
+
+The coil (``spice/coil.sp``, a 1.0 nH centre-tapped pi model with Q of 10
+at 8 GHz) sits outside the top between tank_p, tank_n and vdd, as the chip's
+own inductor will.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ref
+     - in
+     - reference clock, CMOS levels, 240 to 250 MHz
+   * - iref
+     - in
+     - 50 uA bias reference current, sunk by the IP
+   * - i_p, i_n, q_p, q_n
+     - out
+     - CML I and Q, 3.84 to 4.00 GHz, to the lane loads
+   * - clk
+     - out
+     - ref/2, the controller clock
+   * - fb
+     - out
+     - feedback clock (oscillator/32), to the controller's counter
+   * - dec
+     - out
+     - quadrature decision, made on the falling edge of clk
+   * - low, high
+     - out
+     - vctrl below 0.29 or above 0.71 of vdd (the narrow window while
+       narrow is high)
+   * - band[3:0]
+     - in
+     - oscillator band, a higher code is a lower frequency
+   * - trim[5:0]
+     - in
+     - trim[5] picks the Q bank (1) or the I bank (0), trim[4:0] its size
+   * - hold
+     - in
+     - steers the pump away from vctrl and ties vctrl to vsearch
+   * - chop, swap, short
+     - in
+     - comparator input swap, XOR input swap, comparator inputs shorted
+   * - ofs[4:0], xofs[4:0]
+     - in
+     - comparator and XOR-side offset trims, 16 adds none
+   * - qed_en, pd, narrow
+     - in
+     - detector enable, power-down of every bias, narrow vmon window
+   * - vdd, vss
+     - supply
+     - 1.2 V ± 5 %
+
+Controller
+----------
+
+dq_ctrl runs on clk, except for the fb counter and the reference watchdog,
+which run on fb and cross into clk as a Gray code and a handshake. Its codes
+connect pin for pin to the analog top's ports of the same names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk, rst_n
+     - in
+     - ref/2, and the asynchronous active-low reset, released through a
+       synchroniser in each domain
+   * - fb
+     - in
+     - div8 output, 240 to 275 MHz
+   * - dec, low, high
+     - in
+     - from qed and vmon
+   * - reg_addr[2:0], reg_wdata[7:0], reg_we
+     - in
+     - register interface, sampled on the rising edge of clk
+   * - band[3:0], trim[5:0], ofs[4:0], xofs[4:0]
+     - out
+     - codes, reset values 8, 0, 16 and 16
+   * - hold, pd, chop, swap, short, narrow, qed_en
+     - out
+     - analog controls; pd and hold are high in reset
+   * - lock, err
+     - out
+     - lock, and err_band or err_trim
+   * - reg_rdata[7:0]
+     - out
+     - read data
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Fields (reset value)
+   * - 0
+     - CTRL
+     - [1:0] mode: 0 tracking, 1 frozen, 2 or 3 power-down; [2] start, reads
+       1 until taken; [3] auto_relock; [4] trim_track (0x1C)
+   * - 1
+     - STATUS
+     - [0] locked, [1] lol (write 1 to clear), [2] err_band, [3] err_trim,
+       [7:4] state (0x00)
+   * - 2
+     - BAND
+     - [3:0] running band, written as the override value; [7] override,
+       used at the next start in place of the search (0x08)
+   * - 3
+     - TRIM
+     - [5:0] running code, written as the override value; [7] override,
+       stops the tracker and is loaded at the next start (0x00)
+   * - 4, 5
+     - COUNT
+     - last band-search count, [7:0] and [9:8], 512 expected
+   * - 6
+     - LOLCOUNT
+     - loss-of-lock events, saturating at 255, cleared by a write
+   * - 7
+     - XOFS
+     - [4:0] running XOR-side offset, written as the override value; [7]
+       override (0x10)
+
+The state codes in STATUS are 0 power-down, 1 bias, 2 band search, 3 close,
+4 accept, 5 retry, 6 trim, 7 tracking, 8 frozen and 9 failed.
+
+Integration notes
+-----------------
+
+Supply
+   One 1.2 V ± 5 % supply (vdd, vss) for every block. The oscillator and
+   the CML paths draw most of the current, so vdd should come from a quiet
+   regulator of its own.
+
+Bias reference
+   iref sinks 50 uA from a reference current source. Every block's bias is
+   mirrored from it, and pd turns every mirror off.
+
+Reference
+   CMOS levels at 240 to 250 MHz. The benches drive ref from a 50 ohm
+   source with 80 ps edges. The reference source is taken as noiseless in
+   the jitter estimate, so its own phase noise inside the loop bandwidth
+   (3 MHz) adds to the output's.
+
+Lane loads
+   Each of i_p, i_n, q_p and q_n drives a clock wire of 60 fF and 30 ohm
+   with four 10 fF sampler inputs at its far end (``benches/lane_load.sp``),
+   and the swing, duty and quadrature figures are taken at that far end.
+   A heavier load lowers the swing and moves the skew that the trim takes
+   out.
+
+Controller
+   dq_ctrl takes clk and fb from the analog top and drives its codes. Its
+   clock domains and their crossing are constrained in ``flow/``.
+
+Coil
+   The tank coil is not part of the IP. The oscillator's band plan assumes
+   1.0 nH with Q of 10 at 8 GHz and about 20 fF to substrate at each end.
+
+Behavioural model
+-----------------
+
+The model is an ngspice deck around a Verilog-A oscillator
+(``model/oscillator.va`` and ``model/oscillator_divider.va``, compiled by
+OpenVAF), XSPICE dividers, and dq_ctrl itself through d_cosim in Icarus
+Verilog. Its parameters are not fixed: each model bench measures the blocks
+at its own corner and fills the deck from those runs. The fits are the
+oscillator's frequency in each band at several control voltages and its gain
+at the lock point, the pump's up and down currents, R, C1 and C2 seen at
+vctrl with the varactor filter's pole, the divider's delay, vmon's
+thresholds, and qdiv's skew against the trim code. ``dawnquad/linear.py``
+gives the loop's open-loop gain, bandwidth and phase margin from the same
+fits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it runs
+   * - ``signoff sim signoff/dawnquad.toml model --corner typ``
+     - the linear loop at the corner's fits (bandwidth, phase margin)
+   * - ``signoff sim signoff/dawnquad.toml settle --corner typ``
+     - transistor ref_in, pfd, cp and lpf around the behavioural oscillator
+       and dividers, settling from a phase error
+   * - ``signoff sim signoff/dawnquad.toml startup --corner typ``
+     - the whole behavioural loop with dq_ctrl, from reset release to lock
+       with the trim done
+   * - ``make startup-cases``
+     - start-up cases with fb at chosen phases at the close
+
+The model and the transistor loop agree within 7.85 % of a 108.8 ps phase
+step (loop bench, typical, 245 MHz), against 20 %.
+
+Results
+-------
+
+Every figure below comes from ``signoff run`` in the ``.ci/run`` of commit
+bbd368b unless it names another run. "Schematic" is transistor blocks with
+estimated wiring, "extracted" has qdiv from its layout and the rest as
+schematic, "model" is the behavioural loop fitted at the same corner, and
+"estimate" is the noise budget. Where a cell holds two figures they are at
+240 and 250 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - typ
+     - slow
+     - fast
+     - Source
+   * - oscillator range (GHz)
+     - 7.68 to 8.00 covered
+     - 7.217 to 8.428
+     - 6.967 to 8.185
+     - 7.468 to 8.681
+     - vco, extracted
+   * - smallest band overlap (% of step)
+     - at least 30
+     - 99.3
+     - 69.9
+     - 131.7
+     - vco, extracted
+   * - phase margin (deg)
+     - at least 55
+     - 67.6 / 67.8
+     - 68.1 / 67.8
+     - 65.7 / 66.4
+     - model
+   * - loop bandwidth at 245 MHz (MHz)
+     - 2.7 to 3.3
+     - 3.00
+     -
+     -
+     - model
+   * - start to lock with trim done (us)
+     - at most 25
+     - 18.32 / 17.59
+     - 18.32 / 17.59
+     - 18.32 / 17.59
+     - startup, model
+   * - quadrature error after trim, worst of 8 samples (deg)
+     - at most 2.0
+     - 0.294
+     - 0.825
+     - 0.218
+     - quad, extracted
+   * - quadrature error before trim (deg)
+     - reported
+     - 1.239
+     - 1.155
+     - 1.367
+     - quad, extracted
+   * - duty cycle of I and Q, worst of 8 samples (%)
+     - 48 to 52
+     - 49.41 to 50.58
+     - 49.35 to 50.77
+     - 49.46 to 50.53
+     - duty, extracted
+   * - smallest swing at the lane loads (mVppd)
+     - at least 600
+     - 771.9
+     - 637.4
+     - 781.0
+     - duty, extracted
+   * - lock error on transistors, 245 MHz (ps)
+     - at most 3
+     - 1.855
+     -
+     -
+     - loop, extracted
+   * - power of the analog blocks (mW)
+     - at most 40 at typ
+     - 29.7 / 29.9
+     - 24.8 / 24.9
+     - 35.0 / 35.2
+     - lock_short, extracted

@@ -124,14 +124,14 @@ within about 150 ps, 63 mV peak to peak, which the zoom shows.
 |---|---|---|---|
 | ref_in | input buffer for a 50 ohm source and a TSPC divide-by-2 for clk | 15 | 20 uA |
 | pfd | two TSPC flip-flops with D high, reset by a NOR of their hold nodes, tapered output drivers | 28 | 54 uA |
-| cp | 200 uA current-steering pump, dump node buffered to vctrl, hold switch to vsearch | 30 | 0.53 mA |
+| cp | 200 uA current-steering pump, dump node buffered to vctrl, hold switch to vsearch, sink cascode biased from a replica | 33 | 0.60 mA |
 | lpf | 11 kOhm rppd, 24 pF and 0.24 pF cap_cmim | 0 | 0 |
 | vmon | two clocked comparators on vctrl at 0.29 and 0.71 of vdd, moved 0.0375 of vdd inwards by narrow | 36 | 0.11 mA |
 | vco | NMOS cross-coupled pair, 4-bit cap_cmim bank, three varactor slices fed from vctrl through a 2 kOhm and 75 fF filter | 22 | 4.0 mA |
 | coil | 1.0 nH centre-tapped pi model, Q = 10 at 8 GHz | 0 | 0 |
 | qdiv | CML master-slave divide-by-2 with clock-device tails, a CML pre-driver per phase, 5-bit trim banks on the pre-driver outputs selected by transmission gates | 71 | 8.35 mA |
-| div2 | CML divide-by-2 clocked by I, matched dummy input on Q, CML-to-CMOS | 28 | 1.6 mA |
-| div8 | three TSPC divide-by-2 stages | 29 | 0.06 mA |
+| div2 | CML divide-by-2 clocked by I, matched dummy input on Q, CML-to-CMOS | 28 | 1.64 mA |
+| div8 | three TSPC divide-by-2 stages | 29 | 0.08 mA |
 | qed | symmetric Gilbert XOR pair with an input swap at the quads' gates and a 5-bit offset DAC into its loads, two-pole RC, preamplifier, chopper, StrongARM with 5-bit offset trim | 95 | 1.32 mA |
 | obuf | one-stage 4 mA CML buffer driven by qdiv's pre-driver, one each for I and Q | 4 | 4.05 mA |
 | bias | mirrors from iref, rppd dividers for vsearch and the varactor biases | 14 | 0.47 mA |
@@ -278,10 +278,11 @@ microseconds.
 ## Building and testing
 
 The project needs ngspice 45 with the PDK's OSDI models, OpenVAF, Verilator
-and Icarus Verilog, the PDK under `$PDK_ROOT` (ihp-sg13g2), Python 3 with the
-packages in `requirements.txt`, a Python with KLayout's module in
-`$PYTHON_EXE` for the PDK's PCells, and `signoff`, the sign-off command installed
-on the machine. `signoff` compares every figure with the specification's
+and Icarus Verilog, the PDK under `$PDK_ROOT` (ihp-sg13g2), OpenROAD, Yosys
+and the stock OpenROAD flow under `$FLOW_HOME` for the controller's layout,
+Python 3 with the packages in `requirements.txt`, a Python with KLayout's
+module in `$PYTHON_EXE` for the PDK's PCells, and `signoff`, the sign-off
+command installed on the machine. `signoff` compares every figure with the specification's
 limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list,
 `signoff/pending`.
@@ -296,6 +297,8 @@ OPEN means that everything that failed is on the pending list,
 | `make plots` | redraws the tuning curves and the lock transient from the whole `signoff run`'s tables where they exist, else from fresh runs, and prints what it read |
 | `make startup-cases` | start-up model cases at slow and 240 MHz with fb 0.2 and 0.8 period from the reference at the close, into `runs/startup_cases.csv` (outside CI) |
 | `make quad-cosim` | dq_ctrl through d_cosim around the extracted qdiv, div2, obuf and the transistor qed at typ, one mismatch sample, then a skew sweep around its final code, into `runs/quad_cosim.csv` (outside CI, about 65 minutes of one core) |
+| `make noise-check` | the noise budget's one check: the free-running oscillator with seeded noise sources sized from .noise, its edge jitter against the impulse sensitivity's prediction, into `runs/noise_check.csv` (outside CI, about 15 minutes of one core) |
+| `make crossings` | each block's shortest bench once at the four crossings of supply, temperature and passives in `crossings/crossings.toml`, into `runs/crossings.csv` (outside CI, about 4,800 CPU-s at two runs side by side) |
 
 `.ci/run` installs the Python packages and calls `make check`, then prints
 `signoff/pending`.
@@ -370,5 +373,8 @@ one would take about 96 minutes.
 | `tb/` | the controller's Verilator bench with its plant model, and the Icarus reset test |
 | `dawnquad/` | measurements, deck running, block fits, the linear loop, the model decks and the bench entry points |
 | `signoff/` | the configuration, the specification's limits and the pending list |
+| `flow/` | dq_ctrl's configuration, SDC and track and route settings for the PDK's stock OpenROAD flow; `run.sh` runs it from RTL to a filled, routed layout, and `corners.tcl` reports each corner's slack |
+| `crossings/` | the configuration of the crossings run, the whole IP's with four more corners |
+| `runs/` | records of the make targets outside CI |
 | `tests/` | pytest cases, with the project's own inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design review, design failures and plots |
