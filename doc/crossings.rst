@@ -77,38 +77,39 @@ bench that holds qdiv, the cells come from its extraction.
    * - quad
      - qdiv, div2, div8, qed, obuf with lane loads
      - 2 mismatch samples
-     - 1863
+     - 2139.0
    * - vco
      - vco, coil, bias, qdiv as load
      - 1
-     - 838
+     - 1114.5
    * - divider
      - qdiv, div2, div8, obuf with lane loads
      - 1
-     - 544
+     - 1100.7
    * - qdiv_trim
      - qdiv's trim banks
      - 1
-     - 494
+     - 687.5
    * - band_temperature
      - vmon, vco, coil, qdiv, bias
      - 1
-     - 390
+     - 659.5
    * - duty
      - qdiv, obuf with lane loads
      - 8 mismatch samples
-     - 247
+     - 423.4
    * - dead_zone
      - ref_in, pfd, cp, lpf, vmon
      - 1
-     - 236
+     - 366.1
 
 signoff sim takes no single mismatch sample, so quad runs its first two.
 band_temperature sweeps the temperature itself, but it picks the band at
 the corner's temperature, so it runs at every crossing. At slow_cold that
 checks a band picked cold. The whole-loop benches (loop, lock_short, settle,
-startup, model) were not run at the crossings. The run took 4612 CPU-s in
-39 minutes on two cores.
+startup, model) were not run at the crossings. The run took 6490.7 CPU-s in
+71 minutes on two cores. A whole signoff run shared the machine with it, so
+the times above are from a loaded machine.
 
 Results
 -------
@@ -147,13 +148,13 @@ worst sample.
      - 103.1
    * - divider, highest input passed (GHz)
      - at least 8.8
-     - **none passed**
-     - 9.6
      - **7.8**
+     - 9.6
+     - 9.2
      - 9.6
    * - divider, lowest input passed (GHz)
      - at most 7.0
-     - **none passed**
+     - 6.2
      - 6.2
      - 7.0
      - 6.2
@@ -177,34 +178,34 @@ worst sample.
      - 0
    * - quadrature error after trim (deg)
      - at most 2.0 (stretch 1.0)
-     - 0.365
-     - 0.360
-     - 1.216 (**stretch missed**)
-     - 0.346
+     - 0.3598
+     - 0.3672
+     - 1.222 (**stretch missed**)
+     - 0.3595
    * - quadrature error before trim (deg)
      - reported
-     - 1.051
-     - 1.174
-     - 1.215
-     - 1.038
+     - 1.0461
+     - 1.1808
+     - 1.2213
+     - 1.0496
    * - lowest duty cycle of I and Q (%)
      - at least 48
-     - 49.40
-     - 49.42
-     - 49.54
-     - 49.50
+     - 49.401
+     - 49.418
+     - 49.535
+     - 49.501
    * - highest duty cycle of I and Q (%)
      - at most 52
-     - 50.69
-     - 50.77
-     - 50.99
-     - 50.54
+     - 50.692
+     - 50.769
+     - 50.992
+     - 50.536
    * - smallest swing at the lane loads, trim at zero (mVppd)
      - at least 600
-     - 754.4
+     - 754.5
      - **549.3**
      - **421.3**
-     - 956.2
+     - 956.1
    * - band held from -40 to 125 C, margin inside vmon (mV)
      - at least 10
      - 16.93
@@ -213,61 +214,65 @@ worst sample.
      - 38.85
    * - dead zone, smallest incremental gain (share of pump current)
      - at least 0.5
-     - **bench stopped**
-     - 1.324
-     - 1.255
-     - 1.321
+     - 1.230
+     - 1.374
+     - 1.254
+     - 1.327
 
 Where the blocks stop
 ---------------------
 
-The circuits were not changed for this run, so every case below is open.
+The first crossings run found the feedback divider and the pump short at
+slow_cold. Both were mended before the run above. The rows that still miss
+stand open and have not been mended.
 
-**div8 at slow_cold.** The feedback divider does not divide by 32 anywhere
-in the lock range. The divider bench fails its first point (7.8 GHz), skips
-the rest and prints its starting values (0 and 99 GHz). Copies of the same
-deck run at single frequencies with the inner nodes written out (extracted,
-outside the record) show qdiv and div2 dividing correctly while div8's first
-TSPC stage drops edges. It divides d2 by 5 at 7.8 GHz, by about 3.75 at 7.68
-GHz and by 3 at 7.4 GHz, and it divides by 2 again at 7.0 and 6.2 GHz. d2 is
-high for 56 to 59 % of its period there, which leaves the stage about 210 ps
-of low phase at 7.8 GHz. Most likely its stacked devices at ss, -40 C and
-1.14 V cannot charge the first node in that time. The loop cannot lock at
-this crossing.
+**Feedback divider (mended).** div2's CML-to-CMOS amplifier is self-biased
+and runs on 38 uA at slow_cold against 203 uA at typ. Its 1u/1.5u output
+inverter then drove d2 only from 0.28 to 1.08 V, at 58.7 % duty, and div8's
+first TSPC stage could not precharge or discharge its n2 node within half a
+4 GHz period. Even from an ideal clock that stage divided only up to
+3.0 GHz at this crossing, so the first run's divider bench passed no point
+there. div8_first now has 5.0 um of clocked width in place of 1.9 um,
+div2's output inverter is 4u/6u, and div8's later stages have wider
+precharge and evaluate devices. The divider bench now divides from 6.2 to
+7.8 GHz at slow_cold, and its highest point at slow_fast_passives rose from
+7.8 to 9.2 GHz.
 
-**div2 and div8 at slow_fast_passives.** The chain divides from 7.0 to
-7.8 GHz and fails at 8.8 GHz, while the oscillator reaches 8.76 GHz. At
-8.8 GHz div2's slave swings only +/-0.13 V, d2 reaches 0.10 to 0.93 V,
-div8's first stage reaches 0.70 V, and the second stage no longer toggles.
-At 6.6 GHz qdiv's outputs collapse to under a millivolt, which lies below
-the oscillator's range there.
+**Pump (mended).** The sink's cascode took its gate from bp and sat in
+triode at slow_cold, with xn at 48 mV and 120 uA down against 168 uA up.
+That static offset put the zero crossing of the net charge outside the
+dead_zone sweep, and the bench stopped before printing its row. The cascode
+gate now comes from a replica of the sink and cascode, fed from bp like the
+up source, and 0.5 pF from that gate to bp makes it follow the kick that an
+up pulse gives bp. dead_zone now runs at every crossing, with a smallest
+gain share of 1.230 at slow_cold.
 
-**Output swing at fast_hot_low and slow_fast_passives.** The lane loads see
-549 to 638 mVppd at fast_hot_low (4 of 8 samples below 600) and 421 to 492
-mVppd at slow_fast_passives (all 8 below). The CML tails are fixed currents
-mirrored from iref, while every CML load is rppd, whose sheet resistance is
-about 10 % lower at bcs. The loss compounds through qdiv, its pre-driver and
-obuf, and the steering at each stage is weaker at 125 C. The divider bench
-shows the same loss with the I bank full (429 mVppd at slow_fast_passives,
-562 mVppd at fast_hot_low).
+**Divider at slow_cold (open).** divider_max still misses at slow_cold. The
+bench steps from 7.8 GHz to 8.8 GHz, and 8.8 GHz slips. A copy of the deck
+run outside the record divided up to 8.4 GHz, above the oscillator's
+highest frequency there (8.189 GHz), so the divider now covers the lock
+range at this crossing but has less margin above it than the row asks
+for.
 
-**Quadrature trim at slow_fast_passives.** Sample 1 raised err_trim. The
-XOR's slope fell to 0.96 mV/deg (3.1 to 4.4 mV/deg at slow_cold and
-fast_slow_passives), so its 8.3 mV XOR-side offset became 8.7 degrees, and
-the four state searches ended at -46.7, -36.9, +40.7 and +30.5 codes, beyond
-the bank's 31. The trimmed error (1.216 deg) still meets the 2.0 degree row
-and misses the stretch row. At fast_hot_low, sample 1's worst state search
-ended at 30.0 codes, one code short of err_trim, with a slope of 1.6 mV/deg.
-The trim searches are extra lines of the record (``quad.err_trim`` and
-``quad.state_code_worst`` for each sample).
+**Output swing at fast_hot_low and slow_fast_passives (open).** The lane
+loads see 549.3 to 638.1 mVppd at fast_hot_low (4 of 8 samples below 600)
+and 421.3 to 491.5 mVppd at slow_fast_passives (all 8 below). The CML tails
+are fixed currents mirrored from iref, while every CML load is rppd, whose
+sheet resistance is about 10 % lower at bcs. The loss compounds through
+qdiv, its pre-driver and obuf, and the steering at each stage is weaker at
+125 C. The divider bench shows the same loss with the I bank full
+(429 mVppd at slow_fast_passives, 562 mVppd at fast_hot_low). A tail bias
+set by a voltage across an rppd resistor, or a replica loop that holds the
+swing, would make the swing track the loads.
 
-**Pump at slow_cold.** The dead_zone bench stopped before printing its row.
-The pump gives 168 uA up and 120 uA down at vctrl = 0.6 V. The sink's
-cascode takes its gate from bp, 0.587 V here, which leaves the sink's drain
-(xn) at 48 mV, deep in triode (0.28 to 0.32 V at fast_hot_low). The net
-charge is +7.4 to +15.3 fC a cycle over the whole sweep of -20 to +20 ps,
-+11.35 fC at zero error, so the zero crossing lies outside the sweep
-(near -57 ps by extrapolation) and the bench raises. The slope itself
-holds up. The bench's own functions, run by hand on its sweep tables, give
-a smallest gain share of about 1.34, so it is the static offset that fails
-here, not the dead zone.
+**Quadrature trim at slow_fast_passives (open).** The XOR's gain falls with
+the swing, and sample 1 raised err_trim. Its slope fell to 0.96 mV/deg
+(3.1 to 4.4 mV/deg at slow_cold and fast_slow_passives), so its 8.3 mV
+XOR-side offset became 8.7 degrees, and the four state searches ended at
+-46.7, -36.9, +40.7 and +30.5 codes, beyond the bank's 31. The trimmed
+error (1.222 deg) meets the 2.0 degree row and misses the stretch row. At
+fast_hot_low, sample 1's worst state search ended at 30.0 codes, one code
+short of err_trim, with a slope of 1.6 mV/deg. The trim searches are extra
+lines of the record (``quad.err_trim`` and ``quad.state_code_worst`` for
+each sample). Because the XOR's gain follows the swing, this case is tied
+to the one above.

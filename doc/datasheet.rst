@@ -81,7 +81,7 @@ Start to lock with the trim done took 17.6 to 18.3 us in the logic bench
 and 22.0 us in its case with one retry, against the specification's 25 us.
 The start-up model with every block fitted at its corner locked in
 18.32 us at 240 MHz and 17.59 us at 250 MHz at every corner (startup bench,
-model, `.ci/run` of commit bbd368b).
+model, ``.ci/run`` of commit 829d65c).
 
 Modes
 -----
@@ -317,14 +317,14 @@ fits.
    * - ``make startup-cases``
      - start-up cases with fb at chosen phases at the close
 
-The model and the transistor loop agree within 7.85 % of a 108.8 ps phase
+The model and the transistor loop agree within 6.86 % of a 108.8 ps phase
 step (loop bench, typical, 245 MHz), against 20 %.
 
 Results
 -------
 
 Every figure below comes from ``signoff run`` in the ``.ci/run`` of commit
-bbd368b unless it names another run. "Schematic" is transistor blocks with
+829d65c unless it names another run. "Schematic" is transistor blocks with
 estimated wiring, "extracted" has qdiv from its layout and the rest as
 schematic, "model" is the behavioural loop fitted at the same corner, and
 "estimate" is the noise budget. Where a cell holds two figures they are at
@@ -353,13 +353,13 @@ schematic, "model" is the behavioural loop fitted at the same corner, and
      - vco, extracted
    * - phase margin (deg)
      - at least 55
-     - 67.6 / 67.8
+     - 67.7 / 67.8
      - 68.1 / 67.8
-     - 65.7 / 66.4
+     - 65.8 / 66.4
      - model
    * - loop bandwidth at 245 MHz (MHz)
      - 2.7 to 3.3
-     - 3.00
+     - 3.03
      -
      -
      - model
@@ -371,15 +371,15 @@ schematic, "model" is the behavioural loop fitted at the same corner, and
      - startup, model
    * - quadrature error after trim, worst of 8 samples (deg)
      - at most 2.0
-     - 0.294
-     - 0.825
-     - 0.218
+     - 0.301
+     - 0.827
+     - 0.228
      - quad, extracted
    * - quadrature error before trim (deg)
      - reported
-     - 1.239
-     - 1.155
-     - 1.367
+     - 1.244
+     - 1.158
+     - 1.377
      - quad, extracted
    * - duty cycle of I and Q, worst of 8 samples (%)
      - 48 to 52
@@ -391,17 +391,63 @@ schematic, "model" is the behavioural loop fitted at the same corner, and
      - at least 600
      - 771.9
      - 637.4
-     - 781.0
+     - 780.9
      - duty, extracted
    * - lock error on transistors, 245 MHz (ps)
      - at most 3
-     - 1.855
+     - 1.792
      -
      -
      - loop, extracted
+   * - random jitter, 100 kHz to 100 MHz (ps rms)
+     - at most 1.5
+     - 0.301 / 0.316
+     - 0.342 / 0.355
+     - 0.282 / 0.296
+     - noise, estimate
+   * - reference spur at the oscillator (dBc)
+     - at most -42
+     - -63.96 / -60.76
+     - -56.28 / -55.49
+     - -67.91 / -67.12
+     - spur, schematic
+   * - reference spur at I and Q (dBc)
+     - reported
+     - -69.98 / -66.78
+     - -62.30 / -61.51
+     - -73.93 / -73.14
+     - spur, schematic
    * - power of the analog blocks (mW)
      - at most 40 at typ
-     - 29.7 / 29.9
-     - 24.8 / 24.9
-     - 35.0 / 35.2
+     - 29.9 / 30.0
+     - 25.0 / 25.1
+     - 35.2 / 35.4
      - lock_short, extracted
+   * - power of dq_ctrl at 125 MHz (mW)
+     - reported
+     -
+     - 4.17
+     - 6.39
+     - flow, layout (the flow's slow and fast corners)
+
+The analog blocks and dq_ctrl together draw about 29 mW at the slow corner
+and 42 mW at the fast one (the flow's corners are at 1.08 and 1.32 V, the
+analog ones at 1.14 and 1.26 V). The flow loads no typical corner, so the
+typical total is the analog figure plus something between the two
+controller figures, about 35 mW. dq_ctrl's layout holds 2,774 standard
+cells in 39,739 um2 (flow bench).
+
+The jitter is an estimate from .noise of the pump, filter, varactor filter,
+ref_in, pfd and dividers and from the oscillator's impulse sensitivity,
+through the loop's transfer functions fitted at the same corner. It counts
+no noise of the reference source, whose own phase noise inside the loop's
+bandwidth adds to the output's. The stretch row (1.2 ps) is met at every
+corner.
+
+The crossings of supply, temperature and passives (slow transistors and
+cold, fast transistors and hot at low supply, and passives against
+transistors) were run once outside CI (``doc/crossings.rst``). There the
+output swing falls below 600 mVppd with fast resistors at 125 C and
+1.14 V, and at slow transistors and -40 C the divider bench passes only up
+to 7.8 GHz against the 8.8 GHz row, while a deck of the same chain divides
+to 8.4 GHz, above the oscillator's 8.19 GHz there.

@@ -352,4 +352,6 @@ table says so, and the part stands in ``signoff/pending``.
        2881 s, the whole loop's one run 2524 s of it. Scaled by that run's
        58 minutes on the slower machine before the detector grew, the check
        there is about 66 to 77 minutes, at the 75-minute aim with no
-       margin; the loop's run is its floor.
+       margin. With the noise, spur and flow benches the ``.ci/run`` of
+       829d65c took 3740 s here, set by the total CPU; the slower machine
+       would take about 86 minutes, over the aim, which stays open.

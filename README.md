@@ -27,53 +27,62 @@ The analog top (`spice/dawnquad.sp`) brings every code out as a port, and
 dq_ctrl drives them in the chip. The transistor benches tie the codes, and the
 behavioural start-up bench runs dq_ctrl itself through ngspice's d_cosim.
 
+The datasheet (`doc/datasheet.rst`) is written for the chip team that
+integrates the IP: its ports, registers, start-up sequence and modes with
+their timing, integration notes, the behavioural model and the results.
+
 ## Results
 
 Every figure below comes from one `signoff run` of `.ci/run` on a clean
-clone of commit bbd368b (8-core machine, empty HOME), with the bench and
+clone of commit 829d65c (8-core machine, empty HOME), with the bench and
 corner named. qdiv is simulated from its extraction in every bench that
 holds it ("extracted": qdiv from its layout, the other blocks as schematic),
 "schematic" figures are transistor blocks with estimated wiring, "model"
 figures come from the behavioural loop fitted to block runs at the same
-corner, and "RTL" figures from the controller's benches. Where two figures
-share a cell they are at 240 and 250 MHz. The duty and quadrature rows take
-the worst of 8 mismatch samples at each corner. The run ended SIGNOFF OPEN
-for `signoff/dawnquad.toml` (29 of 36 spec items passed, the seven open
-items being the noise, spur and flow rows that are not built yet, and all
-three faults caught) and SIGNOFF PASS for `signoff/qdiv.toml`.
+corner, "estimate" figures from the noise budget, "layout" figures from the
+controller's run through the stock OpenROAD flow, and "RTL" figures from the
+controller's benches. Where two figures share a cell they are at 240 and
+250 MHz. The duty and quadrature rows take the worst of 8 mismatch samples
+at each corner. All 36 spec items of `signoff/dawnquad.toml` passed and all
+three faults were caught, and `signoff/qdiv.toml` passed.
 
 | Row | Limit | typ | slow | fast | Bench, source |
 |---|---|---|---|---|---|
 | lowest VCO frequency (GHz) | at most 7.68 | 7.217 | 6.967 | 7.468 | vco, extracted |
 | highest VCO frequency (GHz) | at least 8.00 | 8.428 | 8.185 | 8.681 | vco, extracted |
 | smallest band overlap (% of step) | at least 30 | 99.3 | 69.9 | 131.7 | vco, extracted |
-| smallest varactor coverage (band steps) | | 1.97 | 1.68 | 2.30 | vco, extracted |
 | qdiv alone, highest input divided by 2 at trim 31 (GHz) | at least 8.8 | | 10.4 (worst corner) | | qdiv_range, extracted |
-| divider, highest input passed (GHz) | at least 8.8 | 9.6 | 9.2 | 9.6 | divider, extracted |
+| divider, highest input passed (GHz) | at least 8.8 | 9.6 | 9.6 | 9.6 | divider, extracted |
 | divider, lowest input passed (GHz) | at most 7.0 | 6.2 | 6.2 | 6.2 | divider, extracted |
 | swing at the lane load with the I / Q bank full (mVppd) | | 778 / 779 | 618 / 619 | 801 / 802 | divider, extracted |
 | trim range up / down (deg) | at least 6 | 7.56 / 7.48 | 8.10 / 8.03 | 6.64 / 6.56 | qdiv_trim, extracted |
 | largest trim step (deg) | at most 0.35 | 0.291 | 0.321 | 0.265 | qdiv_trim, extracted |
 | trim reversals | at most 0 | 0 | 0 | 0 | qdiv_trim, extracted |
-| quadrature error after trim (deg) | at most 2.0 (stretch 1.0) | 0.294 | 0.825 | 0.218 | quad, extracted |
-| quadrature error before trim (deg) | reported | 1.239 | 1.155 | 1.367 | quad, extracted |
-| trim closed on transistors: final code against the sweep's quadrature code | within one step | -11 against -11.31 (0.076 deg) | | | quad-cosim (`make quad-cosim`, outside CI, sample 1), extracted |
+| quadrature error after trim (deg) | at most 2.0 (stretch 1.0) | 0.301 | 0.827 | 0.228 | quad, extracted |
+| quadrature error before trim (deg) | reported | 1.244 | 1.158 | 1.377 | quad, extracted |
+| trim closed on transistors: final code against the sweep's quadrature code | within one step | -11 against -11.31 (0.076 deg) | | | quad-cosim (`make quad-cosim`, outside CI, sample 1, run before the divider and pump mends), extracted |
 | lowest duty cycle of I and Q (%) | at least 48 | 49.41 | 49.35 | 49.46 | duty, extracted |
 | highest duty cycle of I and Q (%) | at most 52 | 50.58 | 50.77 | 50.53 | duty, extracted |
-| smallest swing at the lane loads, trim at zero (mVppd) | at least 600 | 771.9 | 637.4 | 781.0 | duty, extracted |
-| phase margin (deg) | at least 55 | 67.6 / 67.8 | 68.1 / 67.8 | 65.7 / 66.4 | model, model |
-| loop bandwidth at 245 MHz (MHz) | 2.7 to 3.3 | 3.00 | | | model, model |
+| smallest swing at the lane loads, trim at zero (mVppd) | at least 600 | 771.9 | 637.4 | 780.9 | duty, extracted |
+| phase margin (deg) | at least 55 | 67.7 / 67.8 | 68.1 / 67.8 | 65.8 / 66.4 | model, model |
+| loop bandwidth at 245 MHz (MHz) | 2.7 to 3.3 | 3.03 | | | model, model |
+| random jitter, 100 kHz to 100 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.301 / 0.316 | 0.342 / 0.355 | 0.282 / 0.296 | noise, estimate |
+| reference spur at the oscillator (dBc) | at most -42 | -63.96 / -60.76 | -56.28 / -55.49 | -67.91 / -67.12 | spur, schematic (Kvco with the extracted qdiv) |
+| reference spur at I and Q (dBc) | reported | -69.98 / -66.78 | -62.30 / -61.51 | -73.93 / -73.14 | spur, schematic |
+| static offset that nulls the pump's net charge (ps) | reported | -8.41 / -4.86 | -11.82 / -11.80 | 0.00 / -0.01 | spur, schematic |
 | start to lock with trim done (us) | at most 25 | 18.32 / 17.59 | 18.32 / 17.59 | 18.32 / 17.59 | startup, model |
-| settling error, last 40 cycles (ps) | at most 3 | 0.876 / 0.507 | 0.713 / 0.594 | 0.605 / 0.560 | settle, model |
-| lock error, last 40 cycles, 245 MHz (ps) | at most 3 | 1.855 | | | loop, extracted |
-| oscillator cycles per reference cycle, 245 MHz | 31.99 to 32.01 | 31.99938 | | | loop, extracted |
-| model against transistors, 245 MHz (% of step) | at most 20 | 7.85 | | | loop, model against extracted |
-| ten cycles from lock, ratio | 31.95 to 32.05 | 32.020 / 32.026 | 32.032 / 32.034 | 32.017 / 32.017 | lock_short, extracted |
-| ten cycles from lock, vctrl correction (mV) | at least 1.0 | 13.1 / 13.6 | 15.3 / 16.1 | 12.0 / 12.6 | lock_short, extracted |
+| settling error, last 40 cycles (ps) | at most 3 | 0.833 / 0.502 | 0.651 / 0.588 | 0.637 / 0.556 | settle, model |
+| lock error, last 40 cycles, 245 MHz (ps) | at most 3 | 1.792 | | | loop, extracted |
+| oscillator cycles per reference cycle, 245 MHz | 31.99 to 32.01 | 31.99940 | | | loop, extracted |
+| model against transistors, 245 MHz (% of step) | at most 20 | 6.86 | | | loop, model against extracted |
+| ten cycles from lock, ratio | 31.95 to 32.05 | 32.022 / 32.026 | 32.032 / 32.034 | 32.018 / 32.018 | lock_short, extracted |
+| ten cycles from lock, vctrl correction (mV) | at least 1.0 | 13.9 / 12.8 | 15.4 / 15.8 | 12.1 / 12.6 | lock_short, extracted |
 | vctrl ripple at twice the oscillator frequency (mV) | at most 5 | 1.46 / 1.21 | 0.99 / 0.96 | 1.60 / 1.50 | lock_short, extracted |
-| power (mW) | at most 40 at typ | 29.7 / 29.9 | 24.8 / 24.9 | 35.0 / 35.2 | lock_short, extracted |
-| dead zone, smallest incremental gain (share of pump current) | at least 0.5 | 1.24 | 1.25 | 1.32 | dead_zone, schematic |
+| power (mW) | at most 40 at typ | 29.9 / 30.0 | 25.0 / 25.1 | 35.2 / 35.4 | lock_short, extracted |
+| dead zone, smallest incremental gain (share of pump current) | at least 0.5 | 1.24 | 1.25 | 1.33 | dead_zone, schematic |
 | band held from -40 to 125 C, margin inside vmon (mV) | at least 10 | 40.8 | 16.9 | 34.8 | band_temperature, extracted |
+| controller routing violations | at most 0 | 0 | | | flow, layout |
+| controller setup / hold slack with 5 % derate (ns) | at least 0 | | 0.254 / 0.302 | 1.378 / 0.097 | flow, layout (the flow's own slow and fast corners) |
 | logic bench failures / cases / unknowns after reset | 0 / at least 6 / 0 | 0 / 21 / 0 | | | logic, RTL |
 
 The quad bench measures each sample's detector in its four swap states on
@@ -82,41 +91,91 @@ plant fitted to those runs, and confirms the skew at the lane loads at the
 picked code in both input-swap states (the worse one is the figure). Every
 one of its 24 runs ended, and err_trim stayed low in all of them. The
 four-state mean cancels the XOR cells' own offset (-6.0 to +7.9 mV, up to
-2.7 degrees at slow sample 6) and the comparator's. What is left is where the detector's
-zero sits against quadrature at the lane loads, set mostly by the mismatch
-of the input swap's switches, up to 0.82 degree at slow. Each state's search
-ended at most 16.9 codes from zero, inside the bank's 31. The comparator's
-offset search ran off its range in 4 of the 24 samples, which moves no row
-(`doc/failures.rst`).
+3.5 degrees at slow sample 1) and the comparator's. What is left is where
+the detector's zero sits against quadrature at the lane loads, set mostly by
+the mismatch of the input swap's switches, up to 0.83 degree at slow. Each
+state's search ended at most 17.0 codes from zero, inside the bank's 31.
+The comparator's offset search ran off its range in 4 of the 24 samples,
+which moves no row (`doc/failures.rst`).
 
 The divider figures are the last passing points of a 0.4 GHz grid that ends
 at 9.6 and 6.2 GHz. The settle runs are 0.8 us long, and each agrees with
 its rerun at half the step. The loop runs 0.5 us after its 108.8 ps step.
-The model there starts about 190 ppm above 32 times the reference and settles
-faster over the first cycles than the transistors, by 7.85 % of the step at
-most. The lock_short ratio sits above 32 because the loop is catching up
-the 50 ps step within the ten cycles. The correction takes vctrl as its mean
-over the last oscillator cycle before each reference edge.
+The model settles faster over the first cycles than the transistors, by
+6.86 % of the step at most. The lock_short ratio sits above 32 because the
+loop is catching up the 50 ps step within the ten cycles. The correction
+takes vctrl as its mean over the last oscillator cycle before each
+reference edge.
 
 At zero phase error the pump moves a net charge that the loop nulls with a
-static offset of about -15 ps at typical (loop bench). The start-up model
-locks in the same number of controller clocks at every corner, because the
-loop settles inside the 2 us vmon blanking. Its cases with fb 0.2 and 0.8
-period from the reference at the close (`make startup-cases`,
-`runs/startup_cases.csv`, model, slow, 240 MHz) all locked in 18.32 us
-without a retry, with vctrl driven outside vmon's window after the close.
-Jitter, the reference spur and the controller's flow are not built yet and
-stand in `signoff/pending`.
+static offset, -4.9 to -11.8 ps at typical and slow and about zero at fast
+(spur bench). The start-up model locks in the same number of controller
+clocks at every corner, because the loop settles inside the 2 us vmon
+blanking. Its cases with fb 0.2 and 0.8 period from the reference at the
+close (`make startup-cases`, `runs/startup_cases.csv`, model, slow, 240 MHz,
+run before the divider and pump mends) all locked in 18.32 us without a
+retry, with vctrl driven outside vmon's window after the close.
 
-The tuning curves and the lock transient come from the same run (`make
-plots`, which read `spec/vco/typ/vco_tuning.csv` and
-`spec/loop/typ_fref_mhz_245/loop.txt` of its `build/signoff/dawnquad`).
-At lock vctrl dips by about 50 mV at every reference edge and recovers
-within about 150 ps, 63 mV peak to peak, which the zoom shows.
+The random jitter is an estimate, not a noise transient, since ngspice's
+devices are silent in transient. The noise bench fits the loop as the model
+bench does, takes the pump's .noise weighted by its measured on-time each
+reference cycle (75 to 160 ps each way), the filter's and the varactor
+filter's noise at the varactor node, and the edge jitter of ref_in, pfd,
+div2, div8, qdiv and obuf from each switching node's noise at its switching
+point over its slope. The oscillator's phase noise comes from its impulse
+sensitivity, measured with 32 small charge kicks in one transient, and the
+device noise from .noise at 16 bias points of the cycle. The reference
+source is taken as noiseless. At typical the oscillator and the dividers
+are the largest shares (188 and 174 fs at 240 MHz), the free-running
+oscillator is at -100.8 dBc/Hz at 1 MHz, and the dividers' CML latches are
+taken at their clock crossing, which leans high. `make noise-check` runs the
+free-running oscillator with seeded noise sources sized from .noise (100
+times their power, to clear the integration's own edge error) and found
+0.95 of the jitter that the impulse sensitivity predicts for the same
+window (`runs/noise_check.csv`, typ, before the divider and pump mends,
+which do not touch the oscillator).
+
+The spur bench runs ref_in, pfd and cp into lpf with vctrl's own load at
+the lock vctrl, with the feedback at the static offset, and takes the
+varactor node's ripple over whole reference cycles at the reference
+frequency and its harmonics through Kvco at the lock point. The fundamental
+is the largest spur everywhere. Its tail-off oscillator leaves the varactor
+channels at their DC bias, so the figure is an estimate of the same kind as
+the plan's. At typical and 245 MHz it gave 1.97 mV at fref on vctrl against
+2.05 to 2.08 mV in the whole loop's run.
+
+dq_ctrl goes through the PDK's stock OpenROAD flow (`flow/run.sh`, flow
+bench) to a routed and filled layout of 39,739 um2 of standard cells on a
+117,265 um2 die, 2,774 cells without its 15,024 fill cells (the platform has
+no tap cells). The flow's power report with clk at 125 MHz and fb at
+275 MHz, at OpenSTA's default activity, gives 6.39 mW at its fast corner
+(1.32 V, -40 C) and 4.17 mW at its slow corner (1.08 V, 125 C). The flow
+loads no typical corner. The flow's DRC and a KLayout DRC and LVS of its GDS
+were not run, and the flow's own `make lvs` fails as installed.
+
+The crossings of supply, temperature and passives were run once outside CI
+(`make crossings`, `doc/crossings.rst`). After the divider and the pump
+were mended for ss at -40 C and 1.14 V, four cases still miss a row there
+and stand in `signoff/pending`: divider_max at that crossing (7.8 GHz,
+although the lock range divides), the output swing with fast resistors at
+1.14 V and 125 C (549.3 and 421.3 mVppd), and one err_trim at the second of
+those crossings.
+
+The tuning curves, the lock transient and the phase noise come from the
+`signoff run --release` of the same commit, whose 39 figures equal those of
+the `.ci/run` (`make plots`, which read `spec/vco/typ/vco_tuning.csv`,
+`spec/loop/typ_fref_mhz_245/loop.txt` and
+`spec/noise/typ_fref_mhz_240/noise_spectra.txt` of its
+`build/signoff/dawnquad`). At lock vctrl dips by about 50 mV at every
+reference edge and recovers within about 150 ps, which the zoom shows. The
+phase noise is the noise bench's estimate at I and Q, by source, at typical
+and 240 MHz.
 
 ![Tuning curves at typical](doc/vco_tuning.png)
 
 ![Lock transient at typical](doc/lock_transient.png)
+
+![Phase noise by source at typical](doc/phase_noise.png)
 
 ## Blocks
 
@@ -294,7 +353,7 @@ OPEN means that everything that failed is on the pending list,
 | `make layout-picture` | redraws `doc/qdiv_layout.png` from the GDS |
 | `make logic` | builds and runs the controller's Verilator bench and its Icarus reset test |
 | `make check` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
-| `make plots` | redraws the tuning curves and the lock transient from the whole `signoff run`'s tables where they exist, else from fresh runs, and prints what it read |
+| `make plots` | redraws the tuning curves, the lock transient and the phase noise from the whole `signoff run`'s tables where they exist, else from fresh runs, and prints what it read |
 | `make startup-cases` | start-up model cases at slow and 240 MHz with fb 0.2 and 0.8 period from the reference at the close, into `runs/startup_cases.csv` (outside CI) |
 | `make quad-cosim` | dq_ctrl through d_cosim around the extracted qdiv, div2, obuf and the transistor qed at typ, one mismatch sample, then a skew sweep around its final code, into `runs/quad_cosim.csv` (outside CI, about 65 minutes of one core) |
 | `make noise-check` | the noise budget's one check: the free-running oscillator with seeded noise sources sized from .noise, its edge jitter against the impulse sensitivity's prediction, into `runs/noise_check.csv` (outside CI, about 15 minutes of one core) |
@@ -316,50 +375,47 @@ nodes extract at about 22 fF against 3 fF estimated, and its outputs at
 
 ## CI budget
 
-The `.ci/run` of commit bbd368b on a clean clone (8-core machine, empty
-HOME, nothing else simulating) took 2881 s in all: the Python tests, layout
-and extraction about 20 s, the spec rows of `signoff/dawnquad.toml` 2672 s
-and its faults 190 s after them, then `signoff/qdiv.toml` (spec 72 s, faults 4 s). signoff
-starts the benches in the order of the locked rows, which list the longest
-first, so the whole loop started at once and ended 2524 s in, while the
-other benches filled the remaining seven cores; the last rows (qdiv_trim)
-started only as the loop ended. Times are wall-clock seconds of one run
-(one corner, one sample), read from the times of each run folder's first
-and last files. Every run is one ngspice at a time on one thread with eight
-runs on eight cores, so a run's wall time is its CPU time, and the CPU
-column adds up the runs of each bench.
+The `.ci/run` of commit 829d65c on a clean clone (8-core machine, empty
+HOME, nothing else simulating) took 3740 s in all: the Python tests, layout
+and extraction about 30 s, the spec rows of `signoff/dawnquad.toml` 3444 s
+and its faults 268 s after them, then `signoff/qdiv.toml` (spec 82 s,
+faults 3 s). Times are wall-clock seconds of one run (one corner, one
+sample), read from the times of each run folder's first and last files.
+Every ngspice run is one thread with eight runs on eight cores, so a run's
+wall time is its CPU time; the flow runs on two cores.
 
 | Bench | Runs | Seconds a run | CPU-s, all runs | What sets it |
 |---|---|---|---|---|
-| quad | 24 (8 samples a corner) | 233 to 381 | 7386 | XOR averages at three codes in both swap states and at two xofs codes (25 steps a drive cycle), the shorted-input decisions, the comparator's thresholds at ofs 16 and at the picked ofs (12 decisions each, about two thirds of a run), dq_ctrl's searches and tracker in Verilator, a final run in both swap states |
-| settle | 6 | 500 to 552 | 3175 | block fits, then two 0.8 us model runs at 10 and 5 ps steps |
-| loop | 1 (typ, 245 MHz) | 2524 | 2524 | 0.5 us of the whole loop at 2.5 ps steps, about 365 MOS, after a band search and three start runs, then the block fits and two 0.25 us model runs at 20 and 10 ps steps |
-| lock_short | 6 | 304 to 329 | 1908 | an oscillator fit with qdiv and bias, one start run, ten cycles of the whole loop |
-| startup | 6 | 239 to 273 | 1530 | fits of the oscillator, pump, filter, vmon and two trim codes, then 18.3 us of model at 20 ps steps |
-| model | 7 (240 and 250 MHz at each corner, 245 MHz at typ) | 166 to 198 | 1292 | the band search, a 12 ns whole-IP run for the divider delay, detector runs |
-| vco | 3 | 293 to 342 | 962 | 16 bands by 5 control voltages, 3 ns each, with qdiv and bias |
-| divider | 3 | 305 to 318 | 933 | up to 8 input frequencies at trim 31, then trim 63, 208 input cycles each |
-| qdiv_trim | 3 | 147 | 441 | 11 codes of 28 output cycles at 200 steps a cycle |
-| band_temperature | 3 | 108 to 116 | 339 | 16 bands at 2.5 ns, then 20 points of 4 ns at -40 and 125 C |
-| duty | 24 (8 samples a corner) | 7 to 10 | 209 | 41 input cycles at 25 steps a cycle |
-| dead_zone | 3 | 61 to 64 | 187 | nine phase errors, 6.5 reference cycles each at 10 ps steps |
-| logic | 1 | 7 | 7 | Verilator build and bench, Icarus reset test |
-| qdiv_range (qdiv.toml) | 3 | 65 to 70, side by side | 205 | five input frequencies, 46 cycles each, qdiv alone with its loads |
+| quad | 24 (8 samples a corner) | 341 to 515 | 9579 | XOR averages at three codes in both swap states and at two xofs codes, the shorted-input decisions, the comparator's thresholds at ofs 16 and at the picked ofs, dq_ctrl's searches and tracker in Verilator, a final run in both swap states |
+| settle | 6 | 449 to 469 | 2763 | block fits, then two 0.8 us model runs at 10 and 5 ps steps |
+| loop | 1 (typ, 245 MHz) | 2720 | 2720 | 0.5 us of the whole loop at 2.5 ps steps after a band search and three start runs, then the block fits and two model runs |
+| noise | 6 | 339 to 436 | 2344 | the model bench's fits, 32 charge kicks and .noise at 16 bias points of the oscillator, the pump and filter .noise, about 42 edge stages |
+| lock_short | 6 | 314 to 348 | 1952 | an oscillator fit with qdiv and bias, one start run, ten cycles of the whole loop |
+| startup | 6 | 214 to 259 | 1449 | fits of the oscillator, pump, filter, vmon and two trim codes, then 18.3 us of model |
+| spur | 6 | 174 to 210 | 1152 | the oscillator fit, an alignment run, four phase errors, 12 reference cycles at 5 ps steps |
+| model | 7 | 150 to 171 | 1131 | the band search, a 12 ns whole-IP run for the divider delay, detector runs |
+| vco | 3 | 279 to 343 | 950 | 16 bands by 5 control voltages, 3 ns each |
+| divider | 3 | 281 to 306 | 876 | up to 8 input frequencies at trim 31, then trim 63 |
+| flow | 1, on 2 cores | 502 | about 800 | the stock OpenROAD flow from synthesis to a filled, routed layout and its report |
+| qdiv_trim | 3 | 163 to 173 | 502 | 11 codes of 28 output cycles at 200 steps a cycle |
+| band_temperature | 3 | 140 to 157 | 440 | 16 bands, then 20 points at -40 and 125 C |
+| duty | 24 (8 samples a corner) | 11 to 18 | 369 | 41 input cycles at 25 steps a cycle |
+| dead_zone | 3 | 99 to 103 | 304 | nine phase errors of 6.5 reference cycles |
+| logic | 1 | 13 | 13 | Verilator build and bench, Icarus reset test |
 
-The rows add up to about 20,840 CPU-s, 2605 s over eight cores, against the
-2672 s that the rows took, and the loop's one run is 2524 s of that. The
-three [[fault]] entries then ran side by side in 190 s: the logic bench, the
-model bench at typical and 245 MHz for the loop_bandwidth row, and
-band_temperature at every corner for vmon's step resistor. The quad bench's
-clock runs at 25 steps a drive cycle and its 12-decision threshold searches
-took its CPU from 9187 to 7386 s against the `.ci/run` of 75d224e
-(doc/failures.rst), and the whole check from 3025 to 2881 s. The check
-cannot end before the loop's run, so its time is now that run plus about
-six minutes. That run took 58 minutes on the slower machine before the
-detector grew, and 42 minutes here, so this machine is about 1.4 to 1.6
-times as fast, and the whole check would take about 66 to 77 minutes
-there: at the 75-minute aim, with no margin. A machine half as fast as this
-one would take about 96 minutes.
+The rows add up to about 27,300 CPU-s, 3410 s over eight cores, against
+the 3444 s that the rows took, so the check is now set by the total CPU and
+no longer by the loop's single run. The noise, spur and flow benches added
+about 4,300 CPU-s. The quad bench took 9579 CPU-s here against 7386 in the
+`.ci/run` of bbd368b with the same code for its circuits' detector, which
+is this machine's own drift between days plus the wider div2 output stage.
+At 62 minutes here the check misses the 60-minute aim on this machine. The
+landing's own CI ran the previous commit in 0.72 of this machine's time,
+which would put this check near 45 minutes there. A machine whose loop run
+takes 58 minutes, as the slower kind did, would need about 86 minutes,
+over the 75-minute aim. The largest cuts left are the quad bench's two
+threshold searches at ofs 16 (about a fifth of its time) and the settle
+bench's rerun at half the step.
 
 ## Layout of the repository
 
