@@ -7,6 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import optimize
 
+from dawnquad import linear
 from dawnquad import waveform as wf
 from dawnquad.bench import COLUMNS, SAVED, loop_body, oscillator_sweep, preset
 from dawnquad.deck import CONTROL, REFERENCE_EDGE, REFERENCE_IMPEDANCE, STEP, TOP, BenchError, levels, supplies
@@ -433,3 +434,36 @@ def chain_delay(waves, start):
             time = before[-1]
         latencies.append(edge - time)
     return float(np.mean(latencies))
+
+
+# whole loop
+
+@dataclass(frozen=True)
+class LoopFit:
+    """Block fits at the lock point and the linear loop built from them."""
+    oscillator: OscillatorFit
+    icp_up: float
+    icp_down: float
+    charge: float
+    detector_delay: float
+    network: FilterFit
+    divider_delay: float
+    loop: linear.Loop
+
+
+def loop_fit(corner):
+    """Oscillator, pump, detector, filter and divider fits at the corner, and the loop they make.
+
+    The pump's sampling counts as half a reference period of loop delay.
+    The detector run's table stays in the corner's folder for benches that
+    read more from it.
+    """
+    oscillator = oscillator_fit(corner, corner.fref)
+    icp_up, icp_down = pump_currents(corner, oscillator.vctrl)
+    charge, detector_delay = detector_fit(corner, oscillator.vctrl, icp_up, icp_down)
+    network = filter_fit(corner, oscillator.band, oscillator.vctrl)
+    chain = divider_delay(corner, oscillator.band)
+    delay = 0.5 / corner.fref + chain + detector_delay
+    loop = linear.Loop(icp=0.5 * (icp_up + icp_down), r=network.r, c1=network.c1, c2=network.c2,
+                       kvco=oscillator.kvco, ratio=RATIO, delay=delay, pole=network.pole)
+    return LoopFit(oscillator, icp_up, icp_down, charge, detector_delay, network, chain, loop)

@@ -11,18 +11,11 @@ from dawnquad.deck import BenchError, Corner
 
 
 def model(corner):
-    oscillator = fits.oscillator_fit(corner, corner.fref)
-    icp_up, icp_down = fits.pump_currents(corner, oscillator.vctrl)
-    charge, detector_delay = fits.detector_fit(corner, oscillator.vctrl, icp_up, icp_down)
-    network = fits.filter_fit(corner, oscillator.band, oscillator.vctrl)
-    divider_delay = fits.divider_delay(corner, oscillator.band)
+    fitted = fits.loop_fit(corner)
+    oscillator, network, loop = fitted.oscillator, fitted.network, fitted.loop
+    icp_up, icp_down, charge = fitted.icp_up, fitted.icp_down, fitted.charge
+    divider_delay, detector_delay, delay = fitted.divider_delay, fitted.detector_delay, loop.delay
 
-    # loop delay
-    # The pump's sampling counts as half a reference period.
-    delay = 0.5 / corner.fref + divider_delay + detector_delay
-
-    loop = linear.Loop(icp=0.5 * (icp_up + icp_down), r=network.r, c1=network.c1, c2=network.c2,
-                       kvco=oscillator.kvco, ratio=fits.RATIO, delay=delay, pole=network.pole)
     print(f"band = {oscillator.band}")
     print(f"vctrl_v = {oscillator.vctrl:.4f}")
     print(f"kvco_mhz_per_v = {oscillator.kvco / 1e6:.2f}")

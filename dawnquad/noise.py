@@ -40,16 +40,10 @@ class Lock:
 
 def lock_point(corner):
     """The loop at the corner, fitted as the model bench fits it, and the pump's on-times at zero phase error."""
-    tuning = fits.oscillator_fit(corner, corner.fref)
-    icp_up, icp_down = fits.pump_currents(corner, tuning.vctrl)
-    _, detector_delay = fits.detector_fit(corner, tuning.vctrl, icp_up, icp_down)
-    up_on, down_on = on_times(corner, icp_up, icp_down)
-    network = fits.filter_fit(corner, tuning.band, tuning.vctrl)
-    # the pump samples once a reference period, half a period on average
-    delay = 0.5 / corner.fref + fits.divider_delay(corner, tuning.band) + detector_delay
-    loop = linear.Loop(icp=(icp_up + icp_down) / 2, r=network.r, c1=network.c1, c2=network.c2,
-                       kvco=tuning.kvco, ratio=fits.RATIO, delay=delay, pole=network.pole)
-    return Lock(tuning.band, tuning.vctrl, loop, icp_up, icp_down, up_on, down_on)
+    fitted = fits.loop_fit(corner)
+    up_on, down_on = on_times(corner, fitted.icp_up, fitted.icp_down)
+    return Lock(fitted.oscillator.band, fitted.oscillator.vctrl, fitted.loop, fitted.icp_up, fitted.icp_down,
+                up_on, down_on)
 
 
 def on_times(corner, icp_up, icp_down):
