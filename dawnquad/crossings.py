@@ -17,18 +17,26 @@ CONFIG = ROOT / "crossings" / "crossings.toml"
 FOLDER = ROOT / "build" / "crossings"
 CSV = ROOT / "runs" / "crossings.csv"
 
-# bench and its mismatch samples (0 for one plain run), longest first so that
-# the short ones fill the second core at the end. signoff sim takes no single
-# sample, so quad runs its first two.
+# bench, its mismatch samples (0 for one plain run) and the crossings it runs
+# at (None for all), longest first so that the short ones fill the cores at
+# the end. signoff sim takes no single sample, so quad runs its first few.
+# The whole loop runs ten cycles at the two crossings with the least headroom.
 BENCHES = [
-    ("quad", 2),
-    ("vco", 0),
-    ("divider", 0),
-    ("qdiv_trim", 0),
-    ("band_temperature", 0),
-    ("duty", 8),
-    ("dead_zone", 0),
+    ("lock_short", 0, ("slow_cold", "slow_fast_passives")),
+    ("quad", 2, None),
+    ("vco", 0, None),
+    ("divider", 0, None),
+    ("qdiv_trim", 0, None),
+    ("band_temperature", 0, None),
+    ("duty", 8, None),
+    ("dead_zone", 0, None),
 ]
+
+
+def places(config=CONFIG, benches=None):
+    """(bench, samples, corner) for every run of the crossings, benches narrowing it where given."""
+    return [(bench, samples, corner) for bench, samples, only in BENCHES if not benches or bench in benches
+            for corner in crossings(config) if only is None or corner["name"] in only]
 
 # Figures that no row judges and that show a block stopping, gathered from
 # each run's own log. err_trim is dq_ctrl's flag for a trim search that ran
@@ -238,15 +246,14 @@ def gather(folder, csv_path, config=CONFIG):
     """runs/crossings.csv from every bench and crossing's folder; one that never ran is an error line."""
     lines = []
     known = rows(config)
-    for bench, samples in BENCHES:
-        for corner in crossings(config):
-            place = Path(folder) / bench / corner["name"]
-            if (place / "call.json").exists():
-                lines += gather_one(place, known)
-            else:
-                lines.append(dict(bench=bench, crossing=corner["name"], row="none", status="error", value="none",
-                                  unit="", limit="", where="", runs=samples or 1, cpu_s="none",
-                                  note="not run"))
+    for bench, samples, corner in places(config):
+        place = Path(folder) / bench / corner["name"]
+        if (place / "call.json").exists():
+            lines += gather_one(place, known)
+        else:
+            lines.append(dict(bench=bench, crossing=corner["name"], row="none", status="error", value="none",
+                              unit="", limit="", where="", runs=samples or 1, cpu_s="none",
+                              note="not run"))
     with open(csv_path, "w", newline="") as stream:
         writer = csv.DictWriter(stream, FIELDS)
         writer.writeheader()
@@ -255,8 +262,7 @@ def gather(folder, csv_path, config=CONFIG):
 
 
 def run(folder, csv_path, jobs, config=CONFIG, benches=None):
-    work = [(bench, samples, corner) for bench, samples in BENCHES if not benches or bench in benches
-            for corner in crossings(config)]
+    work = places(config, benches)
 
     def one(item):
         bench, samples, corner = item
