@@ -12,11 +12,10 @@ vdrive_n drive_n vdd sin(0 0.4 {fghz*1e9} 0 0 180)
 rdrive_p drive_p tank_p 50
 rdrive_n drive_n tank_n 50
 
-* bias
-iqdiv vdd ib_qdiv 50u
-idiv2 vdd ib_div2 50u
-iobuf_i vdd ib_obuf_i 50u
-iobuf_q vdd ib_obuf_q 50u
+* reference current, 50 uA from a 10 MOhm source
+iiref vdd iref 50u
+riref vdd iref 10meg
+vpd pd 0 0
 
 * trim code
 vtrim5 trim5 0 {b5*vdd}
@@ -52,6 +51,26 @@ cw_q_p q_p vss 4.5f
 cw_q_n q_n vss 4.5f
 cw_d2 d2 vss 3f
 cw_fb fb vss 22.5f
+
+* bias lines as in the top: 100 um of wire each, and the mirror diodes of the
+* pump, the oscillator tail and the detector on the lines that no block here takes
+cw_ib_cp ib_cp vss 15f
+cw_ib_vco ib_vco vss 15f
+cw_ib_qdiv ib_qdiv vss 15f
+cw_ib_div2 ib_div2 vss 15f
+cw_ib_qed ib_qed vss 15f
+cw_ib_obuf_i ib_obuf_i vss 15f
+cw_ib_obuf_q ib_obuf_q vss 15f
+cw_vsearch vsearch vss 15f
+cw_vb_var1 vb_var1 vss 15f
+cw_vb_var2 vb_var2 vss 15f
+cw_vb_var3 vb_var3 vss 15f
+xload_cp ib_cp ib_cp vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xload_vco ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_qed ib_qed ib_qed vss vss sg13_lv_nmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* bias block last, so that the other blocks keep their mismatch draws
+xbias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q vsearch vb_var1 vb_var2 vb_var3 pd vdd vss bias
 
 * Both CML dividers are symmetric, so a balanced start would never toggle.
 .ic v(xqdiv.latch_i_p)=1.0 v(xqdiv.latch_i_n)=0.8 v(xqdiv.latch_q_p)=1.0 v(xqdiv.latch_q_n)=0.8

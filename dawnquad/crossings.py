@@ -30,6 +30,7 @@ BENCHES = [
     ("band_temperature", 0, None),
     ("duty", 8, None),
     ("dead_zone", 0, None),
+    ("swing_reference", 0, None),
 ]
 
 

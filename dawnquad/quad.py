@@ -20,8 +20,9 @@ SWAPS = (0, 1)
 XOFS_MIDDLE = 16
 XOFS_ENDS = (0, 31)
 
-# Comparator searches. The test level goes in at the XOR's outputs through
-# 1 Ohm, so the comparator sees it through the real filter and preamplifier.
+# Comparator searches, on qed and bias alone with the lanes at rest. The test level
+# goes in at the XOR's outputs through 1 Ohm, so the comparator sees it
+# through the real filter and preamplifier.
 # Each level of a search is held for WAITS[k] clk cycles and only the last
 # decision counts. The filter's slow pole is 13 ns, and the waits leave under
 # 0.2 mV of each step. The search starts at -RANGE and then +RANGE, and while
@@ -29,8 +30,7 @@ XOFS_ENDS = (0, 31)
 # comparator's known sense points to, then halves the bracket. The first
 # reads only tell a side, so they are held for less.
 #
-# The dividers are stopped by cutting their bias to qd.STOPPED_BIAS. Each new
-# level ramps in over RAMP.
+# Each new level ramps in over RAMP.
 RANGE = 10e-3
 WAITS = (3, 4, 8, 8, 7, 7, 6, 6, 5, 5, 4, 4)
 FIRST_FALL = 2e-9
@@ -50,7 +50,8 @@ POLE = 5e-9
 # tracker runs of 4 x 4 decisions that the harness lets pass after the search
 TRACK_RUNS = 8
 
-VECTORS = "far_i_p far_i_n far_q_p far_q_n xqed.xor_p xqed.xor_n clk dec"
+VECTORS = "far_i_p far_i_n far_q_p far_q_n xqed.xor_p xqed.xor_n"
+COMPARATOR_VECTORS = "xqed.xor_p xqed.xor_n clk dec"
 COMPARATOR_COLUMNS = ["time", "xor", "v(dec)", "v(clk)"]
 CLOCK_COLUMNS = ["time", "far_i", "far_q", "xor"]
 
@@ -64,24 +65,11 @@ def run_name(swap, code, xofs=XOFS_MIDDLE):
     return name if xofs == XOFS_MIDDLE else f"{name}_x{xofs}"
 
 
-def injection(corner):
-    common = corner.vdd - qd.DETECTOR_DROP
-    return (f"vinject_common inject_common 0 {common:g}\n"
+def injection(common):
+    """Test level sources at the XOR's outputs around a common mode."""
+    return (f"vinject_common inject_common 0 {common:.9g}\n"
             "vinject_p inject_p inject_common pwl(0 0 1 0)\nvinject_n inject_n inject_common pwl(0 0 1 0)\n"
-            "rinject_p inject_p xqed.xor_p 1e12\nrinject_n inject_n xqed.xor_n 1e12\n")
-
-
-def stop_dividers(divider, common):
-    """Control lines that stop the dividers and connect the test level at a common mode (a number or $common)."""
-    lines = [f"alter @vdrive_p[sin] = [ 0 0 {qd.INPUT:g} 0 0 0 ]",
-             f"alter @vdrive_n[sin] = [ 0 0 {qd.INPUT:g} 0 0 180 ]",
-             f"alter @iqdiv[dc] = {qd.STOPPED_BIAS:g}",
-             "alter @rinject_p[resistance] = 1",
-             "alter @rinject_n[resistance] = 1",
-             f"alter vinject_common dc = {common}"]
-    if divider:
-        lines.append(f"alter @idiv2[dc] = {qd.STOPPED_BIAS:g}")
-    return "\n".join(lines) + "\n"
+            "rinject_p inject_p xqed.xor_p 1\nrinject_n inject_n xqed.xor_n 1\n")
 
 
 def hold_level(volts, side="p"):
@@ -117,6 +105,12 @@ def shorted_run(corner, name):
                   f"stop when time > {read_time(corner, code):g}", "resume"]
     lines += ["delete all", "resume", "alter vshort dc = 0", write_comparator(name).rstrip()]
     return "\n".join(lines) + "\n"
+
+
+def shorted_decisions(corner, name):
+    """The decision at each ofs code of a shorted-input run."""
+    table = wf.read_table(corner.folder / f"{name}.txt", COMPARATOR_COLUMNS)
+    return decisions(corner, table, range(32))[1]
 
 
 def sense(chop):
@@ -254,6 +248,17 @@ def detector_offsets(skews, averages, swapped, straight_threshold, swapped_thres
     }
 
 
+def comparator_offset(straight, swapped, slope):
+    """The comparator's own offset, half of the straight less the swapped threshold: in volts at the XOR's output
+    and in degrees through the XOR's slope."""
+    if not np.all(np.isfinite([straight, swapped, slope])):
+        raise BenchError("a threshold or the XOR slope is not finite")
+    if slope == 0:
+        raise BenchError("the XOR slope is zero")
+    offset = 0.5 * (straight - swapped)
+    return offset, offset / slope
+
+
 def largest(values):
     """The value of largest magnitude, sign kept."""
     values = np.asarray(values, dtype=float)
@@ -262,9 +267,16 @@ def largest(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def deck_body(corner, divider, runs):
-    """The shared circuit with every code at its start value and the runs, each set by alter."""
-    body = qd.circuit(corner, divider=divider) + injection(corner) + CONTROL + f"save {VECTORS}\n"
+def clock_body(corner, divider, runs):
+    """The whole circuit with every code at its start value and the runs, each set by alter."""
+    body = qd.circuit(corner, divider=divider) + CONTROL + f"save {VECTORS}\n"
+    return body + "destroy all\n".join(runs) + ".endc"
+
+
+def detector_body(corner, common, runs):
+    """qed and bias alone with the test level connected around the detector's common mode, and the runs."""
+    body = (qd.detector_circuit(corner) + injection(common) + CONTROL
+            + f"save {COMPARATOR_VECTORS}\n")
     return body + "destroy all\n".join(runs) + ".endc"
 
 
@@ -273,28 +285,24 @@ def clock_run(vdd, name, code, swap, xofs, ofs=16, vectors=("far_i", "far_q", "x
     return qd.set_codes(vdd, codes) + qd.transient(name, SETTLE + MEASURED + 1, list(vectors))
 
 
-def fit(corner, divider):
-    """Lane clocks and XOR average at CODES in both input-swap states and at the ends of xofs, then the comparator
-    at ofs 16 with its inputs shorted, straight and swapped."""
+def clock_fit(corner, divider):
+    """Lane clocks and XOR average at CODES in both input-swap states and at the ends of xofs, and the XOR's
+    common mode."""
     vdd = corner.vdd
     runs = [clock_run(vdd, run_name(swap, code), code, swap, XOFS_MIDDLE) for swap in SWAPS for code in CODES]
     runs += [clock_run(vdd, run_name(0, 0, xofs), 0, 0, xofs) for xofs in XOFS_ENDS]
     runs[CODES.index(0)] = (clock_run(vdd, run_name(0, 0), 0, 0, XOFS_MIDDLE, vectors=("far_i", "far_q", "xor", "common"))
                             + "let common = mean(common)\nset common = \"$&common\"\necho common_mode = $common\n")
-    runs.append(qd.set_codes(vdd, {**qd.trim_levels(0), **qd.xofs_levels(XOFS_MIDDLE), "swap": 0})
-                + stop_dividers(divider, "$common") + shorted_run(corner, "shorted"))
-    runs.append(qd.set_codes(vdd, qd.ofs_levels(16)) + threshold_run(corner, "straight_16", 0))
-    runs.append(threshold_run(corner, "fit", 1))
-    swapped = corner.run("fit", deck_body(corner, divider, runs), COMPARATOR_COLUMNS)
+    # ngspice's deck and log take the name of the last run's table
+    last = run_name(0, 0, XOFS_ENDS[-1])
+    corner.run(last, clock_body(corner, divider, runs), CLOCK_COLUMNS)
 
     tables = {(swap, code): wf.read_table(corner.folder / f"{run_name(swap, code)}.txt", CLOCK_COLUMNS)
               for swap in SWAPS for code in CODES}
     ends = [wf.read_table(corner.folder / f"{run_name(0, 0, xofs)}.txt", CLOCK_COLUMNS) for xofs in XOFS_ENDS]
-    shorted = wf.read_table(corner.folder / "shorted.txt", COMPARATOR_COLUMNS)
-    straight = wf.read_table(corner.folder / "straight_16.txt", COMPARATOR_COLUMNS)
-    found = re.findall(r"(?m)^common_mode = (\S+)$", (corner.folder / "fit.log").read_text(errors="replace"))
+    found = re.findall(r"(?m)^common_mode = (\S+)$", (corner.folder / f"{last}.log").read_text(errors="replace"))
     if len(found) != 1:
-        raise BenchError("fit.log does not give the detector's common mode once")
+        raise BenchError(f"{last}.log does not give the detector's common mode once")
 
     averages = {swap: [qd.detector_average(tables[swap, code], SETTLE, MEASURED) for code in CODES]
                 for swap in SWAPS}
@@ -306,11 +314,34 @@ def fit(corner, divider):
         "skews": [qd.lane_clocks(tables[0, code], SETTLE, MEASURED)["skew"] for code in CODES],
         "averages": averages,
         "xofs": sorted(xofs_points + [(XOFS_MIDDLE, 0.0)]),
-        "shorted": decisions(corner, shorted, range(32))[1],
-        "straight": threshold(corner, straight, 0),
-        "swapped": threshold(corner, swapped, 1),
         "common": float(found[0]),
     }
+
+
+def comparator_runs(corner, ofs, name):
+    """Straight and swapped threshold searches at an ofs code, the swapped one written to NAME.txt."""
+    return [qd.set_codes(corner.vdd, qd.ofs_levels(ofs)) + threshold_run(corner, f"straight_{name}", 0),
+            threshold_run(corner, name, 1)]
+
+
+def read_thresholds(corner, name, swapped_table):
+    straight = wf.read_table(corner.folder / f"straight_{name}.txt", COMPARATOR_COLUMNS)
+    return threshold(corner, straight, 0), threshold(corner, swapped_table, 1)
+
+
+def comparator_fit(corner, common):
+    """The comparator with its inputs shorted at every ofs code, then its thresholds at ofs 16."""
+    runs = [shorted_run(corner, "shorted")] + comparator_runs(corner, 16, "comparator")
+    swapped = corner.run("comparator", detector_body(corner, common, runs), COMPARATOR_COLUMNS)
+    straight, swapped = read_thresholds(corner, "comparator", swapped)
+    return {"shorted": shorted_decisions(corner, "shorted"), "straight": straight, "swapped": swapped}
+
+
+def thresholds(corner, ofs, common):
+    """Straight and swapped thresholds of the comparator at an ofs code."""
+    swapped = corner.run("thresholds", detector_body(corner, common, comparator_runs(corner, ofs, "thresholds")),
+                         COMPARATOR_COLUMNS)
+    return read_thresholds(corner, "thresholds", swapped)
 
 
 def ofs_saturated(shorted):
@@ -321,26 +352,15 @@ def ofs_saturated(shorted):
     return bool(np.all(shorted) or not np.any(shorted))
 
 
-def thresholds(corner, divider, ofs, common):
-    """Straight and swapped thresholds of the comparator at an ofs code."""
-    vdd = corner.vdd
-    runs = [stop_dividers(divider, f"{common:.9g}") + qd.set_codes(vdd, qd.ofs_levels(ofs))
-            + threshold_run(corner, "straight_ofs", 0),
-            threshold_run(corner, "thresholds", 1)]
-    swapped = corner.run("thresholds", deck_body(corner, divider, runs), COMPARATOR_COLUMNS)
-    straight = wf.read_table(corner.folder / "straight_ofs.txt", COMPARATOR_COLUMNS)
-    return threshold(corner, straight, 0), threshold(corner, swapped, 1)
-
-
-def final(corner, divider, code, ofs, xofs):
+def final(corner, divider, code, ofs, xofs, name="final"):
     """Lane clocks and XOR average at the picked codes in both input-swap states."""
     vdd = corner.vdd
-    names = [f"final_s{swap}" for swap in SWAPS[:-1]] + ["final"]
-    runs = [clock_run(vdd, name, code, swap, xofs, ofs) for name, swap in zip(names, SWAPS)]
-    corner.run("final", deck_body(corner, divider, runs), CLOCK_COLUMNS)
+    names = [f"{name}_s{swap}" for swap in SWAPS[:-1]] + [name]
+    runs = [clock_run(vdd, run, code, swap, xofs, ofs) for run, swap in zip(names, SWAPS)]
+    corner.run(name, clock_body(corner, divider, runs), CLOCK_COLUMNS)
     found = {}
-    for name, swap in zip(names, SWAPS):
-        table = wf.read_table(corner.folder / f"{name}.txt", CLOCK_COLUMNS)
+    for run, swap in zip(names, SWAPS):
+        table = wf.read_table(corner.folder / f"{run}.txt", CLOCK_COLUMNS)
         found[swap] = (qd.lane_clocks(table, SETTLE, MEASURED), qd.detector_average(table, SETTLE, MEASURED))
     return found
 
@@ -371,9 +391,10 @@ HARNESS_FIGURES = {"offset": ("ofs",), "trim": ("ofs", "trim", "xofs", "err_trim
                                                 "tracked_high")}
 
 
-def harness(harness_path, folder, mode, plant):
-    text = build_step([str(harness_path), mode, str(plant)], folder, f"harness_{mode}.log")
-    return harness_figures(text, mode, folder / f"harness_{mode}.log")
+def harness(harness_path, folder, mode, plant, name=None):
+    log = f"{name or 'harness_' + mode}.log"
+    text = build_step([str(harness_path), mode, str(plant)], folder, log)
+    return harness_figures(text, mode, folder / log)
 
 
 def harness_figures(text, mode, log):
@@ -391,23 +412,33 @@ def harness_figures(text, mode, log):
     return found
 
 
-def quad(corner, divider=True):
+def search(corner, harness_path, measured, at_ofs, suffix=""):
+    """dq_ctrl's offset search on the shorted-input decisions, then its trim search with the thresholds at that
+    ofs: the ofs, the thresholds and what the harness picked."""
     folder = corner.folder
-    harness_path = build(folder)
-
-    measured = fit(corner, divider)
-    write_plant(corner, folder / "plant_offset.txt", measured)
-    ofs = harness(harness_path, folder, "offset", folder / "plant_offset.txt")["ofs"]
-
-    trimmed = thresholds(corner, divider, ofs, measured["common"])
-    write_plant(corner, folder / "plant.txt", measured, (ofs, trimmed))
-    picked = harness(harness_path, folder, "trim", folder / "plant.txt")
+    write_plant(corner, folder / f"plant_offset{suffix}.txt", measured)
+    ofs = harness(harness_path, folder, "offset", folder / f"plant_offset{suffix}.txt",
+                  f"harness_offset{suffix}")["ofs"]
+    trimmed = at_ofs(ofs)
+    write_plant(corner, folder / f"plant{suffix}.txt", measured, (ofs, trimmed))
+    picked = harness(harness_path, folder, "trim", folder / f"plant{suffix}.txt", f"harness_trim{suffix}")
     if picked["ofs"] != ofs:
         raise BenchError(f"the offset search picked {picked['ofs']} in the trim run and {ofs} before")
+    return ofs, trimmed, picked
+
+
+def quad(corner, divider=True):
+    harness_path = build(corner.folder)
+    measured = clock_fit(corner, divider)
+    common = measured["common"]
+    measured.update(comparator_fit(corner, common))
+    ofs, trimmed, picked = search(corner, harness_path, measured, lambda code: thresholds(corner, code, common))
+    confirmed = final(corner, divider, picked["trim"], ofs, picked["xofs"])
+    report(measured, ofs, trimmed, picked, confirmed)
+
+
+def report(measured, ofs, trimmed, picked, confirmed):
     code, xofs = picked["trim"], picked["xofs"]
-
-    confirmed = final(corner, divider, code, ofs, xofs)
-
     untrimmed = measured["clocks"][0]
     averages, swapped_averages = measured["averages"][0], measured["averages"][1]
     straight_16, swapped_16 = measured["straight"][0], measured["swapped"][0]
@@ -441,8 +472,10 @@ def quad(corner, divider=True):
     # comparator: its own offset flips with chop, the mean does not
     print(f"ofs = {ofs}")
     print(f"ofs_saturated = {int(ofs_saturated(measured['shorted']))}")
-    print(f"offset_untrimmed_mv = {0.5 * (straight_16 - swapped_16) * 1e3:.4f}")
-    print(f"offset_trimmed_mv = {0.5 * (straight - swapped) * 1e3:.4f}")
+    for name, pair in (("untrimmed", (straight_16, swapped_16)), ("trimmed", (straight, swapped))):
+        offset, degrees = comparator_offset(*pair, slope)
+        print(f"offset_{name}_mv = {offset * 1e3:.4f}")
+        print(f"offset_{name}_deg = {degrees:.4f}")
     print(f"threshold_straight_untrimmed_mv = {straight_16 * 1e3:.4f}")
     print(f"threshold_swapped_untrimmed_mv = {swapped_16 * 1e3:.4f}")
     print(f"threshold_straight_mv = {straight * 1e3:.4f}")

@@ -50,9 +50,14 @@ FB_DELAY = 1e-9
 BAND_WRITE = 0x88
 WRITE_CLOCK = 12
 
-# The drive stays at zero and the dividers' bias at qd.STOPPED_BIAS until
+# The drive stays at zero and the dividers' bias at STOPPED_BIAS until
 # DRIVE_LEAD clk cycles before the trim search, since running dividers would
-# cost as many steps as the search itself.
+# cost as many steps as the search itself. A CML latch pair left biased
+# without its clock runs free, and with no bias at all its mirror nodes
+# float. qdiv and div2 then take DIVIDER_BIAS from ramped sources of their
+# own, and the bias block's outputs for them stay idle.
+STOPPED_BIAS = 1e-6
+DIVIDER_BIAS = 50e-6
 BIAS_RAMP = 2e-9
 DRIVE_LEAD = 8
 
@@ -179,12 +184,10 @@ def analog(corner, start=0.0):
     """
     text = drive(qd.circuit(corner), start)
     if start > 0:
-        for line in ("qdiv", "div2"):
-            rise = start - 2 * BIAS_RAMP
-            text = replace_once(
-                text, rf"^i{line} vdd ib_{line} \S+$",
-                f"i{line} vdd ib_{line} pwl(0 {qd.STOPPED_BIAS:g} {rise:.12g} {qd.STOPPED_BIAS:g} "
-                f"{rise + BIAS_RAMP:.12g} {qd.BIAS:g})")
+        rise = start - 2 * BIAS_RAMP
+        text = replace_once(text, r"^xbias iref ib_cp ib_vco ib_qdiv ib_div2 ", "xbias iref ib_cp ib_vco idle_qdiv idle_div2 ")
+        text += "".join(f"i{line} vdd ib_{line} pwl(0 {STOPPED_BIAS:g} {rise:.12g} {STOPPED_BIAS:g} "
+                        f"{rise + BIAS_RAMP:.12g} {DIVIDER_BIAS:g})\n" for line in ("qdiv", "div2"))
     for name in CODE_NAMES:
         text = replace_once(text, rf"^v{name} {name} 0 \S+\n", "")
     return replace_once(text, r"^vclock clock_source 0 pulse\(.*\)\n", "")

@@ -11,11 +11,10 @@ INPUT = 7.84e9
 OUTPUT = INPUT / 2
 AMPLITUDE = 0.4
 SOURCE_IMPEDANCE = 50.0
-BIAS = 50e-6
-# Divider bias while the dividers are held still. A CML latch pair left
-# biased without its clock runs free, and with no bias at all its mirror
-# nodes float.
-STOPPED_BIAS = 1e-6
+# iref from a bench current source of 50 uA with 1 MOhm across it
+IREF = 50e-6
+IREF_IMPEDANCE = 1e6
+
 # Steps a drive cycle, fixed. At 25 (5.1 ps, 50 an output cycle) a typical
 # mismatch run's skew, duty, swing and XOR average lay 0.010 deg, 0.01 %,
 # 1.1 mV and 0.001 mV from a run at 50, in half the time (doc/failures.rst).
@@ -29,6 +28,14 @@ REFERENCE_MHZ = 250
 # The XOR's two tails carry 1.2 mA into its two 350 ohm loads, so its
 # outputs and the average sit about 0.21 V below vdd.
 DETECTOR_DROP = 0.21
+
+# obuf's output common mode and load: 4 mA into two 100 ohm loads
+LANE_DROP = 0.2
+LANE_IMPEDANCE = 100.0
+
+LANES = ("i_p", "i_n", "q_p", "q_n")
+DETECTOR = ("xqed i_p i_n q_p q_n clk dec chop swap short ofs4 ofs3 ofs2 ofs1 ofs0 "
+            "xofs4 xofs3 xofs2 xofs1 xofs0 qed_en ib_qed vdd vss qed")
 
 CLOCKS = ("far_i", "far_q")
 
@@ -77,20 +84,58 @@ def set_codes(vdd, levels):
     return "".join(f"alter v{name} dc = {vdd * value:g}\n" for name, value in levels.items())
 
 
+def code_sources(vdd):
+    """Code sources with the trim at 0, both swaps low and ofs and xofs at their reset value 16."""
+    codes = {**trim_levels(0), **ofs_levels(16), **xofs_levels(16), "chop": 0, "swap": 0, "short": 0, "qed_en": 1}
+    return [f"v{name} {name} 0 {vdd * value:g}" for name, value in codes.items()]
+
+
+def clock_source(corner):
+    """The comparator clock, high (reset) first, falling 2 ns in."""
+    vdd, period = corner.vdd, corner.clock_period
+    return [f"vclock clock_source 0 pulse({vdd:g} 0 2n {REFERENCE_EDGE:g} {REFERENCE_EDGE:g} "
+            f"{period / 2 - REFERENCE_EDGE:g} {period:g})",
+            f"rclock clock_source clk {SOURCE_IMPEDANCE:g}"]
+
+
+def bias_source():
+    """iref from a bench current source, and pd low."""
+    return [f"iiref vdd iref {IREF:g}", f"riref iref vss {IREF_IMPEDANCE:g}", "vpd pd 0 0"]
+
+
+# The bias block's outputs that no block of the bench takes are loaded as in
+# the top, ib_cp and ib_vco by a diode like cp's and vco's own.
+BIAS_LOADS = (
+    "xload_ib_cp ib_cp ib_cp vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u",
+    "xload_ib_vco ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+)
+BIAS_WIRES = ("ib_cp", "ib_vco", "ib_qdiv", "ib_div2", "ib_qed", "ib_obuf_i", "ib_obuf_q",
+              "vsearch", "vb_var1", "vb_var2", "vb_var3")
+BLOCK = ("xbias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q vsearch vb_var1 vb_var2 vb_var3 "
+         "pd vdd vss bias")
+
+
+def detector_start(vdd):
+    """The detector's filter starts at its common mode. From the XOR's static output at the operating point it
+    would take 50 ns to come back."""
+    common = vdd - DETECTOR_DROP
+    return " ".join(f"v(xqed.{node})={common:g}" for node in ("mid_p", "mid_n", "avg_p", "avg_n"))
+
+
 def circuit(corner, divider=True, detector=True):
-    """The bench circuit with its sources, the trim at 0, both swaps low and ofs and xofs at their reset value 16.
+    """The bench circuit with its sources and every code at its start value.
 
     divider=False leaves out div2 with its dummy and div8's first stage, and
     detector=False leaves out qed, for comparisons with lighter loads.
     """
     vdd = corner.vdd
-    period = corner.clock_period
-    codes = {**trim_levels(0), **ofs_levels(16), **xofs_levels(16), "chop": 0, "swap": 0, "short": 0, "qed_en": 1}
-    bias_lines = ["qdiv", "div2", "obuf_i", "obuf_q", "qed"]
-    if not divider:
-        bias_lines.remove("div2")
-    if not detector:
-        bias_lines.remove("qed")
+
+    # The kit draws mismatch in the order of the instances. qed comes first,
+    # so that it draws the same here as in the detector's own deck, and the
+    # blocks that a lighter run leaves out come after qdiv and obuf, so that
+    # these keep their draws without them (with qed left out, they draw
+    # anew). bias comes last, so that a change inside it moves no other
+    # block's draws.
     lines = [
         f"vvdd vdd 0 {vdd:g}",
         "vvss vss 0 0",
@@ -101,28 +146,24 @@ def circuit(corner, divider=True, detector=True):
         f"rdrive_p drive_p tank_p {SOURCE_IMPEDANCE:g}",
         f"rdrive_n drive_n tank_n {SOURCE_IMPEDANCE:g}",
         "",
-        "* bias",
-        *(f"i{line} vdd ib_{line} {BIAS:g}" for line in bias_lines),
+        "* bias reference",
+        *bias_source(),
         "",
         "* codes",
-        *(f"v{name} {name} 0 {vdd * value:g}" for name, value in codes.items()),
+        *code_sources(vdd),
         "",
-        "* comparator clock, high (reset) first, falls 2 ns in",
-        f"vclock clock_source 0 pulse({vdd:g} 0 2n {REFERENCE_EDGE:g} {REFERENCE_EDGE:g} "
-        f"{period / 2 - REFERENCE_EDGE:g} {period:g})",
-        f"rclock clock_source clk {SOURCE_IMPEDANCE:g}",
+        "* comparator clock",
+        *clock_source(corner),
         "",
-        "* dividers, buffers and detector",
+        "* detector, dividers and buffers",
+    ]
+    if detector:
+        lines.append(DETECTOR)
+    lines += [
         "xqdiv tank_p tank_n div_i_p div_i_n div_q_p div_q_n trim5 trim4 trim3 trim2 trim1 trim0 ib_qdiv vdd vss qdiv",
         "xobuf_i div_i_p div_i_n i_p i_n ib_obuf_i vdd vss obuf",
         "xobuf_q div_q_p div_q_n q_p q_n ib_obuf_q vdd vss obuf",
     ]
-    # The kit draws mismatch in the order of the instances, so the blocks
-    # that a lighter run leaves out come last. qdiv, obuf and qed then keep
-    # the same draws with and without them.
-    if detector:
-        lines.append("xqed i_p i_n q_p q_n clk dec chop swap short ofs4 ofs3 ofs2 ofs1 ofs0 "
-                     "xofs4 xofs3 xofs2 xofs1 xofs0 qed_en ib_qed vdd vss qed")
     if divider:
         lines += [
             "xdiv2 div_i_p div_i_n div_q_p div_q_n d2 ib_div2 vdd vss div2",
@@ -131,14 +172,18 @@ def circuit(corner, divider=True, detector=True):
     lines += [
         "",
         "* lane loads",
-        *(f"xlane_{net} {net} far_{net} vss lane_load" for net in ("i_p", "i_n", "q_p", "q_n")),
+        *(f"xlane_{net} {net} far_{net} vss lane_load" for net in LANES),
+        "",
+        "* bias",
+        *BIAS_LOADS,
+        BLOCK,
         "",
         "* wires of the top level",
         "cw_tank_p tank_p vss 4.5f",
         "cw_tank_n tank_n vss 4.5f",
-        *(f"cw_div_{net} div_{net} vss 7.5f" for net in ("i_p", "i_n", "q_p", "q_n")),
-        *(f"cw_{net} {net} vss 4.5f" for net in ("i_p", "i_n", "q_p", "q_n")),
-        *(f"cw_ib_{line} ib_{line} vss 15f" for line in bias_lines),
+        *(f"cw_div_{net} div_{net} vss 7.5f" for net in LANES),
+        *(f"cw_{net} {net} vss 4.5f" for net in LANES),
+        *(f"cw_{net} {net} vss 15f" for net in BIAS_WIRES),
         "cw_clk clk vss 30f",
     ]
     if divider:
@@ -149,17 +194,53 @@ def circuit(corner, divider=True, detector=True):
             "cw_q1 q1 vss 4f",
         ]
 
-    # Both CML dividers are symmetric, so a balanced start would never
-    # toggle. The detector's filter starts at its common mode, because
-    # from the XOR's static output at the operating point it would take 50 ns
-    # to come back.
+    # Both CML dividers are symmetric, so a balanced start would never toggle.
     start = ["v(xqdiv.latch_i_p)=1.0 v(xqdiv.latch_i_n)=0.8 v(xqdiv.latch_q_p)=1.0 v(xqdiv.latch_q_n)=0.8"]
     if divider:
         start.append("v(xdiv2.master_p)=1.0 v(xdiv2.master_n)=0.8")
     if detector:
-        common = vdd - DETECTOR_DROP
-        start.append(" ".join(f"v(xqed.{node})={common:g}" for node in ("mid_p", "mid_n", "avg_p", "avg_n")))
+        start.append(detector_start(vdd))
     lines += ["", ".ic " + "\n+ ".join(start), ""]
+    return "\n".join(lines)
+
+
+def detector_circuit(corner):
+    """qed and bias with the codes and clock of circuit(), the lanes held at obuf's common mode through obuf's load
+    resistance."""
+    vdd = corner.vdd
+    lines = [
+        f"vvdd vdd 0 {vdd:g}",
+        "vvss vss 0 0",
+        "",
+        "* bias reference",
+        *bias_source(),
+        "",
+        "* codes",
+        *code_sources(vdd),
+        "",
+        "* comparator clock",
+        *clock_source(corner),
+        "",
+        "* detector",
+        DETECTOR,
+        "",
+        "* lanes at rest",
+        f"vlane lane 0 {vdd - LANE_DROP:g}",
+        *(f"rlane_{net} lane {net} {LANE_IMPEDANCE:g}" for net in LANES),
+        *(f"xlane_{net} {net} far_{net} vss lane_load" for net in LANES),
+        "",
+        "* bias",
+        *BIAS_LOADS,
+        BLOCK,
+        "",
+        "* wires of the top level",
+        *(f"cw_{net} {net} vss 4.5f" for net in LANES),
+        *(f"cw_{net} {net} vss 15f" for net in BIAS_WIRES),
+        "cw_clk clk vss 30f",
+        "",
+        ".ic " + detector_start(vdd),
+        "",
+    ]
     return "\n".join(lines)
 
 

@@ -5,9 +5,10 @@ The plan was reviewed before any design work by reviewers who had no part in
 it, working concrete cases by hand and by small calculations. A second reading
 of the plan and the specification added four cases (R12 to R15), and the
 review of the first closed loop on transistors added R16 to R25, and the
-review of the controller, the model and the drawn divider added R26 to R34. Each finding
-below names the failing case, how bad it is, what was done, and the test or run
-that covers it. Where that test belongs to a part that is not built yet, the
+review of the controller, the model and the drawn divider added R26 to R34,
+and the review of the built specification and of the plan beyond it added
+R35 to R40. Each finding below names the failing case, how bad it is, what
+was done, and the test or run that covers it. Where that test belongs to a part that is not built yet, the
 table says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -355,3 +356,92 @@ table says so, and the part stands in ``signoff/pending``.
        margin. With the noise, spur and flow benches the ``.ci/run`` of
        829d65c took 3740 s here, set by the total CPU; the slower machine
        would take about 86 minutes, over the aim, which stays open.
+   * - R35
+     - A swing reference set to give the old tail currents at typical would
+       leave the CI's slow corner below 600 mVppd. At ss, 1.14 V and 125 C
+       it gives 0.95 of the old typical I*R, between the 0.92 that measured
+       421 to 492 mVppd at the crossing with fast passives and the 1.12 that
+       measured 637 at slow, because the incomplete switching at the hot,
+       low-supply end compounds over three stages. The XOR's gain, and with
+       it err_trim, follows the swing.
+     - breaks output_swing at slow, risks quad_error
+     - A swing reference in bias holds half of vdd across a 10 kOhm rppd
+       resistor as wide as qdiv's loads, and mirrors its current to div2
+       and qed (60 uA at typical) and to each obuf (70 uA, 7/6 of it, set
+       where the swing is smallest). qdiv stays on iref, because on the
+       reference it drew 62 uA at ss, 125 C and 1.14 V with bcs passives and
+       stopped dividing there. div2's CML-to-CMOS stage runs on a mirror of
+       div2's bias, and qed's XOR-side DAC copies the referenced current
+       through a self-cascode.
+     - ``swing_reference`` at every corner (rows swing_reference_error,
+       _settle and _margin) and at the crossings; ``duty`` and ``quad`` at
+       every corner; ``make crossings`` (``runs/crossings.csv``,
+       ``doc/crossings.rst``). The worst of 8 samples gave 660.4 mVppd at
+       slow (duty bench) and SFP_SWING at ss, 125 C and 1.14 V with bcs
+       passives, which
+       stays listed in ``signoff/pending`` (case_crossings) with its
+       attempts in ``doc/failures.rst``. The tails' 50 mV of headroom there
+       is not met by any CML tail and needs the blocks resized.
+   * - R36
+     - Quarter-rate pre-drivers hung on div2's 1.15 kOhm latch nodes would
+       stop div2 below the lock range at ss, -40 C and 1.14 V. The
+       CML-to-CMOS stage sits on the slave, not the master.
+     - breaks the divider range at quarter rate
+     - Small buffers on both of div2's latches, off at half rate, drive the
+       quarter pre-drivers, and a matched dummy of the CML-to-CMOS stage goes
+       on the master. Not built yet: it comes with the quarter-rate phase
+       set. div2's converter, which starved cold at half rate too, now runs
+       on a mirror (R35).
+     - Not built yet. The divider bench with the quarter path on, at every
+       corner and crossing, comes with the quarter-rate phase set
+       (``signoff/pending``, quarter rows).
+   * - R37
+     - obuf's idle input pair puts qdiv's 4 GHz on the lanes at quarter rate
+       and loads the lane lines at half rate, and twice qdiv's unit for a
+       quarter trim step gives 0.35 to 0.47 degree a step, because qdiv's
+       nodes sit at an omega RC of 0.65 to 0.86.
+     - costs duty and swing margin, misleads on the bank
+     - The idle pair is isolated or its drive stopped, and the quarter
+       unit is sized from omega R / (1 + (omega R C)^2) at its own node,
+       about 1.4 times qdiv's. Not built yet.
+     - Not built yet: the quarter_duty bench and a quarter trim-range row
+       come with the quarter-rate phase set.
+   * - R38
+     - Held per-rate codes reapplied without a search leave a stale code
+       after a rate change in frozen mode, the registers have no room for
+       a second rate's codes, and lock would stay high during the search.
+     - breaks quad_error after a rate change, misleads on lock
+     - Every rate change runs both searches, lock is held low until they
+       end without counting a loss of lock, a page bit in CTRL selects which
+       rate's codes addresses 3 and 7 show, and each rate has its own
+       err_trim. Not built yet.
+     - Not built yet: the logic bench's rate-change cases come with the
+       quarter-rate controller.
+   * - R39
+     - The oscillator's noise aim of -112 dBc/Hz at 1 MHz misses at slow
+       with the levers first listed. The varactor bias network alone gives
+       about -114.6 dBc/Hz at 1 MHz, and with the tank's bound at 125 C the
+       total at slow is -108.5 to -111. A 3 % range margin at every
+       crossing would need more switched capacitance and a larger varactor,
+       which raise Kvco and that noise.
+     - misleads on the aim, costs jitter margin
+     - The bias network gets its own line in the noise budget, the range
+       margin is 1.5 % at both ends at every corner and crossing, and the
+       varactor is sized for 1.6 steps at slow at the new step before the
+       noise work. Not built yet.
+     - Not built yet: the noise bench by device group at every corner and
+       the vco bench on the drawn oscillator come with the oscillator's
+       noise and layout work (``signoff/pending``, cell_vco). The
+       oscillator_noise_aim row prints the free-running oscillator at
+       1 MHz at every corner today.
+   * - R40
+     - The oscillator moves by about -195 MHz/V of supply at typical,
+       because the varactor slice biases are divided from vdd while the
+       channels follow vctrl. A 5 mV supply tone at 10 MHz would move the
+       edges by about 2 ps peak.
+     - costs the jitter budget in a real supply, unstated to the integrator
+     - Slice biases from a supply-independent reference, pushing printed at
+       every corner with an aim of 20 MHz/V, and the datasheet's jitter per
+       mV of supply noise. Not built yet.
+     - Not built yet: the vco bench's pushing figure and the datasheet's
+       supply section come with the oscillator's noise and layout work.

@@ -70,6 +70,34 @@ The dummy input on Q did not match I.
   load 10 % low. A 40 um NMOS diode load matches the drain swing of the real
   latches, and I and Q now match within 2.3 %.
 
+At ss, -40 C and 1.14 V with wcs passives the chain passed only 7.8 GHz.
+  The self-biased converter ran on 51 uA a branch there against 222 at
+  typical, because Vtn + Vtp is about vdd cold, and d2's edges took 190 and
+  179 ps at 8.8 GHz (divider deck at the slow_cold crossing, extracted
+  qdiv). The converter now takes its tail from a copy of div2's own mirror
+  diode: 142 uA at slow_cold against 180 at typical, d2's edges 58 and
+  54 ps, and the chain divides to 9.2 GHz there.
+
+The first mirrored converter stayed in triode cold.
+  A DC-coupled pair into 4 um PMOS diodes at about 20 uA/um needed 0.75 to
+  0.81 V of Vsg at slow_cold, which left the pair 0.1 V above its tail, and
+  amp_out only integrated the slave's sine into a slow triangle. The chain
+  stopped dividing at 8.8 GHz with d2 stuck low or at 75 % duty. Wider pair
+  and diodes at a lower current density and a two-inverter driver fixed it.
+
+A five-transistor converter put d2 at 57 to 62 % duty when fast.
+  Its output cannot fall below the tail, 0.44 to 0.46 V at fast. Mirrors on
+  both sides with an NMOS mirror swing amp_out nearly rail to rail.
+
+Without feedback around the first inverter d2's duty was 64.5 % at slow_cold.
+  amp_out's triangle sat off the inverter's trip point. 20 kOhm around the
+  first inverter centres it. 5 kOhm loaded amp_out enough to stop the chain
+  cold, and 7 kOhm slowed d2's edges to 92 and 85 ps.
+
+A 2u/3u first inverter into a 3u/4.5u driver reached only 0.83 V cold.
+  A smaller first inverter (1u/2.5u) and a 2u/3.5u driver drive d2 into
+  div8's 9 fF with edges under 70 ps at slow.
+
 pfd
 ---
 
@@ -270,6 +298,39 @@ The input swap's switches left up to 0.31 degree at slow.
   12 um the worst is 0.25 degree for about 25 fF on each lane line (19 fF at
   8 um). 16 um gained only 0.03 degree more.
 
+The comparator's offset search aimed at an offset that the comparator does not show.
+  A deck of qed alone with the kit's mismatch (typ, three samples and the
+  nominal case) traced it. cmp_p and cmp_n carried only the comparator's
+  gates and about 2 fF of wire behind the chopper's 2 um PMOS switches, and
+  each clk edge kicks those gates hard in common mode. The switches'
+  mismatch turned the kick into 3 to 7 mV of offset at the comparator's
+  inputs, different in each chop state because another pair of switches
+  conducts in each, and the comparator's own kick imbalance added about
+  0.7 mV. With its inputs shorted the comparator saw neither, so the search
+  picked codes 30, 9 and 11 where the offset read through the chopper was
+  zero at 42.7, 8.9 and -3.8. 500 fF cap_cmim on each comparator input now
+  take the kick, and the two agree within about a code.
+
+The ofs range was too small for the offset read through the chopper.
+  Its zero fell beyond codes 0 and 31 in two of three samples. The trim
+  bank's units were doubled (0.9 to 14.4 um) to about 0.23 mV a code at the
+  XOR output and a range of about +/-3.7 mV. In 12 runs of the light deck at
+  typ, slow and fast the search ended at codes 7 to 23, none at an end, and
+  the offset left behind it was 0.43 mV at most, under half a step of the
+  XOR average. No change to dq_ctrl's search was needed.
+
+The XOR-side DAC's step spread 0.75 to 1.05 mV on the referenced current.
+  Its NMOS copy had been set to offset rppd's spread through its
+  channel-length modulation, and the swing reference already removes that
+  spread. The copy's drain sits at the PMOS diode, which moves with vdd and
+  both thresholds, so its ratio to the diode ran from 0.914 to 1.048. A
+  stacked cascode needs about 1.27 V at ss, -40 C and 1.14 V, so a 48u/0.3u
+  self-cascode on the diode's gate holds the copy's drain, and the bank's
+  diode has 13 fingers in place of 15: 0.77 to 0.90 mV a step over the
+  corners and crossings without mismatch, and at least 11.1 mV of range on
+  the short side (light deck with a V-over-R stand-in for ib_qed, DC). The
+  step still follows vdd by about 5 %, as the reference does.
+
 vco
 ---
 
@@ -419,6 +480,61 @@ The mirror outputs gave 46.9 uA at slow and 51.7 uA at fast.
 
 Four 8 um PMOS fingers against one 32 um diode moved every output by 2 %.
   Finger counts now match between a diode and its copies.
+
+A PMOS-input amplifier for the swing reference, at a quarter of vdd, was off by up to 4.5 %.
+  At fast its output-side input device had 0.19 V across it against the
+  0.17 V it needs, since the gate line sits at 0.64 V. An NMOS pair with a
+  PMOS mirror load, at 0.6 of vdd, then left the pair at the edge of
+  saturation at ss, 125 C and 1.14 V with bcs passives, and the loop gain fell
+  to 54. The target is now half of vdd (operating points at every corner and
+  crossing, schematic).
+
+The first amplifier gave 49.7 to 67 degrees of loop margin.
+  A 3 um long mirror load and a 32u/2u pair put poles near 20 and 28 MHz.
+  A 5u/1u load, a 16u/2u pair and a 12.5 uA tail give 72 to 83 degrees
+  (loop-break runs at every corner and crossing).
+
+A 32u/4u copy fell into triode on qdiv's line.
+  qdiv's small mirror diode sits at 0.85 V at ss and 1.14 V, which leaves its
+  copy 0.29 V, and the line gave 55.3 uA against 61 on the others. 144u/2u
+  copies with a low Vdsat fixed it.
+
+60 uA on every CML line left the slow corner short of 660 mVppd.
+  It gave 663 mVppd at slow without mismatch, too little for the worst of 8
+  samples. 70 uA on every line took qdiv to 72 uA at ss, 125 C and 1.14 V
+  with bcs passives, where it stopped dividing. The buffers alone get 7/6 of
+  the reference (70 uA at typical): 681.5 mVppd at slow, worst of 8 samples
+  (duty bench, extracted qdiv).
+
+The swing at ss, 125 C and 1.14 V with bcs passives still misses 600 mVppd.
+  With the reference it rose from 421.3 to 525.9 mVppd (duty bench at the
+  slow_fast_passives crossing, worst of 8 samples, extracted qdiv). qdiv's
+  latch swing saturates there near 742 mVppd, because the bcs coupling
+  capacitors give only 0.38 Vpp of clock against 0.43 at slow and its tails
+  are in triode. Three further attempts: qdiv at 8/9 of the reference
+  (slow 644 and fast_hot_low 684 mVppd, worst of the same draws), qdiv on
+  the fixed iref copy (slow 657, fast_hot_low 622, slow_fast_passives 448),
+  and more buffer current (536 to 549 mVppd going from 72 to 83 uA). Each
+  lost more elsewhere than it gained. qdiv's line later went back to iref
+  for its divide range (below), which leaves the buffers' 7/6 share to
+  carry the swing, and the case is listed. Every CML tail there sits below its Vdsat at its operating point
+  (qdiv's pre-driver tails by 179 mV, obuf's by 95 mV, the XOR tails by
+  80 mV), and most of them already did with the fixed 50 uA, so the 50 mV of
+  headroom that the plan asks for needs the blocks' own tail and pair sizes
+  changed, not the bias.
+
+On the swing reference qdiv stopped dividing at ss, 125 C and 1.14 V with bcs passives.
+  The reference gave ib_qdiv 62 uA there. With ideal sources qdiv divides at
+  7.0 GHz on 50 and 53 uA and stops on 56 and 62 uA, and on the reference
+  the chain's lowest passing input rose from 7.0 to 7.4 GHz (divider deck at
+  that crossing, extracted qdiv, the same with the old div2). In lock_short
+  at that crossing fb never left its first level, because qdiv never
+  toggled from the start run's kick (crossings run, both reference ends).
+  qdiv's clock devices are its latch tails, so its range follows their
+  current and not the swing. qdiv's line went back to the fixed iref copy,
+  which the drawn block was designed and verified on, and the reference
+  feeds div2, qed and the buffers only. The worst of 8 samples at slow then
+  gave 660.4 mVppd (duty bench, extracted qdiv).
 
 Controller
 ----------
@@ -622,8 +738,10 @@ The comparator's offset search runs off its range in 4 of 24 samples.
   (ofs 1 to 31, 0.08 to 0.13 mV a code). With its inputs shorted the
   comparator sees an offset that it does not have when it reads the filter
   through the chopper, most likely its kick into the two different source
-  impedances. Not traced further; the four-state search cancels what ofs
-  leaves, so the ofs trim at present does nothing that the rows need.
+  impedances. The four-state search cancels what ofs leaves for the code it
+  picks. Traced and mended later: the kick through the chopper's switches,
+  now taken by 500 fF on the comparator's inputs, with a finer and wider
+  ofs bank (qed, above).
 
 lock_short stopped at slow and 240 MHz once qdiv was extracted.
   In its first start run (6.67 ns, no reference) the tank swung 1.79 Vppd
@@ -652,6 +770,24 @@ Circuit slips aimed at dead_zone stopped the bench instead of failing its row.
   check does not count as a catch. The circuit fault is now an extra zero in
   the width of vmon's low step resistor, which band_temperature catches at
   every corner (2.9, -21.1 and -12.4 mV against at least 10).
+
+The quad bench's threshold searches took two thirds of its time on the clocked circuit.
+  The comparator's thresholds and the shorted-input ofs run need no 8 GHz
+  clock, but they ran on the whole circuit (extracted qdiv, div2 with its
+  dummy and div8's first stage, both obuf and qed) with the dividers
+  starved. They now run on a deck of qed alone, its lane inputs held at DC
+  through 100 ohm and the test level forced at the XOR outputs as before,
+  and qed comes first in both decks so that it draws the same mismatch in
+  each. Before the old runs went, both ways ran on the same clocked runs for
+  8 samples at slow and 8 at typ (signoff sim of the quad bench with both
+  ways in one invocation, extracted qdiv, ideal 50 uA bias). The thresholds
+  at ofs 16 agreed within 0.020 mV (0.009 degree), and those at the picked
+  ofs within 0.048 mV (0.024 degree, slow sample 1). Every sample picked the
+  same ofs and trim code both ways, and the same xofs in 15 of 16 (typ
+  sample 7: 15 against 14, whose trimmed errors differ by 0.0001 degree).
+  The comparator's part of a sample fell from 357 to 487 CPU-s to 121 to
+  171, and the clocked runs that both ways share took 97 to 159, so a
+  sample costs about half of what it did.
 
 Noise budget
 ------------
@@ -695,7 +831,11 @@ The CML swing falls below 600 mVppd where the resistors are fast and the supply 
   iref while every load is rppd, about 10 % lower at bcs, and the loss
   compounds through qdiv, its pre-driver and obuf. At the second crossing
   the XOR's gain fell to 0.96 mV a degree and one of two quad samples raised
-  err_trim. Not mended: tail currents that track the rppd loads (a bias of
-  V over an rppd resistor) or a replica swing loop in bias would hold the
-  swing. The cases stand in signoff/pending.
+  err_trim. The swing reference in bias now makes every CML tail follow the
+  rppd loads (bias, above): the first crossing reaches 734.6 mVppd, and the
+  second rises to 525.9 mVppd and is still listed in signoff/pending.
+
+At ss, -40 C and 1.14 V the divider passed only 7.8 GHz.
+  div2's self-biased converter starved cold. It now runs on a mirror of
+  div2's bias (div2, above), and the chain passes 9.2 GHz there.
 

@@ -44,23 +44,36 @@ xload_dummy_p vdd vdd dummy_p vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6
 xload_dummy_n vdd vdd dummy_n vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
 * CML to CMOS
-* pseudo-differential amplifier, PMOS mirror
-* The gates are AC-coupled and biased through 30k from the mirror node and from
-* the output, so both branches sit at the self-biased point of an inverter.
-xcouple_p slave_p amp_gate_p cap_cmim w=6u l=6u
-xcouple_n slave_n amp_gate_n cap_cmim w=6u l=6u
-xbias_amp_n amp_gate_n amp_mirror vss rppd w=0.5u l=57u
-xbias_amp_p amp_gate_p amp_out vss rppd w=0.5u l=57u
-xamp_n amp_mirror amp_gate_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xamp_p amp_out amp_gate_p vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmirror_n amp_mirror amp_mirror vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xmirror_p amp_out amp_mirror vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-* 2:3 ratio: trips at the amplifier's mean output, for 50 % duty
-* 4u/6u: at ss, -40 C and 1.14 V the amplifier runs on a fifth of its typical
-* current and amp_out swings only 0.6 V, so the driver's own width has to keep
-* d2's edges short into div8's 9 fF.
-xdrive_n d2 amp_out vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdrive_p d2 amp_out vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* The stage's current comes from ib_div2, since a self-biased inverter
+* amplifier starves at ss, -40 C and 1.14 V, where Vtn + Vtp is about vdd.
+* The pair is DC-coupled, so it gets the slave's common mode near vdd - 0.2 V
+* as gate drive, and the mirrors give the output a rail-to-rail swing that the
+* pair's own drains, a Vgs below the slave, could not reach.
+* 16u/0.5u: three copies of ib_div2 at the tail's lower Vds, 180 uA at typical
+xtail_convert convert_tail ib_div2 vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* 6u: fully steers from the slave's 0.5 Vppd at ss, -40 C and 8.8 GHz
+xpair_p load_p slave_p convert_tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xpair_n load_n slave_n convert_tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* 6u PMOS diodes: at ss, -40 C they sit near 0.47 V at the crossing, 0.17 V
+* above the tail, so the pair still steers there
+xload_p load_p load_p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xload_n load_n load_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* unit copies: pair_p's current pulls amp_out up, pair_n's pulls it down
+xcopy_up amp_out load_p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xcopy_down sink load_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xsink_diode sink sink vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xsink amp_out sink vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* CMOS driver of d2
+* 1u/2.5u: a light load on amp_out, tripping near the middle of its swing
+xpre_n pre amp_out vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpre_p pre amp_out vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* 20k around the first inverter centres amp_out on its trip point. Much
+* less loads amp_out, and at ss, -40 C d2's edges slow down.
+xfeedback amp_out pre vss rppd w=0.5u l=38.5u
+* 2u/3.5u: d2 edges under 70 ps into div8's 9 fF at slow
+xdrive_n d2 pre vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdrive_p d2 pre vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 
 * wire estimate
 cw_i_p i_p vss 1f
@@ -70,10 +83,12 @@ cw_q_n q_n vss 1f
 cw_d2 d2 vss 1f
 cw_ib_div2 ib_div2 vss 2.5f
 cw_vdd vdd vss 5.5f
-cw_amp_gate_n amp_gate_n vss 1.5f
-cw_amp_gate_p amp_gate_p vss 1.5f
-cw_amp_mirror amp_mirror vss 2.5f
+cw_convert_tail convert_tail vss 1.5f
+cw_load_p load_p vss 2f
+cw_load_n load_n vss 2f
+cw_sink sink vss 1.5f
 cw_amp_out amp_out vss 2.5f
+cw_pre pre vss 1.5f
 cw_dummy_n dummy_n vss 1.5f
 cw_dummy_p dummy_p vss 1.5f
 cw_hold_master hold_master vss 1.5f

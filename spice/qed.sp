@@ -4,11 +4,11 @@
 * dec is high when Q lags I by more than 90 degrees (chop and swap low). A higher
 * ofs or xofs code makes dec high less likely.
 
-* bias mirror, 50u in, 12x into each XOR tail
+* bias mirror, 60u from the swing reference, 12x into each XOR tail
 * The diode and every tail share the enable switch source, so the mirror stays exact
 * and nothing conducts with qed_en low.
 xbias ib_qed ib_qed sink vss sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* 36u/0.3u: 0.6 mA, 12 fingers of the diode
+* 36u/0.3u: 0.72 mA, 12 fingers of the diode
 xtail_a tail_a ib_qed sink vss sg13_lv_nmos w=36u l=0.3u ng=12 as=7.74p ad=6.84p ps=47.16u pd=40.56u
 xtail_b tail_b ib_qed sink vss sg13_lv_nmos w=36u l=0.3u ng=12 as=7.74p ad=6.84p ps=47.16u pd=40.56u
 * 32u: about 25 mV at 1.45 mA
@@ -68,17 +68,18 @@ xload_n vdd xor_n vss rppd w=4u l=5.25u
 * We use binary-weighted unit sinks, each steered whole to one load. The common mode
 * then stays put, a code step is two units at every code, and the trim is monotonic by
 * construction. One unit always on xor_n puts the zero at code 16.
-* The bank copies ib_qed through a PMOS mirror. The copy's drain follows the PMOS
-* diode, and its channel-length modulation offsets the spread of the loads' rppd, so
-* the step stays within 2 % over the corners.
-* 3u/0.3u: the bias diode itself, 50 uA
-xdac_copy dac_mirror ib_qed sink vss sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* six fingers in, two out: 17 uA into the bank
+* The bank copies ib_qed through a PMOS mirror. ib_qed comes from the swing
+* reference, so the copy must follow it exactly: xdac_cascode (at the end of the
+* file) holds the copy's drain near the diode's, because the PMOS diode's voltage
+* moves with vdd and both thresholds and a plain copy spread the step by 14 %.
+* 3u/0.3u: the bias diode itself, about 60 uA
+xdac_copy dac_copy ib_qed sink vss sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* six fingers in, two out: 20 uA into the bank
 xdac_mirror dac_mirror dac_mirror vdd vdd sg13_lv_pmos w=12u l=1u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 xdac_source dac_gate dac_mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* 15 fingers of 1u/4u: 1.1 uA a unit, 0.74 mV a step at the average. The long unit
-* keeps its current flat against its drain voltage.
-xdac_bank dac_gate dac_gate sink vss sg13_lv_nmos w=15u l=4u ng=15 as=3.34p ad=2.66p ps=24.68u pd=19.32u
+* 13 fingers of 1u/4u: 1.5 uA a unit, 0.82 mV a step at the average at typical.
+* The long unit keeps its current flat against its drain voltage.
+xdac_bank dac_gate dac_gate sink vss sg13_lv_nmos w=13u l=4u ng=13 as=2.96p ad=2.28p ps=21.92u pd=16.56u
 xdac_unit_0 dac_0 dac_gate sink vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdac_unit_1 dac_1 dac_gate sink vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xdac_unit_2 dac_2 dac_gate sink vss sg13_lv_nmos w=4u l=4u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
@@ -124,12 +125,12 @@ xaverage_2n avg_n vss cap_cmim w=18.2u l=18.2u
 * Its loads put amp_p and amp_n at the average's common mode, so the chopper and
 * comparator behind it keep their operating point. Its offset lies between the two
 * swaps, where the input swap cancels it and xofs trims it.
-* 6u/0.3u: 100 uA, two fingers of the diode
+* 6u/0.3u: 120 uA, two fingers of the diode
 xpre_tail tail_pre ib_qed sink vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 * 16u/1u: 1 mV sigma, the comparator's own pair, about 2.2 of gain
 xpre_p amp_n avg_p tail_pre vss sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 xpre_n amp_p avg_n tail_pre vss sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-* 4 kOhm: 0.2 V at 50 uA
+* 4 kOhm: 0.24 V at 60 uA
 xpre_load_p vdd amp_p vss rppd w=1u l=15.3u
 xpre_load_n vdd amp_n vss rppd w=1u l=15.3u
 * The comparator's gates draw about 100 fC at each clk edge. These 500 fF caps hold
@@ -179,14 +180,16 @@ xreset_inner_n inner_n eval vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p 
 * offset trim, MOS caps from inner_n to the ofs lines
 * A unit is on while its bit is low, so a higher code leaves inner_n lighter and
 * raises the threshold. inner_p carries 15 units on and 16 off, as inner_n at code 16.
-xtrim_4 ofs4 inner_n ofs4 vss sg13_lv_nmos w=7.2u l=0.13u as=2.448p ad=2.448p ps=15.08u pd=15.08u
-xtrim_3 ofs3 inner_n ofs3 vss sg13_lv_nmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u
-xtrim_2 ofs2 inner_n ofs2 vss sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
-xtrim_1 ofs1 inner_n ofs1 vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
-xtrim_0 ofs0 inner_n ofs0 vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+* 0.9u units: about 0.23 mV a code at the XOR output, a third of an xofs step, and
+* +-3.7 mV of range, which the comparator's spread of offsets needs.
+xtrim_4 ofs4 inner_n ofs4 vss sg13_lv_nmos w=14.4u l=0.13u as=4.896p ad=4.896p ps=29.48u pd=29.48u
+xtrim_3 ofs3 inner_n ofs3 vss sg13_lv_nmos w=7.2u l=0.13u as=2.448p ad=2.448p ps=15.08u pd=15.08u
+xtrim_2 ofs2 inner_n ofs2 vss sg13_lv_nmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+xtrim_1 ofs1 inner_n ofs1 vss sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xtrim_0 ofs0 inner_n ofs0 vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 * match_on carries 0.75u more for the wire of the three extra gates on inner_n
-xmatch_on vss inner_p vss vss sg13_lv_nmos w=7.5u l=0.13u as=2.55p ad=2.55p ps=15.68u pd=15.68u
-xmatch_off vdd inner_p vdd vss sg13_lv_nmos w=7.2u l=0.13u as=2.448p ad=2.448p ps=15.08u pd=15.08u
+xmatch_on vss inner_p vss vss sg13_lv_nmos w=14.25u l=0.13u as=4.845p ad=4.845p ps=29.18u pd=29.18u
+xmatch_off vdd inner_p vdd vss sg13_lv_nmos w=14.4u l=0.13u as=4.896p ad=4.896p ps=29.48u pd=29.48u
 * inner node load, sets the trim step
 xinner_load_p inner_p vss cap_cmim w=11.49u l=11.49u
 xinner_load_n inner_n vss cap_cmim w=11.49u l=11.49u
@@ -202,6 +205,22 @@ xreset dec_b out_p vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u 
 xhold_n dec dec_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xhold_b dec_b dec vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xkeep dec dec_b vdd vdd sg13_lv_pmos w=0.5u l=0.26u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* comparator input holds
+* Behind the chopper's 2u switches alone, the comparator's kick and the switches'
+* mismatch gave it up to 4.3 mV more offset than the shorted-input search saw, and up
+* to 7 mV more in one chop state than in the other. 500 fF on each input take the
+* kick, so the offset read through the chopper stays within about a code of the
+* shorted one. They sit last so that the kit's mismatch draws of every other device
+* stay in place.
+xcmp_hold_p cmp_p vss cap_cmim w=18.2u l=18.2u
+xcmp_hold_n cmp_n vss cap_cmim w=18.2u l=18.2u
+
+* DAC copy cascode
+* 48u/0.3u self-cascode on the diode's gate: a stacked cascode needs about
+* 1.27 V at ss, -40 C, more than vdd. Listed last so that every other device
+* keeps its mismatch draw.
+xdac_cascode dac_mirror ib_qed dac_copy vss sg13_lv_nmos w=48u l=0.3u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
 
 * wire load estimate, 0.5 fF a pin
 cw_a_left a_left vss 1.5f
@@ -275,4 +294,5 @@ cw_xofs_b_3 xofs_b_3 vss 1.5f
 cw_xofs_b_4 xofs_b_4 vss 1.5f
 cw_xor_n xor_n vss 5f
 cw_xor_p xor_p vss 5f
+cw_dac_copy dac_copy vss 1f
 .ends

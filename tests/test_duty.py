@@ -192,8 +192,10 @@ def test_duty_bench_picks_q_when_q_is_worse(capsys):
 def test_unloaded_circuit_leaves_out_div2_and_qed():
     corner = FakeCorner(synthetic_run())
     text = qd.circuit(corner, divider=False, detector=False)
-    for name in ("xdiv2 ", "xdiv8_first ", "xqed ", "ib_div2", "ib_qed", "xdiv2.master_p"):
+    for name in ("xdiv2 ", "xdiv8_first ", "xqed ", "xdiv2.master_p"):
         assert name not in text
+    for net in ("ib_div2", "ib_qed"):
+        assert [line.split()[0] for line in text.splitlines() if f" {net} " in line] == ["xbias", f"cw_{net}"]
     assert "xqdiv " in text and text.count("lane_load") == 4
 
 

@@ -251,6 +251,73 @@ def test_detector_offsets_refuse_missing_points():
         quad.detector_offsets(SKEWS, averages, swapped[:2] + [float("nan")], 0.0, 0.0)
 
 
+# shorted-input decisions
+
+def test_shorted_decisions_read_each_code(tmp_path):
+    highs = [k >= 19 for k in range(32)]
+    table = comparator_table([0.0] * 32, highs)
+    keep = table["time"] < 2e-9 + 31 * 8e-9 + 7e-9
+    table = {name: column[keep] for name, column in table.items()}
+
+    class Folder(Corner):
+        folder = tmp_path
+
+    columns = ["time", "xor", "v(dec)", "v(clk)"]
+    rows = "\n".join(" ".join(f"{table[name][k]:.9e}" for name in columns) for k in range(len(table["time"])))
+    (tmp_path / "shorted.txt").write_text(" ".join(columns) + "\n" + rows + "\n")
+    assert list(quad.shorted_decisions(Folder(), "shorted")) == highs
+    (tmp_path / "shorted.txt").write_text(" ".join(columns) + "\n" + rows[: len(rows) // 2] + "\n")
+    with pytest.raises(BenchError):
+        quad.shorted_decisions(Folder(), "shorted")
+
+
+# the comparator's own offset
+
+def test_comparator_offset_known_answer():
+    offset, degrees = quad.comparator_offset(1.0e-3, -3.0e-3, 2.5e-3)
+    assert offset == pytest.approx(2.0e-3)
+    assert degrees == pytest.approx(0.8)
+
+
+def test_comparator_offset_turns_with_the_thresholds():
+    offset, degrees = quad.comparator_offset(-3.0e-3, 1.0e-3, 2.5e-3)
+    assert offset == pytest.approx(-2.0e-3)
+    assert degrees == pytest.approx(-0.8)
+    assert quad.comparator_offset(1.0e-3, -3.0e-3, -2.5e-3)[1] == pytest.approx(-0.8)
+
+
+def test_comparator_offset_refuses_garbled_input():
+    with pytest.raises(BenchError):
+        quad.comparator_offset(float("nan"), 0.0, 2.5e-3)
+    with pytest.raises(BenchError):
+        quad.comparator_offset(1e-3, 0.0, 0.0)
+
+
+# decks: qed must draw its mismatch first in the whole circuit and in its own deck
+
+def instances(text):
+    return [line.split()[0] for line in text.splitlines() if line.startswith("x")]
+
+
+def test_detector_draws_first_and_bias_last_in_both_decks():
+    for text in (quad.qd.circuit(Corner()), quad.qd.detector_circuit(Corner())):
+        names = instances(text)
+        assert names[0] == "xqed"
+        assert names[-1] == "xbias"
+
+
+def test_detector_deck_holds_no_divider_and_rests_the_lanes():
+    text = quad.detector_body(Corner(), 0.99, quad.comparator_runs(Corner(), 16, "comparator"))
+    names = instances(text)
+    for name in ("xqdiv", "xobuf_i", "xobuf_q", "xdiv2", "xdiv8_first"):
+        assert name not in names
+    assert "vlane lane 0 1" in text
+    assert text.count("rlane_") == 4
+    assert "vinject_common inject_common 0 0.99" in text
+    assert "rinject_p inject_p xqed.xor_p 1\n" in text
+    assert "wrdata comparator.txt" in text and "wrdata straight_comparator.txt" in text
+
+
 # the harness's printed figures
 
 def test_harness_figures_read_every_name():

@@ -125,7 +125,8 @@ def test_analog_removes_every_code_source_and_the_clock():
         assert f"\nv{name} {name} 0 " not in text
     assert "vclock" not in text
     assert "vharmonic_p harmonic_p vdd sin(0 0.044" in text
-    assert f"pwl(0 {cosim.qd.STOPPED_BIAS:g}" in text
+    assert f"iqdiv vdd ib_qdiv pwl(0 {cosim.STOPPED_BIAS:g}" in text
+    assert "xbias iref ib_cp ib_vco idle_qdiv idle_div2 " in text
 
 
 def test_controller_instance_vectors():

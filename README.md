@@ -189,14 +189,18 @@ and 240 MHz.
 | vco | NMOS cross-coupled pair, 4-bit cap_cmim bank, three varactor slices fed from vctrl through a 2 kOhm and 75 fF filter | 22 | 4.0 mA |
 | coil | 1.0 nH centre-tapped pi model, Q = 10 at 8 GHz | 0 | 0 |
 | qdiv | CML master-slave divide-by-2 with clock-device tails, a CML pre-driver per phase, 5-bit trim banks on the pre-driver outputs selected by transmission gates | 71 | 8.35 mA |
-| div2 | CML divide-by-2 clocked by I, matched dummy input on Q, CML-to-CMOS | 28 | 1.64 mA |
+| div2 | CML divide-by-2 clocked by I, matched dummy input on Q, CML-to-CMOS stage on a mirror of its bias | 35 | 1.76 mA |
 | div8 | three TSPC divide-by-2 stages | 29 | 0.08 mA |
-| qed | symmetric Gilbert XOR pair with an input swap at the quads' gates and a 5-bit offset DAC into its loads, two-pole RC, preamplifier, chopper, StrongARM with 5-bit offset trim | 95 | 1.32 mA |
-| obuf | one-stage 4 mA CML buffer driven by qdiv's pre-driver, one each for I and Q | 4 | 4.05 mA |
-| bias | mirrors from iref, rppd dividers for vsearch and the varactor biases | 14 | 0.47 mA |
+| qed | symmetric Gilbert XOR pair with an input swap at the quads' gates and a 5-bit offset DAC into its loads, two-pole RC, preamplifier, chopper with 500 fF on the comparator's inputs, StrongARM with 5-bit offset trim | 96 | 1.42 mA |
+| obuf | one-stage CML buffer driven by qdiv's pre-driver, one each for I and Q | 4 | 5.33 mA |
+| bias | mirrors from iref for the pump, the oscillator's tail and qdiv; a swing reference that holds vdd/2 across a 10 kOhm rppd resistor and mirrors its current to div2 and qed (60 uA at typ) and obuf (70 uA); rppd dividers for vsearch and the varactor biases | 21 | 0.61 mA |
 
-The currents come from each block's own testbench at typical, not from the
-whole loop, whose supply figure is in the power row above.
+The currents of div2, qed, obuf and bias come from an operating point of
+the analog top at typical with the swing reference (vctrl held at 0.55 V,
+no clock), and the others from each block's own testbench at typical. None
+is from the whole loop, whose supply figure is in the power row above. The
+bias block's own figure includes every current it sources into the other
+blocks' mirrors.
 
 qdiv is the one drawn block (`layout/qdiv.py`, 63.2 by 94.9 um, 5993 um2).
 Its master latch, I pre-driver and I bank are the mirror image of the slave
