@@ -164,10 +164,11 @@ def detector_stages():
 def divider_stages():
     stages = [Stage("dividers", "div2_slave", ("xdiv2.slave_p", "xdiv2.slave_n", 0.0),
                     ((("xdiv2.master_p", "xdiv2.master_n", CML_DRIVE), ("div_i_p", "div_i_n", 0.0)),), "cml"),
-              Stage("dividers", "div2_amplifier", ("xdiv2.amp_out", "xdiv2.amp_mirror", 0.0),
-                    ((("xdiv2.amp_gate_p", "xdiv2.amp_gate_n", CML_DRIVE),),
-                     (("xdiv2.amp_gate_p", "xdiv2.amp_gate_n", -CML_DRIVE),))),
-              inverter("dividers", "div2_d2", "d2", "xdiv2.amp_out")]
+              Stage("dividers", "div2_amplifier", ("xdiv2.amp_out", "0", "half"),
+                    ((("xdiv2.slave_p", "xdiv2.slave_n", CML_DRIVE),),
+                     (("xdiv2.slave_p", "xdiv2.slave_n", -CML_DRIVE),))),
+              inverter("dividers", "div2_pre", "xdiv2.pre", "xdiv2.amp_out"),
+              inverter("dividers", "div2_d2", "d2", "xdiv2.pre")]
     for k, clock in ((1, "d2"), (2, "xdiv8.q1"), (3, "xdiv8.q2")):
         inner = f"xdiv8.xstage{k}"
         stages.append(Stage("dividers", f"div8_n2_{k}", (f"{inner}.n2", "0", "half"),

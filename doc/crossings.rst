@@ -73,51 +73,53 @@ bench that holds qdiv, the cells come from its extraction.
    * - Bench
      - Blocks
      - Runs at each crossing
-     - CPU-s, four crossings
+     - CPU-s, all its crossings
+   * - lock_short
+     - every analog block, ten cycles of the whole loop at 240 and 250 MHz
+     - 2, at slow_cold and slow_fast_passives only
+     - 1498.5
    * - quad
-     - qdiv, div2, div8, qed, obuf with lane loads
+     - qdiv, div2, div8, qed, obuf with lane loads, bias
      - 2 mismatch samples
-     - 2139.0
-   * - vco
-     - vco, coil, bias, qdiv as load
-     - 1
-     - 1114.5
+     - 2707.6
    * - divider
-     - qdiv, div2, div8, obuf with lane loads
+     - qdiv, div2, div8, obuf with lane loads, bias
      - 1
-     - 1100.7
+     - 2005.1
    * - qdiv_trim
-     - qdiv's trim banks
+     - qdiv's trim banks with div2, obuf and bias
      - 1
-     - 687.5
-   * - band_temperature
-     - vmon, vco, coil, qdiv, bias
-     - 1
-     - 659.5
+     - 1331.0
    * - duty
-     - qdiv, obuf with lane loads
+     - qdiv, div2, div8, qed, obuf with lane loads, bias
      - 8 mismatch samples
-     - 423.4
-   * - dead_zone
-     - ref_in, pfd, cp, lpf, vmon
+     - 584.2
+   * - swing_reference
+     - bias alone
      - 1
-     - 366.1
+     - 15.7
+   * - vco, band_temperature, dead_zone
+     - as in the earlier run
+     - not rerun
+     - 2140.1 in the earlier run
 
-signoff sim takes no single mismatch sample, so quad runs its first two.
-band_temperature sweeps the temperature itself, but it picks the band at
-the corner's temperature, so it runs at every crossing. At slow_cold that
-checks a band picked cold. The whole-loop benches (loop, lock_short, settle,
-startup, model) were not run at the crossings. The run took 6490.7 CPU-s in
-71 minutes on two cores. A whole signoff run shared the machine with it, so
-the times above are from a loaded machine.
+The run above took 8142 CPU-s on five cores, beside other simulations, so
+its times come from a loaded machine. lock_short runs only at the two
+crossings with the least headroom (ss and 1.14 V, cold with wcs passives and
+hot with bcs passives). vco, band_temperature and dead_zone were not rerun:
+the blocks they hold and the bias lines they take (iref copies, vsearch and
+the varactor biases) did not change, so their lines in
+``runs/crossings.csv`` come from the earlier run and say so. The settle,
+startup, model and loop benches were not run at the crossings.
 
 Results
 -------
 
-Every figure comes from the run of ``runs/crossings.csv``. Those of the
+Every figure comes from ``runs/crossings.csv``, after the swing reference,
+div2's mirrored converter and qed's comparator holds went in. Those of the
 benches that hold qdiv are extracted (qdiv from its layout, the other
-blocks as schematic), and dead_zone's are schematic. Sampled rows give the
-worst sample.
+blocks as schematic), lock_short, swing_reference and dead_zone are
+schematic. Sampled rows give the worst sample.
 
 .. list-table::
    :header-rows: 1
@@ -148,28 +150,28 @@ worst sample.
      - 103.1
    * - divider, highest input passed (GHz)
      - at least 8.8
-     - **7.8**
-     - 9.6
      - 9.2
+     - 9.6
+     - 9.6
      - 9.6
    * - divider, lowest input passed (GHz)
      - at most 7.0
      - 6.2
      - 6.2
-     - 7.0
+     - 6.6
      - 6.2
    * - trim range up / down (deg)
      - at least 6
-     - 8.50 / 8.41
-     - 6.37 / 6.32
-     - 6.39 / 6.36
-     - 8.53 / 8.43
+     - 8.32 / 8.23
+     - 6.25 / 6.20
+     - 6.31 / 6.27
+     - 8.36 / 8.27
    * - largest trim step (deg)
      - at most 0.35
-     - 0.330
-     - 0.238
-     - 0.236
-     - 0.337
+     - 0.324
+     - 0.233
+     - 0.233
+     - 0.331
    * - trim reversals
      - at most 0
      - 0
@@ -178,34 +180,82 @@ worst sample.
      - 0
    * - quadrature error after trim (deg)
      - at most 2.0 (stretch 1.0)
-     - 0.3598
-     - 0.3672
-     - 1.222 (**stretch missed**)
-     - 0.3595
+     - 0.1163
+     - 0.1617
+     - 0.5764
+     - 0.2559
    * - quadrature error before trim (deg)
      - reported
-     - 1.0461
-     - 1.1808
-     - 1.2213
-     - 1.0496
+     - 0.6619
+     - 0.2267
+     - 0.3150
+     - 0.8448
+   * - err_trim in the quad samples
+     - low
+     - 0 of 2
+     - 0 of 2
+     - 0 of 2
+     - 0 of 2
    * - lowest duty cycle of I and Q (%)
      - at least 48
-     - 49.401
-     - 49.418
-     - 49.535
-     - 49.501
+     - 49.392
+     - 49.319
+     - 49.078
+     - 49.483
    * - highest duty cycle of I and Q (%)
      - at most 52
-     - 50.692
-     - 50.769
-     - 50.992
-     - 50.536
+     - 50.724
+     - 50.598
+     - 50.676
+     - 50.559
    * - smallest swing at the lane loads, trim at zero (mVppd)
-     - at least 600
-     - 754.5
-     - **549.3**
-     - **421.3**
-     - 956.1
+     - at least 600 (target 660)
+     - 839.1
+     - 630.7
+     - **453.2**
+     - 1147.2
+   * - ten cycles from lock, ratio
+     - 31.95 to 32.05
+     - 32.024
+     -
+     - **no run at 240 MHz**
+     -
+   * - ten cycles from lock, vctrl correction (mV)
+     - at least 1.0
+     - 17.1
+     -
+     - **no run at 240 MHz**
+     -
+   * - vctrl ripple (mV)
+     - at most 5
+     - 1.46
+     -
+     - **no run at 240 MHz**
+     -
+   * - power (mW, 250 MHz)
+     - reported here
+     - 27.16
+     -
+     - 28.88
+     -
+   * - swing reference, largest line error (%)
+     - at most 3
+     - 0.90
+     - 1.19
+     - 0.91
+     - 1.39
+   * - swing reference, settling from pd (us)
+     - at most 1.63
+     - 0.306
+     - 0.288
+     - 0.346
+     - 0.253
+   * - swing reference, loop margin (deg)
+     - at least 45
+     - 71.6
+     - 80.9
+     - 81.5
+     - 69.3
    * - band held from -40 to 125 C, margin inside vmon (mV)
      - at least 10
      - 16.93
@@ -219,60 +269,61 @@ worst sample.
      - 1.254
      - 1.327
 
-Where the blocks stop
----------------------
+The quad rows at the crossings take two samples, so err_trim's 0 of 2 says
+less than the CI corners' 8 samples do. quad_error_stretch held at every
+crossing, and the worst state search ended 21.6 codes from zero (sample 1
+at slow_fast_passives), inside the bank's 31.
 
-The first crossings run found the feedback divider and the pump short at
-slow_cold. Both were mended before the run above. The rows that still miss
-stand open and have not been mended.
+What the crossings showed
+-------------------------
 
-**Feedback divider (mended).** div2's CML-to-CMOS amplifier is self-biased
-and runs on 38 uA at slow_cold against 203 uA at typ. Its 1u/1.5u output
-inverter then drove d2 only from 0.28 to 1.08 V, at 58.7 % duty, and div8's
-first TSPC stage could not precharge or discharge its n2 node within half a
-4 GHz period. Even from an ideal clock that stage divided only up to
-3.0 GHz at this crossing, so the first run's divider bench passed no point
-there. div8_first now has 5.0 um of clocked width in place of 1.9 um,
-div2's output inverter is 4u/6u, and div8's later stages have wider
-precharge and evaluate devices. The divider bench now divides from 6.2 to
-7.8 GHz at slow_cold, and its highest point at slow_fast_passives rose from
-7.8 to 9.2 GHz.
+**Swing (mended at three crossings, open at one).** Every CML tail was a
+fixed copy of iref while every CML load is rppd, so the swing followed the
+sheet resistance. The swing reference in bias now holds half of vdd across
+an rppd resistor as wide as qdiv's loads and feeds div2, qed and both
+buffers from it (the buffers at 7/6 of its current). fast_hot_low went from
+549.3 to 630.7 mVppd and the CI's slow corner to 660.4 (duty bench, 8
+samples). slow_fast_passives rose from 421.3 to 453.2 mVppd and still
+misses 600: qdiv's own latch swing saturates there, its tails and those of
+obuf and the XOR sit below their Vdsat, and the attempts recorded in
+``doc/failures.rst`` (more buffer current, qdiv at a share of the reference,
+qdiv on iref) each gave up more elsewhere. It stays listed.
 
-**Pump (mended).** The sink's cascode took its gate from bp and sat in
-triode at slow_cold, with xn at 48 mV and 120 uA down against 168 uA up.
-That static offset put the zero crossing of the net charge outside the
-dead_zone sweep, and the bench stopped before printing its row. The cascode
-gate now comes from a replica of the sink and cascode, fed from bp like the
-up source, and 0.5 pF from that gate to bp makes it follow the kick that an
-up pulse gives bp. dead_zone now runs at every crossing, with a smallest
-gain share of 1.230 at slow_cold.
+**qdiv on the reference (reverted).** On the reference, qdiv drew 62 uA at
+slow_fast_passives and stopped dividing at the low end: the divider's
+lowest passing input rose to 7.4 GHz, and in lock_short fb never left its
+first level at either reference end. qdiv's clock devices are its tails, so
+its range follows their current and not the swing. Its line went back to
+iref, and the divider then passes 6.6 GHz there.
 
-**Divider at slow_cold (open).** divider_max still misses at slow_cold. The
-bench steps from 7.8 GHz to 8.8 GHz, and 8.8 GHz slips. A copy of the deck
-run outside the record divided up to 8.4 GHz, above the oscillator's
-highest frequency there (8.189 GHz), so the divider now covers the lock
-range at this crossing but has less margin above it than the row asks
-for.
+**lock_short at slow_fast_passives and 240 MHz (open).** With qdiv back on
+iref the run at 250 MHz met its rows (ratio 32.028, correction 14.7 mV,
+ripple 1.18 mV, power 28.88 mW), but at 240 MHz
+(tank at 7.68 GHz and 0.85 V peak) fb fell once at 3.35 ns and never rose
+again within the start run's 6.67 ns, so the bench found no feedback edge.
+The divider bench's tank-like source divides from 6.6 GHz there, so the
+chain's range is not the cause by itself. The start from the kick, with
+qdiv at the low end of its range at this crossing, is the suspect. Not
+traced.
 
-**Output swing at fast_hot_low and slow_fast_passives (open).** The lane
-loads see 549.3 to 638.1 mVppd at fast_hot_low (4 of 8 samples below 600)
-and 421.3 to 491.5 mVppd at slow_fast_passives (all 8 below). The CML tails
-are fixed currents mirrored from iref, while every CML load is rppd, whose
-sheet resistance is about 10 % lower at bcs. The loss compounds through
-qdiv, its pre-driver and obuf, and the steering at each stage is weaker at
-125 C. The divider bench shows the same loss with the I bank full
-(429 mVppd at slow_fast_passives, 562 mVppd at fast_hot_low). A tail bias
-set by a voltage across an rppd resistor, or a replica loop that holds the
-swing, would make the swing track the loads.
+**Divider at slow_cold (mended).** div2's self-biased converter starved
+cold. It now runs on a copy of div2's own bias, and the chain passes
+9.2 GHz there (7.8 before).
 
-**Quadrature trim at slow_fast_passives (open).** The XOR's gain falls with
-the swing, and sample 1 raised err_trim. Its slope fell to 0.96 mV/deg
-(3.1 to 4.4 mV/deg at slow_cold and fast_slow_passives), so its 8.3 mV
-XOR-side offset became 8.7 degrees, and the four state searches ended at
--46.7, -36.9, +40.7 and +30.5 codes, beyond the bank's 31. The trimmed
-error (1.222 deg) meets the 2.0 degree row and misses the stretch row. At
-fast_hot_low, sample 1's worst state search ended at 30.0 codes, one code
-short of err_trim, with a slope of 1.6 mV/deg. The trim searches are extra
-lines of the record (``quad.err_trim`` and ``quad.state_code_worst`` for
-each sample). Because the XOR's gain follows the swing, this case is tied
-to the one above.
+**Quadrature trim at slow_fast_passives (mended).** The XOR's gain follows
+the swing, and the earlier run's sample 1 raised err_trim with a slope of
+0.96 mV a degree. The comparator's offset search now aims at the offset it
+shows through the chopper and ends inside its range, and neither sample
+raised err_trim (slopes 0.95 and 1.09 mV a degree, worst state search 21.6
+codes).
+
+**Tail headroom (open).** The 50 mV of Vds above Vdsat that the plan asks
+of every CML tail at ss, 125 C and 1.14 V with bcs passives is met by none
+of them: at the operating point qdiv's pre-driver tails sit 179 mV below
+Vdsat, obuf's 95 mV, the XOR tails 80 mV and qdiv's clock devices 75 to
+105 mV, and most already did on the fixed 50 uA. It needs the blocks' own
+tails and pairs resized, which for qdiv means a new layout.
+
+The first crossings run, before these changes, also found the pump's sink
+cascode in triode at slow_cold, mended then with a replica bias; dead_zone
+has run at every crossing since.

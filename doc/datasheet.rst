@@ -262,8 +262,14 @@ Supply
    regulator of its own.
 
 Bias reference
-   iref sinks 50 uA from a reference current source. Every block's bias is
-   mirrored from it, and pd turns every mirror off.
+   iref sinks 50 uA from a reference current source. The pump, the
+   oscillator's tail, vmon and qdiv are mirrored from it. div2, the
+   detector and both output buffers take their current from a swing
+   reference biased by iref, which holds half of vdd across an on-chip rppd
+   resistor, so their CML swing is a ratio of like resistors times vdd and
+   does not follow the sheet resistance or the temperature. pd turns every
+   mirror and the reference off, and the reference settles within 0.35 us
+   of pd falling (swing_reference bench, every corner).
 
 Reference
    CMOS levels at 240 to 250 MHz. The benches drive ref from a 50 ohm
@@ -446,8 +452,9 @@ corner.
 
 The crossings of supply, temperature and passives (slow transistors and
 cold, fast transistors and hot at low supply, and passives against
-transistors) were run once outside CI (``doc/crossings.rst``). There the
-output swing falls below 600 mVppd with fast resistors at 125 C and
-1.14 V, and at slow transistors and -40 C the divider bench passes only up
-to 7.8 GHz against the 8.8 GHz row, while a deck of the same chain divides
-to 8.4 GHz, above the oscillator's 8.19 GHz there.
+transistors) were run outside CI (``doc/crossings.rst``). The divider now
+passes 9.2 GHz at slow transistors and -40 C, and the swing holds 600 mVppd
+at three of the four crossings (630.7 mVppd at the lowest of them). With
+slow transistors at 125 C and 1.14 V and fast resistors it falls to
+453.2 mVppd, and there the whole loop at 240 MHz did not start dividing in
+its ten-cycle bench (at 250 MHz it met its rows). Both stay open.

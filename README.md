@@ -33,18 +33,26 @@ their timing, integration notes, the behavioural model and the results.
 
 ## Results
 
-Every figure below comes from one `signoff run` of `.ci/run` on a clean
-clone of commit 829d65c (8-core machine, empty HOME), with the bench and
-corner named. qdiv is simulated from its extraction in every bench that
-holds it ("extracted": qdiv from its layout, the other blocks as schematic),
-"schematic" figures are transistor blocks with estimated wiring, "model"
-figures come from the behavioural loop fitted to block runs at the same
-corner, "estimate" figures from the noise budget, "layout" figures from the
-controller's run through the stock OpenROAD flow, and "RTL" figures from the
-controller's benches. Where two figures share a cell they are at 240 and
-250 MHz. The duty and quadrature rows take the worst of 8 mismatch samples
-at each corner. All 36 spec items of `signoff/dawnquad.toml` passed and all
-three faults were caught, and `signoff/qdiv.toml` passed.
+The figures of vco, divider, model, startup, settle, lock_short and spur
+below come from the `signoff run` of the `.ci/run` of commit 7a13db7, which
+has the swing reference (8-core machine, empty HOME), and the smallest swing
+at slow from `signoff sim` of duty at slow on the same commit. The rows
+marked "829d65c" still give the `.ci/run` of commit 829d65c, from before the
+swing reference, div2's new converter and qed's comparator holds, because
+the run of 7a13db7 had not reached their benches when this was written
+(its noise bench failed on div2's renamed nodes, mended since). qdiv is
+simulated from its extraction in every bench that holds it ("extracted":
+qdiv from its layout, the other blocks as schematic), "schematic" figures
+are transistor blocks with estimated wiring, "model" figures come from the
+behavioural loop fitted to block runs at the same corner, "estimate" figures
+from the noise budget, "layout" figures from the controller's run through
+the stock OpenROAD flow, and "RTL" figures from the controller's benches.
+Where two figures share a cell they are at 240 and 250 MHz. The duty and
+quadrature rows take the worst of 8 mismatch samples at each corner. The
+swing reference's own rows (swing_reference bench, schematic) give a largest
+line error of 1.09 %, settling from pd within 0.29 to 0.38 us and a loop
+margin of 75.8 to 81.2 degrees over the three corners (`signoff sim` of the
+bench at each corner).
 
 | Row | Limit | typ | slow | fast | Bench, source |
 |---|---|---|---|---|---|
@@ -54,33 +62,33 @@ three faults were caught, and `signoff/qdiv.toml` passed.
 | qdiv alone, highest input divided by 2 at trim 31 (GHz) | at least 8.8 | | 10.4 (worst corner) | | qdiv_range, extracted |
 | divider, highest input passed (GHz) | at least 8.8 | 9.6 | 9.6 | 9.6 | divider, extracted |
 | divider, lowest input passed (GHz) | at most 7.0 | 6.2 | 6.2 | 6.2 | divider, extracted |
-| swing at the lane load with the I / Q bank full (mVppd) | | 778 / 779 | 618 / 619 | 801 / 802 | divider, extracted |
-| trim range up / down (deg) | at least 6 | 7.56 / 7.48 | 8.10 / 8.03 | 6.64 / 6.56 | qdiv_trim, extracted |
-| largest trim step (deg) | at most 0.35 | 0.291 | 0.321 | 0.265 | qdiv_trim, extracted |
-| trim reversals | at most 0 | 0 | 0 | 0 | qdiv_trim, extracted |
-| quadrature error after trim (deg) | at most 2.0 (stretch 1.0) | 0.301 | 0.827 | 0.228 | quad, extracted |
-| quadrature error before trim (deg) | reported | 1.244 | 1.158 | 1.377 | quad, extracted |
+| swing at the lane load with the I / Q bank full (mVppd) | | 917 / 917 | 639 / 639 | 1059 / 1058 | divider, extracted |
+| trim range up / down (deg) | at least 6 | 7.56 / 7.48 | 8.10 / 8.03 | 6.64 / 6.56 | qdiv_trim, extracted, 829d65c |
+| largest trim step (deg) | at most 0.35 | 0.291 | 0.321 | 0.265 | qdiv_trim, extracted, 829d65c |
+| trim reversals | at most 0 | 0 | 0 | 0 | qdiv_trim, extracted, 829d65c |
+| quadrature error after trim (deg) | at most 2.0 (stretch 1.0) | 0.301 | 0.827 | 0.228 | quad, extracted, 829d65c |
+| quadrature error before trim (deg) | reported | 1.244 | 1.158 | 1.377 | quad, extracted, 829d65c |
 | trim closed on transistors: final code against the sweep's quadrature code | within one step | -11 against -11.31 (0.076 deg) | | | quad-cosim (`make quad-cosim`, outside CI, sample 1, run before the divider and pump mends), extracted |
-| lowest duty cycle of I and Q (%) | at least 48 | 49.41 | 49.35 | 49.46 | duty, extracted |
-| highest duty cycle of I and Q (%) | at most 52 | 50.58 | 50.77 | 50.53 | duty, extracted |
-| smallest swing at the lane loads, trim at zero (mVppd) | at least 600 | 771.9 | 637.4 | 780.9 | duty, extracted |
-| phase margin (deg) | at least 55 | 67.7 / 67.8 | 68.1 / 67.8 | 65.8 / 66.4 | model, model |
+| lowest duty cycle of I and Q (%) | at least 48 | 49.41 | 49.35 | 49.46 | duty, extracted, 829d65c |
+| highest duty cycle of I and Q (%) | at most 52 | 50.58 | 50.77 | 50.53 | duty, extracted, 829d65c |
+| smallest swing at the lane loads, trim at zero (mVppd) | at least 600 | 771.9 (829d65c) | 660.4 (7a13db7, signoff sim) | 780.9 (829d65c) | duty, extracted |
+| phase margin (deg) | at least 55 | 67.6 / 67.7 | 68.3 / 68.0 | 65.7 / 66.4 | model, model |
 | loop bandwidth at 245 MHz (MHz) | 2.7 to 3.3 | 3.03 | | | model, model |
-| random jitter, 100 kHz to 100 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.301 / 0.316 | 0.342 / 0.355 | 0.282 / 0.296 | noise, estimate |
+| random jitter, 100 kHz to 100 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.301 / 0.316 | 0.342 / 0.355 | 0.282 / 0.296 | noise, estimate, 829d65c |
 | reference spur at the oscillator (dBc) | at most -42 | -63.96 / -60.76 | -56.28 / -55.49 | -67.91 / -67.12 | spur, schematic (Kvco with the extracted qdiv) |
 | reference spur at I and Q (dBc) | reported | -69.98 / -66.78 | -62.30 / -61.51 | -73.93 / -73.14 | spur, schematic |
 | static offset that nulls the pump's net charge (ps) | reported | -8.41 / -4.86 | -11.82 / -11.80 | 0.00 / -0.01 | spur, schematic |
 | start to lock with trim done (us) | at most 25 | 18.32 / 17.59 | 18.32 / 17.59 | 18.32 / 17.59 | startup, model |
-| settling error, last 40 cycles (ps) | at most 3 | 0.833 / 0.502 | 0.651 / 0.588 | 0.637 / 0.556 | settle, model |
-| lock error, last 40 cycles, 245 MHz (ps) | at most 3 | 1.792 | | | loop, extracted |
-| oscillator cycles per reference cycle, 245 MHz | 31.99 to 32.01 | 31.99940 | | | loop, extracted |
-| model against transistors, 245 MHz (% of step) | at most 20 | 6.86 | | | loop, model against extracted |
-| ten cycles from lock, ratio | 31.95 to 32.05 | 32.022 / 32.026 | 32.032 / 32.034 | 32.018 / 32.018 | lock_short, extracted |
-| ten cycles from lock, vctrl correction (mV) | at least 1.0 | 13.9 / 12.8 | 15.4 / 15.8 | 12.1 / 12.6 | lock_short, extracted |
-| vctrl ripple at twice the oscillator frequency (mV) | at most 5 | 1.46 / 1.21 | 0.99 / 0.96 | 1.60 / 1.50 | lock_short, extracted |
-| power (mW) | at most 40 at typ | 29.9 / 30.0 | 25.0 / 25.1 | 35.2 / 35.4 | lock_short, extracted |
-| dead zone, smallest incremental gain (share of pump current) | at least 0.5 | 1.24 | 1.25 | 1.33 | dead_zone, schematic |
-| band held from -40 to 125 C, margin inside vmon (mV) | at least 10 | 40.8 | 16.9 | 34.8 | band_temperature, extracted |
+| settling error, last 40 cycles (ps) | at most 3 | 0.867 / 0.502 | 0.707 / 0.589 | 0.667 / 0.556 | settle, model |
+| lock error, last 40 cycles, 245 MHz (ps) | at most 3 | 1.792 | | | loop, extracted, 829d65c |
+| oscillator cycles per reference cycle, 245 MHz | 31.99 to 32.01 | 31.99940 | | | loop, extracted, 829d65c |
+| model against transistors, 245 MHz (% of step) | at most 20 | 6.86 | | | loop, model against extracted, 829d65c |
+| ten cycles from lock, ratio | 31.95 to 32.05 | 32.022 / 32.026 | 32.033 / 32.034 | 32.018 / 32.018 | lock_short, extracted |
+| ten cycles from lock, vctrl correction (mV) | at least 1.0 | 13.8 / 13.0 | 15.2 / 15.7 | 12.1 / 12.6 | lock_short, extracted |
+| vctrl ripple at twice the oscillator frequency (mV) | at most 5 | 1.45 / 1.21 | 0.99 / 0.96 | 1.60 / 1.49 | lock_short, extracted |
+| power (mW) | at most 40 at typ | 33.8 / 34.0 | 26.5 / 26.6 | 41.7 / 41.9 | lock_short, extracted |
+| dead zone, smallest incremental gain (share of pump current) | at least 0.5 | 1.24 | 1.25 | 1.33 | dead_zone, schematic, 829d65c |
+| band held from -40 to 125 C, margin inside vmon (mV) | at least 10 | 40.8 | 16.9 | 34.8 | band_temperature, extracted, 829d65c |
 | controller routing violations | at most 0 | 0 | | | flow, layout |
 | controller setup / hold slack with 5 % derate (ns) | at least 0 | | 0.254 / 0.302 | 1.378 / 0.097 | flow, layout (the flow's own slow and fast corners) |
 | logic bench failures / cases / unknowns after reset | 0 / at least 6 / 0 | 0 / 21 / 0 | | | logic, RTL |
@@ -88,15 +96,15 @@ three faults were caught, and `signoff/qdiv.toml` passed.
 The quad bench measures each sample's detector in its four swap states on
 transistors, lets dq_ctrl's own searches pick the codes in Verilator on a
 plant fitted to those runs, and confirms the skew at the lane loads at the
-picked code in both input-swap states (the worse one is the figure). Every
-one of its 24 runs ended, and err_trim stayed low in all of them. The
-four-state mean cancels the XOR cells' own offset (-6.0 to +7.9 mV, up to
-3.5 degrees at slow sample 1) and the comparator's. What is left is where
-the detector's zero sits against quadrature at the lane loads, set mostly by
-the mismatch of the input swap's switches, up to 0.83 degree at slow. Each
-state's search ended at most 17.0 codes from zero, inside the bank's 31.
-The comparator's offset search ran off its range in 4 of the 24 samples,
-which moves no row (`doc/failures.rst`).
+picked code in both input-swap states (the worse one is the figure). The
+XOR averages at three codes and the final confirmation run on the whole
+clocked circuit. The comparator's thresholds and its shorted-input offset
+search run on a deck of qed and bias alone, with the lanes held at DC and
+the test level forced at the XOR outputs, because they need no 8 GHz
+clock. qed is the first instance in both decks, so it draws the same
+mismatch in each. On 16 samples at slow and typ both ways gave thresholds
+within 0.05 mV (0.024 degree) and the same codes, xofs within one
+(`doc/failures.rst`). With 500 fF on the comparator's inputs its offset search ended inside its range in all 8 quad samples of the crossings run (ofs 11 to 22).
 
 The divider figures are the last passing points of a 0.4 GHz grid that ends
 at 9.6 and 6.2 GHz. The settle runs are 0.8 us long, and each agrees with
@@ -153,13 +161,16 @@ no tap cells). The flow's power report with clk at 125 MHz and fb at
 loads no typical corner. The flow's DRC and a KLayout DRC and LVS of its GDS
 were not run, and the flow's own `make lvs` fails as installed.
 
-The crossings of supply, temperature and passives were run once outside CI
-(`make crossings`, `doc/crossings.rst`). After the divider and the pump
-were mended for ss at -40 C and 1.14 V, four cases still miss a row there
-and stand in `signoff/pending`: divider_max at that crossing (7.8 GHz,
-although the lock range divides), the output swing with fast resistors at
-1.14 V and 125 C (549.3 and 421.3 mVppd), and one err_trim at the second of
-those crossings.
+The crossings of supply, temperature and passives were run outside CI
+(`make crossings`, `runs/crossings.csv`, `doc/crossings.rst`) after the
+swing reference, div2's mirrored converter and the comparator's input holds
+went in. The divider passes 9.2 GHz at ss, -40 C and 1.14 V, every quad
+sample kept err_trim low, and the swing holds 600 mVppd at three of the
+four crossings. Two cases stay open in `signoff/pending` at ss, 125 C and
+1.14 V with bcs passives: the swing there is 453.2 mVppd, and the whole
+loop's ten-cycle bench at 240 MHz found no feedback edge in its start run
+(at 250 MHz it met its rows). No CML tail there keeps the plan's 50 mV of
+headroom above Vdsat, which needs the blocks resized.
 
 The tuning curves, the lock transient and the phase noise come from the
 `signoff run --release` of the same commit, whose 39 figures equal those of
@@ -230,8 +241,8 @@ code (trim[5] high) loads Q and moves the skew positive.
 | hold | in | steers the pump currents away from vctrl and ties vctrl to vsearch |
 | chop, short | in | swap or short the comparator inputs (short also ties the preamplifier's inputs) |
 | swap | in | exchanges the inputs of both XOR cells' switching quads, which inverts the XOR's signal and keeps its offset |
-| ofs[4:0] | in | comparator offset, code 16 adds none, a higher code raises the threshold |
-| xofs[4:0] | in | XOR-side offset, a current DAC into the XOR loads, code 16 adds none, a higher code lowers the average by about 0.75 mV a step |
+| ofs[4:0] | in | comparator offset, code 16 adds none, a higher code raises the threshold by about 0.23 mV a code at the XOR output |
+| xofs[4:0] | in | XOR-side offset, a current DAC into the XOR loads, code 16 adds none, a higher code lowers the average by about 0.82 mV a step at typ |
 | qed_en | in | enables the quadrature detector |
 | pd | in | turns every bias current off |
 | narrow | in | moves both vmon thresholds 45 mV inwards at 1.2 V, for the acceptance window |
@@ -379,14 +390,15 @@ nodes extract at about 22 fF against 3 fF estimated, and its outputs at
 
 ## CI budget
 
-The `.ci/run` of commit 829d65c on a clean clone (8-core machine, empty
-HOME, nothing else simulating) took 3740 s in all: the Python tests, layout
-and extraction about 30 s, the spec rows of `signoff/dawnquad.toml` 3444 s
-and its faults 268 s after them, then `signoff/qdiv.toml` (spec 82 s,
-faults 3 s). Times are wall-clock seconds of one run (one corner, one
-sample), read from the times of each run folder's first and last files.
+The table is from the `.ci/run` of commit 829d65c on a clean clone (8-core
+machine, empty HOME, nothing else simulating), which took 3740 s in all:
+the Python tests, layout and extraction about 30 s, the spec rows of
+`signoff/dawnquad.toml` 3444 s and its faults 268 s after them, then
+`signoff/qdiv.toml` (spec 82 s, faults 3 s). Times are wall-clock seconds
+of one run (one corner, one sample), read from each run folder's files.
 Every ngspice run is one thread with eight runs on eight cores, so a run's
-wall time is its CPU time; the flow runs on two cores.
+wall time is its CPU time; the flow runs on two cores. The rows below the
+table give what the swing reference changed.
 
 | Bench | Runs | Seconds a run | CPU-s, all runs | What sets it |
 |---|---|---|---|---|
@@ -406,20 +418,35 @@ wall time is its CPU time; the flow runs on two cores.
 | duty | 24 (8 samples a corner) | 11 to 18 | 369 | 41 input cycles at 25 steps a cycle |
 | dead_zone | 3 | 99 to 103 | 304 | nine phase errors of 6.5 reference cycles |
 | logic | 1 | 13 | 13 | Verilator build and bench, Icarus reset test |
+| swing_reference | 3 | about 4 to 6 | about 15 | the bias block alone: an operating point, 3.2 us from pd falling at 1 ns steps, a loop-break .ac |
 
 The rows add up to about 27,300 CPU-s, 3410 s over eight cores, against
-the 3444 s that the rows took, so the check is now set by the total CPU and
-no longer by the loop's single run. The noise, spur and flow benches added
-about 4,300 CPU-s. The quad bench took 9579 CPU-s here against 7386 in the
-`.ci/run` of bbd368b with the same code for its circuits' detector, which
-is this machine's own drift between days plus the wider div2 output stage.
-At 62 minutes here the check misses the 60-minute aim on this machine. The
-landing's own CI ran the previous commit in 0.72 of this machine's time,
-which would put this check near 45 minutes there. A machine whose loop run
-takes 58 minutes, as the slower kind did, would need about 86 minutes,
-over the 75-minute aim. The largest cuts left are the quad bench's two
-threshold searches at ofs 16 (about a fifth of its time) and the settle
-bench's rerun at half the step.
+the 3444 s that the rows took, so the check is set by the total CPU and no
+longer by the loop's single run.
+
+The swing reference moved the budget in three ways. The quad bench's
+comparator runs now take a deck of qed and bias alone: on the ideal bias of
+the old benches that halved a sample (3993 to 2007 CPU-s for 8 samples at
+slow, 4656 to 2360 at typ, measured side by side on one invocation). The
+bias block that duty, quad, divider and qdiv_trim now carry in place of
+ideal current sources makes each of their decks about 1.5 times dearer
+(637 equations against 482 in quad's clocked deck, most of it the block's
+kit resistors and capacitors), so a quad sample on the bias block took 320
+to 391 CPU-s in `signoff sim` runs with the machine at a load of about 7,
+not half of the old 341 to 515. The divider and qdiv_trim decks grew by
+about 18 %. The swing_reference bench adds about 15 CPU-s.
+
+The `.ci/run` of 7a13db7 ran on a machine about 1.5 times slower than the
+one above (the unchanged vco bench took 1406 CPU-s against 950, settle 715
+to 808 s a run against 449 to 469), and its noise bench failed at every
+corner on div2's renamed converter nodes, which the next commit mends. Its
+completed runs took vco 1406, divider 1546, lock_short 3263, settle 4545,
+startup 2487, model 2055, spur 1723 and flow 766 CPU-s, and the whole check
+on that machine is heading for about 85 to 90 minutes, over the 75-minute
+aim. The levers left are the bias block's unused dividers in the CML
+benches (vsearch and the varactor biases), the quad light deck's 50 ps
+ceiling (a 200 ps ceiling gave the same thresholds within 0.1 mV on one
+sample at 0.62 of the time), and the settle bench's rerun at half the step.
 
 ## Layout of the repository
 
