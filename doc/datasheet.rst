@@ -396,7 +396,8 @@ schematic, "model" is the behavioural loop fitted at the same corner, and
    * - smallest swing at the lane loads (mVppd)
      - at least 600
      - 771.9
-     - 637.4
+     - 660.4 (``signoff sim`` of duty on 7a13db7, with the swing
+       reference)
      - 780.9
      - duty, extracted
    * - lock error on transistors, 245 MHz (ps)
@@ -425,10 +426,11 @@ schematic, "model" is the behavioural loop fitted at the same corner, and
      - spur, schematic
    * - power of the analog blocks (mW)
      - at most 40 at typ
-     - 29.9 / 30.0
-     - 25.0 / 25.1
-     - 35.2 / 35.4
-     - lock_short, extracted
+     - 33.8 / 34.0
+     - 26.5 / 26.6
+     - 41.7 / 41.9
+     - lock_short, extracted (the ``.ci/run`` of 7a13db7, with the swing
+       reference)
    * - power of dq_ctrl at 125 MHz (mW)
      - reported
      -
@@ -436,11 +438,11 @@ schematic, "model" is the behavioural loop fitted at the same corner, and
      - 6.39
      - flow, layout (the flow's slow and fast corners)
 
-The analog blocks and dq_ctrl together draw about 29 mW at the slow corner
-and 42 mW at the fast one (the flow's corners are at 1.08 and 1.32 V, the
+The analog blocks and dq_ctrl together draw about 31 mW at the slow corner
+and 48 mW at the fast one (the flow's corners are at 1.08 and 1.32 V, the
 analog ones at 1.14 and 1.26 V). The flow loads no typical corner, so the
 typical total is the analog figure plus something between the two
-controller figures, about 35 mW. dq_ctrl's layout holds 2,774 standard
+controller figures, about 39 mW. dq_ctrl's layout holds 2,774 standard
 cells in 39,739 um2 (flow bench).
 
 The jitter is an estimate from .noise of the pump, filter, varactor filter,
