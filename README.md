@@ -33,8 +33,9 @@ their timing, integration notes, the behavioural model and the results.
 
 ## Results
 
-The figures of vco, divider, model, startup, settle, lock_short and spur
-below come from the `signoff run` of the `.ci/run` of commit 7a13db7, which
+The figures of vco, divider, model, startup, settle, lock_short, spur, loop
+and quad at typ and slow below come from the `signoff run` of the `.ci/run`
+of commit 7a13db7, which
 has the swing reference (8-core machine, empty HOME), and the smallest swing
 at slow from `signoff sim` of duty at slow on the same commit. The rows
 marked "829d65c" still give the `.ci/run` of commit 829d65c, from before the
@@ -66,8 +67,8 @@ bench at each corner).
 | trim range up / down (deg) | at least 6 | 7.56 / 7.48 | 8.10 / 8.03 | 6.64 / 6.56 | qdiv_trim, extracted, 829d65c |
 | largest trim step (deg) | at most 0.35 | 0.291 | 0.321 | 0.265 | qdiv_trim, extracted, 829d65c |
 | trim reversals | at most 0 | 0 | 0 | 0 | qdiv_trim, extracted, 829d65c |
-| quadrature error after trim (deg) | at most 2.0 (stretch 1.0) | 0.301 | 0.827 | 0.228 | quad, extracted, 829d65c |
-| quadrature error before trim (deg) | reported | 1.244 | 1.158 | 1.377 | quad, extracted, 829d65c |
+| quadrature error after trim (deg) | at most 2.0 (stretch 1.0) | 0.396 | 0.387 | 0.228 (829d65c) | quad, extracted |
+| quadrature error before trim (deg) | reported | 0.699 | 0.561 | 1.377 (829d65c) | quad, extracted |
 | trim closed on transistors: final code against the sweep's quadrature code | within one step | -11 against -11.31 (0.076 deg) | | | quad-cosim (`make quad-cosim`, outside CI, sample 1, run before the divider and pump mends), extracted |
 | lowest duty cycle of I and Q (%) | at least 48 | 49.41 | 49.35 | 49.46 | duty, extracted, 829d65c |
 | highest duty cycle of I and Q (%) | at most 52 | 50.58 | 50.77 | 50.53 | duty, extracted, 829d65c |
@@ -80,9 +81,9 @@ bench at each corner).
 | static offset that nulls the pump's net charge (ps) | reported | -8.41 / -4.86 | -11.82 / -11.80 | 0.00 / -0.01 | spur, schematic |
 | start to lock with trim done (us) | at most 25 | 18.32 / 17.59 | 18.32 / 17.59 | 18.32 / 17.59 | startup, model |
 | settling error, last 40 cycles (ps) | at most 3 | 0.867 / 0.502 | 0.707 / 0.589 | 0.667 / 0.556 | settle, model |
-| lock error, last 40 cycles, 245 MHz (ps) | at most 3 | 1.792 | | | loop, extracted, 829d65c |
-| oscillator cycles per reference cycle, 245 MHz | 31.99 to 32.01 | 31.99940 | | | loop, extracted, 829d65c |
-| model against transistors, 245 MHz (% of step) | at most 20 | 6.86 | | | loop, model against extracted, 829d65c |
+| lock error, last 40 cycles, 245 MHz (ps) | at most 3 | 1.820 | | | loop, extracted |
+| oscillator cycles per reference cycle, 245 MHz | 31.99 to 32.01 | 31.99941 | | | loop, extracted |
+| model against transistors, 245 MHz (% of step) | at most 20 | 6.61 | | | loop, model against extracted |
 | ten cycles from lock, ratio | 31.95 to 32.05 | 32.022 / 32.026 | 32.033 / 32.034 | 32.018 / 32.018 | lock_short, extracted |
 | ten cycles from lock, vctrl correction (mV) | at least 1.0 | 13.8 / 13.0 | 15.2 / 15.7 | 12.1 / 12.6 | lock_short, extracted |
 | vctrl ripple at twice the oscillator frequency (mV) | at most 5 | 1.45 / 1.21 | 0.99 / 0.96 | 1.60 / 1.49 | lock_short, extracted |
