@@ -33,11 +33,9 @@ their timing, integration notes, the behavioural model and the results.
 
 ## Results
 
-The figures of vco, divider, model, startup, settle, lock_short, spur, loop
-and quad at typ and slow below come from the `signoff run` of the `.ci/run`
-of commit 7a13db7, which
-has the swing reference (8-core machine, empty HOME), and the smallest swing
-at slow from `signoff sim` of duty at slow on the same commit. The rows
+The figures of vco, divider, model, startup, settle, lock_short, spur, loop,
+quad and duty below come from the `signoff run` of the `.ci/run` of commit
+7a13db7, which has the swing reference (8-core machine, empty HOME). The rows
 marked "829d65c" still give the `.ci/run` of commit 829d65c, from before the
 swing reference, div2's new converter and qed's comparator holds, because
 the run of 7a13db7 had not reached their benches when this was written
@@ -67,12 +65,12 @@ bench at each corner).
 | trim range up / down (deg) | at least 6 | 7.56 / 7.48 | 8.10 / 8.03 | 6.64 / 6.56 | qdiv_trim, extracted, 829d65c |
 | largest trim step (deg) | at most 0.35 | 0.291 | 0.321 | 0.265 | qdiv_trim, extracted, 829d65c |
 | trim reversals | at most 0 | 0 | 0 | 0 | qdiv_trim, extracted, 829d65c |
-| quadrature error after trim (deg) | at most 2.0 (stretch 1.0) | 0.396 | 0.387 | 0.228 (829d65c) | quad, extracted |
-| quadrature error before trim (deg) | reported | 0.699 | 0.561 | 1.377 (829d65c) | quad, extracted |
+| quadrature error after trim (deg) | at most 2.0 (stretch 1.0) | 0.396 | 0.387 | 0.351 | quad, extracted |
+| quadrature error before trim (deg) | reported | 0.699 | 0.561 | 0.738 | quad, extracted |
 | trim closed on transistors: final code against the sweep's quadrature code | within one step | -11 against -11.31 (0.076 deg) | | | quad-cosim (`make quad-cosim`, outside CI, sample 1, run before the divider and pump mends), extracted |
-| lowest duty cycle of I and Q (%) | at least 48 | 49.41 | 49.35 | 49.46 | duty, extracted, 829d65c |
-| highest duty cycle of I and Q (%) | at most 52 | 50.58 | 50.77 | 50.53 | duty, extracted, 829d65c |
-| smallest swing at the lane loads, trim at zero (mVppd) | at least 600 | 771.9 (829d65c) | 660.4 (7a13db7, signoff sim) | 780.9 (829d65c) | duty, extracted |
+| lowest duty cycle of I and Q (%) | at least 48 | 49.41 | 49.30 | 49.51 | duty, extracted |
+| highest duty cycle of I and Q (%) | at most 52 | 50.65 | 50.76 | 50.60 | duty, extracted |
+| smallest swing at the lane loads, trim at zero (mVppd) | at least 600 | 912.0 | 660.4 | 1031.0 | duty, extracted |
 | phase margin (deg) | at least 55 | 67.6 / 67.7 | 68.3 / 68.0 | 65.7 / 66.4 | model, model |
 | loop bandwidth at 245 MHz (MHz) | 2.7 to 3.3 | 3.03 | | | model, model |
 | random jitter, 100 kHz to 100 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.301 / 0.316 | 0.342 / 0.355 | 0.282 / 0.296 | noise, estimate, 829d65c |
