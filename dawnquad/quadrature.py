@@ -115,6 +115,12 @@ BLOCK = ("xbias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q vse
          "pd vdd vss bias")
 
 
+def bench_sources(corner):
+    """The bias reference, code sources and comparator clock that every deck of the detector takes."""
+    return ["* bias reference", *bias_source(), "", "* codes", *code_sources(corner.vdd), "",
+            "* comparator clock", *clock_source(corner), ""]
+
+
 def detector_start(vdd):
     """The detector's filter starts at its common mode. From the XOR's static output at the operating point it
     would take 50 ns to come back."""
@@ -146,15 +152,7 @@ def circuit(corner, divider=True, detector=True):
         f"rdrive_p drive_p tank_p {SOURCE_IMPEDANCE:g}",
         f"rdrive_n drive_n tank_n {SOURCE_IMPEDANCE:g}",
         "",
-        "* bias reference",
-        *bias_source(),
-        "",
-        "* codes",
-        *code_sources(vdd),
-        "",
-        "* comparator clock",
-        *clock_source(corner),
-        "",
+        *bench_sources(corner),
         "* detector, dividers and buffers",
     ]
     if detector:
@@ -212,15 +210,7 @@ def detector_circuit(corner):
         f"vvdd vdd 0 {vdd:g}",
         "vvss vss 0 0",
         "",
-        "* bias reference",
-        *bias_source(),
-        "",
-        "* codes",
-        *code_sources(vdd),
-        "",
-        "* comparator clock",
-        *clock_source(corner),
-        "",
+        *bench_sources(corner),
         "* detector",
         DETECTOR,
         "",
