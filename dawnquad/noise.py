@@ -164,9 +164,12 @@ def detector_stages():
 def divider_stages():
     stages = [Stage("dividers", "div2_slave", ("xdiv2.slave_p", "xdiv2.slave_n", 0.0),
                     ((("xdiv2.master_p", "xdiv2.master_n", CML_DRIVE), ("div_i_p", "div_i_n", 0.0)),), "cml"),
+              # pre holds the level it had before the edge, so that the 20k
+              # feedback is a load at amp_out and not the first inverter's
+              # Miller gain, which hides amp_out's capacitance at 1 GHz
               Stage("dividers", "div2_amplifier", ("xdiv2.amp_out", "0", "half"),
-                    ((("xdiv2.slave_p", "xdiv2.slave_n", CML_DRIVE),),
-                     (("xdiv2.slave_p", "xdiv2.slave_n", -CML_DRIVE),))),
+                    ((("xdiv2.slave_p", "xdiv2.slave_n", CML_DRIVE), ("xdiv2.pre", "0", "vdd")),
+                     (("xdiv2.slave_p", "xdiv2.slave_n", -CML_DRIVE), ("xdiv2.pre", "0", 0.0)))),
               inverter("dividers", "div2_pre", "xdiv2.pre", "xdiv2.amp_out"),
               inverter("dividers", "div2_d2", "d2", "xdiv2.pre")]
     for k, clock in ((1, "d2"), (2, "xdiv8.q1"), (3, "xdiv8.q2")):

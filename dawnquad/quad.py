@@ -330,11 +330,9 @@ def read_thresholds(corner, name, swapped_table):
 
 
 def comparator_fit(corner, common):
-    """The comparator with its inputs shorted at every ofs code, then its thresholds at ofs 16."""
-    runs = [shorted_run(corner, "shorted")] + comparator_runs(corner, 16, "comparator")
-    swapped = corner.run("comparator", detector_body(corner, common, runs), COMPARATOR_COLUMNS)
-    straight, swapped = read_thresholds(corner, "comparator", swapped)
-    return {"shorted": shorted_decisions(corner, "shorted"), "straight": straight, "swapped": swapped}
+    """The comparator's decision with its inputs shorted at every ofs code."""
+    corner.run("shorted", detector_body(corner, common, [shorted_run(corner, "shorted")]), COMPARATOR_COLUMNS)
+    return {"shorted": shorted_decisions(corner, "shorted")}
 
 
 def thresholds(corner, ofs, common):
@@ -441,7 +439,6 @@ def report(measured, ofs, trimmed, picked, confirmed):
     code, xofs = picked["trim"], picked["xofs"]
     untrimmed = measured["clocks"][0]
     averages, swapped_averages = measured["averages"][0], measured["averages"][1]
-    straight_16, swapped_16 = measured["straight"][0], measured["swapped"][0]
     (straight, _, straight_dither), (swapped, _, swapped_dither) = trimmed
     offsets = detector_offsets(measured["skews"], averages, swapped_averages, straight, swapped)
     slope = offsets["slope"]
@@ -472,12 +469,9 @@ def report(measured, ofs, trimmed, picked, confirmed):
     # comparator: its own offset flips with chop, the mean does not
     print(f"ofs = {ofs}")
     print(f"ofs_saturated = {int(ofs_saturated(measured['shorted']))}")
-    for name, pair in (("untrimmed", (straight_16, swapped_16)), ("trimmed", (straight, swapped))):
-        offset, degrees = comparator_offset(*pair, slope)
-        print(f"offset_{name}_mv = {offset * 1e3:.4f}")
-        print(f"offset_{name}_deg = {degrees:.4f}")
-    print(f"threshold_straight_untrimmed_mv = {straight_16 * 1e3:.4f}")
-    print(f"threshold_swapped_untrimmed_mv = {swapped_16 * 1e3:.4f}")
+    offset, degrees = comparator_offset(straight, swapped, slope)
+    print(f"offset_trimmed_mv = {offset * 1e3:.4f}")
+    print(f"offset_trimmed_deg = {degrees:.4f}")
     print(f"threshold_straight_mv = {straight * 1e3:.4f}")
     print(f"threshold_swapped_mv = {swapped * 1e3:.4f}")
     print(f"dither_straight_mv = {straight_dither * 1e3:.4f}")
@@ -488,7 +482,6 @@ def report(measured, ofs, trimmed, picked, confirmed):
     for name in ("lane_offset", "swap_offset", "threshold_mean"):
         print(f"{name}_mv = {offsets[name] * 1e3:.4f}")
         print(f"{name}_deg = {offsets[name] / slope:.4f}")
-    print(f"threshold_mean_untrimmed_mv = {0.5 * (straight_16 + swapped_16) * 1e3:.4f}")
 
     # XOR-side trim
     print(f"xofs = {xofs}")

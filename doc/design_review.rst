@@ -44,11 +44,14 @@ table says so, and the part stands in ``signoff/pending``.
        the band search, and large input devices (sigma at most 1.5 mV).
      - qed carries the trim in the transistor loop. The ``logic`` bench case
        with a 3 degree offset and 3 degree drift ends at 0.08 degree. The
-       ``quad`` bench prints the comparator's offset before and after the
-       offset search that dq_ctrl picks on each mismatch sample. With the
-       preamplifier ahead of the chopper the figure after the search is the
-       preamplifier's own offset (-2.3 to +2.3 mV over 24 samples, extracted
-       qdiv), which the four-state search cancels (R26, R31).
+       ``quad`` bench prints, for each mismatch sample, the ofs code that
+       dq_ctrl's shorted-input search picks and the comparator's offset
+       left after it. Its threshold searches at ofs 16, which gave the
+       offset before the search, were dropped for the CI budget after the
+       swing reference. With the preamplifier ahead of the chopper the
+       figure after the search is the preamplifier's own offset (-2.3 to
+       +2.3 mV over 24 samples, extracted qdiv), which the four-state
+       search cancels (R26, R31).
    * - R3
      - A missing reference stops clk with lock high while DN rails vctrl.
      - breaks the specification

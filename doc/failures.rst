@@ -815,6 +815,17 @@ div2's slave latch came out with a 1.8 ns edge window.
   conductance, so a window taken as C/G was far too long. A CML stage's
   window now uses the level that the released output settles to.
 
+div2's converter output came out with a 1 ps edge window.
+  With amp_out forced at its trip point and pre left free, the 20 kOhm
+  feedback around the first inverter carried that inverter's gain into
+  amp_out's admittance. At 1 GHz its imaginary part read 0.25 to 0.94 fF, so
+  the window was 1 to 3 ps and the spectrum up to 200 GHz held only 34 % of
+  its noise power (noise bench at typ and 240 MHz). pre now holds the level
+  that it had before the edge, so the feedback is a plain load. amp_out then
+  reads 17 to 19 fF, a 56 ps window and 223 fs an edge, and random jitter at
+  typ is 0.299 and 0.314 ps at 240 and 250 MHz (``signoff sim`` noise, typ,
+  schematic with extracted qdiv).
+
 Spur bench
 ----------
 
