@@ -188,7 +188,10 @@ def loop_body(corner, name, band, vctrl, edges, stop, hold=0, extend=False):
 
     The detector's reset loop has a balanced operating point with both hold
     nodes near vdd/2 and both outputs high, which a transient from that
-    point never leaves. Its hold nodes start high, as after a reset.
+    point never leaves. Its hold nodes start high, as after a reset. div2's
+    master latch starts set apart, as qdiv's does, because from its balanced
+    point it needs about 3 ns of qdiv's full swing at ss, 125 C and 1.14 V
+    before it divides, and fb then misses the start run.
     """
     vdd = corner.vdd
     lanes = "\n".join(f"xlane_{pin} {pin} far_{pin} vss lane_load" for pin in ("i_p", "i_n", "q_p", "q_n"))
@@ -202,6 +205,7 @@ def loop_body(corner, name, band, vctrl, edges, stop, hold=0, extend=False):
             + f".ic v(xdut.vctrl)={vctrl:g} v(xdut.xlpf.n1)={vctrl:g}\n"
             + f".ic v(xdut.xpfd.up_hold)={vdd:g} v(xdut.xpfd.dn_hold)={vdd:g}\n"
             + kick("xdut.", vdd)
+            + f".ic v(xdut.xdiv2.master_p)={vdd - 0.1:g} v(xdut.xdiv2.master_n)={vdd - 0.3:g}\n"
             + CONTROL
             + f"save {SAVED}\n"
             + f"tran {STEP:g} {stop:g} 0 {STEP:g}\n"

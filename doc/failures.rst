@@ -852,3 +852,16 @@ At ss, -40 C and 1.14 V the divider passed only 7.8 GHz.
   div2's self-biased converter starved cold. It now runs on a mirror of
   div2's bias (div2, above), and the chain passes 9.2 GHz there.
 
+
+lock_short found no feedback edge at ss, 125 C and 1.14 V with bcs passives and 240 MHz.
+  The oscillator ran at 7.68 GHz with 0.85 V peak and qdiv was at full
+  swing by 2.25 ns, but div2's latches started exactly balanced and grew
+  only from the transient's numerical residue (about 1 uV, 3.3 times a
+  cycle). div2 reached full swing at 5.5 ns, and with d2 at mid-rail until
+  then div8 gave one false fb edge at 3.35 ns and the next one fell past the
+  6.67 ns start run. At 250 MHz the same start passed with 0.26 ns to spare.
+  The whole-loop decks now start div2's master latch set apart, as the
+  divider benches and qdiv's kick already did, and fb rises at 5.32 and
+  3.64 ns at the two reference ends (start run rerun with the dividers
+  saved, then the bench at both crossings and both ends). A real latch is
+  seeded by noise and mismatch far above 1 uV, so the circuit is unchanged.
