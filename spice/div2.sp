@@ -2,11 +2,14 @@
 .subckt div2 i_p i_n q_p q_n d2 ib_div2 vdd vss
 
 * bias mirror
-xbias ib_div2 ib_div2 vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* 20u diode, 3 uA/um at typical: every tail on it then stays 50 mV above
+* Vdsat at ss, 1.14 V and 125 C with bcs resistors, where the latch tails
+* sit near 0.24 V
+xbias ib_div2 ib_div2 vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 * tails of 6 units, 0.3 mA each, long L for output resistance
-xtail_master tail_master ib_div2 vss vss sg13_lv_nmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
-xtail_slave tail_slave ib_div2 vss vss sg13_lv_nmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
-xtail_dummy tail_dummy ib_div2 vss vss sg13_lv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+xtail_master tail_master ib_div2 vss vss sg13_lv_nmos w=120u l=0.5u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u
+xtail_slave tail_slave ib_div2 vss vss sg13_lv_nmos w=120u l=0.5u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u
+xtail_dummy tail_dummy ib_div2 vss vss sg13_lv_nmos w=240u l=0.5u ng=48 as=47.1p ad=45.6p ps=268.84u pd=258.24u
 
 * master latch, tracks while i_p is high
 * 6u clock pair: steers 0.3 mA from 300 mVppd at slow
@@ -49,8 +52,8 @@ xload_dummy_n vdd vdd dummy_n vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6
 * The pair is DC-coupled, so it gets the slave's common mode near vdd - 0.2 V
 * as gate drive, and the mirrors give the output a rail-to-rail swing that the
 * pair's own drains, a Vgs below the slave, could not reach.
-* 16u/0.5u: three copies of ib_div2 at the tail's lower Vds, 180 uA at typical
-xtail_convert convert_tail ib_div2 vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* 64u/0.5u: three copies of ib_div2 at the tail's lower Vds, 180 uA at typical
+xtail_convert convert_tail ib_div2 vss vss sg13_lv_nmos w=64u l=0.5u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 * 6u: fully steers from the slave's 0.5 Vppd at ss, -40 C and 8.8 GHz
 xpair_p load_p slave_p convert_tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 xpair_n load_n slave_n convert_tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
