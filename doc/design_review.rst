@@ -383,8 +383,11 @@ table says so, and the part stands in ``signoff/pending``.
        slow (duty bench) and 453.2 mVppd at ss, 125 C and 1.14 V with bcs
        passives, which
        stays listed in ``signoff/pending`` (case_crossings) with its
-       attempts in ``doc/failures.rst``. The tails' 50 mV of headroom there
-       is not met by any CML tail and needs the blocks resized.
+       attempts in ``doc/failures.rst``. Of the tails' 50 mV of headroom
+       there, div2's tails have it after a fourfold widening (+67 mV at the
+       worst instant). qdiv's, the XOR cells' and obuf's miss it, with three
+       attempts in ``doc/failures.rst``. Their fix raises the tail nodes and
+       needs qdiv drawn again, so it stays in case_crossings.
    * - R36
      - Quarter-rate pre-drivers hung on div2's 1.15 kOhm latch nodes would
        stop div2 below the lock range at ss, -40 C and 1.14 V. The

@@ -519,11 +519,38 @@ The swing at ss, 125 C and 1.14 V with bcs passives still misses 600 mVppd.
   and more buffer current (536 to 549 mVppd going from 72 to 83 uA). Each
   lost more elsewhere than it gained. qdiv's line later went back to iref
   for its divide range (below), which leaves the buffers' 7/6 share to
-  carry the swing, and the case is listed. Every CML tail there sits below its Vdsat at its operating point
-  (qdiv's pre-driver tails by 179 mV, obuf's by 95 mV, the XOR tails by
-  80 mV), and most of them already did with the fixed 50 uA, so the 50 mV of
-  headroom that the plan asks for needs the blocks' own tail and pair sizes
-  changed, not the bias.
+  carry the swing, and the case is listed. The largest lever left is qdiv's
+  pre-driver pair (below), which needs qdiv drawn again.
+
+Most CML tails sit below their Vdsat at ss, 125 C and 1.14 V with bcs passives.
+  At the worst instant of a transient (nominal models, 48 cycles, the kit's
+  vdss) the margins were: qdiv's clock devices, which are its latch tails,
+  -134 mV (track) and -176 mV (hold), its pre-driver tails -107 mV, div2's
+  latch tails -2 mV, the XOR tails -81 mV and obuf's tail -87 mV. Most of
+  them already sat there with the fixed 50 uA, so the bias cannot fix them.
+  div2's tails and their diode are now four times wider at the same current
+  (+67 mV there, +57 at the operating point, +81 at slow), and no duty or
+  divider figure moved (duty and divider benches at slow and at the
+  crossing). Three attempts on the other blocks fell short:
+
+  - obuf's diode and tail at twice and four times the width gave -67 and
+    -53 mV, and 10 mVppd more at the crossing. The tail's drain sits at
+    0.11 V, the input common mode less the pair's Vgs, below the 0.15 to
+    0.16 V that the kit's Vdsat reaches at 125 C. A 4.2 mm tail for that gain
+    was not kept. The tail node needs about 100 mV more, from qdiv's
+    pre-driver common mode or a wider input pair, which loads qdiv's trimmed
+    node.
+  - qed's diode, XOR tails, pre-amplifier tail and DAC copy at 2, 4 and 8
+    times gave -43, -16 and +1 mV, but the DAC's unit current fell 6, 14 and
+    24 %, because xdac_cascode pushed xdac_copy into triode at the lower
+    diode Vgs. Not kept. The XOR tails need a diode of their own and their
+    node about 60 mV higher.
+  - qdiv's pre-driver pair at 32u instead of 16u (a copy of the deck, not of
+    the drawn block) raised its tail's Vds from 0.196 to 0.264 V, the margin
+    from -108 to -40 mV and the lanes by about 90 mVppd. 50 mV would also
+    need the pre-driver tails at about 3.3 times on a diode of their own, and
+    the clock devices can only reach it with a tail of their own, a
+    three-high stack. Both mean drawing qdiv again.
 
 On the swing reference qdiv stopped dividing at ss, 125 C and 1.14 V with bcs passives.
   The reference gave ib_qdiv 62 uA there. With ideal sources qdiv divides at

@@ -199,7 +199,7 @@ and 240 MHz.
 | vco | NMOS cross-coupled pair, 4-bit cap_cmim bank, three varactor slices fed from vctrl through a 2 kOhm and 75 fF filter | 22 | 4.0 mA |
 | coil | 1.0 nH centre-tapped pi model, Q = 10 at 8 GHz | 0 | 0 |
 | qdiv | CML master-slave divide-by-2 with clock-device tails, a CML pre-driver per phase, 5-bit trim banks on the pre-driver outputs selected by transmission gates | 71 | 8.35 mA |
-| div2 | CML divide-by-2 clocked by I, matched dummy input on Q, CML-to-CMOS stage on a mirror of its bias | 35 | 1.76 mA |
+| div2 | CML divide-by-2 clocked by I, matched dummy input on Q, CML-to-CMOS stage on a mirror of its bias | 35 | 1.82 mA |
 | div8 | three TSPC divide-by-2 stages | 29 | 0.08 mA |
 | qed | symmetric Gilbert XOR pair with an input swap at the quads' gates and a 5-bit offset DAC into its loads, two-pole RC, preamplifier, chopper with 500 fF on the comparator's inputs, StrongARM with 5-bit offset trim | 96 | 1.42 mA |
 | obuf | one-stage CML buffer driven by qdiv's pre-driver, one each for I and Q | 4 | 5.33 mA |
