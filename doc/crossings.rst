@@ -77,46 +77,45 @@ bench that holds qdiv, the cells come from its extraction.
    * - lock_short
      - every analog block, ten cycles of the whole loop at 240 and 250 MHz
      - 2, at slow_cold and slow_fast_passives only
-     - 1498.5
+     - 2640.3
    * - quad
      - qdiv, div2, div8, qed, obuf with lane loads, bias
      - 2 mismatch samples
-     - 2707.6
+     - 1991.1
    * - divider
      - qdiv, div2, div8, obuf with lane loads, bias
      - 1
-     - 2005.1
+     - 2304.7
    * - qdiv_trim
      - qdiv's trim banks with div2, obuf and bias
      - 1
-     - 1331.0
+     - 1629.6
    * - duty
      - qdiv, div2, div8, qed, obuf with lane loads, bias
      - 8 mismatch samples
-     - 584.2
-   * - swing_reference
-     - bias alone
-     - 1
-     - 15.7
-   * - vco, band_temperature, dead_zone
-     - as in the earlier run
+     - 790.6
+   * - swing_reference, vco, band_temperature, dead_zone
+     - as in the earlier runs
      - not rerun
-     - 2140.1 in the earlier run
+     - 15.7 and 2140.1 in the earlier runs
 
-The run above took 8142 CPU-s on five cores, beside other simulations, so
-its times come from a loaded machine. lock_short runs only at the two
-crossings with the least headroom (ss and 1.14 V, cold with wcs passives and
-hot with bcs passives). vco, band_temperature and dead_zone were not rerun:
-the blocks they hold and the bias lines they take (iref copies, vsearch and
-the varactor biases) did not change, so their lines in
-``runs/crossings.csv`` come from the earlier run and say so. The settle,
-startup, model and loop benches were not run at the crossings.
+The run above (``python3 -m dawnquad.crossings run --bench lock_short
+--bench quad --bench divider --bench qdiv_trim --bench duty -j 8``) took
+9356 CPU-s on eight cores after div2's tails were widened and the whole-loop
+decks started div2 set apart. lock_short runs only at the two crossings
+with the least headroom (ss and 1.14 V, cold with wcs passives and hot with
+bcs passives). swing_reference, vco, band_temperature and dead_zone were not
+rerun: the blocks they hold and the bias lines they take did not change
+since their runs, so their lines in ``runs/crossings.csv`` come from the
+earlier runs and say so. The settle, startup, model and loop benches were
+not run at the crossings.
 
 Results
 -------
 
 Every figure comes from ``runs/crossings.csv``, after the swing reference,
-div2's mirrored converter and qed's comparator holds went in. Those of the
+div2's mirrored converter and wider tails and qed's comparator holds went
+in. Those of the
 benches that hold qdiv are extracted (qdiv from its layout, the other
 blocks as schematic), lock_short, swing_reference and dead_zone are
 schematic. Sampled rows give the worst sample.
@@ -180,16 +179,16 @@ schematic. Sampled rows give the worst sample.
      - 0
    * - quadrature error after trim (deg)
      - at most 2.0 (stretch 1.0)
-     - 0.1163
-     - 0.1617
-     - 0.5764
-     - 0.2559
+     - 0.1530
+     - 0.2247
+     - 0.6158
+     - 0.2321
    * - quadrature error before trim (deg)
      - reported
-     - 0.6619
-     - 0.2267
-     - 0.3150
-     - 0.8448
+     - 0.2045
+     - 0.1861
+     - 0.3549
+     - 0.2323
    * - err_trim in the quad samples
      - low
      - 0 of 2
@@ -198,45 +197,45 @@ schematic. Sampled rows give the worst sample.
      - 0 of 2
    * - lowest duty cycle of I and Q (%)
      - at least 48
-     - 49.392
-     - 49.319
+     - 49.388
+     - 49.317
      - 49.078
-     - 49.483
+     - 49.475
    * - highest duty cycle of I and Q (%)
      - at most 52
-     - 50.724
+     - 50.726
      - 50.598
      - 50.676
-     - 50.559
+     - 50.561
    * - smallest swing at the lane loads, trim at zero (mVppd)
      - at least 600 (target 660)
-     - 839.1
-     - 630.7
-     - **453.2**
-     - 1147.2
-   * - ten cycles from lock, ratio
+     - 837.4
+     - 630.4
+     - **453.1**
+     - 1145.5
+   * - ten cycles from lock, ratio (240 / 250 MHz)
      - 31.95 to 32.05
-     - 32.024
+     - 32.020 / 32.019
      -
-     - **no run at 240 MHz**
+     - 32.024 / 32.025
      -
-   * - ten cycles from lock, vctrl correction (mV)
+   * - ten cycles from lock, vctrl correction (mV, 240 / 250 MHz)
      - at least 1.0
-     - 17.1
+     - 16.2 / 16.8
      -
-     - **no run at 240 MHz**
+     - 15.8 / 16.4
      -
-   * - vctrl ripple (mV)
+   * - vctrl ripple (mV, 240 / 250 MHz)
      - at most 5
-     - 1.46
+     - 1.46 / 1.33
      -
-     - **no run at 240 MHz**
+     - 1.27 / 1.18
      -
    * - power (mW, 250 MHz)
      - reported here
-     - 27.16
+     - 27.14
      -
-     - 28.88
+     - 28.97
      -
    * - swing reference, largest line error (%)
      - at most 3
@@ -271,8 +270,11 @@ schematic. Sampled rows give the worst sample.
 
 The quad rows at the crossings take two samples, so err_trim's 0 of 2 says
 less than the CI corners' 8 samples do. quad_error_stretch held at every
-crossing, and the worst state search ended 21.6 codes from zero (sample 1
-at slow_fast_passives), inside the bank's 31.
+crossing, and the worst state search ended 21.5 codes from zero (sample 1
+at slow_fast_passives), inside the bank's 31. At slow_fast_passives the
+trimmed error (0.616 degree) is larger than the untrimmed one (0.355), as in
+the earlier run, with the XOR's gain at 0.95 and 1.08 mV a degree. That was
+not traced further.
 
 What the crossings showed
 -------------------------
@@ -282,12 +284,14 @@ fixed copy of iref while every CML load is rppd, so the swing followed the
 sheet resistance. The swing reference in bias now holds half of vdd across
 an rppd resistor as wide as qdiv's loads and feeds div2, qed and both
 buffers from it (the buffers at 7/6 of its current). fast_hot_low went from
-549.3 to 630.7 mVppd and the CI's slow corner to 660.4 (duty bench, 8
-samples). slow_fast_passives rose from 421.3 to 453.2 mVppd and still
+549.3 to 630.4 mVppd and the CI's slow corner to 660.4 (duty bench, 8
+samples). slow_fast_passives rose from 421.3 to 453.1 mVppd and still
 misses 600: qdiv's own latch swing saturates there, its tails and those of
 obuf and the XOR sit below their Vdsat, and the attempts recorded in
 ``doc/failures.rst`` (more buffer current, qdiv at a share of the reference,
-qdiv on iref) each gave up more elsewhere. It stays listed.
+qdiv on iref, a four times wider obuf tail) each gave up more elsewhere or
+too little. qdiv's pre-driver pair at twice its width gave about 90 mVppd
+more in a copy of the deck, which needs qdiv drawn again. It stays listed.
 
 **qdiv on the reference (reverted).** On the reference, qdiv drew 62 uA at
 slow_fast_passives and stopped dividing at the low end: the divider's
@@ -296,15 +300,14 @@ first level at either reference end. qdiv's clock devices are its tails, so
 its range follows their current and not the swing. Its line went back to
 iref, and the divider then passes 6.6 GHz there.
 
-**lock_short at slow_fast_passives and 240 MHz (open).** With qdiv back on
-iref the run at 250 MHz met its rows (ratio 32.028, correction 14.7 mV,
-ripple 1.18 mV, power 28.88 mW), but at 240 MHz
-(tank at 7.68 GHz and 0.85 V peak) fb fell once at 3.35 ns and never rose
-again within the start run's 6.67 ns, so the bench found no feedback edge.
-The divider bench's tank-like source divides from 6.6 GHz there, so the
-chain's range is not the cause by itself. The start from the kick, with
-qdiv at the low end of its range at this crossing, is the suspect. Not
-traced.
+**lock_short at slow_fast_passives and 240 MHz (mended in the bench).**
+In the earlier run fb fell once at 3.35 ns and never rose again within the
+start run's 6.67 ns. The oscillator ran at 7.68 GHz with 0.85 V peak and
+qdiv was at full swing by 2.25 ns, but div2's latches started exactly
+balanced, grew only from the transient's numerical residue and reached full
+swing at 5.5 ns. The whole-loop decks now start div2's master latch set
+apart, as qdiv's, and the bench meets its rows at both reference ends
+there.
 
 **Divider at slow_cold (mended).** div2's self-biased converter starved
 cold. It now runs on a copy of div2's own bias, and the chain passes
@@ -317,12 +320,13 @@ shows through the chopper and ends inside its range, and neither sample
 raised err_trim (slopes 0.95 and 1.09 mV a degree, worst state search 21.6
 codes).
 
-**Tail headroom (open).** The 50 mV of Vds above Vdsat that the plan asks
-of every CML tail at ss, 125 C and 1.14 V with bcs passives is met by none
-of them: at the operating point qdiv's pre-driver tails sit 179 mV below
-Vdsat, obuf's 95 mV, the XOR tails 80 mV and qdiv's clock devices 75 to
-105 mV, and most already did on the fixed 50 uA. It needs the blocks' own
-tails and pairs resized, which for qdiv means a new layout.
+**Tail headroom (met in div2, open elsewhere).** The plan asks for 50 mV of
+Vds above Vdsat in every CML tail at ss, 125 C and 1.14 V with bcs passives.
+At the worst instant of a transient, div2's tails, four times wider at the
+same current, keep 67 mV. qdiv's clock devices sit 134 and 176 mV below
+Vdsat, its pre-driver tails 107 mV, the XOR tails 81 mV and obuf's tail
+87 mV, and most already did on the fixed 50 uA. Their tail nodes need to
+rise, which for qdiv means a new layout (attempts in ``doc/failures.rst``).
 
 The first crossings run, before these changes, also found the pump's sink
 cascode in triode at slow_cold, mended then with a replica bias; dead_zone
