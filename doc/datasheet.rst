@@ -456,7 +456,8 @@ The crossings of supply, temperature and passives (slow transistors and
 cold, fast transistors and hot at low supply, and passives against
 transistors) were run outside CI (``doc/crossings.rst``). The divider now
 passes 9.2 GHz at slow transistors and -40 C, and the swing holds 600 mVppd
-at three of the four crossings (630.7 mVppd at the lowest of them). With
+at three of the four crossings (630.4 mVppd at the lowest of them). With
 slow transistors at 125 C and 1.14 V and fast resistors it falls to
-453.2 mVppd, and there the whole loop at 240 MHz did not start dividing in
-its ten-cycle bench (at 250 MHz it met its rows). Both stay open.
+453.1 mVppd, which stays open. The whole loop's ten-cycle bench meets its
+rows at that crossing and at slow transistors and -40 C, at both reference
+ends.

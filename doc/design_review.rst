@@ -380,7 +380,7 @@ table says so, and the part stands in ``signoff/pending``.
        _settle and _margin) and at the crossings; ``duty`` and ``quad`` at
        every corner; ``make crossings`` (``runs/crossings.csv``,
        ``doc/crossings.rst``). The worst of 8 samples gave 660.4 mVppd at
-       slow (duty bench) and 453.2 mVppd at ss, 125 C and 1.14 V with bcs
+       slow (duty bench) and 453.1 mVppd at ss, 125 C and 1.14 V with bcs
        passives, which
        stays listed in ``signoff/pending`` (case_crossings) with its
        attempts in ``doc/failures.rst``. Of the tails' 50 mV of headroom

@@ -509,7 +509,7 @@ A 32u/4u copy fell into triode on qdiv's line.
 The swing at ss, 125 C and 1.14 V with bcs passives still misses 600 mVppd.
   With the reference on every CML line it rose from 421.3 to 525.9 mVppd
   (duty bench at the slow_fast_passives crossing, worst of 8 samples,
-  extracted qdiv), and with qdiv back on iref (below) it is 453.2 mVppd
+  extracted qdiv), and with qdiv back on iref (below) it is 453.1 mVppd
   (crossings run). qdiv's
   latch swing saturates there near 742 mVppd, because the bcs coupling
   capacitors give only 0.38 Vpp of clock against 0.43 at slow and its tails

@@ -165,11 +165,13 @@ The crossings of supply, temperature and passives were run outside CI
 swing reference, div2's mirrored converter and the comparator's input holds
 went in. The divider passes 9.2 GHz at ss, -40 C and 1.14 V, every quad
 sample kept err_trim low, and the swing holds 600 mVppd at three of the
-four crossings. Two cases stay open in `signoff/pending` at ss, 125 C and
-1.14 V with bcs passives: the swing there is 453.2 mVppd, and the whole
-loop's ten-cycle bench at 240 MHz found no feedback edge in its start run
-(at 250 MHz it met its rows). No CML tail there keeps the plan's 50 mV of
-headroom above Vdsat, which needs the blocks resized.
+four crossings. The whole loop's ten-cycle bench meets its rows at ss,
+-40 C and 1.14 V and at ss, 125 C and 1.14 V with bcs passives, at both
+reference ends. At the second of these the swing is 453.1 mVppd, which
+stays open in `signoff/pending` (case_crossings). There div2's tails keep
+67 mV above Vdsat after a fourfold widening, while qdiv's, the XOR cells'
+and obuf's miss the plan's 50 mV and need their tail nodes raised, which
+for qdiv means drawing it again.
 
 The tuning curves, the lock transient and the phase noise come from the
 `signoff run --release` of the same commit, whose 39 figures equal those of
