@@ -522,6 +522,16 @@ The swing at ss, 125 C and 1.14 V with bcs passives still misses 600 mVppd.
   carry the swing, and the case is listed. The largest lever left is qdiv's
   pre-driver pair (below), which needs qdiv drawn again.
 
+The swing at ff, 125 C and 1.14 V with bcs passives meets 600 mVppd but not the 660 target.
+  It is 630.4 mVppd (crossings run, worst of 8 samples), 29.6 mVppd short.
+  qdiv stays on its fixed iref copy while its rppd loads sit about 10 %
+  low at bcs, so its latch and pre-driver swings fall there and obuf is
+  driven less fully at the hot, low-supply end. qdiv at 8/9 of the
+  reference gave 684 mVppd there, but it cost the slow corner 16 mVppd and
+  stopped qdiv dividing at ss, 125 C and 1.14 V with bcs passives (above).
+  The same pre-driver change that the slow_fast_passives case needs would
+  lift this crossing too.
+
 Most CML tails sit below their Vdsat at ss, 125 C and 1.14 V with bcs passives.
   At the worst instant of a transient (nominal models, 48 cycles, the kit's
   vdss) the margins were: qdiv's clock devices, which are its latch tails,
