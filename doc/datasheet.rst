@@ -81,7 +81,7 @@ Start to lock with the trim done took 17.6 to 18.3 us in the logic bench
 and 22.0 us in its case with one retry, against the specification's 25 us.
 The start-up model with every block fitted at its corner locked in
 18.32 us at 240 MHz and 17.59 us at 250 MHz at every corner (startup bench,
-model, ``.ci/run`` of commit 829d65c).
+model, ``.ci/run`` of commit b0976e2).
 
 Modes
 -----
@@ -330,7 +330,7 @@ Results
 -------
 
 Every figure below comes from ``signoff run`` in the ``.ci/run`` of commit
-829d65c unless it names another run. "Schematic" is transistor blocks with
+b0976e2. "Schematic" is transistor blocks with
 estimated wiring, "extracted" has qdiv from its layout and the rest as
 schematic, "model" is the behavioural loop fitted at the same corner, and
 "estimate" is the noise budget. Where a cell holds two figures they are at
@@ -359,9 +359,9 @@ schematic, "model" is the behavioural loop fitted at the same corner, and
      - vco, extracted
    * - phase margin (deg)
      - at least 55
-     - 67.7 / 67.8
-     - 68.1 / 67.8
-     - 65.8 / 66.4
+     - 67.7 / 67.7
+     - 68.3 / 68.0
+     - 65.7 / 66.4
      - model
    * - loop bandwidth at 245 MHz (MHz)
      - 2.7 to 3.3
@@ -377,60 +377,58 @@ schematic, "model" is the behavioural loop fitted at the same corner, and
      - startup, model
    * - quadrature error after trim, worst of 8 samples (deg)
      - at most 2.0
-     - 0.301
-     - 0.827
-     - 0.228
+     - 0.359
+     - 0.353
+     - 0.328
      - quad, extracted
    * - quadrature error before trim (deg)
      - reported
-     - 1.244
-     - 1.158
-     - 1.377
+     - 0.694
+     - 0.590
+     - 0.751
      - quad, extracted
    * - duty cycle of I and Q, worst of 8 samples (%)
      - 48 to 52
-     - 49.41 to 50.58
-     - 49.35 to 50.77
-     - 49.46 to 50.53
+     - 49.41 to 50.66
+     - 49.29 to 50.76
+     - 49.51 to 50.60
      - duty, extracted
    * - smallest swing at the lane loads (mVppd)
      - at least 600
-     - 771.9
-     - 660.4 (``signoff sim`` of duty on 7a13db7, with the swing
-       reference)
-     - 780.9
+     - 910.8
+     - 659.7
+     - 1030.5
      - duty, extracted
    * - lock error on transistors, 245 MHz (ps)
      - at most 3
-     - 1.792
+     - 1.706
      -
      -
      - loop, extracted
    * - random jitter, 100 kHz to 100 MHz (ps rms)
      - at most 1.5
-     - 0.301 / 0.316
-     - 0.342 / 0.355
-     - 0.282 / 0.296
+     - 0.297 / 0.311
+     - 0.341 / 0.353
+     - 0.277 / 0.290
      - noise, estimate
    * - reference spur at the oscillator (dBc)
      - at most -42
      - -63.96 / -60.76
-     - -56.28 / -55.49
-     - -67.91 / -67.12
+     - -56.27 / -55.48
+     - -67.90 / -67.12
      - spur, schematic
    * - reference spur at I and Q (dBc)
      - reported
      - -69.98 / -66.78
-     - -62.30 / -61.51
-     - -73.93 / -73.14
+     - -62.29 / -61.50
+     - -73.92 / -73.14
      - spur, schematic
    * - power of the analog blocks (mW)
      - at most 40 at typ
-     - 33.8 / 34.0
-     - 26.5 / 26.6
-     - 41.7 / 41.9
-     - lock_short, extracted (the ``.ci/run`` of 7a13db7, with the swing
-       reference)
+     - 33.9 / 34.1
+     - 26.6 / 26.7
+     - 41.9 / 42.0
+     - lock_short, extracted
    * - power of dq_ctrl at 125 MHz (mW)
      - reported
      -

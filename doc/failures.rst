@@ -504,7 +504,11 @@ A 32u/4u copy fell into triode on qdiv's line.
   samples. 70 uA on every line took qdiv to 72 uA at ss, 125 C and 1.14 V
   with bcs passives, where it stopped dividing. The buffers alone get 7/6 of
   the reference (70 uA at typical): 681.5 mVppd at slow, worst of 8 samples
-  (duty bench, extracted qdiv).
+  (duty bench, extracted qdiv). With qdiv back on iref (below) it was
+  660.4 mVppd, and after div2's tails were widened the ``.ci/run`` of
+  b0976e2 gave 659.7 (sample 1), 0.3 mVppd short of the 660 target and
+  59.7 above the row's 600. qdiv's own swing on iref sets it, as at the
+  crossings, and the qdiv pre-driver change below would lift it.
 
 The swing at ss, 125 C and 1.14 V with bcs passives still misses 600 mVppd.
   With the reference on every CML line it rose from 421.3 to 525.9 mVppd

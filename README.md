@@ -33,13 +33,12 @@ their timing, integration notes, the behavioural model and the results.
 
 ## Results
 
-The figures of vco, divider, model, startup, settle, lock_short, spur, loop,
-quad and duty below come from the `signoff run` of the `.ci/run` of commit
-7a13db7, which has the swing reference (8-core machine, empty HOME). The rows
-marked "829d65c" still give the `.ci/run` of commit 829d65c, from before the
-swing reference, div2's new converter and qed's comparator holds, because
-the run of 7a13db7 had not reached their benches when this was written
-(its noise bench failed on div2's renamed nodes, mended since). qdiv is
+The figures below come from the `signoff run` of the `.ci/run` of commit
+b0976e2 on a clean clone (8-core machine, empty HOME), with the swing
+reference, div2's mirrored converter and wider tails and qed's comparator
+holds. Its spec group ended FAIL only because two quarter-rate rows that
+fail nothing stood in `signoff/pending`, which the next commit mends; every
+other failed item was a quarter-rate row not built yet. qdiv is
 simulated from its extraction in every bench that holds it ("extracted":
 qdiv from its layout, the other blocks as schematic), "schematic" figures
 are transistor blocks with estimated wiring, "model" figures come from the
@@ -49,9 +48,8 @@ the stock OpenROAD flow, and "RTL" figures from the controller's benches.
 Where two figures share a cell they are at 240 and 250 MHz. The duty and
 quadrature rows take the worst of 8 mismatch samples at each corner. The
 swing reference's own rows (swing_reference bench, schematic) give a largest
-line error of 1.09 %, settling from pd within 0.29 to 0.38 us and a loop
-margin of 75.8 to 81.2 degrees over the three corners (`signoff sim` of the
-bench at each corner).
+line error of 1.24 %, settling from pd within 0.27 to 0.32 us and a loop
+margin of 73.2 to 79.5 degrees over the three corners.
 
 | Row | Limit | typ | slow | fast | Bench, source |
 |---|---|---|---|---|---|
@@ -61,33 +59,33 @@ bench at each corner).
 | qdiv alone, highest input divided by 2 at trim 31 (GHz) | at least 8.8 | | 10.4 (worst corner) | | qdiv_range, extracted |
 | divider, highest input passed (GHz) | at least 8.8 | 9.6 | 9.6 | 9.6 | divider, extracted |
 | divider, lowest input passed (GHz) | at most 7.0 | 6.2 | 6.2 | 6.2 | divider, extracted |
-| swing at the lane load with the I / Q bank full (mVppd) | | 917 / 917 | 639 / 639 | 1059 / 1058 | divider, extracted |
-| trim range up / down (deg) | at least 6 | 7.56 / 7.48 | 8.10 / 8.03 | 6.64 / 6.56 | qdiv_trim, extracted, 829d65c |
-| largest trim step (deg) | at most 0.35 | 0.291 | 0.321 | 0.265 | qdiv_trim, extracted, 829d65c |
-| trim reversals | at most 0 | 0 | 0 | 0 | qdiv_trim, extracted, 829d65c |
-| quadrature error after trim (deg) | at most 2.0 (stretch 1.0) | 0.396 | 0.387 | 0.351 | quad, extracted |
-| quadrature error before trim (deg) | reported | 0.699 | 0.561 | 0.738 | quad, extracted |
+| swing at the lane load with the I / Q bank full (mVppd) | | 916 / 916 | 639 / 638 | 1057 / 1057 | divider, extracted |
+| trim range up / down (deg) | at least 6 | 7.34 / 7.27 | 7.99 / 7.93 | 6.40 / 6.32 | qdiv_trim, extracted |
+| largest trim step (deg) | at most 0.35 | 0.282 | 0.317 | 0.255 | qdiv_trim, extracted |
+| trim reversals | at most 0 | 0 | 0 | 0 | qdiv_trim, extracted |
+| quadrature error after trim (deg) | at most 2.0 (stretch 1.0) | 0.359 | 0.353 | 0.328 | quad, extracted |
+| quadrature error before trim (deg) | reported | 0.694 | 0.590 | 0.751 | quad, extracted |
 | trim closed on transistors: final code against the sweep's quadrature code | within one step | -11 against -11.31 (0.076 deg) | | | quad-cosim (`make quad-cosim`, outside CI, sample 1, run before the divider and pump mends), extracted |
-| lowest duty cycle of I and Q (%) | at least 48 | 49.41 | 49.30 | 49.51 | duty, extracted |
+| lowest duty cycle of I and Q (%) | at least 48 | 49.41 | 49.29 | 49.51 | duty, extracted |
 | highest duty cycle of I and Q (%) | at most 52 | 50.65 | 50.76 | 50.60 | duty, extracted |
-| smallest swing at the lane loads, trim at zero (mVppd) | at least 600 | 912.0 | 660.4 | 1031.0 | duty, extracted |
-| phase margin (deg) | at least 55 | 67.6 / 67.7 | 68.3 / 68.0 | 65.7 / 66.4 | model, model |
+| smallest swing at the lane loads, trim at zero (mVppd) | at least 600 | 910.8 | 659.7 | 1030.5 | duty, extracted |
+| phase margin (deg) | at least 55 | 67.7 / 67.7 | 68.3 / 68.0 | 65.7 / 66.4 | model, model |
 | loop bandwidth at 245 MHz (MHz) | 2.7 to 3.3 | 3.03 | | | model, model |
-| random jitter, 100 kHz to 100 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.301 / 0.316 | 0.342 / 0.355 | 0.282 / 0.296 | noise, estimate, 829d65c |
-| reference spur at the oscillator (dBc) | at most -42 | -63.96 / -60.76 | -56.28 / -55.49 | -67.91 / -67.12 | spur, schematic (Kvco with the extracted qdiv) |
-| reference spur at I and Q (dBc) | reported | -69.98 / -66.78 | -62.30 / -61.51 | -73.93 / -73.14 | spur, schematic |
-| static offset that nulls the pump's net charge (ps) | reported | -8.41 / -4.86 | -11.82 / -11.80 | 0.00 / -0.01 | spur, schematic |
+| random jitter, 100 kHz to 100 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.297 / 0.311 | 0.341 / 0.353 | 0.277 / 0.290 | noise, estimate |
+| reference spur at the oscillator (dBc) | at most -42 | -63.96 / -60.76 | -56.27 / -55.48 | -67.90 / -67.12 | spur, schematic (Kvco with the extracted qdiv) |
+| reference spur at I and Q (dBc) | reported | -69.98 / -66.78 | -62.29 / -61.50 | -73.92 / -73.14 | spur, schematic |
+| static offset that nulls the pump's net charge (ps) | reported | -8.40 / -4.86 | -11.82 / -11.80 | 0.01 / -0.01 | spur, schematic |
 | start to lock with trim done (us) | at most 25 | 18.32 / 17.59 | 18.32 / 17.59 | 18.32 / 17.59 | startup, model |
-| settling error, last 40 cycles (ps) | at most 3 | 0.867 / 0.502 | 0.707 / 0.589 | 0.667 / 0.556 | settle, model |
-| lock error, last 40 cycles, 245 MHz (ps) | at most 3 | 1.820 | | | loop, extracted |
+| settling error, last 40 cycles (ps) | at most 3 | 0.899 / 0.502 | 0.675 / 0.589 | 0.601 / 0.555 | settle, model |
+| lock error, last 40 cycles, 245 MHz (ps) | at most 3 | 1.706 | | | loop, extracted |
 | oscillator cycles per reference cycle, 245 MHz | 31.99 to 32.01 | 31.99941 | | | loop, extracted |
-| model against transistors, 245 MHz (% of step) | at most 20 | 6.61 | | | loop, model against extracted |
-| ten cycles from lock, ratio | 31.95 to 32.05 | 32.022 / 32.026 | 32.033 / 32.034 | 32.018 / 32.018 | lock_short, extracted |
-| ten cycles from lock, vctrl correction (mV) | at least 1.0 | 13.8 / 13.0 | 15.2 / 15.7 | 12.1 / 12.6 | lock_short, extracted |
-| vctrl ripple at twice the oscillator frequency (mV) | at most 5 | 1.45 / 1.21 | 0.99 / 0.96 | 1.60 / 1.49 | lock_short, extracted |
-| power (mW) | at most 40 at typ | 33.8 / 34.0 | 26.5 / 26.6 | 41.7 / 41.9 | lock_short, extracted |
-| dead zone, smallest incremental gain (share of pump current) | at least 0.5 | 1.24 | 1.25 | 1.33 | dead_zone, schematic, 829d65c |
-| band held from -40 to 125 C, margin inside vmon (mV) | at least 10 | 40.8 | 16.9 | 34.8 | band_temperature, extracted, 829d65c |
+| model against transistors, 245 MHz (% of step) | at most 20 | 6.87 | | | loop, model against extracted |
+| ten cycles from lock, ratio | 31.95 to 32.05 | 32.019 / 32.023 | 32.030 / 32.032 | 32.016 / 32.015 | lock_short, extracted |
+| ten cycles from lock, vctrl correction (mV) | at least 1.0 | 14.7 / 14.2 | 17.0 / 17.6 | 12.6 / 13.1 | lock_short, extracted |
+| vctrl ripple at twice the oscillator frequency (mV) | at most 5 | 1.46 / 1.21 | 1.00 / 0.96 | 1.60 / 1.49 | lock_short, extracted |
+| power (mW) | at most 40 at typ | 33.9 / 34.1 | 26.6 / 26.7 | 41.9 / 42.0 | lock_short, extracted |
+| dead zone, smallest incremental gain (share of pump current) | at least 0.5 | 1.24 | 1.25 | 1.33 | dead_zone, schematic |
+| band held from -40 to 125 C, margin inside vmon (mV) | at least 10 | 40.8 | 16.9 | 34.8 | band_temperature, extracted |
 | controller routing violations | at most 0 | 0 | | | flow, layout |
 | controller setup / hold slack with 5 % derate (ns) | at least 0 | | 0.254 / 0.302 | 1.378 / 0.097 | flow, layout (the flow's own slow and fast corners) |
 | logic bench failures / cases / unknowns after reset | 0 / at least 6 / 0 | 0 / 21 / 0 | | | logic, RTL |
@@ -97,19 +95,21 @@ transistors, lets dq_ctrl's own searches pick the codes in Verilator on a
 plant fitted to those runs, and confirms the skew at the lane loads at the
 picked code in both input-swap states (the worse one is the figure). The
 XOR averages at three codes and the final confirmation run on the whole
-clocked circuit. The comparator's thresholds and its shorted-input offset
-search run on a deck of qed and bias alone, with the lanes held at DC and
-the test level forced at the XOR outputs, because they need no 8 GHz
-clock. qed is the first instance in both decks, so it draws the same
-mismatch in each. On 16 samples at slow and typ both ways gave thresholds
-within 0.05 mV (0.024 degree) and the same codes, xofs within one
-(`doc/failures.rst`). With 500 fF on the comparator's inputs its offset search ended inside its range in all 8 quad samples of the crossings run (ofs 11 to 22).
+clocked circuit. The comparator's shorted-input decisions and its
+thresholds at the ofs code that dq_ctrl picks run on a deck of qed and bias
+alone, with the lanes held at DC and the test level forced at the XOR
+outputs, because they need no 8 GHz clock. qed is the first instance in
+both decks, so it draws the same mismatch in each. On 16 samples at slow
+and typ both ways gave thresholds within 0.05 mV (0.024 degree) and the
+same codes, xofs within one (`doc/failures.rst`). With 500 fF on the
+comparator's inputs its offset search ended inside its range in all 24 CI
+samples (ofs 3 to 23) and all 8 of the crossings run (ofs 11 to 22).
 
 The divider figures are the last passing points of a 0.4 GHz grid that ends
 at 9.6 and 6.2 GHz. The settle runs are 0.8 us long, and each agrees with
 its rerun at half the step. The loop runs 0.5 us after its 108.8 ps step.
 The model settles faster over the first cycles than the transistors, by
-6.86 % of the step at most. The lock_short ratio sits above 32 because the
+6.87 % of the step at most. The lock_short ratio sits above 32 because the
 loop is catching up the 50 ps step within the ten cycles. The correction
 takes vctrl as its mean over the last oscillator cycle before each
 reference edge.
@@ -174,10 +174,9 @@ and obuf's miss the plan's 50 mV and need their tail nodes raised, which
 for qdiv means drawing it again.
 
 The tuning curves, the lock transient and the phase noise come from the
-`signoff run --release` of the same commit, whose 39 figures equal those of
-the `.ci/run` (`make plots`, which read `spec/vco/typ/vco_tuning.csv`,
-`spec/loop/typ_fref_mhz_245/loop.txt` and
-`spec/noise/typ_fref_mhz_240/noise_spectra.txt` of its
+`.ci/run` of b0976e2 (`python3 -m dawnquad.plots`, as `make plots` calls it,
+on `spec/vco/typ/vco_tuning.csv`, `spec/loop/typ_fref_mhz_245/loop.txt`
+and `spec/noise/typ_fref_mhz_240/noise_spectra.txt` of its
 `build/signoff/dawnquad`). At lock vctrl dips by about 50 mV at every
 reference edge and recovers within about 150 ps, which the zoom shows. The
 phase noise is the noise bench's estimate at I and Q, by source, at typical
@@ -373,7 +372,7 @@ OPEN means that everything that failed is on the pending list,
 | `make startup-cases` | start-up model cases at slow and 240 MHz with fb 0.2 and 0.8 period from the reference at the close, into `runs/startup_cases.csv` (outside CI) |
 | `make quad-cosim` | dq_ctrl through d_cosim around the extracted qdiv, div2, obuf and the transistor qed at typ, one mismatch sample, then a skew sweep around its final code, into `runs/quad_cosim.csv` (outside CI, about 65 minutes of one core) |
 | `make noise-check` | the noise budget's one check: the free-running oscillator with seeded noise sources sized from .noise, its edge jitter against the impulse sensitivity's prediction, into `runs/noise_check.csv` (outside CI, about 15 minutes of one core) |
-| `make crossings` | each block's shortest bench once at the four crossings of supply, temperature and passives in `crossings/crossings.toml`, into `runs/crossings.csv` (outside CI, about 4,800 CPU-s at two runs side by side) |
+| `make crossings` | each block's shortest bench once at the four crossings of supply, temperature and passives in `crossings/crossings.toml`, into `runs/crossings.csv` (outside CI, about 11,500 CPU-s for every bench and crossing, two runs side by side unless `-j` says more) |
 
 `.ci/run` installs the Python packages and calls `make check`, then prints
 `signoff/pending`.
@@ -391,63 +390,55 @@ nodes extract at about 22 fF against 3 fF estimated, and its outputs at
 
 ## CI budget
 
-The table is from the `.ci/run` of commit 829d65c on a clean clone (8-core
-machine, empty HOME, nothing else simulating), which took 3740 s in all:
-the Python tests, layout and extraction about 30 s, the spec rows of
-`signoff/dawnquad.toml` 3444 s and its faults 268 s after them, then
-`signoff/qdiv.toml` (spec 82 s, faults 3 s). Times are wall-clock seconds
+The table is from the `.ci/run` of commit b0976e2 on a clean clone (8-core
+machine, empty HOME, nothing else simulating), which took 5479 s in all:
+the Python tests, layout and extraction about 40 s, the spec rows of
+`signoff/dawnquad.toml` 5010 s and its faults 430 s after them, then
+`signoff/qdiv.toml` (spec 138 s, faults 5 s). Times are wall-clock seconds
 of one run (one corner, one sample), read from each run folder's files.
 Every ngspice run is one thread with eight runs on eight cores, so a run's
-wall time is its CPU time; the flow runs on two cores. The rows below the
-table give what the swing reference changed.
+wall time is its CPU time; the flow runs on two cores.
 
 | Bench | Runs | Seconds a run | CPU-s, all runs | What sets it |
 |---|---|---|---|---|
-| quad | 24 (8 samples a corner) | 341 to 515 | 9579 | XOR averages at three codes in both swap states and at two xofs codes, the shorted-input decisions, the comparator's thresholds at ofs 16 and at the picked ofs, dq_ctrl's searches and tracker in Verilator, a final run in both swap states |
-| settle | 6 | 449 to 469 | 2763 | block fits, then two 0.8 us model runs at 10 and 5 ps steps |
-| loop | 1 (typ, 245 MHz) | 2720 | 2720 | 0.5 us of the whole loop at 2.5 ps steps after a band search and three start runs, then the block fits and two model runs |
-| noise | 6 | 339 to 436 | 2344 | the model bench's fits, 32 charge kicks and .noise at 16 bias points of the oscillator, the pump and filter .noise, about 42 edge stages |
-| lock_short | 6 | 314 to 348 | 1952 | an oscillator fit with qdiv and bias, one start run, ten cycles of the whole loop |
-| startup | 6 | 214 to 259 | 1449 | fits of the oscillator, pump, filter, vmon and two trim codes, then 18.3 us of model |
-| spur | 6 | 174 to 210 | 1152 | the oscillator fit, an alignment run, four phase errors, 12 reference cycles at 5 ps steps |
-| model | 7 | 150 to 171 | 1131 | the band search, a 12 ns whole-IP run for the divider delay, detector runs |
-| vco | 3 | 279 to 343 | 950 | 16 bands by 5 control voltages, 3 ns each |
-| divider | 3 | 281 to 306 | 876 | up to 8 input frequencies at trim 31, then trim 63 |
-| flow | 1, on 2 cores | 502 | about 800 | the stock OpenROAD flow from synthesis to a filled, routed layout and its report |
-| qdiv_trim | 3 | 163 to 173 | 502 | 11 codes of 28 output cycles at 200 steps a cycle |
-| band_temperature | 3 | 140 to 157 | 440 | 16 bands, then 20 points at -40 and 125 C |
-| duty | 24 (8 samples a corner) | 11 to 18 | 369 | 41 input cycles at 25 steps a cycle |
-| dead_zone | 3 | 99 to 103 | 304 | nine phase errors of 6.5 reference cycles |
-| logic | 1 | 13 | 13 | Verilator build and bench, Icarus reset test |
-| swing_reference | 3 | about 4 to 6 | about 15 | the bias block alone: an operating point, 3.2 us from pd falling at 1 ns steps, a loop-break .ac |
+| quad | 24 (8 samples a corner) | 243 to 297 | 6625 | XOR averages at three codes in both swap states and at two xofs codes, the shorted-input decisions, the comparator's thresholds at the picked ofs, dq_ctrl's searches and tracker in Verilator, a final run in both swap states |
+| settle | 6 | 817 to 856 | 5050 | block fits, then two 0.8 us model runs at 10 and 5 ps steps |
+| noise | 6 | 689 to 853 | 4660 | the model bench's fits, 32 charge kicks and .noise at 16 bias points of the oscillator, the pump and filter .noise, about 42 edge stages |
+| loop | 1 (typ, 245 MHz) | 4078 | 4078 | 0.5 us of the whole loop at 2.5 ps steps after a band search and three start runs, then the block fits and two model runs |
+| lock_short | 6 | 547 to 604 | 3430 | an oscillator fit with qdiv and bias, one start run, ten cycles of the whole loop |
+| startup | 6 | 439 to 513 | 2876 | fits of the oscillator, pump, filter, vmon and two trim codes, then 18.3 us of model |
+| model | 7 | 269 to 352 | 2262 | the band search, a 12 ns whole-IP run for the divider delay, detector runs |
+| spur | 6 | 294 to 346 | 1894 | the oscillator fit, an alignment run, four phase errors, 12 reference cycles at 5 ps steps |
+| divider | 3 | 572 to 629 | 1800 | up to 8 input frequencies at trim 31, then trim 63 |
+| flow | 1, on 2 cores | 873 | about 1750 | the stock OpenROAD flow from synthesis to a filled, routed layout and its report |
+| vco | 3 | 522 to 594 | 1667 | 16 bands by 5 control voltages, 3 ns each |
+| qdiv_trim | 3 | 374 to 423 | 1193 | 11 codes of 28 output cycles at 200 steps a cycle |
+| band_temperature | 3 | 299 to 319 | 928 | 16 bands, then 20 points at -40 and 125 C |
+| duty | 24 (8 samples a corner) | 21 to 31 | 620 | 41 input cycles at 25 steps a cycle |
+| dead_zone | 3 | 175 to 185 | 540 | nine phase errors of 6.5 reference cycles |
+| logic | 1 | 15 | 15 | Verilator build and bench, Icarus reset test |
+| swing_reference | 3 | 4 to 5 | 14 | the bias block alone: an operating point, 3.2 us from pd falling at 1 ns steps, a loop-break .ac |
 
-The rows add up to about 27,300 CPU-s, 3410 s over eight cores, against
-the 3444 s that the rows took, so the check is set by the total CPU and no
-longer by the loop's single run.
+The rows add up to about 39,400 CPU-s, 4925 s over eight cores, against
+the 5010 s that the rows took, so the check is set by the total CPU.
 
-The swing reference moved the budget in three ways. The quad bench's
-comparator runs now take a deck of qed and bias alone: on the ideal bias of
-the old benches that halved a sample (3993 to 2007 CPU-s for 8 samples at
-slow, 4656 to 2360 at typ, measured side by side on one invocation). The
-bias block that duty, quad, divider and qdiv_trim now carry in place of
-ideal current sources makes each of their decks about 1.5 times dearer
-(637 equations against 482 in quad's clocked deck, most of it the block's
-kit resistors and capacitors), so a quad sample on the bias block took 320
-to 391 CPU-s in `signoff sim` runs with the machine at a load of about 7,
-not half of the old 341 to 515. The divider and qdiv_trim decks grew by
-about 18 %. The swing_reference bench adds about 15 CPU-s.
+This machine ran slower than the one that took 3740 s for the `.ci/run` of
+829d65c. The benches whose blocks did not change take about 1.75 times
+their CPU-s there (vco 1667 against 950, dead_zone 540 against 304), so
+this check would take about 3130 s, 52 minutes, on that machine. On this
+one it took 91 minutes, within CI's 120.
 
-The `.ci/run` of 7a13db7 ran on a machine about 1.5 times slower than the
-one above (the unchanged vco bench took 1406 CPU-s against 950, settle 715
-to 808 s a run against 449 to 469), and its noise bench failed at every
-corner on div2's renamed converter nodes, which the next commit mends. Its
-completed runs took vco 1406, divider 1546, lock_short 3263, settle 4545,
-startup 2487, model 2055, spur 1723 and flow 766 CPU-s, and the whole check
-on that machine is heading for about 85 to 90 minutes, over the 75-minute
-aim. The levers left are the bias block's unused dividers in the CML
-benches (vsearch and the varactor biases), the quad light deck's 50 ps
-ceiling (a 200 ps ceiling gave the same thresholds within 0.1 mV on one
-sample at 0.62 of the time), and the settle bench's rerun at half the step.
+The quad bench took 9579 CPU-s in the run of 829d65c, before the work on
+the crossings changed it. Its comparator searches now run on a deck of qed
+and bias alone, and the two threshold searches at ofs 16, which gave only
+the comparator's offset before its trim, are no longer run. At typ on this
+machine 8 samples took 2038 CPU-s in a `signoff sim` at a load of about 7,
+against 4656 for the old bench measured earlier on the same machine, and in
+this run the bench took 6625 CPU-s, about 3790 on the
+machine of 829d65c, 0.40 of its old cost. The bias block that duty, quad,
+divider and qdiv_trim now carry in place of ideal current sources makes
+each of their decks about 1.5 times dearer. The swing_reference bench adds
+about 15 CPU-s.
 
 ## Layout of the repository
 
