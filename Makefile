@@ -36,10 +36,15 @@ startup-cases:
 
 # quadrature trim closed on transistors at typ, mismatch sample 1, outside
 # CI: dq_ctrl in Icarus through d_cosim around the extracted qdiv, obuf and
-# qed, then a skew sweep around the final code
+# qed, then a skew sweep around the final code. RATE=quarter writes CTRL's
+# rate during start-up and follows the search that the rate change starts,
+# on div2's quarter buffers, qpre and obuf's quarter pair.
+RATE ?= half
+
 .PHONY: quad-cosim
 quad-cosim: extract
-	$(PYTHON) -m dawnquad.quad_cosim all --folder build/work_cosim --csv runs/quad_cosim.csv
+	$(PYTHON) -m dawnquad.quad_cosim all --rate $(RATE) --folder build/work_cosim_$(RATE) \
+		--csv runs/$(if $(filter quarter,$(RATE)),quad_cosim_quarter,quad_cosim).csv
 
 # each block's shortest bench once at the crossings of supply, temperature
 # and passives (crossings/crossings.toml), outside CI, into runs/crossings.csv

@@ -1,6 +1,6 @@
-* divider range with the I bank full, and swing with either bank full
+* divider range with the I bank full and the quarter path on, and swing with either bank full
 .include benches/lane_load.sp
-.param fghz=7.8 qbank=0
+.param fghz=7.8 qbank=0 quarter=1
 .option method=trap
 
 vdd vdd 0 {vdd}
@@ -25,12 +25,29 @@ vtrim2 trim2 0 {vdd}
 vtrim1 trim1 0 {vdd}
 vtrim0 trim0 0 {vdd}
 
+* quarter path on, its trim at 0
+* The range sweep runs at quarter rate, the harder case. With this deck's
+* check over two fb periods after 128 input cycles, at ss, -40 C, 1.14 V
+* with wcs passives the chain
+* divided at 9.2 GHz at half rate but only to 9.0 GHz at quarter rate, where
+* div2's buffers load its latches. At ss, 125 C, 1.14 V with bcs passives
+* both rates divided at 6.6 GHz and failed at 6.4 and 6.3 GHz. The swing
+* runs stay at half rate, since they measure qdiv with a full bank.
+vrate rate 0 {quarter*vdd}
+vqtrim5 qtrim5 0 0
+vqtrim4 qtrim4 0 0
+vqtrim3 qtrim3 0 0
+vqtrim2 qtrim2 0 0
+vqtrim1 qtrim1 0 0
+vqtrim0 qtrim0 0 0
+
 * dividers and buffers
 xqdiv tank_p tank_n div_i_p div_i_n div_q_p div_q_n trim5 trim4 trim3 trim2 trim1 trim0 ib_qdiv vdd vss qdiv
-xdiv2 div_i_p div_i_n div_q_p div_q_n d2 ib_div2 vdd vss div2
+xdiv2 div_i_p div_i_n div_q_p div_q_n d2 quarter_buf_i_p quarter_buf_i_n quarter_buf_q_p quarter_buf_q_n rate ib_div2 vdd vss div2
 xdiv8 d2 fb vdd vss div8
-xobuf_i div_i_p div_i_n i_p i_n ib_obuf_i vdd vss obuf
-xobuf_q div_q_p div_q_n q_p q_n ib_obuf_q vdd vss obuf
+xqpre quarter_buf_i_p quarter_buf_i_n quarter_buf_q_p quarter_buf_q_n quarter_i_p quarter_i_n quarter_q_p quarter_q_n qtrim5 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 rate ib_div2 vdd vss qpre
+xobuf_i div_i_p div_i_n quarter_i_p quarter_i_n i_p i_n rate ib_obuf_i vdd vss obuf
+xobuf_q div_q_p div_q_n quarter_q_p quarter_q_n q_p q_n rate ib_obuf_q vdd vss obuf
 
 * lane loads
 xlane_i_p i_p far_i_p vss lane_load
@@ -45,6 +62,14 @@ cw_div_i_p div_i_p vss 7.5f
 cw_div_i_n div_i_n vss 7.5f
 cw_div_q_p div_q_p vss 7.5f
 cw_div_q_n div_q_n vss 7.5f
+cw_quarter_buf_i_p quarter_buf_i_p vss 4.5f
+cw_quarter_buf_i_n quarter_buf_i_n vss 4.5f
+cw_quarter_buf_q_p quarter_buf_q_p vss 4.5f
+cw_quarter_buf_q_n quarter_buf_q_n vss 4.5f
+cw_quarter_i_p quarter_i_p vss 7.5f
+cw_quarter_i_n quarter_i_n vss 7.5f
+cw_quarter_q_p quarter_q_p vss 7.5f
+cw_quarter_q_n quarter_q_n vss 7.5f
 cw_d2 d2 vss 3f
 cw_fb fb vss 22.5f
 
@@ -139,6 +164,7 @@ echo "f_min_ghz = $fmin"
 
 * swing at the top of the lock range, I bank full, then Q bank full
 * Each run settles for 48 input cycles and takes the swing over the next 32.
+alterparam quarter = 0
 alterparam fghz = 8.0
 reset
 let tin = 1e-9/8.0

@@ -25,12 +25,22 @@ vtrim2 trim2 0 {b2*vdd}
 vtrim1 trim1 0 {b1*vdd}
 vtrim0 trim0 0 {b0*vdd}
 
+* half rate, quarter trim at 0
+vrate rate 0 0
+vqtrim5 qtrim5 0 0
+vqtrim4 qtrim4 0 0
+vqtrim3 qtrim3 0 0
+vqtrim2 qtrim2 0 0
+vqtrim1 qtrim1 0 0
+vqtrim0 qtrim0 0 0
+
 * dividers and buffers
 xqdiv tank_p tank_n div_i_p div_i_n div_q_p div_q_n trim5 trim4 trim3 trim2 trim1 trim0 ib_qdiv vdd vss qdiv
-xdiv2 div_i_p div_i_n div_q_p div_q_n d2 ib_div2 vdd vss div2
+xdiv2 div_i_p div_i_n div_q_p div_q_n d2 quarter_buf_i_p quarter_buf_i_n quarter_buf_q_p quarter_buf_q_n rate ib_div2 vdd vss div2
 xdiv8 d2 fb vdd vss div8
-xobuf_i div_i_p div_i_n i_p i_n ib_obuf_i vdd vss obuf
-xobuf_q div_q_p div_q_n q_p q_n ib_obuf_q vdd vss obuf
+xqpre quarter_buf_i_p quarter_buf_i_n quarter_buf_q_p quarter_buf_q_n quarter_i_p quarter_i_n quarter_q_p quarter_q_n qtrim5 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 rate ib_div2 vdd vss qpre
+xobuf_i div_i_p div_i_n quarter_i_p quarter_i_n i_p i_n rate ib_obuf_i vdd vss obuf
+xobuf_q div_q_p div_q_n quarter_q_p quarter_q_n q_p q_n rate ib_obuf_q vdd vss obuf
 
 * lane loads
 xlane_i_p i_p far_i_p vss lane_load

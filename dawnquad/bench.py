@@ -11,18 +11,21 @@ whole loop then place reference edges in step with the feedback through the
 dividers' start-up, and the last of them leads the feedback by the wanted
 phase error. lock_short takes its two edges from a single start run and
 checks them in its own run, and falls back to the start runs where they
-miss. The long run follows.
+miss. The long run follows. Where the locked limits ask for the power at
+quarter rate, lock_short repeats its long run with rate high.
 """
 
 import argparse
 import os
+import resource
 import sys
+import tomllib
 
 import numpy as np
 
 from dawnquad import waveform as wf
-from dawnquad.deck import (CONTROL, OSCILLATOR, REFERENCE_EDGE, REFERENCE_IMPEDANCE, SOURCE_EDGE, STEP, BenchError,
-                           Corner, kick, levels, supplies)
+from dawnquad.deck import (CONTROL, OSCILLATOR, REFERENCE_EDGE, REFERENCE_IMPEDANCE, ROOT, SOURCE_EDGE, STEP,
+                           BenchError, Corner, kick, levels, supplies)
 
 LOCK_WINDOW = 40
 LOOP_TIME = 0.5e-6
@@ -40,6 +43,8 @@ SHORT_EARLY_WINDOW = 0.5e-9
 PLACE_TOLERANCE = 10e-12
 SHORT_CYCLES = 10
 BANDS = 16
+LIMITS = ROOT / "signoff" / "dawnquad.limits.toml"
+QUARTER_POWER = "lock_short.power_quarter_mw"
 # bands swept first at vsearch, for the search's first estimate
 FIRST_BANDS = (0, 5, 10, 15)
 
@@ -183,7 +188,7 @@ def reference_source(vdd, edges, period, stop, extend):
     return f"vsource source 0 pwl(0 0 {text})\n"
 
 
-def loop_body(corner, name, band, vctrl, edges, stop, hold=0, extend=False):
+def loop_body(corner, name, band, vctrl, edges, stop, hold=0, extend=False, rate=0):
     """The whole IP with lane loads, started at vctrl with the detector cleared.
 
     The detector's reset loop has a balanced operating point with both hold
@@ -195,12 +200,13 @@ def loop_body(corner, name, band, vctrl, edges, stop, hold=0, extend=False):
     """
     vdd = corner.vdd
     lanes = "\n".join(f"xlane_{pin} {pin} far_{pin} vss lane_load" for pin in ("i_p", "i_n", "q_p", "q_n"))
-    return (supplies(vdd) + levels(vdd, band, hold) + "\n"
+    return (supplies(vdd) + levels(vdd, band, hold, rate=rate) + "\n"
             + reference_source(vdd, edges, 1.0 / corner.fref, stop, extend)
             + f"rsource source ref {REFERENCE_IMPEDANCE:g}\n"
             + "xdut ref iref i_p i_n q_p q_n clk fb dec low high band3 band2 band1 band0 "
-            + "trim5 trim4 trim3 trim2 trim1 trim0 hold chop swap short ofs4 ofs3 ofs2 ofs1 ofs0 "
-            + "xofs4 xofs3 xofs2 xofs1 xofs0 qed_en pd vss vdd vss dawnquad\n"
+            + "trim5 trim4 trim3 trim2 trim1 trim0 qtrim5 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 "
+            + "hold chop swap short ofs4 ofs3 ofs2 ofs1 ofs0 xofs4 xofs3 xofs2 xofs1 xofs0 qed_en pd vss rate "
+            + "vdd vss dawnquad\n"
             + lanes + "\n"
             + f".ic v(xdut.vctrl)={vctrl:g} v(xdut.xlpf.n1)={vctrl:g}\n"
             + f".ic v(xdut.xpfd.up_hold)={vdd:g} v(xdut.xpfd.dn_hold)={vdd:g}\n"
@@ -298,10 +304,10 @@ def closed_loop(corner, late, run_time):
     return result
 
 
-def placed_run(corner, band, vctrl, edges, run_time):
+def placed_run(corner, band, vctrl, edges, run_time, rate=0, name="loop"):
     """The whole loop from vctrl with the reference at edges, then at its own period for run_time."""
     stop = edges[-1] + run_time
-    table = corner.run("loop", loop_body(corner, "loop", band, vctrl, edges, stop, extend=True), COLUMNS)
+    table = corner.run(name, loop_body(corner, name, band, vctrl, edges, stop, extend=True, rate=rate), COLUMNS)
     time = table["time"]
     reference = wf.crossings(time, table["v(xdut.ref_buf)"], corner.vdd / 2, "rise")
     fb = wf.crossings(time, table["v(fb)"], corner.vdd / 2, "rise")
@@ -392,13 +398,60 @@ def loop(corner, late):
     return result
 
 
+def supply_power(result, first, last, vdd):
+    """Mean supply power in W between two times of a run."""
+    table = result["table"]
+    time = table["time"]
+    inside = (time >= first) & (time <= last)
+    current, stamps = table["supply"][inside], time[inside]
+    charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(stamps))
+    return charge / (stamps[-1] - stamps[0]) * vdd
+
+
+def asked(corner, figure):
+    """Whether a row of the locked limits asks for figure at this corner and reference frequency."""
+    with open(LIMITS, "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    for row in rows:
+        if row.get("figure") != figure or corner.name not in row.get("corners", []):
+            continue
+        wanted = row.get("at", {}).get("fref_mhz")
+        if wanted is None or abs(wanted * 1e6 - corner.fref) < 1e3:
+            return True
+    return False
+
+
+def quarter_power(corner, result, run_time):
+    """Supply power at quarter rate over the same ten cycles as at half rate.
+
+    The quarter-rate run repeats the half-rate one from the same band,
+    vctrl and reference edges with rate high, so it starts in lock too.
+    Its feedback must follow the first measured reference edge within
+    PLACE_TOLERANCE of the half-rate run, or the run does not count.
+    """
+    start = result["placed"] - 1
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    quarter = placed_run(corner, result["band"], result["vctrl"], result["edges"], run_time, rate=1, name="quarter")
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - spent
+    offsets, reference = quarter["offsets"], quarter["reference"]
+    if len(reference) < start + SHORT_CYCLES + 1 or len(offsets) <= start:
+        raise BenchError(f"quarter rate: only {len(reference)} reference edges")
+    moved = offsets[start] - result["offsets"][start]
+    if abs(moved) > PLACE_TOLERANCE:
+        raise BenchError(f"quarter rate: the feedback moved by {moved * 1e12:.1f} ps against the half-rate run")
+    print(f"At quarter rate the feedback follows the first measured edge {moved * 1e12:.2f} ps later than at half "
+          f"rate. The quarter-rate run took {spent:.0f} CPU-s.")
+    return supply_power(quarter, reference[start], reference[start + SHORT_CYCLES], corner.vdd)
+
+
 def lock_short(corner, late):
     """Ten reference cycles from the first regular reference edge.
 
     The edges placed before it follow the dividers' start-up, so the ten
     cycles begin where the reference becomes periodic.
     """
-    result = short_loop(corner, late, run_time=(SHORT_CYCLES + 0.5) / corner.fref)
+    run_time = (SHORT_CYCLES + 0.5) / corner.fref
+    result = short_loop(corner, late, run_time=run_time)
     table, reference = result["table"], result["reference"]
     start = result["placed"] - 1
     if len(reference) < start + SHORT_CYCLES + 1:
@@ -414,16 +467,15 @@ def lock_short(corner, late):
     correction = (vctrl[1] - vctrl[0]) * np.sign(result["gain"])
     closing = reference[start + 1:start + SHORT_CYCLES + 1] - before
     ripple = wf.ripple(time, table["v(xdut.vctrl)"], result["tank"], closing)
-    inside = (time >= first) & (time <= last)
-    current, stamps = table["supply"][inside], time[inside]
-    charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(stamps))
-    power = charge / (stamps[-1] - stamps[0]) * corner.vdd
+    power = supply_power(result, first, last, corner.vdd)
     print(f"band = {result['band']}")
     print(f"initial_error_ps = {result['offsets'][start] * 1e12:.2f}")
     print(f"ratio = {wf.cycles_between(result['tank'], first, last) / SHORT_CYCLES:.5f}")
     print(f"correction_mv = {correction * 1e3:.3f}")
     print(f"ripple_mv = {ripple * 1e3:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    if asked(corner, QUARTER_POWER):
+        print(f"power_quarter_mw = {quarter_power(corner, result, run_time) * 1e3:.3f}")
 
 
 def main(argv=None):

@@ -65,13 +65,14 @@ class Corner:
         return wf.read_table(table, columns)
 
 
-def levels(vdd, band, hold=0, trim=0, ofs=16):
-    """Sources for the codes that the controller will drive."""
+def levels(vdd, band, hold=0, trim=0, ofs=16, rate=0, qtrim=0):
+    """Sources for the codes that the controller will drive, at half rate unless rate is 1."""
     bits = {f"band{k}": (band >> k) & 1 for k in range(4)}
     bits.update({f"trim{k}": (trim >> k) & 1 for k in range(6)})
+    bits.update({f"qtrim{k}": (qtrim >> k) & 1 for k in range(6)})
     bits.update({f"ofs{k}": (ofs >> k) & 1 for k in range(5)})
     bits.update({f"xofs{k}": (16 >> k) & 1 for k in range(5)})
-    bits.update(hold=hold, chop=0, swap=0, short=0, qed_en=1, pd=0)
+    bits.update(hold=hold, chop=0, swap=0, short=0, qed_en=1, pd=0, rate=rate)
     return "\n".join(f"v{name} {name} 0 {vdd * value:g}" for name, value in bits.items())
 
 

@@ -12,18 +12,27 @@ from dawnquad.deck import CONTROL
 # 0.004 %.
 SETTLE = 24
 MEASURED = 16
+# The same times at quarter rate. Against a run settled for 48 cycles the
+# duty cycles lay within 0.01 % and the skew within 0.003 degree, and the
+# swing read up to 4 mV low, on the safe side, as div2's bias line creeps
+# (typ, samples 1 and 2).
+QUARTER_SETTLE = 12
+QUARTER_MEASURED = 8
+CYCLES = {"half": (SETTLE, MEASURED), "quarter": (QUARTER_SETTLE, QUARTER_MEASURED)}
 
 VECTORS = "far_i_p far_i_n far_q_p far_q_n"
 
 
-def body(corner, divider, detector):
-    return (qd.circuit(corner, divider=divider, detector=detector) + CONTROL + f"save {VECTORS}\n"
-            + qd.transient("duty", SETTLE + MEASURED + 1, ["far_i", "far_q"]) + ".endc")
+def body(corner, divider, detector, rate="half"):
+    settle, measured = CYCLES[rate]
+    return (qd.circuit(corner, divider=divider, detector=detector, rate=rate) + CONTROL + f"save {VECTORS}\n"
+            + qd.transient("duty", settle + measured + 1, ["far_i", "far_q"], rate) + ".endc")
 
 
-def duty(corner, divider=True, detector=True):
-    table = corner.run("duty", body(corner, divider, detector), ["time", "far_i", "far_q"])
-    clocks = qd.lane_clocks(table, SETTLE, MEASURED)
+def duty(corner, divider=True, detector=True, rate="half"):
+    settle, measured = CYCLES[rate]
+    table = corner.run("duty", body(corner, divider, detector, rate), ["time", "far_i", "far_q"])
+    clocks = qd.lane_clocks(table, settle, measured, rate)
     print(f"min_pct = {clocks['lowest'] * 100:.3f}")
     print(f"max_pct = {clocks['highest'] * 100:.3f}")
     print(f"swing_mvppd = {clocks['smallest'] * 1e3:.1f}")
@@ -33,17 +42,21 @@ def duty(corner, divider=True, detector=True):
     print(f"skew_deg = {clocks['skew']:.4f}")
     print(f"skew_rise_deg = {clocks['skew_rise']:.4f}")
     print(f"skew_fall_deg = {clocks['skew_fall']:.4f}")
-    print(f"settle_cycles = {SETTLE}")
-    print(f"measured_cycles = {MEASURED}")
+    print(f"settle_cycles = {settle}")
+    print(f"measured_cycles = {measured}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--unloaded", action="store_true",
-                        help="leave out div2 with its dummy, div8's first stage and qed")
+                        help="leave out div2 with its dummy and buffers, qpre, div8's first stage and qed (half rate only)")
+    parser.add_argument("--rate", choices=sorted(qd.DIVISION), default="half",
+                        help="the lanes' rate, quarter with qtrim at 0 and qdiv still clocking div2")
     arguments = parser.parse_args(argv)
+    if arguments.unloaded and arguments.rate != "half":
+        parser.error("--unloaded runs at half rate only, since the quarter-rate lanes come from div2")
     loaded = not arguments.unloaded
-    return qd.run(lambda corner: duty(corner, divider=loaded, detector=loaded))
+    return qd.run(lambda corner: duty(corner, divider=loaded, detector=loaded, rate=arguments.rate))
 
 
 if __name__ == "__main__":

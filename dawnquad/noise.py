@@ -201,15 +201,20 @@ def detector_circuit(corner, vctrl):
 def divider_circuit(corner, band):
     lanes = "".join(f"xlane_{pin} {pin} far_{pin} vss lane_load\n" for pin in ("i_p", "i_n", "q_p", "q_n"))
     outputs = {"i_p": "div_i_p", "i_n": "div_i_n", "q_p": "div_q_p", "q_n": "div_q_n"}
+    pins = [f"{phase}_{side}" for phase in ("i", "q") for side in ("p", "n")]
+    buffers = {f"quarter_{pin}": f"quarter_buf_{pin}" for pin in pins}
+    predrivers = {f"in_{pin}": f"quarter_buf_{pin}" for pin in pins} | {pin: f"quarter_{pin}" for pin in pins}
     return (fits.instance(corner, "xbias", "bias") + fits.instance(corner, "xvco", "vco", ib_vco="vss")
             + fits.instance(corner, "xcoil", "coil") + fits.instance(corner, "xqdiv", "qdiv", **outputs)
-            + fits.instance(corner, "xdiv2", "div2", **outputs) + fits.instance(corner, "xdiv8", "div8")
+            + fits.instance(corner, "xdiv2", "div2", **outputs, **buffers) + fits.instance(corner, "xdiv8", "div8")
+            + fits.instance(corner, "xqpre", "qpre", **predrivers)
             + "".join(fits.instance(corner, f"xobuf_{phase}", "obuf", in_p=f"div_{phase}_p",
-                                    in_n=f"div_{phase}_n", out_p=f"{phase}_p", out_n=f"{phase}_n",
+                                    in_n=f"div_{phase}_n", quarter_p=f"quarter_{phase}_p",
+                                    quarter_n=f"quarter_{phase}_n", out_p=f"{phase}_p", out_n=f"{phase}_n",
                                     ib_obuf=f"ib_obuf_{phase}") for phase in ("i", "q"))
             + lanes + "vvctrl vctrl 0 {:g}\n".format(corner.vdd / 2)
             + fits.top_wires("tank_p", "tank_n", "div_i_p", "div_i_n", "div_q_p", "div_q_n", "i_p", "i_n", "q_p",
-                             "q_n", "d2", "fb"))
+                             "q_n", "d2", "fb", *buffers.values(), *buffers))
 
 
 def level(value, vdd):

@@ -15,6 +15,16 @@ from dawnquad.logic import TB, run as build_step, sources
 # average within 0.1 mV (0.03 degree), of a run settled for 48.
 SETTLE = 16
 MEASURED = 8
+# At quarter rate, with the lanes started at their common mode, 7 settling
+# cycles left the skew within 0.007 degree and the XOR average within
+# 0.17 mV (0.04 degree at 4.5 mV a degree) of a run settled for 48 (typ,
+# samples 1 and 2). Half rate at 16 came within 0.17 mV at 3.9 mV a degree
+# on sample 1, and a quarter-rate run is then 4 % shorter than a half-rate
+# one.
+QUARTER_SETTLE = 7
+QUARTER_MEASURED = 4
+CYCLES = {"half": (SETTLE, MEASURED), "quarter": (QUARTER_SETTLE, QUARTER_MEASURED)}
+
 CODES = (-16, 0, 16)
 SWAPS = (0, 1)
 XOFS_MIDDLE = 16
@@ -267,9 +277,9 @@ def largest(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def clock_body(corner, divider, runs):
+def clock_body(corner, divider, runs, rate="half"):
     """The whole circuit with every code at its start value and the runs, each set by alter."""
-    body = qd.circuit(corner, divider=divider) + CONTROL + f"save {VECTORS}\n"
+    body = qd.circuit(corner, divider=divider, rate=rate) + CONTROL + f"save {VECTORS}\n"
     return body + "destroy all\n".join(runs) + ".endc"
 
 
@@ -280,22 +290,27 @@ def detector_body(corner, common, runs):
     return body + "destroy all\n".join(runs) + ".endc"
 
 
-def clock_run(vdd, name, code, swap, xofs, ofs=16, vectors=("far_i", "far_q", "xor")):
-    codes = {**qd.trim_levels(code), **qd.ofs_levels(ofs), **qd.xofs_levels(xofs), "swap": swap}
-    return qd.set_codes(vdd, codes) + qd.transient(name, SETTLE + MEASURED + 1, list(vectors))
+def clock_run(vdd, name, code, swap, xofs, ofs=16, vectors=("far_i", "far_q", "xor"), rate="half"):
+    """One run with the code on the rate's own trim bank."""
+    settle, measured = CYCLES[rate]
+    codes = {**qd.rate_levels(code, rate), **qd.ofs_levels(ofs), **qd.xofs_levels(xofs), "swap": swap}
+    return qd.set_codes(vdd, codes) + qd.transient(name, settle + measured + 1, list(vectors), rate)
 
 
-def clock_fit(corner, divider):
+def clock_fit(corner, divider, rate="half"):
     """Lane clocks and XOR average at CODES in both input-swap states and at the ends of xofs, and the XOR's
     common mode."""
     vdd = corner.vdd
-    runs = [clock_run(vdd, run_name(swap, code), code, swap, XOFS_MIDDLE) for swap in SWAPS for code in CODES]
-    runs += [clock_run(vdd, run_name(0, 0, xofs), 0, 0, xofs) for xofs in XOFS_ENDS]
-    runs[CODES.index(0)] = (clock_run(vdd, run_name(0, 0), 0, 0, XOFS_MIDDLE, vectors=("far_i", "far_q", "xor", "common"))
+    settle, measured = CYCLES[rate]
+    runs = [clock_run(vdd, run_name(swap, code), code, swap, XOFS_MIDDLE, rate=rate)
+            for swap in SWAPS for code in CODES]
+    runs += [clock_run(vdd, run_name(0, 0, xofs), 0, 0, xofs, rate=rate) for xofs in XOFS_ENDS]
+    runs[CODES.index(0)] = (clock_run(vdd, run_name(0, 0), 0, 0, XOFS_MIDDLE,
+                                      vectors=("far_i", "far_q", "xor", "common"), rate=rate)
                             + "let common = mean(common)\nset common = \"$&common\"\necho common_mode = $common\n")
     # ngspice's deck and log take the name of the last run's table
     last = run_name(0, 0, XOFS_ENDS[-1])
-    corner.run(last, clock_body(corner, divider, runs), CLOCK_COLUMNS)
+    corner.run(last, clock_body(corner, divider, runs, rate), CLOCK_COLUMNS)
 
     tables = {(swap, code): wf.read_table(corner.folder / f"{run_name(swap, code)}.txt", CLOCK_COLUMNS)
               for swap in SWAPS for code in CODES}
@@ -304,14 +319,14 @@ def clock_fit(corner, divider):
     if len(found) != 1:
         raise BenchError(f"{last}.log does not give the detector's common mode once")
 
-    averages = {swap: [qd.detector_average(tables[swap, code], SETTLE, MEASURED) for code in CODES]
+    averages = {swap: [qd.detector_average(tables[swap, code], settle, measured, rate) for code in CODES]
                 for swap in SWAPS}
     middle = averages[0][CODES.index(0)]
-    xofs_points = [(xofs, qd.detector_average(table, SETTLE, MEASURED) - middle)
+    xofs_points = [(xofs, qd.detector_average(table, settle, measured, rate) - middle)
                    for xofs, table in zip(XOFS_ENDS, ends)]
     return {
-        "clocks": {swap: qd.lane_clocks(tables[swap, 0], SETTLE, MEASURED) for swap in SWAPS},
-        "skews": [qd.lane_clocks(tables[0, code], SETTLE, MEASURED)["skew"] for code in CODES],
+        "clocks": {swap: qd.lane_clocks(tables[swap, 0], settle, measured, rate) for swap in SWAPS},
+        "skews": [qd.lane_clocks(tables[0, code], settle, measured, rate)["skew"] for code in CODES],
         "averages": averages,
         "xofs": sorted(xofs_points + [(XOFS_MIDDLE, 0.0)]),
         "common": float(found[0]),
@@ -350,16 +365,18 @@ def ofs_saturated(shorted):
     return bool(np.all(shorted) or not np.any(shorted))
 
 
-def final(corner, divider, code, ofs, xofs, name="final"):
+def final(corner, divider, code, ofs, xofs, name="final", rate="half"):
     """Lane clocks and XOR average at the picked codes in both input-swap states."""
     vdd = corner.vdd
+    settle, measured = CYCLES[rate]
     names = [f"{name}_s{swap}" for swap in SWAPS[:-1]] + [name]
-    runs = [clock_run(vdd, run, code, swap, xofs, ofs) for run, swap in zip(names, SWAPS)]
-    corner.run(name, clock_body(corner, divider, runs), CLOCK_COLUMNS)
+    runs = [clock_run(vdd, run, code, swap, xofs, ofs, rate=rate) for run, swap in zip(names, SWAPS)]
+    corner.run(name, clock_body(corner, divider, runs, rate), CLOCK_COLUMNS)
     found = {}
     for run, swap in zip(names, SWAPS):
         table = wf.read_table(corner.folder / f"{run}.txt", CLOCK_COLUMNS)
-        found[swap] = (qd.lane_clocks(table, SETTLE, MEASURED), qd.detector_average(table, SETTLE, MEASURED))
+        found[swap] = (qd.lane_clocks(table, settle, measured, rate),
+                       qd.detector_average(table, settle, measured, rate))
     return found
 
 
@@ -372,8 +389,11 @@ def build(folder):
     return build_folder / "quad_harness"
 
 
-def write_plant(corner, path, measured, thresholds_at=None):
-    lines = [f"f_ref {corner.fref:g}", f"tau {POLE:g}",
+def write_plant(corner, path, measured, thresholds_at=None, rate="half"):
+    """The plant file of the harness. At quarter rate its first line sets the rate, so that the harness searches
+    qtrim."""
+    lines = [] if rate == "half" else [f"rate {rate}"]
+    lines += [f"f_ref {corner.fref:g}", f"tau {POLE:g}",
              "short " + " ".join(str(int(high)) for high in measured["shorted"])]
     for swap, averages in sorted(measured["averages"].items()):
         lines += [f"average {swap} {code} {average:.9g}" for code, average in zip(CODES, averages)]
@@ -410,28 +430,29 @@ def harness_figures(text, mode, log):
     return found
 
 
-def search(corner, harness_path, measured, at_ofs, suffix=""):
+def search(corner, harness_path, measured, at_ofs, suffix="", rate="half"):
     """dq_ctrl's offset search on the shorted-input decisions, then its trim search with the thresholds at that
     ofs: the ofs, the thresholds and what the harness picked."""
     folder = corner.folder
-    write_plant(corner, folder / f"plant_offset{suffix}.txt", measured)
+    write_plant(corner, folder / f"plant_offset{suffix}.txt", measured, rate=rate)
     ofs = harness(harness_path, folder, "offset", folder / f"plant_offset{suffix}.txt",
                   f"harness_offset{suffix}")["ofs"]
     trimmed = at_ofs(ofs)
-    write_plant(corner, folder / f"plant{suffix}.txt", measured, (ofs, trimmed))
+    write_plant(corner, folder / f"plant{suffix}.txt", measured, (ofs, trimmed), rate)
     picked = harness(harness_path, folder, "trim", folder / f"plant{suffix}.txt", f"harness_trim{suffix}")
     if picked["ofs"] != ofs:
         raise BenchError(f"the offset search picked {picked['ofs']} in the trim run and {ofs} before")
     return ofs, trimmed, picked
 
 
-def quad(corner, divider=True):
+def quad(corner, divider=True, rate="half"):
     harness_path = build(corner.folder)
-    measured = clock_fit(corner, divider)
+    measured = clock_fit(corner, divider, rate)
     common = measured["common"]
     measured.update(comparator_fit(corner, common))
-    ofs, trimmed, picked = search(corner, harness_path, measured, lambda code: thresholds(corner, code, common))
-    confirmed = final(corner, divider, picked["trim"], ofs, picked["xofs"])
+    ofs, trimmed, picked = search(corner, harness_path, measured, lambda code: thresholds(corner, code, common),
+                                  rate=rate)
+    confirmed = final(corner, divider, picked["trim"], ofs, picked["xofs"], rate=rate)
     report(measured, ofs, trimmed, picked, confirmed)
 
 
@@ -498,9 +519,14 @@ def report(measured, ofs, trimmed, picked, confirmed):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--unloaded", action="store_true", help="leave out div2 with its dummy and div8's first stage")
+    parser.add_argument("--unloaded", action="store_true",
+                        help="leave out div2 with its dummy and buffers, qpre and div8's first stage (half rate only)")
+    parser.add_argument("--rate", choices=sorted(qd.DIVISION), default="half",
+                        help="the lanes' rate; quarter searches and reports the quarter-rate trim")
     arguments = parser.parse_args(argv)
-    return qd.run(lambda corner: quad(corner, divider=not arguments.unloaded))
+    if arguments.unloaded and arguments.rate != "half":
+        parser.error("--unloaded runs at half rate only, since the quarter-rate lanes come from div2")
+    return qd.run(lambda corner: quad(corner, divider=not arguments.unloaded, rate=arguments.rate))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Quadrature trim closed on transistors: dq_ctrl through d_cosim around qdiv, obuf, div2 and qed."""
+"""Quadrature trim closed on transistors: dq_ctrl through d_cosim around qdiv, obuf, div2, qpre and qed."""
 
 import argparse
 import csv
@@ -18,10 +18,11 @@ from dawnquad.deck import CONTROL, LANE_LOAD, OPTIONS, REFERENCE_EDGE, ROOT, Ben
 
 FOLDER = ROOT / "build" / "work_cosim"
 CSV = ROOT / "runs" / "quad_cosim.csv"
+QUARTER_CSV = ROOT / "runs" / "quad_cosim_quarter.csv"
 RTL = ROOT / "rtl"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 EXTRACTED = ROOT / "build" / "extracted" / "qdiv.merged.spice"
-SCHEMATICS = ("div2", "div8", "qed", "obuf")
+SCHEMATICS = ("div2", "qpre", "div8", "qed", "obuf", "bias")
 CONTROLLER = "dq_ctrl"
 
 # typical corner, one mismatch sample drawn as signoff draws sample 1
@@ -46,9 +47,18 @@ GATE = 1e-12
 CODE_EDGE = 50e-12
 FB_DELAY = 1e-9
 
-# BAND register: override bit with band 8
+# register writes: the BAND override with band 8, and at quarter rate CTRL
+# with rate set and the other fields at their reset values, which takes
+# effect once start-up has ended
+BAND = 2
+CTRL = 0
+STATUS = 1
 BAND_WRITE = 0x88
+CTRL_QUARTER = 0x38
 WRITE_CLOCK = 12
+RATE_CLOCK = 14
+WRITES = {"half": ((WRITE_CLOCK, BAND, BAND_WRITE),),
+          "quarter": ((WRITE_CLOCK, BAND, BAND_WRITE), (RATE_CLOCK, CTRL, CTRL_QUARTER))}
 
 # The drive stays at zero and the dividers' bias at STOPPED_BIAS until
 # DRIVE_LEAD clk cycles before the trim search, since running dividers would
@@ -82,15 +92,19 @@ TRACK_GROUP_CLK = 16 * DECIDE_CLK
 TRACK_GROUPS = 1
 END_MARGIN = 4
 
-# skew sweep around the final code
+# skew sweep around the final code, in output cycles of each rate
+# The quarter rate's counts keep the half rate's settling time.
 SWEEP_SPAN = 2
-SETTLE = 16
-MEASURED = 8
+SETTLE = {"half": 16, "quarter": 8}
+MEASURED = {"half": 8, "quarter": 4}
 
-CODE_NAMES = [f"trim{k}" for k in range(6)] + [f"ofs{k}" for k in range(5)] + [f"xofs{k}" for k in range(5)] \
-    + ["chop", "swap", "short", "qed_en"]
+# timeline length, which at quarter rate holds start-up and the rate change
+TIMELINE = {"half": 15e-6, "quarter": 20e-6}
 
-OUTPUT_BITS = 37
+CODE_NAMES = [f"trim{k}" for k in range(6)] + [f"qtrim{k}" for k in range(6)] + [f"ofs{k}" for k in range(5)] \
+    + [f"xofs{k}" for k in range(5)] + ["chop", "swap", "short", "qed_en", "rate"]
+
+OUTPUT_BITS = 44
 
 
 def header(sample=SAMPLE):
@@ -176,13 +190,13 @@ def drive(text, start):
     return text
 
 
-def analog(corner, start=0.0):
-    """The quadrature circuit with the harmonic in its drive, its code and clock sources removed.
+def analog(corner, start=0.0, rate="half"):
+    """The quadrature circuit with the harmonic in its drive, its code, rate and clock sources removed.
 
     With start, the drive waits until then and the dividers' bias steps up
     just before it.
     """
-    text = drive(qd.circuit(corner), start)
+    text = drive(qd.circuit(corner, rate=rate), start)
     if start > 0:
         rise = start - 2 * BIAS_RAMP
         text = replace_once(text, r"^xbias iref ib_cp ib_vco ib_qdiv ib_div2 ", "xbias iref ib_cp ib_vco idle_qdiv idle_div2 ")
@@ -208,33 +222,62 @@ def reference_source():
         ""])
 
 
-def register_write():
-    """One write of BAND_WRITE to BAND around clk edge WRITE_CLOCK, then STATUS on the read port."""
-    # The write's corners sit a quarter clk off the reference's. Two
+def port_levels(writes):
+    """Each register port bit (we, address, data) while idle and during each write, as 0 or 1.
+
+    writes holds (clk edge, address, data) in rising order of the edge, and
+    STATUS is read between them.
+    """
+    edges = [clock for clock, _, _ in writes]
+    if any(later - earlier < 2 for earlier, later in zip(edges, edges[1:])):
+        raise BenchError("register writes need rising clk edges at least two apart")
+    bits = {"we": (0, [1] * len(writes))}
+    bits.update({f"address{k}": (STATUS >> k & 1, [address >> k & 1 for _, address, _ in writes])
+                 for k in range(3)})
+    bits.update({f"data{k}": (0, [data >> k & 1 for _, _, data in writes]) for k in range(8)})
+    return bits
+
+
+def port_node(name, idle, during):
+    """The digital node of a register port bit, tied where it never changes."""
+    if all(value == idle for value in during):
+        return "d_one" if idle else "d_zero"
+    return f"d_{name}"
+
+
+def register_writes(writes):
+    """Sources of the register port bits that change, each write held for one clk cycle around its edge."""
+    # The writes' corners sit a quarter clk off the reference's. Two
     # breakpoints a hair apart stopped the run with a timestep too small.
-    write_start = 1e-9 + (WRITE_CLOCK - 0.75) * CLOCK_PERIOD
-    write_stop = write_start + CLOCK_PERIOD
     edge = 10e-12
-    lines = [f"vwrite write 0 pwl(0 0 {write_start:.12g} 0 {write_start + edge:.12g} {VDD:g} "
-             f"{write_stop:.12g} {VDD:g} {write_stop + edge:.12g} 0)",
-             "awrite [write] [d_we] level_bridge",
-             "aread d_we d_read inverter",
-             f".model inverter d_inverter(rise_delay={GATE:g} fall_delay={GATE:g})",
-             "aone d_one high_tie",
-             "azero d_zero low_tie",
-             ".model high_tie d_pullup(load=1e-15)",
-             ".model low_tie d_pulldown(load=1e-15)",
-             ""]
+    lines = []
+    for name, (idle, during) in port_levels(writes).items():
+        if port_node(name, idle, during) in ("d_one", "d_zero"):
+            continue
+        points = [(0.0, idle)]
+        for (clock, _, _), value in zip(writes, during):
+            start = 1e-9 + (clock - 0.75) * CLOCK_PERIOD
+            stop = start + CLOCK_PERIOD
+            points += [(start, idle), (start + edge, value), (stop, value), (stop + edge, idle)]
+        pairs = " ".join(f"{moment:.12g} {VDD * value:g}" for moment, value in points)
+        lines += [f"v{name} {name} 0 pwl({pairs})", f"a{name} [{name}] [d_{name}] level_bridge"]
+    lines += [f".model inverter d_inverter(rise_delay={GATE:g} fall_delay={GATE:g})",
+              "aone d_one high_tie",
+              "azero d_zero low_tie",
+              ".model high_tie d_pullup(load=1e-15)",
+              ".model low_tie d_pulldown(load=1e-15)",
+              ""]
     return "\n".join(lines)
 
 
-def controller_instance(dec="d_dec"):
+def controller_instance(dec="d_dec", writes=WRITES["half"]):
     """d_cosim with every input and output in the wrapper's order, most significant first."""
-    data = ["d_one" if BAND_WRITE >> bit & 1 else "d_zero" for bit in range(7, -1, -1)]
-    # STATUS (1) reads while idle, BAND (2) during the write
-    address = ["d_zero", "d_we", "d_read"]
-    inputs = data + address + ["d_we", "d_zero", "d_zero", dec, "d_fb", "d_rst_n", "d_clk"]
-    outputs = ([f"d_xofs{k}" for k in range(4, -1, -1)] + ["d_swap"]
+    ports = {name: port_node(name, *levels) for name, levels in port_levels(writes).items()}
+    data = [ports[f"data{k}"] for k in range(7, -1, -1)]
+    address = [ports[f"address{k}"] for k in range(2, -1, -1)]
+    inputs = data + address + [ports["we"], "d_zero", "d_zero", dec, "d_fb", "d_rst_n", "d_clk"]
+    outputs = (["d_rate"] + [f"d_qtrim{k}" for k in range(5, -1, -1)]
+               + [f"d_xofs{k}" for k in range(4, -1, -1)] + ["d_swap"]
                + [f"d_rdata{k}" for k in range(7, -1, -1)]
                + ["d_err", "d_lock", "d_pd", "d_qed_en", "d_narrow"]
                + [f"d_ofs{k}" for k in range(4, -1, -1)] + ["d_short", "d_chop", "d_hold"]
@@ -337,12 +380,24 @@ def field(word, high, low=None):
     return int(bits, 2)
 
 
+def signed(word):
+    """A sign-magnitude trim word as a signed code, bit 5 picking the Q bank; None while unknown."""
+    return None if word is None else (word & 31) * (1 if word & 32 else -1)
+
+
 def decode(word):
-    """The controller's outputs that the run follows."""
+    """The controller's outputs that the run follows.
+
+    running is the code of the running rate: trim at half rate, qtrim at
+    quarter rate.
+    """
     trim = field(word, 9, 4)
-    code = None if trim is None else (trim & 31) * (1 if trim & 32 else -1)
+    qtrim = field(word, 42, 37)
+    rate = field(word, 43)
     status = field(word, 30, 23)
-    return {"code": code, "trim_word": trim, "ofs": field(word, 17, 13), "xofs": field(word, 36, 32),
+    running = None if rate is None else signed(qtrim if rate else trim)
+    return {"code": signed(trim), "trim_word": trim, "qcode": signed(qtrim), "rate": rate, "running": running,
+            "ofs": field(word, 17, 13), "xofs": field(word, 36, 32),
             "chop": field(word, 11), "swap": field(word, 31), "short": field(word, 12), "qed_en": field(word, 19),
             "hold": field(word, 10), "lock": field(word, 21), "err": field(word, 22),
             "state": None if status is None else status >> 4, "err_trim": None if status is None else status >> 3 & 1}
@@ -353,25 +408,37 @@ def history(changes):
     return [(moment, decode(word)) for moment, word in changes]
 
 
-def first_time(decoded, key, value):
+def first_time(decoded, key, value, since=0.0, rate=None):
+    """First time from since on that an output has a value, at the given rate unless rate is None."""
     for moment, outputs in decoded:
-        if outputs[key] == value:
+        if moment >= since and outputs[key] == value and (rate is None or outputs["rate"] == rate):
             return moment
-    raise BenchError(f"the controller never reached {key} = {value}")
+    raise BenchError(f"the controller never reached {key} = {value}"
+                     + ("" if rate is None else f" with rate {rate}"))
 
 
-def timeline_deck(stop):
+def search_times(decoded, rate="half"):
+    """Start of the running rate's trim search and of tracking after it.
+
+    At quarter rate this is the search that the rate change starts, after
+    start-up's own at half rate.
+    """
+    level = int(rate == "quarter")
+    trim = first_time(decoded, "state", STATE_TRIM, rate=level)
+    return trim, first_time(decoded, "state", STATE_TRACKING, since=trim, rate=level)
+
+
+def timeline_deck(stop, rate="half"):
     """The digital side alone, dec held low, to time the sequence."""
-    return "\n".join([reference_source(), register_write(), controller_instance("d_zero"),
+    return "\n".join([reference_source(), register_writes(WRITES[rate]), controller_instance("d_zero", WRITES[rate]),
                       CONTROL + f"tran 1n {stop:.12g} 0 1n\n.endc"])
 
 
-def timeline(folder, init):
-    """Times at which the trim search and tracking start, from a run without transistors."""
+def timeline(folder, init, rate="half"):
+    """Times at which the running rate's trim search and tracking start, from a run without transistors."""
     compile_controller(folder, "timeline_codes.log")
-    ngspice(folder, "timeline", timeline_deck(15e-6), init)
-    decoded = history(read_codes(folder / "timeline_codes.log"))
-    return first_time(decoded, "state", STATE_TRIM), first_time(decoded, "state", STATE_TRACKING)
+    ngspice(folder, "timeline", timeline_deck(TIMELINE[rate], rate), init)
+    return search_times(history(read_codes(folder / "timeline_codes.log")), rate)
 
 
 # ngspice cuts trtol to 1 when XSPICE devices are present, which took the
@@ -380,9 +447,9 @@ def timeline(folder, init):
 TRUNCATION = ".option xtrtol=7"
 
 
-def cosim_deck(corner, start, stop):
-    lines = [analog(corner, start), reference_source(), register_write(), controller_instance(), code_bridges(),
-             pacer(start), TRUNCATION, CONTROL,
+def cosim_deck(corner, start, stop, rate="half"):
+    lines = [analog(corner, start, rate), reference_source(), register_writes(WRITES[rate]),
+             controller_instance(writes=WRITES[rate]), code_bridges(), pacer(start), TRUNCATION, CONTROL,
              "save far_i_p far_i_n far_q_p far_q_n dec",
              f"tran {STEP:.9g} {stop:.12g} 0 {QUIET_STEP:g}",
              "let far_i = v(far_i_p) - v(far_i_n)",
@@ -400,21 +467,22 @@ def plan(trim, tracking, groups=TRACK_GROUPS):
     return start, stop
 
 
-def run_cosim(folder, init, start, stop):
+def run_cosim(folder, init, start, stop, rate="half"):
     compile_controller(folder, "codes.log")
     began = time.time()
-    ngspice(folder, "cosim", cosim_deck(Corner(folder), start, stop), init)
+    ngspice(folder, "cosim", cosim_deck(Corner(folder), start, stop, rate), init)
     return time.time() - began
 
 
-def sweep_deck(corner, codes, ofs, xofs):
+def sweep_deck(corner, codes, ofs, xofs, rate="half"):
     runs = []
     for swap in (0, 1):
         for code in codes:
-            levels = {**qd.trim_levels(code), **qd.ofs_levels(ofs), **qd.xofs_levels(xofs), "swap": swap}
+            levels = {**qd.rate_levels(code, rate), **qd.ofs_levels(ofs), **qd.xofs_levels(xofs), "swap": swap}
             runs.append(qd.set_codes(corner.vdd, levels)
-                        + qd.transient(sweep_name(code, swap), SETTLE + MEASURED + 1, ["far_i", "far_q"]))
-    return (drive(qd.circuit(corner), 0.0) + CONTROL + "save far_i_p far_i_n far_q_p far_q_n\n"
+                        + qd.transient(sweep_name(code, swap), SETTLE[rate] + MEASURED[rate] + 1,
+                                       ["far_i", "far_q"], rate))
+    return (drive(qd.circuit(corner, rate=rate), 0.0) + CONTROL + "save far_i_p far_i_n far_q_p far_q_n\n"
             + "destroy all\n".join(runs) + ".endc")
 
 
@@ -422,14 +490,14 @@ def sweep_name(code, swap):
     return f"sweep_s{swap}_{'m' if code < 0 else 'p'}{abs(code)}"
 
 
-def run_sweep(folder, init, codes, ofs, xofs):
-    """Lane skew at each code in both input-swap states."""
-    ngspice(folder, "sweep", sweep_deck(Corner(folder), codes, ofs, xofs), init)
+def run_sweep(folder, init, codes, ofs, xofs, rate="half"):
+    """Lane skew at each code of the rate's bank in both input-swap states."""
+    ngspice(folder, "sweep", sweep_deck(Corner(folder), codes, ofs, xofs, rate), init)
     skews = {}
     for swap in (0, 1):
         for code in codes:
             table = wf.read_table(folder / f"{sweep_name(code, swap)}.txt", ["time", "far_i", "far_q"])
-            skews[swap, code] = qd.lane_clocks(table, SETTLE, MEASURED)["skew"]
+            skews[swap, code] = qd.lane_clocks(table, SETTLE[rate], MEASURED[rate], rate)["skew"]
     return skews
 
 
@@ -463,32 +531,35 @@ def final_outputs(decoded, stop):
     return found[-1]
 
 
-def codes_after(decoded, since):
+def codes_after(decoded, since, key="code"):
     """Each trim code the tracker applied from since on, with its time."""
     steps = []
     for moment, outputs in decoded:
-        if moment >= since and outputs["code"] is not None and (not steps or steps[-1][1] != outputs["code"]):
-            steps.append((moment, outputs["code"]))
+        if moment >= since and outputs[key] is not None and (not steps or steps[-1][1] != outputs[key]):
+            steps.append((moment, outputs[key]))
     return steps
 
 
-def search_start(decoded):
-    """When the trim search's first decision period begins: the detector on in state TRIM."""
+def search_start(decoded, rate="half"):
+    """When the rate's trim search's first decision period begins: the detector on in state TRIM at that rate."""
+    level = int(rate == "quarter")
     for moment, outputs in decoded:
-        if outputs["state"] == STATE_TRIM and outputs["qed_en"] == 1:
+        if (outputs["state"] == STATE_TRIM and outputs["qed_en"] == 1
+                and outputs.get("rate", 0) == level):
             return moment
     raise BenchError("the controller never started the trim search")
 
 
-def search_trials(decoded):
+def search_trials(decoded, rate="half"):
     """Trial code applied in each decision of the trim search that the log shows begun, and whether it ended.
 
     chop changes at every decision of the search, so decision n has begun
     once a change is logged at the start of its period and ended once one is
     logged at its end.
     """
-    start = search_start(decoded)
+    start = search_start(decoded, rate)
     period = DECIDE_CLK * CLOCK_PERIOD
+    key = "running" if rate == "quarter" else "code"
 
     def logged(moment):
         return any(abs(seen - moment) < 0.25 * CLOCK_PERIOD for seen, _ in decoded)
@@ -499,10 +570,10 @@ def search_trials(decoded):
             break
         during = [outputs for moment, outputs in decoded if moment <= start + (n + 0.5) * period]
         outputs = during[-1]
-        if outputs["state"] != STATE_TRIM or outputs["code"] is None:
+        if outputs["state"] != STATE_TRIM or outputs[key] is None:
             raise BenchError(f"decision {n} of the search ran outside state TRIM or with an unknown code")
         trials.append({"n": n, "state": n % 4, "chop": outputs["chop"], "swap": outputs["swap"],
-                       "code": outputs["code"], "ended": logged(start + (n + 1) * period)})
+                       "code": outputs[key], "ended": logged(start + (n + 1) * period)})
     return trials
 
 
@@ -519,11 +590,13 @@ def search_votes(trials):
     return votes
 
 
-def lane_skew_at_end(folder, stop, cycles=MEASURED):
+def lane_skew_at_end(folder, stop, rate="half"):
     """Lane skew over the last whole output cycles of the closed run, where the code holds."""
     table = wf.read_table(folder / "cosim.txt", ["time", "far_i", "far_q"])
-    start = stop - (cycles + 1) / qd.OUTPUT
-    return wf.quadrature_skew(table["time"], table["far_i"], table["far_q"], qd.OUTPUT, start, cycles)
+    cycles = MEASURED[rate]
+    frequency = qd.output(rate)
+    start = stop - (cycles + 1) / frequency
+    return wf.quadrature_skew(table["time"], table["far_i"], table["far_q"], frequency, start, cycles)
 
 
 COLUMNS = ["generator", "corner", "sample", "qdiv", "harmonic_mv", "tracker_steps", "status", "simulated_us",
@@ -554,13 +627,17 @@ def main(argv=None):
     parser.add_argument("stage", choices=["timeline", "cosim", "report", "sweep", "progress", "all"], nargs="?",
                         default="all",
                         help="all runs the timeline, the closed run and the report with its sweep")
-    parser.add_argument("--folder", default=str(FOLDER))
-    parser.add_argument("--csv", default=str(CSV))
+    parser.add_argument("--rate", choices=sorted(WRITES), default="half", help="lane rate of the closed run")
+    parser.add_argument("--folder", help=f"working folder, {FOLDER} with the rate appended unless given")
+    parser.add_argument("--csv", help=f"record, {CSV.name} at half rate and {QUARTER_CSV.name} at quarter rate "
+                                      "unless given")
     parser.add_argument("--groups", type=int, default=TRACK_GROUPS, help="tracker steps to run after the search")
     parser.add_argument("--codes", help="sweep only these codes, comma separated")
     parser.add_argument("--crossing", type=float, help="the sweep's quadrature code, for the progress stage")
     parser.add_argument("--stopped", help="record the progress stage's figures as a run stopped for this reason")
     arguments = parser.parse_args(argv)
+    arguments.folder = arguments.folder or f"{FOLDER}_{arguments.rate}"
+    arguments.csv = arguments.csv or str(QUARTER_CSV if arguments.rate == "quarter" else CSV)
     folder = Path(arguments.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     init = spice_init(folder)
@@ -582,7 +659,7 @@ def stages(arguments, folder, init):
         if not arguments.codes:
             raise BenchError("the sweep stage needs --codes")
         codes = sorted(int(code) for code in arguments.codes.split(","))
-        skews = run_sweep(folder, init, codes, 16, 16)
+        skews = run_sweep(folder, init, codes, 16, 16, arguments.rate)
         print_sweep(codes, skews)
         mean = [0.5 * (skews[0, code] + skews[1, code]) for code in codes]
         print(f"code_quadrature = {crossing(codes, mean, 0):.3f}")
@@ -591,7 +668,7 @@ def stages(arguments, folder, init):
     if arguments.stage == "progress":
         return progress(arguments, folder)
 
-    trim, tracking = timeline(folder, init)
+    trim, tracking = timeline(folder, init, arguments.rate)
     start, stop = plan(trim, tracking, arguments.groups)
     print(f"trim_start_us = {trim * 1e6:.4f}")
     print(f"tracking_start_us = {tracking * 1e6:.4f}")
@@ -601,7 +678,7 @@ def stages(arguments, folder, init):
         return 0
 
     if arguments.stage in ("cosim", "all"):
-        wall = run_cosim(folder, init, start, stop)
+        wall = run_cosim(folder, init, start, stop, arguments.rate)
         (folder / "cosim_wall.txt").write_text(f"{wall:.1f}\n")
         print(f"cosim_wall_s = {wall:.1f}")
         if arguments.stage == "cosim":
@@ -609,9 +686,10 @@ def stages(arguments, folder, init):
     return report(arguments, folder, init, tracking, stop)
 
 
-def identity(groups):
-    return {"generator": "make quad-cosim (python3 -m dawnquad.quad_cosim)", "corner": "typ", "sample": SAMPLE,
-            "qdiv": "extracted", "harmonic_mv": f"{HARMONIC * 1e3:g}", "tracker_steps": groups}
+def identity(groups, rate="half"):
+    target = "make quad-cosim" + (" RATE=quarter" if rate == "quarter" else "")
+    return {"generator": f"{target} (python3 -m dawnquad.quad_cosim --rate {rate})", "corner": "typ",
+            "sample": SAMPLE, "qdiv": "extracted", "harmonic_mv": f"{HARMONIC * 1e3:g}", "tracker_steps": groups}
 
 
 def progress(arguments, folder):
@@ -626,7 +704,7 @@ def progress(arguments, folder):
     end = decoded[-1][1]
     print(f"simulated_to_us = {reached * 1e6:.4f}")
     print(f"ofs = {end['ofs']}")
-    trials = search_trials(decoded)
+    trials = search_trials(decoded, arguments.rate)
     votes = search_votes(trials)
     wrong = 0
     for vote in votes:
@@ -648,7 +726,7 @@ def progress(arguments, folder):
     if arguments.stopped:
         wall = folder / "cosim_wall.txt"
         record(Path(arguments.csv), {
-            **identity(arguments.groups), "status": f"stopped: {arguments.stopped}",
+            **identity(arguments.groups, arguments.rate), "status": f"stopped: {arguments.stopped}",
             "simulated_us": f"{reached * 1e6:.4f}", "decisions_ended": ended,
             "votes_away_from_quadrature": wrong if arguments.crossing is not None else "", "ofs": end["ofs"],
             "code_quadrature": "" if arguments.crossing is None else f"{arguments.crossing:.3f}",
@@ -660,13 +738,16 @@ def report(arguments, folder, init, tracking, stop):
     """Codes of the closed run, the sweep around its final code, and the record."""
     decoded = history(read_codes(folder / "codes.log"))
     end = final_outputs(decoded, stop)
+    rate = arguments.rate
     if end["state"] != STATE_TRACKING:
         raise BenchError(f"the run ended in state {end['state']}, not tracking")
+    if end["rate"] != int(rate == "quarter"):
+        raise BenchError(f"the run ended with rate {end['rate']}, not at {rate} rate")
     searched = [outputs for moment, outputs in decoded if moment <= tracking]
-    picked = searched[-1]["code"]
-    for moment, code in codes_after(decoded, tracking):
+    picked = searched[-1]["running"]
+    for moment, code in codes_after(decoded, tracking, "running"):
         print(f"code_at_{moment * 1e9:.0f}_ns = {code}")
-    final = end["code"]
+    final = end["running"]
     print(f"code_searched = {picked}")
     print(f"code_final = {final}")
     print(f"ofs = {end['ofs']}")
@@ -675,12 +756,12 @@ def report(arguments, folder, init, tracking, stop):
 
     codes = ([int(code) for code in arguments.codes.split(",")] if arguments.codes
              else list(range(max(-31, final - SWEEP_SPAN), min(31, final + SWEEP_SPAN) + 1)))
-    skews = run_sweep(folder, init, codes, end["ofs"], end["xofs"])
+    skews = run_sweep(folder, init, codes, end["ofs"], end["xofs"], rate)
     print_sweep(codes, skews)
     mean = [0.5 * (skews[0, code] + skews[1, code]) for code in codes]
     quadrature = crossing(codes, mean, final)
     error = worst_skew(skews, final)
-    ended = lane_skew_at_end(folder, stop)
+    ended = lane_skew_at_end(folder, stop, rate)
     within = abs(final - quadrature) <= 1
     wall = folder / "cosim_wall.txt"
     print(f"code_quadrature = {quadrature:.3f}")
@@ -688,7 +769,7 @@ def report(arguments, folder, init, tracking, stop):
     print(f"skew_closed_run_deg = {ended:.4f}")
     print(f"within_one_step = {int(within)}")
     record(Path(arguments.csv), {
-        **identity(arguments.groups), "status": "ended",
+        **identity(arguments.groups, rate), "status": "ended",
         "ofs": end["ofs"], "xofs": end["xofs"], "code_searched": picked, "code_final": final,
         "code_quadrature": f"{quadrature:.3f}", "error_deg": f"{error:.4f}",
         "skew_closed_run_deg": f"{ended:.4f}", "err_trim": end["err_trim"],

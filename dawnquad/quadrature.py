@@ -9,6 +9,9 @@ from dawnquad.deck import CONTROL, REFERENCE_EDGE, BenchError
 
 INPUT = 7.84e9
 OUTPUT = INPUT / 2
+# drive over lane clock at each rate
+DIVISION = {"half": 2, "quarter": 4}
+
 AMPLITUDE = 0.4
 SOURCE_IMPEDANCE = 50.0
 # iref from a bench current source of 50 uA with 1 MOhm across it
@@ -49,6 +52,13 @@ class Corner(deck.Corner):
         return 2.0 / self.fref
 
 
+def output(rate="half"):
+    """The lane clock's frequency at a rate."""
+    if rate not in DIVISION:
+        raise BenchError(f"no rate {rate!r}, only {' and '.join(DIVISION)}")
+    return INPUT / DIVISION[rate]
+
+
 def run(bench):
     """Run bench on the corner that signoff sets, and exit non-zero if a simulation fails."""
     try:
@@ -59,12 +69,19 @@ def run(bench):
     return 0
 
 
-def trim_levels(code):
-    """trim5 to trim0 for a signed code: trim5 picks the Q bank, the rest its size."""
+def trim_levels(code, name="trim"):
+    """trim5 to trim0 (or qtrim5 to qtrim0) for a signed code: bit 5 picks the Q bank, the rest its size."""
     if not -31 <= code <= 31 or int(code) != code:
-        raise BenchError(f"trim code {code} is not an integer from -31 to +31")
+        raise BenchError(f"{name} code {code} is not an integer from -31 to +31")
     word = (32 if code > 0 else 0) | abs(int(code))
-    return {f"trim{k}": (word >> k) & 1 for k in range(6)}
+    return {f"{name}{k}": (word >> k) & 1 for k in range(6)}
+
+
+def rate_levels(code, rate="half"):
+    """rate, trim and qtrim with the code on the running rate's bank and the other bank at 0."""
+    output(rate)
+    quarter = rate == "quarter"
+    return {"rate": int(quarter), **trim_levels(0 if quarter else code), **trim_levels(code if quarter else 0, "qtrim")}
 
 
 def ofs_levels(code):
@@ -88,6 +105,12 @@ def code_sources(vdd):
     """Code sources with the trim at 0, both swaps low and ofs and xofs at their reset value 16."""
     codes = {**trim_levels(0), **ofs_levels(16), **xofs_levels(16), "chop": 0, "swap": 0, "short": 0, "qed_en": 1}
     return [f"v{name} {name} 0 {vdd * value:g}" for name, value in codes.items()]
+
+
+def rate_sources(vdd, rate="half"):
+    """rate and the quarter-rate trim, both static levels, with the quarter code at 0."""
+    levels = rate_levels(0, rate)
+    return [f"v{name} {name} 0 {vdd * levels[name]:g}" for name in ("rate", *trim_levels(0, "qtrim"))]
 
 
 def clock_source(corner):
@@ -128,19 +151,36 @@ def detector_start(vdd):
     return " ".join(f"v(xqed.{node})={common:g}" for node in ("mid_p", "mid_n", "avg_p", "avg_n"))
 
 
-def circuit(corner, divider=True, detector=True):
+def lane_start(vdd):
+    """The lanes start at obuf's common mode, so that qed's input coupling holds no difference at the start.
+
+    From the latches' static state at the operating point, the coupling (a
+    3 ns corner) held 180 mV across the quarter-rate lanes and took the XOR
+    average 2.8 mV (0.6 degree) off after 4 ns, where half rate was within
+    0.2 mV.
+    """
+    return " ".join(f"v({net})={vdd - LANE_DROP:g}" for net in LANES)
+
+
+def circuit(corner, divider=True, detector=True, rate="half"):
     """The bench circuit with its sources and every code at its start value.
 
-    divider=False leaves out div2 with its dummy and div8's first stage, and
-    detector=False leaves out qed, for comparisons with lighter loads.
+    divider=False leaves out div2 with its dummy and quarter-rate buffers,
+    qpre and div8's first stage, and detector=False leaves out qed, for
+    comparisons with lighter loads at half rate.
     """
     vdd = corner.vdd
+    output(rate)
+    if rate != "half" and not divider:
+        raise BenchError("the quarter-rate lanes come from div2, which an unloaded circuit leaves out")
 
     # The kit draws mismatch in the order of the instances. qed comes first,
     # so that it draws the same here as in the detector's own deck, and the
     # blocks that a lighter run leaves out come after qdiv and obuf, so that
     # these keep their draws without them (with qed left out, they draw
-    # anew). bias comes last, so that a change inside it moves no other
+    # anew). qpre comes after div2 and div8's first stage, so that it moves
+    # none of their draws, and goes with div2, whose buffers and bias line it
+    # hangs on. bias comes last, so that a change inside it moves no other
     # block's draws.
     lines = [
         f"vvdd vdd 0 {vdd:g}",
@@ -153,19 +193,25 @@ def circuit(corner, divider=True, detector=True):
         f"rdrive_n drive_n tank_n {SOURCE_IMPEDANCE:g}",
         "",
         *bench_sources(corner),
+        "* rate and quarter-rate trim",
+        *rate_sources(vdd, rate),
+        "",
         "* detector, dividers and buffers",
     ]
     if detector:
         lines.append(DETECTOR)
     lines += [
         "xqdiv tank_p tank_n div_i_p div_i_n div_q_p div_q_n trim5 trim4 trim3 trim2 trim1 trim0 ib_qdiv vdd vss qdiv",
-        "xobuf_i div_i_p div_i_n i_p i_n ib_obuf_i vdd vss obuf",
-        "xobuf_q div_q_p div_q_n q_p q_n ib_obuf_q vdd vss obuf",
+        "xobuf_i div_i_p div_i_n quarter_i_p quarter_i_n i_p i_n rate ib_obuf_i vdd vss obuf",
+        "xobuf_q div_q_p div_q_n quarter_q_p quarter_q_n q_p q_n rate ib_obuf_q vdd vss obuf",
     ]
     if divider:
         lines += [
-            "xdiv2 div_i_p div_i_n div_q_p div_q_n d2 ib_div2 vdd vss div2",
+            "xdiv2 div_i_p div_i_n div_q_p div_q_n d2 quarter_buf_i_p quarter_buf_i_n quarter_buf_q_p quarter_buf_q_n "
+            "rate ib_div2 vdd vss div2",
             "xdiv8_first d2 q1 vdd vss div8_first",
+            "xqpre quarter_buf_i_p quarter_buf_i_n quarter_buf_q_p quarter_buf_q_n quarter_i_p quarter_i_n "
+            "quarter_q_p quarter_q_n qtrim5 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 rate ib_div2 vdd vss qpre",
         ]
     lines += [
         "",
@@ -190,6 +236,8 @@ def circuit(corner, divider=True, detector=True):
             "* div8's own wires on d2 and q1, which its first stage drives alone here",
             "cw_d2_div8 d2 vss 2f",
             "cw_q1 q1 vss 4f",
+            *(f"cw_quarter_buf_{net} quarter_buf_{net} vss 4.5f" for net in LANES),
+            *(f"cw_quarter_{net} quarter_{net} vss 7.5f" for net in LANES),
         ]
 
     # Both CML dividers are symmetric, so a balanced start would never toggle.
@@ -198,6 +246,9 @@ def circuit(corner, divider=True, detector=True):
         start.append("v(xdiv2.master_p)=1.0 v(xdiv2.master_n)=0.8")
     if detector:
         start.append(detector_start(vdd))
+    # half rate keeps the start that its settling was measured from
+    if rate == "quarter":
+        start.append(lane_start(vdd))
     lines += ["", ".ic " + "\n+ ".join(start), ""]
     return "\n".join(lines)
 
@@ -242,34 +293,35 @@ DERIVED = {
 }
 
 
-def transient(name, cycles, vectors):
+def transient(name, cycles, vectors, rate="half"):
     """Control lines for a run of a whole number of output cycles, written to NAME.txt."""
     step = 1.0 / INPUT / STEPS
-    stop = cycles / OUTPUT
+    stop = cycles / output(rate)
     lines = [f"tran {step:g} {stop:g} 0 {step:g}"]
     lines += [f"let {vector} = {DERIVED[vector]}" for vector in vectors if vector in DERIVED]
     lines.append(f"wrdata {name}.txt {' '.join(vectors)}")
     return "\n".join(lines) + "\n"
 
 
-def window(settle, measured):
+def window(settle, measured, rate="half"):
     """Start and stop of the measured output cycles."""
-    return settle / OUTPUT, (settle + measured) / OUTPUT
+    return settle / output(rate), (settle + measured) / output(rate)
 
 
-def lane_clocks(table, settle, measured):
+def lane_clocks(table, settle, measured, rate="half"):
     """Duty cycles, smallest swings and the quadrature skew at the lane loads' far ends."""
     time = table["time"]
-    start, stop = window(settle, measured)
+    frequency = output(rate)
+    start, stop = window(settle, measured, rate)
     lowest, highest, smallest, duties, swings = wf.clock_figures(
-        time, [table[name] for name in CLOCKS], OUTPUT, start, stop, FREQUENCY_TOLERANCE)
-    skew = wf.quadrature_skew(time, table["far_i"], table["far_q"], OUTPUT, start, measured)
-    rise, fall = wf.edge_skews(time, table["far_i"], table["far_q"], OUTPUT, start, stop)
+        time, [table[name] for name in CLOCKS], frequency, start, stop, FREQUENCY_TOLERANCE)
+    skew = wf.quadrature_skew(time, table["far_i"], table["far_q"], frequency, start, measured)
+    rise, fall = wf.edge_skews(time, table["far_i"], table["far_q"], frequency, start, stop)
     return {"lowest": lowest, "highest": highest, "smallest": smallest, "duty": duties, "swing": swings,
             "skew": skew, "skew_rise": rise, "skew_fall": fall}
 
 
-def detector_average(table, settle, measured):
+def detector_average(table, settle, measured, rate="half"):
     """Mean of the XOR's differential output over the measured cycles."""
-    start, stop = window(settle, measured)
+    start, stop = window(settle, measured, rate)
     return wf.integral(table["time"], table["xor"], start, stop) / (stop - start)

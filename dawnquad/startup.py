@@ -20,6 +20,7 @@ from dawnquad.deck import CONTROL, REFERENCE_EDGE, REFERENCE_IMPEDANCE, ROOT, Be
 
 DECK = ROOT / "model" / "startup.sp"
 TRIM_DECK = ROOT / "benches" / "qdiv_trim.sp"
+QUARTER_TRIM_DECK = ROOT / "benches" / "quarter_trim.sp"
 RTL = ROOT / "rtl"
 CONTROLLER_TOP = "dq_ctrl_cosim"
 CONTROLLER = "dq_ctrl"
@@ -49,6 +50,16 @@ OFS_STEP = 0.27
 XOFS_STEP = 0.27
 AVERAGE_RESISTOR = 1e3
 AVERAGE_CAPACITOR = 5e-12
+
+# quarter rate, in degrees at 2 GHz
+# The untrimmed error has the other sign from the half-rate one, so the
+# quarter search cannot end on the half-rate code by chance.
+QUARTER_UNTRIMMED = -2.0
+
+# rate change
+# Once start-up is done the deck writes CTRL with rate set, then runs until
+# lock is back with the quarter-rate searches done, within RATE_CHANGE_TIME.
+RATE_CHANGE_TIME = 6e-6
 
 # values taken as fixed
 GATE = 1e-12
@@ -193,20 +204,21 @@ def vmon_thresholds(corner):
     return low_wide, low_narrow, high_narrow, high_wide
 
 
-def skew_step(corner):
-    """Skew a trim code in degrees, from the qdiv_trim deck run at the two codes of TRIM_CODES.
+def skew_step(corner, deck=TRIM_DECK, rate="half"):
+    """Skew a trim code in degrees, from a trim deck (qdiv_trim or quarter_trim) run at the two codes of TRIM_CODES.
 
     The deck writes one table a code, so the run is named after the last
     code's table, which is the one that the runner checks for.
     """
-    text = TRIM_DECK.read_text()
+    text = deck.read_text()
     loop = re.search(r"(?m)^foreach code [-\d ]+$", text)
     if not loop:
-        raise BenchError(f"{TRIM_DECK.name} has no code loop")
+        raise BenchError(f"{deck.name} has no code loop")
     lines = [line for line in text.replace(loop.group(0), "foreach code " + " ".join(map(str, TRIM_CODES)))
              .splitlines()[1:] if not re.match(r"(?i)^\.(include|option|end)\b", line)]
-    corner.run(f"trim_{TRIM_CODES[-1]}", "\n".join(lines), ["time", "far_i", "far_q"])
-    low, high = (trim.measure(corner.folder, code)[0] for code in TRIM_CODES)
+    runs = trim.RATES[rate]
+    corner.run(f"{runs.prefix}_{TRIM_CODES[-1]}", "\n".join(lines), ["time", "far_i", "far_q"])
+    low, high = (trim.measure(corner.folder, code, runs)[0] for code in TRIM_CODES)
     return (high - low) / (TRIM_CODES[1] - TRIM_CODES[0])
 
 
@@ -236,6 +248,7 @@ class Fit:
     network: fits.FilterFit
     thresholds: tuple
     trim_step: float
+    quarter_step: float
 
 
 def fit(corner):
@@ -247,7 +260,7 @@ def fit(corner):
     charge, detector_delay = fits.detector_fit(corner, vctrl, icp_up, icp_down)
     network = fits.filter_fit(corner, band, vctrl)
     return Fit(tuning, band, vctrl, icp_up, icp_down, volts, rising, falling, charge, detector_delay, network,
-               vmon_thresholds(corner), skew_step(corner))
+               vmon_thresholds(corner), skew_step(corner), skew_step(corner, QUARTER_TRIM_DECK, "quarter"))
 
 
 def netlist(corner, fitted, tuning=None, delay=0.0):
@@ -282,7 +295,8 @@ def netlist(corner, fitted, tuning=None, delay=0.0):
         chain_ratio=f"{fits.RATIO // SCALE:d}", chain_high=f"{fits.RATIO // SCALE // 2:d}",
         chain_delay=f"{CHAIN_DELAY:g}", low_wide=f"{low_wide:.5g}", low_narrow=f"{low_narrow:.5g}",
         high_narrow=f"{high_narrow:.5g}", high_wide=f"{high_wide:.5g}", untrimmed=f"{UNTRIMMED:g}",
-        trim_step=f"{fitted.trim_step:.5g}", average_resistor=f"{AVERAGE_RESISTOR:g}",
+        trim_step=f"{fitted.trim_step:.5g}", quarter_untrimmed=f"{QUARTER_UNTRIMMED:g}",
+        quarter_step=f"{fitted.quarter_step:.5g}", average_resistor=f"{AVERAGE_RESISTOR:g}",
         average_capacitor=f"{AVERAGE_CAPACITOR:g}", comparator_offset=f"{COMPARATOR_OFFSET:g}",
         ofs_step=f"{OFS_STEP:g}", xor_offset=f"{XOR_OFFSET:g}", xofs_step=f"{XOFS_STEP:g}",
         xor_start=f"{UNTRIMMED + XOR_OFFSET:g}")
@@ -292,7 +306,7 @@ def netlist(corner, fitted, tuning=None, delay=0.0):
         raise BenchError(f"{DECK.name} cannot be filled: {error}") from None
 
 
-def run(corner, fitted, name, tuning=None, delay=0.0, until="done", close=False):
+def run(corner, fitted, name, tuning=None, delay=0.0, until="done", close=False, rate_change=False):
     """One start-up run, stopped where the node until rises or RUN_TIME after reset release.
 
     until is done (lock with the trim done) or closed (hold's first fall).
@@ -300,11 +314,16 @@ def run(corner, fitted, name, tuning=None, delay=0.0, until="done", close=False)
     reference period before it, and a run to done gives the detector's
     flops at that time and their edges on either side. Returns the stop
     time, the value of until there, and the table sampled every OUTPUT_STEP
-    up to the stop.
+    up to the stop. With rate_change, a run that stops at done goes on through
+    the write of CTRL.rate to the second lock, and its log gives the rate
+    change's times.
     """
+    if rate_change and until != "done":
+        raise BenchError("a rate change follows only a run to done")
     osdi = compile_oscillator(corner.folder)
     compile_controller(corner.folder)
     saved = " ".join(COLUMNS[1:])
+    saved_close = saved
     probes = []
     if close:
         saved_close = f"{saved} closed a_fb"
@@ -321,21 +340,66 @@ def run(corner, fitted, name, tuning=None, delay=0.0, until="done", close=False)
                        f"meas tran {flop}_low min_at v(a_{flop}) from=$&window to=$&close_at",
                        f"meas tran {flop}_next when v(a_{flop})=0.5 rise=1 td=$&close_at"]
         probes += ["echo detector $&up_at $&dn_at $&up_min $&dn_min $&up_low $&dn_low $&up_next $&dn_next"]
+    saved = saved_close if close else saved
+    end = RELEASE + delay + RUN_TIME
+    if rate_change:
+        saved += " again a_we qcode"
+        end += RATE_CHANGE_TIME
+        probes += rate_change_probes()
     body = (netlist(corner, fitted, tuning, delay)
             + CONTROL
             + f"pre_osdi {osdi}\n"
-            + f"save {saved_close if close else saved}\n"
+            + f"save {saved}\n"
             + f"stop when v({until}) > 0.5\n"
-            + f"tran {OUTPUT_STEP:g} {RELEASE + delay + RUN_TIME:g} 0 {STEP:g}\n"
+            + f"tran {OUTPUT_STEP:g} {end:g} 0 {STEP:g}\n"
             + "let stop_time = time[length(time) - 1]\n"
             + f"let until_end = {until}[length({until}) - 1]\n"
             + "echo stopped $&stop_time $&until_end\n"
             + "".join(line + "\n" for line in probes)
-            + f"linearize {saved}\n"
-            + f"wrdata {name}.txt {saved}\n"
+            + f"linearize {' '.join(COLUMNS[1:])}\n"
+            + f"wrdata {name}.txt {' '.join(COLUMNS[1:])}\n"
             + ".endc")
     table = corner.run(name, body, COLUMNS)
     return finish(corner.folder / f"{name}.log", table)
+
+
+def rate_change_probes():
+    """Control lines that run on from the first stop to the second lock and echo the rate change's times.
+
+    delete all also drops the save list, which the running plot no longer
+    reads.
+    """
+    return ["if until_end > 0.5",
+            "delete all",
+            "stop when v(again) > 0.5",
+            "resume",
+            "let again_time = time[length(time) - 1]",
+            "let again_end = again[length(again) - 1]",
+            "let quarter_code = qcode[length(qcode) - 1]",
+            "meas tran write_at when v(a_we)=0.5 rise=1",
+            "echo rate_change $&write_at $&again_time $&again_end $&quarter_code",
+            "end"]
+
+
+def rate_change(log, period, limit=RATE_CHANGE_TIME):
+    """Time from the write of CTRL.rate to lock with the quarter-rate searches done, and the quarter code there.
+
+    The write is taken at the rising clk edge in the middle of the write
+    strobe, half a clk period (one reference period) after it rises.
+    """
+    found = re.findall(r"(?m)^rate_change((?:[ \t]+\S+){4})[ \t]*$", log.read_text(errors="replace"))
+    if len(found) != 1:
+        raise BenchError(f"{log.name}: no rate change in the log")
+    try:
+        strobe, stop, again, code = (float(value) for value in found[0].split())
+    except ValueError:
+        raise BenchError(f"{log.name}: a rate change figure is not a number") from None
+    if not again > 0.5:
+        raise BenchError(f"no lock at quarter rate within {limit * 1e6:g} us of the rate change")
+    elapsed = stop - (strobe + period)
+    if not 0 < elapsed <= limit:
+        raise BenchError(f"lock came back {elapsed * 1e6:.3f} us after the rate change")
+    return elapsed, int(round(code))
 
 
 def finish(log, table):
@@ -372,7 +436,7 @@ def final_codes(table, sample=-1):
 
 def startup(corner):
     fitted = fit(corner)
-    stop, done, table = run(corner, fitted, "startup")
+    stop, done, table = run(corner, fitted, "startup", rate_change=True)
     band, code = final_codes(table)
     tuning = fitted.tuning
     print(f"fit_band = {fitted.band}")
@@ -394,6 +458,11 @@ def startup(corner):
     print(f"trim_null_code = {-UNTRIMMED / fitted.trim_step:.2f}")
     print(f"xofs_code = {int(round(table['xofs_code'][-1]))}")
     print(f"lock_time_us = {lock_time(stop, done) * 1e6:.3f}")
+    elapsed, quarter_code = rate_change(corner.folder / "startup.log", 1.0 / corner.fref)
+    print(f"quarter_trim_step_deg = {fitted.quarter_step:.4f}")
+    print(f"quarter_trim_code = {quarter_code}")
+    print(f"quarter_trim_null_code = {-QUARTER_UNTRIMMED / fitted.quarter_step:.2f}")
+    print(f"rate_change_us = {elapsed * 1e6:.3f}")
 
 
 def shifted(tuning, steps):

@@ -1,7 +1,8 @@
-"""Post script of the qdiv_trim bench: I-to-Q skew against the trim code."""
+"""Post script of the qdiv_trim and quarter_trim benches: I-to-Q skew against the trim code."""
 
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from dawnquad import waveform as wf
@@ -13,13 +14,29 @@ CYCLES = 12
 TOLERANCE = 1e-3
 
 
-def measure(folder, code):
+@dataclass(frozen=True)
+class Rate:
+    """Where one bench's runs are and which output cycles they are measured over."""
+    prefix: str
+    divide: int
+    settle: int
+    cycles: int
+
+
+# settle and cycles count output cycles
+RATES = {
+    "half": Rate("trim", 2, SETTLE, CYCLES),
+    "quarter": Rate("quarter_trim", 4, 4, 2),
+}
+
+
+def measure(folder, code, rate=RATES["half"]):
     """Skew in degrees and the I and Q duty cycles of one code's run."""
-    table = wf.read_table(Path(folder) / f"trim_{code}.txt", ["time", "far_i", "far_q"])
+    table = wf.read_table(Path(folder) / f"{rate.prefix}_{code}.txt", ["time", "far_i", "far_q"])
     time, i_wave, q_wave = table["time"], table["far_i"], table["far_q"]
-    f = INPUT / 2
-    start = SETTLE / f
-    stop = start + CYCLES / f
+    f = INPUT / rate.divide
+    start = rate.settle / f
+    stop = start + rate.cycles / f
 
     # A divider that stops or runs free leaves a tone of the wrong frequency.
     for name, wave in (("I", i_wave), ("Q", q_wave)):
@@ -28,16 +45,20 @@ def measure(folder, code):
             raise wf.MeasurementError(f"code {code}: {name} runs at {running / 1e9:.4f} GHz, "
                                       f"not {f / 1e9:.2f} GHz")
 
-    skew = wf.quadrature_skew(time, i_wave, q_wave, f, start, CYCLES)
+    skew = wf.quadrature_skew(time, i_wave, q_wave, f, start, rate.cycles)
     duty_i = wf.duty_cycle(time, i_wave, 0.0, start, stop)
     duty_q = wf.duty_cycle(time, q_wave, 0.0, start, stop)
     return skew, duty_i, duty_q
 
 
-def main():
+def main(arguments=()):
+    name = arguments[0] if arguments else "half"
+    if name not in RATES or len(arguments) > 1:
+        print(f"usage: python3 -m dawnquad.trim [{' | '.join(RATES)}]", file=sys.stderr)
+        return 1
     try:
         folder = os.environ["SIGNOFF_DIR"]
-        results = {code: measure(folder, code) for code in CODES}
+        results = {code: measure(folder, code, RATES[name]) for code in CODES}
         skews = [results[code][0] for code in CODES]
         up, down, step, reversals = wf.trim_figures(CODES, skews)
     except KeyError as missing:
@@ -61,4 +82,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

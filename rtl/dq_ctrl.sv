@@ -2,10 +2,11 @@
 //
 // dq_ctrl brings the PLL up and keeps it locked: band search by counting fb,
 // loop close with lock detect and the vmon window, and the quadrature trim
-// with the detector's two offset trims. It runs on clk (ref/2) except for the fb
-// counter and the reference watchdog, which run on fb and cross into clk as a
-// Gray code and a handshake. After reset the controller starts on its own in
-// tracking mode.
+// with the detector's two offset trims, at half or quarter rate with a trim
+// code and an XOR-side offset kept for each. It runs on clk (ref/2) except for
+// the fb counter and the reference watchdog, which run on fb and cross into clk
+// as a Gray code and a handshake. After reset the controller starts on its own
+// in tracking mode at half rate.
 `timescale 1ns / 1ps
 
 module dq_ctrl #(
@@ -30,6 +31,7 @@ module dq_ctrl #(
   input  logic       reg_we,
   output logic [3:0] band,
   output logic [5:0] trim,
+  output logic [5:0] qtrim,
   output logic       hold,
   output logic       chop,
   output logic       swap,
@@ -39,6 +41,7 @@ module dq_ctrl #(
   output logic [4:0] ofs,
   output logic [4:0] xofs,
   output logic       narrow,
+  output logic       rate,
   output logic       qed_en,
   output logic       pd,
   output logic       lock,
@@ -63,12 +66,14 @@ module dq_ctrl #(
   logic             start_taken;
   logic             auto_relock;
   logic             trim_track;
+  logic             rate_request;
+  logic             page;
   logic             band_override;
   logic [3:0]       override_band;
-  logic             trim_override;
-  logic [5:0]       override_trim;
-  logic             xofs_override;
-  logic [4:0]       override_xofs;
+  logic [1:0]       trim_override;
+  logic [1:0][5:0]  override_trim;
+  logic [1:0]       xofs_override;
+  logic [1:0][4:0]  override_xofs;
 
   logic             window_end;
   logic             count_ok;
@@ -90,6 +95,10 @@ module dq_ctrl #(
   logic             lol_event;
   logic             offset_start;
   logic             trim_start;
+  logic             switch_rate;
+  logic             paged_err_trim;
+  logic [5:0]       paged_trim;
+  logic [4:0]       paged_xofs;
   logic             track;
   logic             trim_busy;
   logic [WIDTH-1:0] search_count;
@@ -149,13 +158,16 @@ module dq_ctrl #(
     .err_trim,
     .state,
     .band,
-    .trim,
-    .xofs,
+    .paged_err_trim,
+    .paged_trim,
+    .paged_xofs,
     .count(search_count),
     .mode,
     .start,
     .auto_relock,
     .trim_track,
+    .rate_request,
+    .page,
     .band_override,
     .override_band,
     .trim_override,
@@ -203,6 +215,8 @@ module dq_ctrl #(
     .start,
     .auto_relock,
     .trim_track,
+    .rate_request,
+    .rate,
     .band_override,
     .override_band,
     .count_now,
@@ -232,6 +246,7 @@ module dq_ctrl #(
     .blank_start,
     .offset_start,
     .trim_start,
+    .switch_rate,
     .track,
     .search_count
   );
@@ -244,13 +259,17 @@ module dq_ctrl #(
     .rst_n(clk_rst_n),
     .offset_start,
     .trim_start,
+    .switch_rate,
     .track,
+    .page,
     .override(trim_override),
     .override_trim,
     .xofs_override,
     .override_xofs,
     .dec,
     .trim,
+    .qtrim,
+    .rate,
     .ofs,
     .xofs,
     .chop,
@@ -258,7 +277,10 @@ module dq_ctrl #(
     .short,
     .busy(trim_busy),
     .detector_on(qed_en),
-    .err_trim
+    .err_trim,
+    .paged_err_trim,
+    .paged_trim,
+    .paged_xofs
   );
 
   // The watchdog drops lock straight from the fb domain, because clk has

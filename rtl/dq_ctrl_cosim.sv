@@ -1,17 +1,17 @@
 // dq_ctrl with its ports gathered into vectors, for d_cosim
 //
 // Icarus's d_cosim shim carries at most 32 bits a port, so the output word is
-// split in two. Together outputs_high and outputs form one 37-bit word, and
-// because Verilator lists a port of up to 8 bits ahead of a wider one and
+// split in two. Together outputs_high and outputs form one 44-bit word, and
+// because Verilator lists a port of up to 16 bits ahead of a 32-bit one and
 // Icarus keeps the order below, both simulators see outputs_high first. A
-// d_cosim instance therefore lists its output nodes from bit 36 down to bit 0.
+// d_cosim instance therefore lists its output nodes from bit 43 down to bit 0.
 `timescale 1ns / 1ps
 
 module dq_ctrl_cosim (
   // {reg_wdata, reg_addr, reg_we, high, low, dec, fb, rst_n, clk}
   input  logic [17:0]  inputs,
-  // {xofs}
-  output logic [36:32] outputs_high,
+  // {rate, qtrim, xofs}
+  output logic [43:32] outputs_high,
   // {swap, reg_rdata, err, lock, pd, qed_en, narrow, ofs, short, chop, hold, trim, band}
   output logic [31:0]  outputs
 );
@@ -39,7 +39,9 @@ module dq_ctrl_cosim (
     .err      (outputs[22]),
     .reg_rdata(outputs[30:23]),
     .swap     (outputs[31]),
-    .xofs     (outputs_high)
+    .xofs     (outputs_high[36:32]),
+    .qtrim    (outputs_high[42:37]),
+    .rate     (outputs_high[43])
   );
 
 endmodule

@@ -2,34 +2,35 @@
 `timescale 1ns / 1ps
 
 module dq_regs (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic [2:0] reg_addr,
-  /* verilator lint_off UNUSEDSIGNAL */
-  input  logic [7:0] reg_wdata,
-  /* verilator lint_on UNUSEDSIGNAL */
-  input  logic       reg_we,
-  input  logic       start_taken,
-  input  logic       lol_event,
-  input  logic       locked,
-  input  logic       err_band,
-  input  logic       err_trim,
-  input  logic [3:0] state,
-  input  logic [3:0] band,
-  input  logic [5:0] trim,
-  input  logic [4:0] xofs,
-  input  logic [9:0] count,
-  output logic [1:0] mode,
-  output logic       start,
-  output logic       auto_relock,
-  output logic       trim_track,
-  output logic       band_override,
-  output logic [3:0] override_band,
-  output logic       trim_override,
-  output logic [5:0] override_trim,
-  output logic       xofs_override,
-  output logic [4:0] override_xofs,
-  output logic [7:0] reg_rdata
+  input  logic            clk,
+  input  logic            rst_n,
+  input  logic [2:0]      reg_addr,
+  input  logic [7:0]      reg_wdata,
+  input  logic            reg_we,
+  input  logic            start_taken,
+  input  logic            lol_event,
+  input  logic            locked,
+  input  logic            err_band,
+  input  logic            err_trim,
+  input  logic [3:0]      state,
+  input  logic [3:0]      band,
+  input  logic            paged_err_trim,
+  input  logic [5:0]      paged_trim,
+  input  logic [4:0]      paged_xofs,
+  input  logic [9:0]      count,
+  output logic [1:0]      mode,
+  output logic            start,
+  output logic            auto_relock,
+  output logic            trim_track,
+  output logic            rate_request,
+  output logic            page,
+  output logic            band_override,
+  output logic [3:0]      override_band,
+  output logic [1:0]      trim_override,
+  output logic [1:0][5:0] override_trim,
+  output logic [1:0]      xofs_override,
+  output logic [1:0][4:0] override_xofs,
+  output logic [7:0]      reg_rdata
 );
 
   localparam logic [2:0] CTRL     = 3'd0;
@@ -51,12 +52,14 @@ module dq_regs (
       start         <= 1'b1;
       auto_relock   <= 1'b1;
       trim_track    <= 1'b1;
+      rate_request  <= 1'b0;
+      page          <= 1'b0;
       band_override <= 1'b0;
       override_band <= 4'd8;
-      trim_override <= 1'b0;
-      override_trim <= 6'd0;
-      xofs_override <= 1'b0;
-      override_xofs <= 5'd16;
+      trim_override <= '0;
+      override_trim <= '0;
+      xofs_override <= '0;
+      override_xofs <= {5'd16, 5'd16};
       lol           <= 1'b0;
       lol_count     <= 8'd0;
     end else begin
@@ -71,10 +74,12 @@ module dq_regs (
       if (reg_we)
         case (reg_addr)
           CTRL: begin
-            mode        <= reg_wdata[1:0];
-            start       <= start | reg_wdata[2];
-            auto_relock <= reg_wdata[3];
-            trim_track  <= reg_wdata[4];
+            mode         <= reg_wdata[1:0];
+            start        <= start | reg_wdata[2];
+            auto_relock  <= reg_wdata[3];
+            trim_track   <= reg_wdata[4];
+            rate_request <= reg_wdata[5];
+            page         <= reg_wdata[6];
           end
           STATUS:
             if (reg_wdata[1] && !lol_event)
@@ -84,15 +89,15 @@ module dq_regs (
             band_override <= reg_wdata[7];
           end
           TRIM: begin
-            override_trim <= reg_wdata[5:0];
-            trim_override <= reg_wdata[7];
+            override_trim[page] <= reg_wdata[5:0];
+            trim_override[page] <= reg_wdata[7];
           end
           LOLCOUNT:
             if (!lol_event)
               lol_count <= 8'd0;
           XOFS: begin
-            override_xofs <= reg_wdata[4:0];
-            xofs_override <= reg_wdata[7];
+            override_xofs[page] <= reg_wdata[4:0];
+            xofs_override[page] <= reg_wdata[7];
           end
           default: ;
         endcase
@@ -101,14 +106,14 @@ module dq_regs (
   // Reads
   always_comb
     case (reg_addr)
-      CTRL:     reg_rdata = {3'd0, trim_track, auto_relock, start, mode};
+      CTRL:     reg_rdata = {1'b0, page, rate_request, trim_track, auto_relock, start, mode};
       STATUS:   reg_rdata = {state, err_trim, err_band, lol, locked};
       BAND:     reg_rdata = {band_override, 3'd0, band};
-      TRIM:     reg_rdata = {trim_override, 1'b0, trim};
+      TRIM:     reg_rdata = {trim_override[page], paged_err_trim, paged_trim};
       COUNT_LO: reg_rdata = count[7:0];
       COUNT_HI: reg_rdata = {6'd0, count[9:8]};
       LOLCOUNT: reg_rdata = lol_count;
-      XOFS:     reg_rdata = {xofs_override, 2'd0, xofs};
+      XOFS:     reg_rdata = {xofs_override[page], 2'd0, paged_xofs};
     endcase
 
 endmodule

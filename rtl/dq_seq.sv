@@ -7,7 +7,8 @@
 // tracking or frozen mode, and requests made during start-up wait for its end.
 // A vmon flag at close, at acceptance or with auto_relock in tracking moves
 // the band one code towards the centre of vctrl's range, and a second failure
-// raises err_band.
+// raises err_band. A rate change in tracking or frozen reruns the trim
+// searches for the new rate with lock held low, and leaves band and loop alone.
 `timescale 1ns / 1ps
 
 module dq_seq #(
@@ -23,6 +24,8 @@ module dq_seq #(
   input  logic             start,
   input  logic             auto_relock,
   input  logic             trim_track,
+  input  logic             rate_request,
+  input  logic             rate,
   input  logic             band_override,
   input  logic [3:0]       override_band,
   input  logic [WIDTH-1:0] count_now,
@@ -52,6 +55,7 @@ module dq_seq #(
   output logic             blank_start,
   output logic             offset_start,
   output logic             trim_start,
+  output logic             switch_rate,
   output logic             track,
   output logic [WIDTH-1:0] search_count
 );
@@ -96,6 +100,7 @@ module dq_seq #(
   logic                   idle;
   logic                   fresh;
   logic                   want_power_down;
+  logic                   want_rate;
 
   assign state = current;
 
@@ -111,6 +116,7 @@ module dq_seq #(
   assign fresh = timer < TIMER_WIDTH'(2);
 
   assign want_power_down = mode != MODE_TRACKING && mode != MODE_FROZEN;
+  assign want_rate       = (current == TRACKING || current == FROZEN) && rate_request != rate;
 
   // Search window arithmetic
   assign span       = count_now - window_start;
@@ -145,6 +151,7 @@ module dq_seq #(
       blank_start   <= 1'b0;
       offset_start  <= 1'b0;
       trim_start    <= 1'b0;
+      switch_rate   <= 1'b0;
     end else begin
       timer         <= timer + 1'b1;
       start_taken   <= 1'b0;
@@ -153,6 +160,7 @@ module dq_seq #(
       blank_start   <= 1'b0;
       offset_start  <= 1'b0;
       trim_start    <= 1'b0;
+      switch_rate   <= 1'b0;
       lost_ack      <= lost_sync;
 
       // Reference back after a loss
@@ -270,6 +278,13 @@ module dq_seq #(
         end else if (current == POWER_DOWN) begin
           full <= 1'b0;
           power_up();
+        end else if (want_rate) begin
+          // Lock falls here without a lol_event, since the loop stays closed
+          current     <= TRIM;
+          timer       <= '0;
+          locked      <= 1'b0;
+          trim_start  <= 1'b1;
+          switch_rate <= 1'b1;
         end else if (current == TRACKING && mode == MODE_FROZEN) begin
           current <= FROZEN;
         end else if (current == FROZEN && mode == MODE_TRACKING) begin
@@ -277,8 +292,8 @@ module dq_seq #(
         end
 
         // Lock detect's judgements are stale for one clk after a restart
-        if (!start && !want_power_down && (current == TRACKING || current == FROZEN) && !lost_event
-            && !restart_pulse) begin
+        if (!start && !want_power_down && !want_rate && (current == TRACKING || current == FROZEN)
+            && !lost_event && !restart_pulse) begin
           if (locked && (slipped || railed_low || railed_high)) begin
             locked    <= 1'b0;
             lol_event <= 1'b1;

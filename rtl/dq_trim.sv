@@ -7,34 +7,43 @@
 // and applies the rounded mean of the four, which cancels the detector's static
 // offsets. The XOR-side offset (xofs) is then searched at that code with the
 // input swap toggled, and the tracker steps the code on the summed vote of the
-// four states over TRACK_RUN groups of decisions.
+// four states over TRACK_RUN groups of decisions. Each rate keeps its own
+// code, XOR-side offset and err_trim. A rate change swaps the running set
+// with the held one and searches again, because a held code may have drifted.
 `timescale 1ns / 1ps
 
 module dq_trim #(
   parameter int DECIDE_CLK = 12,
   parameter int TRACK_RUN  = 4
 ) (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       offset_start,
-  input  logic       trim_start,
-  input  logic       track,
-  input  logic       override,
-  input  logic [5:0] override_trim,
-  input  logic       xofs_override,
-  input  logic [4:0] override_xofs,
-  input  logic       dec,
-  output logic [5:0] trim,
-  output logic [4:0] ofs,
-  output logic [4:0] xofs,
-  output logic       chop,
-  output logic       swap,
+  input  logic            clk,
+  input  logic            rst_n,
+  input  logic            offset_start,
+  input  logic            trim_start,
+  input  logic            switch_rate,
+  input  logic            track,
+  input  logic            page,
+  input  logic [1:0]      override,
+  input  logic [1:0][5:0] override_trim,
+  input  logic [1:0]      xofs_override,
+  input  logic [1:0][4:0] override_xofs,
+  input  logic            dec,
+  output logic [5:0]      trim,
+  output logic [5:0]      qtrim,
+  output logic            rate,
+  output logic [4:0]      ofs,
+  output logic [4:0]      xofs,
+  output logic            chop,
+  output logic            swap,
   /* verilator lint_off SYMRSVDWORD */
-  output logic       short,
+  output logic            short,
   /* verilator lint_on SYMRSVDWORD */
-  output logic       busy,
-  output logic       detector_on,
-  output logic       err_trim
+  output logic            busy,
+  output logic            detector_on,
+  output logic            err_trim,
+  output logic            paged_err_trim,
+  output logic [5:0]      paged_trim,
+  output logic [4:0]      paged_xofs
 );
 
   localparam int TIMER_WIDTH = $clog2(DECIDE_CLK);
@@ -77,6 +86,18 @@ module dq_trim #(
   logic signed [VOTE_WIDTH-1:0]  tally;
   logic                          step_up;
   logic                          step_down;
+  logic signed [6:0]             held_code;
+  logic [4:0]                    held_xofs;
+  logic                          held_err;
+  logic [5:0]                    running_trim;
+  logic [5:0]                    held_trim;
+  logic                          search_rate;
+  logic                          running_override;
+  logic [5:0]                    search_override;
+  logic                          start_override;
+  logic                          start_xofs_override;
+  logic signed [6:0]             start_code;
+  logic [4:0]                    start_xofs;
 
   assign decide    = timer == TIMER_WIDTH'(DECIDE_CLK - 1);
   assign state     = step[1:0];
@@ -94,7 +115,34 @@ module dq_trim #(
       applied = $signed({1'b0, trial}) - 7'sd32;
   end
 
-  assign trim = applied < 0 ? {1'b0, 5'(-applied)} : {applied > 0, 5'(applied)};
+  // Sign and magnitude for the banks
+  function automatic logic [5:0] bank_code(logic signed [6:0] value);
+    return value < 0 ? {1'b0, 5'(-value)} : {value > 0, 5'(value)};
+  endfunction
+
+  assign running_trim = bank_code(applied);
+  assign held_trim    = bank_code(held_code);
+
+  // Each bank sees its own rate's code
+  assign trim  = rate ? held_trim : running_trim;
+  assign qtrim = rate ? running_trim : held_trim;
+
+  assign paged_trim     = page ? qtrim : trim;
+  assign paged_xofs     = page == rate ? xofs : held_xofs;
+  assign paged_err_trim = page == rate ? err_trim : held_err;
+
+  // A search starting with a rate change takes the new rate's held codes or
+  // its overrides. Both are chosen ahead of the start, so that the path from
+  // dec into code keeps a single mux at the end.
+  assign search_rate         = rate ^ switch_rate;
+  assign running_override    = override[rate];
+  assign search_override     = override_trim[search_rate];
+  assign start_override      = override[search_rate];
+  assign start_xofs_override = xofs_override[search_rate];
+  assign start_code          = !start_override ? held_code
+                             : search_override[5] ? $signed({2'b00, search_override[4:0]})
+                                                  : -$signed({2'b00, search_override[4:0]});
+  assign start_xofs          = start_xofs_override ? override_xofs[search_rate] : held_xofs;
 
   // Detector controls
   assign ofs         = phase == OFFSET ? ofs_code | dac_bit : ofs_code;
@@ -161,6 +209,10 @@ module dq_trim #(
       run       <= '0;
       votes     <= '0;
       err_trim  <= 1'b0;
+      rate      <= 1'b0;
+      held_code <= '0;
+      held_xofs <= 5'd16;
+      held_err  <= 1'b0;
     end else begin
       timer <= decide ? '0 : timer + 1'b1;
 
@@ -170,7 +222,7 @@ module dq_trim #(
           step  <= '0;
           run   <= '0;
           votes <= '0;
-          if (track && !override)
+          if (track && !running_override)
             phase <= TRACK;
         end
 
@@ -196,7 +248,7 @@ module dq_trim #(
               code <= mean;
               if (saturated)
                 err_trim <= 1'b1;
-              if (xofs_override) begin
+              if (xofs_override[rate]) begin
                 phase <= IDLE;
               end else begin
                 phase     <= XOR_OFFSET;
@@ -220,7 +272,7 @@ module dq_trim #(
         // Tracking, one vote a decision summed over TRACK_RUN groups of the
         // four states. A tie holds the code.
         TRACK:
-          if (!track || override) begin
+          if (!track || running_override) begin
             phase <= IDLE;
           end else if (decide) begin
             step  <= {3'd0, state + 2'd1};
@@ -260,11 +312,17 @@ module dq_trim #(
         timer    <= '0;
         step     <= '0;
         err_trim <= 1'b0;
-        if (xofs_override)
-          xofs_code <= override_xofs;
-        if (override) begin
-          code  <= override_trim[5] ? $signed({2'b00, override_trim[4:0]})
-                                    : -$signed({2'b00, override_trim[4:0]});
+        if (switch_rate || start_override)
+          code <= start_code;
+        if (switch_rate || start_xofs_override)
+          xofs_code <= start_xofs;
+        if (switch_rate) begin
+          rate      <= !rate;
+          held_code <= code;
+          held_xofs <= xofs_code;
+          held_err  <= err_trim;
+        end
+        if (start_override) begin
           phase <= IDLE;
         end else begin
           result <= '0;

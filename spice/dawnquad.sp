@@ -2,8 +2,8 @@
 * Wires between blocks carry 0.15 fF per um of the route estimated from the
 * floor plan (length in each name's comment). They stand in for extraction.
 .subckt dawnquad ref iref i_p i_n q_p q_n clk fb dec low high
-+ band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
-+ hold chop swap short ofs4 ofs3 ofs2 ofs1 ofs0 xofs4 xofs3 xofs2 xofs1 xofs0 qed_en pd narrow vdd vss
++ band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0 qtrim5 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0
++ hold chop swap short ofs4 ofs3 ofs2 ofs1 ofs0 xofs4 xofs3 xofs2 xofs1 xofs0 qed_en pd narrow rate vdd vss
 
 * reference and detector
 xref_in ref ref_buf clk vdd vss ref_in
@@ -18,12 +18,13 @@ xcoil tank_p tank_n vdd vss coil
 
 * dividers
 xqdiv tank_p tank_n div_i_p div_i_n div_q_p div_q_n trim5 trim4 trim3 trim2 trim1 trim0 ib_qdiv vdd vss qdiv
-xdiv2 div_i_p div_i_n div_q_p div_q_n d2 ib_div2 vdd vss div2
+xdiv2 div_i_p div_i_n div_q_p div_q_n d2 quarter_buf_i_p quarter_buf_i_n quarter_buf_q_p quarter_buf_q_n rate ib_div2 vdd vss div2
+xqpre quarter_buf_i_p quarter_buf_i_n quarter_buf_q_p quarter_buf_q_n quarter_i_p quarter_i_n quarter_q_p quarter_q_n qtrim5 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 rate ib_div2 vdd vss qpre
 xdiv8 d2 fb vdd vss div8
 
 * outputs and quadrature detector
-xobuf_i div_i_p div_i_n i_p i_n ib_obuf_i vdd vss obuf
-xobuf_q div_q_p div_q_n q_p q_n ib_obuf_q vdd vss obuf
+xobuf_i div_i_p div_i_n quarter_i_p quarter_i_n i_p i_n rate ib_obuf_i vdd vss obuf
+xobuf_q div_q_p div_q_n quarter_q_p quarter_q_n q_p q_n rate ib_obuf_q vdd vss obuf
 xqed i_p i_n q_p q_n clk dec chop swap short ofs4 ofs3 ofs2 ofs1 ofs0 xofs4 xofs3 xofs2 xofs1 xofs0 qed_en ib_qed vdd vss qed
 
 * bias
@@ -44,6 +45,16 @@ cw_q_p q_p vss 4.5f
 cw_q_n q_n vss 4.5f
 * div2 to div8, 20 um
 cw_d2 d2 vss 3f
+* div2 to qpre, 30 um
+cw_quarter_buf_i_p quarter_buf_i_p vss 4.5f
+cw_quarter_buf_i_n quarter_buf_i_n vss 4.5f
+cw_quarter_buf_q_p quarter_buf_q_p vss 4.5f
+cw_quarter_buf_q_n quarter_buf_q_n vss 4.5f
+* qpre to buffers, 50 um
+cw_quarter_i_p quarter_i_p vss 7.5f
+cw_quarter_i_n quarter_i_n vss 7.5f
+cw_quarter_q_p quarter_q_p vss 7.5f
+cw_quarter_q_n quarter_q_n vss 7.5f
 * fb to pfd and controller, 150 um
 cw_fb fb vss 22.5f
 * reference, 50 um to pfd, 200 um of clk

@@ -1,5 +1,5 @@
-* CML divide-by-2 clocked by I, dummy clock load on Q, CMOS output
-.subckt div2 i_p i_n q_p q_n d2 ib_div2 vdd vss
+* CML divide-by-2 clocked by I, dummy clock load on Q, CMOS output, quarter-rate buffers
+.subckt div2 i_p i_n q_p q_n d2 quarter_i_p quarter_i_n quarter_q_p quarter_q_n rate ib_div2 vdd vss
 
 * bias mirror
 * 20u diode, 3 uA/um at typical: every tail on it then stays 50 mV above
@@ -78,6 +78,43 @@ xfeedback amp_out pre vss rppd w=0.5u l=38.5u
 xdrive_n d2 pre vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdrive_p d2 pre vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 
+* quarter-rate buffers
+* Each latch drives only a small pair, so the quarter pre-drivers' 37 fF stay
+* off the 1.15k latch nodes, which would stop the chain below 8.8 GHz at
+* ss, -40 C and 1.14 V. The buffers are equal on master and slave.
+* rate_b and a switch on the tail gate turn both off at half rate, as in
+* qdiv's bank select: the pull-down holds the cut gate at vss.
+xrate_n rate_b rate vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrate_p rate_b rate vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgate_n buffer_gate rate ib_div2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgate_p buffer_gate rate_b ib_div2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgate_off buffer_gate rate_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 80u/0.5u: four times the diode, 0.24 mA at typical, the clock pair's density
+xbuffer_tail_master buffer_tail_master buffer_gate vss vss sg13_lv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+xbuffer_tail_slave buffer_tail_slave buffer_gate vss vss sg13_lv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+* 4u pairs: about 8 fF on each latch node
+xbuffer_master_p quarter_i_n master_p buffer_tail_master vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xbuffer_master_n quarter_i_p master_n buffer_tail_master vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xbuffer_slave_p quarter_q_n slave_p buffer_tail_slave vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xbuffer_slave_n quarter_q_p slave_n buffer_tail_slave vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* 1.6k loads: about 0.36 V a side at typical into the quarter pre-driver's 16u pair
+xbuffer_load_i_p vdd quarter_i_p vss rppd w=1u l=6u
+xbuffer_load_i_n vdd quarter_i_n vss rppd w=1u l=6u
+xbuffer_load_q_p vdd quarter_q_p vss rppd w=1u l=6u
+xbuffer_load_q_n vdd quarter_q_n vss rppd w=1u l=6u
+
+* CML to CMOS dummy on the master
+* A copy of the stage's input pair, tail and diode loads, so that master and
+* slave carry the same load. Gate-only PMOS copies stand in for the mirror
+* copies on the diode nodes.
+xdummy_convert_tail dummy_convert_tail ib_div2 vss vss sg13_lv_nmos w=64u l=0.5u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+xdummy_pair_p dummy_load_p master_p dummy_convert_tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xdummy_pair_n dummy_load_n master_n dummy_convert_tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xdummy_load_p dummy_load_p dummy_load_p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xdummy_load_n dummy_load_n dummy_load_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xdummy_copy_p vdd dummy_load_p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xdummy_copy_n vdd dummy_load_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+
 * wire estimate
 cw_i_p i_p vss 1f
 cw_i_n i_n vss 1f
@@ -96,8 +133,8 @@ cw_dummy_n dummy_n vss 1.5f
 cw_dummy_p dummy_p vss 1.5f
 cw_hold_master hold_master vss 1.5f
 cw_hold_slave hold_slave vss 1.5f
-cw_master_n master_n vss 2.5f
-cw_master_p master_p vss 2.5f
+cw_master_n master_n vss 3f
+cw_master_p master_p vss 3f
 cw_slave_n slave_n vss 3f
 cw_slave_p slave_p vss 3f
 cw_tail_dummy tail_dummy vss 2.5f
@@ -105,4 +142,16 @@ cw_tail_master tail_master vss 1.5f
 cw_tail_slave tail_slave vss 1.5f
 cw_track_master track_master vss 1.5f
 cw_track_slave track_slave vss 1.5f
+cw_rate rate vss 1f
+cw_rate_b rate_b vss 1f
+cw_buffer_gate buffer_gate vss 1.5f
+cw_buffer_tail_master buffer_tail_master vss 1.5f
+cw_buffer_tail_slave buffer_tail_slave vss 1.5f
+cw_quarter_i_p quarter_i_p vss 1.5f
+cw_quarter_i_n quarter_i_n vss 1.5f
+cw_quarter_q_p quarter_q_p vss 1.5f
+cw_quarter_q_n quarter_q_n vss 1.5f
+cw_dummy_convert_tail dummy_convert_tail vss 1.5f
+cw_dummy_load_p dummy_load_p vss 2f
+cw_dummy_load_n dummy_load_n vss 2f
 .ends

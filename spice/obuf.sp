@@ -1,28 +1,78 @@
-* CML output buffer, one 4 mA stage
-.subckt obuf in_p in_n out_p out_n ib_obuf vdd vss
+* CML output buffer, one 4 mA stage with a half-rate and a quarter-rate input pair
+.subckt obuf in_p in_n quarter_p quarter_n out_p out_n rate ib_obuf vdd vss
+
+* rate select
+* Both select lines are driven here, so each cascode gate sits on a local
+* inverter whatever drives rate at the top.
+xselect_half_n select_half rate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xselect_half_p select_half rate vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xselect_quarter_n select_quarter select_half vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xselect_quarter_p select_quarter select_half vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * tail mirror
 * 12u/0.5u fingers: low Vdsat, the 4 mA tail sees under 0.25 V at slow
 * The tail runs at a lower Vds than the diode, so it is ratioed 88 rather
 * than 80 to land near 4 mA at typical.
 xdiode ib_obuf ib_obuf vss vss sg13_lv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xtail tail ib_obuf vss vss sg13_lv_nmos w=1056u l=0.5u ng=88 as=204.2p ad=200.6p ps=1114u pd=1089u
 
-* output pair
-* 24u/0.13u: steers most of 4 mA from the pre-driver's 0.9 Vppd at typical.
-* A wider pair would load the trimmed node and pull its pole below 4.4 GHz.
-xoutput_p out_n in_p tail vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-xoutput_n out_p in_n tail vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-* 100 ohm: common mode vdd - 0.2 V
-xload_p vdd out_p vss rppd w=8u l=2.9u
-xload_n vdd out_n vss rppd w=8u l=2.9u
+* tail gate switches
+* The idle tail's gate is cut from the diode and pulled to vss. Its pair's
+* sources then float up, and the idle gates do not load the pre-drivers with
+* a full channel.
+xgate_half_n gate_half select_half ib_obuf vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xgate_half_p gate_half select_quarter ib_obuf vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xgate_half_off gate_half select_quarter vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgate_quarter_n gate_quarter select_quarter ib_obuf vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xgate_quarter_p gate_quarter select_half ib_obuf vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xgate_quarter_off gate_quarter select_half vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* tails
+xtail_half tail_half gate_half vss vss sg13_lv_nmos w=1056u l=0.5u ng=88 as=204.2p ad=200.6p ps=1114u pd=1089u
+xtail_quarter tail_quarter gate_quarter vss vss sg13_lv_nmos w=1056u l=0.5u ng=88 as=204.2p ad=200.6p ps=1114u pd=1089u
+
+* half-rate pair
+* 27u/0.13u: the cascode takes the Miller part of Cgd off the pre-driver, so
+* 27u loads qdiv's trimmed node with 48 fF differential at 3.92 GHz and
+* typical, against 46 fF for a 24u pair without a cascode. The pair sits in
+* triode at the top of each swing, and the extra width holds the tail node,
+* and with it the tail's headroom, within 3 mV of a 24u pair's at slow and at
+* ss, 125 C, 1.14 V with bcs passives.
+xhalf_p half_n in_p tail_half vss sg13_lv_nmos w=27u l=0.13u ng=4 as=7.155p ad=5.13p ps=42.62u pd=28.52u
+xhalf_n half_p in_n tail_half vss sg13_lv_nmos w=27u l=0.13u ng=4 as=7.155p ad=5.13p ps=42.62u pd=28.52u
+
+* quarter-rate pair, the same as the half-rate one
+xquarter_p quarter_drain_n quarter_p tail_quarter vss sg13_lv_nmos w=27u l=0.13u ng=4 as=7.155p ad=5.13p ps=42.62u pd=28.52u
+xquarter_n quarter_drain_p quarter_n tail_quarter vss sg13_lv_nmos w=27u l=0.13u ng=4 as=7.155p ad=5.13p ps=42.62u pd=28.52u
+
+* cascodes
+* The idle pair's cascode is off, so the 4 GHz that qdiv keeps on the
+* half-rate gates at quarter rate does not reach the lanes through Cgd.
+* 96u half-rate cascode: its Vgs at the gate's vdd sets the pair's drain, and
+* narrower ones starve the pair at ss, 125 C and 1.14 V. Wider ones cost
+* more swing in drain capacitance on the lane lines than they give back.
+xcascode_half_p out_n select_half half_n vss sg13_lv_nmos w=96u l=0.13u ng=16 as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xcascode_half_n out_p select_half half_p vss sg13_lv_nmos w=96u l=0.13u ng=16 as=20.04p ad=18.24p ps=114.7u pd=102.1u
+* 48u quarter-rate cascode: at 2 GHz the pole matters less, and its drain
+* hangs idle on the lane lines at half rate
+xcascode_quarter_p out_n select_quarter quarter_drain_n vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+xcascode_quarter_n out_p select_quarter quarter_drain_p vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+
+* 132 ohm loads
+* Raised from 100 ohm to win back the swing that the cascode's headroom and
+* drain capacitance take. The common mode falls to about vdd - 0.35 V at
+* typical, which the AC-coupled detector and the lane loads accept.
+xload_p vdd out_p vss rppd w=8u l=3.8u
+xload_n vdd out_n vss rppd w=8u l=3.8u
 
 * wire estimate
 cw_in_p in_p vss 1f
 cw_in_n in_n vss 1f
+cw_quarter_p quarter_p vss 1f
+cw_quarter_n quarter_n vss 1f
 cw_ib_obuf ib_obuf vss 1f
-cw_tail tail vss 1.5f
-cw_out_p out_p vss 1f
-cw_out_n out_n vss 1f
+cw_tail_half tail_half vss 1.5f
+cw_tail_quarter tail_quarter vss 1.5f
+cw_out_p out_p vss 1.5f
+cw_out_n out_n vss 1.5f
 cw_vdd vdd vss 1.5f
 .ends

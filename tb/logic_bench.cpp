@@ -25,6 +25,9 @@ constexpr int MODE_POWER_DOWN = 2;
 constexpr int CTRL_START = 4;
 constexpr int CTRL_AUTO_RELOCK = 8;
 constexpr int CTRL_TRIM_TRACK = 16;
+constexpr int CTRL_RATE = 32;
+constexpr int CTRL_PAGE = 64;
+constexpr int RUNNING = CTRL_AUTO_RELOCK | CTRL_TRIM_TRACK;
 
 int failures = 0;
 int cases = 0;
@@ -38,6 +41,9 @@ struct Record {
   double vmin = 10;
   double vmax = -10;
   int trim_moves = 0;
+  int qtrim_moves = 0;
+  int rate_moves = 0;
+  bool hold_rose = false;
   int trim_clocks[4] = {0, 0, 0, 0};
 };
 
@@ -60,6 +66,8 @@ struct Sim {
   bool watch_vctrl = false;
   double last_clk_rise = 0;
   int trim_seen = 0;
+  int qtrim_seen = 0;
+  int rate_seen = 0;
   double rail_start = -1;
   std::deque<std::pair<int, int>> writes;
 
@@ -166,6 +174,16 @@ struct Sim {
       rec.trim_moves++;
       trim_seen = dut->trim;
     }
+    if (dut->qtrim != qtrim_seen) {
+      rec.qtrim_moves++;
+      qtrim_seen = dut->qtrim;
+    }
+    if (dut->rate != rate_seen) {
+      rec.rate_moves++;
+      rate_seen = dut->rate;
+    }
+    if (dut->hold)
+      rec.hold_rose = true;
     if (watch_vctrl) {
       rec.vmin = std::min(rec.vmin, plant.vc2);
       rec.vmax = std::max(rec.vmax, plant.vc2);
@@ -196,7 +214,7 @@ struct Sim {
       current = (theta > 0 ? -plant.icp : plant.icp) * share;
     }
     plant.filter(dut->pd, dut->hold, current, dt);
-    plant.average(dut->trim, dut->swap, dut->xofs, dt);
+    plant.average(dut->trim, dut->qtrim, dut->rate, dut->swap, dut->xofs, dt);
 
     // Oscillator and feedback edges
     if (!dut->pd) {
@@ -251,23 +269,30 @@ struct Sim {
   void mark() {
     rec = Record();
     trim_seen = dut->trim;
+    qtrim_seen = dut->qtrim;
+    rate_seen = dut->rate;
   }
 
-  double quad_error() { return plant.skew(Plant::signed_trim(dut->trim)); }
+  bool quarter() { return dut->rate; }
 
-  int code() { return Plant::signed_trim(dut->trim); }
+  // Code and error of the running rate's bank
+  int code() { return Plant::signed_trim(quarter() ? dut->qtrim : dut->trim); }
+
+  double quad_error() { return plant.skew(code(), quarter()); }
 
   double comp_residual() { return plant.comp_residual(dut->ofs); }
 
   // Both detector offsets as the XOR-side trim sees them, with chop low
-  double detector_residual() { return plant.xor_residual(dut->xofs) + plant.comp_residual(dut->ofs); }
+  double detector_residual() {
+    return plant.xor_residual(dut->xofs, quarter()) + plant.comp_residual(dut->ofs);
+  }
 
   // Codes at which each state's decision flips, in the order of the search
-  void print_thresholds(const char *when, int ofs, int xofs) {
+  void print_thresholds(const char *when, int ofs, int xofs, bool at_quarter = false) {
     std::printf("  thresholds %s, codes:", when);
     for (int k = 0; k < 4; k++)
-      std::printf(" %+.1f", plant.threshold(k & 1, k & 2, ofs, xofs));
-    std::printf(" (null %+.1f)\n", plant.null_code());
+      std::printf(" %+.1f", plant.threshold(k & 1, k & 2, ofs, xofs, at_quarter));
+    std::printf(" (null %+.1f)\n", plant.null_code(at_quarter));
   }
 
   bool tracking_locked() { return state() == TRACKING && dut->lock; }
@@ -326,14 +351,14 @@ int nearest_band(const Plant &p) {
 
 // Right after the searches, before the tracker's first step
 void check_trimmed(Sim &sim, Case &c, double limit) {
-  c.check(std::fabs(sim.code() - sim.plant.null_code()) <= 1.0, "trim search within one step of the null, code",
-          sim.code());
+  c.check(std::fabs(sim.code() - sim.plant.null_code(sim.quarter())) <= 1.0,
+          "trim search within one step of the null, code", sim.code());
   c.check(std::fabs(sim.quad_error()) <= limit, "quadrature error after trim, degrees", sim.quad_error());
   c.check(std::fabs(sim.comp_residual()) < sim.plant.ofs_lsb, "comparator offset after its trim, degrees",
           sim.comp_residual());
   c.check(std::fabs(sim.detector_residual()) < sim.plant.xofs_lsb + std::fabs(sim.quad_error()),
           "detector offset after the XOR-side trim, degrees", sim.detector_residual());
-  sim.print_thresholds("after the trims", sim.dut->ofs, sim.dut->xofs);
+  sim.print_thresholds("after the trims", sim.dut->ofs, sim.dut->xofs, sim.quarter());
 }
 
 void normal_start(double fref, double skew, double comp_offset, double xor_offset) {
@@ -741,7 +766,7 @@ void reset_startup() {
   sim.dut->eval();
   sim.run(0.1e-6);
   c.check(sim.dut->pd && sim.dut->hold && !sim.dut->lock && !sim.dut->err && sim.dut->band == 8 &&
-              sim.dut->trim == 0 && sim.dut->ofs == 16 && sim.dut->xofs == 16 && !sim.dut->chop &&
+              sim.dut->trim == 0 && sim.dut->qtrim == 0 && !sim.dut->rate && sim.dut->ofs == 16 && sim.dut->xofs == 16 && !sim.dut->chop &&
               !sim.dut->swap && !sim.dut->__SYM__short &&
               !sim.dut->narrow && !sim.dut->qed_en,
           "outputs at their reset values");
@@ -752,6 +777,268 @@ void reset_startup() {
   double took = sim.run_until([&] { return sim.tracking_locked(); }, 40e-6);
   c.check(took > 0 && took <= LOCK_LIMIT, "start to lock after the second reset, us", took * 1e6);
   c.check(sim.dut->band == nearest_band(sim.plant), "band is the nearest", sim.dut->band);
+  c.done();
+}
+
+// Writes CTRL with the other rate and waits for lock after its searches
+double change_rate(Sim &sim, Case &c, int ctrl, int mode_state) {
+  int band = sim.dut->band;
+  int lol_count = sim.read(LOLCOUNT);
+  bool quarter = ctrl & CTRL_RATE;
+  sim.mark();
+  double begin = sim.t;
+  sim.write(CTRL, ctrl);
+  double took = sim.run_until(
+      [&] { return sim.state() == mode_state && sim.dut->lock && static_cast<bool>(sim.dut->rate) == quarter; },
+      10e-6);
+  double low = sim.rec.lock_fall >= 0 ? sim.t - sim.rec.lock_fall : -1;
+  std::printf("  to %s rate: lock low for %.2f us\n", quarter ? "quarter" : "half", low * 1e6);
+  c.check(took > 0, "locked at the new rate after its searches, us", (sim.t - begin) * 1e6);
+  c.check(sim.rec.states & (1u << TRIM), "trim searches ran");
+  c.check(low >= 2.5e-6 && low <= 4e-6, "lock held low through the searches, us", low * 1e6);
+  c.check((sim.read(STATUS) & 2) == 0 && sim.read(LOLCOUNT) == lol_count, "no loss of lock recorded");
+  unsigned allowed = (1u << TRIM) | (1u << TRACKING) | (1u << FROZEN);
+  c.check(sim.dut->band == band && !sim.rec.hold_rose && !(sim.rec.states & ~allowed), "band and loop untouched");
+  return took;
+}
+
+// Both rates' skews move together by the same amount
+void drift_skews(Sim &sim, double drift, double seconds) {
+  Plant &p = sim.plant;
+  double half = p.skew0;
+  double quarter = p.quarter_skew0;
+  double t0 = sim.t;
+  while (sim.t - t0 < seconds) {
+    sim.run(0.1e-6);
+    double share = std::min(1.0, (sim.t - t0) / (0.8 * seconds));
+    p.skew0 = half + drift * share;
+    p.quarter_skew0 = quarter + drift * share;
+  }
+}
+
+// Rate changes after a skew drift, in tracking or frozen
+void rate_change(bool frozen) {
+  Case c(frozen ? "rate_change_frozen" : "rate_change_tracking");
+  Sim sim;
+  Plant &p = sim.plant;
+  sim.set_reference(246e6);
+  p.xor_offset = 2.6;
+  p.comp_offset = -3.0;
+  p.skew0 = 2.0;
+  p.quarter_xor_offset = -2.2;
+  p.quarter_skew0 = -3.5;
+  double drift = frozen ? 3.0 : -3.0;
+  int mode = frozen ? MODE_FROZEN : MODE_TRACKING;
+  int mode_state = frozen ? FROZEN : TRACKING;
+  sim.print_thresholds("untrimmed at quarter rate", 16, 16, true);
+  start(sim, c);
+  check_trimmed(sim, c, 0.5);
+  sim.write(CTRL, mode | RUNNING);
+  sim.run(0.2e-6);
+  c.check(sim.state() == mode_state, "in the mode");
+
+  drift_skews(sim, drift, 10e-6);
+  std::printf("  after a %+.1f degree drift: half-rate error %+.2f degrees at code %+d\n", drift, sim.quad_error(),
+              sim.code());
+  int half_trim = sim.dut->trim;
+  change_rate(sim, c, mode | RUNNING | CTRL_RATE, mode_state);
+  check_trimmed(sim, c, 0.5);
+  c.check(sim.rec.trim_moves == 0 && sim.dut->trim == half_trim, "half-rate code held through the quarter search");
+  c.check(sim.rec.rate_moves == 1, "rate rose once", sim.rec.rate_moves);
+  c.check(!sim.dut->err, "err low");
+
+  // A held code is stale after a drift, so the way back searches too
+  if (!frozen) {
+    sim.mark();
+    drift_skews(sim, drift, 15e-6);
+    std::printf("  tracker moved the quarter-rate code %d times, to %+d\n", sim.rec.qtrim_moves, sim.code());
+    c.check(std::fabs(sim.quad_error()) <= 1.0, "quarter-rate error after tracking a drift, degrees",
+            sim.quad_error());
+    c.check(sim.rec.qtrim_moves >= 5 && sim.rec.trim_moves == 0, "tracker followed at quarter rate alone");
+  } else {
+    drift_skews(sim, drift, 10e-6);
+  }
+  int quarter_trim = sim.dut->qtrim;
+  std::printf("  before the way back: held half-rate code %+d is %+.2f degrees off\n",
+              Plant::signed_trim(sim.dut->trim), p.skew(Plant::signed_trim(sim.dut->trim)));
+  change_rate(sim, c, mode | RUNNING, mode_state);
+  check_trimmed(sim, c, 0.5);
+  c.check(sim.rec.qtrim_moves == 0 && sim.dut->qtrim == quarter_trim, "quarter-rate code held through the half search");
+  c.check(!sim.dut->err, "err low");
+  c.done();
+}
+
+// Quarter rate asked for in the band search, taken when start-up ends
+void rate_during_startup() {
+  Case c("rate_during_startup");
+  Sim sim;
+  Plant &p = sim.plant;
+  sim.set_reference(244e6);
+  p.skew0 = -2.5;
+  p.comp_offset = 1.0;
+  p.quarter_skew0 = 4.0;
+  p.quarter_xor_offset = 1.5;
+  sim.reset();
+  sim.mark();
+  sim.run(4e-6);
+  c.check(sim.state() == SEARCH, "in the band search");
+  sim.write(CTRL, MODE_TRACKING | RUNNING | CTRL_RATE);
+  c.check(sim.read(CTRL) == (MODE_TRACKING | RUNNING | CTRL_RATE), "CTRL reads back the rate");
+  double took = sim.run_until([&] { return sim.dut->rate; }, 30e-6);
+  c.check(took > 0 && (sim.rec.states & (1u << TRACKING)), "rate rose after start-up ended, us", sim.t * 1e6);
+  c.check(sim.rec.qtrim_moves == 0, "quarter-rate bank untouched in start-up");
+  c.check(std::fabs(Plant::signed_trim(sim.dut->trim) - p.null_code()) <= 1.0,
+          "start-up searched the half-rate code", Plant::signed_trim(sim.dut->trim));
+  c.check(sim.state() == TRIM && !sim.dut->lock, "searches for quarter rate with lock low");
+  took = sim.run_until([&] { return sim.tracking_locked(); }, 10e-6);
+  c.check(took > 0 && took < 4e-6, "lock at quarter rate after its searches, us", took * 1e6);
+  std::printf("  tracking at quarter rate %.2f us after reset\n", sim.t * 1e6);
+  check_trimmed(sim, c, 0.5);
+  c.check((sim.read(STATUS) & 2) == 0 && sim.read(LOLCOUNT) == 0, "no loss of lock recorded");
+  c.check(!sim.dut->err, "err low");
+  c.done();
+}
+
+// Power-down at quarter rate keeps both rates' codes
+void quarter_power_down() {
+  Case c("quarter_power_down");
+  Sim sim;
+  Plant &p = sim.plant;
+  sim.set_reference(245e6);
+  p.skew0 = 1.5;
+  p.quarter_skew0 = 2.5;
+  p.quarter_xor_offset = -1.0;
+  sim.reset();
+  sim.run(1e-6);
+  sim.write(CTRL, MODE_TRACKING | RUNNING | CTRL_RATE);
+  double took = sim.run_until([&] { return sim.tracking_locked() && sim.dut->rate; }, 40e-6);
+  c.check(took > 0, "locked at quarter rate, us", took * 1e6);
+  sim.run(1e-6);
+  int band = sim.dut->band;
+  int trim = sim.dut->trim;
+  int qtrim = sim.dut->qtrim;
+  int xofs = sim.dut->xofs;
+
+  sim.write(CTRL, MODE_POWER_DOWN | RUNNING | CTRL_RATE);
+  sim.run(0.5e-6);
+  c.check(sim.state() == POWER_DOWN && sim.dut->pd && sim.dut->hold && !sim.dut->lock, "powered down");
+  c.check(sim.dut->rate, "still at quarter rate");
+  c.check(sim.dut->trim == trim && sim.dut->qtrim == qtrim && sim.dut->xofs == xofs && sim.dut->band == band,
+          "power-down keeps both codes, the XOR-side trim and the band");
+  sim.run(3e-6);
+
+  sim.mark();
+  sim.write(CTRL, MODE_TRACKING | RUNNING | CTRL_RATE);
+  took = sim.run_until([&] { return sim.tracking_locked(); }, 10e-6);
+  c.check(took > 0 && took < 5e-6, "wake-up to tracking, us", took * 1e6);
+  c.check(!(sim.rec.states & (1u << SEARCH)) && !(sim.rec.states & (1u << TRIM)),
+          "wake-up at the same rate skipped the searches");
+  c.check(sim.rec.rate_moves == 0 && sim.dut->rate, "rate stayed quarter");
+  c.check(sim.dut->band == band && sim.dut->trim == trim && sim.dut->xofs == xofs, "band, half-rate code and xofs kept");
+  c.check(std::abs(Plant::signed_trim(sim.dut->qtrim) - Plant::signed_trim(qtrim)) <= 1, "quarter-rate code kept");
+  c.check(sim.read(LOLCOUNT) == 0, "no loss of lock counted");
+
+  // A wake-up at the other rate searches for it
+  sim.write(CTRL, MODE_POWER_DOWN | RUNNING | CTRL_RATE);
+  sim.run(1e-6);
+  sim.mark();
+  sim.write(CTRL, MODE_TRACKING | RUNNING);
+  took = sim.run_until([&] { return sim.tracking_locked() && !sim.dut->rate; }, 15e-6);
+  c.check(took > 0 && took < 8e-6, "wake-up at half rate to tracking, us", took * 1e6);
+  c.check((sim.rec.states & (1u << TRIM)) && !(sim.rec.states & (1u << SEARCH)),
+          "searches for half rate, no band search");
+  check_trimmed(sim, c, 0.5);
+  c.check(sim.read(LOLCOUNT) == 0, "no loss of lock counted");
+  c.done();
+}
+
+// Quarter-rate thresholds at +38 and +15 saturate its search alone
+void quarter_trim_saturates() {
+  Case c("quarter_trim_saturates");
+  Sim sim;
+  Plant &p = sim.plant;
+  sim.set_reference(243e6);
+  p.skew0 = 1.0;
+  p.quarter_skew0 = -8.85;
+  p.quarter_xor_offset = -3.925;
+  sim.print_thresholds("untrimmed at quarter rate", 16, 16, true);
+  start(sim, c);
+  c.check(!sim.dut->err, "err low at half rate");
+  sim.write(CTRL, MODE_TRACKING | RUNNING | CTRL_RATE);
+  double took = sim.run_until([&] { return sim.tracking_locked() && sim.dut->rate; }, 10e-6);
+  c.check(took > 0, "locked at quarter rate", took * 1e6);
+  std::printf("  quarter-rate trim %+d\n", sim.code());
+  c.check(sim.dut->err, "err raised");
+  c.check((sim.read(STATUS) & 0x0c) == 0x08, "STATUS shows err_trim alone");
+  c.check((sim.read(TRIM_REG) & 0x40) == 0, "TRIM bit 6 low on the half-rate page");
+  sim.write(CTRL, MODE_TRACKING | RUNNING | CTRL_RATE | CTRL_PAGE);
+  c.check((sim.read(TRIM_REG) & 0x40) != 0, "TRIM bit 6 high on the quarter-rate page");
+
+  // Back at half rate STATUS clears and the quarter page keeps its own
+  sim.write(CTRL, MODE_TRACKING | RUNNING | CTRL_PAGE);
+  took = sim.run_until([&] { return sim.tracking_locked() && !sim.dut->rate; }, 10e-6);
+  c.check(took > 0, "locked at half rate", took * 1e6);
+  c.check(!sim.dut->err && (sim.read(STATUS) & 0x08) == 0, "err and STATUS err_trim low at half rate");
+  c.check((sim.read(TRIM_REG) & 0x40) != 0, "TRIM bit 6 still high on the quarter-rate page");
+  sim.write(CTRL, MODE_TRACKING | RUNNING);
+  c.check((sim.read(TRIM_REG) & 0x40) == 0, "TRIM bit 6 low on the half-rate page");
+  c.done();
+}
+
+// The page bit picks which rate's TRIM and XOFS are read and overridden
+void page_registers() {
+  Case c("page_registers");
+  Sim sim;
+  Plant &p = sim.plant;
+  sim.set_reference(245e6);
+  p.skew0 = 3.0;
+  p.xor_offset = 1.5;
+  p.quarter_skew0 = -2.0;
+  p.quarter_xor_offset = -1.8;
+  start(sim, c);
+  int half_xofs = sim.dut->xofs;
+  sim.write(CTRL, MODE_TRACKING | RUNNING | CTRL_RATE);
+  double took = sim.run_until([&] { return sim.tracking_locked() && sim.dut->rate; }, 10e-6);
+  c.check(took > 0, "locked at quarter rate", took * 1e6);
+  int quarter_xofs = sim.dut->xofs;
+  std::printf("  XOR-side codes: %d at half rate, %d at quarter rate\n", half_xofs, quarter_xofs);
+
+  // Reads on each page
+  c.check((sim.read(TRIM_REG) & 63) == sim.dut->trim, "TRIM reads the half-rate code on page 0");
+  c.check(sim.read(XOFS) == half_xofs, "XOFS reads the held half-rate code on page 0", sim.read(XOFS));
+  sim.write(CTRL, MODE_TRACKING | RUNNING | CTRL_RATE | CTRL_PAGE);
+  c.check(sim.read(CTRL) == (MODE_TRACKING | RUNNING | CTRL_RATE | CTRL_PAGE), "CTRL reads back the page");
+  c.check((sim.read(TRIM_REG) & 63) == sim.dut->qtrim, "TRIM reads the quarter-rate code on page 1");
+  c.check(sim.read(XOFS) == sim.dut->xofs, "XOFS reads the running code on page 1", sim.read(XOFS));
+
+  // Overrides land on the paged rate alone
+  sim.write(TRIM_REG, 0x80 | 32 | 7);
+  c.check(sim.read(TRIM_REG) == (0x80 | sim.dut->qtrim), "quarter-rate TRIM override bit reads back");
+  sim.write(CTRL, MODE_TRACKING | RUNNING | CTRL_RATE);
+  c.check((sim.read(TRIM_REG) & 0x80) == 0, "no TRIM override on the half-rate page");
+  sim.write(XOFS, 0x80 | 9);
+  c.check(sim.read(XOFS) == (0x80 | half_xofs), "half-rate XOFS override bit reads back");
+  sim.write(CTRL, MODE_TRACKING | RUNNING | CTRL_RATE | CTRL_PAGE);
+  c.check((sim.read(XOFS) & 0x80) == 0, "no XOFS override on the quarter-rate page");
+
+  // The half-rate search takes its XOR-side override
+  int qtrim = sim.dut->qtrim;
+  sim.write(CTRL, MODE_TRACKING | RUNNING);
+  took = sim.run_until([&] { return sim.tracking_locked() && !sim.dut->rate; }, 10e-6);
+  c.check(took > 0, "locked at half rate", took * 1e6);
+  c.check(sim.dut->xofs == 9, "half-rate XOR-side override applied", sim.dut->xofs);
+  c.check(std::fabs(sim.code() - p.null_code()) <= 1.0, "half-rate trim search still ran", sim.code());
+  c.check(sim.dut->qtrim == qtrim, "quarter-rate code held");
+
+  // The quarter-rate search takes its trim override and skips the tracker
+  int trim = sim.dut->trim;
+  sim.write(CTRL, MODE_TRACKING | RUNNING | CTRL_RATE);
+  took = sim.run_until([&] { return sim.tracking_locked() && sim.dut->rate; }, 10e-6);
+  c.check(took > 0, "locked at quarter rate", took * 1e6);
+  sim.run(3e-6);
+  c.check(sim.dut->qtrim == (32 | 7), "quarter-rate trim override applied and held", sim.dut->qtrim);
+  c.check(sim.dut->xofs == quarter_xofs, "quarter-rate XOR-side code kept", sim.dut->xofs);
+  c.check(sim.dut->trim == trim, "half-rate code held");
   c.done();
 }
 
@@ -781,6 +1068,12 @@ int main(int argc, char **argv) {
   out_of_range();
   register_write();
   reset_startup();
+  rate_change(false);
+  rate_change(true);
+  rate_during_startup();
+  quarter_power_down();
+  quarter_trim_saturates();
+  page_registers();
 
   std::printf("failures = %d\n", failures);
   std::printf("cases = %d\n", cases);

@@ -36,10 +36,14 @@ struct Plant {
 
   // Quadrature path, in degrees of quadrature error. xor_offset sits between
   // the input swap and the comparator's swap and comp_offset behind both.
+  // The quarter-rate path has its own skew, bank and XOR-side offset.
   double skew0 = 0.0;
   double trim_step = 0.3;
   double comp_offset = 0.0;
   double xor_offset = 0.0;
+  double quarter_skew0 = 0.0;
+  double quarter_trim_step = 0.32;
+  double quarter_xor_offset = 0.0;
   double ofs_lsb = 0.27;
   double xofs_lsb = 0.27;
   double noise = 0.03;
@@ -83,26 +87,31 @@ struct Plant {
   double fref_for(int band, double vctrl) const { return f_vco(band, vctrl) / 32.0; }
 
   // Skew against the signed trim code, slightly bowed but monotonic
-  double skew(int code) const { return skew0 + trim_step * code * (1.0 + 0.05 * code / 31.0); }
+  double skew(int code, bool quarter = false) const {
+    double step = quarter ? quarter_trim_step : trim_step;
+    return (quarter ? quarter_skew0 : skew0) + step * code * (1.0 + 0.05 * code / 31.0);
+  }
 
   // Offsets left after the trims
-  double xor_residual(int xofs) const { return xor_offset - xofs_lsb * (xofs - 16); }
+  double xor_residual(int xofs, bool quarter = false) const {
+    return (quarter ? quarter_xor_offset : xor_offset) - xofs_lsb * (xofs - 16);
+  }
   double comp_residual(int ofs) const { return comp_offset - ofs_lsb * (ofs - 16); }
 
   // Fractional trim code at which the skew reaches a target
-  double code_at(double target) const {
+  double code_at(double target, bool quarter = false) const {
     for (int code = -80; code < 80; code++)
-      if (skew(code + 1) > target && skew(code) <= target)
-        return code + (target - skew(code)) / (skew(code + 1) - skew(code));
+      if (skew(code + 1, quarter) > target && skew(code, quarter) <= target)
+        return code + (target - skew(code, quarter)) / (skew(code + 1, quarter) - skew(code, quarter));
     return NAN;
   }
 
-  double null_code() const { return code_at(0.0); }
+  double null_code(bool quarter = false) const { return code_at(0.0, quarter); }
 
   // Trim code where the decision flips in one state of the two swaps
-  double threshold(bool chop, bool swap, int ofs = 16, int xofs = 16) const {
-    double inner = xor_residual(xofs) + (chop ? -1.0 : 1.0) * comp_residual(ofs);
-    return code_at(swap ? inner : -inner);
+  double threshold(bool chop, bool swap, int ofs = 16, int xofs = 16, bool quarter = false) const {
+    double inner = xor_residual(xofs, quarter) + (chop ? -1.0 : 1.0) * comp_residual(ofs);
+    return code_at(swap ? inner : -inner, quarter);
   }
 
   static int signed_trim(int trim) { return (trim & 32) ? (trim & 31) : -(trim & 31); }
@@ -118,10 +127,11 @@ struct Plant {
     return in + comp_residual(ofs) + noise * gauss(rng) > 0.0;
   }
 
-  // XOR output through the input swap, with its own offset and the DAC's
-  void average(int trim, bool swap, int xofs, double dt) {
-    double s = skew(signed_trim(trim));
-    double x = (swap ? -s : s) + xor_residual(xofs);
+  // XOR output through the input swap, with its own offset and the DAC's.
+  // Each bank acts only at its own rate.
+  void average(int trim, int qtrim, bool quarter, bool swap, int xofs, double dt) {
+    double s = skew(signed_trim(quarter ? qtrim : trim), quarter);
+    double x = (swap ? -s : s) + xor_residual(xofs, quarter);
     x1 += (x - x1) * dt / rc_tau;
     x2 += (x1 - x2) * dt / rc_tau;
   }

@@ -14,6 +14,7 @@
 namespace {
 
 constexpr int SUBSTEPS = 8;
+constexpr int CTRL = 0;
 constexpr int STATUS = 1;
 constexpr int TRIM = 6;
 constexpr int TRACKING = 7;
@@ -21,6 +22,9 @@ constexpr double TIME_LIMIT = 40e-6;
 
 // clk cycles of one tracker run: 4 groups of 4 decisions of 12 clk
 constexpr int TRACK_RUN_CLK = 4 * 4 * 12;
+
+// CTRL for tracking at quarter rate, with auto_relock and trim_track
+constexpr int CTRL_QUARTER = 0x38;
 
 // Straight line through measured points, extended along the end segments
 struct Curve {
@@ -53,6 +57,7 @@ struct Plant {
   int polarity[2] = {0, 0};
   int ofs = -1;
   int track_runs = 0;
+  bool quarter = false;
   double x1 = 0;
   double x2 = 0;
 
@@ -119,6 +124,10 @@ bool read_plant(const char *path, Plant &plant) {
       ok = static_cast<bool>(words >> plant.ofs);
     } else if (key == "track_runs") {
       ok = static_cast<bool>(words >> plant.track_runs) && plant.track_runs > 0;
+    } else if (key == "rate") {
+      std::string rate;
+      ok = static_cast<bool>(words >> rate) && (rate == "half" || rate == "quarter");
+      plant.quarter = rate == "quarter";
     } else {
       ok = false;
     }
@@ -171,6 +180,23 @@ struct Harness {
   int state() const { return dut->reg_rdata >> 4; }
   bool err_trim() const { return (dut->reg_rdata >> 3) & 1; }
 
+  // Code of the bank that the running rate uses
+  int code() const { return dut->rate ? dut->qtrim : dut->trim; }
+
+  // One register write, taken on the next rising clk
+  void write(int address, int value) {
+    dut->reg_addr = address;
+    dut->reg_wdata = value;
+    dut->reg_we = 1;
+    dut->eval();
+    do {
+      period();
+    } while (!dut->clk);
+    dut->reg_we = 0;
+    dut->reg_addr = STATUS;
+    dut->eval();
+  }
+
   // One reference period. The loop is taken as locked at once: fb runs at
   // exactly the reference rate, and vmon never flags.
   void period() {
@@ -188,7 +214,7 @@ struct Harness {
         dut->fb = sub == SUBSTEPS / 4;
         dut->eval();
       }
-      plant.settle(plant.level(signed_trim(dut->trim), dut->swap, dut->xofs), dt);
+      plant.settle(plant.level(signed_trim(code()), dut->swap, dut->xofs), dt);
       t += dt;
     }
   }
@@ -216,6 +242,14 @@ int main(int argc, char **argv) {
     harness.period();
   harness.dut->rst_n = 1;
   harness.dut->eval();
+
+  // Quarter rate is asked for in start-up and taken when it ends, so the
+  // searches below are the ones that run after the rate change
+  if (plant.quarter) {
+    while (harness.t < 0.5e-6)
+      harness.period();
+    harness.write(CTRL, CTRL_QUARTER);
+  }
 
   // offset search, inputs shorted
   bool shorted_seen = false;
@@ -247,10 +281,10 @@ int main(int argc, char **argv) {
       std::fprintf(stderr, "ofs moved from %d to %d after its search\n", ofs, harness.dut->ofs);
       return 1;
     }
-    if (harness.state() != TRIM)
+    if (harness.state() != TRIM || static_cast<bool>(harness.dut->rate) != plant.quarter)
       continue;
     trim_seen = true;
-    int controls = harness.dut->chop | harness.dut->swap << 1 | harness.dut->trim << 2 | harness.dut->xofs << 8;
+    int controls = harness.dut->chop | harness.dut->swap << 1 | harness.code() << 2 | harness.dut->xofs << 8;
     if (harness.dut->clk && controls != last_controls) {
       if (last_controls >= 0)
         std::printf("decision %d: chop %d, swap %d, code %+d, xofs %d, average %.4f mV, dec %d\n", ++decision,
@@ -263,7 +297,7 @@ int main(int argc, char **argv) {
     std::fprintf(stderr, "the trim search did not run to its end within %.0f us\n", TIME_LIMIT * 1e6);
     return 1;
   }
-  int trim = signed_trim(harness.dut->trim);
+  int trim = signed_trim(harness.code());
   std::printf("trim = %d\n", trim);
   std::printf("xofs = %d\n", static_cast<int>(harness.dut->xofs));
   std::printf("err_trim = %d\n", harness.err_trim() ? 1 : 0);
@@ -279,7 +313,7 @@ int main(int argc, char **argv) {
   double track_end = harness.t + plant.track_runs * TRACK_RUN_CLK * 2.0 / plant.f_ref;
   while (harness.t < track_end) {
     harness.period();
-    int code = signed_trim(harness.dut->trim);
+    int code = signed_trim(harness.code());
     low = std::min(low, code);
     high = std::max(high, code);
     if (harness.state() != TRACKING) {
@@ -287,7 +321,7 @@ int main(int argc, char **argv) {
       return 1;
     }
   }
-  std::printf("tracked = %d\n", signed_trim(harness.dut->trim));
+  std::printf("tracked = %d\n", signed_trim(harness.code()));
   std::printf("tracked_low = %d\n", low);
   std::printf("tracked_high = %d\n", high);
   std::printf("err_trim_tracked = %d\n", harness.err_trim() ? 1 : 0);

@@ -18,6 +18,7 @@ module reset_test;
 
   logic [3:0] band;
   logic [5:0] trim;
+  logic [5:0] qtrim;
   logic       hold;
   logic       chop;
   logic       swap;
@@ -25,6 +26,7 @@ module reset_test;
   logic [4:0] ofs;
   logic [4:0] xofs;
   logic       narrow;
+  logic       rate;
   logic       qed_en;
   logic       pd;
   logic       lock;
@@ -37,7 +39,7 @@ module reset_test;
   always #(FB_PERIOD / 2) fb = !fb;
 
   // One bit a port, set when any bit of it was ever X or Z
-  logic [13:0] unknown = '0;
+  logic [15:0] unknown = '0;
   integer      count;
   integer      i;
   integer      cycle;
@@ -99,6 +101,14 @@ module reset_test;
       unknown[13] = 1'b1;
       $display("unknown: xofs at %0t", $time);
     end
+    if ($isunknown(qtrim) && !unknown[14]) begin
+      unknown[14] = 1'b1;
+      $display("unknown: qtrim at %0t", $time);
+    end
+    if ($isunknown(rate) && !unknown[15]) begin
+      unknown[15] = 1'b1;
+      $display("unknown: rate at %0t", $time);
+    end
   endtask
 
   initial begin
@@ -116,8 +126,21 @@ module reset_test;
       #1 sample();
     end
 
+    // Quarter rate requested and paged, every address read again
+    @(negedge clk);
+    reg_addr = 3'd0;
+    reg_wdata = 8'h78;
+    reg_we = 1'b1;
+    @(negedge clk);
+    reg_we = 1'b0;
+    for (cycle = 0; cycle < 16; cycle++) begin
+      @(negedge clk);
+      reg_addr = 3'(cycle);
+      #1 sample();
+    end
+
     count = 0;
-    for (i = 0; i < 14; i++)
+    for (i = 0; i < 16; i++)
       if (unknown[i])
         count++;
     $display("reset_unknowns = %0d", count);

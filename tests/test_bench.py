@@ -139,3 +139,44 @@ def test_short_loop_falls_back_when_the_first_edge_comes_too_early(monkeypatch):
     monkeypatch.setattr(bench, "closed_loop", lambda *arguments: calls.append("start runs") or {"placed": 4})
     assert bench.short_loop(Corner(TARGET, 1.8e-9), 50e-12, 40e-9)["placed"] == 4
     assert calls == ["start runs"]
+
+
+class Named:
+    """Stands in for a corner with a name and a reference frequency."""
+
+    vdd = 1.2
+
+    def __init__(self, name, fref):
+        self.name, self.fref = name, fref
+
+
+@pytest.mark.parametrize("name, fref, wanted", [("typ", 250e6, True), ("typ", 240e6, False),
+                                                 ("slow", 250e6, False), ("slow_fast_passives", 250e6, False)])
+def test_quarter_power_is_asked_only_at_its_row(name, fref, wanted):
+    assert bench.asked(Named(name, fref), bench.QUARTER_POWER) is wanted
+
+
+def loop_result(moved=0.0, current=30e-3):
+    reference = 4e-9 + np.arange(14) / 250e6
+    time = np.arange(0, reference[-1], 10e-12)
+    return dict(band=5, vctrl=0.6, edges=[4e-9, 8e-9], placed=2, reference=reference,
+                offsets=np.full(13, 50e-12 + moved), table={"time": time, "supply": np.full(len(time), current)})
+
+
+def test_quarter_power_repeats_the_start_at_quarter_rate(monkeypatch):
+    runs = []
+
+    def quarter_run(corner, band, vctrl, edges, run_time, rate=0, name="loop"):
+        runs.append((band, vctrl, list(edges), rate, name))
+        return loop_result(moved=2e-12, current=32e-3)
+
+    monkeypatch.setattr(bench, "placed_run", quarter_run)
+    power = bench.quarter_power(Named("typ", 250e6), loop_result(), 42e-9)
+    assert runs == [(5, 0.6, [4e-9, 8e-9], 1, "quarter")]
+    assert power == pytest.approx(32e-3 * 1.2)
+
+
+def test_quarter_power_refuses_a_run_out_of_step(monkeypatch):
+    monkeypatch.setattr(bench, "placed_run", lambda *arguments, **options: loop_result(moved=15e-12))
+    with pytest.raises(BenchError):
+        bench.quarter_power(Named("typ", 250e6), loop_result(), 42e-9)

@@ -181,6 +181,29 @@ def test_duty_bench_prints_its_figures(capsys):
     assert "xqed " in corner.bodies[0] and "xdiv2 " in corner.bodies[0] and "xdiv8_first " in corner.bodies[0]
 
 
+def test_quarter_duty_bench_measures_at_the_quarter_frequency(capsys):
+    quarter = qd.output("quarter")
+    t = grid(duty.QUARTER_SETTLE + duty.QUARTER_MEASURED + 1, f=quarter)
+    table = {"time": t, "far_i": clock(t, f=quarter, duty_cycle=0.488, swing=0.72),
+             "far_q": clock(t, f=quarter, delay=90.5 / 360 / quarter, duty_cycle=0.505, swing=0.74)}
+    corner = FakeCorner(table)
+    duty.duty(corner, rate="quarter")
+    figures = printed(capsys)
+    assert figures["min_pct"] == pytest.approx(48.8, abs=0.05)
+    assert figures["max_pct"] == pytest.approx(50.5, abs=0.05)
+    assert figures["swing_mvppd"] == pytest.approx(720, abs=1)
+    assert figures["settle_cycles"] == duty.QUARTER_SETTLE
+    assert "vrate rate 0 1.2" in corner.bodies[0] and "xqpre " in corner.bodies[0]
+
+
+def test_half_rate_figures_refuse_a_quarter_rate_run():
+    quarter = qd.output("quarter")
+    t = grid(duty.SETTLE + duty.MEASURED + 1, f=quarter)
+    table = {"time": t, "far_i": clock(t, f=quarter), "far_q": clock(t, f=quarter, delay=0.25 / quarter)}
+    with pytest.raises(wf.MeasurementError):
+        duty.duty(FakeCorner(table))
+
+
 def test_duty_bench_picks_q_when_q_is_worse(capsys):
     duty.duty(FakeCorner(synthetic_run(duty_i=0.505, duty_q=0.485, swing_i=0.79, swing_q=0.70)))
     figures = printed(capsys)

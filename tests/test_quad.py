@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -318,6 +320,63 @@ def test_detector_deck_holds_no_divider_and_rests_the_lanes():
     assert "wrdata comparator.txt" in text and "wrdata straight_comparator.txt" in text
 
 
+def test_quarter_circuit_runs_the_quarter_path():
+    text = quad.qd.circuit(Corner(), rate="quarter")
+    names = instances(text)
+    assert names[0] == "xqed" and names[-1] == "xbias"
+    assert names.index("xqpre") > max(names.index("xdiv2"), names.index("xdiv8_first"))
+    assert "vrate rate 0 1.2\n" in text and "vqtrim5 qtrim5 0 0\n" in text and "vtrim5 trim5 0 0\n" in text
+    assert "v(i_p)=1 v(i_n)=1 v(q_p)=1 v(q_n)=1" in text
+
+
+def test_half_circuit_holds_the_quarter_path_off():
+    text = quad.qd.circuit(Corner())
+    assert "vrate rate 0 0\n" in text and "xqpre " in text
+    assert "v(i_p)=" not in text
+
+
+def test_unloaded_circuit_runs_at_half_rate_only():
+    with pytest.raises(BenchError):
+        quad.qd.circuit(Corner(), divider=False, rate="quarter")
+    with pytest.raises(SystemExit):
+        quad.main(["--unloaded", "--rate", "quarter"])
+
+
+def test_rate_levels_put_the_code_on_the_running_bank():
+    half = quad.qd.rate_levels(-6)
+    assert half["rate"] == 0 and half["trim1"] == 1 and half["trim2"] == 1
+    assert not any(half[f"qtrim{k}"] for k in range(6))
+    quarter = quad.qd.rate_levels(5, "quarter")
+    assert quarter["rate"] == 1 and quarter["qtrim5"] == 1 and quarter["qtrim0"] == 1 and quarter["qtrim2"] == 1
+    assert not any(quarter[f"trim{k}"] for k in range(6))
+    with pytest.raises(BenchError):
+        quad.qd.rate_levels(0, "third")
+
+
+def test_quarter_clock_run_sets_qtrim_and_runs_quarter_cycles():
+    text = quad.clock_run(1.2, "run", 3, 1, 16, rate="quarter")
+    assert "alter vqtrim0 dc = 1.2\n" in text and "alter vqtrim1 dc = 1.2\n" in text
+    assert "alter vtrim0 dc = 0\n" in text and "alter vrate dc = 1.2\n" in text
+    stop = float(re.search(r"^tran \S+ (\S+)", text, re.M)[1])
+    assert stop == pytest.approx((quad.QUARTER_SETTLE + quad.QUARTER_MEASURED + 1) * 4 / quad.qd.INPUT, rel=1e-5)
+
+
+def test_quarter_window_spans_the_same_cycles_at_half_the_frequency():
+    start, stop = quad.qd.window(8, 4, "quarter")
+    assert start == pytest.approx(8 * 4 / quad.qd.INPUT)
+    assert stop == pytest.approx(12 * 4 / quad.qd.INPUT)
+    assert quad.qd.output("quarter") == pytest.approx(quad.qd.OUTPUT / 2)
+
+
+def test_plant_names_the_quarter_rate_first(tmp_path):
+    measured = {"shorted": [True] * 32, "averages": {0: [0.0, 1.0, 2.0], 1: [2.0, 1.0, 0.0]},
+                "xofs": [(0, 1.0), (16, 0.0), (31, -1.0)]}
+    quad.write_plant(Corner(), tmp_path / "quarter.txt", measured, rate="quarter")
+    quad.write_plant(Corner(), tmp_path / "half.txt", measured)
+    assert (tmp_path / "quarter.txt").read_text().splitlines()[0] == "rate quarter"
+    assert "rate" not in (tmp_path / "half.txt").read_text()
+
+
 # the harness's printed figures
 
 def test_harness_figures_read_every_name():
@@ -348,14 +407,15 @@ def harness(tmp_path_factory):
 PER_CODE = 0.75e-3
 
 
-def plant(folder, shorted_high, offset, straight, swapped, ofs, xofs_step=0.75e-3, per_code=PER_CODE, null=0.0):
+def plant(folder, shorted_high, offset, straight, swapped, ofs, xofs_step=0.75e-3, per_code=PER_CODE, null=0.0,
+          rate="half"):
     """A detector whose XOR average is offset + per_code * (code - null), inverted about offset with the swap."""
     averages = {0: [offset + per_code * (code - null) for code in CODES],
                 1: [offset - per_code * (code - null) for code in CODES]}
     measured = {"shorted": [code <= shorted_high for code in range(32)], "averages": averages,
                 "xofs": [(0, 16 * xofs_step), (16, 0.0), (31, -15 * xofs_step)]}
     path = folder / "plant.txt"
-    quad.write_plant(Corner(), path, measured, (ofs, (straight, swapped)))
+    quad.write_plant(Corner(), path, measured, (ofs, (straight, swapped)), rate)
     return path
 
 
@@ -381,6 +441,13 @@ def test_trim_search_lands_on_the_null_through_both_offsets(harness, null):
     # the DAC takes the XOR offset to the straight threshold: (2 - 1.1) / 0.75 codes up from 16
     assert found["xofs"] == 17
     assert found["tracked_low"] >= null - 1 and found["tracked_high"] <= null + 1
+
+
+def test_quarter_rate_search_lands_on_the_null(harness):
+    found = run_harness(harness, "trim", plant(harness[1], 15, 2e-3, (1.1e-3, 1), (-1.9e-3, -1), 15, null=-6.0,
+                                               rate="quarter"))
+    assert abs(found["trim"] + 6) <= 1
+    assert found["err_trim"] == 0
 
 
 def test_xofs_search_goes_down_for_a_negative_offset(harness):

@@ -4,11 +4,11 @@ from dawnquad import quad_cosim as cosim
 from dawnquad.deck import BenchError
 
 
-def word(xofs=16, swap=0, state=6, err_trim=0, ofs=16, short=0, chop=0, trim=0):
+def word(xofs=16, swap=0, state=6, err_trim=0, ofs=16, short=0, chop=0, trim=0, qtrim=0, rate=0):
     """An output word of dq_ctrl_cosim, most significant bit first."""
-    value = (xofs << 32) | (swap << 31) | (state << 27) | (err_trim << 26) | (ofs << 13) | (short << 12) \
-        | (chop << 11) | (trim << 4) | 8
-    return format(value, "037b")
+    value = (rate << 43) | (qtrim << 37) | (xofs << 32) | (swap << 31) | (state << 27) | (err_trim << 26) \
+        | (ofs << 13) | (short << 12) | (chop << 11) | (trim << 4) | 8
+    return format(value, "044b")
 
 
 # monitor log
@@ -29,10 +29,18 @@ def test_decode_negative_code_has_the_i_bank():
     assert cosim.decode(word(trim=32 | 11))["code"] == 11
 
 
+def test_decode_quarter_rate_runs_on_qtrim():
+    found = cosim.decode(word(trim=32 | 11, qtrim=7, rate=1))
+    assert (found["code"], found["qcode"], found["rate"], found["running"]) == (11, -7, 1, -7)
+    found = cosim.decode(word(trim=32 | 11, qtrim=7, rate=0))
+    assert (found["qcode"], found["rate"], found["running"]) == (-7, 0, 11)
+
+
 def test_decode_unknown_bits_give_none():
     text = word()
-    text = text[:27] + "xxxxxx" + text[33:]
+    text = text[:34] + "xxxxxx" + text[40:]
     assert cosim.decode(text)["code"] is None
+    assert cosim.decode("x" + word()[1:])["running"] is None
 
 
 def test_read_codes_times_and_order(tmp_path):
@@ -134,7 +142,46 @@ def test_controller_instance_vectors():
     inputs = text.split("actrl [")[1].split("]")[0].split()
     outputs = text.split("+ [")[1].split("]")[0].split()
     assert len(inputs) == 18 and inputs[-1] == "d_clk" and inputs[-4] == "d_dec"
-    assert len(outputs) == 37 and outputs[0] == "d_xofs4" and outputs[5] == "d_swap" and outputs[-1] == "d_band0"
+    assert len(outputs) == 44 and outputs[0] == "d_rate" and outputs[1] == "d_qtrim5"
+    assert outputs[7] == "d_xofs4" and outputs[12] == "d_swap" and outputs[-1] == "d_band0"
+    # BAND (2) with 0x88 during the write, STATUS (1) while idle
+    assert inputs[:8] == ["d_data7", "d_zero", "d_zero", "d_zero", "d_data3", "d_zero", "d_zero", "d_zero"]
+    assert inputs[8:12] == ["d_zero", "d_address1", "d_address0", "d_we"]
+
+
+def test_quarter_rate_writes_ctrl_after_band():
+    text = cosim.controller_instance(writes=cosim.WRITES["quarter"])
+    inputs = text.split("actrl [")[1].split("]")[0].split()
+    assert inputs[:8] == ["d_data7", "d_zero", "d_data5", "d_data4", "d_data3", "d_zero", "d_zero", "d_zero"]
+    sources = cosim.register_writes(cosim.WRITES["quarter"])
+    levels = {line.split()[0]: line for line in sources.splitlines() if line.startswith("v")}
+    assert sorted(levels) == ["vaddress0", "vaddress1", "vdata3", "vdata4", "vdata5", "vdata7", "vwe"]
+    # rate and trim_track only in the second write, the override bit only in the first
+    assert levels["vdata5"].count(" 1.2") == 2 and levels["vdata7"].count(" 1.2") == 2
+    assert levels["vwe"].count(" 1.2") == 4
+
+
+def test_port_levels_refuse_writes_too_close():
+    with pytest.raises(BenchError, match="two apart"):
+        cosim.port_levels(((12, 2, 0x88), (13, 0, 0x38)))
+
+
+def test_search_times_take_the_running_rate():
+    decoded = [(0.0, {"state": 3, "rate": 0}), (4e-6, {"state": 6, "rate": 0}), (7e-6, {"state": 7, "rate": 0}),
+               (7.01e-6, {"state": 6, "rate": 1}), (10e-6, {"state": 7, "rate": 1})]
+    assert cosim.search_times(decoded) == (4e-6, 7e-6)
+    assert cosim.search_times(decoded, "quarter") == (7.01e-6, 10e-6)
+    with pytest.raises(BenchError, match="rate 1"):
+        cosim.search_times(decoded[:3], "quarter")
+
+
+def test_quarter_rate_deck_wires_rate_and_qtrim_from_the_controller():
+    corner = cosim.Corner(cosim.FOLDER)
+    text = cosim.analog(corner, 4e-6, "quarter")
+    assert "\nvrate rate 0 " not in text and "\nvqtrim5 qtrim5 0 " not in text
+    assert "qtrim5 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 rate ib_div2 vdd vss qpre" in text
+    bridges = cosim.code_bridges()
+    assert "d_rate" in bridges and " qtrim0 " in bridges
 
 
 # search decisions from the log

@@ -67,6 +67,45 @@ def test_finish_fails_on_two_stop_lines(tmp_path):
         su.finish(log_file(tmp_path, "stopped 1e-6 1\nstopped 2e-6 1\n"), table())
 
 
+# rate change
+
+def test_rate_change_counts_from_the_clk_edge_in_the_strobe(tmp_path):
+    log = log_file(tmp_path, "stopped 1.83261E-05 0.72\nrate_change 1.83302E-05 2.12677E-05 0.72 9\n")
+    elapsed, code = su.rate_change(log, 1 / 240e6)
+    assert elapsed == pytest.approx(21.2677e-6 - 18.3302e-6 - 1 / 240e6)
+    assert code == 9
+
+
+def test_rate_change_without_the_second_lock_fails(tmp_path):
+    with pytest.raises(BenchError, match="no lock at quarter rate"):
+        su.rate_change(log_file(tmp_path, "rate_change 1.8e-05 2.4e-05 0 3\n"), 4e-9)
+    with pytest.raises(BenchError, match="no rate change"):
+        su.rate_change(log_file(tmp_path, "stopped 3e-05 0\n"), 4e-9)
+    with pytest.raises(BenchError, match="not a number"):
+        su.rate_change(log_file(tmp_path, "rate_change $&write_at 2.1e-05 1 3\n"), 4e-9)
+    with pytest.raises(BenchError, match="came back"):
+        su.rate_change(log_file(tmp_path, "rate_change 1.8e-05 1.7e-05 1 3\n"), 4e-9)
+
+
+def test_deck_lists_every_bit_of_the_wrapper():
+    text = su.DECK.read_text()
+    instance = text.split("actrl [")[1].split("controller\n")[0].replace("\n+", " ")
+    inputs, outputs = (group.split() for group in instance.split("]")[:2])
+    outputs = [node.lstrip("[") for node in outputs]
+    assert len(inputs) == 18 and inputs[-1] == "clk" and inputs[-8:-6] == ["read", "we"]
+    # CTRL written with rate (bit 5), trim_track and auto_relock set
+    assert inputs[:8] == ["zero", "zero", "one", "one", "one", "zero", "zero", "zero"]
+    assert len(outputs) == 44 and outputs[:8] == ["rate", "qtrim5", "qtrim4", "qtrim3", "qtrim2", "qtrim1",
+                                                  "qtrim0", "xofs4"]
+    assert outputs[-1] == "band0"
+    assert "rate_change" not in text and "{quarter_step}" in text
+
+
+def test_only_a_run_to_done_takes_a_rate_change():
+    with pytest.raises(BenchError, match="only a run to done"):
+        su.run(None, None, "closed", until="closed", rate_change=True)
+
+
 # codes
 
 def codes(band, code):
