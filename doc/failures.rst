@@ -906,3 +906,22 @@ lock_short found no feedback edge at ss, 125 C and 1.14 V with bcs passives and 
   3.64 ns at the two reference ends (start run rerun with the dividers
   saved, then the bench at both crossings and both ends). A real latch is
   seeded by noise and mismatch far above 1 uV, so the circuit is unchanged.
+
+
+obuf's first cascoded input pairs lost a third of the lane swing at slow.
+  With cascodes as wide as the 24u pair, the slow swing fell from 679 to
+  439 mVppd in obuf's sizing bench. The cascode's gate sits at vdd, and its
+  0.81 V of Vgs at ss, 125 C and 1.14 V left the pair's drains at 0.33 V, so
+  the pair went into triode, the tail node fell and the off device kept
+  conducting. The half-rate cascode is now 96u, the pairs 27u and the loads
+  132 ohm, which gave 705 mVppd in the sizing bench (schematic with
+  extracted qdiv).
+
+quad-cosim could not build its deck.
+  The quadrature circuit took the bias block, but quad-cosim's list of
+  schematics never held spice/bias.sp, so ngspice stopped at an unknown
+  subcircuit xbias. The list now holds bias and qpre.
+
+The startup bench stopped at its trim fit.
+  benches/qdiv_trim.sp instances qpre, which was missing from the startup
+  bench's cells. qpre is now in them.
