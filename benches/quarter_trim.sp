@@ -93,6 +93,9 @@ xbias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q vsearch vb_va
 * Both CML dividers are symmetric, so a balanced start would never toggle.
 .ic v(xqdiv.latch_i_p)=1.0 v(xqdiv.latch_i_n)=0.8 v(xqdiv.latch_q_p)=1.0 v(xqdiv.latch_q_n)=0.8
 + v(xdiv2.master_p)=1.0 v(xdiv2.master_n)=0.8
+* qpre's outputs start balanced, so that obuf's input coupling holds no
+* difference that its 3.5 ns corner would still be letting go of
++ v(quarter_i_p)={vdd-0.29} v(quarter_i_n)={vdd-0.29} v(quarter_q_p)={vdd-0.29} v(quarter_q_n)={vdd-0.29}
 
 .control
 set num_threads=1

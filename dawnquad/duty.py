@@ -16,7 +16,7 @@ MEASURED = 16
 # duty cycles lay within 0.01 % and the skew within 0.003 degree, and the
 # swing read up to 4 mV low, on the safe side, as div2's bias line creeps
 # (typ, samples 1 and 2).
-QUARTER_SETTLE = 12
+QUARTER_SETTLE = 40
 QUARTER_MEASURED = 8
 CYCLES = {"half": (SETTLE, MEASURED), "quarter": (QUARTER_SETTLE, QUARTER_MEASURED)}
 

@@ -32,11 +32,18 @@ REFERENCE_MHZ = 250
 # outputs and the average sit about 0.21 V below vdd.
 DETECTOR_DROP = 0.21
 
-# obuf's output common mode and load: 4 mA into two 100 ohm loads
-LANE_DROP = 0.2
-LANE_IMPEDANCE = 100.0
+# obuf's output common mode and load: 4 mA into two 132 ohm loads, with the
+# lane loads, put the lanes about 0.35 V below vdd at typical
+LANE_DROP = 0.35
+LANE_IMPEDANCE = 132.0
 
 LANES = ("i_p", "i_n", "q_p", "q_n")
+
+# qpre's outputs, which obuf takes through coupling capacitors
+QUARTER = ("quarter_i_p", "quarter_i_n", "quarter_q_p", "quarter_q_n")
+
+# qpre's 1.75 mA tails into 330 ohm loads
+QUARTER_DROP = 0.29
 DETECTOR = ("xqed i_p i_n q_p q_n clk dec chop swap short ofs4 ofs3 ofs2 ofs1 ofs0 "
             "xofs4 xofs3 xofs2 xofs1 xofs0 qed_en ib_qed vdd vss qed")
 
@@ -162,6 +169,16 @@ def lane_start(vdd):
     return " ".join(f"v({net})={vdd - LANE_DROP:g}" for net in LANES)
 
 
+def quarter_start(vdd):
+    """qpre's outputs start level, so that obuf's input coupling holds no difference at the start.
+
+    From the latches' static state the coupling capacitors charged to qpre's
+    full swing, and the 3.5 ns corner of obuf's gate bias had not let it go
+    by the end of the settling cycles.
+    """
+    return " ".join(f"v({net})={vdd - QUARTER_DROP:g}" for net in QUARTER)
+
+
 def circuit(corner, divider=True, detector=True, rate="half"):
     """The bench circuit with its sources and every code at its start value.
 
@@ -249,6 +266,7 @@ def circuit(corner, divider=True, detector=True, rate="half"):
     # half rate keeps the start that its settling was measured from
     if rate == "quarter":
         start.append(lane_start(vdd))
+        start.append(quarter_start(vdd))
     lines += ["", ".ic " + "\n+ ".join(start), ""]
     return "\n".join(lines)
 

@@ -239,7 +239,9 @@ module dq_seq #(
         ACCEPT:
           if (!fresh && window_end) begin
             if (count_ok && !flag_low && !flag_high) begin
-              locked <= 1'b1;
+              // A rate asked for meanwhile is switched in tracking next, so lock
+              // waits for the new rate's searches rather than pulsing here
+              locked <= rate_request == rate;
               if (full) begin
                 current    <= TRIM;
                 timer      <= '0;

@@ -40,9 +40,26 @@ xtail_quarter tail_quarter gate_quarter vss vss sg13_lv_nmos w=1056u l=0.5u ng=8
 xhalf_p half_n in_p tail_half vss sg13_lv_nmos w=27u l=0.13u ng=4 as=7.155p ad=5.13p ps=42.62u pd=28.52u
 xhalf_n half_p in_n tail_half vss sg13_lv_nmos w=27u l=0.13u ng=4 as=7.155p ad=5.13p ps=42.62u pd=28.52u
 
-* quarter-rate pair, the same as the half-rate one
-xquarter_p quarter_drain_n quarter_p tail_quarter vss sg13_lv_nmos w=27u l=0.13u ng=4 as=7.155p ad=5.13p ps=42.62u pd=28.52u
-xquarter_n quarter_drain_p quarter_n tail_quarter vss sg13_lv_nmos w=27u l=0.13u ng=4 as=7.155p ad=5.13p ps=42.62u pd=28.52u
+* quarter-rate input coupling
+* The quarter chain from div2's latches through qpre is near sinusoidal at
+* 2 GHz, so its offsets show up as duty error, 1.4 % rms over mismatch at
+* typical and 2.2 % at slow when DC-coupled. The coupling removes their sum.
+* 14u square cmim, about 0.3 pF against the pair's gates
+xcouple_p quarter_p quarter_gate_p cap_cmim w=14u l=14u
+xcouple_n quarter_n quarter_gate_n cap_cmim w=14u l=14u
+* 10k: 2.6k took a tenth of qpre's swing at 2 GHz, and the corner of about
+* 3.5 ns settles within 20 ns of a rate change
+xgate_bias_p quarter_gate_p quarter_common vss rppd w=0.5u l=19u
+xgate_bias_n quarter_gate_n quarter_common vss rppd w=0.5u l=19u
+* 10k each side: the centre tap loads qpre by 20k differential
+xtap_p quarter_p quarter_common vss rppd w=0.5u l=19u
+xtap_n quarter_n quarter_common vss rppd w=0.5u l=19u
+
+* quarter-rate pair
+* 40u: the gates get only part of qpre's swing, which ss and 1.14 V leave
+* partly steered, and 27u put 600 mVppd on the lanes there
+xquarter_p quarter_drain_n quarter_gate_p tail_quarter vss sg13_lv_nmos w=40u l=0.13u ng=6 as=9.6p ad=7.6p ps=56.2u pd=42.28u
+xquarter_n quarter_drain_p quarter_gate_n tail_quarter vss sg13_lv_nmos w=40u l=0.13u ng=6 as=9.6p ad=7.6p ps=56.2u pd=42.28u
 
 * cascodes
 * The idle pair's cascode is off, so the 4 GHz that qdiv keeps on the
@@ -75,4 +92,7 @@ cw_tail_quarter tail_quarter vss 1.5f
 cw_out_p out_p vss 1.5f
 cw_out_n out_n vss 1.5f
 cw_vdd vdd vss 1.5f
+cw_quarter_gate_p quarter_gate_p vss 1.5f
+cw_quarter_gate_n quarter_gate_n vss 1.5f
+cw_quarter_common quarter_common vss 2f
 .ends

@@ -11,8 +11,8 @@ xgate_p tail_gate rate_b ib_div2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p
 xgate_off tail_gate rate_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * pre-drivers
-* 580u/0.5u tails: 29 times div2's diode, 1.75 mA at typical, so the node
-* swings as qdiv's does and tracks the swing reference
+* 580u/0.5u tails: 29 times div2's diode, 1.75 mA at typical, tracking the
+* swing reference
 xtail_i tail_i tail_gate vss vss sg13_lv_nmos w=580u l=0.5u ng=58 as=113.2p ad=110.2p ps=622.64u pd=602.04u
 xtail_q tail_q tail_gate vss vss sg13_lv_nmos w=580u l=0.5u ng=58 as=113.2p ad=110.2p ps=622.64u pd=602.04u
 * 16u pairs, as in qdiv's pre-drivers
@@ -20,11 +20,13 @@ xpair_i_p i_n in_i_p tail_i vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04
 xpair_i_n i_p in_i_n tail_i vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xpair_q_p q_n in_q_p tail_q vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xpair_q_n q_p in_q_n tail_q vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-* 250 ohm loads: 0.45 V a side, enough to steer obuf's quarter pair fully
-xload_i_p vdd i_p vss rppd w=2u l=1.8u
-xload_i_n vdd i_n vss rppd w=2u l=1.8u
-xload_q_p vdd q_p vss rppd w=2u l=1.8u
-xload_q_n vdd q_n vss rppd w=2u l=1.8u
+* 330 ohm loads: at 250 ohm the chain from div2's latches, partly steered at
+* every stage at ss and 1.14 V, left under 600 mVppd at the lanes once
+* obuf took this node through its coupling capacitors
+xload_i_p vdd i_p vss rppd w=2u l=2.4u
+xload_i_n vdd i_n vss rppd w=2u l=2.4u
+xload_q_p vdd q_p vss rppd w=2u l=2.4u
+xload_q_n vdd q_n vss rppd w=2u l=2.4u
 
 * bank select
 * As in qdiv: each bit reaches the chosen bank through a transmission gate,
@@ -64,68 +66,69 @@ xpass_q_p0 qtrim0 select_b drive_q0 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.
 xhold_q0 drive_q0 select_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * trim bank, I side
-* The unit is 1.4 times qdiv's, from wR/(1 + (wRC)^2) at 2 GHz on this
-* node: bit 0 is a 2.25u cmim over a 1.6u shunt, and bit 1 two of them.
-* Bits 2 to 4 are single cmims and switches 1.6 times qdiv's. At 1.4 times
-* they gave 0.22 degree a code against bit 0's 0.28, and a range of only 6.9
-* degrees at typical, which the fast corner would take to about 6.
-xcbank_i_p4 i_p bank_i_p4 cap_cmim w=1.14u l=21.8u
+* The unit comes from wR/(1 + (wRC)^2) at 2 GHz on this node: bit 0 is a
+* 2.1u cmim over a 1.5u shunt, and bit 1 two of them. Bits 2 to 4 are single
+* cmims, weighted up a little since binary ones gave 0.22 degree a code
+* against bit 0's 0.28. With the 330 ohm loads every cap was cut to 0.94,
+* which holds the slow corner's step under 0.35 degree and leaves the fast
+* corner's range above 6.
+xcbank_i_p4 i_p bank_i_p4 cap_cmim w=1.14u l=20.5u
 xswitch_i_p4 bank_i_p4 drive_i4 vss vss sg13_lv_nmos w=15.4u l=0.13u ng=2 as=5.236p ad=2.926p ps=32.16u pd=16.16u
-xcbank_i_n4 i_n bank_i_n4 cap_cmim w=1.14u l=21.8u
+xcbank_i_n4 i_n bank_i_n4 cap_cmim w=1.14u l=20.5u
 xswitch_i_n4 bank_i_n4 drive_i4 vss vss sg13_lv_nmos w=15.4u l=0.13u ng=2 as=5.236p ad=2.926p ps=32.16u pd=16.16u
-xcbank_i_p3 i_p bank_i_p3 cap_cmim w=1.14u l=11.2u
+xcbank_i_p3 i_p bank_i_p3 cap_cmim w=1.14u l=10.5u
 xswitch_i_p3 bank_i_p3 drive_i3 vss vss sg13_lv_nmos w=7.7u l=0.13u ng=2 as=2.618p ad=1.463p ps=16.76u pd=8.46u
-xcbank_i_n3 i_n bank_i_n3 cap_cmim w=1.14u l=11.2u
+xcbank_i_n3 i_n bank_i_n3 cap_cmim w=1.14u l=10.5u
 xswitch_i_n3 bank_i_n3 drive_i3 vss vss sg13_lv_nmos w=7.7u l=0.13u ng=2 as=2.618p ad=1.463p ps=16.76u pd=8.46u
-xcbank_i_p2 i_p bank_i_p2 cap_cmim w=1.14u l=6.2u
+xcbank_i_p2 i_p bank_i_p2 cap_cmim w=1.14u l=5.8u
 xswitch_i_p2 bank_i_p2 drive_i2 vss vss sg13_lv_nmos w=3.9u l=0.13u as=1.326p ad=1.326p ps=8.48u pd=8.48u
-xcbank_i_n2 i_n bank_i_n2 cap_cmim w=1.14u l=6.2u
+xcbank_i_n2 i_n bank_i_n2 cap_cmim w=1.14u l=5.8u
 xswitch_i_n2 bank_i_n2 drive_i2 vss vss sg13_lv_nmos w=3.9u l=0.13u as=1.326p ad=1.326p ps=8.48u pd=8.48u
-xcbank_i_p1a i_p bank_i_p1 cap_cmim w=1.14u l=2.25u
-xcbank_i_p1b i_p bank_i_p1 cap_cmim w=1.14u l=2.25u
-xcshunt_i_p1a bank_i_p1 vss cap_cmim w=1.14u l=1.6u
-xcshunt_i_p1b bank_i_p1 vss cap_cmim w=1.14u l=1.6u
+xcbank_i_p1a i_p bank_i_p1 cap_cmim w=1.14u l=2.1u
+xcbank_i_p1b i_p bank_i_p1 cap_cmim w=1.14u l=2.1u
+xcshunt_i_p1a bank_i_p1 vss cap_cmim w=1.14u l=1.5u
+xcshunt_i_p1b bank_i_p1 vss cap_cmim w=1.14u l=1.5u
 xswitch_i_p1 bank_i_p1 drive_i1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcbank_i_n1a i_n bank_i_n1 cap_cmim w=1.14u l=2.25u
-xcbank_i_n1b i_n bank_i_n1 cap_cmim w=1.14u l=2.25u
-xcshunt_i_n1a bank_i_n1 vss cap_cmim w=1.14u l=1.6u
-xcshunt_i_n1b bank_i_n1 vss cap_cmim w=1.14u l=1.6u
+xcbank_i_n1a i_n bank_i_n1 cap_cmim w=1.14u l=2.1u
+xcbank_i_n1b i_n bank_i_n1 cap_cmim w=1.14u l=2.1u
+xcshunt_i_n1a bank_i_n1 vss cap_cmim w=1.14u l=1.5u
+xcshunt_i_n1b bank_i_n1 vss cap_cmim w=1.14u l=1.5u
 xswitch_i_n1 bank_i_n1 drive_i1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcbank_i_p0 i_p bank_i_p0 cap_cmim w=1.14u l=2.25u
-xcshunt_i_p0 bank_i_p0 vss cap_cmim w=1.14u l=1.6u
+xcbank_i_p0 i_p bank_i_p0 cap_cmim w=1.14u l=2.1u
+xcshunt_i_p0 bank_i_p0 vss cap_cmim w=1.14u l=1.5u
 xswitch_i_p0 bank_i_p0 drive_i0 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcbank_i_n0 i_n bank_i_n0 cap_cmim w=1.14u l=2.25u
-xcshunt_i_n0 bank_i_n0 vss cap_cmim w=1.14u l=1.6u
+xcbank_i_n0 i_n bank_i_n0 cap_cmim w=1.14u l=2.1u
+xcshunt_i_n0 bank_i_n0 vss cap_cmim w=1.14u l=1.5u
 xswitch_i_n0 bank_i_n0 drive_i0 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * trim bank, Q side
-xcbank_q_p4 q_p bank_q_p4 cap_cmim w=1.14u l=21.8u
+xcbank_q_p4 q_p bank_q_p4 cap_cmim w=1.14u l=20.5u
 xswitch_q_p4 bank_q_p4 drive_q4 vss vss sg13_lv_nmos w=15.4u l=0.13u ng=2 as=5.236p ad=2.926p ps=32.16u pd=16.16u
-xcbank_q_n4 q_n bank_q_n4 cap_cmim w=1.14u l=21.8u
+xcbank_q_n4 q_n bank_q_n4 cap_cmim w=1.14u l=20.5u
 xswitch_q_n4 bank_q_n4 drive_q4 vss vss sg13_lv_nmos w=15.4u l=0.13u ng=2 as=5.236p ad=2.926p ps=32.16u pd=16.16u
-xcbank_q_p3 q_p bank_q_p3 cap_cmim w=1.14u l=11.2u
+xcbank_q_p3 q_p bank_q_p3 cap_cmim w=1.14u l=10.5u
 xswitch_q_p3 bank_q_p3 drive_q3 vss vss sg13_lv_nmos w=7.7u l=0.13u ng=2 as=2.618p ad=1.463p ps=16.76u pd=8.46u
-xcbank_q_n3 q_n bank_q_n3 cap_cmim w=1.14u l=11.2u
+xcbank_q_n3 q_n bank_q_n3 cap_cmim w=1.14u l=10.5u
 xswitch_q_n3 bank_q_n3 drive_q3 vss vss sg13_lv_nmos w=7.7u l=0.13u ng=2 as=2.618p ad=1.463p ps=16.76u pd=8.46u
-xcbank_q_p2 q_p bank_q_p2 cap_cmim w=1.14u l=6.2u
+xcbank_q_p2 q_p bank_q_p2 cap_cmim w=1.14u l=5.8u
 xswitch_q_p2 bank_q_p2 drive_q2 vss vss sg13_lv_nmos w=3.9u l=0.13u as=1.326p ad=1.326p ps=8.48u pd=8.48u
-xcbank_q_n2 q_n bank_q_n2 cap_cmim w=1.14u l=6.2u
+xcbank_q_n2 q_n bank_q_n2 cap_cmim w=1.14u l=5.8u
 xswitch_q_n2 bank_q_n2 drive_q2 vss vss sg13_lv_nmos w=3.9u l=0.13u as=1.326p ad=1.326p ps=8.48u pd=8.48u
-xcbank_q_p1a q_p bank_q_p1 cap_cmim w=1.14u l=2.25u
-xcbank_q_p1b q_p bank_q_p1 cap_cmim w=1.14u l=2.25u
-xcshunt_q_p1a bank_q_p1 vss cap_cmim w=1.14u l=1.6u
-xcshunt_q_p1b bank_q_p1 vss cap_cmim w=1.14u l=1.6u
+xcbank_q_p1a q_p bank_q_p1 cap_cmim w=1.14u l=2.1u
+xcbank_q_p1b q_p bank_q_p1 cap_cmim w=1.14u l=2.1u
+xcshunt_q_p1a bank_q_p1 vss cap_cmim w=1.14u l=1.5u
+xcshunt_q_p1b bank_q_p1 vss cap_cmim w=1.14u l=1.5u
 xswitch_q_p1 bank_q_p1 drive_q1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcbank_q_n1a q_n bank_q_n1 cap_cmim w=1.14u l=2.25u
-xcbank_q_n1b q_n bank_q_n1 cap_cmim w=1.14u l=2.25u
-xcshunt_q_n1a bank_q_n1 vss cap_cmim w=1.14u l=1.6u
-xcshunt_q_n1b bank_q_n1 vss cap_cmim w=1.14u l=1.6u
+xcbank_q_n1a q_n bank_q_n1 cap_cmim w=1.14u l=2.1u
+xcbank_q_n1b q_n bank_q_n1 cap_cmim w=1.14u l=2.1u
+xcshunt_q_n1a bank_q_n1 vss cap_cmim w=1.14u l=1.5u
+xcshunt_q_n1b bank_q_n1 vss cap_cmim w=1.14u l=1.5u
 xswitch_q_n1 bank_q_n1 drive_q1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcbank_q_p0 q_p bank_q_p0 cap_cmim w=1.14u l=2.25u
-xcshunt_q_p0 bank_q_p0 vss cap_cmim w=1.14u l=1.6u
+xcbank_q_p0 q_p bank_q_p0 cap_cmim w=1.14u l=2.1u
+xcshunt_q_p0 bank_q_p0 vss cap_cmim w=1.14u l=1.5u
 xswitch_q_p0 bank_q_p0 drive_q0 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcbank_q_n0 q_n bank_q_n0 cap_cmim w=1.14u l=2.25u
-xcshunt_q_n0 bank_q_n0 vss cap_cmim w=1.14u l=1.6u
+xcbank_q_n0 q_n bank_q_n0 cap_cmim w=1.14u l=2.1u
+xcshunt_q_n0 bank_q_n0 vss cap_cmim w=1.14u l=1.5u
 xswitch_q_n0 bank_q_n0 drive_q0 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire estimate

@@ -43,6 +43,7 @@ struct Record {
   int trim_moves = 0;
   int qtrim_moves = 0;
   int rate_moves = 0;
+  int lock_rises = 0;
   bool hold_rose = false;
   int trim_clocks[4] = {0, 0, 0, 0};
 };
@@ -68,6 +69,7 @@ struct Sim {
   int trim_seen = 0;
   int qtrim_seen = 0;
   int rate_seen = 0;
+  bool lock_level = false;
   double rail_start = -1;
   std::deque<std::pair<int, int>> writes;
 
@@ -182,6 +184,9 @@ struct Sim {
       rec.rate_moves++;
       rate_seen = dut->rate;
     }
+    if (dut->lock && !lock_level)
+      rec.lock_rises++;
+    lock_level = dut->lock;
     if (dut->hold)
       rec.hold_rose = true;
     if (watch_vctrl) {
@@ -271,6 +276,7 @@ struct Sim {
     trim_seen = dut->trim;
     qtrim_seen = dut->qtrim;
     rate_seen = dut->rate;
+    lock_level = dut->lock;
   }
 
   bool quarter() { return dut->rate; }
@@ -895,6 +901,7 @@ void rate_during_startup() {
   std::printf("  tracking at quarter rate %.2f us after reset\n", sim.t * 1e6);
   check_trimmed(sim, c, 0.5);
   c.check((sim.read(STATUS) & 2) == 0 && sim.read(LOLCOUNT) == 0, "no loss of lock recorded");
+  c.check(sim.rec.lock_rises == 1, "lock rose once, after the quarter-rate searches", sim.rec.lock_rises);
   c.check(!sim.dut->err, "err low");
   c.done();
 }
@@ -947,6 +954,7 @@ void quarter_power_down() {
   c.check(took > 0 && took < 8e-6, "wake-up at half rate to tracking, us", took * 1e6);
   c.check((sim.rec.states & (1u << TRIM)) && !(sim.rec.states & (1u << SEARCH)),
           "searches for half rate, no band search");
+  c.check(sim.rec.lock_rises == 1, "lock rose once, after the half-rate searches", sim.rec.lock_rises);
   check_trimmed(sim, c, 0.5);
   c.check(sim.read(LOLCOUNT) == 0, "no loss of lock counted");
   c.done();

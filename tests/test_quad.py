@@ -313,7 +313,7 @@ def test_detector_deck_holds_no_divider_and_rests_the_lanes():
     names = instances(text)
     for name in ("xqdiv", "xobuf_i", "xobuf_q", "xdiv2", "xdiv8_first"):
         assert name not in names
-    assert "vlane lane 0 1" in text
+    assert "vlane lane 0 0.85" in text
     assert text.count("rlane_") == 4
     assert "vinject_common inject_common 0 0.99" in text
     assert "rinject_p inject_p xqed.xor_p 1\n" in text
@@ -326,7 +326,8 @@ def test_quarter_circuit_runs_the_quarter_path():
     assert names[0] == "xqed" and names[-1] == "xbias"
     assert names.index("xqpre") > max(names.index("xdiv2"), names.index("xdiv8_first"))
     assert "vrate rate 0 1.2\n" in text and "vqtrim5 qtrim5 0 0\n" in text and "vtrim5 trim5 0 0\n" in text
-    assert "v(i_p)=1 v(i_n)=1 v(q_p)=1 v(q_n)=1" in text
+    assert "v(i_p)=0.85 v(i_n)=0.85 v(q_p)=0.85 v(q_n)=0.85" in text
+    assert "v(quarter_i_p)=0.91 v(quarter_i_n)=0.91 v(quarter_q_p)=0.91 v(quarter_q_n)=0.91" in text
 
 
 def test_half_circuit_holds_the_quarter_path_off():
