@@ -35,8 +35,9 @@ startup-cases:
 		--folder $(STARTUP_CASES)/cases --csv runs/startup_cases.csv
 
 # quadrature trim closed on transistors at typ, mismatch sample 1, outside
-# CI: dq_ctrl in Icarus through d_cosim around the extracted qdiv, obuf and
-# qed, then a skew sweep around the final code. RATE=quarter writes CTRL's
+# CI: dq_ctrl in Icarus through d_cosim around the extracted qdiv and the
+# transistor div2, qpre, obuf, qed and bias, then a skew sweep around the
+# final code. RATE=quarter writes CTRL's
 # rate during start-up and follows the search that the rate change starts,
 # on div2's quarter buffers, qpre and obuf's quarter pair.
 RATE ?= half

@@ -24,11 +24,14 @@ CSV = ROOT / "runs" / "crossings.csv"
 BENCHES = [
     ("lock_short", 0, ("slow_cold", "slow_fast_passives")),
     ("quad", 2, None),
+    ("quarter", 2, None),
     ("vco", 0, None),
     ("divider", 0, None),
     ("qdiv_trim", 0, None),
     ("band_temperature", 0, None),
     ("duty", 8, None),
+    ("quarter_duty", 8, None),
+    ("quarter_trim", 0, None),
     ("dead_zone", 0, None),
     ("swing_reference", 0, None),
 ]
@@ -243,11 +246,12 @@ def gather_one(folder, known):
     return lines + [common | line for line in extra_figures(folder / "sim", call["bench"])]
 
 
-def gather(folder, csv_path, config=CONFIG):
-    """runs/crossings.csv from every bench and crossing's folder; one that never ran is an error line."""
+def gather(folder, csv_path, config=CONFIG, benches=None):
+    """runs/crossings.csv from every bench and crossing's folder, benches narrowing it where given; one that never
+    ran is an error line."""
     lines = []
     known = rows(config)
-    for bench, samples, corner in places(config):
+    for bench, samples, corner in places(config, benches):
         place = Path(folder) / bench / corner["name"]
         if (place / "call.json").exists():
             lines += gather_one(place, known)
@@ -271,7 +275,7 @@ def run(folder, csv_path, jobs, config=CONFIG, benches=None):
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(one, work))
-    return gather(folder, csv_path, config)
+    return gather(folder, csv_path, config, benches)
 
 
 def main(argv=None):
@@ -286,7 +290,7 @@ def main(argv=None):
     if args.stage == "run":
         lines = run(args.folder, args.csv, args.jobs, Path(args.config), args.bench)
     else:
-        lines = gather(args.folder, args.csv, Path(args.config))
+        lines = gather(args.folder, args.csv, Path(args.config), args.bench)
     for line in lines:
         print(f"{line['bench']:<17} {line['crossing']:<19} {line['row']:<22} {line['status']:<8} "
               f"{line['value']} {line['unit']} ({line['limit'] or 'no limit'})")

@@ -12,10 +12,11 @@ from dawnquad.deck import CONTROL
 # 0.004 %.
 SETTLE = 24
 MEASURED = 16
-# The same times at quarter rate. Against a run settled for 48 cycles the
-# duty cycles lay within 0.01 % and the skew within 0.003 degree, and the
-# swing read up to 4 mV low, on the safe side, as div2's bias line creeps
-# (typ, samples 1 and 2).
+# At quarter rate obuf's coupling capacitors settle with a corner of about
+# 3.5 ns. After 40 cycles the duty cycles lay within 0.03 % of a run settled
+# for 80 (typ and slow, samples 1 and 2). Starting the capacitors at qpre's
+# DC differences from a short run, as the quad bench does, and settling 12
+# left Q up to 0.42 % low at slow.
 QUARTER_SETTLE = 40
 QUARTER_MEASURED = 8
 CYCLES = {"half": (SETTLE, MEASURED), "quarter": (QUARTER_SETTLE, QUARTER_MEASURED)}

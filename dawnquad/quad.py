@@ -277,9 +277,9 @@ def largest(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def clock_body(corner, divider, runs, rate="half"):
+def clock_body(corner, divider, runs, rate="half", coupling=None):
     """The whole circuit with every code at its start value and the runs, each set by alter."""
-    body = qd.circuit(corner, divider=divider, rate=rate) + CONTROL + f"save {VECTORS}\n"
+    body = qd.circuit(corner, divider=divider, rate=rate, coupling=coupling) + CONTROL + f"save {VECTORS}\n"
     return body + "destroy all\n".join(runs) + ".endc"
 
 
@@ -297,7 +297,7 @@ def clock_run(vdd, name, code, swap, xofs, ofs=16, vectors=("far_i", "far_q", "x
     return qd.set_codes(vdd, codes) + qd.transient(name, settle + measured + 1, list(vectors), rate)
 
 
-def clock_fit(corner, divider, rate="half"):
+def clock_fit(corner, divider, rate="half", coupling=None):
     """Lane clocks and XOR average at CODES in both input-swap states and at the ends of xofs, and the XOR's
     common mode."""
     vdd = corner.vdd
@@ -310,7 +310,7 @@ def clock_fit(corner, divider, rate="half"):
                             + "let common = mean(common)\nset common = \"$&common\"\necho common_mode = $common\n")
     # ngspice's deck and log take the name of the last run's table
     last = run_name(0, 0, XOFS_ENDS[-1])
-    corner.run(last, clock_body(corner, divider, runs, rate), CLOCK_COLUMNS)
+    corner.run(last, clock_body(corner, divider, runs, rate, coupling), CLOCK_COLUMNS)
 
     tables = {(swap, code): wf.read_table(corner.folder / f"{run_name(swap, code)}.txt", CLOCK_COLUMNS)
               for swap in SWAPS for code in CODES}
@@ -365,13 +365,13 @@ def ofs_saturated(shorted):
     return bool(np.all(shorted) or not np.any(shorted))
 
 
-def final(corner, divider, code, ofs, xofs, name="final", rate="half"):
+def final(corner, divider, code, ofs, xofs, name="final", rate="half", coupling=None):
     """Lane clocks and XOR average at the picked codes in both input-swap states."""
     vdd = corner.vdd
     settle, measured = CYCLES[rate]
     names = [f"{name}_s{swap}" for swap in SWAPS[:-1]] + [name]
     runs = [clock_run(vdd, run, code, swap, xofs, ofs, rate=rate) for run, swap in zip(names, SWAPS)]
-    corner.run(name, clock_body(corner, divider, runs, rate), CLOCK_COLUMNS)
+    corner.run(name, clock_body(corner, divider, runs, rate, coupling), CLOCK_COLUMNS)
     found = {}
     for run, swap in zip(names, SWAPS):
         table = wf.read_table(corner.folder / f"{run}.txt", CLOCK_COLUMNS)
@@ -447,13 +447,17 @@ def search(corner, harness_path, measured, at_ofs, suffix="", rate="half"):
 
 def quad(corner, divider=True, rate="half"):
     harness_path = build(corner.folder)
-    measured = clock_fit(corner, divider, rate)
+    coupling = qd.coupling_offsets(corner) if rate == "quarter" else None
+    measured = clock_fit(corner, divider, rate, coupling)
     common = measured["common"]
     measured.update(comparator_fit(corner, common))
     ofs, trimmed, picked = search(corner, harness_path, measured, lambda code: thresholds(corner, code, common),
                                   rate=rate)
-    confirmed = final(corner, divider, picked["trim"], ofs, picked["xofs"], rate=rate)
+    confirmed = final(corner, divider, picked["trim"], ofs, picked["xofs"], rate=rate, coupling=coupling)
     report(measured, ofs, trimmed, picked, confirmed)
+    if coupling is not None:
+        print(f"coupling_i_mv = {coupling[0] * 1e3:.2f}")
+        print(f"coupling_q_mv = {coupling[1] * 1e3:.2f}")
 
 
 def report(measured, ofs, trimmed, picked, confirmed):

@@ -247,8 +247,10 @@ def port_node(name, idle, during):
 
 def register_writes(writes):
     """Sources of the register port bits that change, each write held for one clk cycle around its edge."""
-    # The writes' corners sit a quarter clk off the reference's. Two
-    # breakpoints a hair apart stopped the run with a timestep too small.
+    # A write's corners sit 0.3 of a reference period after the reference's
+    # falling edge. 0.75 clk before the edge put them on the falling edge
+    # itself, a hair apart from its breakpoint, and the quarter-rate run
+    # stopped there with a timestep too small.
     edge = 10e-12
     lines = []
     for name, (idle, during) in port_levels(writes).items():
@@ -256,7 +258,7 @@ def register_writes(writes):
             continue
         points = [(0.0, idle)]
         for (clock, _, _), value in zip(writes, during):
-            start = 1e-9 + (clock - 0.75) * CLOCK_PERIOD
+            start = 1e-9 + (clock - 0.7) * CLOCK_PERIOD
             stop = start + CLOCK_PERIOD
             points += [(start, idle), (start + edge, value), (stop, value), (stop + edge, idle)]
         pairs = " ".join(f"{moment:.12g} {VDD * value:g}" for moment, value in points)

@@ -3,6 +3,8 @@
 import os
 import sys
 
+import numpy as np
+
 from dawnquad import deck
 from dawnquad import waveform as wf
 from dawnquad.deck import CONTROL, REFERENCE_EDGE, BenchError
@@ -44,6 +46,12 @@ QUARTER = ("quarter_i_p", "quarter_i_n", "quarter_q_p", "quarter_q_n")
 
 # qpre's 1.75 mA tails into 330 ohm loads
 QUARTER_DROP = 0.29
+
+# The quarter-rate decks start obuf's coupling capacitors holding qpre's own
+# DC output differences, read from a short run, since their 3.5 ns corner
+# would otherwise still be settling in the measured cycles.
+COUPLING_SETTLE = 3
+COUPLING_MEASURED = 4
 DETECTOR = ("xqed i_p i_n q_p q_n clk dec chop swap short ofs4 ofs3 ofs2 ofs1 ofs0 "
             "xofs4 xofs3 xofs2 xofs1 xofs0 qed_en ib_qed vdd vss qed")
 
@@ -179,12 +187,34 @@ def quarter_start(vdd):
     return " ".join(f"v({net})={vdd - QUARTER_DROP:g}" for net in QUARTER)
 
 
-def circuit(corner, divider=True, detector=True, rate="half"):
+def coupling_start(vdd, offsets):
+    """obuf's quarter-rate gates, so that its coupling capacitors start holding qpre's DC differences (I, Q)."""
+    common = vdd - QUARTER_DROP
+    return " ".join(f"v(xobuf_{side}.quarter_gate_p)={common - offset / 2:g} "
+                    f"v(xobuf_{side}.quarter_gate_n)={common + offset / 2:g}"
+                    for side, offset in zip(("i", "q"), offsets))
+
+
+def coupling_offsets(corner):
+    """qpre's DC output differences (I, Q) in volts at quarter rate with every code at its start value."""
+    body = (circuit(corner, rate="quarter") + CONTROL + "save " + " ".join(QUARTER) + "\n"
+            + transient("coupling", COUPLING_SETTLE + COUPLING_MEASURED + 1, ["quarter_i", "quarter_q"], "quarter")
+            + ".endc")
+    table = corner.run("coupling", body, ["time", "quarter_i", "quarter_q"])
+    period = 1.0 / output("quarter")
+    edges = np.arange(COUPLING_SETTLE + COUPLING_MEASURED + 1) * period
+    end = (COUPLING_SETTLE + COUPLING_MEASURED) * period
+    return tuple(wf.mean_over_cycles(table["time"], table[name], edges, end, COUPLING_MEASURED)
+                 for name in ("quarter_i", "quarter_q"))
+
+
+def circuit(corner, divider=True, detector=True, rate="half", coupling=None):
     """The bench circuit with its sources and every code at its start value.
 
     divider=False leaves out div2 with its dummy and quarter-rate buffers,
     qpre and div8's first stage, and detector=False leaves out qed, for
-    comparisons with lighter loads at half rate.
+    comparisons with lighter loads at half rate. coupling holds qpre's DC
+    output differences from coupling_offsets() for a quarter-rate start.
     """
     vdd = corner.vdd
     output(rate)
@@ -267,6 +297,8 @@ def circuit(corner, divider=True, detector=True, rate="half"):
     if rate == "quarter":
         start.append(lane_start(vdd))
         start.append(quarter_start(vdd))
+        if coupling is not None:
+            start.append(coupling_start(vdd, coupling))
     lines += ["", ".ic " + "\n+ ".join(start), ""]
     return "\n".join(lines)
 
@@ -306,6 +338,8 @@ def detector_circuit(corner):
 DERIVED = {
     "far_i": "v(far_i_p) - v(far_i_n)",
     "far_q": "v(far_q_p) - v(far_q_n)",
+    "quarter_i": "v(quarter_i_p) - v(quarter_i_n)",
+    "quarter_q": "v(quarter_q_p) - v(quarter_q_n)",
     "xor": "v(xqed.xor_p) - v(xqed.xor_n)",
     "common": "(v(xqed.xor_p) + v(xqed.xor_n)) / 2",
 }

@@ -7,7 +7,9 @@ oscillator at 7.68 to 8.00 GHz to a 240 to 250 MHz reference with a feedback
 ratio of 32. A CML master-slave divide-by-2 makes I and Q at 3.84 to
 4.00 GHz, and a capacitive trim on its pre-drivers, closed by a
 quadrature-error detector at the lane loads, sets their skew. CML buffers
-drive I and Q to the lanes. The controller dq_ctrl, in synthesisable
+drive I and Q to the lanes. At quarter rate the same lanes carry I and Q
+at 1.92 to 2.00 GHz from the divide-by-2 that feeds the loop's divider,
+with their own pre-drivers and trim. The controller dq_ctrl, in synthesisable
 SystemVerilog, brings the loop up from reset by itself and then keeps watch
 on lock and quadrature.
 
@@ -27,15 +29,38 @@ Block diagram
              │        │      │                     ▼
              │        │      │           qdiv (÷2, trim[5:0]) ─► obuf I ─► i_p, i_n
              │        │      │            │ I        │ Q      ─► obuf Q ─► q_p, q_n
-             │      div8 ◄── div2 ◄───────┘  dummy ◄─┘                 │
-             ▼                                                        qed ─► dec
-         dq_ctrl: band, trim, hold, narrow, chop, swap, short, ofs, xofs, qed_en, pd
+             │      div8 ◄── div2 ◄───────┘  dummy ◄─┘           ▲ ▲   │
+             │               │ master and slave buffers          │ │  qed ─► dec
+             │               └─► qpre (qtrim[5:0]) ─► I ─────────┘ │
+             │                                     ─► Q ───────────┘
+             ▼
+         dq_ctrl: band, trim, qtrim, hold, narrow, rate, chop, swap, short, ofs, xofs, qed_en, pd
 
 The reference input buffer also divides the reference by 2 for the
 controller clock (clk, 120 to 125 MHz). The feedback path is qdiv (÷2),
 div2 (CML ÷2) and div8 (three TSPC stages), 32 in all. The detector's two
 XOR cells read I and Q at the buffer outputs, so the skew that the lanes see
 is the one that is trimmed.
+
+The quarter-rate phases come from div2, which already divides I by 2 in a
+master-slave pair. A small CML buffer on each latch (about 8 fF on the
+latch node) drives qpre, so the divider's range does not suffer from the
+extra load. div2's CML-to-CMOS stage sits on the slave, and a matched
+dummy of it on the master keeps the two latches equally loaded. qpre holds a CML
+pre-driver for each phase with its own 5-bit trim banks (qtrim), built like
+qdiv's, and its tails are mirrored from div2's bias line. Each obuf has a
+second input pair for qpre's output, with its own tail. That pair takes
+qpre's outputs through 0.3 pF coupling capacitors, because the quarter
+chain is near sinusoidal at 2 GHz and the offsets of div2's buffers and
+qpre would otherwise show up as duty error. rate switches on
+either the half-rate or the quarter-rate pair, and a cascode on each pair
+turns off with it, so the idle pair's gates do not couple onto the lane
+lines. We isolate the idle pair rather than stop its drive, because
+stopping qdiv's pre-drivers at quarter rate would need div2 clocked from
+buffers of its own and qdiv drawn again. In obuf's sizing bench the idle
+half-rate pair put 0.002 mVpp of 4 GHz on the lanes. At quarter rate qdiv keeps running, since it still clocks div2, and
+the half-rate pair's cascode keeps its 4 GHz off the lanes. div2's buffers and qpre draw no
+current at half rate.
 
 Operation
 ---------
@@ -83,6 +108,14 @@ The start-up model with every block fitted at its corner locked in
 18.32 us at 240 MHz and 17.59 us at 250 MHz at every corner (startup bench,
 model, ``.ci/run`` of commit b0976e2).
 
+At quarter rate the lanes carry I and Q at 1.92 to 2.00 GHz, the oscillator
+divided by four, and the loop, the band search and the detector work as at
+half rate. The controller keeps a trim code and an XOR-side offset for each
+rate. trim always drives qdiv's banks and qtrim drives qpre's, each with its
+own rate's code, while xofs carries the running rate's offset. The trim
+searches and the tracker act on the running rate's code, so at quarter rate
+they move qtrim and leave trim as it was.
+
 Modes
 -----
 
@@ -106,6 +139,31 @@ effect when start-up ends.
      - pd and hold high, every code kept, lock low, not counted as a loss
        of lock
      - wake-up to tracking 3.98 us (bias and close, no band or trim search)
+   * - rate change (CTRL.rate, 0 half, 1 quarter)
+     - lock low while the new rate's trim and XOR-side searches run, not
+       counted as a loss of lock, band and loop untouched, then back to
+       tracking or frozen
+     - the searches as at start-up, 24 x 12 and 5 x 12 clk
+
+The rate resets to half rate, so a part that never writes CTRL.rate runs
+as a half-rate part. A new value of CTRL.rate is taken in tracking or
+frozen mode within a few clk. The rate output and the lanes switch at
+once, lock falls without setting lol or counting in LOLCOUNT, and STATUS
+shows the trim state while the new rate's searches run afresh. The band,
+the loop and the comparator's offset (ofs) are left alone, and lock rises
+again when the searches end, in the mode the part was in, 2.8 to 2.9 us
+after the write in the startup model (Integration notes). In frozen mode
+the detector runs for the searches and is then turned off again.
+
+The searches run on every change, even to a rate whose codes are held,
+because a held code may have drifted since it was found and frozen mode
+has no tracker to follow the drift. Held codes serve only a wake-up from
+power-down at the same rate, which runs no trim search. A rate requested
+during start-up or power-down takes effect when start-up or the wake-up
+ends. Lock then stays low from the accept step until the new rate's
+searches end, so it rises once. A TRIM
+or XOFS override set for the new rate is loaded in place of its search,
+as at a start.
 
 A loss of lock with CTRL.auto_relock set restarts close and lock from the
 held band and moves one band if vmon flags; the logic bench relocked in
@@ -121,8 +179,8 @@ The subcircuit ``dawnquad`` in ``spice/dawnquad.sp`` has its pins in this
 order::
 
     ref iref i_p i_n q_p q_n clk fb dec low high
-    band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
-    hold chop swap short ofs4 ofs3 ofs2 ofs1 ofs0 xofs4 xofs3 xofs2 xofs1 xofs0 qed_en pd narrow vdd vss
+    band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0 qtrim5 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0
+    hold chop swap short ofs4 ofs3 ofs2 ofs1 ofs0 xofs4 xofs3 xofs2 xofs1 xofs0 qed_en pd narrow rate vdd vss
 
 The coil (``spice/coil.sp``, a 1.0 nH centre-tapped pi model with Q of 10
 at 8 GHz) sits outside the top between tank_p, tank_n and vdd, as the chip's
@@ -142,7 +200,8 @@ own inductor will.
      - 50 uA bias reference current, sunk by the IP
    * - i_p, i_n, q_p, q_n
      - out
-     - CML I and Q, 3.84 to 4.00 GHz, to the lane loads
+     - CML I and Q to the lane loads, 3.84 to 4.00 GHz, or 1.92 to
+       2.00 GHz at quarter rate
    * - clk
      - out
      - ref/2, the controller clock
@@ -161,7 +220,11 @@ own inductor will.
      - oscillator band, a higher code is a lower frequency
    * - trim[5:0]
      - in
-     - trim[5] picks the Q bank (1) or the I bank (0), trim[4:0] its size
+     - qdiv's trim, trim[5] picks the Q bank (1) or the I bank (0),
+       trim[4:0] its size
+   * - qtrim[5:0]
+     - in
+     - qpre's trim, coded as trim
    * - hold
      - in
      - steers the pump away from vctrl and ties vctrl to vsearch
@@ -174,6 +237,10 @@ own inductor will.
    * - qed_en, pd, narrow
      - in
      - detector enable, power-down of every bias, narrow vmon window
+   * - rate
+     - in
+     - quarter rate while high: div2's quarter-rate buffers, qpre and
+       obuf's quarter-rate pairs on, obuf's half-rate pairs off
    * - vdd, vss
      - supply
      - 1.2 V ± 5 %
@@ -204,9 +271,12 @@ connect pin for pin to the analog top's ports of the same names.
    * - reg_addr[2:0], reg_wdata[7:0], reg_we
      - in
      - register interface, sampled on the rising edge of clk
-   * - band[3:0], trim[5:0], ofs[4:0], xofs[4:0]
+   * - band[3:0], trim[5:0], qtrim[5:0], ofs[4:0], xofs[4:0]
      - out
-     - codes, reset values 8, 0, 16 and 16
+     - codes, reset values 8, 0, 0, 16 and 16
+   * - rate
+     - out
+     - lane rate, 0 half and 1 quarter, 0 in reset
    * - hold, pd, chop, swap, short, narrow, qed_en
      - out
      - analog controls; pd and hold are high in reset
@@ -226,19 +296,23 @@ connect pin for pin to the analog top's ports of the same names.
    * - 0
      - CTRL
      - [1:0] mode: 0 tracking, 1 frozen, 2 or 3 power-down; [2] start, reads
-       1 until taken; [3] auto_relock; [4] trim_track (0x1C)
+       1 until taken; [3] auto_relock; [4] trim_track; [5] rate, 0 half
+       and 1 quarter; [6] page, the rate whose codes TRIM and XOFS show
+       (0x1C)
    * - 1
      - STATUS
-     - [0] locked, [1] lol (write 1 to clear), [2] err_band, [3] err_trim,
-       [7:4] state (0x00)
+     - [0] locked, [1] lol (write 1 to clear), [2] err_band, [3] err_trim
+       of the running rate, [7:4] state (0x00)
    * - 2
      - BAND
      - [3:0] running band, written as the override value; [7] override,
        used at the next start in place of the search (0x08)
    * - 3
      - TRIM
-     - [5:0] running code, written as the override value; [7] override,
-       stops the tracker and is loaded at the next start (0x00)
+     - [5:0] the paged rate's code, written as its override value; [6]
+       the paged rate's err_trim; [7] the paged rate's override, which
+       stops the tracker while that rate runs and is loaded at the next
+       start or change to that rate (0x00)
    * - 4, 5
      - COUNT
      - last band-search count, [7:0] and [9:8], 512 expected
@@ -247,11 +321,40 @@ connect pin for pin to the analog top's ports of the same names.
      - loss-of-lock events, saturating at 255, cleared by a write
    * - 7
      - XOFS
-     - [4:0] running XOR-side offset, written as the override value; [7]
-       override (0x10)
+     - [4:0] the paged rate's XOR-side offset, written as its override
+       value; [7] the paged rate's override (0x10)
 
 The state codes in STATUS are 0 power-down, 1 bias, 2 band search, 3 close,
 4 accept, 5 retry, 6 trim, 7 tracking, 8 frozen and 9 failed.
+
+CTRL.rate reads back as written, and the rate output follows when the
+change is taken (see Modes). With page at 0, TRIM and XOFS read and
+override the half-rate codes, and with page at 1 the quarter-rate ones,
+whichever rate is running. For example, writing 0x78 to CTRL asks for
+quarter rate, pages its codes and keeps the reset values of the other
+fields, and writing 0xBA to TRIM then sets a quarter-rate override of +26,
+which loads the Q bank of qpre.
+
+For the behavioural model, ``rtl/dq_ctrl_cosim.sv`` gathers the ports
+into one input vector and a 44-bit output word for d_cosim. ngspice's
+Icarus shim carries at most 32 bits a port, so the word is split into
+outputs_high[43:32] and outputs[31:0], and outputs_high comes first. A
+d_cosim instance therefore lists its output nodes from bit 43 (rate) down
+to bit 0 (band0).
+
+.. list-table:: d_cosim vectors
+   :header-rows: 1
+
+   * - Vector
+     - Bits, most significant first
+   * - inputs[17:0]
+     - reg_wdata[7:0], reg_addr[2:0], reg_we, high, low, dec, fb, rst_n,
+       clk
+   * - outputs_high[43:32]
+     - rate, qtrim[5:0], xofs[4:0]
+   * - outputs[31:0]
+     - swap, reg_rdata[7:0], err, lock, pd, qed_en, narrow, ofs[4:0],
+       short, chop, hold, trim[5:0], band[3:0]
 
 Integration notes
 -----------------
@@ -263,8 +366,8 @@ Supply
 
 Bias reference
    iref sinks 50 uA from a reference current source. The pump, the
-   oscillator's tail, vmon and qdiv are mirrored from it. div2, the
-   detector and both output buffers take their current from a swing
+   oscillator's tail, vmon and qdiv are mirrored from it. div2 with qpre,
+   the detector and both output buffers take their current from a swing
    reference biased by iref, which holds half of vdd across an on-chip rppd
    resistor, so their CML swing is a ratio of like resistors times vdd and
    does not follow the sheet resistance or the temperature. pd turns every
@@ -283,6 +386,18 @@ Lane loads
    and the swing, duty and quadrature figures are taken at that far end.
    A heavier load lowers the swing and moves the skew that the trim takes
    out.
+
+Quarter-rate lanes
+   At quarter rate i_p and i_n carry I from div2's master latch and q_p
+   and q_n carry Q from its slave, at 1.92 to 2.00 GHz on the same lane
+   loads, and Q lags I by a quarter period as at half rate. The lanes see a
+   rate change as a gap of a few microseconds with lock low. The clocks
+   switch to the new rate when the searches start and keep running, but
+   their skew is not trimmed until lock returns, so the receiver should
+   not sample before then.
+   In the startup model a rate change takes 2.93 us at 240 MHz and
+   2.82 us at 250 MHz from the write of CTRL to lock with the new trim
+   done (startup bench at typ, model).
 
 Controller
    dq_ctrl takes clk and fb from the analog top and drives its codes. Its
@@ -334,7 +449,12 @@ b0976e2. "Schematic" is transistor blocks with
 estimated wiring, "extracted" has qdiv from its layout and the rest as
 schematic, "model" is the behavioural loop fitted at the same corner, and
 "estimate" is the noise budget. Where a cell holds two figures they are at
-240 and 250 MHz.
+240 and 250 MHz. The quarter-rate rows come from ``signoff sim`` runs of
+each bench at each corner on the circuits of commit ae50288, made before
+that check. At quarter rate the whole loop drew 38.95 mW at typical and
+250 MHz (lock_short), against at most 40, and a rate change took 2.93 us
+at 240 MHz and 2.82 us at 250 MHz to lock with the new trim done (startup
+bench, model).
 
 .. list-table::
    :header-rows: 1
@@ -399,6 +519,42 @@ schematic, "model" is the behavioural loop fitted at the same corner, and
      - 659.7
      - 1030.5
      - duty, extracted
+   * - quarter rate: quadrature error after trim, worst of 8 samples (deg)
+     - at most 2.0
+     - 0.418
+     - 0.349
+     - 0.349
+     - quarter, extracted
+   * - quarter rate: quadrature error before trim (deg)
+     - reported
+     - 1.957
+     - 2.156
+     - 1.877
+     - quarter, extracted
+   * - quarter rate: duty cycle of I and Q, worst of 8 samples (%)
+     - 48 to 52
+     - 49.53 to 50.66
+     - 49.37 to 50.71
+     - 49.53 to 50.75
+     - quarter_duty, extracted
+   * - quarter rate: smallest swing at the lane loads (mVppd)
+     - at least 600
+     - 1120.0
+     - 691.5
+     - 1353.6
+     - quarter_duty, extracted
+   * - quarter trim range up / down (deg)
+     - at least 6
+     - 7.71 / 7.70
+     - 8.97 / 8.95
+     - 6.42 / 6.41
+     - quarter_trim, extracted
+   * - largest quarter trim step (deg)
+     - at most 0.35
+     - 0.281
+     - 0.332
+     - 0.233
+     - quarter_trim, extracted
    * - lock error on transistors, 245 MHz (ps)
      - at most 3
      - 1.706

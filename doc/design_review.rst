@@ -395,23 +395,32 @@ table says so, and the part stands in ``signoff/pending``.
      - breaks the divider range at quarter rate
      - Small buffers on both of div2's latches, off at half rate, drive the
        quarter pre-drivers, and a matched dummy of the CML-to-CMOS stage goes
-       on the master. Not built yet: it comes with the quarter-rate phase
-       set. div2's converter, which starved cold at half rate too, now runs
-       on a mirror (R35).
-     - Not built yet. The divider bench with the quarter path on, at every
-       corner and crossing, comes with the quarter-rate phase set
-       (``signoff/pending``, quarter rows).
+       on the master. Built: 4u buffers on 80u tails, off at half rate, and
+       the converter's dummy on the master. div2's converter, which starved
+       cold at half rate too, now runs on a mirror (R35).
+     - ``divider`` runs its range sweep at quarter rate, at every corner
+       and at the crossings (``runs/crossings_quarter.csv``). The buffers'
+       offsets then showed up as quarter-rate duty error, which obuf's input
+       coupling removes (R37).
    * - R37
      - obuf's idle input pair puts qdiv's 4 GHz on the lanes at quarter rate
        and loads the lane lines at half rate, and twice qdiv's unit for a
        quarter trim step gives 0.35 to 0.47 degree a step, because qdiv's
        nodes sit at an omega RC of 0.65 to 0.86.
      - costs duty and swing margin, misleads on the bank
-     - The idle pair is isolated or its drive stopped, and the quarter
-       unit is sized from omega R / (1 + (omega R C)^2) at its own node,
-       about 1.4 times qdiv's. Not built yet.
-     - Not built yet: the quarter_duty bench and a quarter trim-range row
-       come with the quarter-rate phase set.
+     - The idle pair is isolated by a cascode that rate turns off (0.002
+       mVpp of 4 GHz on the lanes in obuf's sizing bench), since stopping
+       qdiv's pre-drivers would need qdiv drawn again. qpre's bank is sized
+       from omega R / (1 + (omega R C)^2) at its own node. The quarter chain
+       is near sinusoidal at 2 GHz, so its offsets became duty error (1.4 %
+       rms at typ DC-coupled), and obuf now takes qpre through coupling
+       capacitors, with a 40u pair and qpre at 330 ohm to keep the slow
+       swing (doc/failures.rst).
+     - ``quarter_duty`` at every corner, 8 samples: 49.37 to 50.75 % and
+       at least 691.5 mVppd. ``quarter_trim`` (project rows): at least 6.41
+       degree each way and at most 0.332 degree a step over the three
+       corners, no reversals. Runs of ``signoff sim`` on the circuits of
+       ae50288.
    * - R38
      - Held per-rate codes reapplied without a search leave a stale code
        after a rate change in frozen mode, the registers have no room for
@@ -420,9 +429,17 @@ table says so, and the part stands in ``signoff/pending``.
      - Every rate change runs both searches, lock is held low until they
        end without counting a loss of lock, a page bit in CTRL selects which
        rate's codes addresses 3 and 7 show, and each rate has its own
-       err_trim. Not built yet.
-     - Not built yet: the logic bench's rate-change cases come with the
-       quarter-rate controller.
+       err_trim. Built in dq_ctrl, with lock held low from acceptance when
+       a rate change is pending, so that a wake-up at the other rate gives
+       no lock pulse.
+     - The ``logic`` bench's six rate cases (a change with a 3 degree drift
+       in tracking and in frozen mode, a rate asked for in start-up,
+       power-down at quarter rate with wake-ups at both rates, a quarter
+       search that saturates, the page registers), each counting lock's
+       rising edges where the rate changes at start-up or wake-up. The
+       ``quarter`` bench at every corner, 8 samples, extracted qdiv: worst
+       trimmed error 0.418, 0.349 and 0.349 degree at typ, slow and fast.
+       The closed quarter-rate trim on transistors is QUADCOSIM
    * - R39
      - The oscillator's noise aim of -112 dBc/Hz at 1 MHz misses at slow
        with the levers first listed. The varactor bias network alone gives

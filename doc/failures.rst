@@ -925,3 +925,56 @@ quad-cosim could not build its deck.
 The startup bench stopped at its trim fit.
   benches/qdiv_trim.sp instances qpre, which was missing from the startup
   bench's cells. qpre is now in them.
+
+The quarter-rate duty cycle missed 48 % at typical and slow.
+  With obuf's quarter-rate pair DC-coupled to qpre, the lowest duty cycle
+  over 8 mismatch samples was 47.07 % at typ and 46.04 % at slow (1.4 % and
+  2.2 % rms). The chain from div2's latches through their 4u buffers and
+  qpre is near sinusoidal at 2 GHz, with 4 to 6 mV/ps at its crossings, so
+  every stage's offset becomes duty error. Probing one sample gave about
+  -1.5 % from div2's buffer, up to 1 % from qpre and 0.8 % from obuf's
+  pair. A buffer of twice the width and current still left 1.15 % rms. obuf
+  now takes qpre's outputs through 0.3 pF coupling capacitors, with its
+  gates biased from a centre tap of qpre's outputs, which removes the sum
+  of the offsets ahead of it. The spread fell to 0.2 to 0.5 % rms.
+
+Behind the coupling capacitors the quarter-rate swing fell under 600 mVppd at slow.
+  The capacitors give the gates only part of qpre's swing, and at ss and
+  1.14 V every stage of the quarter chain is partly steered, so the lanes
+  got 509 mVppd. Lifting the gates' bias 0.1 V above qpre's common mode
+  pushed the pair's drains into triode (460 mVppd), and a 2.6k gate bias
+  took a tenth of the swing at 2 GHz (10k now). qpre's loads went from 250
+  to 330 ohm and obuf's quarter-rate pair from 27u to 40u, which gives
+  691 mVppd at slow. The larger loads raised the quarter trim's step at
+  slow to 0.361 degree, so every capacitor of qpre's banks was cut to 0.94
+  of its size.
+
+The quarter trim bench read the wrong frequency after the coupling went in.
+  From the operating point the latches' static state leaves qpre's outputs
+  apart, which charged obuf's coupling capacitors, and with a corner of
+  about 3.5 ns the lanes still drifted in the cycles that the bench
+  measures. The quarter-rate decks now start qpre's outputs at one level,
+  as the lanes already were for the detector's coupling.
+
+The quarter bench stopped at slow sample 3 with a lane clock 0.13 % fast.
+  Even from a level start, each sample's own DC difference at qpre's
+  outputs, up to 26 mV, still moved onto the coupling capacitors during the
+  bench's 7 settling cycles, and the lane crossings drifted with it. The
+  bench now reads those differences from a run of 7 cycles and starts the
+  capacitors holding them. Samples 1 and 2 at slow moved by 0.03 and
+  0.002 degree, and sample 3 passes. The duty bench does not use that
+  start, since with 12 settling cycles it left Q up to 0.42 % low at slow.
+  It settles for 40 cycles, within 0.03 % of a run settled for 80.
+
+A wake-up with a rate change pending gave a one-clk lock pulse.
+  The sequencer raised lock at acceptance, entered tracking and at once
+  switched the rate with lock low. Lock now rises at acceptance only when
+  no rate change is pending, and otherwise when the new rate's searches
+  end. The logic bench counts lock's rising edges in the two cases that
+  change the rate at start-up and at a wake-up.
+
+The quarter-rate quad-cosim stopped with a timestep too small at its second register write.
+  Each write's edges sat 0.75 clk before the clk edge, which is exactly
+  the reference's falling edge, so two breakpoints fell a hair apart. The
+  half-rate run had passed with one write. The writes now start 0.7 clk
+  before the edge.

@@ -522,3 +522,33 @@ def test_largest_refuses_empty_or_garbled_input():
     for values in ((), (0.2, float("nan")), ((0.1, 0.2),)):
         with pytest.raises(BenchError):
             quad.largest(values)
+
+
+class ProbeCorner(Corner):
+    def __init__(self, table):
+        self.table = table
+        self.bodies = []
+
+    def run(self, name, body, columns):
+        self.bodies.append(body)
+        for column in columns:
+            assert column in self.table
+        return self.table
+
+
+def test_coupling_offsets_are_qpre_means_over_whole_cycles():
+    quarter = quad.qd.output("quarter")
+    time = np.arange(0, 8.5 / quarter, 1 / quarter / 200)
+    ripple = 0.3 * np.sin(2 * np.pi * quarter * time)
+    corner = ProbeCorner({"time": time, "quarter_i": 0.012 + ripple, "quarter_q": -0.004 - ripple})
+    offsets = quad.qd.coupling_offsets(corner)
+    assert offsets == pytest.approx((0.012, -0.004), abs=2e-4)
+    [probe] = corner.bodies
+    assert "wrdata coupling.txt quarter_i quarter_q" in probe and "quarter_gate" not in probe
+
+
+def test_quarter_circuit_starts_the_coupling_capacitors_holding_the_offsets():
+    text = quad.qd.circuit(Corner(), rate="quarter", coupling=(0.012, -0.004))
+    assert "v(xobuf_i.quarter_gate_p)=0.904 v(xobuf_i.quarter_gate_n)=0.916" in text
+    assert "v(xobuf_q.quarter_gate_p)=0.912 v(xobuf_q.quarter_gate_n)=0.908" in text
+    assert "quarter_gate" not in quad.qd.circuit(Corner(), rate="quarter")

@@ -6,7 +6,9 @@ LC oscillator at 7.68 to 8.00 GHz to a 240 to 250 MHz reference with a
 feedback ratio of 32. A CML master-slave divide-by-2 makes I and Q at 3.84 to
 4.00 GHz, a CML pre-driver per phase carries the skew trim, CML buffers drive
 I and Q to the lanes, and a quadrature-error detector reads them at the buffer
-outputs through a symmetric XOR. The controller dq_ctrl, in SystemVerilog,
+outputs through a symmetric XOR. For quarter-rate lanes the rate input
+switches the same ports to I and Q at 1.92 to 2.00 GHz, taken from div2's
+latches through their own pre-drivers and trim. The controller dq_ctrl, in SystemVerilog,
 brings the loop up from reset through band search, lock and quadrature trim,
 and then keeps watch. Every analog block is a hand-written SPICE subcircuit on
 the PDK's sg13_lv devices, rppd and rsil resistors and cap_cmim capacitors.
@@ -18,9 +20,10 @@ the PDK's sg13_lv devices, rppd and rsil resistors and cap_cmim capacitors.
           │        │      │                     ▼
           │        │      │           qdiv (÷2, pre-drivers, trim[5:0]) ─► obuf I ─► i_p, i_n ─► lane load
           │        │      │            │ I          │ Q                ─► obuf Q ─► q_p, q_n ─► lane load
-          │      div8 ◄── div2 ◄───────┘  dummy ◄──┘                          │
-          ▼                                                                  qed ─► dec
-      dq_ctrl (rtl/): band, trim, hold, narrow, chop, swap, short, ofs, xofs, qed_en, pd, registers, lock, err
+          │      div8 ◄── div2 ◄───────┘  dummy ◄──┘            ▲ ▲           │
+          │               └─► qpre (qtrim[5:0]) ─► I, Q ──────────┴─┘          qed ─► dec
+          ▼
+      dq_ctrl (rtl/): band, trim, qtrim, rate, hold, narrow, chop, swap, short, ofs, xofs, qed_en, pd, registers, lock, err
 ```
 
 The analog top (`spice/dawnquad.sp`) brings every code out as a port, and
@@ -45,6 +48,16 @@ are transistor blocks with estimated wiring, "model" figures come from the
 behavioural loop fitted to block runs at the same corner, "estimate" figures
 from the noise budget, "layout" figures from the controller's run through
 the stock OpenROAD flow, and "RTL" figures from the controller's benches.
+
+The quarter-rate rows came later, from `signoff sim` runs of each bench at
+each corner on the circuits of commit ae50288, with the quarter bench's
+start of obuf's coupling capacitors that the next commit adds, 8 mismatch
+samples a corner for quarter and quarter_duty. The power at quarter rate comes from
+lock_short at typ on ae50288. The other rows predate obuf's quarter-rate
+pair and cascodes. On the quarter-rate circuit lock_short gave 33.9 / 34.1 mW
+at half rate and the same ratio, correction and ripple at typ, and the duty
+bench gave 48.76 to 51.51 % and 682.7 mVppd at slow. The `.ci/run` that
+lands the quarter rate repeats every row.
 Where two figures share a cell they are at 240 and 250 MHz. The duty and
 quadrature rows take the worst of 8 mismatch samples at each corner. The
 swing reference's own rows (swing_reference bench, schematic) give a largest
@@ -69,6 +82,13 @@ margin of 73.2 to 79.5 degrees over the three corners.
 | lowest duty cycle of I and Q (%) | at least 48 | 49.41 | 49.29 | 49.51 | duty, extracted |
 | highest duty cycle of I and Q (%) | at most 52 | 50.65 | 50.76 | 50.60 | duty, extracted |
 | smallest swing at the lane loads, trim at zero (mVppd) | at least 600 | 910.8 | 659.7 | 1030.5 | duty, extracted |
+| quarter rate: quadrature error after trim (deg) | at most 2.0 (stretch 1.0) | 0.418 | 0.349 | 0.349 | quarter, extracted |
+| quarter rate: quadrature error before trim (deg) | reported | 1.957 | 2.156 | 1.877 | quarter, extracted |
+| quarter rate: lowest and highest duty cycle of I and Q (%) | 48 to 52 | 49.53 to 50.66 | 49.37 to 50.71 | 49.53 to 50.75 | quarter_duty, extracted |
+| quarter rate: smallest swing at the lane loads (mVppd) | at least 600 | 1120.0 | 691.5 | 1353.6 | quarter_duty, extracted |
+| quarter trim range up / down (deg) | at least 6 | 7.71 / 7.70 | 8.97 / 8.95 | 6.42 / 6.41 | quarter_trim, extracted |
+| largest quarter trim step (deg) | at most 0.35 | 0.281 | 0.332 | 0.233 | quarter_trim, extracted |
+| quarter trim reversals | at most 0 | 0 | 0 | 0 | quarter_trim, extracted |
 | phase margin (deg) | at least 55 | 67.7 / 67.7 | 68.3 / 68.0 | 65.7 / 66.4 | model, model |
 | loop bandwidth at 245 MHz (MHz) | 2.7 to 3.3 | 3.03 | | | model, model |
 | random jitter, 100 kHz to 100 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.297 / 0.311 | 0.341 / 0.353 | 0.277 / 0.290 | noise, estimate |
@@ -84,6 +104,7 @@ margin of 73.2 to 79.5 degrees over the three corners.
 | ten cycles from lock, vctrl correction (mV) | at least 1.0 | 14.7 / 14.2 | 17.0 / 17.6 | 12.6 / 13.1 | lock_short, extracted |
 | vctrl ripple at twice the oscillator frequency (mV) | at most 5 | 1.46 / 1.21 | 1.00 / 0.96 | 1.60 / 1.49 | lock_short, extracted |
 | power (mW) | at most 40 at typ | 33.9 / 34.1 | 26.6 / 26.7 | 41.9 / 42.0 | lock_short, extracted |
+| power at quarter rate, 250 MHz (mW) | at most 40 at typ | 38.95 | | | lock_short, extracted |
 | dead zone, smallest incremental gain (share of pump current) | at least 0.5 | 1.24 | 1.25 | 1.33 | dead_zone, schematic |
 | band held from -40 to 125 C, margin inside vmon (mV) | at least 10 | 40.8 | 16.9 | 34.8 | band_temperature, extracted |
 | controller routing violations | at most 0 | 0 | | | flow, layout |
@@ -200,10 +221,11 @@ and 240 MHz.
 | vco | NMOS cross-coupled pair, 4-bit cap_cmim bank, three varactor slices fed from vctrl through a 2 kOhm and 75 fF filter | 22 | 4.0 mA |
 | coil | 1.0 nH centre-tapped pi model, Q = 10 at 8 GHz | 0 | 0 |
 | qdiv | CML master-slave divide-by-2 with clock-device tails, a CML pre-driver per phase, 5-bit trim banks on the pre-driver outputs selected by transmission gates | 71 | 8.35 mA |
-| div2 | CML divide-by-2 clocked by I, matched dummy input on Q, CML-to-CMOS stage on a mirror of its bias | 35 | 1.82 mA |
+| div2 | CML divide-by-2 clocked by I, matched dummy input on Q, CML-to-CMOS stage on the slave with a matched dummy of it on the master, both on a mirror of its bias, and a small CML buffer on each latch for the quarter-rate phases, off at half rate | 53 | 1.82 mA |
+| qpre | quarter-rate CML pre-drivers for I and Q, driven by div2's buffers, with 330 ohm loads, tails mirrored from div2's bias line and off at half rate, and 5-bit trim banks (qtrim) on their outputs as in qdiv | 63 | 0, 3.5 mA at quarter rate |
 | div8 | three TSPC divide-by-2 stages | 29 | 0.08 mA |
 | qed | symmetric Gilbert XOR pair with an input swap at the quads' gates and a 5-bit offset DAC into its loads, two-pole RC, preamplifier, chopper with 500 fF on the comparator's inputs, StrongARM with 5-bit offset trim | 96 | 1.42 mA |
-| obuf | one-stage CML buffer driven by qdiv's pre-driver, one each for I and Q | 4 | 5.33 mA |
+| obuf | one-stage CML buffer with 132 ohm loads and two input pairs, a 27u pair from qdiv's pre-driver and a 40u pair that takes qpre's outputs through 0.3 pF coupling capacitors, each with its own tail and a cascode that rate turns off with it, one buffer each for I and Q | 21 | 5.33 mA |
 | bias | mirrors from iref for the pump, the oscillator's tail and qdiv; a swing reference that holds vdd/2 across a 10 kOhm rppd resistor and mirrors its current to div2 and qed (60 uA at typ) and obuf (70 uA); rppd dividers for vsearch and the varactor biases | 21 | 0.61 mA |
 
 The currents of div2, qed, obuf and bias come from an operating point of
@@ -211,7 +233,11 @@ the analog top at typical with the swing reference (vctrl held at 0.55 V,
 no clock), and the others from each block's own testbench at typical. None
 is from the whole loop, whose supply figure is in the power row above. The
 bias block's own figure includes every current it sources into the other
-blocks' mirrors.
+blocks' mirrors. div2's and obuf's figures were taken before the
+quarter-rate parts went in. By design the converter's dummy adds 0.18 mA to
+div2 at both rates, and at quarter rate div2's buffers add 0.48 mA and
+qpre's two tails, each 29 times div2's bias diode, draw 3.5 mA. obuf draws
+one tail at either rate.
 
 qdiv is the one drawn block (`layout/qdiv.py`, 63.2 by 94.9 um, 5993 um2).
 Its master latch, I pre-driver and I bank are the mirror image of the slave
@@ -231,13 +257,14 @@ code (trim[5] high) loads Q and moves the skew positive.
 |---|---|---|
 | ref | in | reference clock, CMOS, 240 to 250 MHz |
 | iref | in | 50 uA bias current, sunk by the IP |
-| i_p, i_n, q_p, q_n | out | CML I and Q to the lane loads |
+| i_p, i_n, q_p, q_n | out | CML I and Q to the lane loads, 3.84 to 4.00 GHz, or 1.92 to 2.00 GHz at quarter rate with I from div2's master latch and Q from its slave |
 | clk | out | ref/2, the controller clock |
 | fb | out | feedback clock, to the controller's counter |
 | dec | out | quadrature detector decision, made on the falling edge of clk |
 | low, high | out | vctrl below 0.29 or above 0.71 of vdd, or inside the narrow thresholds while narrow is high |
 | band[3:0] | in | oscillator band, a higher code is a lower frequency |
-| trim[5:0] | in | trim[5] picks the Q bank (1) or the I bank (0), trim[4:0] its size |
+| trim[5:0] | in | qdiv's trim, trim[5] picks the Q bank (1) or the I bank (0), trim[4:0] its size |
+| qtrim[5:0] | in | qpre's trim at quarter rate, qtrim[5] picks the Q bank (1) or the I bank (0), qtrim[4:0] its size |
 | hold | in | steers the pump currents away from vctrl and ties vctrl to vsearch |
 | chop, short | in | swap or short the comparator inputs (short also ties the preamplifier's inputs) |
 | swap | in | exchanges the inputs of both XOR cells' switching quads, which inverts the XOR's signal and keeps its offset |
@@ -246,6 +273,7 @@ code (trim[5] high) loads Q and moves the skew positive.
 | qed_en | in | enables the quadrature detector |
 | pd | in | turns every bias current off |
 | narrow | in | moves both vmon thresholds 45 mV inwards at 1.2 V, for the acceptance window |
+| rate | in | high for quarter rate: turns on div2's quarter-rate buffers, qpre and obuf's quarter-rate pairs, and turns off obuf's half-rate pairs with their cascodes |
 | vdd, vss | | 1.2 V +/- 5 % |
 
 With chop, swap and short low, dec is high when Q lags I by more than 90
@@ -255,9 +283,9 @@ degrees. Either of chop and swap alone inverts that.
 
 dq_ctrl runs on clk, except for the fb counter and the reference watchdog,
 which run on fb and cross into clk as a Gray code and a handshake. After
-reset it starts on its own in tracking mode, because CTRL.start resets to 1.
-While rst_n is low, pd and hold are high and every other output is at its
-reset value.
+reset it starts on its own in tracking mode at half rate, because CTRL.start
+resets to 1 and CTRL.rate to 0. While rst_n is low, pd and hold are high and
+every other output is at its reset value.
 
 | Port | Direction | What it is |
 |---|---|---|
@@ -265,20 +293,21 @@ reset value.
 | fb | in | div8 output, 240 to 275 MHz, counted in its own domain |
 | dec, low, high | in | qed decision (read on the rising edge after it is made), vmon flags |
 | reg_addr[2:0], reg_wdata[7:0], reg_we | in | register interface, sampled on the rising edge of clk |
-| band[3:0], trim[5:0], ofs[4:0], xofs[4:0] | out | codes, reset values 8, 0, 16 and 16 |
+| band[3:0], trim[5:0], qtrim[5:0], ofs[4:0], xofs[4:0] | out | codes, reset values 8, 0, 0, 16 and 16; trim always carries the half-rate code, qtrim the quarter-rate one and xofs the running rate's |
+| rate | out | 1 for quarter rate, 0 in reset |
 | hold, pd, chop, swap, short, narrow, qed_en | out | analog controls |
 | lock, err | out | lock (dropped by the watchdog), err_band or err_trim |
 | reg_rdata[7:0] | out | read data |
 
 | Address | Register | Fields (reset value) |
 |---|---|---|
-| 0 | CTRL | [1:0] mode: 0 tracking, 1 frozen, 2 or 3 power-down; [2] start, reads 1 until taken; [3] auto_relock; [4] trim_track (0x1C) |
-| 1 | STATUS | [0] locked, [1] lol (write 1 to clear), [2] err_band, [3] err_trim, [7:4] state (0x00) |
+| 0 | CTRL | [1:0] mode: 0 tracking, 1 frozen, 2 or 3 power-down; [2] start, reads 1 until taken; [3] auto_relock; [4] trim_track; [5] rate, 1 for quarter rate, read back as written; [6] page, the rate whose codes TRIM and XOFS read and override (0x1C) |
+| 1 | STATUS | [0] locked, [1] lol (write 1 to clear), [2] err_band, [3] err_trim of the running rate, [7:4] state (0x00) |
 | 2 | BAND | [3:0] running band, written as the override value; [7] override, used at the next start in place of the search (0x08) |
-| 3 | TRIM | [5:0] running code, written as the override value; [7] override, stops the tracker and is loaded at the next start (0x00) |
+| 3 | TRIM | [5:0] the paged rate's code, written as its override value; [6] the paged rate's err_trim, read only; [7] the paged rate's override, which stops the tracker while that rate runs and is loaded at the next start or change to that rate (0x00) |
 | 4, 5 | COUNT | last band-search count, [7:0] and [9:8], 512 expected |
 | 6 | LOLCOUNT | loss-of-lock events, saturating at 255, cleared by a write |
-| 7 | XOFS | [4:0] running XOR-side offset trim, written as the override value; [7] override, loaded at the next start in place of the XOR-side search (0x10) |
+| 7 | XOFS | [4:0] the paged rate's XOR-side offset trim, written as its override value; [7] the paged rate's override, loaded at the next start or change to that rate in place of the XOR-side search (0x10) |
 
 The state codes are 0 power-down, 1 bias, 2 band search, 3 close, 4 accept,
 5 retry, 6 trim, 7 tracking, 8 frozen and 9 failed.
@@ -317,13 +346,31 @@ with a retry if vmon flags, and no band search. A request made during start-up
 takes effect when start-up ends, and a start request wins over a power-down
 request.
 
+Each rate keeps its own trim code, XOR-side offset and err_trim, and the
+searches and the tracker work on the running rate's. When CTRL.rate differs
+from the running rate in tracking or frozen, the controller flips rate,
+holds the old rate's codes and runs the four-state trim search and the
+XOR-side search afresh for the new rate in state 6, with lock low. That
+fall of lock sets no lol and is not counted. The band, the loop and ofs are
+left alone, and when the searches end the controller goes back to the mode
+it was in and lock rises again. We search on every change, even to a rate
+whose codes are held, because a held code may have drifted and frozen mode
+has no tracker. Held codes serve only a wake-up from power-down at the same
+rate. A rate requested during start-up or power-down is taken once start-up
+or the wake-up has ended, and lock then stays low from the accept step
+until the new rate's searches end. An override of the new rate's TRIM or XOFS is loaded in place
+of its search. page only selects what addresses 3 and 7
+show, so we can read or set the held rate's codes while the other runs
+(0x78 in CTRL asks for quarter rate and pages it, with the other fields at
+their reset values).
+
 For d_cosim, `rtl/dq_ctrl_cosim.sv` gathers the ports into one input vector,
 {reg_wdata, reg_addr, reg_we, high, low, dec, fb, rst_n, clk}, and one output
-word of 37 bits in two ports, outputs_high[36:32] = {xofs} and
+word of 44 bits in two ports, outputs_high[43:32] = {rate, qtrim, xofs} and
 outputs[31:0] = {swap, reg_rdata, err, lock, pd, qed_en, narrow, ofs, short,
 chop, hold, trim, band}. ngspice's Icarus shim carries at most 32 bits a
 port, and outputs_high is declared first, so in Icarus and in Verilator an
-instance lists its output nodes from xofs4 down to band0.
+instance lists its output nodes from rate down to band0.
 
 ## Behavioural model
 
@@ -370,7 +417,8 @@ OPEN means that everything that failed is on the pending list,
 | `make check` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
 | `make plots` | redraws the tuning curves, the lock transient and the phase noise from the whole `signoff run`'s tables where they exist, else from fresh runs, and prints what it read |
 | `make startup-cases` | start-up model cases at slow and 240 MHz with fb 0.2 and 0.8 period from the reference at the close, into `runs/startup_cases.csv` (outside CI) |
-| `make quad-cosim` | dq_ctrl through d_cosim around the extracted qdiv, div2, obuf and the transistor qed at typ, one mismatch sample, then a skew sweep around its final code, into `runs/quad_cosim.csv` (outside CI, about 65 minutes of one core) |
+| `make quad-cosim` | dq_ctrl through d_cosim around the extracted qdiv and the transistor div2, qpre, obuf, qed and bias at typ, one mismatch sample, then a skew sweep around its final code, into `runs/quad_cosim.csv` (outside CI, about 65 minutes of one core) |
+| `make quad-cosim RATE=quarter` | the same at quarter rate: CTRL.rate is written during start-up, the run follows the search that the rate change starts on div2's quarter-rate buffers, qpre and obuf's quarter-rate pairs, and the sweep moves qtrim, into `runs/quad_cosim_quarter.csv` (outside CI) |
 | `make noise-check` | the noise budget's one check: the free-running oscillator with seeded noise sources sized from .noise, its edge jitter against the impulse sensitivity's prediction, into `runs/noise_check.csv` (outside CI, about 15 minutes of one core) |
 | `make crossings` | each block's shortest bench once at the four crossings of supply, temperature and passives in `crossings/crossings.toml`, into `runs/crossings.csv` (outside CI, about 11,500 CPU-s for every bench and crossing, two runs side by side unless `-j` says more) |
 
@@ -401,6 +449,7 @@ wall time is its CPU time; the flow runs on two cores.
 
 | Bench | Runs | Seconds a run | CPU-s, all runs | What sets it |
 |---|---|---|---|---|
+| quarter | 24 (8 samples a corner) | 340 to 400 | about 9,000 | a 7-cycle run for qpre's DC differences, then the quad bench's runs at quarter rate, whose cycles are twice as long |
 | quad | 24 (8 samples a corner) | 243 to 297 | 6625 | XOR averages at three codes in both swap states and at two xofs codes, the shorted-input decisions, the comparator's thresholds at the picked ofs, dq_ctrl's searches and tracker in Verilator, a final run in both swap states |
 | settle | 6 | 817 to 856 | 5050 | block fits, then two 0.8 us model runs at 10 and 5 ps steps |
 | noise | 6 | 689 to 853 | 4660 | the model bench's fits, 32 charge kicks and .noise at 16 bias points of the oscillator, the pump and filter .noise, about 42 edge stages |
@@ -413,7 +462,9 @@ wall time is its CPU time; the flow runs on two cores.
 | flow | 1, on 2 cores | 873 | about 1750 | the stock OpenROAD flow from synthesis to a filled, routed layout and its report |
 | vco | 3 | 522 to 594 | 1667 | 16 bands by 5 control voltages, 3 ns each |
 | qdiv_trim | 3 | 374 to 423 | 1193 | 11 codes of 28 output cycles at 200 steps a cycle |
+| quarter_trim | 3 | 127 to 140 | about 400 | 11 codes of 25 input cycles at 25 steps a cycle |
 | band_temperature | 3 | 299 to 319 | 928 | 16 bands, then 20 points at -40 and 125 C |
+| quarter_duty | 24 (8 samples a corner) | 85 to 95 | about 2,200 | 49 quarter-rate cycles at 100 steps a cycle, 40 of them for obuf's coupling capacitors to settle |
 | duty | 24 (8 samples a corner) | 21 to 31 | 620 | 41 input cycles at 25 steps a cycle |
 | dead_zone | 3 | 175 to 185 | 540 | nine phase errors of 6.5 reference cycles |
 | logic | 1 | 15 | 15 | Verilator build and bench, Icarus reset test |
@@ -421,6 +472,17 @@ wall time is its CPU time; the flow runs on two cores.
 
 The rows add up to about 39,400 CPU-s, 4925 s over eight cores, against
 the 5010 s that the rows took, so the check is set by the total CPU.
+
+The quarter-rate rows came after that run. Their figures are from
+`signoff sim` runs on this machine at a load of 8 to 10 (quarter, quarter_duty
+and quarter_trim above), and they add about 13,200 CPU-s with the rest:
+lock_short's quarter-rate power run at typ and 250 MHz (about 460), the
+startup model's rate change (about 50 a run, 300), and the flow of the
+larger controller (about 450). The whole check then comes to about
+52,600 CPU-s, 6600 s over eight cores, and with the faults and qdiv's
+configuration about 7100 s, 118 minutes, on this machine. At the 1.75 times
+above that is about 4060 s, 68 minutes, on the machine of 829d65c, within
+the 75-minute aim there.
 
 This machine ran slower than the one that took 3740 s for the `.ci/run` of
 829d65c. The benches whose blocks did not change take about 1.75 times
