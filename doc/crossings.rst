@@ -331,3 +331,80 @@ rise, which for qdiv means a new layout (attempts in ``doc/failures.rst``).
 The first crossings run, before these changes, also found the pump's sink
 cascode in triode at slow_cold, mended then with a replica bias; dead_zone
 has run at every crossing since.
+
+
+Quarter-rate benches
+--------------------
+
+The quarter-rate benches and the divider, whose range sweep now runs with
+the quarter path on, ran at the four crossings on the circuits of commit
+ae50288 with the bench code of dfff3de (``python3 -m dawnquad.crossings run
+--bench quarter --bench quarter_duty --bench quarter_trim --bench divider
+--folder build/crossings_quarter --csv runs/crossings_quarter.csv -j 7``,
+10,245 CPU-s in 1757 s). quarter runs 2 mismatch samples and quarter_duty 8
+at each crossing, with qdiv from its extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - slow_fast_passives
+     - fast_slow_passives
+   * - divider, highest input passed (GHz)
+     - at least 8.8
+     - 8.8
+     - 9.6
+     - 9.6
+     - 9.6
+   * - divider, lowest input passed (GHz)
+     - at most 7.0
+     - 6.2
+     - 6.2
+     - 6.6
+     - 6.2
+   * - quarter rate: quadrature error after trim (deg)
+     - at most 2.0 (stretch 1.0)
+     - 0.328
+     - 0.168
+     - 0.393
+     - 0.292
+   * - quarter rate: quadrature error before trim, sample 1 (deg)
+     - reported
+     - 1.033
+     - 1.900
+     - 2.301
+     - 0.731
+   * - quarter rate: duty cycle of I and Q (%)
+     - 48 to 52
+     - 49.46 to 50.72
+     - 49.61 to 50.59
+     - 49.58 to 50.65
+     - 49.43 to 50.88
+   * - quarter rate: smallest swing at the lane loads (mVppd)
+     - at least 600
+     - 942.5
+     - 778.7
+     - 596.7
+     - 1380.6
+   * - quarter trim range up / down (deg)
+     - at least 6
+     - 8.82 / 8.80
+     - 6.56 / 6.55
+     - 6.80 / 6.79
+     - 8.43 / 8.59
+   * - largest quarter trim step (deg)
+     - at most 0.35
+     - 0.329
+     - 0.236
+     - 0.245
+     - 0.339
+
+Every row is met except the quarter-rate swing at slow_fast_passives, the
+crossing where the half-rate swing already misses. The same partly steered
+stages set it there (ss, 125 C and 1.14 V with bcs passives), and it stays
+in ``signoff/pending`` under case_crossings. The divider passed 8.8 GHz at
+slow_cold, the top of the range the bench asks for.
+

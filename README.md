@@ -192,7 +192,11 @@ reference ends. At the second of these the swing is 453.1 mVppd, which
 stays open in `signoff/pending` (case_crossings). There div2's tails keep
 67 mV above Vdsat after a fourfold widening, while qdiv's, the XOR cells'
 and obuf's miss the plan's 50 mV and need their tail nodes raised, which
-for qdiv means drawing it again.
+for qdiv means drawing it again. The quarter-rate benches and the divider
+with the quarter path on ran at the four crossings too
+(`runs/crossings_quarter.csv`). They meet every row except the quarter-rate
+swing at the same crossing, 596.7 mVppd, and the divider passes 8.8 GHz at
+ss, -40 C and 1.14 V.
 
 The tuning curves, the lock transient and the phase noise come from the
 `.ci/run` of b0976e2 (`python3 -m dawnquad.plots`, as `make plots` calls it,
@@ -420,7 +424,7 @@ OPEN means that everything that failed is on the pending list,
 | `make quad-cosim` | dq_ctrl through d_cosim around the extracted qdiv and the transistor div2, qpre, obuf, qed and bias at typ, one mismatch sample, then a skew sweep around its final code, into `runs/quad_cosim.csv` (outside CI, about 65 minutes of one core) |
 | `make quad-cosim RATE=quarter` | the same at quarter rate: CTRL.rate is written during start-up, the run follows the search that the rate change starts on div2's quarter-rate buffers, qpre and obuf's quarter-rate pairs, and the sweep moves qtrim, into `runs/quad_cosim_quarter.csv` (outside CI) |
 | `make noise-check` | the noise budget's one check: the free-running oscillator with seeded noise sources sized from .noise, its edge jitter against the impulse sensitivity's prediction, into `runs/noise_check.csv` (outside CI, about 15 minutes of one core) |
-| `make crossings` | each block's shortest bench once at the four crossings of supply, temperature and passives in `crossings/crossings.toml`, into `runs/crossings.csv` (outside CI, about 11,500 CPU-s for every bench and crossing, two runs side by side unless `-j` says more) |
+| `make crossings` | each block's shortest bench once at the four crossings of supply, temperature and passives in `crossings/crossings.toml`, into `runs/crossings.csv` (outside CI, about 17,700 CPU-s for every bench and crossing with the quarter-rate benches, two runs side by side unless `-j` says more) |
 
 `.ci/run` installs the Python packages and calls `make check`, then prints
 `signoff/pending`.
