@@ -439,7 +439,13 @@ table says so, and the part stands in ``signoff/pending``.
        rising edges where the rate changes at start-up or wake-up. The
        ``quarter`` bench at every corner, 8 samples, extracted qdiv: worst
        trimmed error 0.418, 0.349 and 0.349 degree at typ, slow and fast.
-       The closed quarter-rate trim on transistors is QUADCOSIM
+       The closed quarter-rate trim on transistors (``make quad-cosim
+       RATE=quarter``, typ sample 1) was not run to its end: stopped after
+       93 minutes of one core on a loaded machine, it had reached 8.55 of
+       its 11.83 us, with rate high from 7.57 us and the quarter-rate
+       search under way, so no final code or sweep is recorded. Its first
+       start stopped at 109 ns with a timestep too small
+       (doc/failures.rst).
    * - R39
      - The oscillator's noise aim of -112 dBc/Hz at 1 MHz misses at slow
        with the levers first listed. The varactor bias network alone gives

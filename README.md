@@ -51,7 +51,7 @@ the stock OpenROAD flow, and "RTL" figures from the controller's benches.
 
 The quarter-rate rows came later, from `signoff sim` runs of each bench at
 each corner on the circuits of commit ae50288, with the quarter bench's
-start of obuf's coupling capacitors that the next commit adds, 8 mismatch
+start of obuf's coupling capacitors that dfff3de adds, 8 mismatch
 samples a corner for quarter and quarter_duty. The power at quarter rate comes from
 lock_short at typ on ae50288. The other rows predate obuf's quarter-rate
 pair and cascodes. On the quarter-rate circuit lock_short gave 33.9 / 34.1 mW
@@ -422,7 +422,7 @@ OPEN means that everything that failed is on the pending list,
 | `make plots` | redraws the tuning curves, the lock transient and the phase noise from the whole `signoff run`'s tables where they exist, else from fresh runs, and prints what it read |
 | `make startup-cases` | start-up model cases at slow and 240 MHz with fb 0.2 and 0.8 period from the reference at the close, into `runs/startup_cases.csv` (outside CI) |
 | `make quad-cosim` | dq_ctrl through d_cosim around the extracted qdiv and the transistor div2, qpre, obuf, qed and bias at typ, one mismatch sample, then a skew sweep around its final code, into `runs/quad_cosim.csv` (outside CI, about 65 minutes of one core) |
-| `make quad-cosim RATE=quarter` | the same at quarter rate: CTRL.rate is written during start-up, the run follows the search that the rate change starts on div2's quarter-rate buffers, qpre and obuf's quarter-rate pairs, and the sweep moves qtrim, into `runs/quad_cosim_quarter.csv` (outside CI) |
+| `make quad-cosim RATE=quarter` | the same at quarter rate: CTRL.rate is written during start-up, the run follows the search that the rate change starts on div2's quarter-rate buffers, qpre and obuf's quarter-rate pairs, and the sweep moves qtrim, into `runs/quad_cosim_quarter.csv` (outside CI; not yet run to its end, which at the pace seen needs several hours of one core) |
 | `make noise-check` | the noise budget's one check: the free-running oscillator with seeded noise sources sized from .noise, its edge jitter against the impulse sensitivity's prediction, into `runs/noise_check.csv` (outside CI, about 15 minutes of one core) |
 | `make crossings` | each block's shortest bench once at the four crossings of supply, temperature and passives in `crossings/crossings.toml`, into `runs/crossings.csv` (outside CI, about 17,700 CPU-s for every bench and crossing with the quarter-rate benches, two runs side by side unless `-j` says more) |
 
