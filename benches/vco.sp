@@ -56,17 +56,17 @@ foreach b0 0 1
   set lo = 1e3
   set hi = 0
 
-* control sweep, 0.3 V to vdd - 0.3 V in four steps: the rows take each band's
-* ends, and the midpoints draw the tuning curve
-  foreach k 0 1 2 3 4
-    let control = 0.3 + $k*($supply - 0.6)/4
+* control sweep, 0.3 V to vdd - 0.3 V in two steps: the rows take each band's
+* ends, and the midpoint gives the tuning curve's bow
+  foreach k 0 1 2
+    let control = 0.3 + $k*($supply - 0.6)/2
     alter vvctrl dc = $&control
     tran 2.5p 3n 0 2.5p
     let vd = v(tank_p) - v(tank_n)
     meas tran tstart when vd=0 rise=6
     meas tran tstop when vd=0 rise=18
     let freq = 12/(tstop - tstart)/1e9
-    let control = 0.3 + $k*($supply - 0.6)/4
+    let control = 0.3 + $k*($supply - 0.6)/2
     echo "$code,$&control,$&freq" >> vco_tuning.csv
     let lo = $lo
     let hi = $hi
@@ -82,7 +82,7 @@ foreach b0 0 1
       end
     end
     if $code = 0
-      if $k = 4
+      if $k = 2
         set fmax_all = "$&freq"
       end
     end

@@ -163,7 +163,7 @@ def pump_currents(corner, vctrl):
             + top_wires("vctrl", "up", "dn")
             + control(f"alter vup dc={vdd:g}", sweep, "wrdata pump_up.txt i(vvctrl)",
                       "alter vup dc=0", f"alter vdn dc={vdd:g}", sweep, "wrdata pump.txt i(vvctrl)"))
-    down = corner.run("pump", body, ["v-sweep", "i(vvctrl)"])
+    down = corner.run("pump", body, ["v-sweep", "i(vvctrl)"], shared=True)
     up = wf.read_table(corner.folder / "pump_up.txt", ["v-sweep", "i(vvctrl)"])
     icp_up = float(np.interp(vctrl, up["v-sweep"], up["i(vvctrl)"]))
     icp_down = -float(np.interp(vctrl, down["v-sweep"], down["i(vvctrl)"]))
@@ -212,10 +212,12 @@ def detector_fit(corner, vctrl, icp_up, icp_down):
     """
     vdd = corner.vdd
     period = 1.0 / corner.fref
-    probe = corner.run("align", detector_body(corner, vctrl, 0.0, [0.0] * 3, "align"), DETECTOR_COLUMNS)
+    probe = corner.run("align", detector_body(corner, vctrl, 0.0, [0.0] * 3, "align"), DETECTOR_COLUMNS,
+                       shared=True)
     skew = np.mean(_edge_skew(probe, vdd))
     offsets = [0.0] * (SETTLE_CYCLES + CHARGE_CYCLES) + [STEP_ERROR, -STEP_ERROR, 0.0]
-    table = corner.run("detector", detector_body(corner, vctrl, -skew, offsets, "detector"), DETECTOR_COLUMNS)
+    table = corner.run("detector", detector_body(corner, vctrl, -skew, offsets, "detector"), DETECTOR_COLUMNS,
+                       shared=True)
     time, current = table["time"], table["i(vvctrl)"]
     reference = wf.crossings(time, table["v(ref_buf)"], vdd / 2, "rise")
     feedback = wf.crossings(time, table["v(fb)"], vdd / 2, "rise")
@@ -296,7 +298,7 @@ def filter_fit(corner, band, vctrl):
             + instance(corner, "xvmon", "vmon") + instance(corner, "xvco", "vco") + instance(corner, "xcoil", "coil")
             + top_wires("vctrl")
             + control("ac dec 20 10k 10g", *probes, f"wrdata filter.txt {' '.join(columns[1:])}"))
-    table = corner.run("filter", body, columns)
+    table = corner.run("filter", body, columns, shared=True)
     frequency = table["frequency"]
     admittance = table["yr"] + 1j * table["yi"]
     inside = frequency <= FILTER_TOP
@@ -400,7 +402,7 @@ def divider_delay(corner, band):
             "let q3 = v(xdut.xdiv8.q3)", "let fb = v(fb)"]
     body = body.replace(saved, f"save {SAVED} {' '.join(nodes.values())}\n")
     body = body.replace(".endc", "\n".join(lets) + f"\nwrdata {name}_nodes.txt tank div_i slave d2 q1 q2 q3 fb\n.endc")
-    corner.run(name, body, COLUMNS)
+    corner.run(name, body, COLUMNS, shared=True)
     table = wf.read_table(corner.folder / f"{name}_nodes.txt", ["time"] + [node for node, _ in CHAIN])
     time = table["time"]
     waves = [(time, table[node], level * vdd) for node, level in CHAIN]

@@ -230,8 +230,8 @@ def stage_deck(corner, band, circuit, stages, name):
     """One deck for every case of the stages: each force is a source behind a resistor that a case closes.
 
     A case closes its forces, then takes the output source's DC current, its
-    admittance at 1 MHz and 1 GHz and its noise current, and last the level
-    that the output settles to once released.
+    admittance at 1 MHz and 1 GHz and its noise current, and last, for a
+    CML stage, the level that the output settles to once released.
     """
     vdd = corner.vdd
     pairs = []
@@ -263,9 +263,11 @@ def stage_deck(corner, band, circuit, stages, name):
                       f"noise v(s{out}) vf{out} {STAGE_SWEEP}", "setplot previous",
                       f"wrdata {name}_{count}.txt onoise_spectrum", f"alter @vf{out}[acmag] = 0"]
 
-            # output released
-            lines += [f"alter rf{out} = {RELEASED:g}",
-                      "op", f"let v_{count} = {voltage(stage.output)}", f"print v_{count} {values}"]
+            # output released; the level it settles to sets a CML stage's
+            # swing, while a CMOS stage swings vdd/2 about its crossing
+            lines.append(f"alter rf{out} = {RELEASED:g}")
+            if stage.kind == "cml":
+                lines += ["op", f"let v_{count} = {voltage(stage.output)}", f"print v_{count} {values}"]
             lines += [f"alter rf{index[(plus, minus)]} = {RELEASED:g}" for plus, minus, _ in case]
             count += 1
 

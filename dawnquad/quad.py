@@ -1,14 +1,16 @@
 """Quadrature error before and after the trim that dq_ctrl picks: the quad bench."""
 
 import argparse
+import hashlib
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from dawnquad import quadrature as qd
 from dawnquad import waveform as wf
-from dawnquad.deck import CONTROL, BenchError
+from dawnquad.deck import CONTROL, BenchError, locked
 from dawnquad.logic import TB, run as build_step, sources
 
 # At 16 settling cycles the skew lies within 0.002 degree, and the XOR
@@ -381,12 +383,31 @@ def final(corner, divider, code, ofs, xofs, name="final", rate="half", coupling=
 
 
 def build(folder):
-    """dq_ctrl with the quad harness, built in the run's folder."""
-    build_folder = folder / "verilator"
-    build_step(["verilator", "--cc", "--exe", "--build", "-j", "1", "-Wall", "--top-module", "dq_ctrl",
+    """dq_ctrl with the quad harness, built once in a check for every run of the same sources.
+
+    The key is the text of the RTL, the harness and the bench's headers, and
+    the command; the first run builds, and the others take its program.
+    """
+    compiled = [Path(path) for path in sources()] + [TB / "quad_harness.cpp"]
+
+    def command(build_folder):
+        return ["verilator", "--cc", "--exe", "--build", "-j", "1", "-Wall", "--top-module", "dq_ctrl",
                 "--Mdir", str(build_folder), "-o", "quad_harness", "-CFLAGS", f"-O0 -std=c++17 -I{TB}",
-                *sources(), str(TB / "quad_harness.cpp")], folder, "harness_build.log")
-    return build_folder / "quad_harness"
+                *map(str, compiled)]
+
+    digest = hashlib.sha256(" ".join(command("")).encode())
+    for path in compiled + sorted(TB.glob("*.h")):
+        digest.update(path.read_bytes())
+    with locked(f"quad_harness_{digest.hexdigest()[:32]}") as entry:
+        program = entry / "verilator" / "quad_harness"
+        if (entry / "done").exists():
+            first = (entry / "done").read_text().strip()
+            (folder / "harness_build.log").write_text(f"shared build: {program}, built by the run in {first}\n")
+            return program
+        entry.mkdir(exist_ok=True)
+        build_step(command(entry / "verilator"), folder, "harness_build.log")
+        (entry / "done").write_text(f"{folder}\n")
+        return program
 
 
 def write_plant(corner, path, measured, thresholds_at=None, rate="half"):

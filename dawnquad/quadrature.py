@@ -52,6 +52,7 @@ QUARTER_DROP = 0.29
 # would otherwise still be settling in the measured cycles.
 COUPLING_SETTLE = 3
 COUPLING_MEASURED = 4
+
 DETECTOR = ("xqed i_p i_n q_p q_n clk dec chop swap short ofs4 ofs3 ofs2 ofs1 ofs0 "
             "xofs4 xofs3 xofs2 xofs1 xofs0 qed_en ib_qed vdd vss qed")
 

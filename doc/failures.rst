@@ -832,6 +832,18 @@ The quad bench's threshold searches took two thirds of its time on the clocked c
   171, and the clocked runs that both ways share took 97 to 159, so a
   sample costs about half of what it did.
 
+Chaining the quad bench's clock runs in one transient moved the XOR averages by up to 1.2 mV.
+  To cut the check's time, the eight clock runs of a sample were tried as
+  one transient, each later run changing its codes at the end of the one
+  before and settling 4 cycles in place of 16 from the operating point.
+  At typ, samples 1 and 2 (signoff sim of the quad bench, the old way the
+  same day), the first run's figures were unchanged, but the other XOR
+  averages moved by 0.04 to 1.9 mV, the state codes by up to 0.6, and
+  sample 2 picked code 5 in place of 4 with a trimmed error of 0.271
+  against 0.007 degree. A trim or swap step moves the lanes' DC, and qed's
+  input coupling (a corner of about 3 ns, some 12 output cycles) carries
+  it on well past 4 cycles. The bench keeps its separate runs.
+
 Noise budget
 ------------
 

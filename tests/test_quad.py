@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from dawnquad import quad
+from dawnquad import deck, quad
 from dawnquad import waveform as wf
 from dawnquad.deck import BenchError
 
@@ -402,7 +402,18 @@ def test_harness_figures_refuse_a_missing_or_repeated_name():
 @pytest.fixture(scope="module")
 def harness(tmp_path_factory):
     folder = tmp_path_factory.mktemp("harness")
-    return quad.build(folder), folder
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(deck, "SHARED", tmp_path_factory.mktemp("shared"))
+        return quad.build(folder), folder
+
+
+def test_the_harness_is_built_once_for_the_same_sources(harness, tmp_path, monkeypatch):
+    program, first = harness
+    monkeypatch.setattr(deck, "SHARED", program.parent.parent.parent)
+    again = quad.build(tmp_path)
+    assert again == program
+    assert (tmp_path / "harness_build.log").read_text().startswith("shared build:")
+    assert str(first) in (tmp_path / "harness_build.log").read_text()
 
 
 PER_CODE = 0.75e-3
