@@ -85,10 +85,12 @@ layout-picture: layout
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/qdiv.gds doc/qdiv_layout.png
 
 # every configuration, whole and side by side; the whole IP's streams its
-# output, and each other one's log is printed once it ends
+# output, and each other one's log is printed once it ends. The block fits
+# that benches share start afresh for each check.
 OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
 signoff: extract
+	rm -rf build/shared_runs
 	@status=0; pids=""; \
 	for config in $(OTHER_CONFIGS); do \
 		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \

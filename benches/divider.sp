@@ -104,17 +104,19 @@ set num_threads=1
 
 * A point passes when fb repeats exactly after 32 input cycles over four fb
 * periods and makes exactly four rising edges in them. Start-up gets 48 cycles.
-* The sweep walks up from 7.8 GHz to the row's 8.8 GHz and on to 9.6 GHz in
-* steps of 0.4 GHz, then down from 7.4 GHz to 6.2 GHz in steps of 0.4 GHz,
-* through the row's 7.0 GHz, and stops each direction at its first failing
-* point. The figures are the last passing points of that grid.
+* The sweep starts in the lock range at 7.8 GHz, walks up to the row's
+* 8.8 GHz and one 0.4 GHz step past it, then down to the row's 7.0 GHz and
+* one step past it, and stops each direction at its first failing point.
+* The figures are the last passing points of that grid, so they show at
+* most one step of margin. The points that the sweep once took further out,
+* 9.6, 7.4 and 6.2 GHz, took a third of the bench's time.
 * Both start as failing values, so a sweep that never divides fails both rows.
 set fmax = 0
 set fmin = 99
 set up = 1
 set skip = 0
-foreach f 7.8 8.8 9.2 9.6 7.4 7.0 6.6 6.2
-  if $f = 7.4
+foreach f 7.8 8.8 9.2 7.0 6.6
+  if $f = 7.0
     set up = 0
     set skip = 0
     if $fmax = 0

@@ -13,8 +13,12 @@ from dawnquad import waveform as wf
 from dawnquad.deck import CONTROL, BenchError, locked
 from dawnquad.logic import TB, run as build_step, sources
 
-# At 16 settling cycles the skew lies within 0.002 degree, and the XOR
-# average within 0.1 mV (0.03 degree), of a run settled for 48.
+# The lanes start at obuf's common mode at both rates, so that qed's input
+# coupling (a corner of about 3 ns) holds no difference at the start. At 16
+# settling cycles the skew then lies within 0.005 degree, and the XOR
+# average within 0.26 to 0.68 mV, of a run settled for 48 from the same
+# start (typ and slow, samples 1 and 2). From the latches' static state the
+# averages lay up to 2.3 mV off, and the skews within 0.0045 degree.
 SETTLE = 16
 MEASURED = 8
 # At quarter rate, with the lanes started at their common mode, 7 settling
@@ -281,7 +285,8 @@ def largest(values):
 
 def clock_body(corner, divider, runs, rate="half", coupling=None):
     """The whole circuit with every code at its start value and the runs, each set by alter."""
-    body = qd.circuit(corner, divider=divider, rate=rate, coupling=coupling) + CONTROL + f"save {VECTORS}\n"
+    body = (qd.circuit(corner, divider=divider, rate=rate, coupling=coupling, level_lanes=True) + CONTROL
+            + f"save {VECTORS}\n")
     return body + "destroy all\n".join(runs) + ".endc"
 
 

@@ -209,13 +209,15 @@ def coupling_offsets(corner):
                  for name in ("quarter_i", "quarter_q"))
 
 
-def circuit(corner, divider=True, detector=True, rate="half", coupling=None):
+def circuit(corner, divider=True, detector=True, rate="half", coupling=None, level_lanes=False):
     """The bench circuit with its sources and every code at its start value.
 
     divider=False leaves out div2 with its dummy and quarter-rate buffers,
     qpre and div8's first stage, and detector=False leaves out qed, for
     comparisons with lighter loads at half rate. coupling holds qpre's DC
     output differences from coupling_offsets() for a quarter-rate start.
+    level_lanes starts the lanes at obuf's common mode at half rate too, as
+    they always start at quarter rate.
     """
     vdd = corner.vdd
     output(rate)
@@ -294,9 +296,11 @@ def circuit(corner, divider=True, detector=True, rate="half", coupling=None):
         start.append("v(xdiv2.master_p)=1.0 v(xdiv2.master_n)=0.8")
     if detector:
         start.append(detector_start(vdd))
-    # half rate keeps the start that its settling was measured from
-    if rate == "quarter":
+    # the duty bench at half rate keeps the start that its settling was
+    # measured from
+    if rate == "quarter" or level_lanes:
         start.append(lane_start(vdd))
+    if rate == "quarter":
         start.append(quarter_start(vdd))
         if coupling is not None:
             start.append(coupling_start(vdd, coupling))

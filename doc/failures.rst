@@ -844,6 +844,22 @@ Chaining the quad bench's clock runs in one transient moved the XOR averages by 
   input coupling (a corner of about 3 ns, some 12 output cycles) carries
   it on well past 4 cycles. The bench keeps its separate runs.
 
+The half-rate quad bench's XOR averages lay up to 2.3 mV off a settled run.
+  The same study ran the clock fit at 48 settling cycles as a reference
+  (typ and slow, samples 1 and 2, a script around the bench's own
+  functions). At the bench's 16 cycles from the latches' static state the
+  skews lay within 0.0045 degree of it but the XOR averages 0.78 to 2.35 mV
+  off (about 0.2 to 0.6 degree at 3.9 mV a degree), against the 0.1 mV
+  that the bench's comment claimed from an earlier circuit. The trimmed
+  error row reads the final run's skew, which was within 0.005 degree; the
+  averages only feed the plant that the harness searches. qed's input
+  coupling starts charged to the lanes' static difference. Started with
+  the lanes at obuf's common mode, as at quarter rate, the averages came
+  within 0.26 to 0.68 mV and the skews within 0.005 degree at the same
+  16 cycles (12 cycles: 0.71 mV and 0.010 degree; 8: 0.78 mV and
+  0.029 degree). The quad bench now starts that way at both rates; the
+  duty bench keeps its own start and 24 cycles.
+
 Noise budget
 ------------
 

@@ -563,3 +563,11 @@ def test_quarter_circuit_starts_the_coupling_capacitors_holding_the_offsets():
     assert "v(xobuf_i.quarter_gate_p)=0.904 v(xobuf_i.quarter_gate_n)=0.916" in text
     assert "v(xobuf_q.quarter_gate_p)=0.912 v(xobuf_q.quarter_gate_n)=0.908" in text
     assert "quarter_gate" not in quad.qd.circuit(Corner(), rate="quarter")
+
+
+def test_the_quad_bench_starts_the_lanes_at_common_mode_at_half_rate_and_the_duty_bench_does_not():
+    lanes = quad.qd.lane_start(1.2)
+    assert lanes in quad.qd.circuit(Corner(), level_lanes=True)
+    assert lanes not in quad.qd.circuit(Corner())
+    assert lanes in quad.qd.circuit(Corner(), rate="quarter")
+    assert lanes in quad.clock_body(Corner(), True, [], "half")

@@ -127,7 +127,7 @@ comparator's inputs its offset search ended inside its range in all 24 CI
 samples (ofs 3 to 23) and all 8 of the crossings run (ofs 11 to 22).
 
 The divider figures are the last passing points of a 0.4 GHz grid that ends
-at 9.6 and 6.2 GHz. The settle runs are 0.8 us long, and each agrees with
+one step past each row, at 9.2 and 6.6 GHz. The settle runs are 0.8 us long, and each agrees with
 its rerun at half the step. The loop runs 0.5 us after its 108.8 ps step.
 The model settles faster over the first cycles than the transistors, by
 6.87 % of the step at most. The lock_short ratio sits above 32 because the
@@ -399,6 +399,20 @@ reset release to lock with the trim done. There the oscillator
 (`model/oscillator.va`) runs at an eighth of its frequency into XSPICE
 dividers, since the controller counts fb and lock time is read in
 microseconds.
+
+Several benches make the same block fits at a corner: the band search and
+the hold run (`loop`, `lock_short`, `model`, `noise`, `settle`, `spur`), the
+tuning points about the lock vctrl, and the pump, detector, filter and
+divider-chain runs. These decks run once in a check. `dawnquad/deck.py`
+keys each by its text, less comment lines, with the header, the blocks and
+the two files that it includes; the first bench to reach a deck runs it
+while later ones wait, and these copy in its tables and a log that names
+the run that made it. A failed run leaves nothing behind, so the next
+bench runs it again. The quad and quarter benches likewise build dq_ctrl's
+harness once for the check. `make signoff` empties `build/shared_runs`
+first. At typ and 240 MHz, `signoff sim` of model, noise, settle, spur and
+lock_short side by side gave the same figures as before and took 868 CPU-s
+against 1308 with each bench making its own fits.
 
 ## Building and testing
 
