@@ -445,16 +445,14 @@ Results
 -------
 
 Every figure below comes from ``signoff run`` in the ``.ci/run`` of commit
-b0976e2. "Schematic" is transistor blocks with
+d2717d8, which ended SIGNOFF PASS. "Schematic" is transistor blocks with
 estimated wiring, "extracted" has qdiv from its layout and the rest as
 schematic, "model" is the behavioural loop fitted at the same corner, and
 "estimate" is the noise budget. Where a cell holds two figures they are at
-240 and 250 MHz. The quarter-rate rows come from ``signoff sim`` runs of
-each bench at each corner on the circuits of commit ae50288, made before
-that check. At quarter rate the whole loop drew 38.95 mW at typical and
-250 MHz (lock_short), against at most 40, and a rate change took 2.93 us
-at 240 MHz and 2.82 us at 250 MHz to lock with the new trim done (startup
-bench, model).
+240 and 250 MHz. At quarter rate the whole loop drew 38.95 mW at typical
+and 250 MHz (lock_short), against at most 40, and a rate change took
+2.93 us at 240 MHz and 2.82 us at 250 MHz to lock with the new trim done
+at every corner (startup bench, model).
 
 .. list-table::
    :header-rows: 1
@@ -475,11 +473,11 @@ bench, model).
      - at least 30
      - 99.3
      - 69.9
-     - 131.7
+     - 131.6
      - vco, extracted
    * - phase margin (deg)
      - at least 55
-     - 67.7 / 67.7
+     - 67.6 / 67.7
      - 68.3 / 68.0
      - 65.7 / 66.4
      - model
@@ -497,27 +495,27 @@ bench, model).
      - startup, model
    * - quadrature error after trim, worst of 8 samples (deg)
      - at most 2.0
-     - 0.359
-     - 0.353
-     - 0.328
+     - 0.552
+     - 0.453
+     - 0.428
      - quad, extracted
    * - quadrature error before trim (deg)
      - reported
-     - 0.694
-     - 0.590
-     - 0.751
+     - 1.089
+     - 0.754
+     - 1.224
      - quad, extracted
    * - duty cycle of I and Q, worst of 8 samples (%)
      - 48 to 52
-     - 49.41 to 50.66
-     - 49.29 to 50.76
-     - 49.51 to 50.60
+     - 49.33 to 51.12
+     - 49.01 to 51.68
+     - 49.45 to 51.00
      - duty, extracted
    * - smallest swing at the lane loads (mVppd)
      - at least 600
-     - 910.8
-     - 659.7
-     - 1030.5
+     - 957.3
+     - 673.2
+     - 1086.6
      - duty, extracted
    * - quarter rate: quadrature error after trim, worst of 8 samples (deg)
      - at most 2.0
@@ -557,15 +555,15 @@ bench, model).
      - quarter_trim, extracted
    * - lock error on transistors, 245 MHz (ps)
      - at most 3
-     - 1.706
+     - 1.810
      -
      -
      - loop, extracted
    * - random jitter, 100 kHz to 100 MHz (ps rms)
      - at most 1.5
-     - 0.297 / 0.311
-     - 0.341 / 0.353
-     - 0.277 / 0.290
+     - 0.299 / 0.313
+     - 0.344 / 0.355
+     - 0.278 / 0.291
      - noise, estimate
    * - reference spur at the oscillator (dBc)
      - at most -42
@@ -582,22 +580,22 @@ bench, model).
    * - power of the analog blocks (mW)
      - at most 40 at typ
      - 33.9 / 34.1
-     - 26.6 / 26.7
-     - 41.9 / 42.0
+     - 26.5 / 26.6
+     - 42.0 / 42.1
      - lock_short, extracted
    * - power of dq_ctrl at 125 MHz (mW)
      - reported
      -
-     - 4.17
-     - 6.39
+     - 5.25
+     - 8.06
      - flow, layout (the flow's slow and fast corners)
 
-The analog blocks and dq_ctrl together draw about 31 mW at the slow corner
-and 48 mW at the fast one (the flow's corners are at 1.08 and 1.32 V, the
+The analog blocks and dq_ctrl together draw about 32 mW at the slow corner
+and 50 mW at the fast one (the flow's corners are at 1.08 and 1.32 V, the
 analog ones at 1.14 and 1.26 V). The flow loads no typical corner, so the
 typical total is the analog figure plus something between the two
-controller figures, about 39 mW. dq_ctrl's layout holds 2,774 standard
-cells in 39,739 um2 (flow bench).
+controller figures, about 40 mW. dq_ctrl's layout holds 2,875 standard
+cells in 43,223 um2 (flow bench).
 
 The jitter is an estimate from .noise of the pump, filter, varactor filter,
 ref_in, pfd and dividers and from the oscillator's impulse sensitivity,
@@ -608,8 +606,9 @@ corner.
 
 The crossings of supply, temperature and passives (slow transistors and
 cold, fast transistors and hot at low supply, and passives against
-transistors) were run outside CI (``doc/crossings.rst``). The divider now
-passes 9.2 GHz at slow transistors and -40 C, and the swing holds 600 mVppd
+transistors) were run outside CI (``doc/crossings.rst``). The divider
+passed 9.2 GHz at slow transistors and -40 C at half rate, and 8.8 GHz, the
+top of that run's sweep, with the quarter path on; the swing holds 600 mVppd
 at three of the four crossings (630.4 mVppd at the lowest of them). With
 slow transistors at 125 C and 1.14 V and fast resistors it falls to
 453.1 mVppd, which stays open. The whole loop's ten-cycle bench meets its

@@ -844,6 +844,14 @@ Chaining the quad bench's clock runs in one transient moved the XOR averages by 
   input coupling (a corner of about 3 ns, some 12 output cycles) carries
   it on well past 4 cycles. The bench keeps its separate runs.
 
+A 100 ps step ceiling in the comparator runs moved the threshold searches.
+  83 % of the threshold runs' time points sat at the 50 ps ceiling, so a
+  100 ps ceiling was tried (signoff sim of the quad bench at typ, slow and
+  fast, samples 1 and 2, both ways). Three of the six samples took a
+  different bracket in one search (fast sample 1: -0.315 against
+  -0.140 mV), and typ sample 2 picked code 5 and xofs 12 in place of 6 and
+  13, for a tenth less time. The ceiling stays at 50 ps.
+
 The half-rate quad bench's XOR averages lay up to 2.3 mV off a settled run.
   The same study ran the clock fit at 48 settling cycles as a reference
   (typ and slow, samples 1 and 2, a script around the bench's own
@@ -858,7 +866,12 @@ The half-rate quad bench's XOR averages lay up to 2.3 mV off a settled run.
   within 0.26 to 0.68 mV and the skews within 0.005 degree at the same
   16 cycles (12 cycles: 0.71 mV and 0.010 degree; 8: 0.78 mV and
   0.029 degree). The quad bench now starts that way at both rates; the
-  duty bench keeps its own start and 24 cycles.
+  duty bench keeps its own start and 24 cycles. In the check that followed
+  (``.ci/run`` of d2717d8) typ sample 2 picked code 6 and trimmed to
+  0.552 degree, where the old start had picked 4 and 0.007 degree: the
+  settled detector nulls about two codes from quadrature at that sample.
+  The worst trimmed errors became 0.552, 0.453 and 0.428 degree at typ,
+  slow and fast, within the 2.0 row and its 1.0 stretch.
 
 Noise budget
 ------------

@@ -37,51 +37,40 @@ their timing, integration notes, the behavioural model and the results.
 ## Results
 
 The figures below come from the `signoff run` of the `.ci/run` of commit
-b0976e2 on a clean clone (8-core machine, empty HOME), with the swing
-reference, div2's mirrored converter and wider tails and qed's comparator
-holds. Its spec group ended FAIL only because two quarter-rate rows that
-fail nothing stood in `signoff/pending`, which the next commit mends; every
-other failed item was a quarter-rate row not built yet. qdiv is
+d2717d8 on a clean clone (8-core machine, empty HOME), which ended SIGNOFF
+PASS for both configurations. qdiv is
 simulated from its extraction in every bench that holds it ("extracted":
 qdiv from its layout, the other blocks as schematic), "schematic" figures
 are transistor blocks with estimated wiring, "model" figures come from the
 behavioural loop fitted to block runs at the same corner, "estimate" figures
 from the noise budget, "layout" figures from the controller's run through
 the stock OpenROAD flow, and "RTL" figures from the controller's benches.
-
-The quarter-rate rows came later, from `signoff sim` runs of each bench at
-each corner on the circuits of commit ae50288, with the quarter bench's
-start of obuf's coupling capacitors that dfff3de adds, 8 mismatch
-samples a corner for quarter and quarter_duty. The power at quarter rate comes from
-lock_short at typ on ae50288. The other rows predate obuf's quarter-rate
-pair and cascodes. On the quarter-rate circuit lock_short gave 33.9 / 34.1 mW
-at half rate and the same ratio, correction and ripple at typ, and the duty
-bench gave 48.76 to 51.51 % and 682.7 mVppd at slow. The `.ci/run` that
-lands the quarter rate repeats every row.
 Where two figures share a cell they are at 240 and 250 MHz. The duty and
 quadrature rows take the worst of 8 mismatch samples at each corner. The
 swing reference's own rows (swing_reference bench, schematic) give a largest
 line error of 1.24 %, settling from pd within 0.27 to 0.32 us and a loop
-margin of 73.2 to 79.5 degrees over the three corners.
+margin of 73.2 to 79.5 degrees over the three corners. A rate change took
+2.93 us at 240 MHz and 2.82 us at 250 MHz from the request to lock with the
+new trim done at every corner (startup bench, model).
 
 | Row | Limit | typ | slow | fast | Bench, source |
 |---|---|---|---|---|---|
 | lowest VCO frequency (GHz) | at most 7.68 | 7.217 | 6.967 | 7.468 | vco, extracted |
 | highest VCO frequency (GHz) | at least 8.00 | 8.428 | 8.185 | 8.681 | vco, extracted |
-| smallest band overlap (% of step) | at least 30 | 99.3 | 69.9 | 131.7 | vco, extracted |
+| smallest band overlap (% of step) | at least 30 | 99.3 | 69.9 | 131.6 | vco, extracted |
 | qdiv alone, highest input divided by 2 at trim 31 (GHz) | at least 8.8 | | 10.4 (worst corner) | | qdiv_range, extracted |
-| divider, highest input passed (GHz) | at least 8.8 | 9.6 | 9.6 | 9.6 | divider, extracted |
-| divider, lowest input passed (GHz) | at most 7.0 | 6.2 | 6.2 | 6.2 | divider, extracted |
-| swing at the lane load with the I / Q bank full (mVppd) | | 916 / 916 | 639 / 638 | 1057 / 1057 | divider, extracted |
-| trim range up / down (deg) | at least 6 | 7.34 / 7.27 | 7.99 / 7.93 | 6.40 / 6.32 | qdiv_trim, extracted |
-| largest trim step (deg) | at most 0.35 | 0.282 | 0.317 | 0.255 | qdiv_trim, extracted |
+| divider, highest input passed (GHz; the grid ends at 9.2) | at least 8.8 | 9.2 | 9.2 | 9.2 | divider, extracted |
+| divider, lowest input passed (GHz; the grid ends at 6.6) | at most 7.0 | 6.6 | 6.6 | 6.6 | divider, extracted |
+| swing at the lane load with the I / Q bank full (mVppd) | | 1007 / 1007 | 690 / 690 | 1152 / 1151 | divider, extracted |
+| trim range up / down (deg) | at least 6 | 7.21 / 7.15 | 7.80 / 7.73 | 6.33 / 6.27 | qdiv_trim, extracted |
+| largest trim step (deg) | at most 0.35 | 0.273 | 0.311 | 0.250 | qdiv_trim, extracted |
 | trim reversals | at most 0 | 0 | 0 | 0 | qdiv_trim, extracted |
-| quadrature error after trim (deg) | at most 2.0 (stretch 1.0) | 0.359 | 0.353 | 0.328 | quad, extracted |
-| quadrature error before trim (deg) | reported | 0.694 | 0.590 | 0.751 | quad, extracted |
+| quadrature error after trim (deg) | at most 2.0 (stretch 1.0) | 0.552 | 0.453 | 0.428 | quad, extracted |
+| quadrature error before trim (deg) | reported | 1.089 | 0.754 | 1.224 | quad, extracted |
 | trim closed on transistors: final code against the sweep's quadrature code | within one step | -11 against -11.31 (0.076 deg) | | | quad-cosim (`make quad-cosim`, outside CI, sample 1, run before the divider and pump mends), extracted |
-| lowest duty cycle of I and Q (%) | at least 48 | 49.41 | 49.29 | 49.51 | duty, extracted |
-| highest duty cycle of I and Q (%) | at most 52 | 50.65 | 50.76 | 50.60 | duty, extracted |
-| smallest swing at the lane loads, trim at zero (mVppd) | at least 600 | 910.8 | 659.7 | 1030.5 | duty, extracted |
+| lowest duty cycle of I and Q (%) | at least 48 | 49.33 | 49.01 | 49.45 | duty, extracted |
+| highest duty cycle of I and Q (%) | at most 52 | 51.12 | 51.68 | 51.00 | duty, extracted |
+| smallest swing at the lane loads, trim at zero (mVppd) | at least 600 | 957.3 | 673.2 | 1086.6 | duty, extracted |
 | quarter rate: quadrature error after trim (deg) | at most 2.0 (stretch 1.0) | 0.418 | 0.349 | 0.349 | quarter, extracted |
 | quarter rate: quadrature error before trim (deg) | reported | 1.957 | 2.156 | 1.877 | quarter, extracted |
 | quarter rate: lowest and highest duty cycle of I and Q (%) | 48 to 52 | 49.53 to 50.66 | 49.37 to 50.71 | 49.53 to 50.75 | quarter_duty, extracted |
@@ -89,27 +78,27 @@ margin of 73.2 to 79.5 degrees over the three corners.
 | quarter trim range up / down (deg) | at least 6 | 7.71 / 7.70 | 8.97 / 8.95 | 6.42 / 6.41 | quarter_trim, extracted |
 | largest quarter trim step (deg) | at most 0.35 | 0.281 | 0.332 | 0.233 | quarter_trim, extracted |
 | quarter trim reversals | at most 0 | 0 | 0 | 0 | quarter_trim, extracted |
-| phase margin (deg) | at least 55 | 67.7 / 67.7 | 68.3 / 68.0 | 65.7 / 66.4 | model, model |
+| phase margin (deg) | at least 55 | 67.6 / 67.7 | 68.3 / 68.0 | 65.7 / 66.4 | model, model |
 | loop bandwidth at 245 MHz (MHz) | 2.7 to 3.3 | 3.03 | | | model, model |
-| random jitter, 100 kHz to 100 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.297 / 0.311 | 0.341 / 0.353 | 0.277 / 0.290 | noise, estimate |
+| random jitter, 100 kHz to 100 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.299 / 0.313 | 0.344 / 0.355 | 0.278 / 0.291 | noise, estimate |
 | reference spur at the oscillator (dBc) | at most -42 | -63.96 / -60.76 | -56.27 / -55.48 | -67.90 / -67.12 | spur, schematic (Kvco with the extracted qdiv) |
 | reference spur at I and Q (dBc) | reported | -69.98 / -66.78 | -62.29 / -61.50 | -73.92 / -73.14 | spur, schematic |
-| static offset that nulls the pump's net charge (ps) | reported | -8.40 / -4.86 | -11.82 / -11.80 | 0.01 / -0.01 | spur, schematic |
+| static offset that nulls the pump's net charge (ps) | reported | -8.41 / -4.86 | -11.82 / -11.80 | 0.01 / -0.01 | spur, schematic |
 | start to lock with trim done (us) | at most 25 | 18.32 / 17.59 | 18.32 / 17.59 | 18.32 / 17.59 | startup, model |
-| settling error, last 40 cycles (ps) | at most 3 | 0.899 / 0.502 | 0.675 / 0.589 | 0.601 / 0.555 | settle, model |
-| lock error, last 40 cycles, 245 MHz (ps) | at most 3 | 1.706 | | | loop, extracted |
+| settling error, last 40 cycles (ps) | at most 3 | 0.867 / 0.501 | 0.707 / 0.589 | 0.600 / 0.556 | settle, model |
+| lock error, last 40 cycles, 245 MHz (ps) | at most 3 | 1.810 | | | loop, extracted |
 | oscillator cycles per reference cycle, 245 MHz | 31.99 to 32.01 | 31.99941 | | | loop, extracted |
-| model against transistors, 245 MHz (% of step) | at most 20 | 6.87 | | | loop, model against extracted |
-| ten cycles from lock, ratio | 31.95 to 32.05 | 32.019 / 32.023 | 32.030 / 32.032 | 32.016 / 32.015 | lock_short, extracted |
-| ten cycles from lock, vctrl correction (mV) | at least 1.0 | 14.7 / 14.2 | 17.0 / 17.6 | 12.6 / 13.1 | lock_short, extracted |
-| vctrl ripple at twice the oscillator frequency (mV) | at most 5 | 1.46 / 1.21 | 1.00 / 0.96 | 1.60 / 1.49 | lock_short, extracted |
-| power (mW) | at most 40 at typ | 33.9 / 34.1 | 26.6 / 26.7 | 41.9 / 42.0 | lock_short, extracted |
+| model against transistors, 245 MHz (% of step) | at most 20 | 6.85 | | | loop, model against extracted |
+| ten cycles from lock, ratio | 31.95 to 32.05 | 32.020 / 32.023 | 32.030 / 32.030 | 32.017 / 32.015 | lock_short, extracted |
+| ten cycles from lock, vctrl correction (mV) | at least 1.0 | 14.8 / 14.0 | 16.9 / 17.4 | 12.8 / 13.1 | lock_short, extracted |
+| vctrl ripple at twice the oscillator frequency (mV) | at most 5 | 1.46 / 1.21 | 0.99 / 0.96 | 1.60 / 1.49 | lock_short, extracted |
+| power (mW) | at most 40 at typ | 33.9 / 34.1 | 26.5 / 26.6 | 42.0 / 42.1 | lock_short, extracted |
 | power at quarter rate, 250 MHz (mW) | at most 40 at typ | 38.95 | | | lock_short, extracted |
 | dead zone, smallest incremental gain (share of pump current) | at least 0.5 | 1.24 | 1.25 | 1.33 | dead_zone, schematic |
 | band held from -40 to 125 C, margin inside vmon (mV) | at least 10 | 40.8 | 16.9 | 34.8 | band_temperature, extracted |
 | controller routing violations | at most 0 | 0 | | | flow, layout |
-| controller setup / hold slack with 5 % derate (ns) | at least 0 | | 0.254 / 0.302 | 1.378 / 0.097 | flow, layout (the flow's own slow and fast corners) |
-| logic bench failures / cases / unknowns after reset | 0 / at least 6 / 0 | 0 / 21 / 0 | | | logic, RTL |
+| controller setup / hold slack with 5 % derate (ns) | at least 0 | | 0.283 / 0.316 | 1.388 / 0.118 | flow, layout (the flow's own slow and fast corners) |
+| logic bench failures / cases / unknowns after reset | 0 / at least 6 / 0 | 0 / 27 / 0 | | | logic, RTL |
 
 The quad bench measures each sample's detector in its four swap states on
 transistors, lets dq_ctrl's own searches pick the codes in Verilator on a
@@ -126,11 +115,20 @@ same codes, xofs within one (`doc/failures.rst`). With 500 fF on the
 comparator's inputs its offset search ended inside its range in all 24 CI
 samples (ofs 3 to 23) and all 8 of the crossings run (ofs 11 to 22).
 
+The quad bench starts the lanes at obuf's common mode at both rates, so
+that qed's input coupling holds no difference at the start. Its XOR
+averages then lie within 0.7 mV of a run settled for 48 cycles, against up
+to 2.3 mV from the latches' static state. With the plant closer to the
+settled detector, typ sample 2 picks code 6 and trims to 0.552 degree,
+where the earlier start picked 4 and 0.007 degree: the detector's own null
+at that sample lies about two codes from quadrature, which the unsettled
+averages had hidden (`doc/failures.rst`).
+
 The divider figures are the last passing points of a 0.4 GHz grid that ends
 one step past each row, at 9.2 and 6.6 GHz. The settle runs are 0.8 us long, and each agrees with
 its rerun at half the step. The loop runs 0.5 us after its 108.8 ps step.
 The model settles faster over the first cycles than the transistors, by
-6.87 % of the step at most. The lock_short ratio sits above 32 because the
+6.85 % of the step at most. The lock_short ratio sits above 32 because the
 loop is catching up the 50 ps step within the ten cycles. The correction
 takes vctrl as its mean over the last oscillator cycle before each
 reference edge.
@@ -456,69 +454,70 @@ nodes extract at about 22 fF against 3 fF estimated, and its outputs at
 
 ## CI budget
 
-The table is from the `.ci/run` of commit b0976e2 on a clean clone (8-core
-machine, empty HOME, nothing else simulating), which took 5479 s in all:
-the Python tests, layout and extraction about 40 s, the spec rows of
-`signoff/dawnquad.toml` 5010 s and its faults 430 s after them, then
-`signoff/qdiv.toml` (spec 138 s, faults 5 s). Times are wall-clock seconds
-of one run (one corner, one sample), read from each run folder's files.
-Every ngspice run is one thread with eight runs on eight cores, so a run's
-wall time is its CPU time; the flow runs on two cores.
+The table is from the `.ci/run` of commit d2717d8 on a clean clone (8-core
+machine, empty HOME), which took 3206 s in all: the Python tests, layout
+and extraction about 20 s, the spec rows of `signoff/dawnquad.toml` 3004 s
+and its faults 183 s after them, and `signoff/qdiv.toml` beside it (spec
+109 s, faults 4 s). One other ngspice run, a quarter-rate `make quad-cosim`
+of one thread, was going on the same machine for the whole check. Times
+are wall-clock seconds of one run (one corner, one sample), from each run
+folder's command files to its log. Every ngspice run is one thread with
+eight runs on eight cores, so a run's wall time is its CPU time; the flow
+runs on two cores.
 
 | Bench | Runs | Seconds a run | CPU-s, all runs | What sets it |
 |---|---|---|---|---|
-| quarter | 24 (8 samples a corner) | 340 to 400 | about 9,000 | a 7-cycle run for qpre's DC differences, then the quad bench's runs at quarter rate, whose cycles are twice as long |
-| quad | 24 (8 samples a corner) | 243 to 297 | 6625 | XOR averages at three codes in both swap states and at two xofs codes, the shorted-input decisions, the comparator's thresholds at the picked ofs, dq_ctrl's searches and tracker in Verilator, a final run in both swap states |
-| settle | 6 | 817 to 856 | 5050 | block fits, then two 0.8 us model runs at 10 and 5 ps steps |
-| noise | 6 | 689 to 853 | 4660 | the model bench's fits, 32 charge kicks and .noise at 16 bias points of the oscillator, the pump and filter .noise, about 42 edge stages |
-| loop | 1 (typ, 245 MHz) | 4078 | 4078 | 0.5 us of the whole loop at 2.5 ps steps after a band search and three start runs, then the block fits and two model runs |
-| lock_short | 6 | 547 to 604 | 3430 | an oscillator fit with qdiv and bias, one start run, ten cycles of the whole loop |
-| startup | 6 | 439 to 513 | 2876 | fits of the oscillator, pump, filter, vmon and two trim codes, then 18.3 us of model |
-| model | 7 | 269 to 352 | 2262 | the band search, a 12 ns whole-IP run for the divider delay, detector runs |
-| spur | 6 | 294 to 346 | 1894 | the oscillator fit, an alignment run, four phase errors, 12 reference cycles at 5 ps steps |
-| divider | 3 | 572 to 629 | 1800 | up to 8 input frequencies at trim 31, then trim 63 |
-| flow | 1, on 2 cores | 873 | about 1750 | the stock OpenROAD flow from synthesis to a filled, routed layout and its report |
-| vco | 3 | 522 to 594 | 1667 | 16 bands by 5 control voltages, 3 ns each |
-| qdiv_trim | 3 | 374 to 423 | 1193 | 11 codes of 28 output cycles at 200 steps a cycle |
-| quarter_trim | 3 | 127 to 140 | about 400 | 11 codes of 25 input cycles at 25 steps a cycle |
-| band_temperature | 3 | 299 to 319 | 928 | 16 bands, then 20 points at -40 and 125 C |
-| quarter_duty | 24 (8 samples a corner) | 85 to 95 | about 2,200 | 49 quarter-rate cycles at 100 steps a cycle, 40 of them for obuf's coupling capacitors to settle |
-| duty | 24 (8 samples a corner) | 21 to 31 | 620 | 41 input cycles at 25 steps a cycle |
-| dead_zone | 3 | 175 to 185 | 540 | nine phase errors of 6.5 reference cycles |
-| logic | 1 | 15 | 15 | Verilator build and bench, Icarus reset test |
-| swing_reference | 3 | 4 to 5 | 14 | the bias block alone: an operating point, 3.2 us from pd falling at 1 ns steps, a loop-break .ac |
+| quad | 24 (8 samples a corner) | 151 to 168 | 3810 | XOR averages at three codes in both swap states and at two xofs codes, the shorted-input decisions, the comparator's thresholds at the picked ofs, dq_ctrl's searches and tracker in Verilator (built once for the check), a final run in both swap states |
+| quarter | 24 (8 samples a corner) | 145 to 175 | 3756 | a 7-cycle run for qpre's DC differences, then the quad bench's runs at quarter rate, whose cycles are twice as long |
+| loop | 1 (typ, 245 MHz) | 2782 | 2782 | 0.5 us of the whole loop at 2.5 ps steps (2468 s) after a band search and three start runs, then the block fits and two model runs |
+| settle | 6 | 416 to 472 | 2693 | block fits, then two 0.8 us model runs at 10 and 5 ps steps |
+| lock_short | 6 | 339 to 633 | 2446 | an oscillator fit with qdiv and bias, one start run, ten cycles of the whole loop; at typ and 250 MHz the same at quarter rate |
+| noise | 6 | 248 to 282 | 1603 | the model bench's fits, 32 charge kicks and .noise at 16 bias points of the oscillator, the pump and filter .noise, 20 detector and 24 divider edge cases |
+| startup | 6 | 218 to 249 | 1392 | fits of the oscillator, pump, filter, vmon and two trim codes, then 18.3 us of model and the rate change |
+| divider | 3 | 296 to 299 | 890 | five input frequencies at trim 31 with the quarter path on, then the swing with either bank full |
+| quarter_duty | 24 (8 samples a corner) | 29 to 42 | 851 | 49 quarter-rate cycles, 40 of them for obuf's coupling capacitors to settle |
+| flow | 1, on 2 cores | 678 | about 1360 | the stock OpenROAD flow from synthesis to a filled, routed layout and its report |
+| vco | 3 | 138 to 165 | 463 | 16 bands by 3 control voltages, 3 ns each |
+| qdiv_trim | 3 | 142 to 151 | 443 | 11 codes of 28 output cycles at 100 steps a cycle |
+| duty | 24 (8 samples a corner) | 14 to 19 | 403 | 41 output cycles at 25 steps an input cycle |
+| spur | 6 | 54 to 69 | 358 | an alignment run, four phase errors, 12 reference cycles at 5 ps steps, after the shared oscillator fit |
+| band_temperature | 3 | 104 to 114 | 329 | 16 bands, then 20 points at -40 and 125 C |
+| model | 7 | 27 to 125 | 305 | the band search, tuning points, pump, detector, filter and divider chain, most of them shared with the benches above |
+| dead_zone | 3 | 61 to 64 | 186 | nine phase errors of 6.5 reference cycles |
+| quarter_trim | 3 | 50 to 53 | 154 | 11 codes of 25 input cycles at 25 steps a cycle |
+| logic | 1 | 8 | 8 | Verilator build and bench, Icarus reset test |
+| swing_reference | 3 | 2 | 5 | the bias block alone: an operating point, 3.2 us from pd falling at 1 ns steps, a loop-break .ac |
 
-The rows add up to about 39,400 CPU-s, 4925 s over eight cores, against
-the 5010 s that the rows took, so the check is set by the total CPU.
+The rows add up to about 24,200 CPU-s, 3030 s over eight cores, against
+the 3004 s that the rows took. The whole-loop run alone took 2782 s, so the
+check is now set by that one run as much as by the total. Where a fit is
+shared, the first bench to reach it carries its time, so model, spur and
+noise show less than their own work.
 
-The quarter-rate rows came after that run. Their figures are from
-`signoff sim` runs on this machine at a load of 8 to 10 (quarter, quarter_duty
-and quarter_trim above), and they add about 13,200 CPU-s with the rest:
-lock_short's quarter-rate power run at typ and 250 MHz (about 460), the
-startup model's rate change (about 50 a run, 300), and the flow of the
-larger controller (about 450). The whole check then comes to about
-52,600 CPU-s, 6600 s over eight cores, and with the faults and qdiv's
-configuration about 7100 s, 118 minutes, on this machine. At the 1.75 times
-above that is about 4060 s, 68 minutes, on the machine of 829d65c, within
-the 75-minute aim there.
+The block fits that several benches make at a corner run once
+(Behavioural model above), dq_ctrl's harness for quad and quarter is built
+once, the noise bench no longer solves the released level of CMOS edge
+stages that it does not use, the vco bench takes three control voltages a
+band in place of five (the rows read only each band's ends), qdiv_trim
+takes 100 steps a cycle in place of 200 (every skew within 0.0008 degree
+of the finer run at typ), and the divider sweep stops one step past each
+row. Tried and not kept: chaining the quad bench's clock runs in one
+transient, and a 100 ps step ceiling in its comparator runs, which moved
+the threshold searches by a whole step in three of six samples and saved
+a tenth of the bench (`doc/failures.rst`).
 
-This machine ran slower than the one that took 3740 s for the `.ci/run` of
-829d65c. The benches whose blocks did not change take about 1.75 times
-their CPU-s there (vco 1667 against 950, dead_zone 540 against 304), so
-this check would take about 3130 s, 52 minutes, on that machine. On this
-one it took 91 minutes, within CI's 120.
-
-The quad bench took 9579 CPU-s in the run of 829d65c, before the work on
-the crossings changed it. Its comparator searches now run on a deck of qed
-and bias alone, and the two threshold searches at ofs 16, which gave only
-the comparator's offset before its trim, are no longer run. At typ on this
-machine 8 samples took 2038 CPU-s in a `signoff sim` at a load of about 7,
-against 4656 for the old bench measured earlier on the same machine, and in
-this run the bench took 6625 CPU-s, about 3790 on the
-machine of 829d65c, 0.40 of its old cost. The bias block that duty, quad,
-divider and qdiv_trim now carry in place of ideal current sources makes
-each of their decks about 1.5 times dearer. The swing_reference bench adds
-about 15 CPU-s.
+The previous check, of b09584a, took 7756 s on the machine of that
+session, and the project's CI stopped it at its 7200 s limit. The
+benches whose blocks and decks did not change ran 2.1 to 2.6 times as
+fast here as there (dead_zone 186 against 488 CPU-s, band_temperature 329
+against 825, quarter_duty 851 against 1949, duty 403 against 860), and the
+whole-loop run 1.8 times. At about two times, this check would take about
+6000 s, 100 minutes, on that machine, within CI's 120 but not within the
+75-minute aim. Against the machine that took 3740 s for 829d65c, dead_zone
+(304 CPU-s there) puts this one 1.6 times faster, which gives about 87
+minutes there, and the whole-loop run alone about 75. The 75-minute aim
+on the slower machine is therefore not met: the loop run sets a floor
+near it, and the rest of the check would need about a quarter less again.
 
 ## Layout of the repository
 
