@@ -440,12 +440,17 @@ table says so, and the part stands in ``signoff/pending``.
        ``quarter`` bench at every corner, 8 samples, extracted qdiv: worst
        trimmed error 0.418, 0.349 and 0.349 degree at typ, slow and fast.
        The closed quarter-rate trim on transistors (``make quad-cosim
-       RATE=quarter``, typ sample 1) was not run to its end: stopped after
-       93 minutes of one core on a loaded machine, it had reached 8.55 of
-       its 11.83 us, with rate high from 7.57 us and the quarter-rate
-       search under way, so no final code or sweep is recorded. Its first
-       start stopped at 109 ns with a timestep too small
-       (doc/failures.rst).
+       RATE=quarter``, typ sample 1, extracted qdiv, circuits of b09584a,
+       which d2717d8 keeps, ``runs/quad_cosim_quarter.csv``) ran its 11.83 us
+       to the end in 7274 s of one core, beside a whole check for most of it:
+       CTRL.rate written during start-up, the quarter-rate searches from 7.37
+       us, tracking from 10.22 us. dq_ctrl ended at qtrim 4 (ofs 22, xofs 17,
+       err_trim 0), and the sweep of the same sample crosses quadrature at
+       3.505, within one step; the skew at code 4 is 0.121 and 0.156 degree in
+       the two swap states, and 0.011 degree at the end of the closed run. The
+       quarter bench's Verilator searches picked the same codes for that
+       sample (trimmed error 0.159 degree). An earlier start stopped at 109 ns
+       with a timestep too small (doc/failures.rst).
    * - R39
      - The oscillator's noise aim of -112 dBc/Hz at 1 MHz misses at slow
        with the levers first listed. The varactor bias network alone gives

@@ -68,6 +68,7 @@ new trim done at every corner (startup bench, model).
 | quadrature error after trim (deg) | at most 2.0 (stretch 1.0) | 0.552 | 0.453 | 0.428 | quad, extracted |
 | quadrature error before trim (deg) | reported | 1.089 | 0.754 | 1.224 | quad, extracted |
 | trim closed on transistors: final code against the sweep's quadrature code | within one step | -11 against -11.31 (0.076 deg) | | | quad-cosim (`make quad-cosim`, outside CI, sample 1, run before the divider and pump mends), extracted |
+| quarter rate: trim closed on transistors, final qtrim against the sweep's quadrature code | within one step | 4 against 3.505 (0.156 deg) | | | quad-cosim (`make quad-cosim RATE=quarter`, outside CI, sample 1), extracted |
 | lowest duty cycle of I and Q (%) | at least 48 | 49.33 | 49.01 | 49.45 | duty, extracted |
 | highest duty cycle of I and Q (%) | at most 52 | 51.12 | 51.68 | 51.00 | duty, extracted |
 | smallest swing at the lane loads, trim at zero (mVppd) | at least 600 | 957.3 | 673.2 | 1086.6 | duty, extracted |
@@ -434,7 +435,7 @@ OPEN means that everything that failed is on the pending list,
 | `make plots` | redraws the tuning curves, the lock transient and the phase noise from the whole `signoff run`'s tables where they exist, else from fresh runs, and prints what it read |
 | `make startup-cases` | start-up model cases at slow and 240 MHz with fb 0.2 and 0.8 period from the reference at the close, into `runs/startup_cases.csv` (outside CI) |
 | `make quad-cosim` | dq_ctrl through d_cosim around the extracted qdiv and the transistor div2, qpre, obuf, qed and bias at typ, one mismatch sample, then a skew sweep around its final code, into `runs/quad_cosim.csv` (outside CI, about 65 minutes of one core) |
-| `make quad-cosim RATE=quarter` | the same at quarter rate: CTRL.rate is written during start-up, the run follows the search that the rate change starts on div2's quarter-rate buffers, qpre and obuf's quarter-rate pairs, and the sweep moves qtrim, into `runs/quad_cosim_quarter.csv` (outside CI; not yet run to its end, which at the pace seen needs several hours of one core) |
+| `make quad-cosim RATE=quarter` | the same at quarter rate: CTRL.rate is written during start-up, the run follows the search that the rate change starts on div2's quarter-rate buffers, qpre and obuf's quarter-rate pairs, and the sweep moves qtrim, into `runs/quad_cosim_quarter.csv` (outside CI, about 2 hours of one core) |
 | `make noise-check` | the noise budget's one check: the free-running oscillator with seeded noise sources sized from .noise, its edge jitter against the impulse sensitivity's prediction, into `runs/noise_check.csv` (outside CI, about 15 minutes of one core) |
 | `make crossings` | each block's shortest bench once at the four crossings of supply, temperature and passives in `crossings/crossings.toml`, into `runs/crossings.csv` (outside CI, about 17,700 CPU-s for every bench and crossing with the quarter-rate benches, two runs side by side unless `-j` says more) |
 
