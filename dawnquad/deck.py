@@ -71,7 +71,7 @@ class Corner:
         deck.write_text(f"* dawnquad {name} at {self.name}\n{self.header}\n{self.netlist}\n"
                         f".include {TOP}\n.include {LANE_LOAD}\n{OPTIONS}\n{body}\n.end\n")
         if shared:
-            status = self._shared(name, body, outputs)
+            status = self._shared(name, body, outputs, deck, log)
         else:
             status = self._ngspice(deck, log)
         text = log.read_text(errors="replace")
@@ -87,29 +87,28 @@ class Corner:
             return subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder,
                                   stdout=handle, stderr=subprocess.STDOUT).returncode
 
-    def _shared(self, name, body, outputs):
-        """Run NAME.sp once for the check, or copy in the tables of the run of the same deck.
+    def _shared(self, name, body, outputs, deck, log):
+        """Run the deck once for the check, or copy in the tables of the run of the same deck.
 
         The key is the deck without its comment lines, which name the bench,
         and with the text of the two files that it includes. A run that
         failed leaves no entry, so the next bench runs it again.
         """
         with locked(shared_key(self, name, body)) as entry:
-            if not (entry / "done").exists():
-                status = self._ngspice(self.folder / f"{name}.sp", self.folder / f"{name}.log")
+            first = filled_by(entry)
+            if first is None:
+                status = self._ngspice(deck, log)
                 if status != 0 or not all((self.folder / output).exists() for output in outputs):
                     return status
                 entry.mkdir(exist_ok=True)
-                for output in outputs + [f"{name}.log"]:
+                for output in outputs + [log.name]:
                     shutil.copyfile(self.folder / output, entry / output)
-                (entry / "done").write_text(f"{self.folder / name}.sp\n")
+                mark_filled(entry, deck)
                 return status
-            first = (entry / "done").read_text().strip()
             for output in outputs:
                 shutil.copyfile(entry / output, self.folder / output)
-            text = (entry / f"{name}.log").read_text(errors="replace")
-            (self.folder / f"{name}.log").write_text(
-                f"* shared run: the same deck ran as {first} in this check, and its log follows\n{text}")
+            text = (entry / log.name).read_text(errors="replace")
+            log.write_text(f"* shared run: the same deck ran as {first} in this check, and its log follows\n{text}")
             return 0
 
 
@@ -123,6 +122,17 @@ def locked(key):
     with open(SHARED / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         yield SHARED / key
+
+
+def filled_by(entry):
+    """Where the run that filled a shared entry worked, or None while the entry is not filled."""
+    done = entry / "done"
+    return done.read_text().strip() if done.exists() else None
+
+
+def mark_filled(entry, origin):
+    """Mark a shared entry filled, by the run at origin; the entry's folder exists by then."""
+    (entry / "done").write_text(f"{origin}\n")
 
 
 def written(body):

@@ -10,7 +10,7 @@ import numpy as np
 
 from dawnquad import quadrature as qd
 from dawnquad import waveform as wf
-from dawnquad.deck import CONTROL, BenchError, locked
+from dawnquad.deck import CONTROL, BenchError, filled_by, locked, mark_filled
 from dawnquad.logic import TB, run as build_step, sources
 
 # The lanes start at obuf's common mode at both rates, so that qed's input
@@ -405,13 +405,13 @@ def build(folder):
         digest.update(path.read_bytes())
     with locked(f"quad_harness_{digest.hexdigest()[:32]}") as entry:
         program = entry / "verilator" / "quad_harness"
-        if (entry / "done").exists():
-            first = (entry / "done").read_text().strip()
+        first = filled_by(entry)
+        if first is not None:
             (folder / "harness_build.log").write_text(f"shared build: {program}, built by the run in {first}\n")
             return program
         entry.mkdir(exist_ok=True)
         build_step(command(entry / "verilator"), folder, "harness_build.log")
-        (entry / "done").write_text(f"{folder}\n")
+        mark_filled(entry, folder)
         return program
 
 
