@@ -98,7 +98,7 @@ save far_i_p far_i_n far_q_p far_q_n
 * 0.002 degree within 12 cycles, and the post script measures over cycles
 * 15 to 27. At typ every code's skew lay within 0.0008 degree, and the
 * step and range within 0.0008, of the same run at 200 steps a cycle, in
-* half the time.
+* half the time (signoff sim of this bench both ways, extracted qdiv).
 foreach code -31 -16 -8 -4 -1 0 1 4 8 16 31
   let magnitude = abs($code)
   let bit5 = $code gt 0

@@ -119,9 +119,11 @@ samples (ofs 3 to 23) and all 8 of the crossings run (ofs 11 to 22).
 The quad bench starts the lanes at obuf's common mode at both rates, so
 that qed's input coupling holds no difference at the start. Its XOR
 averages then lie within 0.7 mV of a run settled for 48 cycles, against up
-to 2.3 mV from the latches' static state. With the plant closer to the
-settled detector, typ sample 2 picks code 6 and trims to 0.552 degree,
-where the earlier start picked 4 and 0.007 degree: the detector's own null
+to 2.3 mV from the latches' static state (typ and slow, samples 1 and 2, a
+study script around the bench's own functions, extracted qdiv). With the
+plant closer to the settled detector, typ sample 2 picks code 6 and trims
+to 0.552 degree in the check of d2717d8, where the earlier start picked 4
+and 0.007 degree (signoff sim of the quad bench at typ, extracted): the detector's own null
 at that sample lies about two codes from quadrature, which the unsettled
 averages had hidden (`doc/failures.rst`).
 
@@ -501,7 +503,7 @@ once, the noise bench no longer solves the released level of CMOS edge
 stages that it does not use, the vco bench takes three control voltages a
 band in place of five (the rows read only each band's ends), qdiv_trim
 takes 100 steps a cycle in place of 200 (every skew within 0.0008 degree
-of the finer run at typ), and the divider sweep stops one step past each
+of the finer run, signoff sim of the bench both ways at typ, extracted), and the divider sweep stops one step past each
 row. Tried and not kept: chaining the quad bench's clock runs in one
 transient, and a 100 ps step ceiling in its comparator runs, which moved
 the threshold searches by a whole step in three of six samples and saved
