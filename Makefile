@@ -50,7 +50,7 @@ quad-cosim: extract
 # each block's shortest bench once at the crossings of supply, temperature
 # and passives (crossings/crossings.toml), outside CI, into runs/crossings.csv
 .PHONY: crossings
-crossings: extract
+crossings: extract harness
 	$(PYTHON) -m dawnquad.crossings run --folder build/crossings --csv runs/crossings.csv
 
 # the noise budget's one check, outside CI: a free-running oscillator with
@@ -84,13 +84,20 @@ extract: layout
 layout-picture: layout
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/qdiv.gds doc/qdiv_layout.png
 
+# dq_ctrl's harness for the quad and quarter benches, compiled before the check
+HARNESS := build/harness/verilator/quad_harness
+
+.PHONY: harness
+harness: $(HARNESS)
+
+$(HARNESS): $(wildcard rtl/*.sv) tb/quad_harness.cpp $(wildcard tb/*.h)
+	$(PYTHON) -m dawnquad.quad build
+
 # every configuration, whole and side by side; the whole IP's streams its
-# output, and each other one's log is printed once it ends. The block fits
-# that benches share start afresh for each check.
+# output, and each other one's log is printed once it ends
 OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
-signoff: extract
-	rm -rf build/shared_runs
+signoff: extract harness
 	@status=0; pids=""; \
 	for config in $(OTHER_CONFIGS); do \
 		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \

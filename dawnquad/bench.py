@@ -82,7 +82,7 @@ wrdata point{k}.txt tank v(ref_buf)
             + kick("", vdd)
             + CONTROL
             + "\n".join(runs) + "\nwrdata sweep.txt v(ref)\n.endc")
-    corner.run("sweep", body, ["time"], shared=True)
+    corner.run("sweep", body, ["time"])
     frequencies = []
     delay = None
     for k in range(len(points)):
@@ -167,7 +167,7 @@ def preset(corner, target):
     """
     vdd = corner.vdd
     band, volts, around, gain, delay = band_fit(corner, target)
-    held = corner.run("hold", loop_body(corner, "hold", band, vdd / 2, [], 6e-9, hold=1), COLUMNS, shared=True)
+    held = corner.run("hold", loop_body(corner, "hold", band, vdd / 2, [], 6e-9, hold=1), COLUMNS)
     shift = wf.frequency(held["time"], held["tank"], 0.0, start=2e-9) - around[1]
     vctrl = solve(volts, around, target - shift, vdd)
     return band, vctrl, gain, delay, shift

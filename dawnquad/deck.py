@@ -1,13 +1,9 @@
 """Deck running for the command benches: the corner's header and blocks, ngspice, its table."""
 
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import sys
-from contextlib import contextmanager
 from pathlib import Path
 
 from dawnquad import waveform as wf
@@ -15,11 +11,6 @@ from dawnquad import waveform as wf
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "dawnquad.sp"
 LANE_LOAD = ROOT / "benches" / "lane_load.sp"
-# Block fits that several benches make at the same corner (the band search,
-# the hold run, the tuning points, pump, detector, filter and divider chain)
-# run once in a check: the first bench to reach one runs it, and a bench
-# that reaches the same deck later takes its tables from here.
-SHARED = ROOT / "build" / "shared_runs"
 
 STEP = 2.5e-12
 REFERENCE_EDGE = 80e-12
@@ -54,26 +45,19 @@ class Corner:
             raise BenchError(f"{missing.args[0]} is not set") from None
         self.name = environ.get("SIGNOFF_CORNER", "corner")
 
-    def run(self, name, body, columns, shared=False):
-        """Write header, blocks and body as NAME.sp, run ngspice, read NAME.txt.
-
-        A shared run is a block fit that other benches make at the same
-        corner: where the same deck has run in this check, its tables and
-        log are copied in and ngspice does not run again.
-        """
+    def run(self, name, body, columns):
+        """Write header, blocks and body as NAME.sp, run ngspice, read NAME.txt."""
         deck = self.folder / f"{name}.sp"
         table = self.folder / f"{name}.txt"
         log = self.folder / f"{name}.log"
-        outputs = [table.name] + [found for found in written(body) if found != table.name]
-        for output in outputs:
+        for output in [table.name] + written(body):
             if (self.folder / output).exists():
                 (self.folder / output).unlink()
         deck.write_text(f"* dawnquad {name} at {self.name}\n{self.header}\n{self.netlist}\n"
                         f".include {TOP}\n.include {LANE_LOAD}\n{OPTIONS}\n{body}\n.end\n")
-        if shared:
-            status = self._shared(name, body, outputs, deck, log)
-        else:
-            status = self._ngspice(deck, log)
+        with open(log, "w") as handle:
+            status = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder,
+                                    stdout=handle, stderr=subprocess.STDOUT).returncode
         text = log.read_text(errors="replace")
         for marker in ("Error", "error:", "Timestep too small", "aborted"):
             if marker in text:
@@ -82,74 +66,10 @@ class Corner:
             raise BenchError(f"{name}: ngspice exited {status} without {table.name}, see {log}")
         return wf.read_table(table, columns)
 
-    def _ngspice(self, deck, log):
-        with open(log, "w") as handle:
-            return subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder,
-                                  stdout=handle, stderr=subprocess.STDOUT).returncode
-
-    def _shared(self, name, body, outputs, deck, log):
-        """Run the deck once for the check, or copy in the tables of the run of the same deck.
-
-        The key is the deck without its comment lines, which name the bench,
-        and with the text of the two files that it includes. A run that
-        failed leaves no entry, so the next bench runs it again.
-        """
-        with locked(shared_key(self, name, body)) as entry:
-            first = filled_by(entry)
-            if first is None:
-                status = self._ngspice(deck, log)
-                if status != 0 or not all((self.folder / output).exists() for output in outputs):
-                    return status
-                entry.mkdir(exist_ok=True)
-                for output in outputs + [log.name]:
-                    shutil.copyfile(self.folder / output, entry / output)
-                mark_filled(entry, deck)
-                return status
-            for output in outputs:
-                shutil.copyfile(entry / output, self.folder / output)
-            text = (entry / log.name).read_text(errors="replace")
-            log.write_text(f"* shared run: the same deck ran as {first} in this check, and its log follows\n{text}")
-            return 0
-
-
-@contextmanager
-def locked(key):
-    """The folder of a shared result, SHARED/KEY, held by this process alone until the block ends.
-
-    The folder itself is made only by the one that fills it.
-    """
-    SHARED.mkdir(parents=True, exist_ok=True)
-    with open(SHARED / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        yield SHARED / key
-
-
-def filled_by(entry):
-    """Where the run that filled a shared entry worked, or None while the entry is not filled."""
-    done = entry / "done"
-    return done.read_text().strip() if done.exists() else None
-
-
-def mark_filled(entry, origin):
-    """Mark a shared entry filled, by the run at origin; the entry's folder exists by then."""
-    (entry / "done").write_text(f"{origin}\n")
-
 
 def written(body):
     """The files that a deck's wrdata lines write, in order."""
     return list(dict.fromkeys(re.findall(r"(?m)^\s*wrdata\s+(\S+)", body)))
-
-
-def shared_key(corner, name, body):
-    """Digest of what sets a shared run's result: name, header, blocks, included files and body, less comments."""
-    def bare(text):
-        return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
-    digest = hashlib.sha256()
-    for part in (name, bare(corner.header), bare(corner.netlist), TOP.read_text(), LANE_LOAD.read_text(), OPTIONS,
-                 body):
-        digest.update(part.encode())
-        digest.update(b"\0")
-    return digest.hexdigest()[:32]
 
 
 def levels(vdd, band, hold=0, trim=0, ofs=16, rate=0, qtrim=0):

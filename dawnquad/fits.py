@@ -163,7 +163,7 @@ def pump_currents(corner, vctrl):
             + top_wires("vctrl", "up", "dn")
             + control(f"alter vup dc={vdd:g}", sweep, "wrdata pump_up.txt i(vvctrl)",
                       "alter vup dc=0", f"alter vdn dc={vdd:g}", sweep, "wrdata pump.txt i(vvctrl)"))
-    down = corner.run("pump", body, ["v-sweep", "i(vvctrl)"], shared=True)
+    down = corner.run("pump", body, ["v-sweep", "i(vvctrl)"])
     up = wf.read_table(corner.folder / "pump_up.txt", ["v-sweep", "i(vvctrl)"])
     icp_up = float(np.interp(vctrl, up["v-sweep"], up["i(vvctrl)"]))
     icp_down = -float(np.interp(vctrl, down["v-sweep"], down["i(vvctrl)"]))
@@ -298,7 +298,7 @@ def filter_fit(corner, band, vctrl):
             + instance(corner, "xvmon", "vmon") + instance(corner, "xvco", "vco") + instance(corner, "xcoil", "coil")
             + top_wires("vctrl")
             + control("ac dec 20 10k 10g", *probes, f"wrdata filter.txt {' '.join(columns[1:])}"))
-    table = corner.run("filter", body, columns, shared=True)
+    table = corner.run("filter", body, columns)
     frequency = table["frequency"]
     admittance = table["yr"] + 1j * table["yi"]
     inside = frequency <= FILTER_TOP
@@ -402,7 +402,7 @@ def divider_delay(corner, band):
             "let q3 = v(xdut.xdiv8.q3)", "let fb = v(fb)"]
     body = body.replace(saved, f"save {SAVED} {' '.join(nodes.values())}\n")
     body = body.replace(".endc", "\n".join(lets) + f"\nwrdata {name}_nodes.txt tank div_i slave d2 q1 q2 q3 fb\n.endc")
-    corner.run(name, body, COLUMNS, shared=True)
+    corner.run(name, body, COLUMNS)
     table = wf.read_table(corner.folder / f"{name}_nodes.txt", ["time"] + [node for node, _ in CHAIN])
     time = table["time"]
     waves = [(time, table[node], level * vdd) for node, level in CHAIN]

@@ -1,7 +1,6 @@
 """Quadrature error before and after the trim that dq_ctrl picks: the quad bench."""
 
 import argparse
-import hashlib
 import re
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ import numpy as np
 
 from dawnquad import quadrature as qd
 from dawnquad import waveform as wf
-from dawnquad.deck import CONTROL, BenchError, filled_by, locked, mark_filled
+from dawnquad.deck import CONTROL, ROOT, BenchError
 from dawnquad.logic import TB, run as build_step, sources
 
 # The lanes start at obuf's common mode at both rates, so that qed's input
@@ -387,32 +386,33 @@ def final(corner, divider, code, ofs, xofs, name="final", rate="half", coupling=
     return found
 
 
+HARNESS = ROOT / "build" / "harness" / "verilator" / "quad_harness"
+
+
 def build(folder):
-    """dq_ctrl with the quad harness, built once in a check for every run of the same sources.
+    """dq_ctrl with the quad harness, compiled by Verilator into FOLDER/verilator/quad_harness."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    build_step(["verilator", "--cc", "--exe", "--build", "-j", "1", "-Wall", "--top-module", "dq_ctrl",
+                "--Mdir", str(folder / "verilator"), "-o", "quad_harness",
+                "-CFLAGS", f"-O0 -std=c++17 -I{TB}", *sources(), str(TB / "quad_harness.cpp")],
+               folder, "harness_build.log")
+    return folder / "verilator" / "quad_harness"
 
-    The key is the text of the RTL, the harness and the bench's headers, and
-    the command; the first run builds, and the others take its program.
-    """
-    compiled = [Path(path) for path in sources()] + [TB / "quad_harness.cpp"]
 
-    def command(build_folder):
-        return ["verilator", "--cc", "--exe", "--build", "-j", "1", "-Wall", "--top-module", "dq_ctrl",
-                "--Mdir", str(build_folder), "-o", "quad_harness", "-CFLAGS", f"-O0 -std=c++17 -I{TB}",
-                *map(str, compiled)]
+def built_harness(program=HARNESS):
+    """The harness that `make harness` compiled before the check, newer than every source it was built from."""
+    if not program.exists():
+        raise BenchError(f"no quad harness at {program}: build it with `make harness` before the bench")
+    stale = [path for path in harness_sources() if path.stat().st_mtime > program.stat().st_mtime]
+    if stale:
+        raise BenchError(f"the quad harness at {program} is older than {stale[0].name}: build it again with "
+                         "`make harness`")
+    return program
 
-    digest = hashlib.sha256(" ".join(command("")).encode())
-    for path in compiled + sorted(TB.glob("*.h")):
-        digest.update(path.read_bytes())
-    with locked(f"quad_harness_{digest.hexdigest()[:32]}") as entry:
-        program = entry / "verilator" / "quad_harness"
-        first = filled_by(entry)
-        if first is not None:
-            (folder / "harness_build.log").write_text(f"shared build: {program}, built by the run in {first}\n")
-            return program
-        entry.mkdir(exist_ok=True)
-        build_step(command(entry / "verilator"), folder, "harness_build.log")
-        mark_filled(entry, folder)
-        return program
+
+def harness_sources():
+    return [Path(path) for path in sources()] + [TB / "quad_harness.cpp"] + sorted(TB.glob("*.h"))
 
 
 def write_plant(corner, path, measured, thresholds_at=None, rate="half"):
@@ -472,7 +472,7 @@ def search(corner, harness_path, measured, at_ofs, suffix="", rate="half"):
 
 
 def quad(corner, divider=True, rate="half"):
-    harness_path = build(corner.folder)
+    harness_path = built_harness()
     coupling = qd.coupling_offsets(corner) if rate == "quarter" else None
     measured = clock_fit(corner, divider, rate, coupling)
     common = measured["common"]
@@ -548,6 +548,15 @@ def report(measured, ofs, trimmed, picked, confirmed):
 
 
 def main(argv=None):
+    if argv is None:
+        argv = sys.argv[1:]
+    if argv[:1] == ["build"]:
+        try:
+            print(build(HARNESS.parent.parent))
+        except BenchError as error:
+            print(f"harness build failed: {error}", file=sys.stderr)
+            return 1
+        return 0
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--unloaded", action="store_true",
                         help="leave out div2 with its dummy and buffers, qpre and div8's first stage (half rate only)")

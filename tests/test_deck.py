@@ -1,4 +1,4 @@
-"""Shared block-fit runs: one ngspice run a deck in a check, its tables copied to every bench that asks again."""
+"""Deck running: the corner's deck written, ngspice run in the bench's own folder, its tables read."""
 
 import os
 import stat
@@ -33,7 +33,6 @@ def fake(tmp_path, monkeypatch):
     ngspice.write_text(FAKE_NGSPICE)
     ngspice.chmod(ngspice.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setattr(deck, "SHARED", tmp_path / "shared")
     return tools / "runs"
 
 
@@ -55,48 +54,34 @@ def runs(counter):
     return counter.read_text().splitlines() if counter.exists() else []
 
 
-def test_a_shared_deck_runs_once_and_every_bench_gets_its_tables(tmp_path, fake):
+def test_every_bench_runs_its_own_deck(tmp_path, fake):
     model, noise = corner(tmp_path, "model"), corner(tmp_path, "noise")
-    first = model.run("fit", BODY, ["time", "v(out)"], shared=True)
-    second = noise.run("fit", BODY, ["time", "v(out)"], shared=True)
-    assert len(runs(fake)) == 1
+    first = model.run("fit", BODY, ["time", "v(out)"])
+    second = noise.run("fit", BODY, ["time", "v(out)"])
+    assert runs(fake) == [str(model.folder / "fit.sp"), str(noise.folder / "fit.sp")]
     assert list(second["v(out)"]) == list(first["v(out)"])
-    assert (noise.folder / "extra.txt").read_text() == (model.folder / "extra.txt").read_text()
-    log = (noise.folder / "fit.log").read_text()
-    assert log.startswith(f"* shared run: the same deck ran as {model.folder / 'fit'}.sp")
-    assert "done" in log
-    # the bench's own deck is still written
-    assert (noise.folder / "fit.sp").exists()
+    assert (noise.folder / "extra.txt").exists()
+    assert "done" in (noise.folder / "fit.log").read_text()
 
 
-def test_another_body_or_name_runs_again(tmp_path, fake):
-    model, noise = corner(tmp_path, "model"), corner(tmp_path, "noise")
-    model.run("fit", BODY, ["time", "v(out)"], shared=True)
-    noise.run("fit", BODY.replace("1n", "2n"), ["time", "v(out)"], shared=True)
-    noise.run("other", BODY.replace("fit.txt", "other.txt"), ["time", "v(out)"], shared=True)
-    assert len(runs(fake)) == 3
-
-
-def test_a_run_that_is_not_shared_always_runs(tmp_path, fake):
+def test_the_same_deck_runs_again_in_the_same_folder(tmp_path, fake):
     model = corner(tmp_path, "model")
     model.run("fit", BODY, ["time", "v(out)"])
     model.run("fit", BODY, ["time", "v(out)"])
     assert len(runs(fake)) == 2
 
 
-def test_a_failed_shared_run_leaves_no_entry(tmp_path, fake):
-    model, noise = corner(tmp_path, "model"), corner(tmp_path, "noise")
+def test_a_failed_run_raises(tmp_path, fake):
+    model = corner(tmp_path, "model")
     failing = BODY.replace("tran", "* fail here\ntran")
     with pytest.raises(BenchError):
-        model.run("fit", failing, ["time", "v(out)"], shared=True)
-    with pytest.raises(BenchError):
-        noise.run("fit", failing, ["time", "v(out)"], shared=True)
-    assert len(runs(fake)) == 2
+        model.run("fit", failing, ["time", "v(out)"])
+    assert len(runs(fake)) == 1
 
 
 def test_a_stale_table_from_an_earlier_run_is_removed(tmp_path, fake):
-    model, noise = corner(tmp_path, "model"), corner(tmp_path, "noise")
-    model.run("fit", BODY, ["time", "v(out)"], shared=True)
-    (noise.folder / "extra.txt").write_text("stale")
-    noise.run("fit", BODY, ["time", "v(out)"], shared=True)
-    assert (noise.folder / "extra.txt").read_text() != "stale"
+    model = corner(tmp_path, "model")
+    (model.folder / "extra.txt").write_text("stale")
+    (model.folder / "fit.txt").write_text("stale")
+    model.run("fit", BODY, ["time", "v(out)"])
+    assert (model.folder / "extra.txt").read_text() != "stale"

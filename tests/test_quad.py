@@ -1,9 +1,10 @@
+import os
 import re
 
 import numpy as np
 import pytest
 
-from dawnquad import deck, quad
+from dawnquad import quad
 from dawnquad import waveform as wf
 from dawnquad.deck import BenchError
 
@@ -402,18 +403,26 @@ def test_harness_figures_refuse_a_missing_or_repeated_name():
 @pytest.fixture(scope="module")
 def harness(tmp_path_factory):
     folder = tmp_path_factory.mktemp("harness")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(deck, "SHARED", tmp_path_factory.mktemp("shared"))
-        return quad.build(folder), folder
+    return quad.build(folder), folder
 
 
-def test_the_harness_is_built_once_for_the_same_sources(harness, tmp_path, monkeypatch):
-    program, first = harness
-    monkeypatch.setattr(deck, "SHARED", program.parent.parent.parent)
-    again = quad.build(tmp_path)
-    assert again == program
-    assert (tmp_path / "harness_build.log").read_text().startswith("shared build:")
-    assert str(first) in (tmp_path / "harness_build.log").read_text()
+def test_the_bench_takes_the_harness_that_make_built(harness):
+    program, _ = harness
+    assert quad.built_harness(program) == program
+
+
+def test_a_missing_harness_names_the_make_target(tmp_path):
+    with pytest.raises(BenchError, match="make harness"):
+        quad.built_harness(tmp_path / "quad_harness")
+
+
+def test_a_harness_older_than_its_sources_is_refused(harness, tmp_path):
+    program = tmp_path / "quad_harness"
+    program.write_bytes(harness[0].read_bytes())
+    old = min(path.stat().st_mtime for path in quad.harness_sources()) - 10
+    os.utime(program, (old, old))
+    with pytest.raises(BenchError, match="older than"):
+        quad.built_harness(program)
 
 
 PER_CODE = 0.75e-3
