@@ -212,12 +212,10 @@ def detector_fit(corner, vctrl, icp_up, icp_down):
     """
     vdd = corner.vdd
     period = 1.0 / corner.fref
-    probe = corner.run("align", detector_body(corner, vctrl, 0.0, [0.0] * 3, "align"), DETECTOR_COLUMNS,
-                       shared=True)
+    probe = corner.run("align", detector_body(corner, vctrl, 0.0, [0.0] * 3, "align"), DETECTOR_COLUMNS)
     skew = np.mean(_edge_skew(probe, vdd))
     offsets = [0.0] * (SETTLE_CYCLES + CHARGE_CYCLES) + [STEP_ERROR, -STEP_ERROR, 0.0]
-    table = corner.run("detector", detector_body(corner, vctrl, -skew, offsets, "detector"), DETECTOR_COLUMNS,
-                       shared=True)
+    table = corner.run("detector", detector_body(corner, vctrl, -skew, offsets, "detector"), DETECTOR_COLUMNS)
     time, current = table["time"], table["i(vvctrl)"]
     reference = wf.crossings(time, table["v(ref_buf)"], vdd / 2, "rise")
     feedback = wf.crossings(time, table["v(fb)"], vdd / 2, "rise")
