@@ -6,8 +6,9 @@ it, working concrete cases by hand and by small calculations. A second reading
 of the plan and the specification added four cases (R12 to R15), and the
 review of the first closed loop on transistors added R16 to R25, and the
 review of the controller, the model and the drawn divider added R26 to R34,
-and the review of the built specification and of the plan beyond it added
-R35 to R40. Each finding below names the failing case, how bad it is, what
+the review of the built specification and of the plan beyond it added
+R35 to R40, and the review after the quarter-rate phase set added R41 to
+R49. Each finding below names the failing case, how bad it is, what
 was done, and the test or run that covers it. Where that test belongs to a part that is not built yet, the
 table says so, and the part stands in ``signoff/pending``.
 
@@ -477,5 +478,109 @@ table says so, and the part stands in ``signoff/pending``.
      - Slice biases from a supply-independent reference, pushing printed at
        every corner with an aim of 20 MHz/V, and the datasheet's jitter per
        mV of supply noise. Not built yet.
-     - Not built yet: the vco bench's pushing figure and the datasheet's
-       supply section come with the oscillator's noise and layout work.
+     - The vco bench prints the pushing at every corner (row
+       supply_pushing_aim, a stretch row). The supply-independent slice
+       biases and the datasheet's jitter per mV of supply noise are not
+       built yet and come with the oscillator redesign.
+   * - R41
+     - Benches shared block fits through a file cache keyed by a digest of
+       the deck, so a bench's figures depended on which bench reached a
+       deck first, its CPU time in the budget was not its own, and a bench
+       run alone or under a fault took another path than in the check.
+     - breaks a project rule, misleads on the budget
+     - The cache is gone. Every bench runs the fits it needs, and dq_ctrl's
+       Verilator harness is compiled by ``make harness`` before the check,
+       like the extraction.
+     - tests/test_deck.py (every run is made, nothing is copied),
+       tests/test_quad.py (a missing or stale harness stops the bench and
+       names the target), and the README's CI budget table, taken from each
+       bench's own runs.
+   * - R42
+     - The check was bound by one run and by its total. The whole
+       transistor loop's 0.5 us run was a single ngspice process of about
+       2,500 CPU-s on the faster machine, and the whole check was 52 times
+       the dead_zone yardstick on the slower one.
+     - risks every landing
+     - The loop bench's phase-step response and its lock error run side by
+       side, each from its own preset, and the largest benches were cut to
+       the points that their rows read. Both figures are budgeted against
+       the yardstick: the longest run at most 22 times it, the whole check
+       at most 40 times.
+     - The README's CI budget table (every bench's CPU-s, the longest run,
+       the whole check's wall time and the yardstick on the machine that
+       ran it).
+   * - R43
+     - No bench checked the kit's safe operating area. With the coil's
+       centre tap at vdd the tank swings about vdd and reaches about 1.9 V
+       at fast, so the pair, the off band switches and the top varactor
+       slice exceed the lv MOS model card's 1.6 V on some terminal pairs.
+     - breaks the kit's device limits
+     - The soa bench counts every MOS terminal pair over the model card's
+       own limit at every corner, and lock_short counts the whole IP in
+       lock. The fix is the oscillator redesign (current source at the top,
+       switch nodes on the tank's common mode, slice biases from a
+       supply-independent reference, amplitude held near 1.0 V peak
+       differential). Not built yet.
+     - Rows safe_operating_area (soa bench) and safe_operating_area_in_lock
+       (lock_short), both in ``signoff/pending`` with their figures until
+       the oscillator redesign. tests/test_soa.py checks the counter.
+   * - R44
+     - At ss, 125 C, 1.14 V with bcs passives the lanes get 453.1 mVppd at
+       half rate and 596.7 at quarter rate, from headroom: obuf's tail node
+       under its Vdsat, the half-rate cascode putting its pair in triode,
+       and qdiv's pre-driver tails and clock devices short of 50 mV above
+       Vdsat.
+     - blocks the release
+     - qdiv drawn again with div2 on its own buffers and its pre-drivers off
+       at quarter rate, obuf without cascodes, the pre-driver and XOR tails
+       on diodes of their own. Not built yet.
+     - Not built yet: the crossings run at both rates comes with the output
+       chain work (case_crossings in ``signoff/pending``).
+   * - R45
+     - Biasing the varactor gates from the tank's common mode does nothing
+       for their stress, since they are AC-coupled, and would collapse the
+       slice stagger and move the lock point by 59 to 86 mV over
+       temperature.
+     - breaks vco_band_overlap and band_temperature
+     - Only the off switch nodes go to the common mode. The slice biases
+       stay staggered, on a supply-independent reference. Not built yet.
+     - Not built yet: the vco and band_temperature benches on the
+       redesigned oscillator. The soa bench already runs at both ends of
+       the control range.
+   * - R46
+     - Widening qdiv's pre-driver pair and adding div2's clock buffers load
+       qdiv's latch nodes by 20 to 27 %, which takes qdiv under
+       divider_max's 8.8 GHz.
+     - breaks divider_max
+     - The pre-driver pair stays at 16 um with a wider tail on its own
+       diode, and a deck copy must show qdiv_range and the chain before
+       qdiv is drawn again. Not built yet.
+     - Not built yet: qdiv_range and the divider bench on the redrawn qdiv
+       come with the output chain work.
+   * - R47
+     - Turning qdiv's pre-drivers off saves 4.2 mW, not about 5, and div2's
+       new buffers run at both rates, so the plan's power targets fail by
+       arithmetic.
+     - misleads on the power budget
+     - The swing reference's target is set again once every stage steers
+       fully at the hot crossing. Not built yet.
+     - Not built yet: lock_short's power at both rates on the output chain
+       work.
+   * - R48
+     - A soa run of the whole IP in lock at every corner would cost about
+       2,000 CPU-s and cover nothing that the oscillator's worst-swing runs
+       do not.
+     - costs the CI budget
+     - The soa bench runs only the oscillator with its loads at band 0 and
+       band 15, each at vctrl 0.3 V and vdd - 0.3 V, and lock_short counts
+       from its own transient with no extra run.
+     - Rows safe_operating_area and safe_operating_area_in_lock, and the
+       soa bench's CPU-s in the README's CI budget table.
+   * - R49
+     - The random jitter was never estimated at quarter rate, where the
+       lanes carry a near-sine with about half the slope at the crossings.
+     - unstated to the integrator
+     - The noise bench takes the quarter-rate chain's edge noise and prints
+       the jitter at quarter rate. Not built yet.
+     - Not built yet: row quarter_jitter in ``signoff/pending`` until the
+       output chain work.

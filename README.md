@@ -401,19 +401,13 @@ reset release to lock with the trim done. There the oscillator
 dividers, since the controller counts fb and lock time is read in
 microseconds.
 
-Several benches make the same block fits at a corner: the band search and
-the hold run (`loop`, `lock_short`, `model`, `noise`, `settle`, `spur`), the
-tuning points about the lock vctrl, and the pump, detector, filter and
-divider-chain runs. These decks run once in a check. `dawnquad/deck.py`
-keys each by its text, less comment lines, with the header, the blocks and
-the two files that it includes; the first bench to reach a deck runs it
-while later ones wait, and these copy in its tables and a log that names
-the run that made it. A failed run leaves nothing behind, so the next
-bench runs it again. The quad and quarter benches likewise build dq_ctrl's
-harness once for the check. `make signoff` empties `build/shared_runs`
-first. At typ and 240 MHz, `signoff sim` of model, noise, settle, spur and
-lock_short side by side gave the same figures as before and took 868 CPU-s
-against 1308 with each bench making its own fits.
+Every bench makes its own block fits, even where another bench runs the
+same deck at the same corner, so a bench run alone, a fault's rerun of one
+row and the check take the same path, and each bench's CPU time is its own.
+dq_ctrl's Verilator harness for the quad and quarter benches is a build
+step: `make harness` compiles it into `build/harness/`, and `make signoff`
+builds it with the extraction. A quad or quarter bench run without it stops
+with an error that names the target.
 
 ## Building and testing
 
@@ -431,6 +425,7 @@ OPEN means that everything that failed is on the pending list,
 |---|---|
 | `make` | runs the loop bench at the typical corner (the whole transistor loop, then the model's comparison) and prints its figures |
 | `make layout`, `make extract` | draw qdiv into `build/gds/qdiv.gds`, then extract it and merge its fingers for the benches (every signoff target does both first) |
+| `make harness` | compiles dq_ctrl's Verilator harness for the quad and quarter benches into `build/harness/` (every signoff target builds it first) |
 | `make layout-picture` | redraws `doc/qdiv_layout.png` from the GDS |
 | `make logic` | builds and runs the controller's Verilator bench and its Icarus reset test |
 | `make check` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
