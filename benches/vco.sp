@@ -1,4 +1,4 @@
-* vco tuning range, all bands over the pump's control range
+* vco tuning range, all bands over the pump's control range, and supply pushing at the lock point
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -39,6 +39,10 @@ set fmin_all = 1e3
 set fmax_all = 0
 set overlap = 1e3
 set coverage = 1e3
+
+* lock point search
+set lock_ghz = 7.84
+set lock_offset = 1e3
 foreach b3 0 1
 foreach b2 0 1
 foreach b1 0 1
@@ -86,6 +90,29 @@ foreach b0 0 1
         set fmax_all = "$&freq"
       end
     end
+
+* The loop locks where a band's curve crosses 7.84 GHz, found here by linear
+* interpolation between neighbouring control voltages. Of the bands that cross
+* it we take the one whose crossing is nearest the middle of the control
+* range (vsearch), as the band search would.
+    if $k > 0
+      let bracket = ($freq_prev - $lock_ghz)*(freq - $lock_ghz)
+      if bracket <= 0
+        let lock = $control_prev + ($lock_ghz - $freq_prev)*(control - $control_prev)/(freq - $freq_prev)
+        let offset = abs(lock - $supply/2)
+        if offset < $lock_offset
+          set lock_offset = "$&offset"
+          set lock_control = "$&lock"
+          set lock_band = $code
+          set lock_b3 = $b3
+          set lock_b2 = $b2
+          set lock_b1 = $b1
+          set lock_b0 = $b0
+        end
+      end
+    end
+    set freq_prev = "$&freq"
+    set control_prev = "$&control"
     destroy all
   end
 
@@ -117,5 +144,45 @@ echo "f_low_ghz = $fmin_all"
 echo "f_high_ghz = $fmax_all"
 echo "overlap_pct = $overlap"
 echo "coverage_steps = $coverage"
+
+* supply pushing, 30 mV either side of the corner's vdd
+* vdd moves as a parameter with a reset, so the tank's kick (.ic) follows the
+* supply as it would at a corner. Altering the vdd source alone leaves the kick
+* 30 mV off the new supply, which moved the pushing by more than half at typ.
+if $lock_offset < 1e3
+  foreach delta -0.03 0.03
+    let level = $supply + $delta
+    alterparam vdd = $&level
+    reset
+    alter vvctrl dc = $lock_control
+    let level = $lock_b3*($supply + $delta)
+    alter vband3 dc = $&level
+    let level = $lock_b2*($supply + $delta)
+    alter vband2 dc = $&level
+    let level = $lock_b1*($supply + $delta)
+    alter vband1 dc = $&level
+    let level = $lock_b0*($supply + $delta)
+    alter vband0 dc = $&level
+    tran 2.5p 3n 0 2.5p
+    let vd = v(tank_p) - v(tank_n)
+    meas tran tstart when vd=0 rise=6
+    meas tran tstop when vd=0 rise=18
+    let freq = 12/(tstop - tstart)/1e9
+    if $delta < 0
+      set freq_below = "$&freq"
+    else
+      set freq_above = "$&freq"
+    end
+    destroy all
+  end
+  let pushing = 1e3*($freq_above - $freq_below)/0.06
+  echo "pushing_band = $lock_band"
+  echo "pushing_vctrl_v = $lock_control"
+  echo "pushing_f_vdd_low_ghz = $freq_below"
+  echo "pushing_f_vdd_high_ghz = $freq_above"
+  echo "pushing_mhz_per_v = $&pushing"
+else
+  echo "no band crosses $lock_ghz GHz over the control range, so the pushing is not measured"
+end
 .endc
 .end
