@@ -23,6 +23,7 @@ import tomllib
 
 import numpy as np
 
+from dawnquad import soa
 from dawnquad import waveform as wf
 from dawnquad.deck import (CONTROL, OSCILLATOR, REFERENCE_EDGE, REFERENCE_IMPEDANCE, ROOT, SOURCE_EDGE, STEP,
                            BenchError, Corner, kick, levels, supplies)
@@ -42,6 +43,8 @@ SHORT_EARLY_START = 1.5e-9
 SHORT_EARLY_WINDOW = 0.5e-9
 PLACE_TOLERANCE = 10e-12
 SHORT_CYCLES = 10
+# the terminal-voltage window must start and end on the measured reference edges
+WINDOW_TOLERANCE = 1e-12
 BANDS = 16
 LIMITS = ROOT / "signoff" / "dawnquad.limits.toml"
 QUARTER_POWER = "lock_short.power_quarter_mw"
@@ -188,8 +191,11 @@ def reference_source(vdd, edges, period, stop, extend):
     return f"vsource source 0 pwl(0 0 {text})\n"
 
 
-def loop_body(corner, name, band, vctrl, edges, stop, hold=0, extend=False, rate=0):
+def loop_body(corner, name, band, vctrl, edges, stop, hold=0, extend=False, rate=0, saved=(), measures=""):
     """The whole IP with lane loads, started at vctrl with the detector cleared.
+
+    saved adds vectors to the save list, and measures adds control lines
+    after the run's table is written.
 
     The detector's reset loop has a balanced operating point with both hold
     nodes near vdd/2 and both outputs high, which a transient from that
@@ -213,11 +219,12 @@ def loop_body(corner, name, band, vctrl, edges, stop, hold=0, extend=False, rate
             + kick("xdut.", vdd)
             + f".ic v(xdut.xdiv2.master_p)={vdd - 0.1:g} v(xdut.xdiv2.master_n)={vdd - 0.3:g}\n"
             + CONTROL
-            + f"save {SAVED}\n"
+            + f"save {' '.join([SAVED, *saved])}\n"
             + f"tran {STEP:g} {stop:g} 0 {STEP:g}\n"
             + "let tank = v(xdut.tank_p) - v(xdut.tank_n)\n"
             + "let supply = -i(vvdd)\n"
             + f"wrdata {name}.txt tank v(xdut.ref_buf) v(fb) v(xdut.vctrl) supply\n"
+            + measures
             + ".endc")
 
 
@@ -304,10 +311,11 @@ def closed_loop(corner, late, run_time):
     return result
 
 
-def placed_run(corner, band, vctrl, edges, run_time, rate=0, name="loop"):
+def placed_run(corner, band, vctrl, edges, run_time, rate=0, name="loop", saved=(), measures=""):
     """The whole loop from vctrl with the reference at edges, then at its own period for run_time."""
     stop = edges[-1] + run_time
-    table = corner.run(name, loop_body(corner, name, band, vctrl, edges, stop, extend=True, rate=rate), COLUMNS)
+    body = loop_body(corner, name, band, vctrl, edges, stop, extend=True, rate=rate, saved=saved, measures=measures)
+    table = corner.run(name, body, COLUMNS)
     time = table["time"]
     reference = wf.crossings(time, table["v(xdut.ref_buf)"], corner.vdd / 2, "rise")
     fb = wf.crossings(time, table["v(fb)"], corner.vdd / 2, "rise")
@@ -368,11 +376,15 @@ def start_check(result, late, target):
     return None
 
 
-def short_loop(corner, late, run_time):
-    """The whole loop started in lock from a predicted start, else from placed start runs."""
+def short_loop(corner, late, run_time, devices):
+    """The whole loop started in lock from a predicted start, else from placed start runs.
+
+    The final run also writes the largest voltage on each terminal pair of
+    devices over the ten cycles.
+    """
     try:
         band, vctrl, gain, edges = predicted_start(corner, late)
-        result = placed_run(corner, band, vctrl, edges, run_time)
+        result = placed_run(corner, band, vctrl, edges, run_time, **terminal_probe(corner, devices, edges))
         missed = start_check(result, late, 32 * corner.fref)
     except StartMissed as error:
         missed = str(error)
@@ -380,7 +392,26 @@ def short_loop(corner, late, run_time):
         result.update(gain=gain)
         return result
     print(f"The predicted start missed ({missed}), so the reference is placed by start runs.")
-    return closed_loop(corner, late, run_time)
+
+    # These are closed_loop's steps, repeated because its final run takes no probe.
+    target = 32 * corner.fref
+    band, vctrl, gain, buffer_delay, _ = preset(corner, target)
+    vctrl, first = start_run(corner, band, vctrl, target, gain)
+    edges, running = place_reference(corner, band, vctrl, late, buffer_delay, first)
+    if abs(running / target - 1) > PRESET_TOLERANCE:
+        vctrl += (target - running) / gain
+        edges, running = place_reference(corner, band, vctrl, late, buffer_delay)
+    result = placed_run(corner, band, vctrl, edges, run_time, **terminal_probe(corner, devices, edges))
+    result.update(gain=gain)
+    return result
+
+
+def terminal_probe(corner, devices, edges):
+    """Saved nodes and measures for the terminal voltages from the last placed edge through SHORT_CYCLES cycles."""
+    (corner.folder / "soa.txt").unlink(missing_ok=True)
+    rises = (len(edges), len(edges) + SHORT_CYCLES)
+    saved, measures = soa.probe(devices, "xdut.ref_buf", corner.vdd / 2, rises, name="soa")
+    return dict(saved=saved, measures=measures)
 
 
 def loop(corner, late):
@@ -451,7 +482,8 @@ def lock_short(corner, late):
     cycles begin where the reference becomes periodic.
     """
     run_time = (SHORT_CYCLES + 0.5) / corner.fref
-    result = short_loop(corner, late, run_time=run_time)
+    devices = soa.deck_devices(corner, loop_body(corner, "loop", 0, corner.vdd / 2, [], run_time))
+    result = short_loop(corner, late, run_time, devices)
     table, reference = result["table"], result["reference"]
     start = result["placed"] - 1
     if len(reference) < start + SHORT_CYCLES + 1:
@@ -474,6 +506,19 @@ def lock_short(corner, late):
     print(f"correction_mv = {correction * 1e3:.3f}")
     print(f"ripple_mv = {ripple * 1e3:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
+
+    # terminal voltages over the same ten cycles
+    window, extremes = soa.read_probe(corner.folder / "soa.txt", devices)
+    if max(abs(window[0] - first), abs(window[1] - last)) > WINDOW_TOLERANCE:
+        raise BenchError(f"the terminal voltages were taken from {window[0] * 1e9:.4f} to {window[1] * 1e9:.4f} ns, "
+                         f"not over the ten cycles from {first * 1e9:.4f} to {last * 1e9:.4f} ns")
+    found = soa.count(devices, extremes)
+    print(f"Over the ten cycles, {found.over} of the {len(devices)} MOS devices' terminal pairs are over their "
+          f"limits, and {found.describe()}.")
+    print(f"soa_devices_over = {found.over}")
+    print(f"soa_margin_mv = {found.margin * 1e3:.1f}")
+    for device, pair, volts, limit in found.listing:
+        print(f"  {device} {pair} {volts:.3f} V, limit {limit:.3f} V")
     if asked(corner, QUARTER_POWER):
         print(f"power_quarter_mw = {quarter_power(corner, result, run_time) * 1e3:.3f}")
 

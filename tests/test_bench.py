@@ -120,25 +120,35 @@ def test_start_check_refuses_an_oscillator_off_target(error):
     assert "GHz" in bench.start_check(placed([0.0, 50e-12], TARGET * (1 + error)), 50e-12, TARGET)
 
 
+def start_runs(monkeypatch, calls):
+    """Stands in for the start runs of the fallback and the terminal probe."""
+    monkeypatch.setattr(bench, "preset", lambda corner, target: (3, 0.6, 2.5e8, 60e-12, 0.0))
+    monkeypatch.setattr(bench, "start_run", lambda corner, band, vctrl, target, gain: (vctrl, None))
+    monkeypatch.setattr(bench, "place_reference", lambda *arguments: calls.append("start runs")
+                        or ([1e-9, 5e-9, 9e-9, 13e-9], TARGET))
+    monkeypatch.setattr(bench, "terminal_probe", lambda corner, devices, edges: {"saved": (), "measures": str(edges)})
+    monkeypatch.setattr(bench, "placed_run", lambda *arguments, **options: calls.append(options["measures"])
+                        or {"placed": len(arguments[3])})
+
+
 @pytest.mark.parametrize("missed", [None, "off"])
 def test_short_loop_falls_back_to_start_runs_only_on_a_miss(monkeypatch, missed):
     calls = []
+    start_runs(monkeypatch, calls)
     monkeypatch.setattr(bench, "predicted_start", lambda corner, late: (3, 0.6, 2.5e8, [1e-9, 5e-9]))
-    monkeypatch.setattr(bench, "placed_run", lambda *arguments: calls.append("placed") or {"placed": 2})
     monkeypatch.setattr(bench, "start_check", lambda result, late, target: missed)
-    monkeypatch.setattr(bench, "closed_loop", lambda *arguments: calls.append("start runs") or {"placed": 4})
-    result = bench.short_loop(Corner(TARGET, 3e-9), 50e-12, 40e-9)
-    assert calls == (["placed"] if missed is None else ["placed", "start runs"])
+    result = bench.short_loop(Corner(TARGET, 3e-9), 50e-12, 40e-9, [])
+    predicted, placed = str([1e-9, 5e-9]), str([1e-9, 5e-9, 9e-9, 13e-9])
+    assert calls == ([predicted] if missed is None else [predicted, "start runs", placed])
     assert result["placed"] == (2 if missed is None else 4)
 
 
 def test_short_loop_falls_back_when_the_first_edge_comes_too_early(monkeypatch):
     fitted(monkeypatch)
     calls = []
-    monkeypatch.setattr(bench, "placed_run", lambda *arguments: calls.append("placed") or {"placed": 2})
-    monkeypatch.setattr(bench, "closed_loop", lambda *arguments: calls.append("start runs") or {"placed": 4})
-    assert bench.short_loop(Corner(TARGET, 1.8e-9), 50e-12, 40e-9)["placed"] == 4
-    assert calls == ["start runs"]
+    start_runs(monkeypatch, calls)
+    assert bench.short_loop(Corner(TARGET, 1.8e-9), 50e-12, 40e-9, [])["placed"] == 4
+    assert calls == ["start runs", str([1e-9, 5e-9, 9e-9, 13e-9])]
 
 
 class Named:
