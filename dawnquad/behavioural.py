@@ -89,18 +89,20 @@ class Model:
     fb_edge: float
 
 
-def fitted_model(corner, band, vctrl, volts, frequencies, shift):
+def fitted_model(corner, band, vctrl, volts, frequencies, shift, delay=None):
     """Tuning curve, varactor filter pole, divider delay and fb edge of one band at the corner.
 
     The tuning points are those of the oscillator with qdiv as its load, so
     the whole loop's shift above them is added. The fb edge is timed on
     div8's output in the table that the divider delay run leaves behind.
     It matters: with a 40 ps ramp in place of div8's 110 ps the model
-    settled 25 ps away from the transistor loop.
+    settled 25 ps away from the transistor loop. A delay passed in comes
+    from that run already made by this bench.
     """
     tuning = Tuning.fit(volts, np.asarray(frequencies) + shift, vctrl, corner.vdd)
     pole = varactor_pole(corner, band, vctrl)
-    delay = fits.divider_delay(corner, band)
+    if delay is None:
+        delay = fits.divider_delay(corner, band)
     chain = wf.read_table(corner.folder / CHAIN_TABLE, ["time", "fb"])
     start = chain["time"][-1] / 2
     edge = ramp(chain["time"], chain["fb"], corner.vdd, start)
@@ -254,9 +256,9 @@ def check_half_step(difference):
 
 def settle(corner):
     """Settling of the model loop from a phase step at the fitted lock point."""
-    oscillator = fits.oscillator_fit(corner, corner.fref)
+    oscillator, delay = fits.chained_oscillator_fit(corner, corner.fref)
     model = fitted_model(corner, oscillator.band, oscillator.vctrl, oscillator.volts,
-                         oscillator.frequencies, oscillator.shift)
+                         oscillator.frequencies, oscillator.shift, delay)
     osdi = compile_oscillator(corner.folder, DIVIDED_SOURCE)
     vctrl = oscillator.vctrl
     fb = first_feedback(corner, model, osdi, vctrl, STEP)

@@ -9,7 +9,7 @@ from scipy import optimize
 
 from dawnquad import linear
 from dawnquad import waveform as wf
-from dawnquad.bench import COLUMNS, SAVED, loop_body, oscillator_sweep, preset
+from dawnquad.bench import COLUMNS, SAVED, band_fit, loop_body, oscillator_sweep, preset, solve
 from dawnquad.deck import CONTROL, REFERENCE_EDGE, REFERENCE_IMPEDANCE, STEP, TOP, BenchError, levels, supplies
 
 RATIO = 32
@@ -23,6 +23,10 @@ ALIGN_TOLERANCE = 0.5e-12
 FILTER_TOP = 30e6
 FIT_TOLERANCE = 0.05
 CHAIN_TIME = 12e-9
+# preset's hold run is the first 6 ns of the chain run, and its shift is
+# measured from 2 ns to its end
+HOLD_START = 2e-9
+HOLD_STOP = 6e-9
 STAGE_FLOOR = 15e-12
 CHAIN = [("tank", 0.0), ("div_i", 0.0), ("slave", 0.0), ("d2", 0.5), ("q1", 0.5), ("q2", 0.5), ("q3", 0.5),
          ("fb", 0.5)]
@@ -72,6 +76,25 @@ def oscillator_fit(corner, fref, offsets=LOCK_OFFSETS):
     volts = vctrl + np.asarray(sorted(offsets), dtype=float)
     frequencies = band_frequencies(corner, band, volts)
     return OscillatorFit(band, vctrl, volts, frequencies, shift, buffer_delay)
+
+
+def chained_oscillator_fit(corner, fref, offsets=LOCK_OFFSETS):
+    """oscillator_fit and divider_delay from one whole-IP run in hold.
+
+    preset's hold run and the divider chain's run are the same deck, the
+    chain's only longer, so the shift is read from the chain's table over
+    the hold run's own window. Returns the fit and the divider delay.
+    """
+    if len(set(offsets)) < 5:
+        raise BenchError("the tuning fit needs five control voltages or more")
+    target = RATIO * fref
+    band, volts, around, _, buffer_delay = band_fit(corner, target)
+    delay, held = divider_chain(corner, band)
+    shift = wf.frequency(held["time"], held["tank"], 0.0, start=HOLD_START, stop=HOLD_STOP) - around[1]
+    vctrl = solve(volts, around, target - shift, corner.vdd)
+    points = vctrl + np.asarray(sorted(offsets), dtype=float)
+    frequencies = band_frequencies(corner, band, points)
+    return OscillatorFit(band, vctrl, points, frequencies, shift, buffer_delay), delay
 
 
 def slope_at(volts, frequencies, point):
@@ -385,6 +408,11 @@ def divider_delay(corner, band):
     The whole IP runs in hold at vsearch with no reference, and the edges
     are traced back stage by stage.
     """
+    return divider_chain(corner, band)[0]
+
+
+def divider_chain(corner, band):
+    """divider_delay's delay and the table of its run."""
     vdd = corner.vdd
     name = "chain"
     body = loop_body(corner, name, band, vdd / 2, [], CHAIN_TIME, hold=1)
@@ -400,11 +428,11 @@ def divider_delay(corner, band):
             "let q3 = v(xdut.xdiv8.q3)", "let fb = v(fb)"]
     body = body.replace(saved, f"save {SAVED} {' '.join(nodes.values())}\n")
     body = body.replace(".endc", "\n".join(lets) + f"\nwrdata {name}_nodes.txt tank div_i slave d2 q1 q2 q3 fb\n.endc")
-    corner.run(name, body, COLUMNS)
+    held = corner.run(name, body, COLUMNS)
     table = wf.read_table(corner.folder / f"{name}_nodes.txt", ["time"] + [node for node, _ in CHAIN])
     time = table["time"]
     waves = [(time, table[node], level * vdd) for node, level in CHAIN]
-    return chain_delay(waves, start=CHAIN_TIME / 2)
+    return chain_delay(waves, start=CHAIN_TIME / 2), held
 
 
 def chain_delay(waves, start):

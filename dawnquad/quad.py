@@ -29,6 +29,10 @@ MEASURED = 8
 QUARTER_SETTLE = 7
 QUARTER_MEASURED = 4
 CYCLES = {"half": (SETTLE, MEASURED), "quarter": (QUARTER_SETTLE, QUARTER_MEASURED)}
+# Each run ends half a lane cycle past its measured cycles. The edge skews
+# pair the last I edge with the Q edge a quarter cycle after it, and nothing
+# else reads past the window.
+TAIL = 0.5
 
 CODES = (-16, 0, 16)
 SWAPS = (0, 1)
@@ -300,7 +304,7 @@ def clock_run(vdd, name, code, swap, xofs, ofs=16, vectors=("far_i", "far_q", "x
     """One run with the code on the rate's own trim bank."""
     settle, measured = CYCLES[rate]
     codes = {**qd.rate_levels(code, rate), **qd.ofs_levels(ofs), **qd.xofs_levels(xofs), "swap": swap}
-    return qd.set_codes(vdd, codes) + qd.transient(name, settle + measured + 1, list(vectors), rate)
+    return qd.set_codes(vdd, codes) + qd.transient(name, settle + measured + TAIL, list(vectors), rate)
 
 
 def clock_fit(corner, divider, rate="half", coupling=None):

@@ -52,6 +52,8 @@ QUARTER_DROP = 0.29
 # would otherwise still be settling in the measured cycles.
 COUPLING_SETTLE = 3
 COUPLING_MEASURED = 4
+# its window ends on the last measured cycle's edge
+COUPLING_TAIL = 0.25
 
 DETECTOR = ("xqed i_p i_n q_p q_n clk dec chop swap short ofs4 ofs3 ofs2 ofs1 ofs0 "
             "xofs4 xofs3 xofs2 xofs1 xofs0 qed_en ib_qed vdd vss qed")
@@ -199,7 +201,8 @@ def coupling_start(vdd, offsets):
 def coupling_offsets(corner):
     """qpre's DC output differences (I, Q) in volts at quarter rate with every code at its start value."""
     body = (circuit(corner, rate="quarter") + CONTROL + "save " + " ".join(QUARTER) + "\n"
-            + transient("coupling", COUPLING_SETTLE + COUPLING_MEASURED + 1, ["quarter_i", "quarter_q"], "quarter")
+            + transient("coupling", COUPLING_SETTLE + COUPLING_MEASURED + COUPLING_TAIL, ["quarter_i", "quarter_q"],
+                        "quarter")
             + ".endc")
     table = corner.run("coupling", body, ["time", "quarter_i", "quarter_q"])
     period = 1.0 / output("quarter")
@@ -351,7 +354,7 @@ DERIVED = {
 
 
 def transient(name, cycles, vectors, rate="half"):
-    """Control lines for a run of a whole number of output cycles, written to NAME.txt."""
+    """Control lines for a run of cycles output cycles, written to NAME.txt."""
     step = 1.0 / INPUT / STEPS
     stop = cycles / output(rate)
     lines = [f"tran {step:g} {stop:g} 0 {step:g}"]

@@ -360,7 +360,8 @@ def test_quarter_clock_run_sets_qtrim_and_runs_quarter_cycles():
     assert "alter vqtrim0 dc = 1.2\n" in text and "alter vqtrim1 dc = 1.2\n" in text
     assert "alter vtrim0 dc = 0\n" in text and "alter vrate dc = 1.2\n" in text
     stop = float(re.search(r"^tran \S+ (\S+)", text, re.M)[1])
-    assert stop == pytest.approx((quad.QUARTER_SETTLE + quad.QUARTER_MEASURED + 1) * 4 / quad.qd.INPUT, rel=1e-5)
+    assert stop == pytest.approx((quad.QUARTER_SETTLE + quad.QUARTER_MEASURED + quad.TAIL) * 4 / quad.qd.INPUT,
+                                 rel=1e-5)
 
 
 def test_quarter_window_spans_the_same_cycles_at_half_the_frequency():
@@ -565,6 +566,15 @@ def test_coupling_offsets_are_qpre_means_over_whole_cycles():
     assert offsets == pytest.approx((0.012, -0.004), abs=2e-4)
     [probe] = corner.bodies
     assert "wrdata coupling.txt quarter_i quarter_q" in probe and "quarter_gate" not in probe
+
+
+def test_coupling_run_ends_a_quarter_cycle_past_its_window():
+    quarter = quad.qd.output("quarter")
+    time = np.arange(0, 7.25 / quarter, 1 / quarter / 200)
+    corner = ProbeCorner({"time": time, "quarter_i": 0.01 + 0 * time, "quarter_q": -0.01 + 0 * time})
+    assert quad.qd.coupling_offsets(corner) == pytest.approx((0.01, -0.01))
+    stop = float(re.search(r"^tran \S+ (\S+)", corner.bodies[0], re.M)[1])
+    assert stop == pytest.approx(7.25 / quarter, rel=1e-5)
 
 
 def test_quarter_circuit_starts_the_coupling_capacitors_holding_the_offsets():
