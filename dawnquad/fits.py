@@ -23,8 +23,7 @@ ALIGN_TOLERANCE = 0.5e-12
 FILTER_TOP = 30e6
 FIT_TOLERANCE = 0.05
 CHAIN_TIME = 12e-9
-# preset's hold run is the first 6 ns of the chain run, and its shift is
-# measured from 2 ns to its end
+# the window of preset's hold run, from 2 ns to its end
 HOLD_START = 2e-9
 HOLD_STOP = 6e-9
 STAGE_FLOOR = 15e-12
@@ -81,9 +80,9 @@ def oscillator_fit(corner, fref, offsets=LOCK_OFFSETS):
 def chained_oscillator_fit(corner, fref, offsets=LOCK_OFFSETS):
     """oscillator_fit and divider_delay from one whole-IP run in hold.
 
-    preset's hold run and the divider chain's run are the same deck, the
-    chain's only longer, so the shift is read from the chain's table over
-    the hold run's own window. Returns the fit and the divider delay.
+    preset's hold run is the first 6 ns of the divider chain's run, the
+    same deck, so the shift is read from the chain's table over the hold
+    run's own window. Returns the fit and the divider delay.
     """
     if len(set(offsets)) < 5:
         raise BenchError("the tuning fit needs five control voltages or more")
