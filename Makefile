@@ -108,10 +108,10 @@ signoff: extract harness
 	exit $$status
 
 # tables of the whole run and of signoff sim
-RUN_LOOP_TABLE := build/signoff/dawnquad/spec/loop/typ_fref_mhz_245/loop.txt
+RUN_LOOP_TABLE := build/signoff/dawnquad/spec/loop/typ_fref_mhz_245/step/loop.txt
 RUN_TUNING_TABLE := build/signoff/dawnquad/spec/vco/typ/vco_tuning.csv
 RUN_NOISE_TABLE := build/signoff/dawnquad/spec/noise/typ_fref_mhz_240/noise_spectra.txt
-SIM_LOOP_TABLE := build/signoff/dawnquad.sim.loop/spec/loop/typ_fref_mhz_245/loop.txt
+SIM_LOOP_TABLE := build/signoff/dawnquad.sim.loop/spec/loop/typ_fref_mhz_245/step/loop.txt
 SIM_TUNING_TABLE := build/signoff/dawnquad.sim.vco/spec/vco/typ/vco_tuning.csv
 SIM_NOISE_TABLE := build/signoff/dawnquad.sim.noise/spec/noise/typ_fref_mhz_240.0/noise_spectra.txt
 PLOTS := doc

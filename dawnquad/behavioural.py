@@ -8,7 +8,7 @@ import numpy as np
 
 from dawnquad import fits
 from dawnquad import waveform as wf
-from dawnquad.bench import reference_source
+from dawnquad.bench import STEP_TIME, reference_source
 from dawnquad.deck import CONTROL, REFERENCE_IMPEDANCE, ROOT, BenchError, levels, supplies
 
 OSCILLATOR_SOURCE = ROOT / "model" / "oscillator.va"
@@ -40,7 +40,7 @@ LOCK_WINDOW = 40
 SETTLE_TIME = 0.8e-6
 LATE = 110e-12
 SMALLEST_ERROR = 100e-12
-COMPARE_TIME = 0.25e-6
+COMPARE_TIME = STEP_TIME
 COMPARED_CYCLES = 50
 BEFORE_EDGE = 10e-12
 HALF_STEP_LIMIT = 1e-12

@@ -13,6 +13,10 @@ phase error. lock_short takes its two edges from a single start run and
 checks them in its own run, and falls back to the start runs where they
 miss. The long run follows. Where the locked limits ask for the power at
 quarter rate, lock_short repeats its long run with rate high.
+
+The loop mode makes two whole-loop runs side by side, each from its own
+preset and in its own folder: the phase step, as long after it as the model
+comparison runs, and the lock error, from a start in lock as lock_short's.
 """
 
 import argparse
@@ -20,6 +24,7 @@ import os
 import resource
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -28,8 +33,13 @@ from dawnquad.deck import (CONTROL, OSCILLATOR, REFERENCE_EDGE, REFERENCE_IMPEDA
                            BenchError, Corner, kick, levels, supplies)
 
 LOCK_WINDOW = 40
-LOOP_TIME = 0.5e-6
+# the model comparison runs this long after its own step
+STEP_TIME = 0.25e-6
 LOOP_LATE = 110e-12
+# The lock run starts at the static offset, within PLACE_TOLERANCE, and its
+# window begins this many reference cycles later. 20 cycles keep it no longer
+# than the step run, which sets the bench's longest run.
+SETTLING_CYCLES = 20
 SHORT_LATE = 50e-12
 MAX_START_RUNS = 6
 PRESET_TOLERANCE = 2e-4
@@ -383,19 +393,92 @@ def short_loop(corner, late, run_time):
     return closed_loop(corner, late, run_time)
 
 
-def loop(corner, late):
-    result = closed_loop(corner, late, run_time=LOOP_TIME)
-    reference = result["reference"]
-    if len(reference) < LOCK_WINDOW + 10:
-        raise BenchError(f"only {len(reference)} reference edges")
-    window = result["offsets"][-LOCK_WINDOW - 1:]
-    print(f"band = {result['band']}")
-    print(f"vctrl_start_v = {result['vctrl']:.4f}")
-    print(f"initial_error_ps = {result['offsets'][result['placed'] - 1] * 1e12:.2f}")
+def whole_cycles(result, fref):
+    """The run's reference edges and their offsets, less those in its last half period.
+
+    The feedback edge of a reference edge that late may fall after the run's
+    end, and its offset would then be taken to the edge before.
+    """
+    end = result["table"]["time"][-1] - 0.5 / fref
+    kept = int(np.count_nonzero(result["reference"] < end))
+    result.update(reference=result["reference"][:kept], offsets=result["offsets"][:kept])
+    return result
+
+
+def step_run(corner, late):
+    """The whole loop from its preset through the phase step, for STEP_TIME after the step."""
+    return whole_cycles(closed_loop(corner, late, STEP_TIME), corner.fref)
+
+
+def lock_run(corner):
+    """The whole loop started in lock at its static offset, for SETTLING_CYCLES and then the lock window.
+
+    The start is lock_short's predicted start, with its late edge moved to
+    the static offset that pfd, cp and lpf give at the predicted band and
+    vctrl. A start at zero offset would be a step the size of that offset,
+    and its tail through the filter zero (R C1, about 65 reference cycles)
+    would reach into the window.
+    """
+    # spur imports fits, which imports this module
+    from dawnquad.spur import static_offset
+
+    target = 32 * corner.fref
+    run_time = (SETTLING_CYCLES + LOCK_WINDOW + 1) / corner.fref
+    try:
+        band, vctrl, gain, edges = predicted_start(corner, 0.0)
+    except StartMissed as error:
+        missed = str(error)
+        band, volts, around, _, _ = band_fit(corner, target)
+        offset = static_offset(corner, band, solve(volts, around, target, corner.vdd))[0]
+    else:
+        offset = static_offset(corner, band, vctrl)[0]
+        edges[-1] -= offset
+        result = placed_run(corner, band, vctrl, edges, run_time)
+        missed = start_check(result, offset, target)
+        if missed is None:
+            result.update(gain=gain, offset=offset)
+            return whole_cycles(result, corner.fref)
+    print(f"The predicted start missed ({missed}), so the reference is placed by start runs.")
+    result = closed_loop(corner, offset, run_time)
+    result.update(offset=offset)
+    return whole_cycles(result, corner.fref)
+
+
+def loop(corner, late, compare=None):
+    """The phase step and the lock error as two whole-loop runs side by side.
+
+    compare, where given, takes the step run's corner and result while the
+    lock run goes on, so that no more than two ngspice processes run at once.
+    """
+    stepping, locking = corner.within("step"), corner.within("lock")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pending = pool.submit(lock_run, locking)
+        step = pool.submit(step_run, stepping, late).result()
+        print(f"band = {step['band']}")
+        print(f"vctrl_start_v = {step['vctrl']:.4f}")
+        print(f"initial_error_ps = {step['offsets'][step['placed'] - 1] * 1e12:.2f}")
+        if compare is not None:
+            compare(stepping, step)
+        lock = pending.result()
+
+    start = lock["placed"] - 1
+    settling = len(lock["offsets"]) - LOCK_WINDOW - 1 - start
+    if settling < SETTLING_CYCLES:
+        raise BenchError(f"the lock window starts {settling} reference cycles after the start, "
+                         f"{SETTLING_CYCLES} needed")
+    window = lock["offsets"][-LOCK_WINDOW - 1:]
+    print(f"lock_band = {lock['band']}")
+    print(f"lock_vctrl_start_v = {lock['vctrl']:.4f}")
+    print(f"static_offset_ps = {lock['offset'] * 1e12:.2f}")
+    print(f"lock_start_error_ps = {(lock['offsets'][start] - lock['offset']) * 1e12:.2f}")
+    print(f"settling_cycles = {settling}")
     print(f"mean_offset_ps = {np.mean(window) * 1e12:.2f}")
     print(f"lock_error_ps = {wf.worst_deviation(window) * 1e12:.3f}")
-    print(f"ratio = {wf.ratio(result['tank'], reference, LOCK_WINDOW):.5f}")
-    return result
+    print(f"ratio = {wf.ratio(lock['tank'], lock['reference'], LOCK_WINDOW):.5f}")
+    for name, folder in (("step", stepping), ("lock", locking)):
+        cpu, wall = folder.spent["loop"]
+        print(f"The {name} run took {cpu:.0f} CPU-s in {wall:.0f} s.")
+    return step, lock
 
 
 def supply_power(result, first, last, vdd):

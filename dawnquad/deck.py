@@ -1,9 +1,11 @@
 """Deck running for the command benches: the corner's header and blocks, ngspice, its table."""
 
+import copy
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from dawnquad import waveform as wf
@@ -44,6 +46,15 @@ class Corner:
         except KeyError as missing:
             raise BenchError(f"{missing.args[0]} is not set") from None
         self.name = environ.get("SIGNOFF_CORNER", "corner")
+        self.spent = {}
+
+    def within(self, name):
+        """The same corner working in a folder of its own inside this one's."""
+        inner = copy.copy(self)
+        inner.folder = self.folder / name
+        inner.folder.mkdir(exist_ok=True)
+        inner.spent = {}
+        return inner
 
     def run(self, name, body, columns):
         """Write header, blocks and body as NAME.sp, run ngspice, read NAME.txt."""
@@ -56,8 +67,16 @@ class Corner:
         deck.write_text(f"* dawnquad {name} at {self.name}\n{self.header}\n{self.netlist}\n"
                         f".include {TOP}\n.include {LANE_LOAD}\n{OPTIONS}\n{body}\n.end\n")
         with open(log, "w") as handle:
-            status = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder,
-                                    stdout=handle, stderr=subprocess.STDOUT).returncode
+            started = time.monotonic()
+            process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=self.folder,
+                                       stdout=handle, stderr=subprocess.STDOUT)
+            _, waited, usage = os.wait4(process.pid, 0)
+            process.returncode = status = os.waitstatus_to_exitcode(waited)
+            wall = time.monotonic() - started
+            cpu = usage.ru_utime + usage.ru_stime
+        self.spent[name] = (cpu, wall)
+        with open(log, "a") as handle:
+            handle.write(f"\nngspice took {cpu:.1f} CPU-s in {wall:.1f} s\n")
         text = log.read_text(errors="replace")
         for marker in ("Error", "error:", "Timestep too small", "aborted"):
             if marker in text:

@@ -37,8 +37,7 @@ def model(corner):
 
 
 def loop(corner):
-    result = bench.loop(corner, bench.LOOP_LATE)
-    behavioural.compare(corner, result)
+    bench.loop(corner, bench.LOOP_LATE, behavioural.compare)
 
 
 MODES = {
