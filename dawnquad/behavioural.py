@@ -209,9 +209,10 @@ def first_feedback(corner, model, osdi, vctrl, step):
 def run_pair(corner, jobs):
     """The decks one after the other, their tables in the order given.
 
-    signoff already runs eight benches at once, so a bench that started a
-    second ngspice would load the machine past its cores and slow the whole
-    loop, the longest run, past its time-out.
+    signoff already runs eight benches at once, and in the loop bench the
+    lock run goes on beside these, so a further ngspice would load the
+    machine past its cores and slow the whole-loop runs, the longest, past
+    their time-out.
     """
     return [corner.run(name, text, COLUMNS) for name, text in jobs]
 

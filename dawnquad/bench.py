@@ -16,7 +16,7 @@ quarter rate, lock_short repeats its long run with rate high.
 
 The loop mode makes two whole-loop runs side by side, each from its own
 preset and in its own folder: the phase step, as long after it as the model
-comparison runs, and the lock error, from a start in lock as lock_short's.
+comparison runs, and the lock error, from a start at the static offset.
 """
 
 import argparse
@@ -36,9 +36,10 @@ LOCK_WINDOW = 40
 # the model comparison runs this long after its own step
 STEP_TIME = 0.25e-6
 LOOP_LATE = 110e-12
-# The lock run starts at the static offset, within PLACE_TOLERANCE, and its
-# window begins this many reference cycles later. 20 cycles keep it no longer
-# than the step run, which sets the bench's longest run.
+# The lock window starts this many reference cycles after the lock run's
+# start. At typical the start lay 3.5 ps from the loop's own mean offset,
+# and about 0.4 ps of that was left at cycle 20. The lock run then lasts no
+# longer than the step run.
 SETTLING_CYCLES = 20
 SHORT_LATE = 50e-12
 MAX_START_RUNS = 6
@@ -294,23 +295,27 @@ def place_reference(corner, band, vctrl, late, buffer_delay, first=None):
     raise BenchError(f"feedback still irregular after {MAX_START_RUNS} start runs: {np.diff(feedback)}")
 
 
-def closed_loop(corner, late, run_time):
+def closed_loop(corner, late, run_time, late_at=None):
     """Preset, place the reference, run, and return the measured edges.
 
     vctrl is first corrected from the start run with no reference. Where
     the regular feedback period of the start runs still shows the
     oscillator more than PRESET_TOLERANCE off, vctrl is corrected by the
-    measured gain and the reference placed again, once.
+    measured gain and the reference placed again, once. late_at, where
+    given, takes the corner, band and corrected vctrl and gives late in
+    its place.
     """
     target = 32 * corner.fref
     band, vctrl, gain, buffer_delay, shift = preset(corner, target)
     vctrl, first = start_run(corner, band, vctrl, target, gain)
+    if late_at is not None:
+        late = late_at(corner, band, vctrl)
     edges, running = place_reference(corner, band, vctrl, late, buffer_delay, first)
     if abs(running / target - 1) > PRESET_TOLERANCE:
         vctrl += (target - running) / gain
         edges, running = place_reference(corner, band, vctrl, late, buffer_delay)
     result = placed_run(corner, band, vctrl, edges, run_time)
-    result.update(gain=gain, shift=shift, running=running)
+    result.update(gain=gain, shift=shift, running=running, late=late)
     return result
 
 
@@ -413,34 +418,18 @@ def step_run(corner, late):
 def lock_run(corner):
     """The whole loop started in lock at its static offset, for SETTLING_CYCLES and then the lock window.
 
-    The start is lock_short's predicted start, with its late edge moved to
-    the static offset that pfd, cp and lpf give at the predicted band and
-    vctrl. A start at zero offset would be a step the size of that offset,
-    and its tail through the filter zero (R C1, about 65 reference cycles)
-    would reach into the window.
+    The start is the step run's, with the late edge at the static offset
+    that pfd, cp and lpf give at the band and corrected vctrl. lock_short's
+    predicted start is not used here: its vctrl, from the oscillator before
+    the pump acts, came out 6.5 mV below the start runs' at typical, and
+    C1 then took longer than the run to charge up to lock.
     """
     # spur imports fits, which imports this module
     from dawnquad.spur import static_offset
 
-    target = 32 * corner.fref
     run_time = (SETTLING_CYCLES + LOCK_WINDOW + 1) / corner.fref
-    try:
-        band, vctrl, gain, edges = predicted_start(corner, 0.0)
-    except StartMissed as error:
-        missed = str(error)
-        band, volts, around, _, _ = band_fit(corner, target)
-        offset = static_offset(corner, band, solve(volts, around, target, corner.vdd))[0]
-    else:
-        offset = static_offset(corner, band, vctrl)[0]
-        edges[-1] -= offset
-        result = placed_run(corner, band, vctrl, edges, run_time)
-        missed = start_check(result, offset, target)
-        if missed is None:
-            result.update(gain=gain, offset=offset)
-            return whole_cycles(result, corner.fref)
-    print(f"The predicted start missed ({missed}), so the reference is placed by start runs.")
-    result = closed_loop(corner, offset, run_time)
-    result.update(offset=offset)
+    result = closed_loop(corner, None, run_time, lambda *start: static_offset(*start)[0])
+    result.update(offset=result["late"])
     return whole_cycles(result, corner.fref)
 
 

@@ -180,3 +180,129 @@ def test_quarter_power_refuses_a_run_out_of_step(monkeypatch):
     monkeypatch.setattr(bench, "placed_run", lambda *arguments, **options: loop_result(moved=15e-12))
     with pytest.raises(BenchError):
         bench.quarter_power(Named("typ", 250e6), loop_result(), 42e-9)
+
+
+# loop bench: the step and lock runs
+
+def test_whole_cycles_drops_the_edges_of_the_last_half_period():
+    period = 1 / FREF
+    reference = 1e-9 + period * np.arange(12)
+    result = dict(table={"time": np.arange(0, reference[-1] + 0.3 * period, 2.5e-12)}, reference=reference,
+                  offsets=np.arange(12) * 1e-12)
+    bench.whole_cycles(result, FREF)
+    assert len(result["reference"]) == len(result["offsets"]) == 11
+    assert result["offsets"][-1] == 10e-12
+
+
+def test_the_step_run_lasts_as_long_as_the_model_comparison():
+    from dawnquad import behavioural
+    assert behavioural.COMPARE_TIME == bench.STEP_TIME
+    assert int(bench.STEP_TIME * FREF - 0.5) + 1 > behavioural.COMPARED_CYCLES
+
+
+def lock_result(edges, cycles, offset, tail=0.6, period=1 / FREF):
+    """A placed run holding its start edges, then cycles reference edges at offset, then tail periods."""
+    reference = np.concatenate([edges, edges[-1] + period * np.arange(1, cycles + 1)])
+    time = np.arange(0, reference[-1] + tail * period, 5e-12)
+    offsets = np.full(len(reference), offset)
+    offsets[0] = 0.0
+    tank = np.arange(0, time[-1], period / 32)
+    return dict(band=6, vctrl=0.62, edges=list(edges), placed=len(edges), reference=reference, fb=reference + offset,
+                tank=tank, offsets=offsets, table={"time": time})
+
+
+def patch_lock_start(monkeypatch, running, calls, offset=-8e-12):
+    """Stands in for the preset, start runs and static offset, with the start runs' regular frequency running."""
+    from dawnquad import spur
+    monkeypatch.setattr(bench, "preset", lambda corner, target: (6, 0.60, 2.5e8, 60e-12, 1e6))
+    monkeypatch.setattr(bench, "start_run", lambda corner, band, vctrl, target, gain: (vctrl + 0.02, "first"))
+    monkeypatch.setattr(spur, "static_offset", lambda corner, band, vctrl: calls.append(("offset", band, vctrl))
+                        or (offset, 0.0, 0.0))
+
+    def place(corner, band, vctrl, late, buffer_delay, first=None):
+        calls.append(("place", round(vctrl, 6), late))
+        return [3e-9, 7e-9, 11e-9 - late], running
+
+    def placed(corner, band, vctrl, edges, run_time, **options):
+        calls.append(("placed", run_time))
+        return lock_result(np.array(edges), round(run_time * FREF) - 1, offset, tail=1.0)
+
+    monkeypatch.setattr(bench, "place_reference", place)
+    monkeypatch.setattr(bench, "placed_run", placed)
+
+
+def test_the_lock_run_starts_at_the_static_offset(monkeypatch):
+    calls = []
+    patch_lock_start(monkeypatch, TARGET, calls)
+    result = bench.lock_run(Corner(TARGET, 3e-9))
+    run_time = (bench.SETTLING_CYCLES + bench.LOCK_WINDOW + 1) / FREF
+    assert calls == [("offset", 6, 0.62), ("place", 0.62, -8e-12), ("placed", run_time)]
+    assert result["offset"] == -8e-12
+    assert len(result["offsets"]) == result["placed"] + bench.SETTLING_CYCLES + bench.LOCK_WINDOW
+
+
+def test_the_lock_run_keeps_its_offset_when_the_start_runs_correct_vctrl(monkeypatch):
+    calls = []
+    patch_lock_start(monkeypatch, TARGET * (1 + 5e-4), calls)
+    result = bench.lock_run(Corner(TARGET, 3e-9))
+    assert [call[0] for call in calls] == ["offset", "place", "place", "placed"]
+    assert calls[2] == ("place", round(0.62 - TARGET * 5e-4 / 2.5e8, 6), -8e-12)
+    assert result["offset"] == -8e-12
+
+
+def test_the_step_run_keeps_its_late_edge(monkeypatch):
+    calls = []
+    patch_lock_start(monkeypatch, TARGET, calls)
+    result = bench.step_run(Corner(TARGET, 3e-9), bench.LOOP_LATE)
+    assert calls == [("place", 0.62, bench.LOOP_LATE), ("placed", bench.STEP_TIME)]
+    assert result["late"] == bench.LOOP_LATE
+
+
+class Split:
+    """Stands in for a corner whose inner folders are named, with the long runs' times."""
+
+    vdd = 1.2
+    fref = FREF
+
+    def __init__(self, name="loop"):
+        self.name, self.spent = name, {"loop": (100.0, 110.0)}
+
+    def within(self, name):
+        return Split(name)
+
+
+def test_the_loop_bench_runs_its_two_halves_side_by_side(monkeypatch, capsys):
+    import threading
+    both = threading.Barrier(2, timeout=5)
+
+    def step_run(corner, late):
+        both.wait()
+        assert corner.name == "step" and late == bench.LOOP_LATE
+        return dict(lock_result(np.array([3e-9, 7e-9, 11e-9]), 61, 40e-12), band=6, vctrl=0.61)
+
+    def lock_run(corner):
+        both.wait()
+        assert corner.name == "lock"
+        result = lock_result(np.array([3e-9, 3e-9 + 1 / FREF]), bench.SETTLING_CYCLES + bench.LOCK_WINDOW, -8e-12)
+        result["offsets"][-5] = -9e-12
+        return bench.whole_cycles(dict(result, offset=-8e-12), FREF)
+
+    compared = []
+    monkeypatch.setattr(bench, "step_run", step_run)
+    monkeypatch.setattr(bench, "lock_run", lock_run)
+    bench.loop(Split(), bench.LOOP_LATE, lambda corner, result: compared.append((corner.name, result["placed"])))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert compared == [("step", 3)]
+    assert printed["initial_error_ps"] == "40.00"
+    assert printed["settling_cycles"] == str(bench.SETTLING_CYCLES)
+    assert printed["lock_error_ps"] == f"{(1 - 1 / 41) * 1:.3f}"
+    assert printed["ratio"] == "32.00000"
+    assert printed["static_offset_ps"] == "-8.00"
+
+
+def test_the_loop_bench_refuses_a_short_settling(monkeypatch):
+    monkeypatch.setattr(bench, "step_run", lambda corner, late: lock_result(np.array([3e-9]), 61, 40e-12))
+    monkeypatch.setattr(bench, "lock_run", lambda corner: dict(
+        lock_result(np.array([3e-9, 3e-9 + 1 / FREF]), bench.LOCK_WINDOW + 5, -8e-12), offset=-8e-12))
+    with pytest.raises(BenchError):
+        bench.loop(Split(), bench.LOOP_LATE)

@@ -85,3 +85,22 @@ def test_a_stale_table_from_an_earlier_run_is_removed(tmp_path, fake):
     (model.folder / "fit.txt").write_text("stale")
     model.run("fit", BODY, ["time", "v(out)"])
     assert (model.folder / "extra.txt").read_text() != "stale"
+
+
+def test_a_run_records_its_time_in_its_log(tmp_path, fake):
+    model = corner(tmp_path, "model")
+    model.run("fit", BODY, ["time", "v(out)"])
+    cpu, wall = model.spent["fit"]
+    assert 0 <= cpu and 0 < wall
+    log = (model.folder / "fit.log").read_text()
+    assert log.index("done") < log.index("CPU-s")
+
+
+def test_an_inner_corner_runs_in_its_own_folder(tmp_path, fake):
+    loop = corner(tmp_path, "loop")
+    step, lock = loop.within("step"), loop.within("lock")
+    step.run("fit", BODY, ["time", "v(out)"])
+    lock.run("fit", BODY, ["time", "v(out)"])
+    assert runs(fake) == [str(loop.folder / "step" / "fit.sp"), str(loop.folder / "lock" / "fit.sp")]
+    assert list(step.spent) == ["fit"] and list(lock.spent) == ["fit"] and loop.spent == {}
+    assert step.vdd == loop.vdd and lock.fref == loop.fref
