@@ -8,7 +8,7 @@ import numpy as np
 
 from dawnquad import fits
 from dawnquad import waveform as wf
-from dawnquad.bench import reference_source
+from dawnquad.bench import STEP_TIME, reference_source
 from dawnquad.deck import CONTROL, REFERENCE_IMPEDANCE, ROOT, BenchError, levels, supplies
 
 OSCILLATOR_SOURCE = ROOT / "model" / "oscillator.va"
@@ -40,7 +40,7 @@ LOCK_WINDOW = 40
 SETTLE_TIME = 0.8e-6
 LATE = 110e-12
 SMALLEST_ERROR = 100e-12
-COMPARE_TIME = 0.25e-6
+COMPARE_TIME = STEP_TIME
 COMPARED_CYCLES = 50
 BEFORE_EDGE = 10e-12
 HALF_STEP_LIMIT = 1e-12
@@ -211,9 +211,10 @@ def first_feedback(corner, model, osdi, vctrl, step):
 def run_pair(corner, jobs):
     """The decks one after the other, their tables in the order given.
 
-    signoff already runs eight benches at once, so a bench that started a
-    second ngspice would load the machine past its cores and slow the whole
-    loop, the longest run, past its time-out.
+    signoff already runs eight benches at once, and in the loop bench the
+    lock run goes on beside these, so a further ngspice would load the
+    machine past its cores and slow the whole-loop runs, the longest, past
+    their time-out.
     """
     return [corner.run(name, text, COLUMNS) for name, text in jobs]
 

@@ -13,6 +13,10 @@ phase error. lock_short takes its two edges from a single start run and
 checks them in its own run, and falls back to the start runs where they
 miss. The long run follows. Where the locked limits ask for the power at
 quarter rate, lock_short repeats its long run with rate high.
+
+The loop mode makes two whole-loop runs side by side, each from its own
+preset and in its own folder: the phase step, as long after it as the model
+comparison runs, and the lock error, from a start at the static offset.
 """
 
 import argparse
@@ -20,6 +24,7 @@ import os
 import resource
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -29,8 +34,14 @@ from dawnquad.deck import (CONTROL, OSCILLATOR, REFERENCE_EDGE, REFERENCE_IMPEDA
                            BenchError, Corner, kick, levels, supplies)
 
 LOCK_WINDOW = 40
-LOOP_TIME = 0.5e-6
+# the model comparison runs this long after its own step
+STEP_TIME = 0.25e-6
 LOOP_LATE = 110e-12
+# The lock window starts this many reference cycles after the lock run's
+# start. At typical the start lay 3.5 ps from the loop's own mean offset,
+# and about 0.4 ps of that was left at cycle 20. The lock run then lasts no
+# longer than the step run.
+SETTLING_CYCLES = 20
 SHORT_LATE = 50e-12
 MAX_START_RUNS = 6
 PRESET_TOLERANCE = 2e-4
@@ -291,23 +302,27 @@ def place_reference(corner, band, vctrl, late, buffer_delay, first=None):
     raise BenchError(f"feedback still irregular after {MAX_START_RUNS} start runs: {np.diff(feedback)}")
 
 
-def closed_loop(corner, late, run_time):
+def closed_loop(corner, late, run_time, late_at=None):
     """Preset, place the reference, run, and return the measured edges.
 
     vctrl is first corrected from the start run with no reference. Where
     the regular feedback period of the start runs still shows the
     oscillator more than PRESET_TOLERANCE off, vctrl is corrected by the
-    measured gain and the reference placed again, once.
+    measured gain and the reference placed again, once. late_at, where
+    given, takes the corner, band and corrected vctrl and gives late in
+    its place.
     """
     target = 32 * corner.fref
     band, vctrl, gain, buffer_delay, shift = preset(corner, target)
     vctrl, first = start_run(corner, band, vctrl, target, gain)
+    if late_at is not None:
+        late = late_at(corner, band, vctrl)
     edges, running = place_reference(corner, band, vctrl, late, buffer_delay, first)
     if abs(running / target - 1) > PRESET_TOLERANCE:
         vctrl += (target - running) / gain
         edges, running = place_reference(corner, band, vctrl, late, buffer_delay)
     result = placed_run(corner, band, vctrl, edges, run_time)
-    result.update(gain=gain, shift=shift, running=running)
+    result.update(gain=gain, shift=shift, running=running, late=late)
     return result
 
 
@@ -414,19 +429,76 @@ def terminal_probe(corner, devices, edges):
     return dict(saved=saved, measures=measures)
 
 
-def loop(corner, late):
-    result = closed_loop(corner, late, run_time=LOOP_TIME)
-    reference = result["reference"]
-    if len(reference) < LOCK_WINDOW + 10:
-        raise BenchError(f"only {len(reference)} reference edges")
-    window = result["offsets"][-LOCK_WINDOW - 1:]
-    print(f"band = {result['band']}")
-    print(f"vctrl_start_v = {result['vctrl']:.4f}")
-    print(f"initial_error_ps = {result['offsets'][result['placed'] - 1] * 1e12:.2f}")
+def whole_cycles(result, fref):
+    """The run's reference edges and their offsets, less those in its last half period.
+
+    The feedback edge of a reference edge that late may fall after the run's
+    end, and its offset would then be taken to the edge before.
+    """
+    end = result["table"]["time"][-1] - 0.5 / fref
+    kept = int(np.count_nonzero(result["reference"] < end))
+    result.update(reference=result["reference"][:kept], offsets=result["offsets"][:kept])
+    return result
+
+
+def step_run(corner, late):
+    """The whole loop from its preset through the phase step, for STEP_TIME after the step."""
+    return whole_cycles(closed_loop(corner, late, STEP_TIME), corner.fref)
+
+
+def lock_run(corner):
+    """The whole loop started in lock at its static offset, for SETTLING_CYCLES and then the lock window.
+
+    The start is the step run's, with the late edge at the static offset
+    that pfd, cp and lpf give at the band and corrected vctrl. lock_short's
+    predicted start is not used here: its vctrl, from the oscillator before
+    the pump acts, came out 6.5 mV below the start runs' at typical, and
+    C1 then took longer than the run to charge up to lock.
+    """
+    # spur imports fits, which imports this module
+    from dawnquad.spur import static_offset
+
+    run_time = (SETTLING_CYCLES + LOCK_WINDOW + 1) / corner.fref
+    result = closed_loop(corner, None, run_time, lambda *start: static_offset(*start)[0])
+    result.update(offset=result["late"])
+    return whole_cycles(result, corner.fref)
+
+
+def loop(corner, late, compare=None):
+    """The phase step and the lock error as two whole-loop runs side by side.
+
+    compare, where given, takes the step run's corner and result while the
+    lock run goes on, so that no more than two ngspice processes run at once.
+    """
+    stepping, locking = corner.within("step"), corner.within("lock")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pending = pool.submit(lock_run, locking)
+        step = pool.submit(step_run, stepping, late).result()
+        print(f"band = {step['band']}")
+        print(f"vctrl_start_v = {step['vctrl']:.4f}")
+        print(f"initial_error_ps = {step['offsets'][step['placed'] - 1] * 1e12:.2f}")
+        if compare is not None:
+            compare(stepping, step)
+        lock = pending.result()
+
+    start = lock["placed"] - 1
+    settling = len(lock["offsets"]) - LOCK_WINDOW - 1 - start
+    if settling < SETTLING_CYCLES:
+        raise BenchError(f"the lock window starts {settling} reference cycles after the start, "
+                         f"{SETTLING_CYCLES} needed")
+    window = lock["offsets"][-LOCK_WINDOW - 1:]
+    print(f"lock_band = {lock['band']}")
+    print(f"lock_vctrl_start_v = {lock['vctrl']:.4f}")
+    print(f"static_offset_ps = {lock['offset'] * 1e12:.2f}")
+    print(f"lock_start_error_ps = {(lock['offsets'][start] - lock['offset']) * 1e12:.2f}")
+    print(f"settling_cycles = {settling}")
     print(f"mean_offset_ps = {np.mean(window) * 1e12:.2f}")
     print(f"lock_error_ps = {wf.worst_deviation(window) * 1e12:.3f}")
-    print(f"ratio = {wf.ratio(result['tank'], reference, LOCK_WINDOW):.5f}")
-    return result
+    print(f"ratio = {wf.ratio(lock['tank'], lock['reference'], LOCK_WINDOW):.5f}")
+    for name, folder in (("step", stepping), ("lock", locking)):
+        cpu, wall = folder.spent["loop"]
+        print(f"The {name} run took {cpu:.0f} CPU-s in {wall:.0f} s.")
+    return step, lock
 
 
 def supply_power(result, first, last, vdd):
