@@ -302,7 +302,7 @@ def place_reference(corner, band, vctrl, late, buffer_delay, first=None):
     raise BenchError(f"feedback still irregular after {MAX_START_RUNS} start runs: {np.diff(feedback)}")
 
 
-def closed_loop(corner, late, run_time, late_at=None):
+def closed_loop(corner, late, run_time, late_at=None, probe=None):
     """Preset, place the reference, run, and return the measured edges.
 
     vctrl is first corrected from the start run with no reference. Where
@@ -310,7 +310,8 @@ def closed_loop(corner, late, run_time, late_at=None):
     oscillator more than PRESET_TOLERANCE off, vctrl is corrected by the
     measured gain and the reference placed again, once. late_at, where
     given, takes the corner, band and corrected vctrl and gives late in
-    its place.
+    its place. probe, where given, takes the placed edges and gives the
+    final run's extra saves and measures.
     """
     target = 32 * corner.fref
     band, vctrl, gain, buffer_delay, shift = preset(corner, target)
@@ -321,7 +322,8 @@ def closed_loop(corner, late, run_time, late_at=None):
     if abs(running / target - 1) > PRESET_TOLERANCE:
         vctrl += (target - running) / gain
         edges, running = place_reference(corner, band, vctrl, late, buffer_delay)
-    result = placed_run(corner, band, vctrl, edges, run_time)
+    extra = probe(edges) if probe is not None else {}
+    result = placed_run(corner, band, vctrl, edges, run_time, **extra)
     result.update(gain=gain, shift=shift, running=running, late=late)
     return result
 
@@ -408,17 +410,7 @@ def short_loop(corner, late, run_time, devices):
         return result
     print(f"The predicted start missed ({missed}), so the reference is placed by start runs.")
 
-    # These are closed_loop's steps, repeated because its final run takes no probe.
-    target = 32 * corner.fref
-    band, vctrl, gain, buffer_delay, _ = preset(corner, target)
-    vctrl, first = start_run(corner, band, vctrl, target, gain)
-    edges, running = place_reference(corner, band, vctrl, late, buffer_delay, first)
-    if abs(running / target - 1) > PRESET_TOLERANCE:
-        vctrl += (target - running) / gain
-        edges, running = place_reference(corner, band, vctrl, late, buffer_delay)
-    result = placed_run(corner, band, vctrl, edges, run_time, **terminal_probe(corner, devices, edges))
-    result.update(gain=gain)
-    return result
+    return closed_loop(corner, late, run_time, probe=lambda edges: terminal_probe(corner, devices, edges))
 
 
 def terminal_probe(corner, devices, edges):
