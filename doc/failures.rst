@@ -579,6 +579,24 @@ On the swing reference qdiv stopped dividing at ss, 125 C and 1.14 V with bcs pa
   feeds div2, qed and the buffers only. The worst of 8 samples at slow then
   gave 660.4 mVppd (duty bench, extracted qdiv).
 
+The loop bench's one whole-loop run took 2,468 CPU-s, 42 times the dead_zone yardstick.
+  The phase step and the 40 cycles of lock error after it ran as one
+  0.5 us transient at the 2.5 ps step bound. The bench now makes two runs
+  side by side: the step, which ends 0.25 us after the step where the
+  model comparison ends, and the lock error from its own preset. Each took
+  about 975 CPU-s at typ and 245 MHz (signoff sim of the loop bench,
+  extracted), about 17 times the yardstick.
+
+The lock run started from lock_short's predicted start drifted by about 0.1 ps a cycle.
+  Its vctrl came from the oscillator fit alone and landed 6.5 mV below the
+  start runs' value, so C1 was still charging through the whole window and
+  the lock error read 2.422 ps. The lock run now takes the same start runs
+  as the step run and places its late edge at the static offset of pfd, cp
+  and lpf, found by the spur bench's search at that band and vctrl. With 20
+  settling cycles the loop starts 3.5 ps from its own mean offset and the
+  lock error reads 0.594 ps. The old 1.810 ps was mostly the slow tail of
+  the 110 ps step, which at cycle 61 still sits 9 ps from the mean.
+
 Controller
 ----------
 
@@ -1019,3 +1037,29 @@ The quarter-rate quad-cosim stopped with a timestep too small at its second regi
   the reference's falling edge, so two breakpoints fell a hair apart. The
   half-rate run had passed with one write. The writes now start 0.7 clk
   before the edge.
+
+Device limits
+-------------
+
+The oscillator exceeds the kit's 1.6 V on 22 terminal pairs at typical and fast.
+  The coil's centre tap sits at vdd, so the tank swings about vdd. At band
+  0 and vctrl vdd - 0.3 V the cross-coupled pair's gate-bulk and
+  drain-bulk reach 1.795 V at typ, 1.667 V at slow and 1.942 V at fast,
+  the off band switches 1.64 to 1.83 V and the top varactor slice's gate
+  1.68 to 1.79 V (soa bench, schematic, qdiv extracted). The top of the
+  control range swings 6 to 8 % more than 0.3 V, so it sets the worst
+  case. The fix is the oscillator redesign, with the current source at the
+  top and the amplitude held near 1.0 V peak differential. Until then
+  safe_operating_area and safe_operating_area_in_lock stay open with their
+  figures.
+
+Sign-off check
+--------------
+
+Benches shared block fits through a file cache.
+  The first bench to reach a deck ran it and later ones copied its tables,
+  which brought the check under CI's limit but made a bench's figures and
+  CPU time depend on which bench ran first. The cache is gone and every
+  bench runs its own fits. The room came from the loop bench's two runs
+  side by side, the settle bench's hold run read from its chain run, and
+  the quad and quarter runs ending half a lane cycle past their window.
