@@ -236,7 +236,7 @@ def detector_fit(corner, vctrl, icp_up, icp_down):
     period = 1.0 / corner.fref
     probe = corner.run("align", detector_body(corner, vctrl, 0.0, [0.0] * 3, "align"), DETECTOR_COLUMNS)
     skew = np.mean(_edge_skew(probe, vdd))
-    offsets = [0.0] * (SETTLE_CYCLES + CHARGE_CYCLES) + [STEP_ERROR, -STEP_ERROR, 0.0]
+    offsets = [0.0] * (SETTLE_CYCLES + CHARGE_CYCLES) + [STEP_ERROR, -STEP_ERROR]
     table = corner.run("detector", detector_body(corner, vctrl, -skew, offsets, "detector"), DETECTOR_COLUMNS)
     time, current = table["time"], table["i(vvctrl)"]
     reference = wf.crossings(time, table["v(ref_buf)"], vdd / 2, "rise")
@@ -485,11 +485,10 @@ def loop_fit(corner):
     The detector run's table stays in the corner's folder for benches that
     read more from it.
     """
-    oscillator = oscillator_fit(corner, corner.fref)
+    oscillator, chain = chained_oscillator_fit(corner, corner.fref)
     icp_up, icp_down = pump_currents(corner, oscillator.vctrl)
     charge, detector_delay = detector_fit(corner, oscillator.vctrl, icp_up, icp_down)
     network = filter_fit(corner, oscillator.band, oscillator.vctrl)
-    chain = divider_delay(corner, oscillator.band)
     delay = 0.5 / corner.fref + chain + detector_delay
     loop = linear.Loop(icp=0.5 * (icp_up + icp_down), r=network.r, c1=network.c1, c2=network.c2,
                        kvco=oscillator.kvco, ratio=RATIO, delay=delay, pole=network.pole)

@@ -256,10 +256,14 @@ def stage_deck(corner, band, circuit, stages, name):
                 lines += [f"alter rf{k} = {FORCED:g}", f"alter vf{k} dc = {level(value, vdd):g}"]
 
             # current, admittance and noise at the switching point
+            # Every analysis solves the operating point again, so one .ac
+            # takes both frequencies. ngspice gives one point for a linear
+            # sweep of two, so it runs three and the middle one goes unread.
             lines += [f"alter @vf{out}[acmag] = 1",
                       "op", f"let idc_{count} = i(vf{out})", f"print idc_{count} {values}",
-                      "ac lin 1 1e6 1e6", f"let g_{count} = real(i(vf{out}))", f"print g_{count} {values}",
-                      "ac lin 1 1e9 1e9", f"let b_{count} = imag(i(vf{out}))", f"print b_{count} {values}",
+                      "ac lin 3 1e6 1e9", f"let admittance = i(vf{out})",
+                      f"let g_{count} = real(admittance[0])", f"print g_{count} {values}",
+                      f"let b_{count} = imag(admittance[2])", f"print b_{count} {values}",
                       f"noise v(s{out}) vf{out} {STAGE_SWEEP}", "setplot previous",
                       f"wrdata {name}_{count}.txt onoise_spectrum", f"alter @vf{out}[acmag] = 0"]
 
@@ -274,7 +278,7 @@ def stage_deck(corner, band, circuit, stages, name):
     # the first case's table also stands for the run
     first = lines.index(f"wrdata {name}_0.txt onoise_spectrum")
     lines.insert(first + 1, f"wrdata {name}.txt onoise_spectrum")
-    body = (supplies(vdd) + levels(vdd, band) + "\n" + circuit + forces + sensors
+    body = (supplies(vdd) + levels(vdd, band) + "\n" + circuit + forces + sensors + oscillator_noise.GMIN_FIRST
             + fits.control(*lines))
     return body, count
 

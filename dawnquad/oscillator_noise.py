@@ -34,6 +34,9 @@ POINTS_PER_DECADE = 10
 LATCH_NODES = ("xqdiv.latch_i_p", "xqdiv.latch_i_n", "xqdiv.latch_q_p", "xqdiv.latch_q_n",
                "div_i_p", "div_i_n", "div_q_p", "div_q_n")
 SUM_TOLERANCE = 1e-3
+# Newton from zero fails at every operating point of the .noise decks here,
+# and gmin stepping then starts from zero again, so they go straight to it.
+GMIN_FIRST = ".option noopiter\n"
 
 # Device instances by group, the first matching prefix wins.
 GROUPS = (("pair", ("xvco.xpair_p", "xvco.xpair_n")),
@@ -395,7 +398,7 @@ def bias_deck(corner, band, vctrl, held, offsets, frequency, name):
             + f"vhold_p tank_p 0 dc {held['v(tank_p)']:.9g} ac 1\n"
             + f"vhold_n tank_n 0 dc {held['v(tank_n)']:.9g}\n"
             + "hdiff dout 0 poly(2) vhold_p vhold_n 0 0.5 -0.5\n"
-            + injections + f".nodeset {nodeset}\n"
+            + injections + f".nodeset {nodeset}\n" + GMIN_FIRST
             + CONTROL + "set sqrnoise\nset filetype=ascii\n"
             + f"noise v(dout) vhold_p dec {POINTS_PER_DECADE} {low:g} {high * 1.001:g} 1\n"
             + f"setplot noise1\nwrite {name}_slow.raw\n"

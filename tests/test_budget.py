@@ -309,4 +309,7 @@ def test_stage_deck_closes_each_case_and_opens_it_again():
     assert "alter vf1 dc = 1.2" in lines and "alter vf1 dc = 0" in lines and "alter vf3 dc = 0.4" in lines
     assert lines.count("noise v(s2) vf2 " + noise.STAGE_SWEEP) == 1
     assert "let v_2 = v(i_p) - v(i_n)" in lines
+    assert lines.count("ac lin 3 1e6 1e9") == 3 and lines.count("op") == 4
+    assert lines.index(".option noopiter") < lines.index(".control")
+    assert "let g_2 = real(admittance[0])" in lines and "let b_2 = imag(admittance[2])" in lines
     assert lines.index("wrdata edges.txt onoise_spectrum") == lines.index("wrdata edges_0.txt onoise_spectrum") + 1

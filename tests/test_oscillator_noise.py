@@ -276,3 +276,17 @@ def test_held_points_start_at_the_rising_crossing():
     held = on.held_points(table, 4)
     difference = [point["v(tank_p)"] - point["v(tank_n)"] for point in held]
     assert difference == pytest.approx([0.0, 1.0, 0.0, -1.0], abs=1e-3)
+
+
+# held bias point deck
+
+class Corner:
+    vdd = 1.2
+
+
+def test_bias_deck_holds_the_latches_and_goes_straight_to_gmin_stepping():
+    held = {f"v({node})": 0.9 for node in ("tank_p", "tank_n") + on.LATCH_NODES}
+    lines = on.bias_deck(Corner(), 6, 0.5, held, OFFSETS, 7.8e9, "bias0").splitlines()
+    nodeset = [line for line in lines if line.startswith(".nodeset")]
+    assert len(nodeset) == 1 and all(f"v({node})=0.9" in nodeset[0] for node in on.LATCH_NODES)
+    assert lines.index(".option noopiter") < lines.index(".control")
