@@ -502,13 +502,16 @@ table says so, and the part stands in ``signoff/pending``.
        the dead_zone yardstick on the slower one.
      - risks every landing
      - The loop bench's phase-step response and its lock error run side by
-       side, each from its own preset, and the largest benches were cut to
-       the points that their rows read. Both figures are budgeted against
-       the yardstick: the longest run at most 22 times it, the whole check
-       at most 40 times.
+       side, each from its own preset, and the quad, quarter, settle, model
+       and noise benches drop runs and cycles that their rows do not read.
+       Both figures are budgeted against the yardstick: the longest run at
+       most 22 times it, the whole check at most 40 times. The longest run
+       now takes 16.1 times the yardstick (1291 CPU-s against 80 s), which
+       meets its aim. The whole check takes 48.2 times it (3856 s), which
+       misses its aim by about a fifth.
      - The README's CI budget table (every bench's CPU-s, the longest run,
        the whole check's wall time and the yardstick on the machine that
-       ran it).
+       ran it), from the ``.ci/run`` of dc98ba6.
    * - R43
      - No bench checked the kit's safe operating area. With the coil's
        centre tap at vdd the tank swings about vdd and reaches about 1.9 V

@@ -37,8 +37,10 @@ their timing, integration notes, the behavioural model and the results.
 ## Results
 
 The figures below come from the `signoff run` of the `.ci/run` of commit
-d2717d8 on a clean clone (8-core machine, empty HOME), which ended SIGNOFF
-PASS for both configurations. qdiv is
+dc98ba6 on a clean clone (8-core machine, empty HOME). It ended SIGNOFF
+PASS for `signoff/qdiv.toml` and SIGNOFF OPEN for `signoff/dawnquad.toml`,
+open only on the three rows in `signoff/pending`: the two device-limit rows,
+which the oscillator misses, and quarter_jitter, which is not built yet. qdiv is
 simulated from its extraction in every bench that holds it ("extracted":
 qdiv from its layout, the other blocks as schematic), "schematic" figures
 are transistor blocks with estimated wiring, "model" figures come from the
@@ -59,6 +61,11 @@ new trim done at every corner (startup bench, model).
 | highest VCO frequency (GHz) | at least 8.00 | 8.428 | 8.185 | 8.681 | vco, extracted |
 | smallest band overlap (% of step) | at least 30 | 99.3 | 69.9 | 131.6 | vco, extracted |
 | qdiv alone, highest input divided by 2 at trim 31 (GHz) | at least 8.8 | | 10.4 (worst corner) | | qdiv_range, extracted |
+| supply pushing at the band and vctrl nearest 7.84 GHz (MHz/V) | aim -20 to 20 | -191.5 | -164.8 | -222.2 | vco, extracted |
+| terminal pairs over the kit's limits, oscillator with coil, qdiv's input and bias | at most 0 | 22 | 4 | 22 | soa, schematic with qdiv extracted |
+| smallest margin to the kit's limits, same runs (mV) | reported | -194.6 | -67.1 | -341.9 | soa, schematic with qdiv extracted |
+| terminal pairs over the kit's limits, ten cycles in lock | at most 0 | 14 / 14 | 4 / 4 | 10 / 18 | lock_short, extracted |
+| smallest margin to the kit's limits in lock (mV) | reported | -124.2 / -140.5 | -0.5 / -37.2 | -212.9 / -239.1 | lock_short, extracted |
 | divider, highest input passed (GHz; the grid ends at 9.2) | at least 8.8 | 9.2 | 9.2 | 9.2 | divider, extracted |
 | divider, lowest input passed (GHz; the grid ends at 6.6) | at most 7.0 | 6.6 | 6.6 | 6.6 | divider, extracted |
 | swing at the lane load with the I / Q bank full (mVppd) | | 1007 / 1007 | 690 / 690 | 1152 / 1151 | divider, extracted |
@@ -87,8 +94,8 @@ new trim done at every corner (startup bench, model).
 | static offset that nulls the pump's net charge (ps) | reported | -8.41 / -4.86 | -11.82 / -11.80 | 0.01 / -0.01 | spur, schematic |
 | start to lock with trim done (us) | at most 25 | 18.32 / 17.59 | 18.32 / 17.59 | 18.32 / 17.59 | startup, model |
 | settling error, last 40 cycles (ps) | at most 3 | 0.867 / 0.501 | 0.707 / 0.589 | 0.600 / 0.556 | settle, model |
-| lock error, last 40 cycles, 245 MHz (ps) | at most 3 | 1.810 | | | loop, extracted |
-| oscillator cycles per reference cycle, 245 MHz | 31.99 to 32.01 | 31.99941 | | | loop, extracted |
+| lock error, last 40 cycles, 245 MHz (ps) | at most 3 | 0.594 | | | loop, extracted |
+| oscillator cycles per reference cycle, 245 MHz | 31.99 to 32.01 | 32.00011 | | | loop, extracted |
 | model against transistors, 245 MHz (% of step) | at most 20 | 6.85 | | | loop, model against extracted |
 | ten cycles from lock, ratio | 31.95 to 32.05 | 32.020 / 32.023 | 32.030 / 32.030 | 32.017 / 32.015 | lock_short, extracted |
 | ten cycles from lock, vctrl correction (mV) | at least 1.0 | 14.8 / 14.0 | 16.9 / 17.4 | 12.8 / 13.1 | lock_short, extracted |
@@ -129,9 +136,33 @@ averages had hidden (`doc/failures.rst`).
 
 The divider figures are the last passing points of a 0.4 GHz grid that ends
 one step past each row, at 9.2 and 6.6 GHz. The settle runs are 0.8 us long, and each agrees with
-its rerun at half the step. The loop runs 0.5 us after its 108.8 ps step.
-The model settles faster over the first cycles than the transistors, by
-6.85 % of the step at most. The lock_short ratio sits above 32 because the
+its rerun at half the step. The loop bench makes two whole-loop runs side
+by side from the same start. The step run goes on for 0.25 us after its
+109.0 ps step and gives the model comparison, in which the model settles
+faster over the first cycles than the transistors, by 6.85 % of the step at
+most. The lock run starts with its late edge at the static offset of pfd,
+cp and lpf (-4.45 ps, the spur bench's search), runs 20 settling cycles
+and takes the lock error and the ratio over the 40 after them. Its mean
+offset there is -9.00 ps, so the whole loop settles about 4.5 ps from the
+offset that the three blocks alone null. The lock error row therefore
+measures the settled lock and no longer the tail of a 100 ps step, which
+gave 1.810 ps in the single 0.5 us run before (`doc/failures.rst`).
+
+The device limits come from the kit's own model card (every terminal pair
+of the lv MOS at 1.6 V). The soa bench runs the oscillator with the coil,
+qdiv's input and the bias block at bands 0 and 15, each at vctrl 0.3 V and
+vdd - 0.3 V, until the tank has settled, and counts the pairs whose largest
+magnitude exceeds the limit. Every pair over the limit is in the
+oscillator: the cross-coupled pair's gate-bulk and drain-bulk (1.795 V at
+typical, 1.942 V at fast, band 0 and vdd - 0.3 V), the off band switches
+(1.64 to 1.83 V) and the top varactor slice's gate (1.68 to 1.79 V), because
+the coil's centre tap at vdd makes the tank swing about vdd. The nearest
+pair outside the oscillator is a qdiv clock device's drain-bulk at 1.272 V
+at fast. lock_short counts the same from its own ten cycles in lock. The
+pfd's reset stack (drain-source 1.458 V) and a qed swap switch (gate-drain
+1.418 V) see nodes above vdd at typical, within the limit. The supply
+pushing is the frequency change over 60 mV of supply about the corner's
+vdd, at the band whose tuning curve crosses 7.84 GHz nearest vsearch. The lock_short ratio sits above 32 because the
 loop is catching up the 50 ps step within the ten cycles. The correction
 takes vctrl as its mean over the last oscillator cycle before each
 reference edge.
@@ -200,8 +231,8 @@ swing at the same crossing, 596.7 mVppd, and the divider passes 8.8 GHz at
 ss, -40 C and 1.14 V.
 
 The tuning curves, the lock transient and the phase noise come from the
-`.ci/run` of b0976e2 (`python3 -m dawnquad.plots`, as `make plots` calls it,
-on `spec/vco/typ/vco_tuning.csv`, `spec/loop/typ_fref_mhz_245/loop.txt`
+`.ci/run` of dc98ba6 (`python3 -m dawnquad.plots`, as `make plots` calls it,
+on `spec/vco/typ/vco_tuning.csv`, `spec/loop/typ_fref_mhz_245/step/loop.txt`
 and `spec/noise/typ_fref_mhz_240/noise_spectra.txt` of its
 `build/signoff/dawnquad`). At lock vctrl dips by about 50 mV at every
 reference edge and recovers within about 150 ps, which the zoom shows. The
@@ -452,70 +483,74 @@ nodes extract at about 22 fF against 3 fF estimated, and its outputs at
 
 ## CI budget
 
-The table is from the `.ci/run` of commit d2717d8 on a clean clone (8-core
-machine, empty HOME), which took 3206 s in all: the Python tests, layout
-and extraction about 20 s, the spec rows of `signoff/dawnquad.toml` 3004 s
-and its faults 183 s after them, and `signoff/qdiv.toml` beside it (spec
-109 s, faults 4 s). One other ngspice run, a quarter-rate `make quad-cosim`
-of one thread, was going on the same machine for the whole check. Times
-are wall-clock seconds of one run (one corner, one sample), from each run
-folder's command files to its log. Every ngspice run is one thread with
-eight runs on eight cores, so a run's wall time is its CPU time; the flow
-runs on two cores.
+The machine is measured by the dead_zone bench at typical run alone
+(`signoff sim signoff/dawnquad.toml dead_zone --corner typ` with nothing
+else running). The aims are a longest single ngspice run of at most 22
+times that yardstick and a whole `.ci/run` of at most 40 times it, since
+CI's machines differ by up to 2.6 times and its hard limit is 120 minutes.
 
-| Bench | Runs | Seconds a run | CPU-s, all runs | What sets it |
-|---|---|---|---|---|
-| quad | 24 (8 samples a corner) | 151 to 168 | 3810 | XOR averages at three codes in both swap states and at two xofs codes, the shorted-input decisions, the comparator's thresholds at the picked ofs, dq_ctrl's searches and tracker in Verilator (built once for the check), a final run in both swap states |
-| quarter | 24 (8 samples a corner) | 145 to 175 | 3756 | a 7-cycle run for qpre's DC differences, then the quad bench's runs at quarter rate, whose cycles are twice as long |
-| loop | 1 (typ, 245 MHz) | 2782 | 2782 | 0.5 us of the whole loop at 2.5 ps steps (2468 s) after a band search and three start runs, then the block fits and two model runs |
-| settle | 6 | 416 to 472 | 2693 | block fits, then two 0.8 us model runs at 10 and 5 ps steps |
-| lock_short | 6 | 339 to 633 | 2446 | an oscillator fit with qdiv and bias, one start run, ten cycles of the whole loop; at typ and 250 MHz the same at quarter rate |
-| noise | 6 | 248 to 282 | 1603 | the model bench's fits, 32 charge kicks and .noise at 16 bias points of the oscillator, the pump and filter .noise, 20 detector and 24 divider edge cases |
-| startup | 6 | 218 to 249 | 1392 | fits of the oscillator, pump, filter, vmon and two trim codes, then 18.3 us of model and the rate change |
-| divider | 3 | 296 to 299 | 890 | five input frequencies at trim 31 with the quarter path on, then the swing with either bank full |
-| quarter_duty | 24 (8 samples a corner) | 29 to 42 | 851 | 49 quarter-rate cycles, 40 of them for obuf's coupling capacitors to settle |
-| flow | 1, on 2 cores | 678 | about 1360 | the stock OpenROAD flow from synthesis to a filled, routed layout and its report |
-| vco | 3 | 138 to 165 | 463 | 16 bands by 3 control voltages, 3 ns each |
-| qdiv_trim | 3 | 142 to 151 | 443 | 11 codes of 28 output cycles at 100 steps a cycle |
-| duty | 24 (8 samples a corner) | 14 to 19 | 403 | 41 output cycles at 25 steps an input cycle |
-| spur | 6 | 54 to 69 | 358 | an alignment run, four phase errors, 12 reference cycles at 5 ps steps, after the shared oscillator fit |
-| band_temperature | 3 | 104 to 114 | 329 | 16 bands, then 20 points at -40 and 125 C |
-| model | 7 | 27 to 125 | 305 | the band search, tuning points, pump, detector, filter and divider chain, most of them shared with the benches above |
-| dead_zone | 3 | 61 to 64 | 186 | nine phase errors of 6.5 reference cycles |
-| quarter_trim | 3 | 50 to 53 | 154 | 11 codes of 25 input cycles at 25 steps a cycle |
-| logic | 1 | 8 | 8 | Verilator build and bench, Icarus reset test |
-| swing_reference | 3 | 2 | 5 | the bias block alone: an operating point, 3.2 us from pd falling at 1 ns steps, a loop-break .ac |
+The `.ci/run` of commit dc98ba6 on a clean clone (8-core machine, empty
+HOME, nothing else running) took 3856 s of wall and 28,380 CPU-s (time(1)
+of the whole script). The yardstick on that machine is 80 s (84.1 s on a
+first run, 80.1 s on a second), so the check took 48.2 times it. Of the
+whole, the Python tests, layout, extraction and the harness build took
+about 30 s, the spec rows of `signoff/dawnquad.toml` 3556 s and its three
+faults 272 s after them, with `signoff/qdiv.toml` beside them (spec 136 s,
+faults 3 s). The longest single ngspice run is the loop bench's lock run,
+1291 CPU-s in 1483 s of wall, 16.1 times the yardstick by CPU and 18.5
+times by wall, with its step run (1276 CPU-s in 1456 s) beside it.
 
-The rows add up to about 24,200 CPU-s, 3030 s over eight cores, against
-the 3004 s that the rows took. The whole-loop run alone took 2782 s, so the
-check is now set by that one run as much as by the total. Where a fit is
-shared, the first bench to reach it carries its time, so model, spur and
-noise show less than their own work.
+| Bench | Runs | Seconds a run | CPU-s, all runs | Before (d2717d8) | What sets it |
+|---|---|---|---|---|---|
+| quad | 24 (8 samples a corner) | 153 to 193 | 4068 | 3810 | XOR averages at three codes in both swap states and at two xofs codes, the shorted-input decisions, the comparator's thresholds at the picked ofs, dq_ctrl's searches and tracker in the Verilator harness that `make harness` builds, a final run in both swap states |
+| quarter | 24 (8 samples a corner) | 154 to 176 | 3912 | 3756 | a 7.25-cycle run for obuf's coupling and qpre's DC differences, then the quad bench's runs at quarter rate, whose cycles are twice as long |
+| loop | 1 (typ, 245 MHz) | 1917 | about 3670 | 2782 | a band search and start runs, then two whole-loop runs side by side at 2.5 ps steps (step run 0.25 us after the step, lock run 61 cycles from the static offset), the block fits and two model runs |
+| settle | 6 | 477 to 528 | 3050 | 2693 | its own block fits, with the lock shift read from the divider chain run, then two 0.8 us model runs at 10 and 5 ps steps |
+| lock_short | 6 | 434 to 741 | 3045 | 2446 | an oscillator fit with qdiv and bias, one start run, ten cycles of the whole loop with each terminal pair's largest voltage kept in ngspice; at typ and 250 MHz the same at quarter rate |
+| noise | 6 | 365 to 418 | 2376 | 1603 | its own loop fits, 32 charge kicks and .noise at 16 bias points of the oscillator, the pump and filter .noise, 20 detector and 24 divider edge cases |
+| startup | 6 | 282 to 352 | 1864 | 1392 | fits of the oscillator, pump, filter, vmon and two trim codes, then 18.3 us of model and the rate change |
+| model | 7 | 173 to 198 | 1283 | 305 | its own band search, tuning points, pump, detector, filter and divider chain (shared with other benches before) |
+| divider | 3 | 364 to 370 | 1103 | 890 | five input frequencies at trim 31 with the quarter path on, then the swing with either bank full |
+| spur | 6 | 147 to 173 | 964 | 358 | its own oscillator fit, an alignment run, four phase errors, 12 reference cycles at 5 ps steps |
+| quarter_duty | 24 (8 samples a corner) | 33 to 43 | 899 | 851 | 49 quarter-rate cycles, 40 of them for obuf's coupling capacitors to settle |
+| flow | 1, on 2 cores | 737 | about 1470 | about 1360 | the stock OpenROAD flow from synthesis to a filled, routed layout and its report |
+| vco | 3 | 159 to 188 | 535 | 463 | 16 bands by 3 control voltages, 3 ns each, then the pushing's two supply points |
+| qdiv_trim | 3 | 171 to 175 | 520 | 443 | 11 codes of 28 output cycles at 100 steps a cycle |
+| duty | 24 (8 samples a corner) | 17 to 28 | 504 | 403 | 41 output cycles at 25 steps an input cycle |
+| band_temperature | 3 | 126 to 134 | 392 | 329 | 16 bands, then 20 points at -40 and 125 C |
+| dead_zone | 3 | 76 to 79 | 231 | 186 | nine phase errors of 6.5 reference cycles |
+| soa | 3 | 68 to 75 | 213 | new | bands 0 and 15 at vctrl 0.3 V and vdd - 0.3 V, 16 ns each, each terminal pair's largest voltage after the tank settles |
+| quarter_trim | 3 | 56 to 60 | 174 | 154 | 11 codes of 25 input cycles at 25 steps a cycle |
+| logic | 1 | 8 | 8 | 8 | Verilator build and bench, Icarus reset test |
+| swing_reference | 3 | 2 | 6 | 5 | the bias block alone: an operating point, 3.2 us from pd falling at 1 ns steps, a loop-break .ac |
 
-The block fits that several benches make at a corner run once
-(Behavioural model above), dq_ctrl's harness for quad and quarter is built
-once, the noise bench no longer solves the released level of CMOS edge
-stages that it does not use, the vco bench takes three control voltages a
-band in place of five (the rows read only each band's ends), qdiv_trim
-takes 100 steps a cycle in place of 200 (every skew within 0.0008 degree
-of the finer run, signoff sim of the bench both ways at typ, extracted), and the divider sweep stops one step past each
-row. Tried and not kept: chaining the quad bench's clock runs in one
-transient, and a 100 ps step ceiling in its comparator runs, which moved
-the threshold searches by a whole step in three of six samples and saved
-a tenth of the bench (`doc/failures.rst`).
+A run's seconds are the wall time from its folder's command file to its
+log. Every ngspice run is one thread, and the check keeps eight benches
+going on eight cores, so a bench's wall time is its CPU time except where
+the loop bench's two runs and the flow's second core put nine or ten
+processes on the eight cores. That is why the column adds up to about
+29,600 s against the 28,380 CPU-s of the whole check. The loop bench's
+figure is the sum of its ngspice runs, which run in threads. The column
+"Before" is the check of d2717d8, in which benches shared block fits, on a
+machine where dead_zone took 186 CPU-s against 231 here, so its figures are
+about 1.24 times smaller than they would be here. Scaled that way the
+quad bench is about 14 % cheaper, quarter 16 %, settle 9 %, and the loop
+bench's longest run 1291 CPU-s against 2468. model, spur and noise cost
+more, by about 900, 500 and 400 CPU-s here, because each makes its own
+fits.
 
-The previous check, of b09584a, took 7756 s on the machine of that
-session, and the project's CI stopped it at its 7200 s limit. The
-benches whose blocks and decks did not change ran 2.1 to 2.6 times as
-fast here as there (dead_zone 186 against 488 CPU-s, band_temperature 329
-against 825, quarter_duty 851 against 1949, duty 403 against 860), and the
-whole-loop run 1.8 times. At about two times, this check would take about
-6000 s, 100 minutes, on that machine, within CI's 120 but not within the
-75-minute aim. Against the machine that took 3740 s for 829d65c, dead_zone
-(304 CPU-s there) puts this one 1.6 times faster, which gives about 87
-minutes there, and the whole-loop run alone about 75. The 75-minute aim
-on the slower machine is therefore not met: the loop run sets a floor
-near it, and the rest of the check would need about a quarter less again.
+What was cut for this check: benches make their own fits and only the
+points their rows need, the quad and quarter runs end half a lane cycle
+past their window and the quarter coupling run after 7.25 cycles, settle
+and the loop fits read the lock shift from the divider chain run in place
+of a separate hold run, the detector run ends a period after its early
+edge, the noise decks take both admittance points from one .ac and go
+straight to gmin stepping, and the loop bench's 0.5 us run became two
+runs side by side. The whole check misses its 40-times aim by 656 s, about
+a fifth, and meets it only if the machine is about 1.2 times faster than
+this one. Not yet taken: the band fit sweeps the vsearch point again, and
+duty and quarter_duty run one cycle more than their rows read (about 1 %
+each). The longest single run meets its 22-times aim.
 
 ## Layout of the repository
 
