@@ -134,5 +134,13 @@ plots:
 	$(PYTHON) -m dawnquad.plots lock $$loop $(PLOTS)/lock_transient.png --run "$$run" && \
 	$(PYTHON) -m dawnquad.plots phase_noise $$noise $(PLOTS)/phase_noise.png --run "$$run"
 
+# jitter of a 1 mV supply tone through the oscillator's pushing and the
+# loop, from the whole signoff run's vco and model benches
+RUN_SPEC := build/signoff/dawnquad/spec
+
+.PHONY: supply-plot
+supply-plot:
+	$(PYTHON) -m dawnquad.plots supply $(RUN_SPEC) $(PLOTS)/supply_tone.png --run "signoff run"
+
 clean:
 	rm -rf build

@@ -82,6 +82,24 @@ def control_transfer(loop, frequency, varactor=True):
     return np.abs(path / (1 + linear.open_loop(loop, frequency))) ** 2
 
 
+def supply_tone_jitter(loop, pushing, carrier, frequency):
+    """Peak time error in s at the oscillator for each volt of a supply tone at frequency.
+
+    A tone of amplitude A moves the free-running oscillator by pushing A
+    (Hz), a phase of pushing A / f radians peak at the tone's frequency f,
+    of which the loop leaves |1/(1+T)|. Only the oscillator's own pushing
+    is counted, not the delay that the supply moves in the dividers and
+    buffers.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    if np.any(frequency <= 0) or not np.all(np.isfinite(frequency)):
+        raise BudgetError("a supply tone needs a positive, finite frequency")
+    if not math.isfinite(pushing):
+        raise BudgetError(f"the pushing must be finite, not {pushing!r}")
+    phase = abs(pushing) / frequency * np.sqrt(oscillator_transfer(loop, frequency))
+    return phase / (2 * math.pi * carrier)
+
+
 # sampled sources
 
 def window_weights(duty, harmonics):

@@ -2,6 +2,8 @@
 
 import argparse
 import csv
+import re
+from pathlib import Path
 
 import matplotlib
 
@@ -9,10 +11,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from dawnquad import budget, linear  # noqa: E402
 from dawnquad import waveform as wf  # noqa: E402
 
 LOCK_COLUMNS = ["time", "v(xdut.ref_buf)", "v(fb)", "v(xdut.vctrl)"]
 ZOOM_CYCLES = 3
+RATIO = 32
+SUPPLY_TONE = 1e-3
+SUPPLY_TABLE = (1e5, 1e6, 3e6, 1e7, 3e7, 1e8)
 
 
 def read_tuning(source):
@@ -135,15 +141,66 @@ def phase_noise(source, target, run):
           f"largest there {max(sources, key=at_one.get)}, wrote {target}")
 
 
+def printed(source, names):
+    """The figures NAME = number that a bench printed in source, each name once at least."""
+    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", Path(source).read_text(errors="replace")))
+    values = {}
+    for name in names:
+        try:
+            values[name] = float(found[name])
+        except (KeyError, ValueError):
+            raise wf.MeasurementError(f"{source}: no figure {name}") from None
+    return values
+
+
+def fitted_loop(source):
+    """The model bench's loop at one corner and reference, from its printed fits."""
+    names = ("icp_up_ua", "icp_down_ua", "r_kohm", "c1_pf", "c2_pf", "kvco_mhz_per_v", "delay_ns", "pole_mhz")
+    fit = printed(source, names)
+    return linear.Loop(icp=0.5e-6 * (fit["icp_up_ua"] + fit["icp_down_ua"]), r=1e3 * fit["r_kohm"],
+                       c1=1e-12 * fit["c1_pf"], c2=1e-12 * fit["c2_pf"], kvco=1e6 * fit["kvco_mhz_per_v"],
+                       ratio=RATIO, delay=1e-9 * fit["delay_ns"], pole=1e6 * fit["pole_mhz"])
+
+
+def supply(source, target, run):
+    """Jitter of a 1 mV supply tone at typical and 245 MHz, from a run's vco and model benches."""
+    folder = Path(source)
+    pushing = {corner: printed(folder / "vco" / corner / "run.log", ["pushing_mhz_per_v"])["pushing_mhz_per_v"]
+               for corner in ("typ", "slow", "fast")}
+    loop = fitted_loop(folder / "model" / "typ_fref_mhz_245" / "command.log")
+    carrier = RATIO * 245e6
+    frequency = np.logspace(4, 8, 161)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner, value in pushing.items():
+        peak = budget.supply_tone_jitter(loop, 1e6 * value, carrier, frequency) * SUPPLY_TONE
+        axes.loglog(frequency, peak * 1e15, label=f"{corner}, {value:.1f} MHz/V")
+    axes.set_xlabel("supply tone frequency (Hz)")
+    axes.set_ylabel("peak jitter for 1 mV peak (fs)")
+    axes.set_title(f"oscillator pushing through the loop, 245 MHz loop at typical,\n"
+                   f"schematic with extracted qdiv ({run})", fontsize=9)
+    axes.grid(True, which="both", color="0.9")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+    print(f"supply tone: read {folder}, pushing " + ", ".join(f"{c} {v:.1f}" for c, v in pushing.items())
+          + f" MHz/V, wrote {target}")
+    print("tone (MHz)  " + "  ".join(f"{corner:>6s}" for corner in pushing) + "   fs peak for 1 mV")
+    for tone in SUPPLY_TABLE:
+        peaks = [budget.supply_tone_jitter(loop, 1e6 * value, carrier, tone) * SUPPLY_TONE * 1e15
+                 for value in pushing.values()]
+        print(f"{tone / 1e6:10.1f}  " + "  ".join(f"{peak:6.1f}" for peak in peaks))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["tuning", "lock", "phase_noise"])
+    parser.add_argument("kind", choices=["tuning", "lock", "phase_noise", "supply"])
     parser.add_argument("source")
     parser.add_argument("target")
     parser.add_argument("--run", default="signoff sim", help="the run that wrote source, for the title")
     arguments = parser.parse_args(argv)
     try:
-        modes = {"tuning": tuning, "lock": lock, "phase_noise": phase_noise}
+        modes = {"tuning": tuning, "lock": lock, "phase_noise": phase_noise, "supply": supply}
         modes[arguments.kind](arguments.source, arguments.target, arguments.run)
     except (OSError, wf.MeasurementError) as error:
         parser.exit(1, f"plots: {error}\n")

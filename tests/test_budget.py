@@ -313,3 +313,28 @@ def test_stage_deck_closes_each_case_and_opens_it_again():
     assert lines.index(".option noopiter") < lines.index(".control")
     assert "let g_2 = real(admittance[0])" in lines and "let b_2 = imag(admittance[2])" in lines
     assert lines.index("wrdata edges.txt onoise_spectrum") == lines.index("wrdata edges_0.txt onoise_spectrum") + 1
+
+
+# supply tone
+
+def test_supply_tone_far_above_the_loop_is_the_free_running_phase():
+    loop = linear.Loop(icp=200e-6, r=11e3, c1=24e-12, c2=0.6e-12, kvco=280e6, ratio=32)
+    carrier = 7.84e9
+    # 200 MHz/V and 1 V at 1 GHz: 0.2 rad, and the loop gain there is small
+    peak = budget.supply_tone_jitter(loop, -200e6, carrier, 1e9)
+    assert peak == pytest.approx(0.2 / (2 * math.pi * carrier), rel=1e-3)
+
+
+def test_supply_tone_is_held_off_inside_the_loop():
+    loop = linear.Loop(icp=200e-6, r=11e3, c1=24e-12, c2=0.6e-12, kvco=280e6, ratio=32)
+    inside, outside = budget.supply_tone_jitter(loop, 200e6, 7.84e9, [1e4, 1e8])
+    free = 200e6 / 1e4 / (2 * math.pi * 7.84e9)
+    assert inside < 0.01 * free and outside > 0
+
+
+def test_supply_tone_needs_a_positive_frequency():
+    loop = linear.Loop(icp=200e-6, r=11e3, c1=24e-12, c2=0.6e-12, kvco=280e6, ratio=32)
+    with pytest.raises(budget.BudgetError):
+        budget.supply_tone_jitter(loop, 200e6, 7.84e9, [1e6, 0.0])
+    with pytest.raises(budget.BudgetError):
+        budget.supply_tone_jitter(loop, math.nan, 7.84e9, 1e6)

@@ -180,3 +180,45 @@ def test_phase_noise_plot_refuses_a_garbled_last_row(tmp_path, tail):
         handle.write(tail)
     with pytest.raises(wf.MeasurementError):
         plots.phase_noise(source, tmp_path / "phase_noise.png", "test")
+
+
+# supply tone
+
+MODEL_LOG = """band = 6
+icp_up_ua = 200.88
+icp_down_ua = 202.79
+r_kohm = 10.920
+c1_pf = 24.019
+c2_pf = 0.6196
+kvco_mhz_per_v = 280.46
+pole_mhz = 367.7
+delay_ns = 3.1356
+"""
+
+
+def test_fitted_loop_reads_the_model_benchs_fits(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text(MODEL_LOG)
+    loop = plots.fitted_loop(log)
+    assert loop.icp == pytest.approx(201.835e-6) and loop.r == pytest.approx(10.92e3)
+    assert loop.kvco == pytest.approx(280.46e6) and loop.delay == pytest.approx(3.1356e-9) and loop.ratio == 32
+
+
+def test_fitted_loop_fails_on_a_missing_or_garbled_figure(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text(MODEL_LOG.replace("r_kohm = 10.920\n", ""))
+    with pytest.raises(wf.MeasurementError, match="r_kohm"):
+        plots.fitted_loop(log)
+    log.write_text(MODEL_LOG.replace("c1_pf = 24.019", "c1_pf = 24.0x9"))
+    with pytest.raises(wf.MeasurementError, match="c1_pf"):
+        plots.fitted_loop(log)
+
+
+def test_supply_plot_needs_every_corners_pushing(tmp_path):
+    for corner in ("typ", "slow"):
+        (tmp_path / "vco" / corner).mkdir(parents=True)
+        (tmp_path / "vco" / corner / "run.log").write_text("pushing_mhz_per_v = -191.5\n")
+    (tmp_path / "model" / "typ_fref_mhz_245").mkdir(parents=True)
+    (tmp_path / "model" / "typ_fref_mhz_245" / "command.log").write_text(MODEL_LOG)
+    with pytest.raises(OSError):
+        plots.supply(tmp_path, tmp_path / "supply.png", "test")
