@@ -26,6 +26,7 @@ BENCHES = [
     ("quad", 2, None),
     ("quarter", 2, None),
     ("vco", 0, None),
+    ("soa", 0, None),
     ("divider", 0, None),
     ("qdiv_trim", 0, None),
     ("band_temperature", 0, None),

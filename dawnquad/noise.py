@@ -15,6 +15,8 @@ from dawnquad.deck import BenchError, levels, run, supplies
 SWEEP = "dec 10 1k 200g"
 STAGE_SWEEP = "dec 4 10k 200g"
 OSCILLATOR_OFFSETS = np.logspace(5, 8, 31)
+# free-running phase noise printed in all and by device group
+GROUP_OFFSETS = (1e6, 1e7)
 SPECTRUM_STEP = 20
 # A bench resistor that sets vctrl's DC level in the filter's .noise. Its
 # pole with C1 lies near 7 kHz, below the band, and it is noiseless.
@@ -441,8 +443,11 @@ def noise(corner):
     print(f"bandwidth_mhz = {linear.bandwidth(loop) / 1e6:.4f}")
     print(f"phase_margin_deg = {linear.phase_margin(loop):.3f}")
     print(f"vco_free_running_ghz = {oscillator.frequency / 1e9:.4f}")
-    one_megahertz = budget.interpolate([1e6], oscillator.offsets, sum(oscillator.sources.values()))
-    print(f"vco_l1mhz_dbc_per_hz = {10 * math.log10(one_megahertz[0] / 2):.2f}")
+    for group, density in [("", sum(oscillator.sources.values()))] + sorted(oscillator.sources.items()):
+        prefix = f"vco_{group}_" if group else "vco_"
+        levels_dbc = 10 * np.log10(budget.interpolate(GROUP_OFFSETS, oscillator.offsets, density) / 2)
+        for offset, level in zip(GROUP_OFFSETS, levels_dbc):
+            print(f"{prefix}l{offset / 1e6:g}mhz_dbc_per_hz = {level:.2f}")
     worst_edge = {}
     for edge, rate in [(edge, fref) for edge in detector_found] + [
             (edge, output_rate if edge.group.startswith("qdiv") else fref) for edge in found]:

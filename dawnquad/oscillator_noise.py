@@ -43,6 +43,7 @@ GROUPS = (("pair", ("xvco.xpair_p", "xvco.xpair_n")),
           ("tail", ("xvco.xtail", "xvco.xdiode", "xvco.xrfilter", "xvco.xcfilter")),
           ("coil", ("xcoil.",)),
           ("qdiv_load", ("xqdiv.",)),
+          ("varactor_bias", ("xvco.xrgate_", "xbias.xrvar", "xbias.xcvar")),
           ("bias", ("xbias.",)),
           ("tank", ("xvco.",)))
 

@@ -290,3 +290,10 @@ def test_bias_deck_holds_the_latches_and_goes_straight_to_gmin_stepping():
     nodeset = [line for line in lines if line.startswith(".nodeset")]
     assert len(nodeset) == 1 and all(f"v({node})=0.9" in nodeset[0] for node in on.LATCH_NODES)
     assert lines.index(".option noopiter") < lines.index(".control")
+
+
+def test_varactor_bias_network_is_a_group_of_its_own():
+    assert on.group_of("xvco.xrgate_p1") == "varactor_bias"
+    assert on.group_of("xbias.xrvar1_top") == "varactor_bias" and on.group_of("xbias.xcvar3") == "varactor_bias"
+    assert on.group_of("xbias.xdiode_vco") == "bias"
+    assert on.group_of("xvco.xvaractor_p1") == "tank" and on.group_of("xvco.xpair_n") == "pair"
