@@ -479,9 +479,11 @@ table says so, and the part stands in ``signoff/pending``.
        every corner with an aim of 20 MHz/V, and the datasheet's jitter per
        mV of supply noise. Not built yet.
      - The vco bench prints the pushing at every corner (row
-       supply_pushing_aim, a stretch row). The supply-independent slice
-       biases and the datasheet's jitter per mV of supply noise are not
-       built yet and come with the oscillator redesign.
+       supply_pushing_aim, a stretch row), and the datasheet's supply
+       section gives the peak jitter of a 1 mV tone against its frequency
+       through the fitted loop (``make supply-plot``, from the ``.ci/run`` of
+       dc98ba6). The supply-independent slice biases are not built yet and
+       come with the oscillator redesign.
    * - R41
      - Benches shared block fits through a file cache keyed by a digest of
        the deck, so a bench's figures depended on which bench reached a
