@@ -448,6 +448,8 @@ def noise(corner):
         levels_dbc = 10 * np.log10(budget.interpolate(GROUP_OFFSETS, oscillator.offsets, density) / 2)
         for offset, level in zip(GROUP_OFFSETS, levels_dbc):
             print(f"{prefix}l{offset / 1e6:g}mhz_dbc_per_hz = {level:.2f}")
+    for line in oscillator_noise.modulation_lines(oscillator, "vco_", GROUP_OFFSETS):
+        print(line)
     worst_edge = {}
     for edge, rate in [(edge, fref) for edge in detector_found] + [
             (edge, output_rate if edge.group.startswith("qdiv") else fref) for edge in found]:

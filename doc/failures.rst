@@ -926,6 +926,23 @@ div2's converter output came out with a 1 ps edge window.
   typ is 0.299 and 0.314 ps at 240 and 250 MHz (``signoff sim`` noise, typ,
   schematic with extracted qdiv).
 
+The noise bench put the varactor bias network at -135.25 dBc/Hz at 1 MHz, about 20 dB under a hand estimate.
+  The bench took the network only as noise currents into the held tank, so
+  it saw the gate resistors' white noise at the carrier and nothing of the
+  slow gate voltage that moves the varactors' capacitance. The bench now
+  measures each slice bias's gain to the frequency in four short runs and
+  the noise at every gate from .noise at the first held point, and adds
+  K^2 S_v / f^2 to the group. The network then gives -113.6 and
+  -112.8 dBc/Hz at 1 MHz (typ, 240 and 250 MHz), and the free-running
+  oscillator moves from -100.78 to -100.56 dBc/Hz at 240 MHz.
+
+Adding each device's noise in amplitude over a slice's two gates read 12.8 % high.
+  A gate resistor reaches the other gate of its slice through the slice
+  bias node, at about -35 dB and in quadrature, so taking its two gates in
+  phase overstated it, by more at 10 MHz than at 1 MHz. The gate deck now
+  also takes the noise at each slice's sum of gates, and each device's
+  correlation between the gates comes from that sum.
+
 Spur bench
 ----------
 

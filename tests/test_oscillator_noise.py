@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -293,7 +294,188 @@ def test_bias_deck_holds_the_latches_and_goes_straight_to_gmin_stepping():
 
 
 def test_varactor_bias_network_is_a_group_of_its_own():
-    assert on.group_of("xvco.xrgate_p1") == "varactor_bias"
-    assert on.group_of("xbias.xrvar1_top") == "varactor_bias" and on.group_of("xbias.xcvar3") == "varactor_bias"
-    assert on.group_of("xbias.xdiode_vco") == "bias"
-    assert on.group_of("xvco.xvaractor_p1") == "tank" and on.group_of("xvco.xpair_n") == "pair"
+    network = [prefix for item in on.varactor_slices(BLOCKS) for prefix in item.devices]
+    assert on.group_of("xvco.xrgate_p1.nr1", network) == "varactor_bias"
+    assert on.group_of("xbias.xrvar1_top.nr1", network) == "varactor_bias"
+    assert on.group_of("xbias.xcvar3.r1", network) == "varactor_bias"
+    assert on.group_of("xbias.xout_vco.nsg13_lv_pmos", network) == "bias"
+    assert on.group_of("xvco.xvaractor_p1.nsg13_lv_nmos", network) == "tank"
+    assert on.group_of("xvco.xpair_n.nsg13_lv_nmos", network) == "pair"
+
+
+# varactor slices from the netlist
+
+BLOCKS = (Path(__file__).resolve().parent.parent / "spice" / "vco.sp").read_text() + \
+    (Path(__file__).resolve().parent.parent / "spice" / "bias.sp").read_text()
+
+
+def test_slices_come_from_the_vco_ports():
+    slices = on.varactor_slices(BLOCKS)
+    assert [item.net for item in slices] == ["vb_var1", "vb_var2", "vb_var3"]
+    assert slices[0].gates == ("xvco.gate_n1", "xvco.gate_p1")
+    assert set(slices[2].devices) == {"xvco.xrgate_p3.", "xvco.xrgate_n3.", "xbias.xrvar3.", "xbias.xcvar3."}
+
+
+def test_slices_follow_renamed_instances():
+    # a redrawn slice keeps its port and varactor but not its instance names
+    renamed = BLOCKS.replace("xrgate_p2 ", "xr17 ").replace("xrvar2_top ", "xreference_r4 ")
+    slices = on.varactor_slices(renamed)
+    assert "xvco.xr17." in slices[1].devices and "xbias.xreference_r4." in slices[1].devices
+    assert slices[1].gates == ("xvco.gate_n2", "xvco.gate_p2")
+
+
+def test_slice_without_a_varactor_gate():
+    with pytest.raises(BenchError):
+        on.varactor_slices(BLOCKS.replace("xrgate_p3 gate_p3 vb_var3", "xrgate_p3 gate_p3 vss")
+                           .replace("xrgate_n3 gate_n3 vb_var3", "xrgate_n3 gate_n3 vss"))
+
+
+def test_slices_without_the_subcircuits():
+    with pytest.raises(BenchError):
+        on.varactor_slices((Path(__file__).resolve().parent.parent / "spice" / "bias.sp").read_text())
+
+
+# slice gains
+
+def test_step_signs_are_balanced():
+    for count in (1, 2, 3, 4):
+        signs = on.step_signs(count)
+        assert signs.shape[1] == count and len(signs) >= count + 1
+        assert np.all(signs.sum(axis=0) == 0)
+        assert np.allclose(signs.T @ signs, len(signs) * np.eye(count))
+
+
+def test_slice_gains_of_a_known_plane():
+    # f = 7.8 GHz - 6, 78 and 124 MHz/V with a quadratic term in each bias,
+    # which the balanced steps cancel
+    gains = np.array([-6e6, -78e6, -124e6])
+    rest = np.array([0.58, 0.93, 1.2])
+    voltages = rest + 0.02 * on.step_signs(3)
+    frequencies = 7.8e9 + (voltages - rest) @ gains + 5e8 * np.sum((voltages - rest) ** 2, axis=1)
+    assert on.slice_gains(voltages, frequencies) == pytest.approx(gains, rel=1e-9)
+
+
+def test_slice_gains_need_every_bias_to_move():
+    voltages = np.array([[0.6, 0.9], [0.62, 0.9], [0.58, 0.9]])
+    with pytest.raises(wf.MeasurementError):
+        on.slice_gains(voltages, [7.8e9, 7.79e9, 7.81e9])
+
+
+@pytest.mark.parametrize("frequencies", [[7.8e9, 7.8e9, math.nan, 7.8e9], [7.8e9, 7.8e9, 7.8e9],
+                                         [7.8e9, 0, 7.8e9, 7.8e9]])
+def test_slice_gains_refuse_garbled_runs(frequencies):
+    with pytest.raises(wf.MeasurementError):
+        on.slice_gains(0.6 + 0.02 * on.step_signs(3), frequencies)
+
+
+# phase noise through the gates
+
+GAIN = -80e6
+RESISTOR = 4 * 1.380649e-23 * 300 * 20.7e3
+
+
+def test_one_gate_gives_k_squared_s_over_f_squared():
+    found = on.fm_phase_noise({"g": GAIN}, {"r": {"g": np.full(2, RESISTOR)}}, {"r": [np.zeros(2)]}, [("g",)], OFFSETS)
+    assert found["r"] == pytest.approx(GAIN ** 2 * RESISTOR / OFFSETS ** 2, rel=1e-12)
+
+
+def slice_of_two(bias):
+    # the slice bias reaches both gates alike, each gate resistor its own gate
+    # and the other through the bias node in quadrature at a fortieth
+    def sums(first, second):
+        return np.abs(np.sqrt(first) + 1j * np.sqrt(second)) ** 2
+    leak = RESISTOR / 1600
+    at_gates = {"bias": {"p": np.full(2, bias), "n": np.full(2, bias)},
+                "resistor_p": {"p": np.full(2, RESISTOR), "n": np.full(2, leak)},
+                "resistor_n": {"p": np.full(2, leak), "n": np.full(2, RESISTOR)}}
+    together = {"bias": np.full(2, 4 * bias), "resistor_p": sums(np.full(2, RESISTOR), np.full(2, leak)),
+                "resistor_n": sums(np.full(2, leak), np.full(2, RESISTOR))}
+    return at_gates, together
+
+
+def test_a_slice_takes_its_bias_in_amplitude_and_its_resistors_in_power():
+    bias = 1.5e-16
+    at_gates, together = slice_of_two(bias)
+    correlations = {device: [on.gate_correlation([at_gates[device]["p"], at_gates[device]["n"]], together[device])]
+                    for device in at_gates}
+    assert correlations["bias"][0] == pytest.approx([1, 1])
+    assert correlations["resistor_p"][0] == pytest.approx([0, 0], abs=1e-9)
+    found = on.fm_phase_noise({"p": GAIN / 2, "n": GAIN / 2}, at_gates, correlations, [("p", "n")], OFFSETS)
+    assert found["bias"] == pytest.approx(GAIN ** 2 * bias / OFFSETS ** 2, rel=1e-9)
+    own = (GAIN / 2) ** 2 * RESISTOR * (1 + 1 / 1600) / OFFSETS ** 2
+    assert found["resistor_p"] == pytest.approx(own, rel=1e-9)
+    assert found["resistor_n"] == pytest.approx(own, rel=1e-9)
+
+
+def test_two_slices_add_in_power():
+    at_gates = {"one": {"a": np.full(2, RESISTOR), "b": np.zeros(2)},
+                "two": {"a": np.zeros(2), "b": np.full(2, 2 * RESISTOR)}}
+    correlations = {"one": [np.zeros(2), np.zeros(2)], "two": [np.zeros(2), np.zeros(2)]}
+    found = on.fm_phase_noise({"a": GAIN, "b": GAIN / 2}, at_gates, correlations, [("a",), ("b",)], OFFSETS)
+    assert sum(found.values()) == pytest.approx(1.5 * GAIN ** 2 * RESISTOR / OFFSETS ** 2, rel=1e-12)
+
+
+def test_shared_noise_between_slices():
+    every = {"bias": np.full(2, 4.0), "resistor": np.full(2, 1.0)}
+    apart = {"bias": [np.full(2, 1.0), np.full(2, 1.0)], "resistor": [np.full(2, 1.0), np.zeros(2)]}
+    assert on.cross_slice_share(apart, every) == pytest.approx(2 / 5)
+    assert on.cross_slice_share(apart, {"bias": np.full(2, 2.0), "resistor": np.full(2, 1.0)}) == pytest.approx(0)
+    with pytest.raises(wf.MeasurementError):
+        on.cross_slice_share(apart, {"bias": np.full(2, 2.0)})
+
+
+@pytest.mark.parametrize("broken", ["missing gate", "negative", "not finite", "short", "no gain", "nan gain",
+                                    "correlation", "no correlation"])
+def test_garbled_gate_noise_fails(broken):
+    at_gates, together = slice_of_two(1.5e-16)
+    gains = {"p": GAIN / 2, "n": GAIN / 2}
+    correlations = {device: [np.ones(2)] for device in at_gates}
+    if broken == "missing gate":
+        del at_gates["bias"]["n"]
+    elif broken == "negative":
+        at_gates["bias"]["p"] = np.array([1e-16, -1e-16])
+    elif broken == "not finite":
+        at_gates["resistor_n"]["n"] = np.array([math.inf, 1e-16])
+    elif broken == "short":
+        at_gates["resistor_p"]["p"] = np.array([1e-16])
+    elif broken == "no gain":
+        del gains["n"]
+    elif broken == "nan gain":
+        gains["p"] = math.nan
+    elif broken == "correlation":
+        correlations["bias"] = [np.array([1.0, 1.3])]
+    else:
+        del correlations["resistor_p"]
+    with pytest.raises(wf.MeasurementError):
+        on.fm_phase_noise(gains, at_gates, correlations, [("p", "n")], OFFSETS)
+
+
+def test_a_sum_that_cannot_come_from_its_gates():
+    with pytest.raises(wf.MeasurementError):
+        on.gate_correlation([np.full(2, 1.0), np.full(2, 1.0)], np.full(2, 9.0))
+
+
+def test_every_device_silent_at_the_gates():
+    with pytest.raises(wf.MeasurementError):
+        on.fm_phase_noise({"g": GAIN}, {"r": {"g": np.zeros(2)}}, {"r": [np.zeros(2)]}, [("g",)], OFFSETS)
+
+
+def test_logged_values(tmp_path):
+    path = tmp_path / "values.txt"
+    path.write_text("bias_0 = 5.8e-01\nmoved_0 = 6.1e-01\nbias_1 = one\n")
+    assert on.logged_values(path, ["bias_0", "moved_0"]) == {"bias_0": 0.58, "moved_0": 0.61}
+    with pytest.raises(BenchError):
+        on.logged_values(path, ["bias_1"])
+    with pytest.raises(BenchError):
+        on.logged_values(path, ["moved_1"])
+    with pytest.raises(BenchError):
+        on.logged_values(tmp_path / "absent.txt", ["bias_0"])
+
+
+def test_gate_deck_sums_each_slice_and_every_gate():
+    held = {f"v({node})": 0.9 for node in ("tank_p", "tank_n") + on.LATCH_NODES}
+    body, outputs = on.gate_deck(Corner(), 6, 0.5, held, on.varactor_slices(BLOCKS), OFFSETS, "gate_noise")
+    lines = body.splitlines()
+    assert "esum0 sum0 0 poly(2) xvco.gate_n1 0 xvco.gate_p1 0 0 1 1" in lines
+    assert outputs[-4:] == ["sum0", "sum1", "sum2", "sum"]
+    assert sum(line.startswith("noise v(") for line in lines) == 10
