@@ -464,11 +464,15 @@ table says so, and the part stands in ``signoff/pending``.
        margin is 1.5 % at both ends at every corner and crossing, and the
        varactor is sized for 1.6 steps at slow at the new step before the
        noise work. Not built yet.
-     - Not built yet: the noise bench by device group at every corner and
-       the vco bench on the drawn oscillator come with the oscillator's
-       noise and layout work (``signoff/pending``, cell_vco). The
-       oscillator_noise_aim row prints the free-running oscillator at
-       1 MHz at every corner today.
+     - The noise bench prints the free-running oscillator at 1 and 10 MHz
+       by device group at every corner, with the varactor bias network as a
+       group of its own through its frequency-modulation path (signoff sim of
+       the noise bench at every corner at 5d4edca: -113.6 and -112.8 dBc/Hz
+       at 1 MHz at typical, -112.6 and -111.7 at slow, -115.1 and -114.6 at
+       fast, at 240 and 250 MHz). Not built yet: the range margin and the
+       varactor sizing come with the oscillator redesign, and the vco bench
+       on the drawn oscillator with its layout (``signoff/pending``,
+       cell_vco).
    * - R40
      - The oscillator moves by about -195 MHz/V of supply at typical,
        because the varactor slice biases are divided from vdd while the

@@ -88,7 +88,7 @@ new trim done at every corner (startup bench, model).
 | quarter trim reversals | at most 0 | 0 | 0 | 0 | quarter_trim, extracted |
 | phase margin (deg) | at least 55 | 67.6 / 67.7 | 68.3 / 68.0 | 65.7 / 66.4 | model, model |
 | loop bandwidth at 245 MHz (MHz) | 2.7 to 3.3 | 3.03 | | | model, model |
-| random jitter, 100 kHz to 100 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.299 / 0.313 | 0.344 / 0.355 | 0.278 / 0.291 | noise, estimate |
+| random jitter, 100 kHz to 100 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.301 / 0.315 | 0.346 / 0.358 | 0.280 / 0.293 | noise, estimate (signoff sim of 5d4edca) |
 | reference spur at the oscillator (dBc) | at most -42 | -63.96 / -60.76 | -56.27 / -55.48 | -67.90 / -67.12 | spur, schematic (Kvco with the extracted qdiv) |
 | reference spur at I and Q (dBc) | reported | -69.98 / -66.78 | -62.29 / -61.50 | -73.92 / -73.14 | spur, schematic |
 | static offset that nulls the pump's net charge (ps) | reported | -8.41 / -4.86 | -11.82 / -11.80 | 0.01 / -0.01 | spur, schematic |
@@ -184,11 +184,22 @@ filter's noise at the varactor node, and the edge jitter of ref_in, pfd,
 div2, div8, qdiv and obuf from each switching node's noise at its switching
 point over its slope. The oscillator's phase noise comes from its impulse
 sensitivity, measured with 32 small charge kicks in one transient, and the
-device noise from .noise at 16 bias points of the cycle. The reference
-source is taken as noiseless. At typical the oscillator and the dividers
-are the largest shares (188 and 174 fs at 240 MHz), the free-running
-oscillator is at -100.8 dBc/Hz at 1 MHz, and the dividers' CML latches are
-taken at their clock crossing, which leans high. `make noise-check` runs the
+device noise from .noise at 16 bias points of the cycle. The varactor
+bias network (the slice biases and the gate resistors) reaches the phase
+by frequency modulation instead, so the bench takes each slice's gain to
+frequency from four short runs with the slice biases stepped, and the
+noise at every varactor gate from one .noise at a held point. The two
+gates of a slice share their bias's noise, which adds in amplitude, while
+their gate resistors add in power. The reference source is taken as
+noiseless. The bench prints the free-running oscillator at 1 and 10 MHz in
+all and by device group. At typical and 240 MHz (signoff sim of the noise
+bench at 5d4edca) the oscillator and the dividers are the largest shares
+of the jitter (194 and 166 fs), the free-running oscillator is at -100.6
+dBc/Hz at 1 MHz, with the tail at -102.9, the bias block at -105.3, the
+varactor bias network at -113.6, the pair at -118.9 and the coil at
+-119.2, and the dividers' CML latches are taken at their clock crossing,
+which leans high. Before the frequency-modulation path was counted, the
+varactor bias network showed -135.3 dBc/Hz (`doc/failures.rst`). `make noise-check` runs the
 free-running oscillator with seeded noise sources sized from .noise (100
 times their power, to clear the integration's own edge error) and found
 0.95 of the jitter that the impulse sensitivity predicts for the same
