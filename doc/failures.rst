@@ -360,6 +360,63 @@ The varactor covered only 1.41 band steps at slow (42.1 % overlap).
   which gives 1.68 steps and 70.1 % overlap at slow. Kvco rose to about
   275 MHz/V at the typical lock point, and R was redrawn for it.
 
+The top-fed oscillator met the device limits but stopped the noise bench, so it was not taken in.
+  The redesign fed the coil's centre tap from a PMOS source (608u/0.5u,
+  76 fingers, 3.8 mA at typ, at least 0.49 V across it at ss, -40 C,
+  1.14 V) with a 2 pF cap_cmim on the centre tap, the pair's sources at
+  vss, the bank inverters' PMOS sources on the centre tap so that the off
+  switch nodes follow it, and the source's mirror cascoded (16u/2u NMOS
+  diode, 20u/2u copy under a 64u/2u cascode, 8u/0.5u PMOS diode draining
+  through a 32u/0.5u grounded-gate cascode, 10 kOhm and 0.6 pF to vdd on
+  the gate). The slice biases came from a loop in bias that holds the foot
+  of an rppd string at a cascoded copy of iref times a like resistor, each
+  tap through 20 kOhm into 4.9 pF (0.46, 0.69 and 0.88 V at typ). On the
+  schematic with qdiv extracted the soa bench found no pair over 1.6 V at
+  any corner (margin 173.4, 164.6 and 156.0 mV, worst the top slice's
+  gate-bulk), lock_short none in lock, the range rows held (7.192 to 8.457
+  GHz at typ, overlap 79.7 % at slow), band_temperature kept 22.7 to 27.1 mV,
+  the oscillator drew 4.59 mW at typ, and the pushing fell to -21.2, -39.2
+  and -13.7 MHz/V. Kvco fell from about 370 to 135 MHz/V over the control
+  range, so the lock point at typ and 245 MHz moved to band 7 at 0.744 V
+  (186 MHz/V), and the zero resistor had to go from 11 to 16.5 kOhm for a
+  2.99 MHz crossover (phase margin 60.7 to 69.4 degrees). Its clean-clone
+  check met every row except the noise bench's: the bench's slice gains
+  assumed that a bench current moves only its own slice bias, while the
+  string loop couples them (one slice bias fell when current went in).
+  Solving the currents from the measured 3 by 3 transfer mended that, and
+  the bench then stopped because 64 % of the gates' noise is common to the
+  slices (the string and its amplifier feed all three), which its sum of
+  slices in power cannot take, and at fast because the kicks' phase did not
+  settle between kicks. The model comparison also grew to 18.26 % of the
+  step against 6.85. The oscillator keeps its centre tap on vdd until the
+  noise bench takes correlated slice noise (the full cross-spectrum of the
+  gates) and the kick settling on the new oscillator. The slice bias
+  attempts for the pushing are the next three entries.
+
+The slice biases from a PMOS copy of iref into an rppd string gave -117 MHz/V of pushing at slow.
+  The string's source and its NMOS sink both had a drain that moved with
+  vdd, and the kit's L = 2 um devices change their current by about 1 %
+  for 60 mV of drain. The top tap moved 0.21 V a volt of supply at typ and
+  0.35 at slow, where the source had only 0.21 V across it (vco bench:
+  -23.5, -117 and -37.7 MHz/V at typ, slow and fast). A loop then held the
+  string's foot at a copy of iref times a like resistor, with the copy and
+  the sink cascoded, and the pass device allowed near triode.
+
+The slice bias loop left -92 MHz/V at slow.
+  Its tail was four times the reference diode (84 uA) and sat the input
+  pair near triode, and the sink under a cascode on iref's gate was in
+  triode at slow. A 6 uA tail and a wider cascode and PMOS diode brought
+  the vco bench to -13, -28.5 and -6.5 MHz/V at typ, slow and fast.
+
+The cascode on iref's gate moved the lock point 55 mV over temperature.
+  The sink's drain sat 0.2 V above vss at -40 C and 0.31 V at 125 C, and
+  the sink lost 11 % of its current when cold, so the biases rose 7 % from
+  cold to hot and band_temperature failed. The cascode's gate from a pgate
+  copy into rppd near 0.7 V kept the sink saturated (biases 4.6 % over
+  temperature, margin 22.7 to 27.1 mV), and its own supply dependence left
+  -21.2 and -39.2 MHz/V at typ and slow, outside the 20 MHz/V aim after
+  three attempts.
+
 qdiv
 ----
 
