@@ -12,11 +12,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from dawnquad import budget, linear  # noqa: E402
+from dawnquad.fits import RATIO  # noqa: E402
 from dawnquad import waveform as wf  # noqa: E402
 
 LOCK_COLUMNS = ["time", "v(xdut.ref_buf)", "v(fb)", "v(xdut.vctrl)"]
 ZOOM_CYCLES = 3
-RATIO = 32
 SUPPLY_TONE = 1e-3
 SUPPLY_TABLE = (1e5, 1e6, 3e6, 1e7, 3e7, 1e8)
 
