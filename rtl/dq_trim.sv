@@ -7,9 +7,12 @@
 // and applies the rounded mean of the four, which cancels the detector's static
 // offsets. The XOR-side offset (xofs) is then searched at that code with the
 // input swap toggled, and the tracker steps the code on the summed vote of the
-// four states over TRACK_RUN groups of decisions. Each rate keeps its own
-// code, XOR-side offset and err_trim. A rate change swaps the running set
-// with the held one and searches again, because a held code may have drifted.
+// four states over TRACK_RUN groups of decisions. A search that ends at an end
+// of the bank is run once more after an xofs search at its mean, because an
+// XOR-side offset larger than the XOR's travel across the bank puts two states'
+// thresholds out of reach. Each rate keeps its own code, XOR-side offset and
+// err_trim. A rate change swaps the running set with the held one and searches
+// again, because a held code may have drifted.
 `timescale 1ns / 1ps
 
 module dq_trim #(
@@ -57,6 +60,7 @@ module dq_trim #(
     IDLE,
     OFFSET,
     SEARCH,
+    XOR_RETRY,
     XOR_OFFSET,
     TRACK
   } phase_t;
@@ -78,6 +82,8 @@ module dq_trim #(
   logic signed [6:0]             code;
   logic signed [6:0]             applied;
   logic                          decide;
+  logic                          xor_search;
+  logic                          retried;
   logic                          vote_up;
   logic [RUN_WIDTH-1:0]          run;
   logic signed [VOTE_WIDTH-1:0]  votes;
@@ -146,11 +152,12 @@ module dq_trim #(
 
   // Detector controls
   assign ofs         = phase == OFFSET ? ofs_code | dac_bit : ofs_code;
-  assign xofs        = phase == XOR_OFFSET ? xofs_code | dac_bit : xofs_code;
+  assign xor_search  = phase == XOR_RETRY || phase == XOR_OFFSET;
+  assign xofs        = xor_search ? xofs_code | dac_bit : xofs_code;
   assign short       = phase == OFFSET;
   assign chop        = (phase == SEARCH || phase == TRACK) && state[0];
-  assign swap        = phase == SEARCH || phase == TRACK ? state[1] : phase == XOR_OFFSET && step[0];
-  assign busy        = phase == OFFSET || phase == SEARCH || phase == XOR_OFFSET;
+  assign swap        = phase == SEARCH || phase == TRACK ? state[1] : xor_search && step[0];
+  assign busy        = phase == OFFSET || phase == SEARCH || xor_search;
   assign detector_on = phase != IDLE;
 
   // With both swaps low a high decision means Q lags too far, so the code
@@ -209,6 +216,7 @@ module dq_trim #(
       run       <= '0;
       votes     <= '0;
       err_trim  <= 1'b0;
+      retried   <= 1'b0;
       rate      <= 1'b0;
       held_code <= '0;
       held_xofs <= 5'd16;
@@ -246,26 +254,39 @@ module dq_trim #(
             if (step == 5'(LAST_STEP)) begin
               step <= '0;
               code <= mean;
-              if (saturated)
-                err_trim <= 1'b1;
               if (xofs_override[rate]) begin
+                if (saturated)
+                  err_trim <= 1'b1;
                 phase <= IDLE;
               end else begin
-                phase     <= XOR_OFFSET;
                 xofs_code <= '0;
+                if (saturated && !retried) begin
+                  retried <= 1'b1;
+                  phase   <= XOR_RETRY;
+                end else begin
+                  if (saturated)
+                    err_trim <= 1'b1;
+                  phase <= XOR_OFFSET;
+                end
               end
             end
           end
 
-        // XOR-side offset at the chosen code
-        XOR_OFFSET:
+        // XOR-side offset at the chosen code, ahead of the second search
+        // after a saturated one
+        XOR_RETRY, XOR_OFFSET:
           if (decide) begin
             if (dec)
               xofs_code <= xofs_code | dac_bit;
             step <= step + 1'b1;
             if (step == 5'd4) begin
-              step  <= '0;
-              phase <= IDLE;
+              step <= '0;
+              if (phase == XOR_RETRY) begin
+                result <= '0;
+                phase  <= SEARCH;
+              end else begin
+                phase <= IDLE;
+              end
             end
           end
 
@@ -312,6 +333,7 @@ module dq_trim #(
         timer    <= '0;
         step     <= '0;
         err_trim <= 1'b0;
+        retried  <= 1'b0;
         if (switch_rate || start_override)
           code <= start_code;
         if (switch_rate || start_xofs_override)

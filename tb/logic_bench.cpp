@@ -547,12 +547,43 @@ void offset_drift(const std::string &name, double xor_offset, double comp_offset
   c.done();
 }
 
-// Thresholds at +40 and +16 saturate the searches in two states
+// Thresholds at +40 and +16 put two states out of reach with the null at
+// +28.2 inside the bank, so the search runs again after an xofs search and
+// both rates trim without an error
+void offset_beyond_travel() {
+  Case c("offset_beyond_travel");
+  Sim sim;
+  Plant &p = sim.plant;
+  sim.set_reference(243e6);
+  p.skew0 = -8.85;
+  p.xor_offset = -3.925;
+  p.quarter_skew0 = -8.85;
+  p.quarter_xor_offset = -3.925;
+  sim.print_thresholds("untrimmed", 16, 16);
+  start(sim, c);
+  const int *clocks = sim.rec.trim_clocks;
+  int searched = clocks[0] + clocks[1] + clocks[2] + clocks[3];
+  c.check(searched >= 2 * (24 + 5) * 12, "two searches and two XOR-side searches, clk", searched);
+  check_trimmed(sim, c, 0.5);
+  c.check(!sim.dut->err && (sim.read(STATUS) & 0x08) == 0, "err and STATUS err_trim low");
+
+  sim.print_thresholds("untrimmed at quarter rate", 16, 16, true);
+  sim.mark();
+  sim.write(CTRL, MODE_TRACKING | RUNNING | CTRL_RATE);
+  double took = sim.run_until([&] { return sim.tracking_locked() && sim.dut->rate; }, 10e-6);
+  c.check(took > 0 && took < 7e-6, "locked at quarter rate, us", took * 1e6);
+  check_trimmed(sim, c, 0.5);
+  c.check(!sim.dut->err && (sim.read(STATUS) & 0x08) == 0, "err and STATUS err_trim low at quarter rate");
+  c.done();
+}
+
+// A null beyond +31 saturates the search, and the second one after the
+// xofs search too
 void trim_saturates() {
   Case c("trim_saturates");
   Sim sim;
   sim.set_reference(243e6);
-  sim.plant.skew0 = -8.85;
+  sim.plant.skew0 = -11.0;
   sim.plant.xor_offset = -3.925;
   sim.print_thresholds("untrimmed", 16, 16);
   start(sim, c);
@@ -960,14 +991,14 @@ void quarter_power_down() {
   c.done();
 }
 
-// Quarter-rate thresholds at +38 and +15 saturate its search alone
+// A quarter-rate null beyond +31 saturates its search alone
 void quarter_trim_saturates() {
   Case c("quarter_trim_saturates");
   Sim sim;
   Plant &p = sim.plant;
   sim.set_reference(243e6);
   p.skew0 = 1.0;
-  p.quarter_skew0 = -8.85;
+  p.quarter_skew0 = -11.5;
   p.quarter_xor_offset = -3.925;
   sim.print_thresholds("untrimmed at quarter rate", 16, 16, true);
   start(sim, c);
@@ -1068,6 +1099,7 @@ int main(int argc, char **argv) {
   offset_drift("offsets_minus_minus", -2.6, -3.0, -4.0, -3.0);
   offset_drift("offsets_plus_minus", 2.6, -3.0, 2.0, -3.0);
   offset_drift("offsets_minus_plus", -3.0, 2.6, -2.0, 3.0);
+  offset_beyond_travel();
   trim_saturates();
   tracker_saturates();
   modes();
