@@ -19,11 +19,13 @@ CSV = ROOT / "runs" / "crossings.csv"
 
 # bench, its mismatch samples (0 for one plain run) and the crossings it runs
 # at (None for all), longest first so that the short ones fill the cores at
-# the end. signoff sim takes no single sample, so quad runs its first few.
+# the end. signoff sim takes no single sample, so quad runs its first few,
+# and eight at the passives crossing, where the XOR's travel is smallest.
 # The whole loop runs ten cycles at the two crossings with the least headroom.
 BENCHES = [
     ("lock_short", 0, ("slow_cold", "slow_fast_passives")),
-    ("quad", 2, None),
+    ("quad", 8, ("slow_fast_passives",)),
+    ("quad", 2, ("slow_cold", "fast_hot_low", "fast_slow_passives")),
     ("quarter", 2, None),
     ("vco", 0, None),
     ("soa", 0, None),

@@ -475,6 +475,60 @@ def search(corner, harness_path, measured, at_ofs, suffix="", rate="half"):
     return ofs, trimmed, picked
 
 
+# Every XOR-side offset that xofs can cancel must trim without err_trim. The
+# reach moves the fitted averages of both swap states alike, as an offset
+# between the swaps does, so that this offset takes a set value, and finds on
+# each side the smallest at which dq_ctrl's start-up searches raise err_trim,
+# by halving from REACH_CEILING times the largest offset that xofs cancels.
+REACH_CEILING = 2.0
+REACH_HALVINGS = 10
+
+
+def shifted(measured, shift):
+    """The fitted detector with every XOR average moved by shift."""
+    return {**measured, "averages": {swap: [average + shift for average in averages]
+                                     for swap, averages in measured["averages"].items()}}
+
+
+def xor_side_offset(measured, thresholds_at):
+    """The offset between the swaps that xofs cancels: the mean of the two swap states' averages at code 0 less
+    the mean of the comparator's two thresholds."""
+    _, (straight, swapped) = thresholds_at
+    middle = CODES.index(0)
+    return (0.5 * (measured["averages"][0][middle] + measured["averages"][1][middle])
+            - 0.5 * (straight[0] + swapped[0]))
+
+
+def offset_reach(corner, harness_path, measured, thresholds_at, rate="half"):
+    """On each side, the smallest XOR-side offset at which the searches raise err_trim and its share of the
+    largest offset that xofs cancels on that side: {side: (offset, share)} for side +1 and -1."""
+    own = xor_side_offset(measured, thresholds_at)
+    _, changes = zip(*measured["xofs"])
+    if changes[0] <= 0 or changes[-1] >= 0:
+        raise BenchError("xofs does not move the XOR average down as its code rises")
+    folder = corner.folder
+    path = folder / "plant_reach.txt"
+
+    def raises(offset):
+        write_plant(corner, path, shifted(measured, offset - own), thresholds_at, rate)
+        return harness(harness_path, folder, "trim", path, "harness_reach")["err_trim"] == 1
+
+    if raises(0.0):
+        raise BenchError("the searches raise err_trim with no XOR-side offset, see harness_reach.log")
+    found = {}
+    # xofs at its highest code cancels a positive offset, at its lowest a negative one
+    for side, cancelled in ((1, -changes[-1]), (-1, changes[0])):
+        low, high = 0.0, REACH_CEILING * cancelled
+        if not raises(side * high):
+            found[side] = (side * high, REACH_CEILING)
+            continue
+        for _ in range(REACH_HALVINGS):
+            middle = 0.5 * (low + high)
+            low, high = (low, middle) if raises(side * middle) else (middle, high)
+        found[side] = (side * high, high / cancelled)
+    return found
+
+
 def quad(corner, divider=True, rate="half"):
     harness_path = built_harness()
     coupling = qd.coupling_offsets(corner) if rate == "quarter" else None
@@ -483,8 +537,13 @@ def quad(corner, divider=True, rate="half"):
     measured.update(comparator_fit(corner, common))
     ofs, trimmed, picked = search(corner, harness_path, measured, lambda code: thresholds(corner, code, common),
                                   rate=rate)
+    reach = offset_reach(corner, harness_path, measured, (ofs, trimmed), rate)
     confirmed = final(corner, divider, picked["trim"], ofs, picked["xofs"], rate=rate, coupling=coupling)
     report(measured, ofs, trimmed, picked, confirmed)
+    print(f"xor_side_offset_mv = {xor_side_offset(measured, (ofs, trimmed)) * 1e3:.4f}")
+    for side, name in ((1, "up"), (-1, "down")):
+        print(f"offset_reach_{name}_mv = {reach[side][0] * 1e3:.4f}")
+    print(f"offset_reach_share = {min(share for _, share in reach.values()):.3f}")
     if coupling is not None:
         print(f"coupling_i_mv = {coupling[0] * 1e3:.2f}")
         print(f"coupling_q_mv = {coupling[1] * 1e3:.2f}")

@@ -165,7 +165,7 @@ def test_gather_lists_what_never_ran(tmp_path):
     config = tmp_path / "crossings.toml"
     config.write_text('[[corner]]\nname = "slow_cold"\nprocess = "ss"\nvdd = 1.14\ntemp = -40\n')
     lines = crossings.gather(tmp_path / "runs", tmp_path / "crossings.csv", config)
-    assert len(lines) == len(crossings.BENCHES)
+    assert len(lines) == len(crossings.places(config)) == len(crossings.BENCHES) - 1
     assert {line["status"] for line in lines} == {"error"}
     assert (tmp_path / "crossings.csv").read_text().startswith(",".join(crossings.FIELDS))
 

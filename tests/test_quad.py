@@ -491,6 +491,64 @@ def test_decision_polarity_against_the_code_raises_err(harness):
     assert found["err_trim"] == 1
 
 
+def test_a_second_search_trims_an_offset_beyond_the_travel(harness):
+    # XOR-side offset +8 mV against 31 x 0.2 mV of travel: two states out of reach
+    found = run_harness(harness, "trim", plant(harness[1], 15, 8e-3, (0.0, 1), (0.0, -1), 15, per_code=0.2e-3,
+                                               null=3.0))
+    assert found["err_trim"] == 0
+    assert abs(found["trim"] - 3) <= 1
+
+
+def measured_detector(offset, per_code, null=0.0, xofs_step=0.75e-3):
+    averages = {0: [offset + per_code * (code - null) for code in CODES],
+                1: [offset - per_code * (code - null) for code in CODES]}
+    return {"shorted": [code <= 15 for code in range(32)], "averages": averages,
+            "xofs": [(0, 16 * xofs_step), (16, 0.0), (31, -15 * xofs_step)]}
+
+
+class ReachCorner(Corner):
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def test_shifted_moves_both_swap_states_alike():
+    measured = measured_detector(1e-3, 0.5e-3)
+    moved = quad.shifted(measured, 2e-3)
+    assert moved["averages"][0] == pytest.approx([-5e-3, 3e-3, 11e-3])
+    assert moved["averages"][1] == pytest.approx([11e-3, 3e-3, -5e-3])
+    assert measured["averages"][0] == pytest.approx([-7e-3, 1e-3, 9e-3])
+    assert moved["xofs"] == measured["xofs"]
+
+
+def test_xor_side_offset_takes_the_threshold_mean_off():
+    measured = measured_detector(2e-3, 0.5e-3, null=4.0)
+    thresholds = (15, ((1.1e-3, 1, 0.0), (-1.9e-3, -1, 0.0)))
+    assert quad.xor_side_offset(measured, thresholds) == pytest.approx(2e-3 + 0.4e-3)
+
+
+def test_offset_reach_is_xofs_range_and_travel(harness):
+    # xofs cancels +11.25 and -12 mV, and the bank adds about 31 x 0.2 mV more before a search saturates
+    measured = measured_detector(3e-3, 0.2e-3)
+    reach = quad.offset_reach(ReachCorner(harness[1]), harness[0], measured, (15, ((0.0, 1, 0.0), (0.0, -1, 0.0))))
+    up, up_share = reach[1]
+    down, down_share = reach[-1]
+    assert 16.0e-3 < up < 18.5e-3 and up_share == pytest.approx(up / 11.25e-3)
+    assert -19.0e-3 < down < -17.0e-3 and down_share == pytest.approx(-down / 12e-3)
+    assert up_share != pytest.approx(down_share, abs=1e-3)
+
+
+def test_offset_reach_refuses_a_detector_that_fails_centred(harness):
+    measured = measured_detector(0.0, 0.2e-3, null=40.0)
+    with pytest.raises(BenchError, match="no XOR-side offset"):
+        quad.offset_reach(ReachCorner(harness[1]), harness[0], measured, (15, ((0.0, 1, 0.0), (0.0, -1, 0.0))))
+
+
+def test_offset_reach_refuses_an_xofs_that_moves_the_wrong_way(harness):
+    measured = measured_detector(0.0, 0.2e-3, xofs_step=-0.75e-3)
+    with pytest.raises(BenchError, match="xofs"):
+        quad.offset_reach(ReachCorner(harness[1]), harness[0], measured, (15, ((0.0, 1, 0.0), (0.0, -1, 0.0))))
+
+
 def test_harness_refuses_the_wrong_ofs(harness):
     path = plant(harness[1], 12, 0.0, (0.0, 1), (0.0, -1), 20)
     with pytest.raises(BenchError):
