@@ -95,6 +95,10 @@ STATUS reports.
      - four interleaved searches of the signed trim code, one in each
        (chop, swap) state, their mean applied
      - 24 x 12 clk, 2.35 us
+   * - second trim search
+     - only where a state's search ended at -31 or +31: xofs searched at
+       the mean code, then the four searches again
+     - (5 + 24) x 12 clk, 2.84 us
    * - XOR-side offset
      - a 5-step search of xofs at the chosen code
      - 5 x 12 clk, 0.49 us
@@ -102,8 +106,9 @@ STATUS reports.
      - lock is asserted, the watchdog and the trim tracker run
      -
 
-Start to lock with the trim done took 17.6 to 18.3 us in the logic bench
-and 22.0 us in its case with one retry, against the specification's 25 us.
+Start to lock with the trim done took 17.6 to 18.3 us in the logic bench,
+22.0 us in its case with one retry and 21.0 us in its cases with a second
+trim search, against the specification's 25 us.
 The start-up model with every block fitted at its corner locked in
 18.32 us at 240 MHz and 17.59 us at 250 MHz at every corner (startup bench,
 model, ``.ci/run`` of commit b0976e2).
@@ -143,7 +148,8 @@ effect when start-up ends.
      - lock low while the new rate's trim and XOR-side searches run, not
        counted as a loss of lock, band and loop untouched, then back to
        tracking or frozen
-     - the searches as at start-up, 24 x 12 and 5 x 12 clk
+     - the searches as at start-up, 24 x 12 and 5 x 12 clk, and 29 x 12 clk
+       more for a second search
 
 The rate resets to half rate, so a part that never writes CTRL.rate runs
 as a half-rate part. A new value of CTRL.rate is taken in tracking or
@@ -170,7 +176,10 @@ held band and moves one band if vmon flags; the logic bench relocked in
 4.45 us. A reference that stops is caught by the watchdog in the fb
 domain, and lock returned 1.88 us after the reference came back. A
 reference outside the bands' range ends the search at an end band with
-err_band raised, and a trim search that ends at ±31 raises err_trim.
+err_band raised. A trim search in which a state ends at ±31 is run once
+more after an XOR-side search at its mean code, since an XOR-side offset
+larger than the XOR's travel across the bank puts two states out of reach,
+and err_trim is raised only where the second search ends at ±31 too.
 
 Ports of the analog top
 -----------------------

@@ -8,7 +8,7 @@ review of the first closed loop on transistors added R16 to R25, and the
 review of the controller, the model and the drawn divider added R26 to R34,
 the review of the built specification and of the plan beyond it added
 R35 to R40, and the review after the quarter-rate phase set added R41 to
-R49. Each finding below names the failing case, how bad it is, what
+R49, and a run at the crossings added R50. Each finding below names the failing case, how bad it is, what
 was done, and the test or run that covers it. Where that test belongs to a part that is not built yet, the
 table says so, and the part stands in ``signoff/pending``.
 
@@ -126,9 +126,9 @@ table says so, and the part stands in ``signoff/pending``.
        and +16 give a mean of +23, five steps off).
      - breaks the saturating-trim requirement
      - err_trim when any of the four searches ends at +/-31 with its last
-       decision pointing outward.
-     - ``logic`` bench case with thresholds +40 and +16 raises err_trim, and
-       so does the tracker at +31.
+       decision pointing outward, and again after the second search (R50).
+     - ``logic`` bench case with the null at +34.7 raises err_trim, and so
+       does the tracker at +31.
    * - R11
      - A 0.4 degree step and a single 5 ns pole leave up to 0.5 degree of
        residual error and ripple, touching the 1.0 degree stretch row.
@@ -593,3 +593,10 @@ table says so, and the part stands in ``signoff/pending``.
        the jitter at quarter rate. Not built yet.
      - Not built yet: row quarter_jitter in ``signoff/pending`` until the
        output chain work.
+   * - R50
+     - An XOR-side offset beyond the XOR's travel across the bank saturates
+       two states' searches at ss, 125 C, 1.14 V, bcs passives.
+     - false error
+     - A saturated search reruns after an xofs search at its mean.
+     - quad_offset_reach, quarter_offset_reach, logic case
+       offset_beyond_travel

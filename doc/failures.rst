@@ -1112,6 +1112,31 @@ The quarter-rate quad-cosim stopped with a timestep too small at its second regi
   half-rate run had passed with one write. The writes now start 0.7 clk
   before the edge.
 
+The start-up trim search raised err_trim at ss, 125 C, 1.14 V with bcs passives on parts that needed no error.
+  The four-state search ran with xofs where it was, 16 after reset, and
+  xofs was searched only after it. At this crossing the XOR moves by only
+  about 6 mV across the whole bank, so an XOR-side offset beyond that put
+  both chop states of one swap state out of reach, their searches ended
+  at -31 or +31, and saturated_of raised err_trim. Two quad samples run at
+  the crossings had not shown it. Over 32 samples (signoff sim of quad at
+  slow_fast_passives, extracted) samples 22 and 24, with XOR-side offsets
+  of 8.5 and 7.1 mV, raised err_trim although their mean codes trimmed to
+  0.24 and 0.40 degree. An XOR-side search ahead of every trim search was
+  tried first. At a rate change it ran at the held code, which the logic
+  bench's frozen case had left 5.9 degrees off, so its result was off by
+  the XOR's output there and one state still saturated. dq_ctrl now
+  searches xofs at the mean code of a search that ended at the bank's end
+  and runs the four searches once more, and raises err_trim only if that
+  one ends there too. Samples 22 and 24 then trimmed to 0.016 and 0.068
+  degree with err_trim low (24 samples). The quad bench now also finds the
+  smallest XOR-side offset that raises err_trim in its harness: it lay at
+  0.46 to 0.61 of what xofs cancels before the change and 1.39 to 1.64
+  after (8 and 24 samples at that crossing), which rows quad_offset_reach
+  and quarter_offset_reach hold at 1 or more. The logic bench's case with
+  thresholds +40 and +16 had stood for a saturating trim, but its null
+  (+28.2) lies inside the bank, so it now expects no error
+  (offset_beyond_travel), and trim_saturates puts the null at +34.7.
+
 Device limits
 -------------
 

@@ -366,8 +366,9 @@ The state codes are 0 power-down, 1 bias, 2 band search, 3 close, 4 accept,
 | close, 2 us of vmon blanking, acceptance window with narrow | about 285 clk, 2.33 us |
 | retry, when vmon flags two windows in a row | about 485 clk, 3.96 us |
 | quadrature trim, four interleaved searches | 24 x 12 clk, 2.35 us |
+| second trim search, where a state's search ended at -31 or +31: the XOR-side search at the mean code, then the four searches again | (5 + 24) x 12 clk, 2.84 us |
 | XOR-side offset trim | 5 x 12 clk, 0.49 us |
-| total | 17.6 to 18.3 us, 22.0 us with one retry (logic bench) |
+| total | 17.6 to 18.3 us, 22.0 us with one retry, 21.0 us with a second trim search (logic bench) |
 
 The detector has two swaps, and the trim search uses both. swap exchanges
 the quads' inputs ahead of everything that can hold an offset, so the XOR's
@@ -378,11 +379,16 @@ signed code, one decision each in turn, in the four states (chop, swap) =
 (0, 0), (1, 0), (0, 1), (1, 1), and inverts its vote where exactly one of
 the two is high. With e the offsets between the swaps and c the comparator's,
 the four thresholds lie at -e - c, e - c, e + c and c - e about the null, so
-their mean, which is the code applied, is the null to within a step. A
-search that ends at -31 or +31 raises err_trim. The comparator's own offset
-(ofs) is searched with its inputs shorted during the band search, and the
-XOR-side offset (xofs) after the trim search, at the chosen code with swap
-toggling. The tracker then steps the code on the summed vote of the four
+their mean, which is the code applied, is the null to within a step. The
+comparator's own offset (ofs) is searched with its inputs shorted during
+the band search, and the XOR-side offset (xofs) after the trim search, at
+the chosen code with swap toggling. The first search runs with xofs where
+it was, 16 after reset, so an XOR-side offset larger than the XOR's travel
+across the bank (about 6 mV at ss, 125 C, 1.14 V with bcs passives) puts
+the thresholds of one swap state beyond the bank, and its searches end at
+-31 or +31. The mean still lands near the null, so xofs is searched there
+and the four searches run once more with the thresholds back near the
+null. A second search that ends at -31 or +31 raises err_trim. The tracker then steps the code on the summed vote of the four
 states over 16 decisions and holds on a tie.
 
 Close and lock time out after 16 windows past the blanking and take the
