@@ -115,7 +115,11 @@ Results
 
 Every figure comes from ``runs/crossings.csv``, after the swing reference,
 div2's mirrored converter and wider tails and qed's comparator holds went
-in. Those of the
+in, except the quad rows. Those come from a later run of the quad and
+quarter benches alone, after the second trim search went in
+(``python3 -m dawnquad.crossings run --bench quad --bench quarter --folder
+build/crossings_trim --csv runs/crossings_trim.csv -j 8``, 5,979 CPU-s),
+with eight quad samples at slow_fast_passives and two elsewhere. Those of the
 benches that hold qdiv are extracted (qdiv from its layout, the other
 blocks as schematic), lock_short, swing_reference and dead_zone are
 schematic. Sampled rows give the worst sample.
@@ -179,22 +183,28 @@ schematic. Sampled rows give the worst sample.
      - 0
    * - quadrature error after trim (deg)
      - at most 2.0 (stretch 1.0)
-     - 0.1530
-     - 0.2247
-     - 0.6158
-     - 0.2321
+     - 0.5086
+     - 0.3624
+     - 0.3083
+     - 0.5019
    * - quadrature error before trim (deg)
      - reported
-     - 0.2045
-     - 0.1861
-     - 0.3549
-     - 0.2323
+     - 0.1635
+     - 0.3570
+     - 0.5316
+     - 0.3158
    * - err_trim in the quad samples
      - low
      - 0 of 2
      - 0 of 2
+     - 0 of 8
      - 0 of 2
-     - 0 of 2
+   * - smallest XOR-side offset that raises err_trim, share of what xofs cancels
+     - at least 1
+     - 2 (the search's top)
+     - 1.779
+     - 1.459
+     - 2 (the search's top)
    * - lowest duty cycle of I and Q (%)
      - at least 48
      - 49.388
@@ -268,13 +278,9 @@ schematic. Sampled rows give the worst sample.
      - 1.254
      - 1.327
 
-The quad rows at the crossings take two samples, so err_trim's 0 of 2 says
-less than the CI corners' 8 samples do. quad_error_stretch held at every
-crossing, and the worst state search ended 21.5 codes from zero (sample 1
-at slow_fast_passives), inside the bank's 31. At slow_fast_passives the
-trimmed error (0.616 degree) is larger than the untrimmed one (0.355), as in
-the earlier run, with the XOR's gain at 0.95 and 1.08 mV a degree. That was
-not traced further.
+quad_error_stretch held at every crossing. At slow_fast_passives the worst
+state search of the first pass ended 20.8 codes from zero (sample 4), and
+the XOR's gain lay at 1.01 to 1.29 mV a degree over the eight samples.
 
 What the crossings showed
 -------------------------
@@ -314,11 +320,19 @@ cold. It now runs on a copy of div2's own bias, and the chain passes
 9.2 GHz there (7.8 before).
 
 **Quadrature trim at slow_fast_passives (mended).** The XOR's gain follows
-the swing, and the earlier run's sample 1 raised err_trim with a slope of
-0.96 mV a degree. The comparator's offset search now aims at the offset it
-shows through the chopper and ends inside its range, and neither sample
-raised err_trim (slopes 0.95 and 1.09 mV a degree, worst state search 21.6
-codes).
+the swing, and there the XOR moves by only about 6 mV across the whole trim
+bank. The first trim search runs with xofs at 16, so a sample whose
+XOR-side offset exceeds that travel puts both chop states of one swap state
+beyond the bank. In a signoff sim of 32 quad samples at that crossing,
+samples 22 and 24 (offsets of 8.5 and 7.1 mV) raised err_trim although their
+mean codes trimmed to 0.24 and 0.40 degree. dq_ctrl now searches xofs at the
+mean code of a search that ended at the bank's end and runs the four
+searches once more, and those two samples then trimmed to 0.016 and 0.068
+degree with err_trim low. The quad bench also finds the smallest
+XOR-side offset that makes the searches raise err_trim, as a share of what
+xofs cancels. It lay at 0.46 to 0.61 there before the change and at 1.46
+or more after it (row quad_offset_reach_passives in
+``crossings/crossings.toml``, eight samples).
 
 **Tail headroom (met in div2, open elsewhere).** The plan asks for 50 mV of
 Vds above Vdsat in every CML tail at ss, 125 C and 1.14 V with bcs passives.

@@ -227,9 +227,14 @@ were not run, and the flow's own `make lvs` fails as installed.
 The crossings of supply, temperature and passives were run outside CI
 (`make crossings`, `runs/crossings.csv`, `doc/crossings.rst`) after the
 swing reference, div2's mirrored converter and the comparator's input holds
-went in. The divider passes 9.2 GHz at ss, -40 C and 1.14 V, every quad
-sample kept err_trim low, and the swing holds 600 mVppd at three of the
-four crossings. The whole loop's ten-cycle bench meets its rows at ss,
+went in. The divider passes 9.2 GHz at ss, -40 C and 1.14 V, and the swing
+holds 600 mVppd at three of the four crossings. The quad and quarter
+benches ran there again after the second trim search went in
+(`runs/crossings_trim.csv`, two samples a crossing and eight at ss, 125 C
+and 1.14 V with bcs passives), and every sample kept err_trim low. At that
+crossing the XOR moves by only about 6 mV across the trim bank, and before
+the second search two of 32 samples whose XOR-side offset exceeded it
+raised err_trim (signoff sim of quad there, extracted). The whole loop's ten-cycle bench meets its rows at ss,
 -40 C and 1.14 V and at ss, 125 C and 1.14 V with bcs passives, at both
 reference ends. At the second of these the swing is 453.1 mVppd, which
 stays open in `signoff/pending` (case_crossings). There div2's tails keep
