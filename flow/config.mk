@@ -30,6 +30,10 @@ export FASTROUTE_TCL = $(FLOW_SOURCES)/fastroute.tcl
 # The cells' fanout limit of 8 holds for clock buffers too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# Left to itself CTS builds both trees of buf_16, which then draw about 2 mW
+# of the controller's 4.8 mW at typical. Eight flops a leaf need no more than
+# buf_4 at 125 and 250 MHz.
+export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
 
 # Decap cells break the kit's Metal1 rule M1.b, so only plain fill is placed.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
