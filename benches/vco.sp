@@ -5,7 +5,8 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iiref vdd iref 50u
 vpd pd 0 0
-xbias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q vsearch vb_var1 vb_var2 vb_var3 pd vdd vss bias
+vrate rate 0 0
+xbias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q vsearch vb_var1 vb_var2 vb_var3 vb_pre_i vb_pre_q vb_dummy pd rate vdd vss bias
 
 * controls
 vvctrl vctrl 0 0.6
@@ -17,7 +18,7 @@ vband0 band0 0 0
 * oscillator, coil and divider load
 xvco vctrl tank_p tank_n band3 band2 band1 band0 vb_var1 vb_var2 vb_var3 ib_vco vdd vss vco
 xcoil tank_p tank_n vdd vss coil
-xqdiv tank_p tank_n i_p i_n q_p q_n vss vss vss vss vss vss ib_qdiv vdd vss qdiv
+xqdiv tank_p tank_n i_p i_n q_p q_n vss vss vss vss vss vss ib_qdiv vb_pre_i vb_pre_q vdd vss qdiv
 * tank wire, as in the top netlist
 cw_tank_p tank_p vss 4.5f
 cw_tank_n tank_n vss 4.5f

@@ -30,7 +30,7 @@ ALIGN_TOLERANCE = 0.3e-12
 # The feedback inverter stands in for div8's last stage (3u/1.5u), driven
 # through a source impedance so that its edges are its own.
 CIRCUIT = """
-xbias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q vsearch vb_var1 vb_var2 vb_var3 pd vdd vss bias
+xbias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q vsearch vb_var1 vb_var2 vb_var3 vb_pre_i vb_pre_q vb_dummy pd rate vdd vss bias
 xref_in ref ref_buf clk vdd vss ref_in
 xp_feedback fb feedback_in vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xn_feedback fb feedback_in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -108,7 +108,7 @@ def pump_current(corner, vctrl):
     low, high, step = vctrl - 0.05, vctrl + 0.05, 0.025
     body = (supplies(vdd) + levels(vdd, 0) + "\n"
             + "xbias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q vsearch vb_var1 vb_var2 vb_var3 "
-            + "pd vdd vss bias\n"
+            + "vb_pre_i vb_pre_q vb_dummy pd rate vdd vss bias\n"
             + f"vup up 0 {vdd:g}\nvdn dn 0 0\nxcp up dn vctrl hold vsearch ib_cp vdd vss cp\nvvctrl vctrl 0 {vctrl:g}\n"
             + CONTROL
             + f"dc vvctrl {low:g} {high:g} {step:g}\nlet current = i(vvctrl)\nwrdata pump_up.txt current\n"

@@ -151,9 +151,9 @@ BIAS_LOADS = (
     "xload_ib_vco ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
 )
 BIAS_WIRES = ("ib_cp", "ib_vco", "ib_qdiv", "ib_div2", "ib_qed", "ib_obuf_i", "ib_obuf_q",
-              "vsearch", "vb_var1", "vb_var2", "vb_var3")
+              "vsearch", "vb_var1", "vb_var2", "vb_var3", "vb_pre_i", "vb_pre_q", "vb_dummy")
 BLOCK = ("xbias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q vsearch vb_var1 vb_var2 vb_var3 "
-         "pd vdd vss bias")
+         "vb_pre_i vb_pre_q vb_dummy pd rate vdd vss bias")
 
 
 def bench_sources(corner):
@@ -254,14 +254,14 @@ def circuit(corner, divider=True, detector=True, rate="half", coupling=None, lev
     if detector:
         lines.append(DETECTOR)
     lines += [
-        "xqdiv tank_p tank_n div_i_p div_i_n div_q_p div_q_n trim5 trim4 trim3 trim2 trim1 trim0 ib_qdiv vdd vss qdiv",
+        "xqdiv tank_p tank_n div_i_p div_i_n div_q_p div_q_n trim5 trim4 trim3 trim2 trim1 trim0 ib_qdiv vb_pre_i vb_pre_q vdd vss qdiv",
         "xobuf_i div_i_p div_i_n quarter_i_p quarter_i_n i_p i_n rate ib_obuf_i vdd vss obuf",
         "xobuf_q div_q_p div_q_n quarter_q_p quarter_q_n q_p q_n rate ib_obuf_q vdd vss obuf",
     ]
     if divider:
         lines += [
             "xdiv2 div_i_p div_i_n div_q_p div_q_n d2 quarter_buf_i_p quarter_buf_i_n quarter_buf_q_p quarter_buf_q_n "
-            "rate ib_div2 vdd vss div2",
+            "rate ib_div2 vb_dummy vdd vss div2",
             "xdiv8_first d2 q1 vdd vss div8_first",
             "xqpre quarter_buf_i_p quarter_buf_i_n quarter_buf_q_p quarter_buf_q_n quarter_i_p quarter_i_n "
             "quarter_q_p quarter_q_n qtrim5 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 rate ib_div2 vdd vss qpre",
@@ -320,6 +320,7 @@ def detector_circuit(corner):
         "vvss vss 0 0",
         "",
         *bench_sources(corner),
+        "vrate rate 0 0",
         "* detector",
         DETECTOR,
         "",

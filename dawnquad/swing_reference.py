@@ -44,7 +44,7 @@ BREAK = "lbreak sense sense_open 1g\ncbreak sense_open inject 1\n"
 FREQUENCIES = "dec 20 1k 10g"
 
 BIAS = ("xbias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q "
-        "vsearch vb_var1 vb_var2 vb_var3 pd vdd vss{extra} {cell}\n")
+        "vsearch vb_var1 vb_var2 vb_var3 vb_pre_i vb_pre_q vb_dummy pd rate vdd vss{extra} {cell}\n")
 
 
 class Corner(deck.Corner):
@@ -65,7 +65,7 @@ def loads():
 def supplies(vdd, power_down):
     return (f"vvdd vdd 0 {vdd:g}\nvvss vss 0 0\n"
             f"iiref vdd iref {IREF:g}\nriref vdd iref {SOURCE_RESISTANCE:g}\nciref iref vss {SOURCE_CAPACITANCE:g}\n"
-            f"vpd pd 0 {power_down}\n")
+            f"vpd pd 0 {power_down}\nvrate rate 0 0\n")
 
 
 def subcircuit(netlist, name):

@@ -204,7 +204,8 @@ def draw_core(side):
         level = track_y[gate_track[name]]
         side.box("m3", pad[0], pad[1], pad[2], level + 0.25)
         side.via("m3", "m4", pad[0], level - 0.25, pad[2], level + 0.25)
-        side.box("m4", 0.0 if name == "pre_tail" else CHANNEL, level - 0.25, pad[2], level + 0.25)
+        # the pre-driver tails' gates leave as ports of their own, short of the diode's riser
+        side.box("m4", 1.0 if name == "pre_tail" else CHANNEL, level - 0.25, pad[2], level + 0.25)
 
     # pair sources, joined to the tail drains
     for name, members in [("track", ("in_p", "in_n")), ("hold", ("cross_n", "cross_p")), ("pre_tail", ("pre_p", "pre_n"))]:
@@ -571,6 +572,8 @@ def build():
             u, y = core["outputs"][key]
             sheet.label("m2", name, sign * u, y)
     sheet.label("m4", "ib_qdiv", 0.0, core["clock_y"][0])
+    sheet.label("m4", "vb_pre_i", -1.5, core["clock_y"][0])
+    sheet.label("m4", "vb_pre_q", 1.5, core["clock_y"][0])
     sheet.label("m3", "vss", 0.0, Y_VSS + RAIL / 2)
     sheet.label("m3", "vdd", 0.0, core["vdd_y"] + RAIL / 2)
     return sheet, core

@@ -1,6 +1,6 @@
 * bias currents and reference voltages
 .subckt bias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q
-+ vsearch vb_var1 vb_var2 vb_var3 pd vdd vss
++ vsearch vb_var1 vb_var2 vb_var3 vb_pre_i vb_pre_q vb_dummy pd rate vdd vss
 
 * reference diode and its copy to the PMOS side
 * 8u/2u: long channel, since the copy sees 0.05 V less to 0.25 V more Vds than
@@ -85,6 +85,26 @@ xcvar2 vb_var2 vss cap_cmim w=57u l=57u
 xrvar3 vdd vb_var3 vss rppd w=0.5u l=57.6u
 xcvar3 vb_var3 vss cap_cmim w=57u l=57u
 
+* rate-gated tail gates
+* qdiv's pre-driver tails and div2's dummy tail take their gates from the
+* diodes of ib_qdiv and ib_div2 through these switches. At quarter rate qdiv's
+* Q output drives nothing that reaches the lanes, so its pre-driver and the
+* dummy that matches its load are turned off. The I pre-driver's switch always
+* conducts, so that both pre-drivers see the same gate path at half rate. The
+* gates draw no current, so the switches only set how fast they follow rate.
+* Listed last, so that no other device's mismatch draw moves.
+xrate_n rate_b rate vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrate_p rate_b rate vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpre_i_n ib_qdiv vdd vb_pre_i vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpre_i_p ib_qdiv vss vb_pre_i vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpre_i_off vb_pre_i vss vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpre_q_n ib_qdiv rate_b vb_pre_q vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpre_q_p ib_qdiv rate vb_pre_q vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpre_q_off vb_pre_q rate vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdummy_n ib_div2 rate_b vb_dummy vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdummy_p ib_div2 rate vb_dummy vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdummy_off vb_dummy rate vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 
 * wire estimate
 cw_iref iref vss 2f
@@ -98,8 +118,8 @@ cw_amp_tail amp_tail vss 1.5f
 cw_amp_mirror amp_mirror vss 1.5f
 cw_ib_cp ib_cp vss 1f
 cw_ib_vco ib_vco vss 1f
-cw_ib_qdiv ib_qdiv vss 1f
-cw_ib_div2 ib_div2 vss 1f
+cw_ib_qdiv ib_qdiv vss 3f
+cw_ib_div2 ib_div2 vss 2f
 cw_ib_qed ib_qed vss 1f
 cw_ib_obuf_i ib_obuf_i vss 1f
 cw_ib_obuf_q ib_obuf_q vss 1f
@@ -110,4 +130,9 @@ cw_vb_var1 vb_var1 vss 1.5f
 cw_vb_var2 vb_var2 vss 1.5f
 cw_vb_var3 vb_var3 vss 1f
 cw_vdd vdd vss 7.5f
+cw_rate rate vss 2.5f
+cw_rate_b rate_b vss 2f
+cw_vb_pre_i vb_pre_i vss 2f
+cw_vb_pre_q vb_pre_q vss 2f
+cw_vb_dummy vb_dummy vss 2f
 .ends

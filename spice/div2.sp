@@ -1,5 +1,5 @@
 * CML divide-by-2 clocked by I, dummy clock load on Q, CMOS output, quarter-rate buffers
-.subckt div2 i_p i_n q_p q_n d2 quarter_i_p quarter_i_n quarter_q_p quarter_q_n rate ib_div2 vdd vss
+.subckt div2 i_p i_n q_p q_n d2 quarter_i_p quarter_i_n quarter_q_p quarter_q_n rate ib_div2 vb_dummy vdd vss
 
 * bias mirror
 * 20u diode, 3 uA/um at typical: every tail on it then stays 50 mV above
@@ -9,7 +9,8 @@ xbias ib_div2 ib_div2 vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=
 * tails of 6 units, 0.3 mA each, long L for output resistance
 xtail_master tail_master ib_div2 vss vss sg13_lv_nmos w=120u l=0.5u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u
 xtail_slave tail_slave ib_div2 vss vss sg13_lv_nmos w=120u l=0.5u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u
-xtail_dummy tail_dummy ib_div2 vss vss sg13_lv_nmos w=240u l=0.5u ng=48 as=47.1p ad=45.6p ps=268.84u pd=258.24u
+* The dummy's gate comes from the bias block, which turns it off at quarter rate.
+xtail_dummy tail_dummy vb_dummy vss vss sg13_lv_nmos w=240u l=0.5u ng=48 as=47.1p ad=45.6p ps=268.84u pd=258.24u
 
 * master latch, tracks while i_p is high
 * 6u clock pair: steers 0.3 mA from 300 mVppd at slow
@@ -138,6 +139,7 @@ cw_master_p master_p vss 3f
 cw_slave_n slave_n vss 3f
 cw_slave_p slave_p vss 3f
 cw_tail_dummy tail_dummy vss 2.5f
+cw_vb_dummy vb_dummy vss 1f
 cw_tail_master tail_master vss 1.5f
 cw_tail_slave tail_slave vss 1.5f
 cw_track_master track_master vss 1.5f

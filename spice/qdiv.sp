@@ -1,5 +1,5 @@
 * CML quadrature divide-by-2, pre-drivers and skew trim
-.subckt qdiv tank_p tank_n i_p i_n q_p q_n trim5 trim4 trim3 trim2 trim1 trim0 ib_qdiv vdd vss
+.subckt qdiv tank_p tank_n i_p i_n q_p q_n trim5 trim4 trim3 trim2 trim1 trim0 ib_qdiv vb_pre_i vb_pre_q vdd vss
 
 * clock coupling from the tank
 * 5.5u square: 25.6 fF on each tank node, 0.47 of the tank swing at the gates
@@ -44,8 +44,11 @@ xrload_q_n vdd latch_q_n vss rppd w=2u l=1.8u
 * A delay added after the latches is not followed by the slave, so the trim
 * banks load these outputs and not the latch nodes.
 * 24u tails: about 1.75 mA each from the mirror diode
-xpre_tail_i pre_tail_i ib_qdiv vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-xpre_tail_q pre_tail_q ib_qdiv vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+* Their gates come back from the bias block, which passes ib_qdiv to both at
+* half rate and turns the Q tail off at quarter rate, where q_p and q_n drive
+* nothing that reaches the lanes.
+xpre_tail_i pre_tail_i vb_pre_i vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xpre_tail_q pre_tail_q vb_pre_q vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 * 16u pairs: 8u ones needed so much Vgs at slow that the tail fell into
 * triode and the node swung only 0.6 Vppd
 xpre_i_p i_n latch_i_p pre_tail_i vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
