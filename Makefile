@@ -84,14 +84,19 @@ extract: layout
 layout-picture: layout
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/qdiv.gds doc/qdiv_layout.png
 
-# dq_ctrl's harness for the quad and quarter benches, compiled before the check
+# dq_ctrl's harness for the quad and quarter benches, and its gate-level copy
+# on the typical library for lock_short's power, compiled before the check
 HARNESS := build/harness/verilator/quad_harness
+POWER_HARNESS := build/harness/power/verilator/power_harness
 
 .PHONY: harness
-harness: $(HARNESS)
+harness: $(HARNESS) $(POWER_HARNESS)
 
 $(HARNESS): $(wildcard rtl/*.sv) tb/quad_harness.cpp $(wildcard tb/*.h)
 	$(PYTHON) -m dawnquad.quad build
+
+$(POWER_HARNESS): $(wildcard rtl/*.sv) tb/quad_harness.cpp $(wildcard tb/*.h) dawnquad/controller_power.py
+	$(PYTHON) -m dawnquad.controller_power build
 
 # every configuration, whole and side by side; the whole IP's streams its
 # output, and each other one's log is printed once it ends

@@ -28,7 +28,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from dawnquad import soa
+from dawnquad import controller_power, soa
 from dawnquad import waveform as wf
 from dawnquad.deck import (CONTROL, OSCILLATOR, REFERENCE_EDGE, REFERENCE_IMPEDANCE, ROOT, SOURCE_EDGE, STEP,
                            BenchError, Corner, kick, levels, supplies)
@@ -57,8 +57,10 @@ SHORT_CYCLES = 10
 # the terminal-voltage window must start and end on the measured reference edges
 WINDOW_TOLERANCE = 1e-12
 BANDS = 16
-LIMITS = ROOT / "signoff" / "dawnquad.limits.toml"
+# rows from the locked limits and the project's own
+ROW_FILES = (ROOT / "signoff" / "dawnquad.limits.toml", ROOT / "signoff" / "dawnquad.toml")
 QUARTER_POWER = "lock_short.power_quarter_mw"
+IP_POWER = {"half": "lock_short.ip_power_mw", "quarter": "lock_short.ip_power_quarter_mw"}
 # bands swept first at vsearch, for the search's first estimate
 FIRST_BANDS = (0, 5, 10, 15)
 
@@ -504,9 +506,11 @@ def supply_power(result, first, last, vdd):
 
 
 def asked(corner, figure):
-    """Whether a row of the locked limits asks for figure at this corner and reference frequency."""
-    with open(LIMITS, "rb") as handle:
-        rows = tomllib.load(handle).get("spec", [])
+    """Whether a row asks for figure at this corner and reference frequency."""
+    rows = []
+    for path in ROW_FILES:
+        with open(path, "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
     for row in rows:
         if row.get("figure") != figure or corner.name not in row.get("corners", []):
             continue
@@ -570,6 +574,7 @@ def lock_short(corner, late):
     print(f"correction_mv = {correction * 1e3:.3f}")
     print(f"ripple_mv = {ripple * 1e3:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    with_controller(corner, power, "half")
 
     # terminal voltages over the same ten cycles
     window, extremes = soa.read_probe(corner.folder / "soa.txt", devices)
@@ -584,7 +589,19 @@ def lock_short(corner, late):
     for device, pair, volts, limit in found.listing:
         print(f"  {device} {pair} {volts:.3f} V, limit {limit:.3f} V")
     if asked(corner, QUARTER_POWER):
-        print(f"power_quarter_mw = {quarter_power(corner, result, run_time) * 1e3:.3f}")
+        quarter = quarter_power(corner, result, run_time)
+        print(f"power_quarter_mw = {quarter * 1e3:.3f}")
+        with_controller(corner, quarter, "quarter")
+
+
+def with_controller(corner, power, rate):
+    """The IP's power at one rate, the analog top's with dq_ctrl's own at typical added, where a row asks for it."""
+    if not asked(corner, IP_POWER[rate]):
+        return
+    controller = controller_power.measure(corner.folder, corner.fref, rate)
+    suffix = "" if rate == "half" else "_quarter"
+    print(f"controller_power{suffix}_mw = {controller * 1e3:.3f}")
+    print(f"ip_power{suffix}_mw = {(power + controller) * 1e3:.3f}")
 
 
 def main(argv=None):

@@ -10,6 +10,9 @@
 
 #include "Vdq_ctrl.h"
 #include "verilated.h"
+#if VM_TRACE
+#include "verilated_vcd_c.h"
+#endif
 
 namespace {
 
@@ -170,6 +173,17 @@ struct Harness {
   double t = 0;
   double dt;
   double decided_on = 0;
+#if VM_TRACE
+  std::unique_ptr<VerilatedVcdC> trace;
+
+  // Every net from now on, in ps, for the controller's power
+  void start_trace(const char *path) {
+    context->traceEverOn(true);
+    trace.reset(new VerilatedVcdC);
+    dut->trace(trace.get(), 99);
+    trace->open(path);
+  }
+#endif
 
   explicit Harness(Plant &p) : plant(p), dt(1.0 / p.f_ref / SUBSTEPS) {
     dut->rst_n = 0;
@@ -216,6 +230,10 @@ struct Harness {
       }
       plant.settle(plant.level(signed_trim(code()), dut->swap, dut->xofs), dt);
       t += dt;
+#if VM_TRACE
+      if (trace)
+        trace->dump(static_cast<uint64_t>(std::llround(t * 1e12)));
+#endif
     }
   }
 };
@@ -224,8 +242,9 @@ struct Harness {
 
 int main(int argc, char **argv) {
   Verilated::commandArgs(argc, argv);
-  if (argc != 3 || (std::string(argv[1]) != "offset" && std::string(argv[1]) != "trim")) {
-    std::fprintf(stderr, "usage: %s offset|trim PLANT\n", argv[0]);
+  // A build with tracing takes a VCD file, written over the tracker's runs
+  if (argc < 3 || argc > 3 + VM_TRACE || (std::string(argv[1]) != "offset" && std::string(argv[1]) != "trim")) {
+    std::fprintf(stderr, "usage: %s offset|trim PLANT%s\n", argv[0], VM_TRACE ? " [VCD]" : "");
     return 2;
   }
   bool trim_mode = std::string(argv[1]) == "trim";
@@ -310,6 +329,10 @@ int main(int argc, char **argv) {
   }
   int low = trim;
   int high = trim;
+#if VM_TRACE
+  if (argc == 4)
+    harness.start_trace(argv[3]);
+#endif
   double track_end = harness.t + plant.track_runs * TRACK_RUN_CLK * 2.0 / plant.f_ref;
   while (harness.t < track_end) {
     harness.period();
