@@ -55,12 +55,13 @@ chain is near sinusoidal at 2 GHz and the offsets of div2's buffers and
 qpre would otherwise show up as duty error. rate switches on
 either the half-rate or the quarter-rate pair, and a cascode on each pair
 turns off with it, so the idle pair's gates do not couple onto the lane
-lines. We isolate the idle pair rather than stop its drive, because
-stopping qdiv's pre-drivers at quarter rate would need div2 clocked from
-buffers of its own and qdiv drawn again. In obuf's sizing bench the idle
-half-rate pair put 0.002 mVpp of 4 GHz on the lanes. At quarter rate qdiv keeps running, since it still clocks div2, and
-the half-rate pair's cascode keeps its 4 GHz off the lanes. div2's buffers and qpre draw no
-current at half rate.
+lines. We isolate the idle pair rather than stop its drive, because qdiv's I
+pre-driver also clocks div2. In obuf's sizing bench the idle half-rate pair
+put 0.002 mVpp of 4 GHz on the lanes. At quarter rate qdiv keeps running,
+and the half-rate pair's cascode keeps its 4 GHz off the lanes. qdiv's Q
+pre-driver and div2's dummy on Q drive nothing that reaches the lanes
+there, so the bias block, which passes their tail gates, turns both off
+(2.35 mA at typical). div2's buffers and qpre draw no current at half rate.
 
 Operation
 ---------
@@ -499,13 +500,16 @@ Results
 
 Every figure below comes from ``signoff run`` in the ``.ci/run`` of commit
 d2717d8, which ended SIGNOFF PASS. "Schematic" is transistor blocks with
-estimated wiring, "extracted" has qdiv from its layout and the rest as
-schematic, "model" is the behavioural loop fitted at the same corner, and
+estimated wiring, "extracted" has qdiv from its layout, with each device's
+fingers merged into one multi-finger instance as in the schematic, and the
+rest as schematic. The PDK's model gives separate fingers more gate
+capacitance, so an extraction that keeps them apart shows less swing and a
+wider duty spread, and a chip-level netlist should merge them the same
+way. "Model" is the behavioural loop fitted at the same corner, and
 "estimate" is the noise budget. Where a cell holds two figures they are at
-240 and 250 MHz. At quarter rate the whole loop drew 38.95 mW at typical
-and 250 MHz (lock_short), against at most 40, and a rate change took
-2.93 us at 240 MHz and 2.82 us at 250 MHz to lock with the new trim done
-at every corner (startup bench, model).
+240 and 250 MHz. A rate change took 2.93 us at 240 MHz and 2.82 us at
+250 MHz to lock with the new trim done at every corner (startup bench,
+model).
 
 .. list-table::
    :header-rows: 1
@@ -631,24 +635,11 @@ at every corner (startup bench, model).
      - -73.92 / -73.14
      - spur, schematic
    * - power of the analog blocks (mW)
-     - at most 40 at typ
+     - reported
      - 33.9 / 34.1
      - 26.5 / 26.6
      - 42.0 / 42.1
      - lock_short, extracted
-   * - power of dq_ctrl at 125 MHz (mW)
-     - reported
-     -
-     - 5.25
-     - 8.06
-     - flow, layout (the flow's slow and fast corners)
-
-The analog blocks and dq_ctrl together draw about 32 mW at the slow corner
-and 50 mW at the fast one (the flow's corners are at 1.08 and 1.32 V, the
-analog ones at 1.14 and 1.26 V). The flow loads no typical corner, so the
-typical total is the analog figure plus something between the two
-controller figures, about 40 mW. dq_ctrl's layout holds 2,875 standard
-cells in 43,223 um2 (flow bench).
 
 The jitter is an estimate from .noise of the pump, filter, varactor filter,
 ref_in, pfd and dividers and from the oscillator's impulse sensitivity,
@@ -667,3 +658,46 @@ slow transistors at 125 C and 1.14 V and fast resistors it falls to
 453.1 mVppd, which stays open. The whole loop's ten-cycle bench meets its
 rows at that crossing and at slow transistors and -40 C, at both reference
 ends.
+
+Power
+-----
+
+The power limit holds for the whole IP at typical, the controller
+included. lock_short measures the analog top's supply over ten cycles in
+lock, and at typical adds dq_ctrl's own power. For that figure dq_ctrl is
+synthesised onto the PDK's typical library, given clock trees and wire
+loads like those of its routed layout, and switched as in tracking by the
+quad bench's harness (a detector at its null), and OpenSTA reads the
+activity.
+
+.. list-table:: Power at typical and 250 MHz (mW)
+   :header-rows: 1
+
+   * - Rate
+     - Analog top
+     - dq_ctrl
+     - IP
+     - Limit
+   * - half
+     - 34.11
+     - 3.38
+     - 37.48
+     - at most 40
+   * - quarter
+     - 35.97
+     - 3.38
+     - 39.35
+     - at most 40
+
+The analog figures come from lock_short (extracted) and the controller's
+from its gate-level netlist, both in one ``signoff sim`` of lock_short at
+typical. The routed layout of
+dq_ctrl from the flow bench draws 3.52 mW at half rate and 3.53 mW at
+quarter rate with the same activity, with the flow's own extraction
+(``python3 -m dawnquad.controller_power routed``), so the quarter-rate
+total is 39.50 mW on the routed controller. The difference lies mostly in
+the buffers that the flow adds for timing. Two thirds of the controller's
+power is the clock power of its 302 flops. At slow and fast the analog
+blocks draw 26.6 and 42.1 mW, and the flow's own report at OpenSTA's
+default activity gives dq_ctrl 3.63 mW at 1.08 V and 125 C and 5.54 mW at
+1.32 V and -40 C.

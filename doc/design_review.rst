@@ -8,7 +8,7 @@ review of the first closed loop on transistors added R16 to R25, and the
 review of the controller, the model and the drawn divider added R26 to R34,
 the review of the built specification and of the plan beyond it added
 R35 to R40, and the review after the quarter-rate phase set added R41 to
-R49, and a run at the crossings added R50. Each finding below names the failing case, how bad it is, what
+R49, and a run at the crossings added R50 and a power count R51. Each finding below names the failing case, how bad it is, what
 was done, and the test or run that covers it. Where that test belongs to a part that is not built yet, the
 table says so, and the part stands in ``signoff/pending``.
 
@@ -600,3 +600,10 @@ table says so, and the part stands in ``signoff/pending``.
      - A saturated search reruns after an xofs search at its mean.
      - quad_offset_reach, quarter_offset_reach, logic case
        offset_beyond_travel
+   * - R51
+     - The power rows count the analog top alone. With dq_ctrl (4.8 mW
+       routed) the IP draws 43.8 mW at typical and quarter rate.
+     - breaks power
+     - CTS on buf_2 and buf_4, and qdiv's Q pre-driver and div2's dummy off
+       at quarter rate.
+     - ip_power, ip_power_quarter

@@ -1137,6 +1137,32 @@ The start-up trim search raised err_trim at ss, 125 C, 1.14 V with bcs passives 
   (+28.2) lies inside the bank, so it now expects no error
   (offset_beyond_travel), and trim_saturates puts the null at +34.7.
 
+Power
+-----
+
+The IP drew more than 40 mW at typical and quarter rate once dq_ctrl was counted.
+  lock_short's power rows read the analog top alone, 38.95 mW at quarter
+  rate and 250 MHz. dq_ctrl synthesised onto the typical library and
+  switched as in tracking drew 2.59 mW without wiring or clock trees, and
+  its routed layout 4.83 mW with them (OpenSTA at typical with the quad
+  harness's activity and the flow's extraction), 2.11 mW of which in clock
+  trees that CTS had built of buf_16. In all that is 43.8 mW. CTS may now
+  use only buf_2 and buf_4 (``flow/config.mk``), which brought the routed
+  figure to 3.52 mW with slack and routing still clean. At quarter rate
+  qdiv's Q pre-driver (1.75 mA) and div2's dummy on Q (0.6 mA) drive
+  nothing that reaches the lanes, and the bias block now passes their tail
+  gates and turns both off there, which took the analog top to 35.97 mW.
+  The switches went into qdiv itself first, where they were LVS-clean, but
+  the eight new devices moved the mismatch draws of every later block and of
+  qdiv's own extraction, and duty_low then missed at slow in sample 6
+  (47.95 %) on what was a new set of draws. In the bias block, which every
+  deck instantiates last, no existing draw moves: duty at slow came back to
+  49.00 to 51.69 % against 49.01 to 51.68 % before, and quarter_swing at ss,
+  125 C, 1.14 V with bcs passives to 596.3 mVppd against 596.7. Rows
+  ip_power and ip_power_quarter add dq_ctrl's power, from a gate-level
+  netlist with clock trees and wire loads like the routed layout's, to
+  lock_short's: 37.48 and 39.35 mW (signoff sim of lock_short at typical).
+
 Device limits
 -------------
 

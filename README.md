@@ -101,7 +101,8 @@ new trim done at every corner (startup bench, model).
 | ten cycles from lock, vctrl correction (mV) | at least 1.0 | 14.8 / 14.0 | 16.9 / 17.4 | 12.8 / 13.1 | lock_short, extracted |
 | vctrl ripple at twice the oscillator frequency (mV) | at most 5 | 1.46 / 1.21 | 0.99 / 0.96 | 1.60 / 1.49 | lock_short, extracted |
 | power (mW) | at most 40 at typ | 33.9 / 34.1 | 26.5 / 26.6 | 42.0 / 42.1 | lock_short, extracted |
-| power at quarter rate, 250 MHz (mW) | at most 40 at typ | 38.95 | | | lock_short, extracted |
+| power at quarter rate, 250 MHz (mW) | at most 40 at typ | 35.97 | | | lock_short, extracted (signoff sim at typ with qdiv's Q pre-driver and div2's dummy off at quarter rate) |
+| IP power with dq_ctrl, half / quarter rate, 250 MHz (mW) | at most 40 at typ | 37.48 / 39.35 | | | lock_short, extracted with dq_ctrl at gate level (the same signoff sim) |
 | dead zone, smallest incremental gain (share of pump current) | at least 0.5 | 1.24 | 1.25 | 1.33 | dead_zone, schematic |
 | band held from -40 to 125 C, margin inside vmon (mV) | at least 10 | 40.8 | 16.9 | 34.8 | band_temperature, extracted |
 | controller routing violations | at most 0 | 0 | | | flow, layout |
@@ -216,12 +217,17 @@ the plan's. At typical and 245 MHz it gave 1.97 mV at fref on vctrl against
 2.05 to 2.08 mV in the whole loop's run.
 
 dq_ctrl goes through the PDK's stock OpenROAD flow (`flow/run.sh`, flow
-bench) to a routed and filled layout of 39,739 um2 of standard cells on a
-117,265 um2 die, 2,774 cells without its 15,024 fill cells (the platform has
-no tap cells). The flow's power report with clk at 125 MHz and fb at
-275 MHz, at OpenSTA's default activity, gives 6.39 mW at its fast corner
-(1.32 V, -40 C) and 4.17 mW at its slow corner (1.08 V, 125 C). The flow
-loads no typical corner. The flow's DRC and a KLayout DRC and LVS of its GDS
+bench) to a routed and filled layout of 42,468 um2 of standard cells,
+3,079 cells without its 16,874 fill cells (the platform has no tap cells),
+in a run of `flow/run.sh` outside CI after the second trim search went in.
+CTS may use only buf_2 and buf_4, since the trees it built of buf_16 drew
+2.1 mW of the controller's 4.8 mW at typical. The flow's power report with
+clk at 125 MHz and fb at 275 MHz, at OpenSTA's default activity, gives
+5.54 mW at its fast corner (1.32 V, -40 C) and 3.63 mW at its slow corner
+(1.08 V, 125 C). The flow loads no typical corner, so lock_short takes
+dq_ctrl's power at typical from a gate-level netlist of its own (the
+datasheet's Power section), 3.38 mW against 3.52 mW from that routed layout
+with the same activity (`python3 -m dawnquad.controller_power routed`). The flow's DRC and a KLayout DRC and LVS of its GDS
 were not run, and the flow's own `make lvs` fails as installed.
 
 The crossings of supply, temperature and passives were run outside CI
@@ -272,13 +278,13 @@ and 240 MHz.
 | vmon | two clocked comparators on vctrl at 0.29 and 0.71 of vdd, moved 0.0375 of vdd inwards by narrow | 36 | 0.11 mA |
 | vco | NMOS cross-coupled pair, 4-bit cap_cmim bank, three varactor slices fed from vctrl through a 2 kOhm and 75 fF filter | 22 | 4.0 mA |
 | coil | 1.0 nH centre-tapped pi model, Q = 10 at 8 GHz | 0 | 0 |
-| qdiv | CML master-slave divide-by-2 with clock-device tails, a CML pre-driver per phase, 5-bit trim banks on the pre-driver outputs selected by transmission gates | 71 | 8.35 mA |
-| div2 | CML divide-by-2 clocked by I, matched dummy input on Q, CML-to-CMOS stage on the slave with a matched dummy of it on the master, both on a mirror of its bias, and a small CML buffer on each latch for the quarter-rate phases, off at half rate | 53 | 1.82 mA |
+| qdiv | CML master-slave divide-by-2 with clock-device tails, a CML pre-driver per phase whose tail gate comes from the bias block, 5-bit trim banks on the pre-driver outputs selected by transmission gates | 71 | 8.35 mA, 6.6 mA at quarter rate |
+| div2 | CML divide-by-2 clocked by I, matched dummy input on Q, off at quarter rate, CML-to-CMOS stage on the slave with a matched dummy of it on the master, both on a mirror of its bias, and a small CML buffer on each latch for the quarter-rate phases, off at half rate | 53 | 1.82 mA |
 | qpre | quarter-rate CML pre-drivers for I and Q, driven by div2's buffers, with 330 ohm loads, tails mirrored from div2's bias line and off at half rate, and 5-bit trim banks (qtrim) on their outputs as in qdiv | 63 | 0, 3.5 mA at quarter rate |
 | div8 | three TSPC divide-by-2 stages | 29 | 0.08 mA |
 | qed | symmetric Gilbert XOR pair with an input swap at the quads' gates and a 5-bit offset DAC into its loads, two-pole RC, preamplifier, chopper with 500 fF on the comparator's inputs, StrongARM with 5-bit offset trim | 96 | 1.42 mA |
 | obuf | one-stage CML buffer with 132 ohm loads and two input pairs, a 27u pair from qdiv's pre-driver and a 40u pair that takes qpre's outputs through 0.3 pF coupling capacitors, each with its own tail and a cascode that rate turns off with it, one buffer each for I and Q | 21 | 5.33 mA |
-| bias | mirrors from iref for the pump, the oscillator's tail and qdiv; a swing reference that holds vdd/2 across a 10 kOhm rppd resistor and mirrors its current to div2 and qed (60 uA at typ) and obuf (70 uA); rppd dividers for vsearch and the varactor biases | 21 | 0.61 mA |
+| bias | mirrors from iref for the pump, the oscillator's tail and qdiv; a swing reference that holds vdd/2 across a 10 kOhm rppd resistor and mirrors its current to div2 and qed (60 uA at typ) and obuf (70 uA); rppd dividers for vsearch and the varactor biases; switches that pass qdiv's pre-driver tail gates and div2's dummy tail gate and turn qdiv's Q pre-driver and the dummy off at quarter rate | 32 | 0.61 mA |
 
 The currents of div2, qed, obuf and bias come from an operating point of
 the analog top at typical with the swing reference (vctrl held at 0.55 V,
@@ -288,8 +294,10 @@ bias block's own figure includes every current it sources into the other
 blocks' mirrors. div2's and obuf's figures were taken before the
 quarter-rate parts went in. By design the converter's dummy adds 0.18 mA to
 div2 at both rates, and at quarter rate div2's buffers add 0.48 mA and
-qpre's two tails, each 29 times div2's bias diode, draw 3.5 mA. obuf draws
-one tail at either rate.
+qpre's two tails, each 29 times div2's bias diode, draw 3.5 mA, while
+qdiv's Q pre-driver (1.75 mA) and div2's dummy on Q (0.6 mA), which drive
+nothing that reaches the lanes there, are off. obuf draws one tail at
+either rate.
 
 qdiv is the one drawn block (`layout/qdiv.py`, 63.2 by 94.9 um, 5993 um2).
 Its master latch, I pre-driver and I bank are the mirror image of the slave
