@@ -582,6 +582,12 @@ this one. Not yet taken: the band fit sweeps the vsearch point again, and
 duty and quarter_duty run one cycle more than their rows read (about 1 %
 each). The longest single run meets its 22-times aim.
 
+Since that check, `make harness` also builds dq_ctrl's gate-level harness
+for lock_short's power (about 70 CPU-s, before the check starts),
+lock_short at typical and 250 MHz adds two controller power runs of about
+4 s each, and the quad and quarter benches run the harness about 24 times a
+sample for the offset reach, about 2 s (signoff sim runs of each at typ).
+
 ## Layout of the repository
 
 | Folder | Holds |
