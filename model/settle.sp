@@ -5,9 +5,10 @@ xref_in ref ref_buf clk vdd vss ref_in
 xpfd ref_buf fb up dn vdd vss pfd
 xcp up dn vctrl hold vsearch ib_cp vdd vss cp
 xlpf vctrl vss lpf
-xbias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q vsearch vb_var1 vb_var2 vb_var3 pd vdd vss bias
+xbias iref ib_cp ib_vco ib_qdiv ib_div2 ib_qed ib_obuf_i ib_obuf_q vsearch vb_var1 vb_var2 vb_var3 vb_pre_i vb_pre_q vb_dummy pd rate vdd vss bias
 vhold hold 0 0
 vpd pd 0 0
+vrate rate 0 0
 
 * varactor filter
 * The resistor is the vco's own. The capacitor sets the fitted pole, and it
