@@ -5,13 +5,14 @@ import os
 import re
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
+from dawnquad import quad
 from dawnquad.deck import ROOT, BenchError
 from dawnquad.logic import TB, run, sources
 
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / \
     "sg13g2_stdcell_typ_1p20V_25C.lib"
-SUPPLY = 1.2
 FOLDER = ROOT / "build" / "harness" / "power"
 PROGRAM = FOLDER / "verilator" / "power_harness"
 
@@ -30,12 +31,9 @@ CLOCKS = ("clk", "fb")
 
 # A detector at its null, 0.3 mV a code in each swap state, with no offset.
 # It only sets how the controller switches, so it needs no fit.
-PLANT_CODES = (-16, 0, 16)
 PLANT_SLOPE = 0.3e-3
-PLANT_XOFS = ((0, 12e-3), (16, 0.0), (31, -11.5e-3))
+PLANT_XOFS = [(0, 12e-3), (16, 0.0), (31, -11.5e-3)]
 PLANT_OFS = 16
-TRACK_RUNS = 8
-POLE = 5e-9
 
 FLOP = re.compile(r"(?P<cell>sg13g2_\w+)\s+(?P<name>\S+)\s*\((?P<pins>[^;]*?\.CLK\((?P<clock>[^)]+)\)[^;]*)\);")
 
@@ -132,14 +130,12 @@ def built(program=PROGRAM):
 
 
 def plant(path, fref, rate):
-    """The harness's plant file for the stimulus."""
-    lines = [] if rate == "half" else [f"rate {rate}"]
-    lines += [f"f_ref {fref:g}", f"tau {POLE:g}", "short " + " ".join(str(int(code <= PLANT_OFS)) for code in range(32))]
-    for swap, sign in ((0, 1), (1, -1)):
-        lines += [f"average {swap} {code} {sign * PLANT_SLOPE * code:.9g}" for code in PLANT_CODES]
-    lines += [f"xofs {code} {change:.9g}" for code, change in PLANT_XOFS]
-    lines += ["straight 0 1", "swapped 0 -1", f"ofs {PLANT_OFS}", f"track_runs {TRACK_RUNS}"]
-    path.write_text("\n".join(lines) + "\n")
+    """The harness's plant file for the stimulus, written as the quad bench writes its fitted one."""
+    measured = {"shorted": [code <= PLANT_OFS for code in range(32)],
+                "averages": {swap: [sign * PLANT_SLOPE * code for code in quad.CODES]
+                             for swap, sign in ((0, 1), (1, -1))},
+                "xofs": PLANT_XOFS}
+    quad.write_plant(SimpleNamespace(fref=fref), path, measured, (PLANT_OFS, ((0.0, 1), (0.0, -1))), rate)
 
 
 def script(netlist, vcd, fref, spef=None):
